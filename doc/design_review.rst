@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A removal check on sg13g2_dfrbp_1 keeps Q at 0, so a pushout rule has no reference delay and the point fails.
+     - high
+     - Rule S (the output switches, at most 10 % over the reference) and rule K (the output stays within 10 % of the supply of its old level). Each constraint names its rule in ``spec/cells.tcl``.
+     - ``tests/sim.test``: recovery (rule S) and removal (rule K) of sg13g2_dfrbp_1 each pass at the found value and fail one step of twice the resolution short of it. The latch case waits for sg13g2_dllrq_1.
+   * - R2
+     - The clock gate's hold passes a cut GCLK pulse.
+     - high
+     - Rule S on the GCLK falling edge for the disabling edge, rule K for the enabling edge.
+     - Not covered yet: sg13g2_slgcp_1 is built in the second step-1 issue.
+   * - R3
+     - ``reset`` inside the control loop discards every ``alter``, so all points repeat the deck's own load.
+     - high
+     - Loads, edges and separations are set with ``alter`` alone. Each measurement ends with ``destroy all``.
+     - ``tests/deck.test`` (no template holds ``reset``) and ``tests/sim.test`` (two points of one session at different loads and edges differ more than fivefold, and the first point repeats to 0.01 ps).
+   * - R4
+     - The kit's 4 by 4 constraint grid misses 5 % or 3 ps between points in its first interval.
+     - high
+     - Constraint and pulse-width axes gain 0.0966, 0.174 and 0.3294 ns.
+     - ``bin/epcorner check-constraints`` in CI, at the middle of the first interval on each axis, a middle interval and the last interval of every constraint table.
+   * - R5
+     - CI and the full run cost more than the plan said.
+     - high
+     - Costs are counted in transients and measured per transient.
+     - ``reports/cost.md``.
+   * - R6
+     - The scan shift register cannot be mapped or linked in CI.
+     - high
+     - Plain flip-flops are inferred and mapped onto sg13g2_dfrbp_1. The scan flip-flops and the clock gate are instantiated by name.
+     - The plain register is mapped and timed in CI by ``bin/epcorner paths``. The scan register waits for sg13g2_sdfrbpq_1 and sg13g2_slgcp_1.
+   * - R7
+     - CI builds fewer cells than the committed libraries hold, so ``[[rebuilt]]`` can never match.
+     - high
+     - Two scopes, ci and full, each with its own libraries and sign-off configuration.
+     - ``[[rebuilt]]`` in ``signoff/epcorner.toml`` in CI, and the full sign-off report committed beside ``liberty/full/``.
+   * - R8
+     - No check reads the sigma tables back, so swapped or mis-scaled tables pass.
+     - high
+     - Every sigma value is read back and compared with the stored samples.
+     - Not covered yet: LVF is built with Monte Carlo.
+   * - R9
+     - A 200-sample order statistic biases the percentile report towards "the corner overstates".
+     - medium
+     - Cornish-Fisher percentiles from the sample moments with a confidence interval.
+     - Not covered yet: built with the percentile report.
+   * - R10
+     - One vector cannot worsen a delay and its transition together.
+     - medium
+     - An arc is one Liberty table with its own signs and vectors.
+     - Not covered yet: built with the statistical corners. The nominal side-state choice already works per table (``tests/tables.test``).
+   * - C1
+     - A GATE edge slightly too early lets the clock gate cut GCLK while CLK is high, and rule S still passes because GCLK ends low.
+     - high
+     - For the disabling-edge hold, GCLK must also stay within 10 % of the supply of its high level from the end of its rise until CLK falls, with the pushout limit on its rising edge.
+     - Not built yet: listed on ``signoff/pending`` with sg13g2_slgcp_1.
+   * - C2
+     - Constraints have no side-state rule, so a constraint table can be searched in its easier state.
+     - high
+     - Every legal side state of a constraint table is searched at the table's middle point and the largest value is kept, as for delays. The choice is written to the plan file.
+     - ``tests/plan.test`` and ``tests/tables.test`` (both orders of unequal values). On sg13g2_dfrbp_1 the pulse widths of CLK and RESET_B have more than one state. The SCE case waits for sg13g2_sdfrbpq_1.
+   * - C3
+     - The middle and four corners of a sigma table cannot fill a 3 by 3 Liberty table, and all nine points break the CI budget at 100 samples.
+     - high
+     - Simulate all nine points and size the sample count from the measured cost.
+     - Not built yet: listed on ``signoff/pending`` with Monte Carlo.

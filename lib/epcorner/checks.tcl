@@ -1,0 +1,341 @@
+# The project's own checks
+
+namespace eval ::epcorner::checks {
+    # Constraints against direct runs: 5 % or 3 ps, whichever is larger
+    variable constraint_pct 5.0
+    variable constraint_ps 3.0
+}
+
+# Return the unseen slew points of a constraint axis, in ns
+# Each is {label constrained related}: the middle of the first interval on each axis,
+# a middle interval and the last interval.
+proc ::epcorner::checks::unseen_points {axis} {
+    set count [llength $axis]
+    set middle [::epcorner::plan::middle $axis]
+    set grid [lindex $axis $middle]
+    set first [expr {([lindex $axis 0] + [lindex $axis 1]) / 2}]
+    set inner [expr {([lindex $axis $middle] + [lindex $axis [expr {$middle + 1}]]) / 2}]
+    set last [expr {([lindex $axis end-1] + [lindex $axis end]) / 2}]
+    return [list [list first1 $first $grid] [list first2 $grid $first] \
+        [list inner $inner $inner] [list last $last $last]]
+}
+
+# Judge one library value against its direct run, both in ns
+# Returns {pass error_ps bound_ps}.
+proc ::epcorner::checks::judge {library direct {pct {}} {floor_ps {}}} {
+    variable constraint_pct
+    variable constraint_ps
+    if {$pct eq ""} {set pct $constraint_pct}
+    if {$floor_ps eq ""} {set floor_ps $constraint_ps}
+    foreach value [list $library $direct] {
+        if {![::epcorner::is_number $value]} {::epcorner::fail "not a number to judge: '$value'"}
+    }
+    set error_ps [expr {abs($library - $direct) * 1000.0}]
+    set bound_ps [expr {max($floor_ps, abs($direct) * 1000.0 * $pct / 100.0)}]
+    return [list [expr {$error_ps <= $bound_ps}] $error_ps $bound_ps]
+}
+
+# Re-simulate every constraint table of a scope at unseen points and compare with the library
+proc ::epcorner::checks::constraints {build scope workers} {
+    lassign [::epcorner::cli::Load] criteria cells
+    set corner [dict get $criteria corner]
+    set library_path [file join $build liberty $scope $corner.lib]
+    if {![file exists $library_path]} {::epcorner::fail "no library to check: $library_path"}
+    set library [::epcorner::liberty::read $library_path]
+    set grids [::epcorner::plan::grids $criteria]
+
+    # Plan the direct runs from the same recipe and side states as the tables
+    set sessions {}
+    set points {}
+    foreach cell [dict get $cells scopes $scope] {
+        set plan_path [file join $build plan $scope $cell.tcl]
+        if {![file exists $plan_path]} {::epcorner::fail "no plan for $cell: $plan_path"}
+        set plan [dict get [::epcorner::checks::ReadPlan $plan_path] plan]
+        set spec [dict get $cells cells $cell]
+        set measurements {}
+        dict for {key info} [dict get $plan tables] {
+            set arc [dict get $info arc]
+            set type [dict get $arc type]
+            if {$type in {rising_edge clear preset}} continue
+            foreach point [unseen_points [dict get $info index1]] {
+                lassign $point label slew1 slew2
+                if {$type eq "min_pulse_width"} {
+                    if {$label ni {first1 last}} continue
+                    set slew2 $slew1
+                }
+                set measurement [::epcorner::plan::SearchAt $spec $criteria $grids $arc \
+                    [dict get $info table] [dict get $info state] $slew1 $slew2 unseen.$label]
+                lappend measurements $measurement
+                lappend points [list $cell $key $label $slew1 $slew2 [dict get $measurement id]]
+            }
+        }
+        lappend sessions [list $cell.unseen [file join $build runs $scope $cell.unseen] $cell $measurements]
+    }
+    ::epcorner::say "check constraints: [llength $points] searches at unseen slews"
+    set parsed [::epcorner::stages::Sessions $sessions $criteria $workers]
+
+    # Compare each direct run with the interpolated library value
+    set rows {}
+    set failures 0
+    foreach point $points {
+        lassign $point cell key label slew1 slew2 id
+        set result [dict get $parsed $cell.unseen results $id]
+        set line [list $cell $key $label $slew1 $slew2]
+        if {![dict exists $library $cell $key]} {
+            lappend rows [concat $line - - - - "FAIL: table not in the library"]
+            incr failures
+            continue
+        }
+        set table [dict get $library $cell $key]
+        if {[llength [dict get $table index2]]} {
+            set value [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] \
+                [dict get $table rows] $slew1 $slew2]
+        } else {
+            set value [::epcorner::interp::linear [dict get $table index1] [join [dict get $table rows]] $slew1]
+        }
+        if {[dict get $result status] ne "ok"} {
+            lappend rows [concat $line [format %.5f $value] - - - "FAIL: [dict get $result reason]"]
+            incr failures
+            continue
+        }
+        set direct [expr {[lindex [dict get $result values value] 0] * 1e9}]
+        lassign [judge $value $direct] pass error_ps bound_ps
+        if {!$pass} {incr failures}
+        lappend rows [concat $line [format %.5f $value] [format %.5f $direct] \
+            [format %.2f $error_ps] [format %.2f $bound_ps] [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    set report [Report $rows $failures]
+    ::epcorner::spit [file join $build reports $scope constraints.md] $report
+    puts -nonewline $report
+    return [dict create failures $failures rows $rows]
+}
+
+# Read a plan file written by the plan stage
+proc ::epcorner::checks::ReadPlan {path} {
+    set child [interp create -safe]
+    try {
+        $child eval [::epcorner::slurp $path]
+        return [dict create plan [$child eval {set plan}]]
+    } finally {
+        interp delete $child
+    }
+}
+
+# Format the constraint check as a short report
+proc ::epcorner::checks::Report {rows failures} {
+    variable constraint_pct
+    variable constraint_ps
+    set out {}
+    lappend out "# Constraints at unseen slews" ""
+    lappend out "Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is $constraint_pct % or $constraint_ps ps, whichever is larger." ""
+    lappend out "| cell | table | point | constrained slew (ns) | related slew (ns) | library (ns) | direct (ns) | error (ps) | bound (ps) | result |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows {lappend out "| [join $row { | }] |"}
+    lappend out "" "[llength $rows] points, $failures failed." ""
+    return [join $out \n]
+}
+
+# Command line: check constraints and fail on any miss
+proc ::epcorner::checks::constraints_command {arguments} {
+    lassign [::epcorner::cli::Options $arguments {scope ci workers 0 build build spec spec}] options
+    ::epcorner::cli::SpecFolder [dict get $options spec]
+    set result [constraints [dict get $options build] [dict get $options scope] [dict get $options workers]]
+    if {[dict get $result failures]} {
+        ::epcorner::fail "[dict get $result failures] constraint points miss their bound"
+    }
+}
+
+# Compare delays and slews at the spec's step with a step ten times smaller
+# The smallest and largest slews are run at the least and greatest loads, on the clock
+# arc of Q and the preset arc of Q_N.
+proc ::epcorner::checks::step_study {build workers} {
+    lassign [::epcorner::cli::Load] criteria cells
+    set cell [lindex [dict get $cells scopes ci] 0]
+    set spec [dict get $cells cells $cell]
+    set grids [::epcorner::plan::grids $criteria]
+    set last [expr {[llength [dict get $grids slews]] - 1}]
+    set measurements {}
+    foreach {i j} [list 0 0 $last $last 0 $last $last 0] {
+        lappend measurements [::epcorner::plan::DelayClock $spec $criteria $grids Q $i $j]
+        lappend measurements [::epcorner::plan::DelayClear $spec $criteria $grids Q_N c0d0 $i $j]
+    }
+    set fine $criteria
+    dict set fine max_step [expr {[dict get $criteria max_step] / 10}]
+    set coarse_folder [file join $build runs step.coarse]
+    set fine_folder [file join $build runs step.fine]
+    ::epcorner::say "step study: [llength $measurements] transients at [dict get $criteria max_step] s and at a tenth of it"
+    set coarse [::epcorner::stages::Sessions [list [list step.coarse $coarse_folder $cell $measurements]] $criteria $workers]
+    set finer [::epcorner::stages::Sessions [list [list step.fine $fine_folder $cell $measurements]] $fine $workers]
+
+    set rows {}
+    set worst_delay 0.0
+    set worst_slew 0.0
+    foreach measurement $measurements {
+        set id [dict get $measurement id]
+        foreach record [list [dict get $coarse step.coarse results $id] [dict get $finer step.fine results $id]] {
+            if {[dict get $record status] ne "ok"} {::epcorner::fail "step study: $id: [dict get $record reason]"}
+        }
+        foreach event [dict get $measurement events] {
+            set name [dict get $event name]
+            lassign [dict get $coarse step.coarse results $id values $name] delay_coarse slew_coarse
+            lassign [dict get $finer step.fine results $id values $name] delay_fine slew_fine
+            set delay [expr {abs($delay_coarse - $delay_fine) * 1e12}]
+            set slew [expr {abs($slew_coarse - $slew_fine) * 1e12}]
+            set worst_delay [expr {max($worst_delay, $delay)}]
+            set worst_slew [expr {max($worst_slew, $slew)}]
+            lappend rows [list $id $name [format %.2f [expr {$delay_fine * 1e12}]] [format %.3f $delay] \
+                [format %.2f [expr {$slew_fine * 1e12}]] [format %.3f $slew]]
+        }
+    }
+    set limit [dict get $criteria step_limit_ps]
+    set out [list "# Step study" "" \
+        "Delays and slews at a maximum step of [expr {[dict get $criteria max_step] * 1e12}] ps, reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol], against the same settings at a tenth of the step. A delay may move by at most $limit ps." "" \
+        "| measurement | event | delay (ps) | delay change (ps) | slew (ps) | slew change (ps) |" \
+        "|---|---|---|---|---|---|"]
+    foreach row $rows {lappend out "| [join $row { | }] |"}
+    lappend out "" [format "Largest delay change %.3f ps, largest slew change %.3f ps." $worst_delay $worst_slew] ""
+    set report [join $out \n]
+    ::epcorner::spit [file join $build reports step_study.md] $report
+    puts -nonewline $report
+    return [dict create delay_ps $worst_delay slew_ps $worst_slew pass [expr {$worst_delay <= $limit}]]
+}
+
+# Command line: run the step study and fail when a delay moves too far
+proc ::epcorner::checks::step_study_command {arguments} {
+    lassign [::epcorner::cli::Options $arguments {workers 0 build build spec spec}] options
+    ::epcorner::cli::SpecFolder [dict get $options spec]
+    set result [step_study [dict get $options build] [dict get $options workers]]
+    if {![dict get $result pass]} {
+        ::epcorner::fail [format "step study: a delay moved by %.3f ps" [dict get $result delay_ps]]
+    }
+}
+
+# Read the pending list: key -> reason
+proc ::epcorner::checks::read_pending {path} {
+    set rows {}
+    set number 0
+    foreach line [split [::epcorner::slurp $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            ::epcorner::fail "$path line $number has no reason: $line"
+        }
+        if {[dict exists $rows $key]} {::epcorner::fail "$path lists $key twice"}
+        dict set rows $key $reason
+    }
+    return $rows
+}
+
+# Return true for a key of an accuracy check, which may never stand on the list
+proc ::epcorner::checks::accuracy_key {key} {
+    return [regexp {^([^:]+:(arcs|reference)(:|$)|check:(constraints|paths|step|sigma))} $key]
+}
+
+# Judge the pending list against the run: no accuracy check, every left-out arc listed
+# standins lists the tool rows whose own stand-in ran and passed in this run.
+proc ::epcorner::checks::pending {rows left_out standins} {
+    set problems {}
+    dict for {key reason} $rows {
+        if {![accuracy_key $key]} continue
+        if {[string match tool:* $reason] && $key in $standins} continue
+        lappend problems "accuracy check on the pending list: $key"
+    }
+    foreach item $left_out {
+        lassign $item cell key
+        set row "arc:$cell/$key"
+        if {![dict exists $rows $row]} {lappend problems "left out of the library but not listed: $row"}
+    }
+    return $problems
+}
+
+# Command line: print the pending list and fail when it breaks a rule
+proc ::epcorner::checks::pending_command {arguments} {
+    lassign [::epcorner::cli::Options $arguments {scope ci build build standins {}}] options
+    dict with options {}
+    set path [file join $::epcorner::top signoff pending]
+    set rows [read_pending $path]
+    ::epcorner::say "signoff/pending: [dict size $rows] rows"
+    dict for {key reason} $rows {::epcorner::say "  $key  $reason"}
+    set left_path [file join $build reports $scope left_out.txt]
+    if {![file exists $left_path]} {::epcorner::fail "no left-out list: $left_path"}
+    set left_out {}
+    foreach line [split [::epcorner::slurp $left_path] \n] {
+        if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key]}
+    }
+    set problems [pending $rows $left_out $standins]
+    foreach problem $problems {::epcorner::say "  $problem"}
+    if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules"}
+}
+
+# Simulate the centre of every interval of every delay and slew table and compare it
+# with bilinear interpolation of the written table; this is how the index points are chosen
+proc ::epcorner::checks::grid_study {build scope workers} {
+    lassign [::epcorner::cli::Load] criteria cells
+    set corner [dict get $criteria corner]
+    set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
+    set grids [::epcorner::plan::grids $criteria]
+    set sessions {}
+    set points {}
+    foreach cell [dict get $cells scopes $scope] {
+        set plan [dict get [ReadPlan [file join $build plan $scope $cell.tcl]] plan]
+        set spec [dict get $cells cells $cell]
+        set measurements {}
+        dict for {key info} [dict get $plan tables] {
+            set arc [dict get $info arc]
+            set type [dict get $arc type]
+            if {$type ni {rising_edge clear preset}} continue
+            if {![dict exists $library $cell $key]} continue
+            set index1 [dict get $info index1]
+            set index2 [dict get $info index2]
+            for {set i 0} {$i < [llength $index1] - 1} {incr i} {
+                for {set j 0} {$j < [llength $index2] - 1} {incr j} {
+                    set slew [expr {([lindex $index1 $i] + [lindex $index1 $i+1]) / 2}]
+                    set load [expr {([lindex $index2 $j] + [lindex $index2 $j+1]) / 2}]
+                    set output [dict get $arc pin]
+                    if {$type eq "rising_edge"} {
+                        set measurement [::epcorner::plan::DelayClockAt $spec $criteria $grids $output $slew $load centre.$i.$j]
+                        set rises [expr {[::epcorner::plan::Direction [dict get $spec outputs $output] 1] eq "rise"}]
+                        set event [expr {[string match *rise* [dict get $info table]] == $rises ? "e1" : "e2"}]
+                    } else {
+                        set measurement [::epcorner::plan::DelayClearAt $spec $criteria $grids $output \
+                            [dict get $info state] $slew $load centre.$i.$j]
+                        set event e1
+                    }
+                    lappend measurements $measurement
+                    lappend points [list $cell $key $i $j $slew $load [dict get $measurement id] $event \
+                        [expr {[string match cell_* [dict get $info table]] ? 0 : 1}]]
+                }
+            }
+        }
+        set unique {}
+        foreach measurement $measurements {dict set unique [dict get $measurement id] $measurement}
+        lappend sessions [list $cell.centres [file join $build runs $scope $cell.centres] $cell [dict values $unique]]
+    }
+    ::epcorner::say "grid study: [llength $points] table centres"
+    set parsed [::epcorner::stages::Sessions $sessions $criteria $workers]
+
+    # Compare and keep the worst interval of each table
+    set rows {}
+    set failures 0
+    foreach point $points {
+        lassign $point cell key i j slew load id event column
+        set record [dict get $parsed $cell.centres results $id]
+        if {[dict get $record status] ne "ok"} {::epcorner::fail "grid study: $id: [dict get $record reason]"}
+        set direct [expr {[lindex [dict get $record values $event] $column] * 1e9}]
+        set table [dict get $library $cell $key]
+        set value [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] [dict get $table rows] $slew $load]
+        lassign [judge $value $direct 5.0 2.0] pass error_ps bound_ps
+        if {!$pass} {incr failures}
+        lappend rows [list $cell $key $i $j [format %.4f $slew] [format %.4f $load] [format %.5f $value] \
+            [format %.5f $direct] [format %.2f $error_ps] [format %.2f $bound_ps] [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    set out [list "# Delay and slew tables between grid points" "" \
+        "The centre of every interval of every delay and slew table is simulated and compared with bilinear interpolation of the written table, against 5 % or 2 ps." "" \
+        "| cell | table | i | j | slew (ns) | load (pF) | table (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row [lsort -index 8 -real -decreasing $rows] {lappend out "| [join $row { | }] |"}
+    lappend out "" "[llength $rows] centres, $failures over the bound." ""
+    ::epcorner::spit [file join $build reports $scope grid_study.md] [join $out \n]
+    ::epcorner::say "grid study: $failures of [llength $rows] centres over the bound"
+    return [dict create failures $failures rows $rows]
+}

@@ -1,0 +1,127 @@
+# Commands of bin/epcorner
+
+namespace eval ::epcorner::cli {
+    variable usage {usage: epcorner run [--scope full|ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner deck CELL [--build DIR] [--spec DIR]
+       epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner step-study [--workers N] [--build DIR] [--spec DIR]
+       epcorner paths [--scope ci] [--build DIR]}
+    variable spec_folder {}
+}
+
+# Choose the folder the spec files are read from
+proc ::epcorner::cli::SpecFolder {folder} {
+    variable spec_folder
+    set spec_folder $folder
+}
+
+# Parse --key value options against their defaults
+proc ::epcorner::cli::Options {arguments defaults} {
+    set options $defaults
+    set rest {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match --* $word]} {
+            set key [string range $word 2 end]
+            if {![dict exists $defaults $key] || ![llength $arguments]} {
+                ::epcorner::fail "unknown or incomplete option $word"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $key $value
+        } else {
+            lappend rest $word
+        }
+    }
+    return [list $options $rest]
+}
+
+# Load the spec files and confirm the requested cells in the kit
+proc ::epcorner::cli::Load {} {
+    variable spec_folder
+    set folder [expr {$spec_folder eq "" ? [file join $::epcorner::top spec] : $spec_folder}]
+    set criteria [::epcorner::spec::criteria [file join $folder criteria.tcl]]
+    set cells [::epcorner::spec::cells [file join $folder cells.tcl]]
+    ::epcorner::kit::confirm [dict get $cells requested]
+    return [list $criteria $cells]
+}
+
+# Run the main job for one scope
+# The full scope is published: its library is copied into liberty/full and signed off there.
+proc ::epcorner::cli::run {arguments} {
+    lassign [Options $arguments {scope full workers 0 build build spec spec publish auto}] options
+    dict with options {}
+    SpecFolder $spec
+    lassign [Load] criteria cells
+    if {![dict exists $cells scopes $scope]} {::epcorner::fail "no scope $scope in spec/cells.tcl"}
+    set names [dict get $cells scopes $scope]
+    ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
+    set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
+    ::epcorner::say "epcorner run: wrote [dict get $result library]"
+    if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
+    if {$publish} {Publish $build $scope $criteria}
+    return $result
+}
+
+# Copy a scope's library into the repository and sign it off there
+proc ::epcorner::cli::Publish {build scope criteria} {
+    set top $::epcorner::top
+    set corner [dict get $criteria corner]
+    set target [file join $top liberty $scope]
+    file mkdir $target
+    file copy -force [file join $build liberty $scope $corner.lib] [file join $target $corner.lib]
+    ::epcorner::say "epcorner run: published [file join liberty $scope $corner.lib]"
+    set configuration [expr {$scope eq "ci" ? "signoff/epcorner.toml" : "signoff/epcorner_$scope.toml"}]
+    set name [file rootname [file tail $configuration]]
+    ::epcorner::say "epcorner run: signoff run $configuration"
+    set status [catch {exec -ignorestderr sh -c "cd [list $top] && signoff run $configuration 2>&1"} output]
+    ::epcorner::spit [file join $target signoff.txt] "$ signoff run $configuration\n$output\n"
+    set report [file join $top build signoff $name report.json]
+    if {![file exists $report]} {::epcorner::fail "signoff wrote no report: $report"}
+    file copy -force $report [file join $target report.json]
+    ::epcorner::say [lindex [split [string trim $output] \n] end]
+}
+
+# Write the nominal deck of one cell without running it
+proc ::epcorner::cli::deck {arguments} {
+    lassign [Options $arguments {build build spec spec}] options rest
+    SpecFolder [dict get $options spec]
+    lassign [Load] criteria cells
+    set cell [lindex $rest 0]
+    if {![dict exists $cells cells $cell]} {::epcorner::fail "no cell $cell in spec/cells.tcl"}
+    set plan [::epcorner::stages::plan [dict get $options build] $cell $cells $criteria 0]
+    set folder [file join [dict get $options build] runs $cell.tt]
+    set path [::epcorner::deck::write $folder $cell tt [dict values [dict get $plan measurements]] $criteria]
+    ::epcorner::say "epcorner deck: wrote $path"
+}
+
+# Dispatch one command line
+proc ::epcorner::cli::main {arguments} {
+    variable usage
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        run {run $arguments}
+        deck {deck $arguments}
+        check-constraints {::epcorner::checks::constraints_command $arguments}
+        step-study {::epcorner::checks::step_study_command $arguments}
+        pending {::epcorner::checks::pending_command $arguments}
+        grid-study {
+            lassign [Options $arguments {scope ci workers 0 build build}] options
+            ::epcorner::checks::grid_study [dict get $options build] [dict get $options scope] [dict get $options workers]
+        }
+        paths {::epcorner::paths::command $arguments}
+        cost-study {
+            lassign [Options $arguments {build build}] options
+            ::epcorner::report::cost_study [dict get $options build]
+        }
+        report {
+            lassign [Options $arguments {scope ci build build minutes {} cores 0}] options
+            dict with options {}
+            if {$cores < 1} {set cores [::epcorner::pool::cores]}
+            ::epcorner::report::cost $build $scope $minutes $cores
+        }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
+}

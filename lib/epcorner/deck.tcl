@@ -1,0 +1,224 @@
+# Decks and control scripts from the templates
+
+namespace eval ::epcorner::deck {
+    variable memory_every 25
+}
+
+# Read one template
+proc ::epcorner::deck::template {name} {
+    return [::epcorner::slurp [file join $::epcorner::top templates $name]]
+}
+
+# Fill a template's @KEY@ fields; an unfilled field is an error
+proc ::epcorner::deck::fill {name fields} {
+    set map {}
+    dict for {key value} $fields {lappend map "@$key@" $value}
+    set text [string map $map [template $name]]
+    if {[regexp {@[A-Z_]+@} [string map {@EPC {}} $text] field]} {
+        ::epcorner::fail "template $name: field $field is not filled"
+    }
+    return $text
+}
+
+# Print a number for a deck with full precision
+# A negative number is put in parentheses, because nutmeg reads "2 -3" in a list as 2 - 3.
+proc ::epcorner::deck::N {value} {
+    set text [format %.12g $value]
+    return [expr {$value < 0 ? "($text)" : $text}]
+}
+
+# Return the PWL vector of a branch at sv = 0 and its sv coefficients
+proc ::epcorner::deck::Vectors {points} {
+    set base {}
+    set mask {}
+    foreach point $points {
+        lassign $point time time_coefficient value value_coefficient
+        lappend base [N $time] [N $value]
+        lappend mask [N $time_coefficient] [N $value_coefficient]
+    }
+    return [list $base $mask]
+}
+
+# Return true when a source moves with sv
+proc ::epcorner::deck::Moves {source} {
+    foreach branch $source {
+        lassign [Vectors [lindex $branch 1]] base mask
+        foreach value $mask {if {$value != 0} {return 1}}
+    }
+    return 0
+}
+
+# Write the control lines that set fixed waveforms and loads
+proc ::epcorner::deck::Static {measurement {skip_moving 0}} {
+    set lines {}
+    dict for {pin source} [dict get $measurement sources] {
+        if {$skip_moving && [Moves $source]} continue
+        if {[llength $source] != 1} {::epcorner::fail "[dict get $measurement id]: pin $pin has branches but does not move"}
+        lassign [Vectors [lindex $source 0 1]] base
+        lappend lines "compose w_$pin values $base" "alter @v$pin\[pwl\] = w_$pin"
+    }
+    dict for {pin load} [dict get $measurement loads] {
+        lappend lines "alter @c$pin\[capacitance\] = [N [expr {$load * 1e-12}]]"
+    }
+    return [join $lines \n]
+}
+
+# Write the vectors and the per-iteration lines of the moving sources
+proc ::epcorner::deck::Moving {measurement} {
+    set vectors {}
+    set move {}
+    dict for {pin source} [dict get $measurement sources] {
+        if {![Moves $source]} continue
+        set index 0
+        set branches {}
+        foreach branch $source {
+            incr index
+            lassign $branch condition points
+            lassign [Vectors $points] base mask
+            lappend vectors "compose b_${pin}_$index values $base" "compose m_${pin}_$index values $mask"
+            lappend branches [list $condition "  let w_$pin = b_${pin}_$index + sv * m_${pin}_$index"]
+        }
+        if {[llength $branches] == 1} {
+            lappend move [lindex $branches 0 1]
+        } else {
+            foreach branch $branches {
+                lassign $branch condition line
+                lassign $condition sense threshold
+                set operator [dict get {ge >= lt <} $sense]
+                lappend move "  if sv $operator [N $threshold]" "  $line" "  end"
+            }
+        }
+        lappend move "  alter @v$pin\[pwl\] = w_$pin"
+    }
+    return [list [join $vectors \n] [join $move \n]]
+}
+
+# Render one delay transient
+proc ::epcorner::deck::Delay {measurement criteria} {
+    set vdd [dict get $criteria vdd]
+    set events {}
+    foreach event [dict get $measurement events] {
+        set rise [expr {[dict get $event direction] eq "rise"}]
+        lappend events [fill event.ctl [dict create \
+            NAME [dict get $event name] OUTPUT [dict get $event output] ID [dict get $measurement id] \
+            MIDDLE [N [expr {$vdd / 2}]] EDGE [dict get $event direction] \
+            FIRST [N [expr {$vdd * ($rise ? 0.2 : 0.8)}]] SECOND [N [expr {$vdd * ($rise ? 0.8 : 0.2)}]] \
+            FROM [N [dict get $event from]] CHECK [N [dict get $event check]] \
+            TRIGGER [N [dict get $event trigger]]]]
+    }
+    return [fill delay.ctl [dict create ID [dict get $measurement id] STATIC [Static $measurement] \
+        STEP [N [dict get $criteria max_step]] TSTOP [N [dict get $measurement tstop]] \
+        EVENTS [join $events \n]]]
+}
+
+# Render one capacitance transient
+proc ::epcorner::deck::Capacitance {measurement criteria} {
+    lassign [dict get $measurement windows] rise_from rise_to fall_from fall_to
+    return [fill capacitance.ctl [dict create ID [dict get $measurement id] \
+        STATIC [Static $measurement] PIN [dict get $measurement pin] \
+        STEP [N [dict get $criteria max_step]] TSTOP [N [dict get $measurement tstop]] \
+        RISE_FROM [N $rise_from] RISE_TO [N $rise_to] FALL_FROM [N $fall_from] FALL_TO [N $fall_to]]]
+}
+
+# Render the evaluation of one separation: move the edges, simulate and measure
+proc ::epcorner::deck::Evaluation {measurement criteria} {
+    set vdd [dict get $criteria vdd]
+    set band [expr {[dict get $criteria keep_band] * $vdd}]
+    set output [dict get $measurement output]
+    lassign [Moving $measurement] vectors move
+    set rise [expr {[dict get $measurement direction] eq "rise"}]
+    if {[dict get $measurement rule] eq "S"} {
+        set measure [fill rule_s.ctl [dict create OUTPUT $output MIDDLE [N [expr {$vdd / 2}]] \
+            EDGE [dict get $measurement direction] \
+            SWITCHED [expr {$rise ? "> [N [expr {$vdd - $band}]]" : "< [N $band]"}]]]
+        set judge [fill judge_s.ctl [dict create LIMIT [N [expr {1 + [dict get $criteria pushout]}]]]]
+        set first 0
+    } else {
+        set low [expr {[dict get $measurement keep] eq "low"}]
+        set measure [fill rule_k.ctl [dict create OUTPUT $output EXTREME [expr {$low ? "max" : "min"}] \
+            DEVIATION [expr {$low ? "pk - [N $band]" : "[N [expr {$vdd - $band}]] - pk"}]]]
+        set judge [template judge_k.ctl]
+        set first 1
+    }
+    lassign [dict get $measurement trigger] trigger_base trigger_coefficient
+    lassign [dict get $measurement end] end_base end_coefficient end_least
+    set evaluation [fill eval.ctl [dict create MOVE $move MEASURE $measure STEP [N [dict get $criteria max_step]] \
+        END_BASE [N $end_base] END_COEFFICIENT [N $end_coefficient] END_LEAST [N $end_least] \
+        TRIGGER_BASE [N $trigger_base] TRIGGER_COEFFICIENT [N $trigger_coefficient] \
+        TRIGGER_HALF_RAMP [N [expr {[dict get $measurement trigger_ramp] / 2}]]]]
+    return [list $vectors $evaluation $judge $first]
+}
+
+# Render one constraint search
+proc ::epcorner::deck::Search {measurement criteria arc_index} {
+    lassign [Evaluation $measurement $criteria] vectors evaluation judge first
+    return [fill search.ctl [dict create ID [dict get $measurement id] ARC $arc_index \
+        STATIC [Static $measurement 1] VECTORS $vectors EVAL $evaluation JUDGE $judge \
+        FIRST_PHASE $first REFERENCE [N [dict get $measurement reference]] \
+        GUESS [N [dict get $measurement guess]] SCAN_LOW [N [dict get $measurement scan_low]] \
+        SCAN_HIGH [N [dict get $measurement scan_high]] SCAN_STEP [N [dict get $criteria scan_step]] \
+        SCAN_STEPS [dict get $criteria scan_steps] RESOLUTION [N [dict get $criteria resolution]] \
+        ITERATIONS [dict get $criteria iterations]]]
+}
+
+# Render one probe: a single separation, printing the raw measure
+proc ::epcorner::deck::Probe {measurement criteria} {
+    lassign [Evaluation $measurement $criteria] vectors evaluation
+    return [fill probe.ctl [dict create ID [dict get $measurement id] STATIC [Static $measurement 1] \
+        VECTORS $vectors EVAL $evaluation SV [N [dict get $measurement separation]]]]
+}
+
+# Write one session deck with its run folder
+# The folder gets the kit's .spiceinit and the cell's subcircuit beside the deck.
+proc ::epcorner::deck::write {folder cell job measurements criteria} {
+    variable memory_every
+    file mkdir $folder
+    file copy -force [::epcorner::kit::path spiceinit] [file join $folder .spiceinit]
+    set subckt [::epcorner::kit::subckt $cell]
+    ::epcorner::spit [file join $folder cell.sp] "* $cell from the kit netlist\n[dict get $subckt text]"
+
+    # Sources and loads named after the cell's ports
+    set ports [dict get $subckt ports]
+    set sources {}
+    set loads {}
+    set save {}
+    set first [lindex $measurements 0]
+    foreach port $ports {
+        if {$port in {VDD VSS}} continue
+        if {[dict exists $first sources $port]} {
+            lappend sources "v$port $port 0 pwl(0 0 1e-9 0)"
+            lappend save "i(v$port)"
+        } else {
+            lappend loads "c$port $port 0 1e-15"
+            lappend save "v($port)"
+        }
+    }
+
+    # Control body, one block a measurement
+    set body {}
+    set arcs {}
+    set count 0
+    foreach measurement $measurements {
+        switch -- [dict get $measurement kind] {
+            delay {lappend body [Delay $measurement $criteria]}
+            capacitance {lappend body [Capacitance $measurement $criteria]}
+            probe {lappend body [Probe $measurement $criteria]}
+            search {
+                set key [dict get $measurement arc_key]
+                if {![dict exists $arcs $key]} {dict set arcs $key [dict size $arcs]}
+                lappend body [Search $measurement $criteria [dict get $arcs $key]]
+            }
+            default {::epcorner::fail "unknown measurement kind [dict get $measurement kind]"}
+        }
+        if {[incr count] % $memory_every == 0} {lappend body "echo @EPC mem\nrusage space"}
+    }
+    set session {}
+    foreach index [dict values $arcs] {lappend session "let gok_$index = 0" "let g_$index = 0"}
+
+    set deck [fill deck.sp [dict create CELL $cell JOB $job SECTION [dict get $criteria process_section] \
+        TEMP [dict get $criteria temperature] RELTOL [dict get $criteria reltol] TRTOL [dict get $criteria trtol] \
+        VDD [dict get $criteria vdd] SOURCES [join $sources \n] PORTS $ports LOADS [join $loads \n] \
+        SAVE [join $save] SESSION [join $session \n] BODY [join $body \n]]]
+    ::epcorner::spit [file join $folder deck.sp] $deck
+    return [file join $folder deck.sp]
+}

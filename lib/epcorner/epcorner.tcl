@@ -1,0 +1,15 @@
+# epcorner package loader
+package require Tcl 8.6
+package provide epcorner 0.1
+
+namespace eval ::epcorner {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable top [file dirname [file dirname $libdir]]
+}
+
+# Load the stage files in data-flow order
+foreach part {util libparse kit spec plan deck results pool interp tables liberty report checks paths stages cli} {
+    set path [file join $::epcorner::libdir $part.tcl]
+    if {[file exists $path]} {source $path}
+}
+unset part path

@@ -1,0 +1,259 @@
+# Liberty writer and reader
+
+namespace eval ::epcorner::liberty {
+    variable time_format %.5f
+    variable cap_format %.6f
+    # Header attributes the project writes itself
+    variable own_attributes {comment date revision default_operating_conditions}
+}
+
+# Return the library name of a corner
+proc ::epcorner::liberty::name {corner criteria} {
+    set volts [string map {. p} [format %.2f [dict get $criteria vdd]]]
+    return "epcorner_sg13g2_${corner}_${volts}V_[dict get $criteria temperature]C"
+}
+
+# Quote a Liberty string
+proc ::epcorner::liberty::Q {text} {
+    return "\"$text\""
+}
+
+# Format a list of numbers as a Liberty string
+proc ::epcorner::liberty::List {values format} {
+    set words {}
+    foreach value $values {lappend words [format $format $value]}
+    return [Q [join $words {, }]]
+}
+
+# Write the header: attributes, units and templates read from the kit
+proc ::epcorner::liberty::Header {library corner criteria grids comment} {
+    variable own_attributes
+    set header [::epcorner::kit::header]
+    set out {}
+    lappend out "library ($library) \{"
+    lappend out "  comment : [Q $comment];"
+
+    # Check the kit header's operating point against the corner
+    set voltage [::epcorner::libparse::attr $header nom_voltage]
+    set temperature [::epcorner::libparse::attr $header nom_temperature]
+    if {$voltage != [dict get $criteria vdd] || $temperature != [dict get $criteria temperature]} {
+        ::epcorner::fail "kit header is at $voltage V and $temperature C, the corner at [dict get $criteria vdd] V and [dict get $criteria temperature] C"
+    }
+
+    # Copy units, thresholds, slew derate and defaults in the kit's order
+    foreach {key value} [dict get $header attrs] {
+        if {$key in $own_attributes} continue
+        if {$key eq "capacitive_load_unit"} {
+            lappend out "  $key ([join $value ,]);"
+        } elseif {$key in [dict get $header quoted]} {
+            lappend out "  $key : [Q $value];"
+        } else {
+            lappend out "  $key : $value;"
+        }
+    }
+    lappend out "  voltage_map (VDD, [dict get $criteria vdd]);"
+    lappend out "  voltage_map (VSS, 0);"
+    lappend out "  operating_conditions ($library) \{"
+    foreach key {process temperature voltage} {
+        set value [::epcorner::libparse::attr [lindex [::epcorner::libparse::subgroups $header operating_conditions] 0] $key]
+        lappend out "    $key : $value;"
+    }
+    lappend out "  \}"
+    lappend out "  default_operating_conditions : $library;"
+
+    # Wire loads as the kit states them
+    foreach group [dict get $header groups] {
+        if {[dict get $group type] ni {wire_load wire_load_selection}} continue
+        lappend out "  [dict get $group type] ([Q [dict get $group name]]) \{"
+        foreach {key value} [dict get $group attrs] {
+            if {$key in {fanout_length wire_load_from_area}} {
+                lappend out "    $key ([join $value {, }]);"
+            } else {
+                lappend out "    $key : $value;"
+            }
+        }
+        lappend out "  \}"
+    }
+
+    # Templates: the kit's delay variables on the extended load axis, and constraint
+    # templates on the extended slew axes
+    set delay [lindex [::epcorner::libparse::subgroups $header lu_table_template TIMING_DELAY_7x7ds1] 0]
+    lappend out "  lu_table_template ([DelayTemplate $grids]) \{"
+    lappend out "    variable_1 : [::epcorner::libparse::attr $delay variable_1];"
+    lappend out "    variable_2 : [::epcorner::libparse::attr $delay variable_2];"
+    lappend out "    index_1 ([List [dict get $grids slews] %g]);"
+    lappend out "    index_2 ([List [dict get $grids loads] %g]);"
+    lappend out "  \}"
+    lappend out "  lu_table_template ([ConstraintTemplate $grids]) \{"
+    lappend out "    variable_1 : constrained_pin_transition;"
+    lappend out "    variable_2 : related_pin_transition;"
+    lappend out "    index_1 ([List [dict get $grids constraint] %g]);"
+    lappend out "    index_2 ([List [dict get $grids constraint] %g]);"
+    lappend out "  \}"
+    lappend out "  lu_table_template ([PulseTemplate $grids]) \{"
+    lappend out "    variable_1 : constrained_pin_transition;"
+    lappend out "    index_1 ([List [dict get $grids pulse] %g]);"
+    lappend out "  \}"
+    return $out
+}
+
+proc ::epcorner::liberty::DelayTemplate {grids} {
+    return "TIMING_DELAY_[llength [dict get $grids slews]]x[llength [dict get $grids loads]]"
+}
+
+proc ::epcorner::liberty::ConstraintTemplate {grids} {
+    set size [llength [dict get $grids constraint]]
+    return "CONSTRAINT_${size}x$size"
+}
+
+proc ::epcorner::liberty::PulseTemplate {grids} {
+    return "mpw_CONSTRAINT_[llength [dict get $grids pulse]]"
+}
+
+# Write one table group
+proc ::epcorner::liberty::Table {name template index1 index2 rows indent} {
+    variable time_format
+    set out {}
+    lappend out "$indent$name ($template) \{"
+    lappend out "$indent  index_1 ([List $index1 %g]);"
+    if {[llength $index2]} {lappend out "$indent  index_2 ([List $index2 %g]);"}
+    set lines {}
+    foreach row $rows {lappend lines [List $row $time_format]}
+    lappend out "$indent  values ( \\"
+    lappend out "$indent    [join $lines ", \\\n$indent    "] \\"
+    lappend out "$indent  );"
+    lappend out "$indent\}"
+    return $out
+}
+
+# Write one cell; tables that failed are left out
+proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
+    variable cap_format
+    set lef [::epcorner::kit::lef $cell]
+    set out {}
+    lappend out "  cell ($cell) \{"
+    lappend out "    area : [format %.4f [dict get $lef area]];"
+    lappend out "    pg_pin (VDD) \{"
+    lappend out "      pg_type : primary_power;"
+    lappend out "      voltage_name : VDD;"
+    lappend out "    \}"
+    lappend out "    pg_pin (VSS) \{"
+    lappend out "      pg_type : primary_ground;"
+    lappend out "      voltage_name : VSS;"
+    lappend out "    \}"
+    lappend out "    ff ([join [dict get $spec ff] ,]) \{"
+    lappend out "      clocked_on : [Q [dict get $spec clock]];"
+    lappend out "      next_state : [Q [dict get $spec next_state]];"
+    lappend out "      clear : [Q [dict get $spec clear_function]];"
+    lappend out "    \}"
+
+    # Group the written tables by pin and timing group
+    set groups {}
+    dict for {key info} [dict get $plan tables] {
+        if {[dict get $tables $key status] ne "ok"} continue
+        set arc [dict get $info arc]
+        set group [list [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+        dict lappend groups $group $key
+    }
+
+    set max_slew [lindex [dict get $grids slews] end]
+    set max_load [lindex [dict get $grids loads] end]
+    set pins [dict get $lef pins]
+    foreach pin [dict get [::epcorner::kit::subckt $cell] ports] {
+        if {$pin in {VDD VSS}} continue
+        set direction [dict get $pins $pin direction]
+        lappend out "    pin ($pin) \{"
+        lappend out "      direction : $direction;"
+        lappend out "      related_power_pin : VDD;"
+        lappend out "      related_ground_pin : VSS;"
+        if {$direction eq "input"} {
+            if {$pin eq [dict get $spec clock]} {lappend out "      clock : true;"}
+            if {$pin eq [dict get $spec data]} {lappend out "      nextstate_type : data;"}
+            set cap [dict get $capacitances $pin]
+            if {[dict get $cap status] eq "ok"} {
+                set rise [dict get $cap rise]
+                set fall [dict get $cap fall]
+                lappend out "      capacitance : [format $cap_format [expr {($rise + $fall) / 2}]];"
+                lappend out "      rise_capacitance : [format $cap_format $rise];"
+                lappend out "      fall_capacitance : [format $cap_format $fall];"
+            }
+            lappend out "      max_transition : $max_slew;"
+        } else {
+            lappend out "      function : [Q [dict get [dict get $spec outputs] $pin]];"
+            lappend out "      max_capacitance : $max_load;"
+            lappend out "      max_transition : $max_slew;"
+        }
+        dict for {group keys} $groups {
+            lassign $group arc_pin related type
+            if {$arc_pin ne $pin} continue
+            set arc [dict get $plan tables [lindex $keys 0] arc]
+            lappend out "      timing () \{"
+            lappend out "        related_pin : [Q $related];"
+            lappend out "        timing_type : $type;"
+            if {[dict exists $arc sense]} {lappend out "        timing_sense : [dict get $arc sense];"}
+            foreach key $keys {
+                set info [dict get $plan tables $key]
+                set table [dict get $info table]
+                if {$type in {rising_edge clear preset}} {
+                    set template [DelayTemplate $grids]
+                } elseif {$type eq "min_pulse_width"} {
+                    set template [PulseTemplate $grids]
+                } else {
+                    set template [ConstraintTemplate $grids]
+                }
+                lappend out {*}[Table $table $template [dict get $info index1] [dict get $info index2] \
+                    [dict get $tables $key rows] "        "]
+            }
+            lappend out "      \}"
+        }
+        lappend out "    \}"
+    }
+    lappend out "  \}"
+    return $out
+}
+
+# Write a library file from the cells that were built
+# cells is a list of {cell spec plan tables capacitances}.
+proc ::epcorner::liberty::write {path corner criteria grids cells comment} {
+    set library [name $corner $criteria]
+    set out [Header $library $corner $criteria $grids $comment]
+    foreach item $cells {
+        lassign $item cell spec plan tables capacitances
+        lappend out {*}[Cell $cell $spec $plan $tables $capacitances $grids]
+    }
+    lappend out "\}"
+    ::epcorner::spit $path "[join $out \n]\n"
+    return $path
+}
+
+# Read a written library back: cell -> table key -> {index1 index2 rows}
+proc ::epcorner::liberty::read {path} {
+    set top [::epcorner::libparse::parse [::epcorner::slurp $path]]
+    set result {}
+    foreach cell [::epcorner::libparse::subgroups $top cell] {
+        set tables {}
+        foreach pin [::epcorner::libparse::subgroups $cell pin] {
+            foreach timing [::epcorner::libparse::subgroups $pin timing] {
+                set related [::epcorner::libparse::attr $timing related_pin]
+                set type [::epcorner::libparse::attr $timing timing_type]
+                foreach group [dict get $timing groups] {
+                    set index1 [::epcorner::libparse::numbers [::epcorner::libparse::attr $group index_1]]
+                    set index2 [::epcorner::libparse::numbers [::epcorner::libparse::attr $group index_2]]
+                    set flat [::epcorner::libparse::numbers [::epcorner::libparse::attr $group values]]
+                    set width [expr {max(1, [llength $index2])}]
+                    if {[llength $flat] != [llength $index1] * $width} {
+                        ::epcorner::fail "$path: [dict get $cell name] [dict get $pin name] $type [dict get $group type] has [llength $flat] values for a [llength $index1] by $width table"
+                    }
+                    set rows {}
+                    for {set i 0} {$i < [llength $index1]} {incr i} {
+                        lappend rows [lrange $flat [expr {$i * $width}] [expr {($i + 1) * $width - 1}]]
+                    }
+                    set key "[dict get $pin name]|$related|$type|[dict get $group type]"
+                    dict set tables $key [dict create index1 $index1 index2 $index2 rows $rows]
+                }
+            }
+        }
+        dict set result [dict get $cell name] $tables
+    }
+    return $result
+}

@@ -1,0 +1,77 @@
+# Job list and the local worker pool
+
+namespace eval ::epcorner::pool {
+    variable running 0
+    variable finished {}
+}
+
+# Return the default worker count: one a core
+proc ::epcorner::pool::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Write the job list: one self-contained line a session
+proc ::epcorner::pool::write_list {path jobs} {
+    set lines {}
+    foreach job $jobs {
+        lappend lines "cd [dict get $job folder] && [dict get $job command]"
+    }
+    ::epcorner::spit $path "[join $lines \n]\n"
+}
+
+# Run jobs, each in its own folder, with at most workers at once
+# A job is {name folder command}; its output goes to run.log in its folder.
+# Returns name -> exit status.
+proc ::epcorner::pool::run {jobs {workers 0}} {
+    variable running
+    variable finished
+    if {$workers < 1} {set workers [cores]}
+    foreach {key value} [::epcorner::kit::ngspice_env] {set ::env($key) $value}
+    set queue $jobs
+    set finished {}
+    set running 0
+    set total [llength $jobs]
+    set started [clock milliseconds]
+    while {[llength $queue] || $running} {
+        while {$running < $workers && [llength $queue]} {
+            set queue [lassign $queue job]
+            Launch $job
+        }
+        vwait ::epcorner::pool::running
+        set done [dict size $finished]
+        set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
+        ::epcorner::say [format "  jobs: %d done, %d left (%.0f s)" $done [expr {$total - $done}] $elapsed]
+    }
+    return $finished
+}
+
+# Start one job in the background
+proc ::epcorner::pool::Launch {job} {
+    variable running
+    set folder [dict get $job folder]
+    set script "cd [list $folder] && [dict get $job command] > run.log 2>&1"
+    set channel [open [list |sh -c $script] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::epcorner::pool::Finish $channel [dict get $job name]]
+    incr running
+}
+
+# Record a finished job
+proc ::epcorner::pool::Finish {channel name} {
+    variable running
+    variable finished
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    dict set finished $name $status
+    ::epcorner::say "  finished $name (exit $status)"
+    incr running -1
+}

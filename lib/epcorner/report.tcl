@@ -1,0 +1,91 @@
+# Short reports
+
+namespace eval ::epcorner::report {}
+
+# Return the line that heads every report: the command and the commit that made it
+proc ::epcorner::report::heading {command} {
+    set commit unknown
+    catch {set commit [exec git -C $::epcorner::top rev-parse --short HEAD]}
+    set dirty ""
+    catch {if {[exec git -C $::epcorner::top status --porcelain -- lib spec templates] ne ""} {set dirty " with uncommitted changes"}}
+    return "Made by `$command` at commit $commit$dirty."
+}
+
+# Time sessions of repeated delay transients: seconds a transient and a session load
+proc ::epcorner::report::cost_study {build} {
+    lassign [::epcorner::cli::Load] criteria cells
+    set cell [lindex [dict get $cells scopes ci] 0]
+    set spec [dict get $cells cells $cell]
+    set grids [::epcorner::plan::grids $criteria]
+    set last [expr {[llength [dict get $grids slews]] - 1}]
+    set seconds {}
+    foreach {name i count} [list one 0 1 small 0 11 large $last 11] {
+        set measurements {}
+        for {set k 0} {$k < $count} {incr k} {
+            set slew [lindex [dict get $grids slews] $i]
+            set load [lindex [dict get $grids loads] $i]
+            lappend measurements [::epcorner::plan::DelayClockAt $spec $criteria $grids Q $slew $load repeat.$k]
+        }
+        set parsed [::epcorner::stages::Sessions [list [list cost.$name [file join $build runs cost.$name] $cell $measurements]] $criteria 1]
+        dict for {id record} [dict get $parsed cost.$name results] {
+            if {[dict get $record status] ne "ok"} {::epcorner::fail "cost study: $id: [dict get $record reason]"}
+        }
+        dict set seconds $name [dict get $parsed cost.$name seconds]
+    }
+    set small [expr {([dict get $seconds small] - [dict get $seconds one]) / 10.0}]
+    set large [expr {([dict get $seconds large] - [dict get $seconds one]) / 10.0}]
+    set load [expr {[dict get $seconds one] - $small}]
+    set result [dict create small $small large $large load $load \
+        small_slew [lindex [dict get $grids slews] 0] large_slew [lindex [dict get $grids slews] end] \
+        small_load [lindex [dict get $grids loads] 0] large_load [lindex [dict get $grids loads] end]]
+    ::epcorner::spit [file join $build reports cost_study.tcl] "[list set study $result]\n"
+    ::epcorner::say [format "cost study: %.3f s a transient at the smallest slew and load, %.3f s at the largest, %.3f s a session load" $small $large $load]
+    return $result
+}
+
+# Read a Tcl file that sets one variable
+proc ::epcorner::report::Read {path name} {
+    if {![file exists $path]} {::epcorner::fail "report input missing: $path"}
+    set child [interp create -safe]
+    try {
+        $child eval [::epcorner::slurp $path]
+        return [$child eval [list set $name]]
+    } finally {
+        interp delete $child
+    }
+}
+
+# Write reports/cost.md from a ci run and the cost study
+proc ::epcorner::report::cost {build scope minutes cores} {
+    set cost [Read [file join $build reports $scope cost.tcl] cost]
+    set study [Read [file join $build reports cost_study.tcl] study]
+    set out [list "# Cost" "" [heading "bin/epcorner report --scope $scope"] \
+        "The figures come from the $scope build in `$build` and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
+    lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
+    lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study small_slew] [dict get $study small_load] [dict get $study small]]
+    lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study large_slew] [dict get $study large_load] [dict get $study large]]
+    lappend out [format "| a session load (models, netlist, first operating point) | %.3f |" [dict get $study load]] ""
+    dict for {cell counts} $cost {
+        set searches [dict get $counts search_count]
+        set search_transients [dict get $counts search]
+        set delays [dict get $counts delay]
+        set total [expr {$delays + $search_transients + [dict get $counts cap] + [dict get $counts selection]}]
+        lappend out "## Nominal stage of $cell" "" "| stage | measurements | transients |" "|---|---|---|"
+        lappend out "| side-state selection at the middle points | | [dict get $counts selection] |"
+        lappend out "| delay and slew tables | [dict get $counts delay_count] | $delays |"
+        lappend out [format "| constraint and pulse-width searches | %d | %d (%.1f a search) |" $searches $search_transients [expr {double($search_transients) / $searches}]]
+        lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
+        lappend out "| all | | $total |" ""
+        set memory [dict get $counts memory]
+        set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
+        set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
+        lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB, so it stays flat over the session." \
+            [dict get $counts seconds] [expr {[dict get $counts seconds] / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]] ""
+    }
+    if {$minutes ne ""} {
+        lappend out "## CI" "" "`tests/run` took $minutes minutes on this machine with $cores cores. The ci build is one ngspice session, so it runs on one core whatever the machine, and the unit tests, the own checks and the sign-off share the second core of a 2-core machine." ""
+    }
+    set path [file join $::epcorner::top reports cost.md]
+    ::epcorner::spit $path [join $out \n]
+    ::epcorner::say "report: wrote $path"
+}

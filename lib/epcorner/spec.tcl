@@ -1,0 +1,154 @@
+# Spec files: reading and validation
+
+namespace eval ::epcorner::spec {
+    variable criteria_keys {
+        corner word process_section word vdd positive temperature number
+        max_step positive reltol positive trtol positive step_study_ps number step_limit_ps positive
+        pushout positive reference_separation positive keep_band positive
+        resolution positive iterations count scan_step positive scan_steps count
+        settle_base positive settle_ramp number settle_load number settled_band positive
+        capacitance_slew_index count capacitance_tail positive added_loads positives
+    }
+    variable arc_types {
+        rising_edge {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}
+        clear {sense 1 rule 0 tables {cell_fall fall_transition}}
+        preset {sense 1 rule 0 tables {cell_rise rise_transition}}
+        setup_rising {sense 0 rule 1 tables {rise_constraint fall_constraint}}
+        hold_rising {sense 0 rule 1 tables {rise_constraint fall_constraint}}
+        recovery_rising {sense 0 rule 1 tables {rise_constraint}}
+        removal_rising {sense 0 rule 1 tables {rise_constraint}}
+        min_pulse_width {sense 0 rule 1 tables {rise_constraint fall_constraint}}
+    }
+}
+
+# Evaluate a spec file in a safe interpreter with the given commands
+proc ::epcorner::spec::Evaluate {path commands} {
+    set text [::epcorner::slurp $path]
+    set child [interp create -safe]
+    try {
+        foreach {name target} $commands {
+            interp alias $child $name {} {*}$target
+        }
+        set before [$child eval {info vars}]
+        if {[catch {$child eval $text} message]} {
+            ::epcorner::fail "spec file $path does not read: $message"
+        }
+        set values {}
+        foreach name [$child eval {info vars}] {
+            if {$name in $before || [$child eval [list array exists $name]]} continue
+            dict set values $name [$child eval [list set $name]]
+        }
+        return $values
+    } finally {
+        interp delete $child
+    }
+}
+
+# Check one value against its kind
+proc ::epcorner::spec::Check {path key kind value} {
+    switch -- $kind {
+        word {set ok [regexp {^[A-Za-z0-9_.]+$} $value]}
+        number {set ok [::epcorner::is_number $value]}
+        positive {set ok [expr {[::epcorner::is_number $value] && $value > 0}]}
+        count {set ok [expr {[string is integer -strict $value] && $value >= 0}]}
+        positives {
+            set ok [string is list $value]
+            if {$ok} {
+                foreach item $value {
+                    if {![::epcorner::is_number $item] || $item <= 0} {set ok 0}
+                }
+            }
+        }
+    }
+    if {!$ok} {::epcorner::fail "spec file $path: $key = '$value' is not a valid $kind"}
+}
+
+# Read and check the characterisation criteria
+proc ::epcorner::spec::criteria {path} {
+    variable criteria_keys
+    set values [Evaluate $path {}]
+    set result {}
+    foreach {key kind} $criteria_keys {
+        if {![dict exists $values $key]} {::epcorner::fail "spec file $path: $key is missing"}
+        Check $path $key $kind [dict get $values $key]
+        dict set result $key [dict get $values $key]
+    }
+    foreach key [dict keys $values] {
+        if {![dict exists $result $key]} {::epcorner::fail "spec file $path: unknown setting $key"}
+    }
+    if {[dict get $result pushout] >= 1 || [dict get $result keep_band] >= 0.5} {
+        ::epcorner::fail "spec file $path: pushout and keep_band must be shares of the reference and supply"
+    }
+    return $result
+}
+
+# Read and check the cell file
+proc ::epcorner::spec::cells {path} {
+    variable Cells {}
+    variable Scopes {}
+    variable Requested {}
+    Evaluate $path {
+        cell ::epcorner::spec::Cell
+        scope ::epcorner::spec::Scope
+        requested ::epcorner::spec::Requested
+    }
+    if {![llength $Requested]} {::epcorner::fail "spec file $path: no requested cells"}
+    dict for {cell body} $Cells {
+        CheckCell $path $cell $body
+    }
+    dict for {scope names} $Scopes {
+        foreach name $names {
+            if {![dict exists $Cells $name]} {
+                ::epcorner::fail "spec file $path: scope $scope names $name, which has no cell entry"
+            }
+        }
+    }
+    return [dict create cells $Cells scopes $Scopes requested $Requested]
+}
+
+proc ::epcorner::spec::Cell {name body} {
+    variable Cells
+    if {[catch {dict size $body}]} {return -code error "cell $name: body is not a list of keys and values"}
+    dict set Cells $name $body
+}
+
+proc ::epcorner::spec::Scope {name cells} {
+    variable Scopes
+    dict set Scopes $name $cells
+}
+
+proc ::epcorner::spec::Requested {names} {
+    variable Requested
+    set Requested $names
+}
+
+# Check one cell entry
+proc ::epcorner::spec::CheckCell {path cell body} {
+    variable arc_types
+    foreach key {kind clock data clear ff next_state clear_function outputs arcs} {
+        if {![dict exists $body $key]} {::epcorner::fail "spec file $path: cell $cell has no $key"}
+    }
+    if {[dict get $body kind] ne "flop"} {
+        ::epcorner::fail "spec file $path: cell $cell has kind [dict get $body kind], which is not built yet"
+    }
+    foreach arc [dict get $body arcs] {
+        if {[catch {dict size $arc}]} {::epcorner::fail "spec file $path: cell $cell has a garbled arc: $arc"}
+        foreach key {pin related type tables} {
+            if {![dict exists $arc $key]} {::epcorner::fail "spec file $path: cell $cell has an arc without $key: $arc"}
+        }
+        set type [dict get $arc type]
+        if {![dict exists $arc_types $type]} {::epcorner::fail "spec file $path: cell $cell: unknown timing_type $type"}
+        set known [dict get $arc_types $type]
+        foreach table [dict get $arc tables] {
+            if {$table ni [dict get $known tables]} {
+                ::epcorner::fail "spec file $path: cell $cell: $type has no table $table"
+            }
+        }
+        if {[dict get $known sense] && ![dict exists $arc sense]} {
+            ::epcorner::fail "spec file $path: cell $cell: $type arc of [dict get $arc pin] has no timing_sense"
+        }
+        if {[dict get $known rule] && (![dict exists $arc rule] || [dict get $arc rule] ni {S K})} {
+            ::epcorner::fail "spec file $path: cell $cell: constraint [dict get $arc pin] $type has no rule S or K"
+        }
+    }
+}

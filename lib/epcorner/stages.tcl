@@ -1,0 +1,149 @@
+# Stages of a run: plan, decks, runs, tables and write
+
+namespace eval ::epcorner::stages {}
+
+# Run sessions through the pool and parse each log
+# sessions is a list of {name folder cell measurements}; returns name -> parsed log.
+proc ::epcorner::stages::Sessions {sessions criteria workers} {
+    set jobs {}
+    foreach session $sessions {
+        lassign $session name folder cell measurements
+        ::epcorner::deck::write $folder $cell $name $measurements $criteria
+
+        # Unbuffer ngspice so that its warnings stay beside the measurement they belong to
+        lappend jobs [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
+    }
+    set started [clock milliseconds]
+    set status [::epcorner::pool::run $jobs $workers]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set parsed {}
+    foreach session $sessions {
+        lassign $session name folder cell measurements
+        set ids {}
+        foreach measurement $measurements {lappend ids [dict get $measurement id]}
+        set log [file join $folder run.log]
+        set text [expr {[file exists $log] ? [::epcorner::slurp $log] : ""}]
+        set result [::epcorner::results::parse $text $ids]
+        if {[dict get $status $name] != 0} {
+            # A crashed session keeps the results it printed; the rest fail as missing
+            ::epcorner::say "  session $name exited with [dict get $status $name]"
+        }
+        dict set result seconds $seconds
+        dict set parsed $name $result
+    }
+    return $parsed
+}
+
+# Plan one cell: choose side states by simulation and build its measurement list
+proc ::epcorner::stages::plan {build cell cells criteria workers {scope full}} {
+    set spec [dict get $cells cells $cell]
+    set grids [::epcorner::plan::grids $criteria]
+    set selection [::epcorner::plan::selection $spec $criteria $grids]
+    set measurements [dict values [dict get $selection measurements]]
+    set chosen {}
+    set choice_records {}
+    set selection_transients 0
+    if {[llength $measurements]} {
+        ::epcorner::say "plan $cell: [llength $measurements] side-state measurements at the middle points"
+        set folder [file join $build runs $scope $cell.select]
+        set parsed [Sessions [list [list $cell.select $folder $cell $measurements]] $criteria $workers]
+        set results [dict get $parsed $cell.select results]
+        set selection_transients [::epcorner::tables::transients $results]
+        set choice_records [::epcorner::tables::choose [dict get $selection choices] $results \
+            [dict get $selection measurements] $criteria]
+        dict for {key record} $choice_records {
+            if {[dict get $record state] ne ""} {
+                dict set chosen $key [dict get $record state]
+            }
+        }
+    }
+
+    # Tables whose selection failed are planned at the first state and marked failed
+    set failed {}
+    dict for {key record} $choice_records {
+        if {[dict get $record state] eq ""} {
+            set states [::epcorner::plan::states $spec [dict get [::epcorner::plan::tables $spec $grids] $key arc]]
+            dict set chosen $key [lindex $states 0]
+            dict set failed $key [dict get $record reason]
+        }
+    }
+    set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
+    dict for {key reason} $failed {dict set plan tables $key failed $reason}
+    dict set plan choices $choice_records
+    dict set plan selection_transients $selection_transients
+    set path [file join $build plan $scope $cell.tcl]
+    ::epcorner::spit $path "# Plan of $cell, written by epcorner\n[list set plan $plan]\n"
+    return $plan
+}
+
+# Build the nominal library of a scope
+proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
+    set corner [dict get $criteria corner]
+    set plans {}
+    foreach cell $names {
+        dict set plans $cell [plan $build $cell $cells $criteria $workers $scope]
+    }
+
+    # One session a cell, each looping over all of its measurements
+    set sessions {}
+    foreach cell $names {
+        set measurements [dict values [dict get $plans $cell measurements]]
+        ::epcorner::say "runs $cell: [llength $measurements] measurements in one session"
+        lappend sessions [list $cell.$corner [file join $build runs $scope $cell.$corner] $cell $measurements]
+    }
+    set parsed [Sessions $sessions $criteria $workers]
+
+    # Tables, capacitances and the left-out list
+    set items {}
+    set left_out {}
+    set cost {}
+    foreach cell $names {
+        set plan [dict get $plans $cell]
+        set log [dict get $parsed $cell.$corner]
+        set results [dict get $log results]
+        ::epcorner::spit [file join $build results $scope $cell.$corner.tcl] \
+            "# Results of $cell at $corner, parsed by epcorner\n[list set results $results]\n"
+        set tables [::epcorner::tables::assemble $plan $results $criteria]
+        set capacitances [::epcorner::tables::capacitances $plan $results $criteria]
+        dict for {key table} $tables {
+            if {[dict get $table status] ne "ok"} {
+                lappend left_out [list $cell $key [dict get $table reason]]
+            }
+        }
+        dict for {pin cap} $capacitances {
+            if {[dict get $cap status] ne "ok"} {
+                lappend left_out [list $cell "$pin|capacitance" [dict get $cap reason]]
+            }
+        }
+        lappend items [list $cell [dict get $cells cells $cell] $plan $tables $capacitances]
+        dict set cost $cell [Cost $plan $results $log]
+    }
+
+    # Library and its companion files
+    set library [file join $build liberty $scope $corner.lib]
+    set comment "epcorner $scope scope at $corner; every value from the project's own ngspice runs"
+    ::epcorner::liberty::write $library $corner $criteria [::epcorner::plan::grids $criteria] $items $comment
+    set lines {}
+    foreach row $left_out {
+        lassign $row cell key reason
+        lappend lines "$cell $key $reason"
+        ::epcorner::say "  left out: $cell $key: $reason"
+    }
+    ::epcorner::spit [file join $build reports $scope left_out.txt] [join $lines \n][expr {[llength $lines] ? "\n" : ""}]
+    ::epcorner::spit [file join $build reports $scope cost.tcl] "[list set cost $cost]\n"
+    return [dict create library $library left_out $left_out cost $cost]
+}
+
+# Count the cost of a cell's nominal stage
+proc ::epcorner::stages::Cost {plan results log} {
+    set counts {}
+    dict for {id record} $results {
+        set kind [lindex [split $id .] 0]
+        dict incr counts $kind [dict get $record transients]
+        dict incr counts ${kind}_count
+    }
+    dict set counts selection [dict get $plan selection_transients]
+    dict set counts seconds [dict get $log seconds]
+    dict set counts memory [dict get $log memory]
+    return $counts
+}

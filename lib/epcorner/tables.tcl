@@ -1,0 +1,126 @@
+# NLDM tables from measurement results
+
+namespace eval ::epcorner::tables {}
+
+# Pick the entry with the greatest value; ties keep the first listed
+# pairs is a list of {label value}. Returns {label value}.
+proc ::epcorner::tables::pick_worst {pairs} {
+    if {![llength $pairs]} {::epcorner::fail "nothing to pick from"}
+    set best {}
+    foreach pair $pairs {
+        lassign $pair label value
+        if {![::epcorner::is_number $value]} {::epcorner::fail "value of $label is not a number: '$value'"}
+        if {$best eq "" || $value > [lindex $best 1]} {set best [list $label $value]}
+    }
+    return $best
+}
+
+# Return one field of a measurement result, or an error naming the failure
+proc ::epcorner::tables::Field {results measurements id field criteria} {
+    if {![dict exists $results $id]} {::epcorner::fail "$id: no result"}
+    set record [dict get $results $id]
+    if {[dict get $record status] ne "ok"} {::epcorner::fail "$id: [dict get $record reason]"}
+    if {$field eq "value"} {return [lindex [dict get $record values value] 0]}
+
+    # Delay event: check that the output settled before taking the figure
+    lassign [split $field .] event kind
+    if {![dict exists $record values $event]} {::epcorner::fail "$id: no $event line"}
+    lassign [dict get $record values $event] delay slew level
+    if {$level eq ""} {::epcorner::fail "$id: $event has no settled level"}
+    set vdd [dict get $criteria vdd]
+    set band [expr {[dict get $criteria settled_band] * $vdd}]
+    foreach item [dict get $measurements $id events] {
+        if {[dict get $item name] ne $event} continue
+        set rail [expr {[dict get $item direction] eq "rise" ? $vdd : 0.0}]
+        if {abs($level - $rail) > $band} {
+            ::epcorner::fail "$id: output did not settle ($level V at the end of its window)"
+        }
+    }
+    if {$kind eq "slew" && $slew <= 0} {::epcorner::fail "$id: slew $slew is not positive"}
+    return [expr {$kind eq "delay" ? $delay : $slew}]
+}
+
+# Choose each table's side state from the selection results
+# Returns key -> {state S values {{state value} ...}} or {state {} reason R}.
+proc ::epcorner::tables::choose {choices results measurements criteria} {
+    set chosen {}
+    dict for {key options} $choices {
+        set pairs {}
+        set reason {}
+        foreach option $options {
+            lassign $option state id field
+            if {[catch {Field $results $measurements $id $field $criteria} value]} {
+                set reason "side state $state: $value"
+                break
+            }
+            lappend pairs [list $state $value]
+        }
+        if {$reason ne ""} {
+            dict set chosen $key [dict create state {} values $pairs reason $reason]
+        } else {
+            dict set chosen $key [dict create state [lindex [pick_worst $pairs] 0] values $pairs reason {}]
+        }
+    }
+    return $chosen
+}
+
+# Assemble every table of a plan; times in ns
+# Returns key -> {status ok rows {...}} or {status fail reason R}.
+proc ::epcorner::tables::assemble {plan results criteria} {
+    set measurements [dict get $plan measurements]
+    set tables {}
+    dict for {key info} [dict get $plan tables] {
+        if {[dict exists $info failed]} {
+            dict set tables $key [dict create status fail reason [dict get $info failed]]
+            continue
+        }
+        set size1 [llength [dict get $info index1]]
+        set size2 [expr {max(1, [llength [dict get $info index2]])}]
+        set rows {}
+        set reason {}
+        for {set i 0} {$i < $size1 && $reason eq ""} {incr i} {
+            set row {}
+            for {set j 0} {$j < $size2} {incr j} {
+                lassign [dict get $plan entries $key $i,$j] id field
+                if {[catch {Field $results $measurements $id $field $criteria} value]} {
+                    set reason "point ($i, $j): $value"
+                    break
+                }
+                lappend row [expr {$value * 1e9}]
+            }
+            lappend rows $row
+        }
+        if {$reason ne ""} {
+            dict set tables $key [dict create status fail reason $reason]
+        } else {
+            dict set tables $key [dict create status ok rows $rows]
+        }
+    }
+    return $tables
+}
+
+# Return the input capacitances in pF: pin -> {rise fall} or an error record
+proc ::epcorner::tables::capacitances {plan results criteria} {
+    set vdd [dict get $criteria vdd]
+    set result {}
+    dict for {id measurement} [dict get $plan measurements] {
+        if {[dict get $measurement kind] ne "capacitance"} continue
+        set pin [dict get $measurement pin]
+        set record [dict get $results $id]
+        if {[dict get $record status] ne "ok"} {
+            dict set result $pin [dict create status fail reason "$id: [dict get $record reason]"]
+            continue
+        }
+        lassign [dict get $record values charge] rise_charge fall_charge
+        dict set result $pin [dict create status ok \
+            rise [expr {abs($rise_charge) / $vdd * 1e12}] fall [expr {abs($fall_charge) / $vdd * 1e12}]]
+    }
+    return $result
+}
+
+# Count the transients of a result set
+proc ::epcorner::tables::transients {results} {
+    set total 0
+    dict for {id record} $results {incr total [dict get $record transients]}
+    return $total
+}

@@ -1,0 +1,47 @@
+# Small shared helpers
+
+namespace eval ::epcorner {
+    namespace export fail say
+}
+
+# Stop with a message that names epcorner
+proc ::epcorner::fail {message} {
+    return -code error -errorcode {EPCORNER} "epcorner: $message"
+}
+
+# Print a progress line
+proc ::epcorner::say {message} {
+    puts stdout $message
+    flush stdout
+}
+
+# Read a whole file
+proc ::epcorner::slurp {path} {
+    if {![file readable $path]} {
+        ::epcorner::fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a whole file, creating its folder
+proc ::epcorner::spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Format a number for tables and reports
+proc ::epcorner::num {value {digits 6}} {
+    return [format "%.${digits}g" $value]
+}
+
+# Test that a word is a finite number
+proc ::epcorner::is_number {value} {
+    if {![string is double -strict $value]} {return 0}
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {return 0}
+    return 1
+}

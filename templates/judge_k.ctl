@@ -1,0 +1,3 @@
+  if fv <= 0
+    let pass = 1
+  end

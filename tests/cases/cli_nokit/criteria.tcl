@@ -1,0 +1,44 @@
+# Characterisation criteria
+
+# Operating point of the nominal corner
+set corner tt
+set process_section mos_tt
+set vdd 1.2
+set temperature 25
+
+# Transient settings
+# A 50 ps step at the default trtol moved slews at the least load by up to 23 ps;
+# trtol=1 with reltol=1e-5 lets the truncation error control place the steps instead.
+# step_study_ps is the largest delay change against a step ten times smaller, from
+# the step study in reports/cost.md.
+set max_step 50e-12
+set reltol 1e-5
+set trtol 1
+set step_study_ps 0.0
+set step_limit_ps 0.5
+
+# Rule S: the output switches to its new level, delay at most this share over the reference
+set pushout 0.10
+# Reference separation of rule S, between 50 % points
+set reference_separation 5e-9
+# Rule K: the output stays within this share of the supply of its old level
+set keep_band 0.10
+
+# Constraint search
+set resolution 0.1e-12
+set iterations 24
+set scan_step 20e-12
+set scan_steps 10
+
+# Settling after an event: base + ramp share + load slope
+set settle_base 0.4e-9
+set settle_ramp 0.8
+set settle_load 12e-9
+# Largest allowed departure from the rail at the end of a settling window
+set settled_band 0.02
+
+set added_loads {0.0122}
+
+# Capacitance: grid slew index (0-based) and the tail integrated after the ramp
+set capacitance_slew_index 3
+set capacitance_tail 0.3e-9

@@ -1,0 +1,10 @@
+# Cell file with a constraint that names no rule
+requested {sg13g2_dfrbp_1}
+cell sg13g2_dfrbp_1 {
+    kind flop clock CLK data D clear RESET_B ff {IQ IQN} next_state D clear_function !RESET_B
+    outputs {Q IQ Q_N IQN}
+    arcs {
+        {pin D related CLK type setup_rising tables {rise_constraint}}
+    }
+}
+scope ci {sg13g2_dfrbp_1}

@@ -1,0 +1,92 @@
+# Own check tests: bounds and unseen points
+
+source [file join [file dirname [info script]] setup.tcl]
+
+proc verdict {library direct} {
+    return [lindex [::epcorner::checks::judge $library $direct] 0]
+}
+
+test judge-1 {5 % of a long constraint passes at the limit} -body {
+    verdict 0.105 0.100
+} -result 1
+
+test judge-2 {just past 5 % fails, both senses} -body {
+    list [verdict 0.10501 0.100] [verdict 0.09499 0.100]
+} -result {0 0}
+
+test judge-3 {3 ps of a short constraint passes at the limit} -body {
+    list [verdict 0.023 0.020] [verdict 0.017 0.020]
+} -result {1 1}
+
+test judge-4 {just past 3 ps fails, both senses} -body {
+    list [verdict 0.02301 0.020] [verdict 0.01699 0.020]
+} -result {0 0}
+
+test judge-5 {a negative hold uses its magnitude for the share} -body {
+    list [verdict -0.2100 -0.200] [verdict -0.21001 -0.200]
+} -result {1 0}
+
+test judge-6 {a figure that is not a number fails} -body {
+    message {::epcorner::checks::judge 0.1 {}}
+} -match glob -result {*not a number to judge*}
+
+test judge-7 {error and bound are in ps} -body {
+    lmap value [lrange [::epcorner::checks::judge 0.104 0.100] 1 2] {format %.6f $value}
+} -result {4.000000 5.000000}
+
+test unseen-1 {unseen points of the 7-point constraint axis} -body {
+    set axis {0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074}
+    lmap point [::epcorner::checks::unseen_points $axis] {
+        lassign $point label first second
+        list $label [format %.5f $first] [format %.5f $second]
+    }
+} -result {{first1 0.05760 0.32940} {first2 0.32940 0.05760} {inner 0.42288 0.42288} {last 1.88520 1.88520}}
+
+test unseen-2 {no unseen point lies on the grid} -body {
+    set axis {0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074}
+    set on 0
+    foreach point [::epcorner::checks::unseen_points $axis] {
+        lassign $point label first second
+        if {$first in $axis && $second in $axis} {incr on}
+    }
+    set on
+} -result 0
+
+proc pending {name {left_out {}} {standins {}}} {
+    set rows [::epcorner::checks::read_pending [file join $::cases pending $name]]
+    return [::epcorner::checks::pending $rows $left_out $standins]
+}
+
+test pending-1 {part rows and tool rows of unbuilt parts pass} -body {
+    pending rows.txt
+} -result {}
+
+test pending-2 {an accuracy check on the list fails} -body {
+    pending accuracy.txt
+} -result {{accuracy check on the pending list: epcorner:reference:tt}}
+
+test pending-3 {a tool row of an accuracy check fails without its stand-in} -body {
+    pending tool_accuracy.txt
+} -result {{accuracy check on the pending list: epcorner:arcs:stat3_slow}}
+
+test pending-4 {a tool row of an accuracy check passes when its stand-in passed} -body {
+    pending tool_accuracy.txt {} {epcorner:arcs:stat3_slow}
+} -result {}
+
+test pending-5 {an arc left out of the library must be listed} -body {
+    pending rows.txt {{sg13g2_dfrbp_1 CLK|CLK|min_pulse_width|rise_constraint}}
+} -result {{left out of the library but not listed: arc:sg13g2_dfrbp_1/CLK|CLK|min_pulse_width|rise_constraint}}
+
+test pending-6 {a row without a reason fails} -body {
+    message {pending noreason.txt}
+} -match glob -result {*has no reason*}
+
+test pending-7 {a key listed twice fails} -body {
+    message {pending twice.txt}
+} -match glob -result {*lists part:montecarlo twice*}
+
+test pending-8 {the project's list holds no accuracy check} -body {
+    ::epcorner::checks::pending [::epcorner::checks::read_pending [file join $top signoff pending]] {} {}
+} -result {}
+
+cleanupTests

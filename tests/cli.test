@@ -1,0 +1,40 @@
+# Command line tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set build [file join [::tcltest::temporaryDirectory] cli]
+
+# Run bin/epcorner and return its exit status and output
+proc epcorner {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::top bin epcorner] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+test cli-1 {a requested cell the kit lacks stops the run and writes no library} -body {
+    file delete -force $build
+    lassign [epcorner run --scope ci --build $build --spec [file join $cases cli_nokit]] status output
+    list $status [string match "*not in the kit's cell list*nokit*" $output] [file exists [file join $build liberty]]
+} -result {1 1 0}
+
+test cli-2 {a garbled spec file stops the run and writes no library} -body {
+    file delete -force $build
+    lassign [epcorner run --scope ci --build $build --spec [file join $cases cli_garbled]] status output
+    list $status [string match "*does not read*" $output] [file exists [file join $build liberty]]
+} -result {1 1 0}
+
+test cli-3 {an unknown scope stops the run} -body {
+    lassign [epcorner run --scope nokit --build $build] status output
+    list $status [string match "*no scope nokit*" $output]
+} -result {1 1}
+
+test cli-4 {an unknown option stops the run} -body {
+    lassign [epcorner run --colour red] status output
+    list $status [string match "*unknown or incomplete option --colour*" $output]
+} -result {1 1}
+
+test cli-5 {an unknown command prints the usage} -body {
+    lassign [epcorner frobnicate] status output
+    list $status [string match "usage: epcorner run*" $output]
+} -result {1 1}
+
+cleanupTests

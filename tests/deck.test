@@ -1,0 +1,56 @@
+# Deck and template tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+lassign [load_spec] criteria cells
+set spec [dict get $cells cells sg13g2_dfrbp_1]
+set grids [::epcorner::plan::grids $criteria]
+
+test templates-1 {no template resets the circuit, which would drop every alter} -body {
+    set found {}
+    foreach path [glob [file join $top templates *]] {
+        foreach line [split [::epcorner::slurp $path] \n] {
+            if {[regexp -nocase {^\s*reset\M} $line]} {lappend found "[file tail $path]: $line"}
+        }
+    }
+    set found
+} -result {}
+
+test templates-2 {every measurement template ends with destroy all or leaves it to its evaluation} -body {
+    set missing {}
+    foreach name {delay.ctl capacitance.ctl eval.ctl} {
+        if {![string match "*destroy all*" [::epcorner::deck::template $name]]} {lappend missing $name}
+    }
+    set missing
+} -result {}
+
+test fill-1 {an unfilled field fails} -body {
+    message {::epcorner::deck::fill delay.ctl {ID x}}
+} -match glob -result {*field @*@ is not filled}
+
+test number-1 {a negative number is put in parentheses} -body {
+    list [::epcorner::deck::N -1.5e-9] [::epcorner::deck::N 2.5e-12] [::epcorner::deck::N 0]
+} -result {(-1.5e-09) 2.5e-12 0}
+
+test write-1 {a session deck sits beside the kit's .spiceinit and the cell netlist} -body {
+    set folder [file join [::tcltest::temporaryDirectory] deck-write]
+    set measurement [::epcorner::plan::DelayClock $spec $criteria $grids Q 0 0]
+    ::epcorner::deck::write $folder sg13g2_dfrbp_1 test [list $measurement] $criteria
+    set deck [::epcorner::slurp [file join $folder deck.sp]]
+    list [file exists [file join $folder .spiceinit]] \
+        [string match "*.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS*" [::epcorner::slurp [file join $folder cell.sp]]] \
+        [string match "*.lib cornerMOSlv.lib mos_tt*" $deck] [string match "*.temp 25*" $deck] \
+        [string match "*num_threads=1*" $deck] [regexp {(?n)^xdut Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1$} $deck]
+} -result {1 1 1 1 1 1}
+
+test write-2 {no instance the project writes carries m=} -body {
+    set deck [::epcorner::slurp [file join [::tcltest::temporaryDirectory] deck-write deck.sp]]
+    regexp -nocase -line {^x\S*\s.*\mm\s*=} $deck
+} -result 0
+
+test write-3 {loads are set in farads from the grid's picofarads} -body {
+    set deck [::epcorner::slurp [file join [::tcltest::temporaryDirectory] deck-write deck.sp]]
+    regexp -inline {alter @cQ\[capacitance\] = \S+} $deck
+} -result {{alter @cQ[capacitance] = 1e-15}}
+
+cleanupTests

@@ -1,0 +1,117 @@
+# Plan and waveform tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+lassign [load_spec] criteria cells
+set spec [dict get $cells cells sg13g2_dfrbp_1]
+set grids [::epcorner::plan::grids $criteria]
+
+# Choose the first legal state of every table, as a stand-in for the selection run
+set chosen {}
+dict for {key info} [::epcorner::plan::tables $spec $grids] {
+    dict set chosen $key [lindex [dict get $info states] 0]
+}
+set plan [::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids $chosen]
+
+# Return the PWL times of one branch at separation sv
+proc times {points sv} {
+    lmap point $points {expr {[lindex $point 0] + [lindex $point 1] * $sv}}
+}
+
+# Return the measurements whose waveforms do not move forward in time
+proc backwards {measurement sv} {
+    set bad {}
+    dict for {pin source} [dict get $measurement sources] {
+        foreach branch $source {
+            lassign $branch condition points
+            lassign $condition sense threshold
+            if {$sense eq "ge" && $sv < $threshold} continue
+            if {$sense eq "lt" && $sv >= $threshold} continue
+            set previous -1
+            foreach time [times $points $sv] {
+                if {$time <= $previous} {lappend bad "[dict get $measurement id] $pin at $sv"; break}
+                set previous $time
+            }
+        }
+    }
+    return $bad
+}
+
+test grids-1 {constraint axes gain the three first-interval points} -body {
+    list [dict get $grids constraint] [dict get $grids pulse]
+} -result {{0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074} {0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074}}
+
+test grids-2 {the load axis is the kit's with the spec's added point} -body {
+    dict get $grids loads
+} -result {0.001 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+
+test plan-1 {measurement counts of one flop} -body {
+    set kinds {}
+    dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
+    lsort -stride 2 $kinds
+} -result {capacitance 3 delay 224 search 315}
+
+test plan-2 {every table entry names a planned measurement} -body {
+    set missing 0
+    dict for {key entries} [dict get $plan entries] {
+        dict for {point entry} $entries {
+            if {![dict exists $plan measurements [lindex $entry 0]]} {incr missing}
+        }
+    }
+    set missing
+} -result 0
+
+test plan-3 {waveforms move forward in time over each search's range} -body {
+    set bad {}
+    dict for {id measurement} [dict get $plan measurements] {
+        if {[dict get $measurement kind] ne "search"} {
+            lappend bad {*}[backwards $measurement 0]
+            continue
+        }
+        set low [dict get $measurement scan_low]
+        set high [dict get $measurement scan_high]
+        foreach sv [list $low [expr {($low + $high) / 2}] $high [dict get $measurement reference]] {
+            lappend bad {*}[backwards $measurement $sv]
+        }
+    }
+    lrange $bad 0 4
+} -result {}
+
+test plan-4 {a narrow pulse is a triangle whose 50 % width is the separation} -body {
+    set measurement [dict get $plan measurements search.CLK.CLK.min_pulse_width.rise_constraint.x1.0.0]
+    set branch [lindex [dict get $measurement sources CLK] 1]
+    lassign $branch condition points
+    set sv 0.01e-9
+    set tail [lrange $points end-3 end]
+    lassign [lindex $tail 0] start -> base
+    lassign [lindex $tail 1] peak_time peak_coefficient peak peak_slope
+    lassign [lindex $tail 3] end end_coefficient
+    set peak_time [expr {$peak_time + $peak_coefficient * $sv}]
+    set level [expr {$peak + $peak_slope * $sv}]
+    set end [expr {$end + $end_coefficient * $sv}]
+    # Hand calculation: 50 % crossings on the two straight edges
+    set rise50 [expr {$start + ($peak_time - $start) * 0.6 / $level}]
+    set fall50 [expr {$peak_time + ($end - $peak_time) * (1 - 0.6 / $level)}]
+    list $condition [format %.4f [expr {($fall50 - $rise50) * 1e12}]]
+} -result {{lt 3.1002e-11} 10.0000}
+
+test states-1 {legal side states of each arc} -body {
+    lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}
+} -result {- - {c0d0 c0d1 c1d0 c1d1} {c0d0 c0d1 c1d0 c1d1} - - - - {x1 x0} {c0d0 c0d1 c1d0 c1d1}}
+
+test selection-1 {the selection measures every state of a multi-state table at its middle} -body {
+    set selection [::epcorner::plan::selection $spec $criteria $grids]
+    list [dict size [dict get $selection measurements]] [dict get $selection choices CLK|CLK|min_pulse_width|rise_constraint]
+} -result {16 {{x1 search.CLK.CLK.min_pulse_width.rise_constraint.x1.3.0 value} {x0 search.CLK.CLK.min_pulse_width.rise_constraint.x0.3.0 value}}}
+
+test build-1 {a multi-state table without a choice stops the plan} -body {
+    message {::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids {}}
+} -match glob -result {*no side state chosen*}
+
+test settle-1 {settling grows with ramp and load} -body {
+    set small [::epcorner::plan::settle $criteria 0 0.001]
+    set large [::epcorner::plan::settle $criteria 4e-9 0.3]
+    expr {$large > $small + 3e-9}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,64 @@
+# Spec file tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+proc criteria {name} {
+    return [message {::epcorner::spec::criteria [file join $::cases spec $name]}]
+}
+proc cells {name} {
+    return [message {::epcorner::spec::cells [file join $::cases spec $name]}]
+}
+
+test spec-criteria-1 {the project's criteria read} -body {
+    dict get [::epcorner::spec::criteria [file join $top spec criteria.tcl]] pushout
+} -result 0.10
+
+test spec-criteria-2 {a missing setting fails by name} -body {
+    criteria criteria_missing.tcl
+} -match glob -result {*pushout is missing*}
+
+test spec-criteria-3 {a word where a number belongs fails} -body {
+    criteria criteria_word.tcl
+} -match glob -result {*vdd = 'one' is not a valid positive*}
+
+test spec-criteria-4 {a negative step fails} -body {
+    criteria criteria_negative.tcl
+} -match glob -result {*max_step = '-50e-12' is not a valid positive*}
+
+test spec-criteria-5 {an unknown setting fails} -body {
+    criteria criteria_unknown.tcl
+} -match glob -result {*unknown setting pushout_extra*}
+
+test spec-criteria-6 {a file that is not valid Tcl fails} -body {
+    criteria criteria_garbled.tcl
+} -match glob -result {*does not read*}
+
+test spec-criteria-7 {a missing file fails} -body {
+    criteria no_such_file.tcl
+} -match glob -result {*cannot read*}
+
+test spec-cells-1 {the project's cells read with both scopes} -body {
+    dict get [::epcorner::spec::cells [file join $top spec cells.tcl]] scopes
+} -result {ci sg13g2_dfrbp_1 full {sg13g2_dfrbp_1 sg13g2_dfrbp_2}}
+
+test spec-cells-2 {an unknown timing type fails} -body {
+    cells cells_badtype.tcl
+} -match glob -result {*unknown timing_type rising_clock*}
+
+test spec-cells-3 {a constraint without a rule fails} -body {
+    cells cells_norule.tcl
+} -match glob -result {*has no rule S or K*}
+
+test spec-cells-4 {a garbled arc fails} -body {
+    cells cells_garbledarc.tcl
+} -match glob -result {*garbled arc*}
+
+test spec-cells-5 {a scope naming an unknown cell fails} -body {
+    cells cells_scope.tcl
+} -match glob -result {*scope ci names sg13g2_dfrbp_2*}
+
+test spec-cells-6 {a cell kind that is not built fails} -body {
+    cells cells_latch.tcl
+} -match glob -result {*kind latch, which is not built yet*}
+
+cleanupTests

@@ -1,0 +1,76 @@
+# Table assembly and worst-pick tests
+
+source [file join [file dirname [info script]] setup.tcl]
+
+test pick-1 {the greater value wins, first order} -body {
+    ::epcorner::tables::pick_worst {{c0d0 1.0e-10} {c1d0 1.2e-10}}
+} -result {c1d0 1.2e-10}
+
+test pick-2 {the greater value wins, other order} -body {
+    ::epcorner::tables::pick_worst {{c1d0 1.2e-10} {c0d0 1.0e-10}}
+} -result {c1d0 1.2e-10}
+
+test pick-3 {negative constraints: the greater, not the larger magnitude} -body {
+    list [::epcorner::tables::pick_worst {{x1 -3e-11} {x0 -5e-11}}] [::epcorner::tables::pick_worst {{x0 -5e-11} {x1 -3e-11}}]
+} -result {{x1 -3e-11} {x1 -3e-11}}
+
+test pick-4 {a tie keeps the first listed} -body {
+    ::epcorner::tables::pick_worst {{a 2.0} {b 2.0}}
+} -result {a 2.0}
+
+test pick-5 {an empty list fails} -body {
+    message {::epcorner::tables::pick_worst {}}
+} -match glob -result {*nothing to pick from*}
+
+test pick-6 {a value that is not a number fails} -body {
+    message {::epcorner::tables::pick_worst {{a 1.0} {b nan}}}
+} -match glob -result {*value of b is not a number*}
+
+# One delay measurement with a rising event, as the plan writes it
+set criteria [lindex [load_spec] 0]
+set measurements [dict create m1 [dict create events [list [dict create name e1 direction rise]]]]
+
+proc field {values field} {
+    set results [dict create m1 [dict create status ok reason {} values [list e1 $values] transients 1]]
+    return [message {::epcorner::tables::Field $results $::measurements m1 $field $::criteria}]
+}
+
+test field-1 {a settled rising output gives its delay and slew} -body {
+    list [field {1.5e-10 2.0e-11 1.199} e1.delay] [field {1.5e-10 2.0e-11 1.199} e1.slew]
+} -result {1.5e-10 2e-11}
+
+test field-2 {an output just inside the settled band passes} -body {
+    field {1.5e-10 2.0e-11 1.177} e1.delay
+} -result 1.5e-10
+
+test field-3 {an output just outside the settled band fails} -body {
+    field {1.5e-10 2.0e-11 1.175} e1.delay
+} -match glob -result {*did not settle*}
+
+test field-4 {a failed measurement gives its reason} -body {
+    set results [dict create m1 [dict create status fail reason {ngspice: Error: x} values {} transients 1]]
+    message {::epcorner::tables::Field $results $measurements m1 e1.delay $criteria}
+} -match glob -result {*m1: ngspice: Error: x}
+
+test field-5 {a missing level fails} -body {
+    field {1.5e-10 2.0e-11} e1.delay
+} -match glob -result {*no settled level*}
+
+test choose-1 {the slower state is chosen whichever comes first} -body {
+    set results [dict create \
+        a [dict create status ok values {value {2.0e-10 1e-10}} transients 9] \
+        b [dict create status ok values {value {2.5e-10 1e-10}} transients 9]]
+    set forward [::epcorner::tables::choose {k {{x1 a value} {x0 b value}}} $results {} $criteria]
+    set backward [::epcorner::tables::choose {k {{x0 b value} {x1 a value}}} $results {} $criteria]
+    list [dict get $forward k state] [dict get $backward k state]
+} -result {x0 x0}
+
+test choose-2 {a failed state leaves the table without a choice} -body {
+    set results [dict create \
+        a [dict create status ok values {value {2.0e-10 1e-10}} transients 9] \
+        b [dict create status fail reason {search could not bracket the answer} values {} transients 9]]
+    set chosen [::epcorner::tables::choose {k {{x1 a value} {x0 b value}}} $results {} $criteria]
+    list [dict get $chosen k state] [dict get $chosen k reason]
+} -match glob -result {{} {side state x0:*could not bracket*}}
+
+cleanupTests

@@ -1,0 +1,55 @@
+# epcorner
+
+epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
+
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+
+## Set-up
+
+On a fresh machine you need two commands, run from the repository root:
+
+```
+bin/epcorner run
+tests/run
+```
+
+The first is the main job. It characterises every cell of the full scope, writes `liberty/full/tt.lib` and signs it off, and writes the sign-off report beside the library. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build, the project's own checks and `signoff run` on the ci library.
+
+Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcltest | the program and its tests |
+| ngspice 45 | every simulation, one thread a run |
+| Yosys | maps the shift register onto the written library |
+| OpenSTA (`sta`) | times the mapped shift register |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off command installed on the machine. It reads every written library with OpenSTA and Yosys, checks each cell's function against its transistors, re-simulates delays and slews on and off the grid, checks constraints roughly and compares the nominal tables with the kit's. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, so it is not signed off.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `bin/epcorner run [--scope full\|ci]` | plans, simulates and writes the library of a scope (default full) |
+| `bin/epcorner deck CELL` | writes the nominal session deck of one cell without running it |
+| `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
+| `bin/epcorner paths --scope ci` | maps, times and simulates the shift register in `sta/` |
+| `bin/epcorner step-study` | compares delays at the spec's time step with a step ten times smaller |
+| `bin/epcorner grid-study --scope ci` | simulates the centre of every delay and slew table interval |
+| `bin/epcorner pending --scope ci` | prints `signoff/pending` and holds it to its rules |
+
+All of them take `--build DIR` (default `build`) and most take `--workers N` (default one a core).
+
+## Scopes
+
+| scope | cells | built by | signed off by | committed |
+|---|---|---|---|---|
+| ci | sg13g2_dfrbp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
+| full | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
+
+## Where to read on
+
+The method, its numbers and the file layout are described in `doc/method.md`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.

@@ -1,0 +1,78 @@
+# Method
+
+This guide describes how epcorner turns the kit's transistor netlists into Liberty tables. The numbers that the method depends on are set once, in `spec/criteria.tcl`, and the cells and their arcs in `spec/cells.tcl`.
+
+## Data flow
+
+A run moves through the stages below. Each stage writes its own files under `build/`, so you can look at any of them after a run.
+
+| stage | writes |
+|---|---|
+| plan | `build/plan/SCOPE/CELL.tcl`: the tables, their grids and side states, and every measurement |
+| decks | `build/runs/SCOPE/JOB/deck.sp`, with the kit's `.spiceinit` and the cell's subcircuit beside it |
+| runs | `build/runs/SCOPE/JOB/run.log`, parsed into `build/results/SCOPE/JOB.tcl` |
+| tables | NLDM tables in memory, and `build/reports/SCOPE/left_out.txt` for every table that failed |
+| write | `build/liberty/SCOPE/tt.lib` |
+
+Before anything is simulated, the six requested cells are confirmed against the kit's cell list. A name that is not there stops the run before a file is written.
+
+## Sessions
+
+Each job is one ngspice session for one cell. Its control script loops over all of the job's measurements. Input waveforms, loads and separations are set with `alter` and take effect at the next `tran`. The control script never uses `reset`, because `reset` rebuilds the circuit from the deck and discards every `alter`. Each measurement ends with `destroy all`, so the session's memory stays flat. A value that must outlive its transient is carried in a control variable.
+
+The deck includes the cell's subcircuit exactly as the kit's SPICE file holds it, loads `cornerMOSlv.lib` at section `mos_tt` and sets the temperature. ngspice runs with one thread (`.options num_threads=1`), since `OMP_NUM_THREADS` alone does not stop it from starting a second one. Its output is unbuffered (`stdbuf -o0 -e0`), so that a warning stays beside the measurement it belongs to.
+
+Each measurement prints tagged lines that begin with `@EPC`. The parser reads only these. Any ngspice error or warning, failed measure or missing result inside a measurement fails that measurement, and an error outside every measurement fails the whole session. A failed measurement fails the table entries that use it, and such a table is left out of the library and listed. Nothing is filled in.
+
+## Waveforms
+
+Every input edge is a straight ramp whose 20 % to 80 % time is the table's slew, so the full swing takes the slew divided by 0.6. Delays are measured between 50 % points and slews between the 20 % and 80 % points, as the kit header's thresholds state.
+
+Each transient starts with the clear asserted, which fixes the state of the flop. A short preparation with edges at the first grid slew then stores the value that the measurement needs and moves the clock and data to their side state. The stored value is given time to settle at the measured load before the test edges start.
+
+## Delay tables
+
+Delays and slews use the kit's 7 input slews by 7 loads. One transient measures both edges of the clock arc of one output: a capture of 1, then a capture of 0. The clear arc of one output takes one transient per side state. The measured output carries the table's load and the other output the least grid load. Each event must leave the output within 2 % of the supply of its new rail at the end of its settling window, or the point fails.
+
+## Side states
+
+A table is characterised in the side state that gives it the greatest value. The plan stage simulates every legal side state of a table at its middle point and keeps the greatest, with ties going to the first state listed. This holds for constraint tables as well as for delay tables.
+
+| table | legal side states |
+|---|---|
+| clear and preset arcs | clock low or high, data low or high |
+| pulse width of the clock | storing 1 or storing 0 |
+| pulse width of the clear | clock low or high, data low or high |
+| every other table | one state |
+
+## Constraints
+
+Every constraint is a search over the separation between the 50 % points of the constrained and the related edge. A larger separation always passes. Two rules decide whether a separation passes.
+
+| rule | passes when | used for |
+|---|---|---|
+| S | the output ends at its new level and its delay is at most 10 % over a reference delay, measured with the separation at 5 ns | setup, hold, recovery, pulse width |
+| K | the output stays within 10 % of the supply of its old level from the edge to the end of the window | removal |
+
+The search starts at the answer of the previous point of the same table, or at a default for the first point. It steps away from that guess with doubling steps until it has one passing and one failing separation, inside a scan range set by the ramps. A bracket that cannot be found fails the point. It then closes the bracket by regula falsi on the pushout with the Illinois correction, taking a bisection step where the failing side did not switch at all, until the bracket is 0.1 ps wide. The passing end is the answer. The search stops at 24 transients and fails the point if the bracket is still open.
+
+A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint and pulse-width axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval.
+
+## Capacitance
+
+Each input pin is driven by one rising and one falling ramp at the fourth grid slew while the other inputs hold a state in which no output switches. The charge drawn from the driving source during the ramp and 0.3 ns after it, divided by the supply, gives `rise_capacitance` and `fall_capacitance`. The pin's `capacitance` is their mean.
+
+## Liberty
+
+The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions, wire loads and the delay template are taken from the kit header. The constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, an `ff` group from `spec/cells.tcl`, `function` on every output, `related_pin`, `timing_type` and, on delay arcs, `timing_sense` on every timing group, area from the kit LEF, and the measured capacitances. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
+
+## Checks
+
+The sign-off command `signoff` judges the written libraries. The project's own checks cover what it does not judge.
+
+| check | bound | command |
+|---|---|---|
+| every constraint table at unseen slews against a direct search | 5 % or 3 ps | `bin/epcorner check-constraints` |
+| clock-to-capture paths of the shift register, OpenSTA against a transistor-level run | 10 % | `bin/epcorner paths` |
+| delays at the spec's time step against a step ten times smaller | 0.5 ps | `bin/epcorner step-study` |
+| the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
