@@ -32,7 +32,7 @@ set scan_steps 10
 
 # Settling after an event: base + ramp share + load slope
 set settle_base 0.4e-9
-set settle_ramp 0.8
+set settle_ramp 0.25
 set settle_load 12e-9
 # Largest allowed departure from the rail at the end of a settling window
 set settled_band 0.02

@@ -118,6 +118,7 @@ proc ::epcorner::cli::main {arguments} {
             dict with options {}
             if {$cores < 1} {set cores [::epcorner::pool::cores]}
             ::epcorner::report::cost $build $scope $minutes $cores
+            ::epcorner::report::publish $build $scope
         }
         default {
             puts stderr $usage

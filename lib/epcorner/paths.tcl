@@ -4,8 +4,15 @@ namespace eval ::epcorner::paths {
     variable limit 10.0
     variable cell sg13g2_dfrbp_1
     variable stages 4
-    variable vdd 1.2
+    variable criteria {}
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+}
+
+# Return the characterisation criteria, read once from the spec
+proc ::epcorner::paths::Criteria {} {
+    variable criteria
+    if {$criteria eq ""} {set criteria [lindex [::epcorner::cli::Load] 0]}
+    return $criteria
 }
 
 # Run the timed-path check
@@ -864,7 +871,7 @@ proc ::epcorner::paths::stimulus {design constraints header} {
 
 # Write a ramp source
 proc ::epcorner::paths::pwl {edges transition header} {
-    variable vdd
+    set vdd [dict get [Criteria] vdd]
     set points [list 0 0]
     set level 0
     set previous 0
@@ -887,13 +894,16 @@ proc ::epcorner::paths::pwl {edges transition header} {
 
 # Build the deck
 proc ::epcorner::paths::deck {design constraints header plan} {
-    variable vdd
     variable cell
+    set criteria [Criteria]
+    set vdd [dict get $criteria vdd]
+    set step [format %.6g [dict get $criteria max_step]]
     set chain [dict get $plan chain]
     set nodes [dict get $chain nodes]
     set subckt [::epcorner::kit::subckt $cell]
     set lines [list "* Shift register at transistor level" "" \
-        ".lib cornerMOSlv.lib mos_tt" ".temp 25" ".option reltol=1e-4" "" \
+        ".lib cornerMOSlv.lib [dict get $criteria process_section]" ".temp [dict get $criteria temperature]" \
+        ".option reltol=[dict get $criteria reltol] trtol=[dict get $criteria trtol]" "" \
         "* Hold ngspice to one thread: it starts two OpenMP threads unless num_threads says otherwise" \
         ".option num_threads=1" "" \
         [string trimright [dict get $subckt text]] "" \
@@ -956,7 +966,7 @@ proc ::epcorner::paths::deck {design constraints header plan} {
             lappend lines ".meas tran $name trig v($clocknode) val=$trigger rise=$k targ v($node) val=$level $edge=1 td=$from"
         }
     }
-    lappend lines "" ".tran 10p [format %.6g [dict get $plan end]] 0 10p" ".end"
+    lappend lines "" ".tran $step [format %.6g [dict get $plan end]] 0 $step" ".end"
     return [dict create text "[join $lines \n]\n" measures $measures]
 }
 

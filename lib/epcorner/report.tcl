@@ -89,3 +89,20 @@ proc ::epcorner::report::cost {build scope minutes cores} {
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
 }
+
+# Copy the short reports of a run into reports/, each headed by the command that made it
+proc ::epcorner::report::publish {build scope} {
+    set sources [list \
+        [file join $build reports step_study.md] "bin/epcorner step-study" \
+        [file join $build reports $scope grid_study.md] "bin/epcorner grid-study --scope $scope" \
+        [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" \
+        [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope"]
+    foreach {path command} $sources {
+        if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
+        set lines [split [::epcorner::slurp $path] \n]
+        set text [join [linsert $lines 2 [heading $command] ""] \n]
+        set target [file join $::epcorner::top reports [file tail $path]]
+        ::epcorner::spit $target $text
+        ::epcorner::say "report: wrote $target"
+    }
+}
