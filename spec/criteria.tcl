@@ -30,7 +30,7 @@ set iterations 24
 set scan_step 20e-12
 set scan_steps 10
 
-# Settling after an event: base + ramp share + load slope
+# Settling after the end of an input ramp: base + ramp share + load slope
 set settle_base 0.4e-9
 set settle_ramp 0.25
 set settle_load 12e-9

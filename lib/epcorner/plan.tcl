@@ -170,11 +170,11 @@ proc ::epcorner::plan::DelayClockAt {spec criteria grids output slew load point}
     set prep [Prepare $vdd $fast $settle 0 0 1]
     set prep_end [dict get $prep end]
     set t1 [expr {$prep_end + $ramp / 2 + $gap}]
-    set check1 [expr {$t1 + $settle}]
+    set check1 [expr {$t1 + $ramp / 2 + $settle}]
     set fall1 [expr {$check1 + $ramp / 2}]
     set data2 [expr {$check1 + $ramp + $fast / 2}]
     set t2 [expr {$check1 + $ramp + $fast + $low_phase + $ramp / 2}]
-    set check2 [expr {$t2 + $settle}]
+    set check2 [expr {$t2 + $ramp / 2 + $settle}]
     set tstop [expr {$check2 + $gap}]
 
     lassign [dict get $prep clock] clock_initial clock_edges
@@ -214,7 +214,7 @@ proc ::epcorner::plan::DelayClearAt {spec criteria grids output state slew load 
     set prep [Prepare $vdd $fast $settle 1 $clock_level $data_level]
     set prep_end [dict get $prep end]
     set t1 [expr {$prep_end + $ramp / 2 + $gap}]
-    set check [expr {$t1 + $settle}]
+    set check [expr {$t1 + $ramp / 2 + $settle}]
     set tstop [expr {$check + $gap}]
     lassign [dict get $prep clear] clear_initial clear_edges
     lappend clear_edges [list $t1 $ramp 0.0 0]
