@@ -10,11 +10,11 @@ set temperature 25
 # A 50 ps step at the default trtol moved slews at the least load by up to 23 ps;
 # trtol=1 with reltol=1e-5 lets the truncation error control place the steps instead.
 # step_study_ps is the largest delay change against a step ten times smaller, from
-# the step study in reports/cost.md.
+# the step study in reports/step_study.md.
 set max_step 50e-12
 set reltol 1e-5
 set trtol 1
-set step_study_ps 0.0
+set step_study_ps 0.268
 set step_limit_ps 0.5
 
 # Rule S: the output switches to its new level, delay at most this share over the reference

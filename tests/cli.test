@@ -4,6 +4,18 @@ source [file join [file dirname [info script]] setup.tcl]
 
 set build [file join [::tcltest::temporaryDirectory] cli]
 
+# Make a spec folder from the project's criteria and one cell file of tests/cases/spec
+proc spec_folder {name criteria_text cells_case} {
+    set folder [file join [::tcltest::temporaryDirectory] $name]
+    file mkdir $folder
+    ::epcorner::spit [file join $folder criteria.tcl] $criteria_text
+    file copy -force $cells_case [file join $folder cells.tcl]
+    return $folder
+}
+set criteria_text [::epcorner::slurp [file join $top spec criteria.tcl]]
+set nokit [spec_folder nokit $criteria_text [file join $cases spec cells_nokit.tcl]]
+set garbled [spec_folder garbled "$criteria_text\nset keep_band \{0.1\n" [file join $top spec cells.tcl]]
+
 # Run bin/epcorner and return its exit status and output
 proc epcorner {args} {
     set status [catch {exec [info nameofexecutable] [file join $::top bin epcorner] {*}$args 2>@1} output]
@@ -12,13 +24,13 @@ proc epcorner {args} {
 
 test cli-1 {a requested cell the kit lacks stops the run and writes no library} -body {
     file delete -force $build
-    lassign [epcorner run --scope ci --build $build --spec [file join $cases cli_nokit]] status output
+    lassign [epcorner run --scope ci --build $build --spec $nokit] status output
     list $status [string match "*not in the kit's cell list*nokit*" $output] [file exists [file join $build liberty]]
 } -result {1 1 0}
 
 test cli-2 {a garbled spec file stops the run and writes no library} -body {
     file delete -force $build
-    lassign [epcorner run --scope ci --build $build --spec [file join $cases cli_garbled]] status output
+    lassign [epcorner run --scope ci --build $build --spec $garbled] status output
     list $status [string match "*does not read*" $output] [file exists [file join $build liberty]]
 } -result {1 1 0}
 

@@ -2,8 +2,15 @@
 
 source [file join [file dirname [info script]] setup.tcl]
 
-proc criteria {name} {
-    return [message {::epcorner::spec::criteria [file join $::cases spec $name]}]
+# Read a copy of the project's criteria with one line changed
+# The copy is written to the scratch folder, so the test follows the spec as it grows.
+proc criteria {pattern replacement} {
+    set text [::epcorner::slurp [file join $::top spec criteria.tcl]]
+    set count [regsub -line $pattern $text $replacement text]
+    if {$count != 1} {error "pattern $pattern matched $count lines of spec/criteria.tcl"}
+    set path [file join [::tcltest::temporaryDirectory] criteria.tcl]
+    ::epcorner::spit $path $text
+    return [message {::epcorner::spec::criteria $path}]
 }
 proc cells {name} {
     return [message {::epcorner::spec::cells [file join $::cases spec $name]}]
@@ -14,28 +21,32 @@ test spec-criteria-1 {the project's criteria read} -body {
 } -result 0.10
 
 test spec-criteria-2 {a missing setting fails by name} -body {
-    criteria criteria_missing.tcl
+    criteria {^set pushout .*$} {}
 } -match glob -result {*pushout is missing*}
 
 test spec-criteria-3 {a word where a number belongs fails} -body {
-    criteria criteria_word.tcl
+    criteria {^set vdd .*$} {set vdd one}
 } -match glob -result {*vdd = 'one' is not a valid positive*}
 
 test spec-criteria-4 {a negative step fails} -body {
-    criteria criteria_negative.tcl
+    criteria {^set max_step .*$} {set max_step -50e-12}
 } -match glob -result {*max_step = '-50e-12' is not a valid positive*}
 
 test spec-criteria-5 {an unknown setting fails} -body {
-    criteria criteria_unknown.tcl
+    criteria {^set pushout .*$} "&\nset pushout_extra 0.2"
 } -match glob -result {*unknown setting pushout_extra*}
 
 test spec-criteria-6 {a file that is not valid Tcl fails} -body {
-    criteria criteria_garbled.tcl
+    criteria {^set keep_band .*$} "set keep_band \{0.1"
 } -match glob -result {*does not read*}
 
 test spec-criteria-7 {a missing file fails} -body {
-    criteria no_such_file.tcl
+    message {::epcorner::spec::criteria [file join $cases spec no_such_file.tcl]}
 } -match glob -result {*cannot read*}
+
+test spec-criteria-8 {an added load that is not a positive number fails} -body {
+    criteria {^set added_loads .*$} {set added_loads {0.0122 -1}}
+} -match glob -result {*added_loads = '0.0122 -1' is not a valid positives*}
 
 test spec-cells-1 {the project's cells read with both scopes} -body {
     dict get [::epcorner::spec::cells [file join $top spec cells.tcl]] scopes

@@ -282,58 +282,29 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
             # Data edge fixed, clock edge at +sv
             set captured [expr {$table eq "rise_constraint"}]
             set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 0 [expr {!$captured}]]
-            set fixed [expr {[dict get $prep end] - $scan_low + $both + $gap}]
-            lassign [dict get $prep data] data_initial data_edges
-            lappend data_edges [list $fixed $constrained_ramp [expr {$captured ? $vdd : 0.0}] 0]
-            lassign [dict get $prep clock] clock_initial clock_edges
-            lappend clock_edges [list $fixed $related_ramp $vdd 1]
-            set waves [dict create $clock [list $clock_initial $clock_edges] \
-                $data [list $data_initial $data_edges] $clear [dict get $prep clear]]
-            set trigger [list $fixed 1]
-            set end [list [expr {$fixed + $related_ramp / 2}] 1 [expr {$fixed + $constrained_ramp / 2}]]
-            set related_end_ramp $related_ramp
+            lassign [TwoEdges $prep $spec $vdd $data [expr {$captured ? $vdd : 0.0}] related \
+                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
         }
         hold_rising {
             # Clock edge fixed, data edge to the other value at +sv
             set captured [expr {$table eq "fall_constraint"}]
             set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 0 $captured]
-            set fixed [expr {[dict get $prep end] - $scan_low + $both + $gap}]
-            lassign [dict get $prep clock] clock_initial clock_edges
-            lappend clock_edges [list $fixed $related_ramp $vdd 0]
-            lassign [dict get $prep data] data_initial data_edges
-            lappend data_edges [list $fixed $constrained_ramp [expr {$captured ? 0.0 : $vdd}] 1]
-            set waves [dict create $clock [list $clock_initial $clock_edges] \
-                $data [list $data_initial $data_edges] $clear [dict get $prep clear]]
-            set trigger [list $fixed 0]
-            set end [list [expr {$fixed + $constrained_ramp / 2}] 1 [expr {$fixed + $related_ramp / 2}]]
+            lassign [TwoEdges $prep $spec $vdd $data [expr {$captured ? 0.0 : $vdd}] constrained \
+                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
         }
         recovery_rising {
             # Clear released at the fixed time, clock edge at +sv
             set captured 1
             set prep [Prepare $vdd $fast $prep_settle 0 0 1 1]
-            set fixed [expr {[dict get $prep end] - $scan_low + $both + $gap}]
-            lassign [dict get $prep clear] clear_initial clear_edges
-            lappend clear_edges [list $fixed $constrained_ramp $vdd 0]
-            lassign [dict get $prep clock] clock_initial clock_edges
-            lappend clock_edges [list $fixed $related_ramp $vdd 1]
-            set waves [dict create $clock [list $clock_initial $clock_edges] \
-                $data [dict get $prep data] $clear [list $clear_initial $clear_edges]]
-            set trigger [list $fixed 1]
-            set end [list [expr {$fixed + $related_ramp / 2}] 1 [expr {$fixed + $constrained_ramp / 2}]]
+            lassign [TwoEdges $prep $spec $vdd $clear $vdd related \
+                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
         }
         removal_rising {
             # Clock edge fixed, clear released at +sv; the output must keep its cleared level
             set captured 1
             set prep [Prepare $vdd $fast $prep_settle 0 0 1 1]
-            set fixed [expr {[dict get $prep end] - $scan_low + $both + $gap}]
-            lassign [dict get $prep clock] clock_initial clock_edges
-            lappend clock_edges [list $fixed $related_ramp $vdd 0]
-            lassign [dict get $prep clear] clear_initial clear_edges
-            lappend clear_edges [list $fixed $constrained_ramp $vdd 1]
-            set waves [dict create $clock [list $clock_initial $clock_edges] \
-                $data [dict get $prep data] $clear [list $clear_initial $clear_edges]]
-            set trigger [list $fixed 0]
-            set end [list [expr {$fixed + $constrained_ramp / 2}] 1 [expr {$fixed + $related_ramp / 2}]]
+            lassign [TwoEdges $prep $spec $vdd $clear $vdd constrained \
+                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
             set keep [expr {[Direction $function 0] eq "fall" ? "low" : "high"}]
         }
         min_pulse_width {
@@ -384,6 +355,29 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
         loads [Loads $spec $grids Q $least] output Q direction [Direction $function $captured] \
         keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
         scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]]
+}
+
+# Add a constrained edge and a rising clock edge after the preparation
+# One edge sits at the fixed time and the other, named by moving, at fixed + sv.
+# Returns the waves, the trigger (the clock edge) and the end of the window.
+proc ::epcorner::plan::TwoEdges {prep spec vdd pin level moving constrained_ramp related_ramp fixed} {
+    set clock [dict get $spec clock]
+    set roles [dict create [dict get $spec clock] clock [dict get $spec data] data [dict get $spec clear] clear]
+    set waves {}
+    dict for {name role} $roles {dict set waves $name [dict get $prep $role]}
+    set constrained_coefficient [expr {$moving eq "constrained"}]
+    set related_coefficient [expr {$moving eq "related"}]
+    lassign [dict get $waves $pin] initial edges
+    dict set waves $pin [list $initial [concat $edges [list [list $fixed $constrained_ramp $level $constrained_coefficient]]]]
+    lassign [dict get $waves $clock] initial edges
+    dict set waves $clock [list $initial [concat $edges [list [list $fixed $related_ramp $vdd $related_coefficient]]]]
+    set trigger [list $fixed $related_coefficient]
+    if {$moving eq "related"} {
+        set end [list [expr {$fixed + $related_ramp / 2}] 1 [expr {$fixed + $constrained_ramp / 2}]]
+    } else {
+        set end [list [expr {$fixed + $constrained_ramp / 2}] 1 [expr {$fixed + $related_ramp / 2}]]
+    }
+    return [list $waves $trigger $end]
 }
 
 # Return the key of one Liberty table

@@ -1,8 +1,0 @@
-# Cell file that requests a cell the kit does not have
-requested {sg13g2_dfrbp_1 nokit}
-cell sg13g2_dfrbp_1 {
-    kind flop clock CLK data D clear RESET_B ff {IQ IQN} next_state D clear_function !RESET_B
-    outputs {Q IQ Q_N IQN}
-    arcs {}
-}
-scope ci {sg13g2_dfrbp_1}
