@@ -88,8 +88,8 @@ proc ::epcorner::cli::deck {arguments} {
     lassign [Load] criteria cells
     set cell [lindex $rest 0]
     if {![dict exists $cells cells $cell]} {::epcorner::fail "no cell $cell in spec/cells.tcl"}
-    set plan [::epcorner::stages::plan [dict get $options build] $cell $cells $criteria 0]
-    set folder [file join [dict get $options build] runs $cell.tt]
+    set plan [dict get [::epcorner::stages::plan [dict get $options build] [list $cell] $cells $criteria 0 deck] $cell]
+    set folder [file join [dict get $options build] runs deck $cell.tt]
     set path [::epcorner::deck::write $folder $cell tt [dict values [dict get $plan measurements]] $criteria]
     ::epcorner::say "epcorner deck: wrote $path"
 }

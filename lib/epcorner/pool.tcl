@@ -6,19 +6,26 @@ namespace eval ::epcorner::pool {
 }
 
 # Return the default worker count: one a core
+# nproc is asked with OMP_NUM_THREADS cleared, because it reports that value instead.
 proc ::epcorner::pool::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count
 }
 
-# Write the job list: one self-contained line a session
+# Return the self-contained shell line of one job
+# The line can go to GNU parallel or a Slurm array as it is.
+proc ::epcorner::pool::line {job} {
+    set environment {}
+    foreach {key value} [::epcorner::kit::ngspice_env] {lappend environment "$key=$value"}
+    return "cd [list [dict get $job folder]] && env [join $environment] [dict get $job command] > run.log 2>&1"
+}
+
+# Write the job list: one line a session
 proc ::epcorner::pool::write_list {path jobs} {
     set lines {}
-    foreach job $jobs {
-        lappend lines "cd [dict get $job folder] && [dict get $job command]"
-    }
+    foreach job $jobs {lappend lines [line $job]}
     ::epcorner::spit $path "[join $lines \n]\n"
 }
 
@@ -29,7 +36,6 @@ proc ::epcorner::pool::run {jobs {workers 0}} {
     variable running
     variable finished
     if {$workers < 1} {set workers [cores]}
-    foreach {key value} [::epcorner::kit::ngspice_env] {set ::env($key) $value}
     set queue $jobs
     set finished {}
     set running 0
@@ -51,9 +57,7 @@ proc ::epcorner::pool::run {jobs {workers 0}} {
 # Start one job in the background
 proc ::epcorner::pool::Launch {job} {
     variable running
-    set folder [dict get $job folder]
-    set script "cd [list $folder] && [dict get $job command] > run.log 2>&1"
-    set channel [open [list |sh -c $script] r]
+    set channel [open [list |sh -c [line $job]] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::epcorner::pool::Finish $channel [dict get $job name]]
     incr running

@@ -13,6 +13,7 @@ proc ::epcorner::stages::Sessions {sessions criteria workers} {
         # Unbuffer ngspice so that its warnings stay beside the measurement they belong to
         lappend jobs [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
     }
+    ::epcorner::pool::write_list [file join [file dirname [dict get [lindex $jobs 0] folder]] jobs.txt] $jobs
     set started [clock milliseconds]
     set status [::epcorner::pool::run $jobs $workers]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -34,55 +35,62 @@ proc ::epcorner::stages::Sessions {sessions criteria workers} {
     return $parsed
 }
 
-# Plan one cell: choose side states by simulation and build its measurement list
-proc ::epcorner::stages::plan {build cell cells criteria workers {scope full}} {
-    set spec [dict get $cells cells $cell]
+# Plan the cells of a scope: choose side states by simulation and build each measurement list
+# The selection sessions of all cells run together in one pool.
+proc ::epcorner::stages::plan {build names cells criteria workers scope} {
     set grids [::epcorner::plan::grids $criteria]
-    set selection [::epcorner::plan::selection $spec $criteria $grids]
-    set measurements [dict values [dict get $selection measurements]]
-    set chosen {}
-    set choice_records {}
-    set selection_transients 0
-    if {[llength $measurements]} {
+    set sessions {}
+    set selections {}
+    foreach cell $names {
+        set selection [::epcorner::plan::selection [dict get $cells cells $cell] $criteria $grids]
+        dict set selections $cell $selection
+        set measurements [dict values [dict get $selection measurements]]
+        if {![llength $measurements]} continue
         ::epcorner::say "plan $cell: [llength $measurements] side-state measurements at the middle points"
-        set folder [file join $build runs $scope $cell.select]
-        set parsed [Sessions [list [list $cell.select $folder $cell $measurements]] $criteria $workers]
-        set results [dict get $parsed $cell.select results]
-        set selection_transients [::epcorner::tables::transients $results]
-        set choice_records [::epcorner::tables::choose [dict get $selection choices] $results \
-            [dict get $selection measurements] $criteria]
+        lappend sessions [list $cell.select [file join $build runs $scope $cell.select] $cell $measurements]
+    }
+    set parsed [expr {[llength $sessions] ? [Sessions $sessions $criteria $workers] : {}}]
+
+    set plans {}
+    foreach cell $names {
+        set spec [dict get $cells cells $cell]
+        set selection [dict get $selections $cell]
+        set chosen {}
+        set choice_records {}
+        set selection_transients 0
+        if {[dict exists $parsed $cell.select]} {
+            set results [dict get $parsed $cell.select results]
+            set selection_transients [::epcorner::tables::transients $results]
+            set choice_records [::epcorner::tables::choose [dict get $selection choices] $results \
+                [dict get $selection measurements] $criteria]
+        }
+
+        # A table whose selection failed is planned at its first state and marked failed
+        set failed {}
         dict for {key record} $choice_records {
             if {[dict get $record state] ne ""} {
                 dict set chosen $key [dict get $record state]
+            } else {
+                set arc [dict get [::epcorner::plan::tables $spec $grids] $key arc]
+                dict set chosen $key [lindex [::epcorner::plan::states $spec $arc] 0]
+                dict set failed $key [dict get $record reason]
             }
         }
+        set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
+        dict for {key reason} $failed {dict set plan tables $key failed $reason}
+        dict set plan choices $choice_records
+        dict set plan selection_transients $selection_transients
+        set path [file join $build plan $scope $cell.tcl]
+        ::epcorner::spit $path "# Plan of $cell, written by epcorner\n[list set plan $plan]\n"
+        dict set plans $cell $plan
     }
-
-    # Tables whose selection failed are planned at the first state and marked failed
-    set failed {}
-    dict for {key record} $choice_records {
-        if {[dict get $record state] eq ""} {
-            set states [::epcorner::plan::states $spec [dict get [::epcorner::plan::tables $spec $grids] $key arc]]
-            dict set chosen $key [lindex $states 0]
-            dict set failed $key [dict get $record reason]
-        }
-    }
-    set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
-    dict for {key reason} $failed {dict set plan tables $key failed $reason}
-    dict set plan choices $choice_records
-    dict set plan selection_transients $selection_transients
-    set path [file join $build plan $scope $cell.tcl]
-    ::epcorner::spit $path "# Plan of $cell, written by epcorner\n[list set plan $plan]\n"
-    return $plan
+    return $plans
 }
 
 # Build the nominal library of a scope
 proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     set corner [dict get $criteria corner]
-    set plans {}
-    foreach cell $names {
-        dict set plans $cell [plan $build $cell $cells $criteria $workers $scope]
-    }
+    set plans [plan $build $names $cells $criteria $workers $scope]
 
     # One session a cell, each looping over all of its measurements
     set sessions {}
