@@ -40,6 +40,8 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner step-study` | compares delays at the spec's time step with a step ten times smaller |
 | `bin/epcorner grid-study --scope ci` | simulates the centre of every delay and slew table interval |
 | `bin/epcorner pending --scope ci` | prints `signoff/pending` and holds it to its rules |
+| `bin/epcorner cost-study` | times sessions of repeated transients for the cost report |
+| `bin/epcorner report --scope ci --minutes M` | writes `reports/cost.md` and copies the short reports of a run into `reports/` |
 
 All of them take `--build DIR` (default `build`) and most take `--workers N` (default one a core).
 
@@ -52,4 +54,4 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 ## Where to read on
 
-The method, its numbers and the file layout are described in `doc/method.md`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
+The method and the file layout are described in `doc/method.md`, and its numbers are set in `spec/criteria.tcl`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
