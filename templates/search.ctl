@@ -9,8 +9,12 @@ let ph = @FIRST_PHASE@
 let dref = 0
 let sv = @REFERENCE@
 let guess = @GUESS@
+let rowstart = @ROW_START@
 if gok_@ARC@ = 1
   let guess = g_@ARC@
+end
+if rowstart = 1 & g0ok_@ARC@ = 1
+  let guess = g0_@ARC@
 end
 if guess < @SCAN_LOW@
   let guess = @SCAN_LOW@
@@ -51,7 +55,9 @@ while ph < 3
   end
 @EVAL@
   let ntr = ntr + 1
-  let it = it + 1
+  if was = 2
+    let it = it + 1
+  end
   let sw = $sw_s
   let fv = $fv_s
   let pass = 0
@@ -126,6 +132,10 @@ end
 if ph = 3
   let g_@ARC@ = s_hi
   let gok_@ARC@ = 1
+  if rowstart = 1
+    let g0_@ARC@ = s_hi
+    let g0ok_@ARC@ = 1
+  end
   echo @EPC result @ID@ ok $&s_hi $&dref $&ntr $&it
 else
   let gok_@ARC@ = 0

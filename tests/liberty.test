@@ -97,6 +97,12 @@ test cell-2 {a pin whose capacitance failed gets none} -body {
     regexp {pin \(RESET_B\) \{[^\}]*capacitance} $text
 } -result 0
 
+test write-4 {a pulse-width table is written as one row of values} -body {
+    set start [string first "rise_constraint (mpw_CONSTRAINT_7)" $text]
+    set body [string range $text $start [string first "\}" $text $start]]
+    regexp -all {"[^"]*"} [string range $body [string first values $body] end]
+} -result 1
+
 test read-1 {a table with a missing value fails to read} -body {
     set broken [file join [::tcltest::temporaryDirectory] broken.lib]
     set index [string first {values (} $text]

@@ -95,6 +95,12 @@ test plan-4 {a narrow pulse is a triangle whose 50 % width is the separation} -b
     list $condition [format %.4f [expr {($fall50 - $rise50) * 1e12}]]
 } -result {{lt 3.1002e-11} 10.0000}
 
+test plan-5 {only the first point of a row starts from the row before} -body {
+    lmap point {0.0 0.3 4.0 4.6} {
+        dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.$point row_start
+    }
+} -result {1 0 1 0}
+
 test states-1 {legal side states of each arc} -body {
     lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}
 } -result {- - {c0d0 c0d1 c1d0 c1d1} {c0d0 c0d1 c1d0 c1d1} - - - - {x1 x0} {c0d0 c0d1 c1d0 c1d1}}

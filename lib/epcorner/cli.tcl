@@ -73,7 +73,8 @@ proc ::epcorner::cli::Publish {build scope criteria} {
     set configuration [expr {$scope eq "ci" ? "signoff/epcorner.toml" : "signoff/epcorner_$scope.toml"}]
     set name [file rootname [file tail $configuration]]
     ::epcorner::say "epcorner run: signoff run $configuration"
-    set status [catch {exec -ignorestderr sh -c "cd [list $top] && signoff run $configuration 2>&1"} output]
+    # Keep the whole report whatever the verdict; the verdict is its last line
+    set output [exec -ignorestderr sh -c "cd [list $top] && signoff run $configuration 2>&1; true"]
     ::epcorner::spit [file join $target signoff.txt] "$ signoff run $configuration\n$output\n"
     set report [file join $top build signoff $name report.json]
     if {![file exists $report]} {::epcorner::fail "signoff wrote no report: $report"}

@@ -155,6 +155,7 @@ proc ::epcorner::deck::Search {measurement criteria arc_index} {
     return [fill search.ctl [dict create ID [dict get $measurement id] ARC $arc_index \
         STATIC [Static $measurement 1] VECTORS $vectors EVAL $evaluation JUDGE $judge \
         FIRST_PHASE $first REFERENCE [N [dict get $measurement reference]] \
+        ROW_START [dict get $measurement row_start] \
         GUESS [N [dict get $measurement guess]] SCAN_LOW [N [dict get $measurement scan_low]] \
         SCAN_HIGH [N [dict get $measurement scan_high]] SCAN_STEP [N [dict get $criteria scan_step]] \
         SCAN_STEPS [dict get $criteria scan_steps] RESOLUTION [N [dict get $criteria resolution]] \
@@ -213,7 +214,9 @@ proc ::epcorner::deck::write {folder cell job measurements criteria} {
         if {[incr count] % $memory_every == 0} {lappend body "echo @EPC mem\nrusage space"}
     }
     set session {}
-    foreach index [dict values $arcs] {lappend session "let gok_$index = 0" "let g_$index = 0"}
+    foreach index [dict values $arcs] {
+        lappend session "let gok_$index = 0" "let g_$index = 0" "let g0ok_$index = 0" "let g0_$index = 0"
+    }
 
     set deck [fill deck.sp [dict create CELL $cell JOB $job SECTION [dict get $criteria process_section] \
         TEMP [dict get $criteria temperature] RELTOL [dict get $criteria reltol] TRTOL [dict get $criteria trtol] \

@@ -118,6 +118,7 @@ proc ::epcorner::liberty::Table {name template index1 index2 rows indent} {
     lappend out "$indent  index_1 ([List $index1 %g]);"
     if {[llength $index2]} {lappend out "$indent  index_2 ([List $index2 %g]);"}
     set lines {}
+    if {![llength $index2]} {set rows [list [concat {*}$rows]]}
     foreach row $rows {lappend lines [List $row $time_format]}
     lappend out "$indent  values ( \\"
     lappend out "$indent    [join $lines ", \\\n$indent    "] \\"
@@ -244,6 +245,7 @@ proc ::epcorner::liberty::read {path} {
                     if {[llength $flat] != [llength $index1] * $width} {
                         ::epcorner::fail "$path: [dict get $cell name] [dict get $pin name] $type [dict get $group type] has [llength $flat] values for a [llength $index1] by $width table"
                     }
+                    # A one-axis table reads back as one value a row, as the writer holds it
                     set rows {}
                     for {set i 0} {$i < [llength $index1]} {incr i} {
                         lappend rows [lrange $flat [expr {$i * $width}] [expr {($i + 1) * $width - 1}]]

@@ -36,7 +36,7 @@ proc ::epcorner::plan::ramp {slew_ns} {
     return [expr {$slew_ns * 1e-9 / 0.6}]
 }
 
-# Return the settling time after an event
+# Return the settling time after the end of an input ramp
 proc ::epcorner::plan::settle {criteria ramp load_pf} {
     dict with criteria {}
     return [expr {$settle_base + $settle_ramp * $ramp + $settle_load * $load_pf}]
@@ -247,7 +247,9 @@ proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
         set slew1 [lindex [dict get $grids constraint] $i]
         set slew2 [lindex [dict get $grids constraint] $j]
     }
-    return [SearchAt $spec $criteria $grids $arc $table $state $slew1 $slew2 $i.$j]
+    set search [SearchAt $spec $criteria $grids $arc $table $state $slew1 $slew2 $i.$j]
+    dict set search row_start [expr {$j == 0}]
+    return $search
 }
 
 # Build one constraint search at any pair of slews in ns
@@ -353,7 +355,7 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set id "search.$pin.[dict get $arc related].$type.$table.$state.$point"
     return [dict create id $id kind search rule $rule sources [Sources $waves] \
         loads [Loads $spec $grids Q $least] output Q direction [Direction $function $captured] \
-        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
+        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess row_start 0 \
         scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]]
 }
 

@@ -54,7 +54,7 @@ Every constraint is a search over the separation between the 50 % points of the 
 | S | the output ends at its new level and its delay is at most 10 % over a reference delay, measured with the separation at 5 ns | setup, hold, recovery, pulse width |
 | K | the output stays within 10 % of the supply of its old level from the edge to the end of the window | removal |
 
-The search starts at the answer of the previous point of the same table, or at a default for the first point. It steps away from that guess with doubling steps until it has one passing and one failing separation, inside a scan range set by the ramps. A bracket that cannot be found fails the point. It then closes the bracket by regula falsi on the pushout with the Illinois correction, taking a bisection step where the failing side did not switch at all, until the bracket is 0.1 ps wide. The passing end is the answer. The search stops at 24 transients and fails the point if the bracket is still open.
+The search starts at the answer of the previous point of the same table, or, at the first point of a row, at the answer of the first point of the row before. The first point of a table starts at a default. It steps away from that guess with doubling steps until it has one passing and one failing separation, inside a scan range set by the ramps. A bracket that cannot be found fails the point. It then closes the bracket by regula falsi on the pushout with the Illinois correction, taking a bisection step where the failing side did not switch at all, until the bracket is 0.1 ps wide. The passing end is the answer. The search fails the point if the bracket is still open after 24 closing steps, or if the scan needs more than 10 steps.
 
 A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint and pulse-width axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval.
 
