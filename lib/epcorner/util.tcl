@@ -1,4 +1,4 @@
-# Small shared helpers
+# Small shared procedures
 
 namespace eval ::epcorner {
     namespace export fail say
