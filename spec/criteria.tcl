@@ -38,10 +38,12 @@ set settle_load 12e-9
 set settled_band 0.02
 
 # Load points added to the kit's delay grid, in pF
-# Bilinear interpolation at the centre of the first load interval (1 to 23.4 fF) missed
-# the Q_N fall transition of sg13g2_dfrbp_1 by up to 5.9 ps against a 3.6 ps bound; see
-# the grid study in reports/grid_study.md.
-set added_loads {0.0122}
+# Bilinear interpolation at the centre of the kit's first load interval (1 to 23.4 fF)
+# missed the Q_N fall transition of sg13g2_dfrbp_1 by up to 5.9 ps against a 3.6 ps
+# bound. With 12.2 fF added, the centre of 1 to 12.2 fF still missed it by up to 3.2 ps
+# against 2.8 ps (grid study at the commit that added 12.2 fF), so 6.6 fF splits that
+# interval again. The grid study in reports/grid_study.md gives the current figures.
+set added_loads {0.0066 0.0122}
 
 # Capacitance: grid slew index (0-based) and the tail integrated after the ramp
 set capacitance_slew_index 3

@@ -43,13 +43,13 @@ test grids-1 {constraint axes gain the three first-interval points} -body {
 
 test grids-2 {the load axis is the kit's with the spec's added point} -body {
     dict get $grids loads
-} -result {0.001 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+} -result {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
 test plan-1 {measurement counts of one flop} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 3 delay 224 search 315}
+} -result {capacitance 3 delay 252 search 315}
 
 test plan-2 {every table entry names a planned measurement} -body {
     set missing 0

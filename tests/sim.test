@@ -75,9 +75,11 @@ test rule-k-2 {removal fails just past its answer} -body {
     expr {$deviation > 0}
 } -result 1
 
-# Two points of one session with different loads and edges, then the first again
+# Two points of one session at the grid's first and last corner, then the first again
 set small [::epcorner::plan::DelayClock $spec $criteria $grids Q 0 0]
-set large [::epcorner::plan::DelayClock $spec $criteria $grids Q 6 6]
+set last_slew [expr {[llength [dict get $grids slews]] - 1}]
+set last_load [expr {[llength [dict get $grids loads]] - 1}]
+set large [::epcorner::plan::DelayClock $spec $criteria $grids Q $last_slew $last_load]
 set again [dict replace $small id "[dict get $small id].again"]
 puts "sim: one session at two loads and edges"
 set delays [session alter [list $small $large $again]]

@@ -154,8 +154,10 @@ proc ::epcorner::checks::step_study {build workers} {
     set spec [dict get $cells cells $cell]
     set grids [::epcorner::plan::grids $criteria]
     set last [expr {[llength [dict get $grids slews]] - 1}]
+    set heaviest [expr {[llength [dict get $grids loads]] - 1}]
     set measurements {}
-    foreach {i j} [list 0 0 $last $last 0 $last $last 0] {
+    # Take the four corners of the delay grid
+    foreach {i j} [list 0 0 $last $heaviest 0 $heaviest $last 0] {
         lappend measurements [::epcorner::plan::DelayClock $spec $criteria $grids Q $i $j]
         lappend measurements [::epcorner::plan::DelayClear $spec $criteria $grids Q_N c0d0 $i $j]
     }
