@@ -19,11 +19,12 @@ proc ::epcorner::report::cost_study {build} {
     set grids [::epcorner::plan::grids $criteria]
     set last [expr {[llength [dict get $grids slews]] - 1}]
     set seconds {}
-    foreach {name i count} [list one 0 1 small 0 11 large $last 11] {
+    set heaviest [expr {[llength [dict get $grids loads]] - 1}]
+    foreach {name i j count} [list one 0 0 1 small 0 0 11 large $last $heaviest 11] {
         set measurements {}
         for {set k 0} {$k < $count} {incr k} {
             set slew [lindex [dict get $grids slews] $i]
-            set load [lindex [dict get $grids loads] $i]
+            set load [lindex [dict get $grids loads] $j]
             lappend measurements [::epcorner::plan::DelayClockAt $spec $criteria $grids Q $slew $load repeat.$k]
         }
         set parsed [::epcorner::stages::Sessions [list [list cost.$name [file join $build runs cost.$name] $cell $measurements]] $criteria 1]
@@ -79,8 +80,9 @@ proc ::epcorner::report::cost {build scope minutes cores} {
         set memory [dict get $counts memory]
         set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
         set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
-        lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB, so it stays flat over the session." \
-            [dict get $counts seconds] [expr {[dict get $counts seconds] / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]] ""
+        lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB." \
+            [dict get $counts seconds] [expr {[dict get $counts seconds] / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]]
+        lappend out [Growth [lindex $current 0] [lindex $current end] $total] ""
     }
     if {$minutes ne ""} {
         lappend out "## CI" "" "`tests/run` took $minutes minutes on this machine with $cores cores. The ci build is one ngspice session, so it runs on one core whatever the machine, and the unit tests, the own checks and the sign-off share the second core of a 2-core machine." ""
@@ -88,6 +90,20 @@ proc ::epcorner::report::cost {build scope minutes cores} {
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
+}
+
+# Say whether ngspice's size grew over a session, and by how much a transient
+proc ::epcorner::report::Growth {first last transients} {
+    foreach figure [list $first $last] {
+        if {![::epcorner::is_number $figure]} {::epcorner::fail "memory figure missing or garbled: '$figure'"}
+    }
+    if {$transients <= 0} {::epcorner::fail "no transients to share the memory growth"}
+    set growth [expr {$last - $first}]
+    if {$growth <= 0} {
+        return "It did not grow over the session: it stays flat."
+    }
+    return [format "It grew by %.1f MB, %.1f KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory." \
+        $growth [expr {$growth * 1024 / $transients}]]
 }
 
 # Copy the short reports of a run into reports/, each headed by the command that made it

@@ -18,7 +18,7 @@ Before anything is simulated, the six requested cells are confirmed against the 
 
 ## Sessions
 
-Each job is one ngspice session for one cell. Its control script loops over all of the job's measurements. Input waveforms, loads and separations are set with `alter` and take effect at the next `tran`. The control script never uses `reset`, because `reset` rebuilds the circuit from the deck and discards every `alter`. Each measurement ends with `destroy all`, so the session's memory stays flat. A value that must outlive its transient is carried in a control variable.
+Each job is one ngspice session for one cell. Its control script loops over all of the job's measurements. Input waveforms, loads and separations are set with `alter` and take effect at the next `tran`. The control script never uses `reset`, because `reset` rebuilds the circuit from the deck and discards every `alter`. Each measurement ends with `destroy all`, which frees its plot. ngspice's own size still grows by a few KB a transient over a session; `reports/cost.md` gives the figure and `signoff/pending` holds it as `figure:session-memory`. A value that must outlive its transient is carried in a control variable.
 
 The deck includes the cell's subcircuit exactly as the kit's SPICE file holds it, loads `cornerMOSlv.lib` at section `mos_tt` and sets the temperature. ngspice runs with one thread (`.options num_threads=1`), since `OMP_NUM_THREADS` alone does not stop it from starting a second one. Its output is unbuffered (`stdbuf -o0 -e0`), so that a warning stays beside the measurement it belongs to.
 
@@ -32,7 +32,7 @@ Each transient starts with the clear asserted, which fixes the state of the flop
 
 ## Delay tables
 
-Delays and slews use the kit's 7 input slews by 7 loads. One transient measures both edges of the clock arc of one output: a capture of 1, then a capture of 0. The clear arc of one output takes one transient per side state. The measured output carries the table's load and the other output the least grid load. Each event must leave the output within 2 % of the supply of its new rail at the end of its settling window, or the point fails.
+Delays and slews use the kit's 7 input slews by its 7 loads plus the loads in `added_loads` of `spec/criteria.tcl` (6.6 and 12.2 fF), which split the kit's first load interval; the grid study (`bin/epcorner grid-study`, `reports/grid_study.md`) shows why. One transient measures both edges of the clock arc of one output: a capture of 1, then a capture of 0. The clear arc of one output takes one transient per side state. The measured output carries the table's load and the other output the least grid load. Each event must leave the output within 2 % of the supply of its new rail at the end of its settling window, or the point fails.
 
 ## Side states
 
@@ -64,7 +64,7 @@ Each input pin is driven by one rising and one falling ramp at the fourth grid s
 
 ## Liberty
 
-The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions, wire loads and the delay template are taken from the kit header. The constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, an `ff` group from `spec/cells.tcl`, `function` on every output, `related_pin`, `timing_type` and, on delay arcs, `timing_sense` on every timing group, area from the kit LEF, and the measured capacitances. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
+The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions and wire loads are taken from the kit header. The delay template carries the added loads, and the constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, an `ff` group from `spec/cells.tcl`, `function` on every output, `related_pin`, `timing_type` and, on delay arcs, `timing_sense` on every timing group, area from the kit LEF, and the measured capacitances. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
 
 ## Checks
 
