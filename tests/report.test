@@ -22,4 +22,38 @@ test growth-5 {a garbled memory figure fails} -body {
     message {::epcorner::report::Growth 31.3 45,7 10}
 } -result {epcorner: memory figure missing or garbled: '45,7'}
 
+test tables-1 {delay and constraint tables are counted apart} -body {
+    ::epcorner::report::TableCounts {tables {
+        a {arc {type rising_edge}} b {arc {type clear}} c {arc {type setup_rising}}
+        d {arc {type min_pulse_width}} e {arc {type hold_rising}}}}
+} -result {2 3}
+
+test tables-2 {a plan without constraint tables fails} -body {
+    message {::epcorner::report::TableCounts {tables {a {arc {type rising_edge}}}}}
+} -result {epcorner: plan holds no delay or no constraint table}
+
+test tables-3 {a plan without tables fails} -body {
+    message {::epcorner::report::TableCounts {cell x}}
+} -match glob -result {*tables*}
+
+test headed-1 {the heading goes under the title and names the command} -body {
+    set lines [split [::epcorner::report::headed "# Title\n\nBody" "bin/epcorner step-study"] \n]
+    list [lindex $lines 0] [string match {Made by `bin/epcorner step-study` at commit *} [lindex $lines 2]] [lindex $lines end]
+} -result {{# Title} 1 Body}
+
+test headed-2 {a report without a title line fails} -body {
+    message {::epcorner::report::headed "Body only" "bin/epcorner step-study"}
+} -result {epcorner: report has no title line}
+
+test publish-1 {a report that names no run is not published} -body {
+    set build [makeDirectory publish]
+    file mkdir [file join $build reports]
+    ::epcorner::spit [file join $build reports step_study.md] "# Step study\n\nNo heading here.\n"
+    message {::epcorner::report::publish $build ci}
+} -match glob -result {epcorner: report names no run: *step_study.md*}
+
+test publish-2 {a missing report is not published} -body {
+    message {::epcorner::report::publish [makeDirectory empty] ci}
+} -match glob -result {epcorner: report missing: *step_study.md*}
+
 cleanupTests

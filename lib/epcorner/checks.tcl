@@ -104,7 +104,7 @@ proc ::epcorner::checks::constraints {build scope workers} {
         lappend rows [concat $line [format %.5f $value] [format %.5f $direct] \
             [format %.2f $error_ps] [format %.2f $bound_ps] [expr {$pass ? "pass" : "FAIL"}]]
     }
-    set report [Report $rows $failures]
+    set report [::epcorner::report::headed [Report $rows $failures] "bin/epcorner check-constraints --scope $scope"]
     ::epcorner::spit [file join $build reports $scope constraints.md] $report
     puts -nonewline $report
     return [dict create failures $failures rows $rows]
@@ -196,7 +196,7 @@ proc ::epcorner::checks::step_study {build workers} {
         "|---|---|---|---|---|---|"]
     foreach row $rows {lappend out "| [join $row { | }] |"}
     lappend out "" [format "Largest delay change %.3f ps, largest slew change %.3f ps." $worst_delay $worst_slew] ""
-    set report [join $out \n]
+    set report [::epcorner::report::headed [join $out \n] "bin/epcorner step-study"]
     ::epcorner::spit [file join $build reports step_study.md] $report
     puts -nonewline $report
     return [dict create delay_ps $worst_delay slew_ps $worst_slew pass [expr {$worst_delay <= $limit}]]
@@ -337,7 +337,8 @@ proc ::epcorner::checks::grid_study {build scope workers} {
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row [lsort -index 8 -real -decreasing $rows] {lappend out "| [join $row { | }] |"}
     lappend out "" "[llength $rows] centres, $failures over the bound." ""
-    ::epcorner::spit [file join $build reports $scope grid_study.md] [join $out \n]
+    ::epcorner::spit [file join $build reports $scope grid_study.md] \
+        [::epcorner::report::headed [join $out \n] "bin/epcorner grid-study --scope $scope"]
     ::epcorner::say "grid study: $failures of [llength $rows] centres over the bound"
     return [dict create failures $failures rows $rows]
 }

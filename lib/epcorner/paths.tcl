@@ -1036,6 +1036,7 @@ proc ::epcorner::paths::command {arguments} {
             [dict get $row ngspice_ps] [dict get $row error_pct] [dict get $row result]]
     }
     foreach note [dict get $result notes] {lappend lines "" "Not compared: $note."}
-    ::epcorner::spit [file join $build reports $scope paths.$corner.md] "[join $lines \n]\n"
+    ::epcorner::spit [file join $build reports $scope paths.$corner.md] \
+        [::epcorner::report::headed "[join $lines \n]\n" "bin/epcorner paths --scope $scope"]
     if {[dict get $result result] ne "pass"} {::epcorner::fail "timed paths miss their bound"}
 }

@@ -11,6 +11,13 @@ proc ::epcorner::report::heading {command} {
     return "Made by `$command` at commit $commit$dirty."
 }
 
+# Put the heading line under a report's title, so the report names the run that made it
+proc ::epcorner::report::headed {text command} {
+    set lines [split $text \n]
+    if {![string match "# *" [lindex $lines 0]]} {::epcorner::fail "report has no title line"}
+    return [join [linsert $lines 2 [heading $command] ""] \n]
+}
+
 # Time sessions of repeated delay transients: seconds a transient and a session load
 proc ::epcorner::report::cost_study {build} {
     lassign [::epcorner::cli::Load] criteria cells
@@ -58,6 +65,7 @@ proc ::epcorner::report::Read {path name} {
 
 # Write reports/cost.md from a ci run and the cost study
 proc ::epcorner::report::cost {build scope minutes cores} {
+    lassign [::epcorner::cli::Load] criteria
     set cost [Read [file join $build reports $scope cost.tcl] cost]
     set study [Read [file join $build reports cost_study.tcl] study]
     set out [list "# Cost" "" [heading "bin/epcorner report --scope $scope"] \
@@ -66,6 +74,7 @@ proc ::epcorner::report::cost {build scope minutes cores} {
     lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study small_slew] [dict get $study small_load] [dict get $study small]]
     lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study large_slew] [dict get $study large_load] [dict get $study large]]
     lappend out [format "| a session load (models, netlist, first operating point) | %.3f |" [dict get $study load]] ""
+    lappend out "The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol] from \`spec/criteria.tcl\` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's." ""
     dict for {cell counts} $cost {
         set searches [dict get $counts search_count]
         set search_transients [dict get $counts search]
@@ -77,6 +86,14 @@ proc ::epcorner::report::cost {build scope minutes cores} {
         lappend out [format "| constraint and pulse-width searches | %d | %d (%.1f a search) |" $searches $search_transients [expr {double($search_transients) / $searches}]]
         lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
         lappend out "| all | | $total |" ""
+        # Share the transients out over the written tables
+        set plan [dict get [::epcorner::checks::ReadPlan [file join $build plan $scope $cell.tcl]] plan]
+        lassign [TableCounts $plan] delay_tables constraint_tables
+        lappend out "| tables | count | transients a table |" "|---|---|---|"
+        lappend out [format "| delay and slew | %d | %.1f |" $delay_tables [expr {double($delays) / $delay_tables}]]
+        lappend out [format "| constraint and pulse width | %d | %.1f |" $constraint_tables [expr {double($search_transients) / $constraint_tables}]] ""
+        lappend out "One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count."
+        lappend out ""
         set memory [dict get $counts memory]
         set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
         set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
@@ -85,11 +102,28 @@ proc ::epcorner::report::cost {build scope minutes cores} {
         lappend out [Growth [lindex $current 0] [lindex $current end] $total] ""
     }
     if {$minutes ne ""} {
-        lappend out "## CI" "" "`tests/run` took $minutes minutes on this machine with $cores cores. The ci build is one ngspice session, so it runs on one core whatever the machine, and the unit tests, the own checks and the sign-off share the second core of a 2-core machine." ""
+        set seconds [lmap {cell counts} $cost {dict get $counts seconds}]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes on this machine with %d cores. Its longest step is the ci build: one ngspice session a cell, here %s s, each on one core whatever the machine. The unit tests run beside the build, and after it the own checks run one after another on one core beside the sign-off. A 2-core machine follows the same path, so the estimate for it is about the time measured here, within the 60-minute limit while the build's sessions fit on two cores." \
+            $minutes $cores [join [lmap value $seconds {format %.0f $value}] ", "]] ""
     }
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
+}
+
+# Count a plan's delay and slew tables and its constraint and pulse-width tables
+proc ::epcorner::report::TableCounts {plan} {
+    set delay 0
+    set constraint 0
+    dict for {key info} [dict get $plan tables] {
+        if {[dict get $info arc type] in {rising_edge falling_edge clear preset combinational}} {
+            incr delay
+        } else {
+            incr constraint
+        }
+    }
+    if {$delay == 0 || $constraint == 0} {::epcorner::fail "plan holds no delay or no constraint table"}
+    return [list $delay $constraint]
 }
 
 # Say whether ngspice's size grew over a session, and by how much a transient
@@ -106,7 +140,7 @@ proc ::epcorner::report::Growth {first last transients} {
         $growth [expr {$growth * 1024 / $transients}]]
 }
 
-# Copy the short reports of a run into reports/, each headed by the command that made it
+# Copy the short reports of a run into reports/; each already names the command and commit that made it
 proc ::epcorner::report::publish {build scope} {
     set sources [list \
         [file join $build reports step_study.md] "bin/epcorner step-study" \
@@ -115,8 +149,10 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope"]
     foreach {path command} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
-        set lines [split [::epcorner::slurp $path] \n]
-        set text [join [linsert $lines 2 [heading $command] ""] \n]
+        set text [::epcorner::slurp $path]
+        if {![regexp -line {^Made by `[^`]+` at commit \S+} $text]} {
+            ::epcorner::fail "report names no run: $path (run `$command` again)"
+        }
         set target [file join $::epcorner::top reports [file tail $path]]
         ::epcorner::spit $target $text
         ::epcorner::say "report: wrote $target"

@@ -52,6 +52,18 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 | ci | sg13g2_dfrbp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
 | full | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
 
+## Results
+
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and `bin/epcorner run` at the commit that committed them. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+
+| figure | ci | full | from |
+|---|---|---|---|
+| median error of delays and slews against the kit's typical tables | 2.14 % | 2.81 % | `report.json`, `kit_median_error_tt_plain_pct` |
+| median error of constraints against the kit's (not judged by signoff) | 7.24 % | 7.00 % | `report.json`, `kit_median_error_tt_constraints_pct` |
+| arcs re-simulated by signoff and passed | 36 of 36 | 72 of 72 | `signoff.txt` |
+
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed shift register (`paths.tt.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). Each names the command and commit that made it.
+
 ## Where to read on
 
 The method and the file layout are described in `doc/method.md`, and its numbers are set in `spec/criteria.tcl`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
