@@ -37,12 +37,12 @@ test tables-3 {a plan without tables fails} -body {
 } -match glob -result {*tables*}
 
 test headed-1 {the heading goes under the title and names the command} -body {
-    set lines [split [::epcorner::report::headed "# Title\n\nBody" "bin/epcorner step-study"] \n]
+    set lines [split [::epcorner::report::headed "# Title\n\nBody" [::epcorner::report::heading "bin/epcorner step-study"]] \n]
     list [lindex $lines 0] [string match {Made by `bin/epcorner step-study` at commit *} [lindex $lines 2]] [lindex $lines end]
 } -result {{# Title} 1 Body}
 
 test headed-2 {a report without a title line fails} -body {
-    message {::epcorner::report::headed "Body only" "bin/epcorner step-study"}
+    message {::epcorner::report::headed "Body only" "Made by `bin/epcorner step-study` at commit 0000000."}
 } -result {epcorner: report has no title line}
 
 test publish-1 {a report that names no run is not published} -body {

@@ -37,6 +37,8 @@ proc ::epcorner::checks::judge {library direct {pct {}} {floor_ps {}}} {
 
 # Re-simulate every constraint table of a scope at unseen points and compare with the library
 proc ::epcorner::checks::constraints {build scope workers} {
+    # Name the run before it starts
+    set made [::epcorner::report::heading "bin/epcorner check-constraints --scope $scope"]
     lassign [::epcorner::cli::Load] criteria cells
     set corner [dict get $criteria corner]
     set library_path [file join $build liberty $scope $corner.lib]
@@ -104,7 +106,7 @@ proc ::epcorner::checks::constraints {build scope workers} {
         lappend rows [concat $line [format %.5f $value] [format %.5f $direct] \
             [format %.2f $error_ps] [format %.2f $bound_ps] [expr {$pass ? "pass" : "FAIL"}]]
     }
-    set report [::epcorner::report::headed [Report $rows $failures] "bin/epcorner check-constraints --scope $scope"]
+    set report [::epcorner::report::headed [Report $rows $failures] $made]
     ::epcorner::spit [file join $build reports $scope constraints.md] $report
     puts -nonewline $report
     return [dict create failures $failures rows $rows]
@@ -149,6 +151,8 @@ proc ::epcorner::checks::constraints_command {arguments} {
 # The smallest and largest slews are run at the least and greatest loads, on the clock
 # arc of Q and the preset arc of Q_N.
 proc ::epcorner::checks::step_study {build workers} {
+    # Name the run before it starts
+    set made [::epcorner::report::heading "bin/epcorner step-study"]
     lassign [::epcorner::cli::Load] criteria cells
     set cell [lindex [dict get $cells scopes ci] 0]
     set spec [dict get $cells cells $cell]
@@ -196,7 +200,7 @@ proc ::epcorner::checks::step_study {build workers} {
         "|---|---|---|---|---|---|"]
     foreach row $rows {lappend out "| [join $row { | }] |"}
     lappend out "" [format "Largest delay change %.3f ps, largest slew change %.3f ps." $worst_delay $worst_slew] ""
-    set report [::epcorner::report::headed [join $out \n] "bin/epcorner step-study"]
+    set report [::epcorner::report::headed [join $out \n] $made]
     ::epcorner::spit [file join $build reports step_study.md] $report
     puts -nonewline $report
     return [dict create delay_ps $worst_delay slew_ps $worst_slew pass [expr {$worst_delay <= $limit}]]
@@ -272,6 +276,8 @@ proc ::epcorner::checks::pending_command {arguments} {
 # Simulate the centre of every interval of every delay and slew table and compare it
 # with bilinear interpolation of the written table; this is how the index points are chosen
 proc ::epcorner::checks::grid_study {build scope workers} {
+    # Name the run before it starts
+    set made [::epcorner::report::heading "bin/epcorner grid-study --scope $scope"]
     lassign [::epcorner::cli::Load] criteria cells
     set corner [dict get $criteria corner]
     set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
@@ -338,7 +344,7 @@ proc ::epcorner::checks::grid_study {build scope workers} {
     foreach row [lsort -index 8 -real -decreasing $rows] {lappend out "| [join $row { | }] |"}
     lappend out "" "[llength $rows] centres, $failures over the bound." ""
     ::epcorner::spit [file join $build reports $scope grid_study.md] \
-        [::epcorner::report::headed [join $out \n] "bin/epcorner grid-study --scope $scope"]
+        [::epcorner::report::headed [join $out \n] $made]
     ::epcorner::say "grid study: $failures of [llength $rows] centres over the bound"
     return [dict create failures $failures rows $rows]
 }

@@ -54,16 +54,18 @@ proc ::epcorner::cli::run {arguments} {
     lassign [Load] criteria cells
     if {![dict exists $cells scopes $scope]} {::epcorner::fail "no scope $scope in spec/cells.tcl"}
     set names [dict get $cells scopes $scope]
+    # Name the run before it starts, so the report names the commit that made the library
+    set made [::epcorner::report::heading "bin/epcorner run --scope $scope"]
     ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
     set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
-    if {$publish} {Publish $build $scope $criteria}
+    if {$publish} {Publish $build $scope $criteria $made}
     return $result
 }
 
 # Copy a scope's library into the repository and sign it off there
-proc ::epcorner::cli::Publish {build scope criteria} {
+proc ::epcorner::cli::Publish {build scope criteria made} {
     set top $::epcorner::top
     set corner [dict get $criteria corner]
     set target [file join $top liberty $scope]
@@ -75,7 +77,7 @@ proc ::epcorner::cli::Publish {build scope criteria} {
     ::epcorner::say "epcorner run: signoff run $configuration"
     # Keep the whole report whatever the verdict; the verdict is its last line
     set output [exec -ignorestderr sh -c "cd [list $top] && signoff run $configuration 2>&1; true"]
-    ::epcorner::spit [file join $target signoff.txt] "$ signoff run $configuration\n$output\n"
+    ::epcorner::spit [file join $target signoff.txt] "Library: $made\n$ signoff run $configuration\n$output\n"
     set report [file join $top build signoff $name report.json]
     if {![file exists $report]} {::epcorner::fail "signoff wrote no report: $report"}
     file copy -force $report [file join $target report.json]

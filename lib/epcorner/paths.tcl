@@ -1026,6 +1026,8 @@ proc ::epcorner::paths::crossings {values plan} {
 proc ::epcorner::paths::command {arguments} {
     lassign [::epcorner::cli::Options $arguments {scope ci build build corner tt}] options
     dict with options {}
+    # Name the run before it starts
+    set made [::epcorner::report::heading "bin/epcorner paths --scope $scope"]
     set library [file join $build liberty $scope $corner.lib]
     set result [check $library [file join $build paths $scope $corner]]
     set lines [list "# Timed paths of the shift register" "" \
@@ -1037,6 +1039,6 @@ proc ::epcorner::paths::command {arguments} {
     }
     foreach note [dict get $result notes] {lappend lines "" "Not compared: $note."}
     ::epcorner::spit [file join $build reports $scope paths.$corner.md] \
-        [::epcorner::report::headed "[join $lines \n]\n" "bin/epcorner paths --scope $scope"]
+        [::epcorner::report::headed "[join $lines \n]\n" $made]
     if {[dict get $result result] ne "pass"} {::epcorner::fail "timed paths miss their bound"}
 }

@@ -11,11 +11,11 @@ proc ::epcorner::report::heading {command} {
     return "Made by `$command` at commit $commit$dirty."
 }
 
-# Put the heading line under a report's title, so the report names the run that made it
-proc ::epcorner::report::headed {text command} {
+# Put a heading line (from heading, taken when the run started) under a report's title
+proc ::epcorner::report::headed {text made} {
     set lines [split $text \n]
     if {![string match "# *" [lindex $lines 0]]} {::epcorner::fail "report has no title line"}
-    return [join [linsert $lines 2 [heading $command] ""] \n]
+    return [join [linsert $lines 2 $made ""] \n]
 }
 
 # Time sessions of repeated delay transients: seconds a transient and a session load
