@@ -82,7 +82,7 @@ proc ::epcorner::checks::constraints {build scope workers} {
     foreach point $points {
         lassign $point cell key label slew1 slew2 id
         set result [dict get $parsed $cell.unseen results $id]
-        set line [list $cell $key $label $slew1 $slew2]
+        set line [list $cell $key $label [format %.5g $slew1] [format %.5g $slew2]]
         if {![dict exists $library $cell $key]} {
             lappend rows [concat $line - - - - "FAIL: table not in the library"]
             incr failures
