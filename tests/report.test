@@ -56,4 +56,8 @@ test publish-2 {a missing report is not published} -body {
     message {::epcorner::report::publish [makeDirectory empty] ci}
 } -match glob -result {epcorner: report missing: *step_study.md*}
 
+test row-1 {bars inside a table key are escaped, the cells are joined} -body {
+    ::epcorner::report::row {sg13g2_dfrbp_1 D|CLK|setup_rising|rise_constraint 0.5}
+} -result {| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 0.5 |}
+
 cleanupTests

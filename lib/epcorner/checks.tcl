@@ -132,7 +132,7 @@ proc ::epcorner::checks::Report {rows failures} {
     lappend out "Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is $constraint_pct % or $constraint_ps ps, whichever is larger." ""
     lappend out "| cell | table | point | constrained slew (ns) | related slew (ns) | library (ns) | direct (ns) | error (ps) | bound (ps) | result |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|"
-    foreach row $rows {lappend out "| [join $row { | }] |"}
+    foreach row $rows {lappend out [::epcorner::report::row $row]}
     lappend out "" "[llength $rows] points, $failures failed." ""
     return [join $out \n]
 }
@@ -198,7 +198,7 @@ proc ::epcorner::checks::step_study {build workers} {
         "Delays and slews at a maximum step of [expr {[dict get $criteria max_step] * 1e12}] ps, reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol], against the same settings at a tenth of the step. A delay may move by at most $limit ps." "" \
         "| measurement | event | delay (ps) | delay change (ps) | slew (ps) | slew change (ps) |" \
         "|---|---|---|---|---|---|"]
-    foreach row $rows {lappend out "| [join $row { | }] |"}
+    foreach row $rows {lappend out [::epcorner::report::row $row]}
     lappend out "" [format "Largest delay change %.3f ps, largest slew change %.3f ps." $worst_delay $worst_slew] ""
     set report [::epcorner::report::headed [join $out \n] $made]
     ::epcorner::spit [file join $build reports step_study.md] $report
@@ -341,7 +341,7 @@ proc ::epcorner::checks::grid_study {build scope workers} {
         "The centre of every interval of every delay and slew table is simulated and compared with bilinear interpolation of the written table, against 5 % or 2 ps." "" \
         "| cell | table | i | j | slew (ns) | load (pF) | table (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
-    foreach row [lsort -index 8 -real -decreasing $rows] {lappend out "| [join $row { | }] |"}
+    foreach row [lsort -index 8 -real -decreasing $rows] {lappend out [::epcorner::report::row $row]}
     lappend out "" "[llength $rows] centres, $failures over the bound." ""
     ::epcorner::spit [file join $build reports $scope grid_study.md] \
         [::epcorner::report::headed [join $out \n] $made]

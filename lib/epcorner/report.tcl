@@ -11,6 +11,11 @@ proc ::epcorner::report::heading {command} {
     return "Made by `$command` at commit $commit$dirty."
 }
 
+# Write one Markdown table row, escaping the bars inside table keys
+proc ::epcorner::report::row {cells} {
+    return "| [join [lmap cell $cells {string map {| \\|} $cell}] { | }] |"
+}
+
 # Put a heading line (from heading, taken when the run started) under a report's title
 proc ::epcorner::report::headed {text made} {
     set lines [split $text \n]
