@@ -54,7 +54,7 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and `bin/epcorner run` at the commit that committed them. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and `bin/epcorner run`; `liberty/README.md` names the commit they ran at. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
 
 | figure | ci | full | from |
 |---|---|---|---|
