@@ -120,4 +120,14 @@ test settle-1 {settling grows with ramp and load} -body {
     expr {$large > $small + 3e-9}
 } -result 1
 
+test delay-1 {clock, clear and preset arcs are delay arcs, constraints and pulse widths are not} -body {
+    lmap type {rising_edge clear preset setup_rising hold_rising recovery_rising removal_rising min_pulse_width} {
+        ::epcorner::plan::is_delay $type
+    }
+} -result {1 1 1 0 0 0 0 0}
+
+test delay-2 {an unknown arc type fails} -body {
+    message {::epcorner::plan::is_delay sideways_edge}
+} -result {epcorner: unknown arc type: sideways_edge}
+
 cleanupTests

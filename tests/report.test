@@ -60,4 +60,20 @@ test row-1 {bars inside a table key are escaped, the cells are joined} -body {
     ::epcorner::report::row {sg13g2_dfrbp_1 D|CLK|setup_rising|rise_constraint 0.5}
 } -result {| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 0.5 |}
 
+test read-1 {a file that sets the variable gives its value} -body {
+    ::epcorner::read_variable [makeFile {set cost {a 1 b 2}} good.tcl] cost
+} -result {a 1 b 2}
+
+test read-2 {a missing file fails} -body {
+    message {::epcorner::read_variable [file join [temporaryDirectory] absent.tcl] cost}
+} -match glob -result {epcorner: cannot read *absent.tcl}
+
+test read-3 {a garbled file fails} -body {
+    message {::epcorner::read_variable [makeFile {set cost {a 1} b} garbled.tcl] cost}
+} -match glob -result {epcorner: *garbled.tcl does not read: *}
+
+test read-4 {a file that sets another variable fails} -body {
+    message {::epcorner::read_variable [makeFile {set study {a 1}} other.tcl] cost}
+} -match glob -result {epcorner: *other.tcl sets no cost}
+
 cleanupTests

@@ -52,13 +52,13 @@ proc ::epcorner::checks::constraints {build scope workers} {
     foreach cell [dict get $cells scopes $scope] {
         set plan_path [file join $build plan $scope $cell.tcl]
         if {![file exists $plan_path]} {::epcorner::fail "no plan for $cell: $plan_path"}
-        set plan [dict get [::epcorner::checks::ReadPlan $plan_path] plan]
+        set plan [::epcorner::read_variable $plan_path plan]
         set spec [dict get $cells cells $cell]
         set measurements {}
         dict for {key info} [dict get $plan tables] {
             set arc [dict get $info arc]
             set type [dict get $arc type]
-            if {$type in {rising_edge clear preset}} continue
+            if {[::epcorner::plan::is_delay $type]} continue
             foreach point [unseen_points [dict get $info index1]] {
                 lassign $point label slew1 slew2
                 if {$type eq "min_pulse_width"} {
@@ -110,17 +110,6 @@ proc ::epcorner::checks::constraints {build scope workers} {
     ::epcorner::spit [file join $build reports $scope constraints.md] $report
     puts -nonewline $report
     return [dict create failures $failures rows $rows]
-}
-
-# Read a plan file written by the plan stage
-proc ::epcorner::checks::ReadPlan {path} {
-    set child [interp create -safe]
-    try {
-        $child eval [::epcorner::slurp $path]
-        return [dict create plan [$child eval {set plan}]]
-    } finally {
-        interp delete $child
-    }
 }
 
 # Format the constraint check as a short report
@@ -285,13 +274,13 @@ proc ::epcorner::checks::grid_study {build scope workers} {
     set sessions {}
     set points {}
     foreach cell [dict get $cells scopes $scope] {
-        set plan [dict get [ReadPlan [file join $build plan $scope $cell.tcl]] plan]
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
         set spec [dict get $cells cells $cell]
         set measurements {}
         dict for {key info} [dict get $plan tables] {
             set arc [dict get $info arc]
             set type [dict get $arc type]
-            if {$type ni {rising_edge clear preset}} continue
+            if {![::epcorner::plan::is_delay $type]} continue
             if {![dict exists $library $cell $key]} continue
             set index1 [dict get $info index1]
             set index2 [dict get $info index2]

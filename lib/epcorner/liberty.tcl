@@ -195,7 +195,7 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
             foreach key $keys {
                 set info [dict get $plan tables $key]
                 set table [dict get $info table]
-                if {$type in {rising_edge clear preset}} {
+                if {[::epcorner::plan::is_delay $type]} {
                     set template [DelayTemplate $grids]
                 } elseif {$type eq "min_pulse_width"} {
                     set template [PulseTemplate $grids]

@@ -392,13 +392,19 @@ proc ::epcorner::plan::middle {axis} {
     return [expr {[llength $axis] / 2}]
 }
 
+# Test that an arc type is a delay arc: one whose timing group carries a timing_sense
+proc ::epcorner::plan::is_delay {type} {
+    if {![dict exists $::epcorner::spec::arc_types $type]} {::epcorner::fail "unknown arc type: $type"}
+    return [dict get $::epcorner::spec::arc_types $type sense]
+}
+
 # List the tables of a cell with their grids and legal side states
 proc ::epcorner::plan::tables {spec grids} {
     set result {}
     foreach arc [dict get $spec arcs] {
         set type [dict get $arc type]
         foreach table [dict get $arc tables] {
-            if {$type in {rising_edge clear preset}} {
+            if {[is_delay $type]} {
                 set index1 [dict get $grids slews]
                 set index2 [dict get $grids loads]
             } elseif {$type eq "min_pulse_width"} {

@@ -56,23 +56,11 @@ proc ::epcorner::report::cost_study {build} {
     return $result
 }
 
-# Read a Tcl file that sets one variable
-proc ::epcorner::report::Read {path name} {
-    if {![file exists $path]} {::epcorner::fail "report input missing: $path"}
-    set child [interp create -safe]
-    try {
-        $child eval [::epcorner::slurp $path]
-        return [$child eval [list set $name]]
-    } finally {
-        interp delete $child
-    }
-}
-
 # Write reports/cost.md from a ci run and the cost study
 proc ::epcorner::report::cost {build scope minutes cores} {
     lassign [::epcorner::cli::Load] criteria
-    set cost [Read [file join $build reports $scope cost.tcl] cost]
-    set study [Read [file join $build reports cost_study.tcl] study]
+    set cost [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost]
+    set study [::epcorner::read_variable [file join $build reports cost_study.tcl] study]
     set out [list "# Cost" "" [heading "bin/epcorner report --scope $scope"] \
         "The figures come from the $scope build in `$build` and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
     lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
@@ -92,7 +80,7 @@ proc ::epcorner::report::cost {build scope minutes cores} {
         lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
         lappend out "| all | | $total |" ""
         # Share the transients out over the written tables
-        set plan [dict get [::epcorner::checks::ReadPlan [file join $build plan $scope $cell.tcl]] plan]
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
         lassign [TableCounts $plan] delay_tables constraint_tables
         lappend out "| tables | count | transients a table |" "|---|---|---|"
         lappend out [format "| delay and slew | %d | %.1f |" $delay_tables [expr {double($delays) / $delay_tables}]]
@@ -121,7 +109,7 @@ proc ::epcorner::report::TableCounts {plan} {
     set delay 0
     set constraint 0
     dict for {key info} [dict get $plan tables] {
-        if {[dict get $info arc type] in {rising_edge falling_edge clear preset combinational}} {
+        if {[::epcorner::plan::is_delay [dict get $info arc type]]} {
             incr delay
         } else {
             incr constraint

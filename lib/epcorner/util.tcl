@@ -34,6 +34,19 @@ proc ::epcorner::spit {path text} {
     close $channel
 }
 
+# Read a Tcl file that sets one variable, in a safe interpreter, and return its value
+proc ::epcorner::read_variable {path name} {
+    set text [::epcorner::slurp $path]
+    set child [interp create -safe]
+    try {
+        if {[catch {$child eval $text} message]} {::epcorner::fail "$path does not read: $message"}
+        if {![$child eval [list info exists $name]]} {::epcorner::fail "$path sets no $name"}
+        return [$child eval [list set $name]]
+    } finally {
+        interp delete $child
+    }
+}
+
 # Format a number for tables and reports
 proc ::epcorner::num {value {digits 6}} {
     return [format "%.${digits}g" $value]
