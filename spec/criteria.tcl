@@ -17,6 +17,12 @@ set trtol 1
 set step_study_ps 0.170
 set step_limit_ps 0.5
 
+# Largest difference between the shift layer at zero and the kit netlist
+# The zero check measured 0.001 ps on the delays and slews of CLK to Q and 0.006 ps on
+# one setup of sg13g2_dfrbp_1. The bound is the search resolution, because two searches
+# may close their brackets at different steps.
+set zero_shift_ps 0.1
+
 # Rule S: the output switches to its new level, delay at most this share over the reference
 set pushout 0.10
 # Reference separation of rule S, between 50 % points

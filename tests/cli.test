@@ -49,4 +49,19 @@ test cli-5 {an unknown command prints the usage} -body {
     list $status [string match "usage: epcorner run*" $output]
 } -result {1 1}
 
+test cli-deck-1 {a garbled variant file stops the deck command before any run} -body {
+    set path [file join [::tcltest::temporaryDirectory] garbled.csv]
+    ::epcorner::spit $path "transistor,shift_mV\nXN11,twelve\n"
+    lassign [epcorner deck sg13g2_dfrbp_1 --variant $path --build $build] status output
+    list $status [string match "*shift is not a number: twelve*" $output]
+} -result {1 1}
+
+test cli-deck-2 {the deck of a variant carries its shifts in the cell netlist} -body {
+    set path [file join $cases variation variant_good.csv]
+    lassign [epcorner deck sg13g2_dfrbp_1 --variant $path --build $build] status output
+    set text [::epcorner::slurp [file join $build runs deck sg13g2_dfrbp_1.variant_good cell.sp]]
+    list $status [regexp -inline -line {^vsh_XN11 .*$} $text] [regexp -inline -line {^vsh_XP11 .*$} $text] \
+        [file exists [file join $build runs deck sg13g2_dfrbp_1.variant_good deck.sp]]
+} -result {0 {{vsh_XN11 net2 g_XN11 dc 0.0125}} {{vsh_XP11 g_XP11 clkpos dc -0.003}} 1}
+
 cleanupTests

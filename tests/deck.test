@@ -43,10 +43,23 @@ test write-1 {a session deck sits beside the kit's .spiceinit and the cell netli
         [string match "*num_threads=1*" $deck] [regexp {(?n)^xdut Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1$} $deck]
 } -result {1 1 1 1 1 1}
 
-test write-2 {no instance the project writes carries m=} -body {
-    set deck [::epcorner::slurp [file join [::tcltest::temporaryDirectory] deck-write deck.sp]]
-    regexp -nocase -line {^x\S*\s.*\mm\s*=} $deck
-} -result 0
+test write-2 {no instance the project writes carries m=, in the deck or the cell netlist} -body {
+    set folder [file join [::tcltest::temporaryDirectory] deck-write]
+    lmap name {deck.sp cell.sp} {regexp -nocase -line {^x\S*\s.*\mm\s*=} [::epcorner::slurp [file join $folder $name]]}
+} -result {0 0}
+
+test write-4 {the nominal cell netlist is the shift layer with every source at zero} -body {
+    set text [::epcorner::slurp [file join [::tcltest::temporaryDirectory] deck-write cell.sp]]
+    list [llength [regexp -all -line -inline {^vsh_\S+ \S+ \S+ dc 0$} $text]] [regexp -line {^XN11 net12 g_XN11 } $text]
+} -result {34 1}
+
+test write-5 {a netlist given by the caller is written as it is} -body {
+    set folder [file join [::tcltest::temporaryDirectory] deck-given]
+    set measurement [::epcorner::plan::DelayClock $spec $criteria $grids Q 0 0]
+    set kit "* kit\n[dict get [::epcorner::kit::subckt sg13g2_dfrbp_1] text]"
+    ::epcorner::deck::write $folder sg13g2_dfrbp_1 test [list $measurement] $criteria $kit
+    expr {[::epcorner::slurp [file join $folder cell.sp]] eq $kit}
+} -result 1
 
 test write-3 {loads are set in farads from the grid's picofarads} -body {
     set deck [::epcorner::slurp [file join [::tcltest::temporaryDirectory] deck-write deck.sp]]

@@ -2,7 +2,10 @@
 
 namespace eval ::epcorner::cli {
     variable usage {usage: epcorner run [--scope full|ci] [--workers N] [--build DIR] [--spec DIR]
-       epcorner deck CELL [--build DIR] [--spec DIR]
+       epcorner deck CELL [--variant FILE] [--build DIR] [--spec DIR]
+       epcorner variation [--build DIR] [--spec DIR]
+       epcorner device-check [--build DIR] [--spec DIR]
+       epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
        epcorner paths [--scope ci] [--build DIR]}
@@ -35,10 +38,15 @@ proc ::epcorner::cli::Options {arguments defaults} {
     return [list $options $rest]
 }
 
+# Return the folder the spec files are read from
+proc ::epcorner::cli::Folder {} {
+    variable spec_folder
+    return [expr {$spec_folder eq "" ? [file join $::epcorner::top spec] : $spec_folder}]
+}
+
 # Load the spec files and confirm the requested cells in the kit
 proc ::epcorner::cli::Load {} {
-    variable spec_folder
-    set folder [expr {$spec_folder eq "" ? [file join $::epcorner::top spec] : $spec_folder}]
+    set folder [Folder]
     set criteria [::epcorner::spec::criteria [file join $folder criteria.tcl]]
     set cells [::epcorner::spec::cells [file join $folder cells.tcl]]
     ::epcorner::kit::confirm [dict get $cells requested]
@@ -84,17 +92,36 @@ proc ::epcorner::cli::Publish {build scope criteria made} {
     ::epcorner::say [lindex [split [string trim $output] \n] end]
 }
 
-# Write the nominal deck of one cell without running it
+# Write the session deck of one cell and variant without running it
+# With no variant the deck is the nominal one, every shift at zero.
 proc ::epcorner::cli::deck {arguments} {
-    lassign [Options $arguments {build build spec spec}] options rest
-    SpecFolder [dict get $options spec]
+    lassign [Options $arguments {build build spec spec variant {}}] options rest
+    dict with options {}
+    SpecFolder $spec
     lassign [Load] criteria cells
     set cell [lindex $rest 0]
     if {![dict exists $cells cells $cell]} {::epcorner::fail "no cell $cell in spec/cells.tcl"}
-    set plan [dict get [::epcorner::stages::plan [dict get $options build] [list $cell] $cells $criteria 0 deck] $cell]
-    set folder [file join [dict get $options build] runs deck $cell.tt]
-    set path [::epcorner::deck::write $folder $cell tt [dict values [dict get $plan measurements]] $criteria]
+    set vector {}
+    set label [dict get $criteria corner]
+    if {$variant ne ""} {
+        set vector [::epcorner::variant::read_file $variant [::epcorner::kit::subckt $cell]]
+        set label [file rootname [file tail $variant]]
+    }
+    set plan [dict get [::epcorner::stages::plan $build [list $cell] $cells $criteria 0 deck] $cell]
+    set folder [file join $build runs deck $cell.$label]
+    set path [::epcorner::deck::write $folder $cell $label [dict values [dict get $plan measurements]] $criteria \
+        [::epcorner::variant::netlist $cell $vector]]
     ::epcorner::say "epcorner deck: wrote $path"
+}
+
+# Write the sigma report of the requested cells
+proc ::epcorner::cli::variation {arguments} {
+    lassign [Options $arguments {build build spec spec}] options
+    SpecFolder [dict get $options spec]
+    lassign [Load] criteria cells
+    set coefficients [::epcorner::variant::load [file join [Folder] variation.tcl]]
+    ::epcorner::report::variation [dict get $options build] [file join [dict get $options build] reports variation.md] \
+        $coefficients [::epcorner::variant::kit_totals_from_kit] [dict get $cells requested]
 }
 
 # Dispatch one command line
@@ -112,6 +139,19 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::checks::grid_study [dict get $options build] [dict get $options scope] [dict get $options workers]
         }
         paths {::epcorner::paths::command $arguments}
+        variation {variation $arguments}
+        device-check {
+            lassign [Options $arguments {build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            set failures [::epcorner::layercheck::devices [dict get $options build]]
+            if {$failures} {::epcorner::fail "device check: $failures sweeps miss their bound"}
+        }
+        zero-check {
+            lassign [Options $arguments {workers 0 build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            set failures [::epcorner::layercheck::zero [dict get $options build] [dict get $options workers]]
+            if {$failures} {::epcorner::fail "zero check: $failures values miss their bound"}
+        }
         cost-study {
             lassign [Options $arguments {build build}] options
             ::epcorner::report::cost_study [dict get $options build]

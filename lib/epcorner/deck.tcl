@@ -170,13 +170,15 @@ proc ::epcorner::deck::Probe {measurement criteria} {
 }
 
 # Write one session deck with its run folder
-# The folder gets the kit's .spiceinit and the cell's subcircuit beside the deck.
-proc ::epcorner::deck::write {folder cell job measurements criteria} {
+# The folder gets the kit's .spiceinit and the cell's netlist beside the deck. The
+# netlist is the shift layer at zero unless the caller gives another one.
+proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}} {
     variable memory_every
     file mkdir $folder
     file copy -force [::epcorner::kit::path spiceinit] [file join $folder .spiceinit]
     set subckt [::epcorner::kit::subckt $cell]
-    ::epcorner::spit [file join $folder cell.sp] "* $cell from the kit netlist\n[dict get $subckt text]"
+    if {$netlist eq ""} {set netlist [::epcorner::variant::netlist $cell {}]}
+    ::epcorner::spit [file join $folder cell.sp] $netlist
 
     # Sources and loads named after the cell's ports
     set ports [dict get $subckt ports]

@@ -21,7 +21,6 @@ proc ::epcorner::kit::root {} {
 
 # Return the path of one kit file
 proc ::epcorner::kit::path {which} {
-    set cells libs.ref/sg13g2_stdcell
     set relative [dict get {
         celllist libs.ref/sg13g2_stdcell/doc/sg13g2_stdcell.celllist
         spice libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -29,6 +28,8 @@ proc ::epcorner::kit::path {which} {
         lef libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
         verilog libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
         models libs.tech/ngspice/models/cornerMOSlv.lib
+        mismatch libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
+        mismatch_model libs.tech/ngspice/models/sg13g2_moslv_mod_mismatch.lib
         spiceinit libs.tech/ngspice/.spiceinit
     } $which]
     set path [file join [root] $relative]

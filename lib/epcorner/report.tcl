@@ -139,7 +139,10 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports step_study.md] "bin/epcorner step-study" \
         [file join $build reports $scope grid_study.md] "bin/epcorner grid-study --scope $scope" \
         [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" \
-        [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope"]
+        [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope" \
+        [file join $build reports variation.md] "bin/epcorner variation" \
+        [file join $build reports device_check.md] "bin/epcorner device-check" \
+        [file join $build reports zero_shift.md] "bin/epcorner zero-check"]
     foreach {path command} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
         set text [::epcorner::slurp $path]
@@ -150,4 +153,35 @@ proc ::epcorner::report::publish {build scope} {
         ::epcorner::spit $target $text
         ::epcorner::say "report: wrote $target"
     }
+}
+
+# Write the sigma of every transistor of the requested cells
+proc ::epcorner::report::variation {build path coefficients totals cells} {
+    set made [heading "bin/epcorner variation"]
+    set out [list "# Threshold mismatch of every transistor" "" \
+        "Each transistor's sigma is the root-sum-square of its class's three components divided by the square root of W times L in um squared. The components come from \`spec/variation.tcl\`, and the kit's totals from its mismatch model." "" \
+        "| class | dopants (mV um) | line-edge roughness (mV um) | oxide thickness (mV um) | root-sum-square (mV um) | kit total (mV um) | difference (%) |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {class values} $coefficients {
+        set total [::epcorner::variant::rss [dict values $values]]
+        set kit [dict get $totals $class]
+        lappend out [row [list $class {*}[lmap name {rdd ler otv} {format %.3f [dict get $values $name]}] \
+            [format %.4f $total] [format %.4f $kit] [format %+.3f [expr {100.0 * ($total - $kit) / $kit}]]]]
+    }
+    lappend out ""
+    foreach cell $cells {
+        set subckt [::epcorner::kit::subckt $cell]
+        set sigmas [::epcorner::variant::sigmas $subckt $coefficients]
+        lappend out "## $cell" "" "| transistor | class | W (um) | L (um) | sigma (mV) |" "|---|---|---|---|---|"
+        foreach device [::epcorner::variant::devices $subckt] {
+            set name [dict get $device name]
+            lappend out [row [list $name [dict get $device class] [format %.3f [dict get $device w]] \
+                [format %.3f [dict get $device l]] [format %.3f [dict get $sigmas $name]]]]
+        }
+        lappend out ""
+    }
+    set report [headed [join $out \n] $made]
+    ::epcorner::spit $path $report
+    ::epcorner::say "variation: wrote $path"
+    return $report
 }

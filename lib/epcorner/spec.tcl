@@ -3,7 +3,7 @@
 namespace eval ::epcorner::spec {
     variable criteria_keys {
         corner word process_section word vdd positive temperature number
-        max_step positive reltol positive trtol positive step_study_ps number step_limit_ps positive
+        max_step positive reltol positive trtol positive step_study_ps number step_limit_ps positive zero_shift_ps positive
         pushout positive reference_separation positive keep_band positive
         resolution positive iterations count scan_step positive scan_steps count
         settle_base positive settle_ramp number settle_load number settled_band positive

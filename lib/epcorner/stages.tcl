@@ -3,12 +3,12 @@
 namespace eval ::epcorner::stages {}
 
 # Run sessions through the pool and parse each log
-# sessions is a list of {name folder cell measurements}; returns name -> parsed log.
+# sessions is a list of {name folder cell measurements ?netlist?}; returns name -> parsed log.
 proc ::epcorner::stages::Sessions {sessions criteria workers} {
     set jobs {}
     foreach session $sessions {
-        lassign $session name folder cell measurements
-        ::epcorner::deck::write $folder $cell $name $measurements $criteria
+        lassign $session name folder cell measurements netlist
+        ::epcorner::deck::write $folder $cell $name $measurements $criteria $netlist
 
         # Unbuffer ngspice so that its warnings stay beside the measurement they belong to
         lappend jobs [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
