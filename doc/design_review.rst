@@ -77,3 +77,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Simulate all nine points and size the sample count from the measured cost.
      - Not built yet: listed on ``signoff/pending`` with Monte Carlo.
+   * - C4
+     - The kit's device lines pass ``m=1`` to its transistor subcircuit. A shift layer that copied them would write ``m=`` on a subcircuit instance of its own, which ngspice can drop, and a device with ``m=2`` would get one shift for two transistors.
+     - medium
+     - The layer leaves off ``m=1``, the kit subcircuit's default, and stops on any other ``m``, so such a device must be repeated.
+     - ``tests/variation.test`` (no device line with ``m=``, and ``m=2`` stops the rewrite) and ``bin/epcorner zero-check`` (the layer at zero equals the kit netlist within 0.1 ps).
+   * - C5
+     - The kit's total mismatch coefficient is a bare number (0.0039 for NMOS). Read as mV um instead of V um, or under a model that divides by the gate area in other units, every sigma would be off by a factor of 1000 or more, and the 1 % comparison with the spec would still pass if both sides were read the same way.
+     - medium
+     - The reader confirms that the kit's model divides the coefficient by ``sqrt(m*l*w*1e12)``, the square root of the gate area in um squared, before it takes the value in V um.
+     - ``tests/variation.test`` (the kit's totals read as 3.9 and 2.2 mV um, and a model with another area unit is refused).

@@ -131,16 +131,21 @@ proc ::epcorner::layercheck::devices {build} {
         incr failures
     }
 
-    set out [list "# Shift layer on single devices" "" \
-        "One device of each class of $cell is swept in gate voltage, once as the kit line and once through the shift layer at each shift. The measured shift is the move along the gate axis, in the weakening direction, of the gate voltage at which the drain current equals the kit device's current at half the supply. It must equal the applied shift within [expr {100 * $share}] % of it." "" \
-        "| class | applied (mV) | kit gate (V) | shifted gate (V) | measured (mV) | result |" \
-        "|---|---|---|---|---|---|"]
-    foreach row $rows {lappend out [::epcorner::report::row $row]}
-    lappend out "" "[llength $rows] sweeps, $failures failed." ""
-    set report [::epcorner::report::headed [join $out \n] $made]
-    ::epcorner::spit [file join $build reports device_check.md] $report
-    puts -nonewline $report
+    Report [file join $build reports device_check.md] $made "Shift layer on single devices" \
+        "One device of each class of $cell is swept in gate voltage, once as the kit line and once through the shift layer at each shift. The measured shift is the move along the gate axis, in the weakening direction, of the gate voltage at which the drain current equals the kit device's current at half the supply. It must equal the applied shift within [expr {100 * $share}] % of it." \
+        {class {applied (mV)} {kit gate (V)} {shifted gate (V)} {measured (mV)} result} $rows sweeps $failures
     return $failures
+}
+
+# Write and print a check's report: title, one paragraph and its table of rows
+proc ::epcorner::layercheck::Report {path made title paragraph columns rows noun failures} {
+    set out [list "# $title" "" $paragraph "" [::epcorner::report::row $columns] \
+        "|[string repeat ---| [llength $columns]]"]
+    foreach row $rows {lappend out [::epcorner::report::row $row]}
+    lappend out "" "[llength $rows] $noun, $failures failed." ""
+    set report [::epcorner::report::headed [join $out \n] $made]
+    ::epcorner::spit $path $report
+    puts -nonewline $report
 }
 
 # Judge a value of the layer at zero against the kit netlist's, both in s
@@ -184,15 +189,9 @@ proc ::epcorner::layercheck::zero {build workers} {
     set rows [zero_rows $measurements [dict get $parsed zero.kit results] [dict get $parsed zero.layer results] $bound]
     set failures [llength [lsearch -all -regexp $rows {FAIL}]]
 
-    set out [list "# Shift layer at zero against the kit netlist" "" \
-        "The same measurements of $cell are run on the kit's subcircuit and on the shift layer with every source at zero. Each value may differ by at most $bound ps." "" \
-        "| measurement | value | kit (ps) | layer (ps) | difference (ps) | result |" \
-        "|---|---|---|---|---|---|"]
-    foreach row $rows {lappend out [::epcorner::report::row $row]}
-    lappend out "" "[llength $rows] values, $failures failed." ""
-    set report [::epcorner::report::headed [join $out \n] $made]
-    ::epcorner::spit [file join $build reports zero_shift.md] $report
-    puts -nonewline $report
+    Report [file join $build reports zero_shift.md] $made "Shift layer at zero against the kit netlist" \
+        "The same measurements of $cell are run on the kit's subcircuit and on the shift layer with every source at zero. Each value may differ by at most $bound ps." \
+        {measurement value {kit (ps)} {layer (ps)} {difference (ps)} result} $rows values $failures
     return $failures
 }
 

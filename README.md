@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and the threshold-shift layer with its variation spec. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -34,7 +34,10 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | command | what it does |
 |---|---|
 | `bin/epcorner run [--scope full\|ci]` | plans, simulates and writes the library of a scope (default full) |
-| `bin/epcorner deck CELL` | writes the nominal session deck of one cell without running it |
+| `bin/epcorner deck CELL [--variant FILE]` | writes the session deck of one cell without running it, nominal or with the shifts of a variant file (CSV, `transistor,shift_mV`) |
+| `bin/epcorner variation` | writes the sigma of every transistor of the six requested cells from `spec/variation.tcl` |
+| `bin/epcorner device-check` | sweeps one device of each class through the shift layer at plus and minus 20 mV |
+| `bin/epcorner zero-check` | compares the layer at zero with the kit netlist on the CLK-to-Q delay and one setup |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
 | `bin/epcorner paths --scope ci` | maps, times and simulates the shift register in `sta/` |
 | `bin/epcorner step-study` | compares delays at the spec's time step with a step ten times smaller |
@@ -62,8 +65,8 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | median error of constraints against the kit's (not judged by signoff) | 7.24 % | 7.00 % | `report.json`, `kit_median_error_tt_constraints_pct` |
 | arcs re-simulated by signoff and passed | 36 of 36 | 72 of 72 | `signoff.txt` |
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed shift register (`paths.tt.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). Each names the command and commit that made it.
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed shift register (`paths.tt.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). Each names the command and commit that made it.
 
 ## Where to read on
 
-The method and the file layout are described in `doc/method.md`, and its numbers are set in `spec/criteria.tcl`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
+The method and the file layout are described in `doc/method.md`. Its numbers are set in `spec/criteria.tcl`, and the mismatch components in `spec/variation.tcl`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
