@@ -35,4 +35,25 @@ test pool-4 {the job list holds one self-contained line a job} -body {
     ::epcorner::slurp $path
 } -match glob -result "cd /x/a && env PDK=ihp-sg13g2 PDK_ROOT=* OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1\n"
 
+test pool-5 {each job's seconds are kept by name} -body {
+    lsort [dict keys $::epcorner::pool::seconds]
+} -result quiet
+
+test pool-6 {two cores: the longest job alone, the rest on the other core, in either order} -body {
+    list [::epcorner::pool::estimate {10 3 4 2} 2] [::epcorner::pool::estimate {2 4 3 10} 2]
+} -result {10.0 10.0}
+
+test pool-7 {two cores: jobs go to the core that frees up first} -body {
+    # 5 and 4 first, then 3 joins 4 and 3 joins 5: 8 and 7
+    list [::epcorner::pool::estimate {5 4 3 3} 2] [::epcorner::pool::estimate {3 3 4 5} 2]
+} -result {8.0 8.0}
+
+test pool-8 {one core adds every job, and no job costs nothing} -body {
+    list [::epcorner::pool::estimate {1.5 2.5} 1] [::epcorner::pool::estimate {} 2]
+} -result {4.0 0.0}
+
+test pool-9 {a garbled time or core count fails} -body {
+    list [message {::epcorner::pool::estimate {1 x} 2}] [message {::epcorner::pool::estimate {1} 0}]
+} -match glob -result {{*not a job time: 'x'*} {*not a core count: '0'*}}
+
 cleanupTests

@@ -3,6 +3,9 @@
 namespace eval ::epcorner::pool {
     variable running 0
     variable finished {}
+    variable started {}
+    # Seconds each job of the last run took, by name
+    variable seconds {}
 }
 
 # Return the default worker count: one a core
@@ -35,9 +38,11 @@ proc ::epcorner::pool::write_list {path jobs} {
 proc ::epcorner::pool::run {jobs {workers 0}} {
     variable running
     variable finished
+    variable seconds
     if {$workers < 1} {set workers [cores]}
     set queue $jobs
     set finished {}
+    set seconds {}
     set running 0
     set total [llength $jobs]
     set started [clock milliseconds]
@@ -57,6 +62,8 @@ proc ::epcorner::pool::run {jobs {workers 0}} {
 # Start one job in the background
 proc ::epcorner::pool::Launch {job} {
     variable running
+    variable started
+    dict set started [dict get $job name] [clock milliseconds]
     set channel [open [list |sh -c [line $job]] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::epcorner::pool::Finish $channel [dict get $job name]]
@@ -67,6 +74,8 @@ proc ::epcorner::pool::Launch {job} {
 proc ::epcorner::pool::Finish {channel name} {
     variable running
     variable finished
+    variable started
+    variable seconds
     read $channel
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
@@ -76,6 +85,25 @@ proc ::epcorner::pool::Finish {channel name} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     dict set finished $name $status
+    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
     ::epcorner::say "  finished $name (exit $status)"
     incr running -1
+}
+
+# Estimate the wall time of jobs of the given seconds on a number of cores
+# Longest first, each to the core that frees up first, as the pool starts them.
+proc ::epcorner::pool::estimate {times cores} {
+    if {![string is integer -strict $cores] || $cores < 1} {::epcorner::fail "not a core count: '$cores'"}
+    foreach time $times {
+        if {![::epcorner::is_number $time] || $time < 0} {::epcorner::fail "not a job time: '$time'"}
+    }
+    set loads [lrepeat $cores 0.0]
+    foreach time [lsort -real -decreasing $times] {
+        set least 0
+        for {set core 1} {$core < $cores} {incr core} {
+            if {[lindex $loads $core] < [lindex $loads $least]} {set least $core}
+        }
+        lset loads $least [expr {[lindex $loads $least] + $time}]
+    }
+    return [tcl::mathfunc::max {*}$loads]
 }

@@ -32,7 +32,21 @@ proc ::epcorner::stages::Sessions {sessions criteria workers} {
         dict set result seconds $seconds
         dict set parsed $name $result
     }
+    Summary $sessions $parsed $seconds
     return $parsed
+}
+
+# Print one stage line: sessions, transients, wall time and the estimate on two cores
+# tests/run gathers these lines into the CI summary.
+proc ::epcorner::stages::Summary {sessions parsed seconds} {
+    set names [lmap session $sessions {lindex $session 0}]
+    set transients 0
+    foreach name $names {
+        incr transients [::epcorner::tables::transients [dict get $parsed $name results]]
+    }
+    set times [lmap name $names {dict get $::epcorner::pool::seconds $name}]
+    ::epcorner::say [format "stage %s: %d sessions, %d transients, %.0f s here, %.0f s estimated on 2 cores" \
+        [join $names ,] [llength $names] $transients $seconds [::epcorner::pool::estimate $times 2]]
 }
 
 # Plan the cells of a scope: choose side states by simulation and build each measurement list
