@@ -210,12 +210,12 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.17897, 0.19765, 0.21371, 0.24511, 0.28839, 0.35964, 0.47871, 0.67681, 1.00709", \
-            "0.21220, 0.23087, 0.24692, 0.27834, 0.32163, 0.39287, 0.51189, 0.71003, 1.04029", \
+            "0.17897, 0.19765, 0.21370, 0.24511, 0.28839, 0.35962, 0.47871, 0.67681, 1.00709", \
+            "0.21220, 0.23087, 0.24692, 0.27834, 0.32163, 0.39287, 0.51178, 0.71003, 1.04029", \
             "0.23894, 0.25761, 0.27367, 0.30509, 0.34837, 0.41959, 0.53871, 0.73689, 1.06706", \
             "0.27891, 0.29760, 0.31366, 0.34507, 0.38836, 0.45954, 0.57853, 0.77682, 1.10703", \
             "0.33607, 0.35476, 0.37080, 0.40222, 0.44545, 0.51677, 0.63579, 0.83404, 1.16415", \
-            "0.41631, 0.43503, 0.45106, 0.48246, 0.52570, 0.59691, 0.71592, 0.91426, 1.24438", \
+            "0.41631, 0.43503, 0.45106, 0.48246, 0.52570, 0.59688, 0.71592, 0.91426, 1.24438", \
             "0.52688, 0.54588, 0.56190, 0.59323, 0.63654, 0.70780, 0.82692, 1.02512, 1.35527" \
           );
         }
@@ -223,39 +223,39 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01935, 0.03759, 0.05866, 0.10271, 0.16478, 0.26768, 0.44099, 0.72797, 1.20740", \
-            "0.01945, 0.03764, 0.05859, 0.10279, 0.16496, 0.26811, 0.44017, 0.72800, 1.20740", \
-            "0.01945, 0.03763, 0.05860, 0.10278, 0.16497, 0.26747, 0.44096, 0.72785, 1.20737", \
+            "0.01935, 0.03759, 0.05867, 0.10272, 0.16481, 0.26752, 0.44099, 0.72797, 1.20740", \
+            "0.01945, 0.03764, 0.05859, 0.10279, 0.16496, 0.26811, 0.44072, 0.72800, 1.20740", \
+            "0.01945, 0.03763, 0.05860, 0.10278, 0.16497, 0.26748, 0.44096, 0.72786, 1.20737", \
             "0.01941, 0.03762, 0.05867, 0.10279, 0.16494, 0.26799, 0.44081, 0.72778, 1.20729", \
-            "0.01951, 0.03767, 0.05866, 0.10277, 0.16456, 0.26800, 0.44002, 0.72790, 1.20716", \
-            "0.01973, 0.03775, 0.05868, 0.10276, 0.16483, 0.26788, 0.44056, 0.72769, 1.20725", \
-            "0.02067, 0.03825, 0.05899, 0.10273, 0.16501, 0.26814, 0.44099, 0.72813, 1.20710" \
+            "0.01951, 0.03767, 0.05866, 0.10277, 0.16456, 0.26800, 0.44003, 0.72790, 1.20716", \
+            "0.01974, 0.03775, 0.05868, 0.10277, 0.16483, 0.26782, 0.44056, 0.72768, 1.20725", \
+            "0.02067, 0.03825, 0.05899, 0.10273, 0.16501, 0.26814, 0.44099, 0.72813, 1.20711" \
           );
         }
         cell_fall (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.15899, 0.17534, 0.18879, 0.21413, 0.24866, 0.30542, 0.40004, 0.55772, 0.81955", \
-            "0.19243, 0.20877, 0.22223, 0.24757, 0.28208, 0.33885, 0.43357, 0.59126, 0.85354", \
-            "0.21889, 0.23524, 0.24868, 0.27402, 0.30855, 0.36528, 0.46003, 0.61773, 0.88026", \
-            "0.25730, 0.27366, 0.28710, 0.31244, 0.34698, 0.40374, 0.49842, 0.65616, 0.91895", \
-            "0.31015, 0.32650, 0.33993, 0.36530, 0.39980, 0.45651, 0.55123, 0.70905, 0.97197", \
-            "0.37959, 0.39595, 0.40938, 0.43474, 0.46927, 0.52595, 0.62075, 0.77862, 1.04140", \
-            "0.46915, 0.48548, 0.49891, 0.52427, 0.55877, 0.61546, 0.71037, 0.86815, 1.13095" \
+            "0.15899, 0.17534, 0.18878, 0.21415, 0.24867, 0.30541, 0.40004, 0.55772, 0.81955", \
+            "0.19243, 0.20877, 0.22223, 0.24756, 0.28209, 0.33885, 0.43350, 0.59126, 0.85354", \
+            "0.21888, 0.23524, 0.24868, 0.27403, 0.30855, 0.36531, 0.46002, 0.61772, 0.88025", \
+            "0.25730, 0.27366, 0.28710, 0.31244, 0.34698, 0.40374, 0.49842, 0.65621, 0.91899", \
+            "0.31015, 0.32650, 0.33993, 0.36530, 0.39980, 0.45652, 0.55123, 0.70905, 0.97197", \
+            "0.37960, 0.39595, 0.40938, 0.43474, 0.46926, 0.52594, 0.62079, 0.77862, 1.04140", \
+            "0.46915, 0.48548, 0.49891, 0.52427, 0.55877, 0.61547, 0.71037, 0.86815, 1.13095" \
           );
         }
         fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01535, 0.03020, 0.04584, 0.07812, 0.12388, 0.20025, 0.32836, 0.54205, 0.89815", \
-            "0.01532, 0.03021, 0.04584, 0.07812, 0.12387, 0.20025, 0.32841, 0.54209, 0.89820", \
-            "0.01527, 0.03021, 0.04584, 0.07812, 0.12388, 0.20022, 0.32841, 0.54219, 0.89831", \
-            "0.01530, 0.03021, 0.04583, 0.07811, 0.12389, 0.20025, 0.32828, 0.54218, 0.89830", \
-            "0.01531, 0.03022, 0.04583, 0.07812, 0.12387, 0.20023, 0.32828, 0.54222, 0.89824", \
-            "0.01530, 0.03021, 0.04583, 0.07808, 0.12388, 0.20018, 0.32842, 0.54203, 0.89846", \
-            "0.01527, 0.03018, 0.04580, 0.07810, 0.12389, 0.20019, 0.32843, 0.54206, 0.89853" \
+            "0.01535, 0.03020, 0.04584, 0.07809, 0.12389, 0.20025, 0.32836, 0.54199, 0.89815", \
+            "0.01534, 0.03021, 0.04584, 0.07812, 0.12388, 0.20025, 0.32827, 0.54209, 0.89820", \
+            "0.01530, 0.03021, 0.04584, 0.07812, 0.12388, 0.20025, 0.32840, 0.54219, 0.89832", \
+            "0.01530, 0.03021, 0.04583, 0.07811, 0.12389, 0.20025, 0.32828, 0.54213, 0.89814", \
+            "0.01531, 0.03021, 0.04583, 0.07813, 0.12387, 0.20023, 0.32828, 0.54222, 0.89825", \
+            "0.01529, 0.03021, 0.04583, 0.07811, 0.12387, 0.20019, 0.32843, 0.54203, 0.89846", \
+            "0.01527, 0.03018, 0.04580, 0.07810, 0.12389, 0.20017, 0.32843, 0.54206, 0.89853" \
           );
         }
       }
@@ -267,26 +267,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22760, 0.24386, 0.25728, 0.28263, 0.31720, 0.37403, 0.46890, 0.62659, 0.88881", \
-            "0.26129, 0.27754, 0.29097, 0.31633, 0.35089, 0.40770, 0.50257, 0.66039, 0.92269", \
-            "0.29487, 0.31114, 0.32456, 0.34992, 0.38449, 0.44128, 0.53610, 0.69396, 0.95639", \
-            "0.35565, 0.37193, 0.38536, 0.41070, 0.44528, 0.50199, 0.59696, 0.75476, 1.01748", \
-            "0.44695, 0.46324, 0.47664, 0.50202, 0.53658, 0.59345, 0.68833, 0.84628, 1.10916", \
-            "0.57242, 0.58875, 0.60218, 0.62757, 0.66210, 0.71899, 0.81387, 0.97178, 1.23494", \
-            "0.73962, 0.75599, 0.76943, 0.79484, 0.82947, 0.88627, 0.98127, 1.13921, 1.40224" \
+            "0.22760, 0.24386, 0.25728, 0.28263, 0.31720, 0.37403, 0.46889, 0.62659, 0.88881", \
+            "0.26129, 0.27754, 0.29097, 0.31633, 0.35087, 0.40770, 0.50256, 0.66039, 0.92269", \
+            "0.29488, 0.31114, 0.32456, 0.34992, 0.38449, 0.44128, 0.53612, 0.69397, 0.95639", \
+            "0.35566, 0.37193, 0.38536, 0.41070, 0.44528, 0.50207, 0.59696, 0.75476, 1.01748", \
+            "0.44695, 0.46324, 0.47664, 0.50202, 0.53658, 0.59345, 0.68833, 0.84628, 1.10913", \
+            "0.57243, 0.58875, 0.60218, 0.62757, 0.66210, 0.71899, 0.81387, 0.97178, 1.23494", \
+            "0.73962, 0.75599, 0.76943, 0.79485, 0.82947, 0.88627, 0.98127, 1.13921, 1.40224" \
           );
         }
         fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01803, 0.03207, 0.04716, 0.07897, 0.12443, 0.20053, 0.32852, 0.54220, 0.89825", \
-            "0.01811, 0.03207, 0.04716, 0.07898, 0.12445, 0.20055, 0.32841, 0.54231, 0.89854", \
-            "0.01805, 0.03207, 0.04716, 0.07899, 0.12446, 0.20054, 0.32855, 0.54212, 0.89854", \
-            "0.01806, 0.03207, 0.04717, 0.07894, 0.12448, 0.20052, 0.32852, 0.54231, 0.89824", \
-            "0.01803, 0.03209, 0.04718, 0.07897, 0.12447, 0.20055, 0.32855, 0.54214, 0.89853", \
-            "0.01814, 0.03213, 0.04720, 0.07901, 0.12447, 0.20049, 0.32855, 0.54206, 0.89843", \
-            "0.01825, 0.03219, 0.04724, 0.07903, 0.12448, 0.20050, 0.32853, 0.54208, 0.89822" \
+            "0.01803, 0.03207, 0.04717, 0.07898, 0.12443, 0.20056, 0.32848, 0.54220, 0.89825", \
+            "0.01803, 0.03207, 0.04715, 0.07898, 0.12443, 0.20050, 0.32852, 0.54231, 0.89854", \
+            "0.01805, 0.03207, 0.04716, 0.07896, 0.12447, 0.20054, 0.32853, 0.54212, 0.89819", \
+            "0.01808, 0.03208, 0.04717, 0.07894, 0.12447, 0.20054, 0.32854, 0.54231, 0.89844", \
+            "0.01803, 0.03209, 0.04718, 0.07899, 0.12447, 0.20055, 0.32848, 0.54227, 0.89853", \
+            "0.01814, 0.03213, 0.04720, 0.07901, 0.12447, 0.20054, 0.32853, 0.54204, 0.89843", \
+            "0.01825, 0.03219, 0.04724, 0.07903, 0.12448, 0.20053, 0.32852, 0.54223, 0.89823" \
           );
         }
       }
@@ -306,26 +306,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.12273, 0.14939, 0.16966, 0.20466, 0.24910, 0.32066, 0.44005, 0.63824, 0.96864", \
-            "0.15618, 0.18283, 0.20309, 0.23807, 0.28250, 0.35408, 0.47349, 0.67167, 1.00205", \
-            "0.18263, 0.20928, 0.22955, 0.26453, 0.30892, 0.38053, 0.49992, 0.69820, 1.02843", \
+            "0.12273, 0.14939, 0.16966, 0.20465, 0.24910, 0.32068, 0.44007, 0.63824, 0.96863", \
+            "0.15618, 0.18283, 0.20309, 0.23807, 0.28247, 0.35408, 0.47349, 0.67167, 1.00205", \
+            "0.18264, 0.20928, 0.22955, 0.26453, 0.30893, 0.38053, 0.49977, 0.69820, 1.02843", \
             "0.22104, 0.24771, 0.26796, 0.30293, 0.34732, 0.41898, 0.53822, 0.73662, 1.06682", \
-            "0.27387, 0.30054, 0.32080, 0.35578, 0.40021, 0.47182, 0.59092, 0.78948, 1.11976", \
-            "0.34341, 0.36996, 0.39019, 0.42518, 0.46958, 0.54118, 0.66048, 0.85882, 1.18918", \
-            "0.43307, 0.45944, 0.47956, 0.51443, 0.55884, 0.63041, 0.74980, 0.94801, 1.27841" \
+            "0.27387, 0.30054, 0.32080, 0.35579, 0.40021, 0.47182, 0.59091, 0.78948, 1.11976", \
+            "0.34342, 0.36995, 0.39020, 0.42518, 0.46958, 0.54120, 0.66048, 0.85876, 1.18918", \
+            "0.43307, 0.45944, 0.47956, 0.51443, 0.55884, 0.63041, 0.74980, 0.94801, 1.27842" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.02494, 0.04871, 0.06986, 0.11070, 0.16946, 0.27026, 0.44206, 0.72949, 1.20885", \
-            "0.02495, 0.04865, 0.06981, 0.11051, 0.16942, 0.27027, 0.44231, 0.72944, 1.20882", \
-            "0.02481, 0.04867, 0.06982, 0.11072, 0.16976, 0.27031, 0.44220, 0.72962, 1.20882", \
-            "0.02480, 0.04867, 0.06981, 0.11065, 0.16972, 0.27050, 0.44168, 0.72959, 1.20880", \
-            "0.02490, 0.04871, 0.06988, 0.11056, 0.16947, 0.27030, 0.44185, 0.72951, 1.20872", \
-            "0.02475, 0.04864, 0.06984, 0.11076, 0.16981, 0.27037, 0.44249, 0.72965, 1.20890", \
-            "0.02495, 0.04846, 0.06960, 0.11042, 0.16953, 0.27036, 0.44224, 0.72939, 1.20881" \
+            "0.02493, 0.04872, 0.06988, 0.11069, 0.16949, 0.27006, 0.44229, 0.72948, 1.20885", \
+            "0.02492, 0.04866, 0.06981, 0.11051, 0.16976, 0.27027, 0.44231, 0.72943, 1.20882", \
+            "0.02481, 0.04867, 0.06982, 0.11071, 0.16974, 0.27031, 0.44242, 0.72962, 1.20882", \
+            "0.02480, 0.04867, 0.06980, 0.11065, 0.16973, 0.27050, 0.44168, 0.72959, 1.20880", \
+            "0.02490, 0.04871, 0.06988, 0.11076, 0.16948, 0.27030, 0.44184, 0.72953, 1.20872", \
+            "0.02479, 0.04864, 0.06986, 0.11058, 0.16981, 0.27037, 0.44249, 0.72954, 1.20890", \
+            "0.02495, 0.04846, 0.06954, 0.11042, 0.16953, 0.27036, 0.44224, 0.72939, 1.20882" \
           );
         }
         cell_fall (TIMING_DELAY_7x9) {
@@ -334,8 +334,8 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           values ( \
             "0.13655, 0.16874, 0.19129, 0.22606, 0.26561, 0.32499, 0.42069, 0.57881, 0.84179", \
             "0.16976, 0.20195, 0.22449, 0.25928, 0.29883, 0.35822, 0.45397, 0.61205, 0.87505", \
-            "0.19651, 0.22866, 0.25121, 0.28600, 0.32558, 0.38498, 0.48072, 0.63882, 0.90179", \
-            "0.23648, 0.26859, 0.29114, 0.32598, 0.36558, 0.42499, 0.52077, 0.67885, 0.94192", \
+            "0.19651, 0.22866, 0.25121, 0.28600, 0.32558, 0.38498, 0.48072, 0.63893, 0.90179", \
+            "0.23648, 0.26859, 0.29114, 0.32598, 0.36558, 0.42499, 0.52076, 0.67885, 0.94192", \
             "0.29361, 0.32563, 0.34817, 0.38304, 0.42268, 0.48214, 0.57792, 0.73613, 0.99911", \
             "0.37321, 0.40565, 0.42829, 0.46327, 0.50297, 0.56247, 0.65829, 0.81647, 1.07949", \
             "0.48088, 0.51579, 0.53922, 0.57477, 0.61470, 0.67435, 0.77028, 0.92853, 1.19159" \
@@ -345,13 +345,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03167, 0.05514, 0.07226, 0.10110, 0.14118, 0.21105, 0.33476, 0.54630, 0.90183", \
+            "0.03167, 0.05514, 0.07226, 0.10110, 0.14118, 0.21106, 0.33476, 0.54630, 0.90183", \
             "0.03182, 0.05519, 0.07230, 0.10113, 0.14119, 0.21114, 0.33470, 0.54616, 0.90189", \
-            "0.03162, 0.05522, 0.07233, 0.10115, 0.14120, 0.21110, 0.33476, 0.54617, 0.90180", \
+            "0.03162, 0.05522, 0.07233, 0.10115, 0.14120, 0.21110, 0.33476, 0.54631, 0.90180", \
             "0.03187, 0.05542, 0.07251, 0.10125, 0.14122, 0.21117, 0.33471, 0.54618, 0.90172", \
             "0.03210, 0.05563, 0.07268, 0.10138, 0.14134, 0.21116, 0.33478, 0.54636, 0.90164", \
             "0.03404, 0.05689, 0.07356, 0.10187, 0.14162, 0.21131, 0.33485, 0.54632, 0.90190", \
-            "0.03985, 0.06144, 0.07706, 0.10406, 0.14289, 0.21204, 0.33511, 0.54623, 0.90194" \
+            "0.03985, 0.06144, 0.07706, 0.10407, 0.14289, 0.21204, 0.33511, 0.54623, 0.90194" \
           );
         }
       }
@@ -363,26 +363,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19190, 0.21778, 0.23741, 0.27168, 0.31593, 0.38760, 0.50690, 0.70540, 1.03568", \
-            "0.22558, 0.25146, 0.27109, 0.30533, 0.34956, 0.42126, 0.54062, 0.73905, 1.06939", \
-            "0.25914, 0.28504, 0.30467, 0.33891, 0.38313, 0.45483, 0.57415, 0.77261, 1.10297", \
-            "0.31987, 0.34579, 0.36540, 0.39962, 0.44387, 0.51557, 0.63479, 0.83337, 1.16373", \
-            "0.41090, 0.43698, 0.45661, 0.49084, 0.53504, 0.60681, 0.72622, 0.92476, 1.25521", \
-            "0.53586, 0.56238, 0.58213, 0.61640, 0.66064, 0.73234, 0.85187, 1.05017, 1.38087", \
-            "0.70220, 0.72948, 0.74942, 0.78375, 0.82803, 0.89970, 1.01925, 1.21774, 1.54832" \
+            "0.19189, 0.21778, 0.23741, 0.27167, 0.31594, 0.38760, 0.50689, 0.70537, 1.03574", \
+            "0.22558, 0.25145, 0.27109, 0.30533, 0.34956, 0.42126, 0.54062, 0.73906, 1.06939", \
+            "0.25914, 0.28504, 0.30467, 0.33891, 0.38313, 0.45483, 0.57421, 0.77262, 1.10295", \
+            "0.31987, 0.34579, 0.36540, 0.39962, 0.44387, 0.51557, 0.63479, 0.83343, 1.16372", \
+            "0.41089, 0.43699, 0.45662, 0.49086, 0.53504, 0.60681, 0.72611, 0.92476, 1.25512", \
+            "0.53587, 0.56238, 0.58212, 0.61640, 0.66065, 0.73230, 0.85187, 1.05017, 1.38090", \
+            "0.70219, 0.72948, 0.74942, 0.78379, 0.82803, 0.89971, 1.01925, 1.21774, 1.54832" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03572, 0.06129, 0.08180, 0.12049, 0.17675, 0.27546, 0.44546, 0.73230, 1.21141", \
-            "0.03587, 0.06129, 0.08177, 0.12052, 0.17697, 0.27541, 0.44543, 0.73231, 1.21140", \
-            "0.03589, 0.06129, 0.08180, 0.12052, 0.17713, 0.27521, 0.44569, 0.73199, 1.21108", \
-            "0.03574, 0.06132, 0.08181, 0.12052, 0.17683, 0.27545, 0.44586, 0.73235, 1.21142", \
-            "0.03583, 0.06143, 0.08189, 0.12049, 0.17693, 0.27518, 0.44579, 0.73210, 1.21127", \
-            "0.03640, 0.06172, 0.08215, 0.12069, 0.17715, 0.27542, 0.44560, 0.73218, 1.21126", \
-            "0.03746, 0.06235, 0.08259, 0.12100, 0.17734, 0.27498, 0.44522, 0.73223, 1.21095" \
+            "0.03572, 0.06127, 0.08180, 0.12050, 0.17676, 0.27546, 0.44579, 0.73225, 1.21121", \
+            "0.03586, 0.06129, 0.08178, 0.12051, 0.17675, 0.27541, 0.44544, 0.73197, 1.21128", \
+            "0.03590, 0.06128, 0.08180, 0.12047, 0.17713, 0.27521, 0.44569, 0.73225, 1.21109", \
+            "0.03568, 0.06132, 0.08183, 0.12052, 0.17679, 0.27545, 0.44586, 0.73235, 1.21142", \
+            "0.03579, 0.06143, 0.08189, 0.12055, 0.17700, 0.27526, 0.44543, 0.73214, 1.21126", \
+            "0.03631, 0.06172, 0.08214, 0.12068, 0.17715, 0.27532, 0.44565, 0.73221, 1.21132", \
+            "0.03747, 0.06240, 0.08259, 0.12099, 0.17734, 0.27532, 0.44567, 0.73225, 1.21096" \
           );
         }
       }
@@ -402,7 +402,7 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
         rise_constraint (mpw_CONSTRAINT_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.10914, 0.13448, 0.17457, 0.23888, 0.29807, 0.45402, 0.61286" \
+            "0.10914, 0.13448, 0.17457, 0.23883, 0.29808, 0.45402, 0.61286" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_7) {
@@ -430,25 +430,25 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
             "0.12024, 0.09239, 0.07853, 0.06136, 0.04649, 0.00533, -0.03689", \
-            "0.15016, 0.12234, 0.10830, 0.09081, 0.07562, 0.03409, -0.00859", \
-            "0.17936, 0.15150, 0.13720, 0.11888, 0.10321, 0.06088, 0.01763", \
+            "0.15016, 0.12234, 0.10831, 0.09081, 0.07562, 0.03410, -0.00859", \
+            "0.17932, 0.15150, 0.13720, 0.11888, 0.10321, 0.06083, 0.01763", \
             "0.23159, 0.20317, 0.18735, 0.16705, 0.14970, 0.10480, 0.06053", \
-            "0.28186, 0.25229, 0.23495, 0.21241, 0.19341, 0.14563, 0.10000", \
+            "0.28190, 0.25229, 0.23495, 0.21241, 0.19342, 0.14563, 0.09999", \
             "0.41999, 0.38723, 0.36627, 0.33824, 0.31468, 0.25740, 0.20638", \
-            "0.56474, 0.52888, 0.50505, 0.47244, 0.44492, 0.37845, 0.32154" \
+            "0.56474, 0.52887, 0.50505, 0.47246, 0.44492, 0.37845, 0.32154" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11926, 0.08426, 0.05922, 0.02384, -0.00697, -0.08640, -0.16734", \
-            "0.15251, 0.11755, 0.09263, 0.05737, 0.02631, -0.05361, -0.13486", \
-            "0.18475, 0.15000, 0.12515, 0.08987, 0.05848, -0.02250, -0.10439", \
-            "0.24174, 0.20761, 0.18300, 0.14758, 0.11592, 0.03364, -0.04946", \
-            "0.29763, 0.26384, 0.23937, 0.20437, 0.17282, 0.09021, 0.00601", \
+            "0.11925, 0.08425, 0.05921, 0.02384, -0.00697, -0.08640, -0.16734", \
+            "0.15252, 0.11755, 0.09259, 0.05733, 0.02632, -0.05361, -0.13485", \
+            "0.18475, 0.15000, 0.12515, 0.08989, 0.05847, -0.02250, -0.10439", \
+            "0.24175, 0.20759, 0.18299, 0.14758, 0.11592, 0.03365, -0.04952", \
+            "0.29763, 0.26385, 0.23940, 0.20437, 0.17282, 0.09020, 0.00601", \
             "0.45253, 0.41804, 0.39353, 0.35970, 0.32951, 0.24868, 0.16431", \
-            "0.62493, 0.58801, 0.56131, 0.52654, 0.49766, 0.42143, 0.33992" \
+            "0.62493, 0.58806, 0.56135, 0.52654, 0.49766, 0.42143, 0.33992" \
           );
         }
       }
@@ -459,26 +459,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.04210, -0.02740, -0.02025, -0.00971, 0.00043, 0.03065, 0.06536", \
-            "-0.07143, -0.05638, -0.04913, -0.03837, -0.02814, 0.00236, 0.03748", \
-            "-0.09525, -0.08176, -0.07511, -0.06445, -0.05420, -0.02339, 0.01203", \
-            "-0.12682, -0.11749, -0.11312, -0.10385, -0.09409, -0.06414, -0.02894", \
-            "-0.15289, -0.14653, -0.14658, -0.13912, -0.12992, -0.10026, -0.06544", \
-            "-0.21387, -0.21108, -0.22214, -0.22870, -0.22353, -0.19664, -0.16240", \
-            "-0.26361, -0.26564, -0.28148, -0.30557, -0.31254, -0.29526, -0.26390" \
+            "-0.04215, -0.02738, -0.02031, -0.00972, 0.00043, 0.03065, 0.06536", \
+            "-0.07144, -0.05638, -0.04918, -0.03841, -0.02816, 0.00236, 0.03748", \
+            "-0.09521, -0.08176, -0.07512, -0.06445, -0.05420, -0.02339, 0.01203", \
+            "-0.12675, -0.11748, -0.11315, -0.10390, -0.09409, -0.06414, -0.02894", \
+            "-0.15291, -0.14645, -0.14657, -0.13915, -0.12990, -0.10026, -0.06544", \
+            "-0.21390, -0.21107, -0.22217, -0.22870, -0.22353, -0.19664, -0.16240", \
+            "-0.26363, -0.26560, -0.28146, -0.30557, -0.31254, -0.29526, -0.26389" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.02077, 0.00533, 0.02452, 0.05251, 0.07717, 0.14192, 0.21200", \
-            "-0.05407, -0.02732, -0.00805, 0.01991, 0.04459, 0.10953, 0.18005", \
-            "-0.08315, -0.05714, -0.03809, -0.01009, 0.01464, 0.08002, 0.15120", \
-            "-0.12411, -0.10172, -0.08426, -0.05765, -0.03382, 0.03051, 0.10167", \
-            "-0.15738, -0.14072, -0.12565, -0.10130, -0.07880, -0.01645, 0.05417", \
-            "-0.23539, -0.23520, -0.23101, -0.21666, -0.20018, -0.14831, -0.08209", \
-            "-0.31095, -0.32421, -0.33435, -0.33440, -0.32747, -0.29220, -0.23481" \
+            "-0.02077, 0.00533, 0.02451, 0.05251, 0.07717, 0.14192, 0.21200", \
+            "-0.05407, -0.02733, -0.00805, 0.01991, 0.04457, 0.10953, 0.18005", \
+            "-0.08316, -0.05714, -0.03809, -0.01009, 0.01464, 0.08002, 0.15120", \
+            "-0.12411, -0.10172, -0.08421, -0.05765, -0.03377, 0.03051, 0.10167", \
+            "-0.15736, -0.14072, -0.12565, -0.10130, -0.07880, -0.01645, 0.05417", \
+            "-0.23540, -0.23520, -0.23101, -0.21661, -0.20023, -0.14831, -0.08209", \
+            "-0.31095, -0.32420, -0.33439, -0.33439, -0.32747, -0.29220, -0.23481" \
           );
         }
       }
@@ -499,11 +499,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
             "0.12827, 0.10041, 0.08661, 0.06959, 0.05482, 0.01386, -0.02825", \
-            "0.15620, 0.12835, 0.11450, 0.09720, 0.08222, 0.04114, -0.00114", \
-            "0.18300, 0.15511, 0.14108, 0.12330, 0.10798, 0.06653, 0.02400", \
+            "0.15621, 0.12835, 0.11450, 0.09720, 0.08222, 0.04114, -0.00114", \
+            "0.18302, 0.15511, 0.14108, 0.12330, 0.10798, 0.06653, 0.02400", \
             "0.23218, 0.20385, 0.18879, 0.16964, 0.15338, 0.11077, 0.06781", \
-            "0.28157, 0.25242, 0.23618, 0.21535, 0.19808, 0.15358, 0.11006", \
-            "0.42856, 0.39756, 0.37845, 0.35359, 0.33283, 0.28185, 0.23416", \
+            "0.28156, 0.25242, 0.23618, 0.21535, 0.19808, 0.15358, 0.11006", \
+            "0.42856, 0.39756, 0.37845, 0.35358, 0.33282, 0.28184, 0.23416", \
             "0.60787, 0.57515, 0.55395, 0.52552, 0.50179, 0.44440, 0.39219" \
           );
         }
@@ -515,13 +515,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.10044, -0.07945, -0.06842, -0.05389, -0.04110, -0.00604, 0.03199", \
-            "-0.12832, -0.10733, -0.09614, -0.08134, -0.06836, -0.03325, 0.00487", \
-            "-0.15507, -0.13384, -0.12239, -0.10704, -0.09391, -0.05858, -0.02020", \
-            "-0.20246, -0.18025, -0.16808, -0.15190, -0.13815, -0.10239, -0.06384", \
-            "-0.24834, -0.22515, -0.21229, -0.19516, -0.18078, -0.14425, -0.10570", \
+            "-0.10044, -0.07945, -0.06842, -0.05389, -0.04110, -0.00604, 0.03198", \
+            "-0.12832, -0.10733, -0.09614, -0.08135, -0.06837, -0.03325, 0.00495", \
+            "-0.15507, -0.13384, -0.12239, -0.10705, -0.09391, -0.05859, -0.02020", \
+            "-0.20247, -0.18025, -0.16808, -0.15190, -0.13815, -0.10239, -0.06385", \
+            "-0.24834, -0.22510, -0.21229, -0.19516, -0.18078, -0.14425, -0.10570", \
             "-0.38186, -0.35718, -0.34264, -0.32381, -0.30778, -0.26807, -0.22798", \
-            "-0.53953, -0.51494, -0.50001, -0.48059, -0.46420, -0.42329, -0.38257" \
+            "-0.53953, -0.51495, -0.50001, -0.48059, -0.46420, -0.42321, -0.38260" \
           );
         }
       }
@@ -531,7 +531,7 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
         fall_constraint (mpw_CONSTRAINT_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11307, 0.18241, 0.25198, 0.35334, 0.44016, 0.65308, 0.86780" \
+            "0.11311, 0.18242, 0.25198, 0.35334, 0.44012, 0.65307, 0.86781" \
           );
         }
       }
