@@ -14,7 +14,7 @@ set temperature 25
 set max_step 50e-12
 set reltol 1e-5
 set trtol 1
-set step_study_ps 0.170
+set step_study_ps 0.160
 set step_limit_ps 0.5
 
 # Largest difference between the shift layer at zero and the kit netlist

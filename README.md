@@ -61,7 +61,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 
 | figure | ci | full | from |
 |---|---|---|---|
-| median error of delays and slews against the kit's typical tables | 2.14 % | 2.81 % | `report.json`, `kit_median_error_tt_plain_pct` |
+| median error of delays and slews against the kit's typical tables | 2.14 % | 2.80 % | `report.json`, `kit_median_error_tt_plain_pct` |
 | median error of constraints against the kit's (not judged by signoff) | 7.24 % | 7.00 % | `report.json`, `kit_median_error_tt_constraints_pct` |
 | arcs re-simulated by signoff and passed | 36 of 36 | 72 of 72 | `signoff.txt` |
 
