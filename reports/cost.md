@@ -1,6 +1,6 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci` at commit 53cfe85.
+Made by `bin/epcorner report --scope ci` at commit 7e72a80.
 The figures come from the ci build in `build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
@@ -32,3 +32,7 @@ One delay transient serves the delay and the slew table of its edge, and a clock
 
 The session took 862 s, 0.225 s a transient. ngspice's own size was 31.758 MB after the first 25 measurements and 46.645 MB after the last, with a peak of 53.438 MB.
 It grew by 14.9 MB, 4.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+
+## CI
+
+`tests/run` took 16 minutes on this machine with 8 cores. Its longest step is the ci build: one ngspice session a cell, here 862 s, each on one core whatever the machine. The unit tests run beside the build, and after it the own checks run one after another on one core beside the sign-off. A 2-core machine follows the same path, so the estimate for it is about the time measured here, within the 60-minute limit while the build's sessions fit on two cores.
