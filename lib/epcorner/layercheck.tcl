@@ -36,7 +36,8 @@ proc ::epcorner::layercheck::deck {folder subckt criteria} {
     set netlists {}
     set instances {}
     set measures {}
-    dict for {class device} [Pick $subckt] {
+    set picked [Pick $subckt]
+    dict for {class device} $picked {
         set name [dict get $device name]
         set one [OneDevice $device epc_${class}_kit]
         lappend netlists "* $class: $name of [dict get $subckt cell]" \
@@ -68,7 +69,7 @@ proc ::epcorner::layercheck::deck {folder subckt criteria} {
         NETLISTS [join $netlists \n] INSTANCES [join $instances \n] GATE_STEP $gate_step \
         MEASURES [join $measures \n]]]
     ::epcorner::spit [file join $folder deck.sp] $text
-    return [dict keys [Pick $subckt]]
+    return [dict keys $picked]
 }
 
 # Judge one shifted sweep against the kit device's
@@ -200,26 +201,24 @@ proc ::epcorner::layercheck::zero_rows {measurements kit layer bound} {
     set rows {}
     foreach measurement $measurements {
         set id [dict get $measurement id]
-        foreach run [list $kit $layer] {
-            if {[dict get $run $id status] ne "ok"} {
-                lappend rows [list $id - - - - "FAIL: [dict get $run $id reason]"]
-                break
-            }
+        set failed [lsearch -inline -not -exact [list [dict get $kit $id status] [dict get $layer $id status]] ok]
+        if {$failed ne ""} {
+            set run [expr {[dict get $kit $id status] ne "ok" ? $kit : $layer}]
+            lappend rows [list $id - - - - "FAIL: [dict get $run $id reason]"]
+            continue
         }
-        if {[llength $rows] && [lindex $rows end 0] eq $id} continue
-        if {[dict get $measurement kind] eq "search"} {
-            set names {value}
-            set fields {{value 0}}
-        } else {
-            set names {}
-            set fields {}
+
+        # Each value as {label key index}: a search's answer, or each event's delay and slew
+        set values {{value value 0}}
+        if {[dict get $measurement kind] ne "search"} {
+            set values {}
             foreach event [dict get $measurement events] {
-                lappend names "[dict get $event name] delay" "[dict get $event name] slew"
-                lappend fields [list [dict get $event name] 0] [list [dict get $event name] 1]
+                set key [dict get $event name]
+                lappend values [list "$key delay" $key 0] [list "$key slew" $key 1]
             }
         }
-        foreach name $names field $fields {
-            lassign $field key index
+        foreach value $values {
+            lassign $value name key index
             set a [lindex [dict get $kit $id values $key] $index]
             set b [lindex [dict get $layer $id values $key] $index]
             lassign [judge_zero $a $b $bound] difference pass

@@ -3,7 +3,7 @@
 namespace eval ::epcorner::pool {
     variable running 0
     variable finished {}
-    variable started {}
+    variable launched {}
     # Seconds each job of the last run took, by name
     variable seconds {}
 }
@@ -62,8 +62,8 @@ proc ::epcorner::pool::run {jobs {workers 0}} {
 # Start one job in the background
 proc ::epcorner::pool::Launch {job} {
     variable running
-    variable started
-    dict set started [dict get $job name] [clock milliseconds]
+    variable launched
+    dict set launched [dict get $job name] [clock milliseconds]
     set channel [open [list |sh -c [line $job]] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list ::epcorner::pool::Finish $channel [dict get $job name]]
@@ -74,7 +74,7 @@ proc ::epcorner::pool::Launch {job} {
 proc ::epcorner::pool::Finish {channel name} {
     variable running
     variable finished
-    variable started
+    variable launched
     variable seconds
     read $channel
     if {![eof $channel]} return
@@ -85,7 +85,7 @@ proc ::epcorner::pool::Finish {channel name} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
     dict set finished $name $status
-    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
+    dict set seconds $name [expr {([clock milliseconds] - [dict get $launched $name]) / 1000.0}]
     ::epcorner::say "  finished $name (exit $status)"
     incr running -1
 }
