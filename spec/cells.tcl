@@ -33,6 +33,122 @@ set flop_with_clear {
 cell sg13g2_dfrbp_1 $flop_with_clear
 cell sg13g2_dfrbp_2 $flop_with_clear
 
+# Scan flip-flop with active-low clear, Q only
+cell sg13g2_sdfrbpq_1 {
+    kind flop
+    clock CLK
+    data D
+    clear RESET_B
+    scan_in SCD
+    scan_enable SCE
+    ff {IQ IQN}
+    next_state "(SCD*SCE)+(D*!SCE)"
+    clear_function !RESET_B
+    outputs {Q IQ}
+    arcs {
+        {pin Q related CLK type rising_edge sense non_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin Q related RESET_B type clear sense positive_unate tables {cell_fall fall_transition}}
+        {pin D related CLK type setup_rising rule S when !SCE sdf_cond "SCE == 1'b0" tables {rise_constraint fall_constraint}}
+        {pin D related CLK type hold_rising rule S when !SCE sdf_cond "SCE == 1'b0" tables {rise_constraint fall_constraint}}
+        {pin SCD related CLK type setup_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
+        {pin SCD related CLK type hold_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type hold_rising rule S tables {rise_constraint fall_constraint}}
+        {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint}}
+        {pin RESET_B related CLK type removal_rising rule K tables {rise_constraint}}
+        {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
+        {pin RESET_B related RESET_B type min_pulse_width rule S tables {fall_constraint}}
+    }
+}
+
+# Scan flip-flop with active-low set and clear and both outputs
+cell sg13g2_sdfbbp_1 {
+    kind flop
+    clock CLK
+    data D
+    clear RESET_B
+    preset SET_B
+    scan_in SCD
+    scan_enable SCE
+    ff {IQ IQN}
+    next_state "(SCD*SCE)+(D*!SCE)"
+    clear_function !RESET_B
+    preset_function !SET_B
+    outputs {Q IQ Q_N IQN}
+    arcs {
+        {pin Q related CLK type rising_edge sense non_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin Q_N related CLK type rising_edge sense non_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin Q related RESET_B type clear sense positive_unate tables {cell_fall fall_transition}}
+        {pin Q_N related RESET_B type preset sense negative_unate tables {cell_rise rise_transition}}
+        {pin Q related SET_B type preset sense negative_unate tables {cell_rise rise_transition}}
+        {pin Q_N related SET_B type clear sense positive_unate tables {cell_fall fall_transition}}
+        {pin D related CLK type setup_rising rule S when !SCE sdf_cond "SCE == 1'b0" tables {rise_constraint fall_constraint}}
+        {pin D related CLK type hold_rising rule S when !SCE sdf_cond "SCE == 1'b0" tables {rise_constraint fall_constraint}}
+        {pin SCD related CLK type setup_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
+        {pin SCD related CLK type hold_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type hold_rising rule S tables {rise_constraint fall_constraint}}
+        {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint}}
+        {pin RESET_B related CLK type removal_rising rule K tables {rise_constraint}}
+        {pin SET_B related CLK type recovery_rising rule S tables {rise_constraint}}
+        {pin SET_B related CLK type removal_rising rule K tables {rise_constraint}}
+        {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
+        {pin RESET_B related RESET_B type min_pulse_width rule S tables {fall_constraint}}
+        {pin SET_B related SET_B type min_pulse_width rule S tables {fall_constraint}}
+    }
+}
+
+# Latch, transparent while GATE_N is low, with active-low clear
+cell sg13g2_dllrq_1 {
+    kind latch
+    enable GATE_N
+    data D
+    clear RESET_B
+    latch {IQ IQN}
+    enable_function !GATE_N
+    clear_function !RESET_B
+    outputs {Q IQ}
+    arcs {
+        {pin Q related D type combinational sense positive_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin Q related GATE_N type falling_edge sense non_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin Q related RESET_B type clear sense positive_unate tables {cell_fall fall_transition}}
+        {pin D related GATE_N type setup_rising rule S tables {rise_constraint fall_constraint}}
+        {pin D related GATE_N type hold_rising rule K tables {rise_constraint fall_constraint}}
+        {pin RESET_B related GATE_N type recovery_rising rule S tables {rise_constraint}}
+        {pin RESET_B related GATE_N type removal_rising rule K tables {rise_constraint}}
+        {pin GATE_N related GATE_N type min_pulse_width rule S tables {fall_constraint}}
+        {pin RESET_B related RESET_B type min_pulse_width rule S tables {fall_constraint}}
+    }
+}
+
+# Clock gate: a latch open while CLK is low holds GATE or SCE, and GCLK is CLK and the latch
+cell sg13g2_slgcp_1 {
+    kind gate
+    clock CLK
+    enable GATE
+    test SCE
+    internal int_GATE
+    statetable {
+        inputs {CLK GATE SCE}
+        rows {
+            {L L L : - : L}
+            {L L H : - : H}
+            {L H L : - : H}
+            {L H H : - : H}
+            {H - - : - : N}
+        }
+    }
+    outputs {GCLK "CLK * int_GATE"}
+    arcs {
+        {pin GCLK related CLK type combinational sense positive_unate tables {cell_rise rise_transition cell_fall fall_transition}}
+        {pin GATE related CLK type setup_rising rule {rise_constraint S fall_constraint K} tables {rise_constraint fall_constraint}}
+        {pin GATE related CLK type hold_rising rule {rise_constraint K fall_constraint S} tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type setup_rising rule {rise_constraint S fall_constraint K} tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type hold_rising rule {rise_constraint K fall_constraint S} tables {rise_constraint fall_constraint}}
+        {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
+    }
+}
+
 # Scopes: ci is built and signed off in CI, full by the main job
 scope ci {sg13g2_dfrbp_1}
 scope full {sg13g2_dfrbp_1 sg13g2_dfrbp_2}

@@ -68,8 +68,20 @@ test spec-cells-5 {a scope naming an unknown cell fails} -body {
     cells cells_scope.tcl
 } -match glob -result {*scope ci names sg13g2_dfrbp_2*}
 
-test spec-cells-6 {a cell kind that is not built fails} -body {
-    cells cells_latch.tcl
-} -match glob -result {*kind latch, which is not built yet*}
+test spec-cells-6 {a cell kind that has no recipes fails} -body {
+    cells cells_kind.tcl
+} -match glob -result {*kind mux, which is not built yet*}
+
+test spec-cells-7 {a latch entry without the latch keys fails} -body {
+    cells cells_latch_keys.tcl
+} -match glob -result {*cell sg13g2_dllrq_1 has no enable*}
+
+test spec-cells-8 {a constraint rule given a table must name every table} -body {
+    set text [::epcorner::slurp [file join $::top spec cells.tcl]]
+    set text [string map {{rule {rise_constraint S fall_constraint K}} {rule {rise_constraint S}}} $text]
+    set path [file join [::tcltest::temporaryDirectory] cells_rules.tcl]
+    ::epcorner::spit $path $text
+    message {::epcorner::spec::cells $path}
+} -match glob -result {*GATE setup_rising fall_constraint has no rule S or K*}
 
 cleanupTests

@@ -288,16 +288,9 @@ proc ::epcorner::checks::grid_study {build scope workers} {
                 for {set j 0} {$j < [llength $index2] - 1} {incr j} {
                     set slew [expr {([lindex $index1 $i] + [lindex $index1 $i+1]) / 2}]
                     set load [expr {([lindex $index2 $j] + [lindex $index2 $j+1]) / 2}]
-                    set output [dict get $arc pin]
-                    if {$type eq "rising_edge"} {
-                        set measurement [::epcorner::plan::DelayClockAt $spec $criteria $grids $output $slew $load centre.$i.$j]
-                        set rises [expr {[::epcorner::plan::Direction [dict get $spec outputs $output] 1] eq "rise"}]
-                        set event [expr {[string match *rise* [dict get $info table]] == $rises ? "e1" : "e2"}]
-                    } else {
-                        set measurement [::epcorner::plan::DelayClearAt $spec $criteria $grids $output \
-                            [dict get $info state] $slew $load centre.$i.$j]
-                        set event e1
-                    }
+                    lassign [::epcorner::plan::delay_at $spec $criteria $grids $arc [dict get $info table] \
+                        [dict get $info state] $slew $load centre.$i.$j] measurement field
+                    set event [lindex [split $field .] 0]
                     lappend measurements $measurement
                     lappend points [list $cell $key $i $j $slew $load [dict get $measurement id] $event \
                         [expr {[string match cell_* [dict get $info table]] ? 0 : 1}]]

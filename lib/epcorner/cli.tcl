@@ -8,7 +8,8 @@ namespace eval ::epcorner::cli {
        epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
-       epcorner paths [--scope ci] [--build DIR]}
+       epcorner paths [--scope ci] [--build DIR]
+       epcorner reference [--scope full|ci] [--build DIR] [--out DIR]}
     variable spec_folder {}
 }
 
@@ -139,6 +140,7 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::checks::grid_study [dict get $options build] [dict get $options scope] [dict get $options workers]
         }
         paths {::epcorner::paths::command $arguments}
+        reference {::epcorner::reference::command $arguments}
         variation {variation $arguments}
         device-check {
             lassign [Options $arguments {build build spec spec}] options

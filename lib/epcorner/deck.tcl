@@ -120,6 +120,24 @@ proc ::epcorner::deck::Capacitance {measurement criteria} {
         RISE_FROM [N $rise_from] RISE_TO [N $rise_to] FALL_FROM [N $fall_from] FALL_TO [N $fall_to]]]
 }
 
+# Render one level transient: the output levels at fixed times
+# A value line needs two numbers, so a level measurement probes at least two outputs.
+proc ::epcorner::deck::Level {measurement criteria} {
+    set probes {}
+    set values {}
+    set index 0
+    foreach probe [dict get $measurement probes] {
+        lassign $probe output time
+        lappend probes "meas tran lv_$index find v($output) at=[N $time]"
+        lappend values "\$&lv_$index"
+        incr index
+    }
+    if {$index < 2} {::epcorner::fail "[dict get $measurement id]: a level measurement needs two probes"}
+    return [fill level.ctl [dict create ID [dict get $measurement id] STATIC [Static $measurement] \
+        STEP [N [dict get $criteria max_step]] TSTOP [N [dict get $measurement tstop]] \
+        PROBES [join $probes \n] VALUES [join $values]]]
+}
+
 # Render the evaluation of one separation: move the edges, simulate and measure
 proc ::epcorner::deck::Evaluation {measurement criteria} {
     set vdd [dict get $criteria vdd]
@@ -205,6 +223,7 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
         switch -- [dict get $measurement kind] {
             delay {lappend body [Delay $measurement $criteria]}
             capacitance {lappend body [Capacitance $measurement $criteria]}
+            level {lappend body [Level $measurement $criteria]}
             probe {lappend body [Probe $measurement $criteria]}
             search {
                 set key [dict get $measurement arc_key]

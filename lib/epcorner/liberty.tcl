@@ -127,6 +127,42 @@ proc ::epcorner::liberty::Table {name template index1 index2 rows indent} {
     return $out
 }
 
+# Write the state group of a cell: a flop here, other kinds from their own file
+proc ::epcorner::liberty::Sequential {spec plan} {
+    set kind [::epcorner::plan::Kind $spec]
+    if {$kind ne "flop"} {return [${kind}::liberty_group $spec $plan]}
+    set out {}
+    lappend out "    ff ([join [dict get $spec ff] ,]) \{"
+    lappend out "      clocked_on : [Q [dict get $spec clock]];"
+    lappend out "      next_state : [Q [dict get $spec next_state]];"
+    foreach {key attribute} {clear_function clear preset_function preset clear_preset_var1 clear_preset_var1 clear_preset_var2 clear_preset_var2} {
+        if {[dict exists $spec $key]} {lappend out "      $attribute : [Q [dict get $spec $key]];"}
+    }
+    lappend out "    \}"
+    return $out
+}
+
+# Return the kind's own attributes of one pin, with the function of an output
+proc ::epcorner::liberty::PinLines {spec pin direction} {
+    set kind [::epcorner::plan::Kind $spec]
+    if {$kind ne "flop"} {return [${kind}::pin_lines $spec $pin $direction]}
+    set out {}
+    if {$direction eq "input"} {
+        if {$pin eq [dict get $spec clock]} {lappend out "      clock : true;"}
+        if {$pin eq [dict get $spec data]} {lappend out "      nextstate_type : data;"}
+    } else {
+        lappend out "      function : [Q [dict get [dict get $spec outputs] $pin]];"
+    }
+    return $out
+}
+
+# Return the internal pins of a cell, written before its ports
+proc ::epcorner::liberty::InternalPins {spec} {
+    set kind [::epcorner::plan::Kind $spec]
+    if {$kind eq "flop"} {return {}}
+    return [${kind}::internal_pins $spec]
+}
+
 # Write one cell; tables that failed are left out
 proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
     variable cap_format
@@ -142,11 +178,7 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
     lappend out "      pg_type : primary_ground;"
     lappend out "      voltage_name : VSS;"
     lappend out "    \}"
-    lappend out "    ff ([join [dict get $spec ff] ,]) \{"
-    lappend out "      clocked_on : [Q [dict get $spec clock]];"
-    lappend out "      next_state : [Q [dict get $spec next_state]];"
-    lappend out "      clear : [Q [dict get $spec clear_function]];"
-    lappend out "    \}"
+    lappend out {*}[Sequential $spec $plan]
 
     # Group the written tables by pin and timing group
     set groups {}
@@ -160,6 +192,7 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
     set max_slew [lindex [dict get $grids slews] end]
     set max_load [lindex [dict get $grids loads] end]
     set pins [dict get $lef pins]
+    lappend out {*}[InternalPins $spec]
     foreach pin [dict get [::epcorner::kit::subckt $cell] ports] {
         if {$pin in {VDD VSS}} continue
         set direction [dict get $pins $pin direction]
@@ -167,9 +200,8 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
         lappend out "      direction : $direction;"
         lappend out "      related_power_pin : VDD;"
         lappend out "      related_ground_pin : VSS;"
+        lappend out {*}[PinLines $spec $pin $direction]
         if {$direction eq "input"} {
-            if {$pin eq [dict get $spec clock]} {lappend out "      clock : true;"}
-            if {$pin eq [dict get $spec data]} {lappend out "      nextstate_type : data;"}
             set cap [dict get $capacitances $pin]
             if {[dict get $cap status] eq "ok"} {
                 set rise [dict get $cap rise]
@@ -180,7 +212,6 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
             }
             lappend out "      max_transition : $max_slew;"
         } else {
-            lappend out "      function : [Q [dict get [dict get $spec outputs] $pin]];"
             lappend out "      max_capacitance : $max_load;"
             lappend out "      max_transition : $max_slew;"
         }
@@ -190,8 +221,11 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
             set arc [dict get $plan tables [lindex $keys 0] arc]
             lappend out "      timing () \{"
             lappend out "        related_pin : [Q $related];"
-            lappend out "        timing_type : $type;"
+            if {$type ne "combinational"} {lappend out "        timing_type : $type;"}
             if {[dict exists $arc sense]} {lappend out "        timing_sense : [dict get $arc sense];"}
+            foreach attribute {when sdf_cond} {
+                if {[dict exists $arc $attribute]} {lappend out "        $attribute : [Q [dict get $arc $attribute]];"}
+            }
             foreach key $keys {
                 set info [dict get $plan tables $key]
                 set table [dict get $info table]

@@ -142,6 +142,7 @@ proc ::epcorner::plan::Direction {function captured} {
 # Return the side states an arc table allows
 # cCdD holds the clock at C and the data at D; xV stores V.
 proc ::epcorner::plan::states {spec arc} {
+    if {[Kind $spec] ne "flop"} {return [[Kind $spec]::states $spec $arc]}
     set type [dict get $arc type]
     set pin [dict get $arc pin]
     if {$type in {clear preset}} {return {c0d0 c0d1 c1d0 c1d1}}
@@ -255,6 +256,9 @@ proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
 # Build one constraint search at any pair of slews in ns
 # sv is the separation between the 50 % points; a larger sv always passes.
 proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2 point} {
+    if {[Kind $spec] ne "flop"} {
+        return [[Kind $spec]::search $spec $criteria $grids $arc $table $state $slew1 $slew2 $point]
+    }
     variable gap
     set vdd [dict get $criteria vdd]
     set fast [ramp [lindex [dict get $grids slews] 0]]
@@ -275,7 +279,7 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set scan_high [expr {$both + 1.0e-9}]
     set guess 0.0
     set prep_settle [settle $criteria $fast $least]
-    set rule [dict get $arc rule]
+    set rule [rule $arc $table]
     set keep {}
     set trigger_ramp $related_ramp
 
@@ -387,6 +391,39 @@ proc ::epcorner::plan::ArcKey {arc table} {
     return "[dict get $arc pin]|[dict get $arc related]|[dict get $arc type]|$table"
 }
 
+# Return the namespace that builds a cell's measurements: flop here, others in their own file
+proc ::epcorner::plan::Kind {spec} {
+    set kind [dict get $spec kind]
+    if {$kind eq "flop"} {return flop}
+    if {![namespace exists ::epcorner::plan::$kind]} {::epcorner::fail "no recipes for cell kind $kind"}
+    return ::epcorner::plan::$kind
+}
+
+# Return the rule of one constraint table: one letter for the arc, or one a table
+proc ::epcorner::plan::rule {arc table} {
+    set rules [dict get $arc rule]
+    if {[llength $rules] == 1} {return $rules}
+    if {![dict exists $rules $table]} {::epcorner::fail "[dict get $arc pin] [dict get $arc type] has no rule for $table"}
+    return [dict get $rules $table]
+}
+
+# Build the delay measurement of one delay table at any slew (ns) and load (pF)
+# Returns {measurement field}, the field naming the event and figure of the table.
+proc ::epcorner::plan::delay_at {spec criteria grids arc table state slew load point} {
+    if {[Kind $spec] ne "flop"} {
+        return [[Kind $spec]::delay $spec $criteria $grids $arc $table $state $slew $load $point]
+    }
+    set output [dict get $arc pin]
+    set field [expr {[string match cell_* $table] ? "delay" : "slew"}]
+    if {[dict get $arc type] eq "rising_edge"} {
+        set measurement [DelayClockAt $spec $criteria $grids $output $slew $load $point]
+        set rises [expr {[Direction [dict get $spec outputs $output] 1] eq "rise"}]
+        set event [expr {[string match *rise* $table] == $rises ? "e1" : "e2"}]
+        return [list $measurement $event.$field]
+    }
+    return [list [DelayClearAt $spec $criteria $grids $output $state $slew $load $point] e1.$field]
+}
+
 # Return the middle index of an axis, the reference point of a table
 proc ::epcorner::plan::middle {axis} {
     return [expr {[llength $axis] / 2}]
@@ -427,6 +464,13 @@ proc ::epcorner::plan::Entry {spec criteria grids info state i j} {
     set table [dict get $info table]
     set type [dict get $arc type]
     set field [expr {[string match cell_* $table] ? "delay" : "slew"}]
+    if {[Kind $spec] ne "flop"} {
+        if {[is_delay $type]} {
+            return [[Kind $spec]::delay $spec $criteria $grids $arc $table $state \
+                [lindex [dict get $grids slews] $i] [lindex [dict get $grids loads] $j] $i.$j]
+        }
+        return [list [Search $spec $criteria $grids $arc $table $state $i $j] value]
+    }
     switch -- $type {
         rising_edge {
             set measurement [DelayClock $spec $criteria $grids [dict get $arc pin] $i $j]
@@ -494,12 +538,14 @@ proc ::epcorner::plan::build {cell spec criteria grids chosen} {
 
 # List the input pins of a flop
 proc ::epcorner::plan::InputPins {spec} {
+    if {[Kind $spec] ne "flop"} {return [[Kind $spec]::input_pins $spec]}
     return [list [dict get $spec clock] [dict get $spec data] [dict get $spec clear]]
 }
 
 # Build the capacitance transient of one input pin, rising then falling
 # The other inputs hold a state in which no output switches.
 proc ::epcorner::plan::Capacitance {spec criteria grids pin} {
+    if {[Kind $spec] ne "flop"} {return [[Kind $spec]::capacitance $spec $criteria $grids $pin]}
     variable gap
     set vdd [dict get $criteria vdd]
     set fast [ramp [lindex [dict get $grids slews] 0]]

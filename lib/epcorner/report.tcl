@@ -185,3 +185,31 @@ proc ::epcorner::report::variation {build path coefficients totals cells} {
     ::epcorner::say "variation: wrote $path"
     return $report
 }
+
+# Write the side state each table was built in, from the plan files of a scope
+# Only tables with more than one legal state are listed; the others have no choice to report.
+proc ::epcorner::report::side_states {build scope cells made} {
+    set out [list "# Side states" "" \
+        "Each table with more than one legal side state was simulated in every state at its middle point, and the state with the greatest value was kept: the slowest for a delay or slew, the largest for a constraint. Values are in ps." "" \
+        "| cell | table | values at the middle point | kept |" "|---|---|---|---|"]
+    set count 0
+    foreach cell $cells {
+        set path [file join $build plan $scope $cell.tcl]
+        if {![file exists $path]} {::epcorner::fail "no plan for $cell: $path"}
+        set plan [::epcorner::read_variable $path plan]
+        dict for {key record} [dict get $plan choices] {
+            set values [lmap pair [dict get $record values] {
+                lassign $pair state value
+                format "%s %.2f" $state [expr {$value * 1e12}]
+            }]
+            set kept [dict get $record state]
+            if {$kept eq ""} {set kept "none: [dict get $record reason]"}
+            lappend out [row [list $cell $key [join $values {, }] $kept]]
+            incr count
+        }
+    }
+    lappend out "" "$count tables had a choice."
+    set text [headed [join $out \n] $made]
+    ::epcorner::spit [file join $build reports $scope side_states.md] "$text\n"
+    return $text
+}

@@ -11,6 +11,8 @@ namespace eval ::epcorner::spec {
     }
     variable arc_types {
         rising_edge {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}
+        falling_edge {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}
+        combinational {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}
         clear {sense 1 rule 0 tables {cell_fall fall_transition}}
         preset {sense 1 rule 0 tables {cell_rise rise_transition}}
         setup_rising {sense 0 rule 1 tables {rise_constraint fall_constraint}}
@@ -123,13 +125,20 @@ proc ::epcorner::spec::Requested {names} {
 }
 
 # Check one cell entry
+# A flop is checked here; other kinds name their own keys in their own namespace.
 proc ::epcorner::spec::CheckCell {path cell body} {
     variable arc_types
-    foreach key {kind clock data clear ff next_state clear_function outputs arcs} {
-        if {![dict exists $body $key]} {::epcorner::fail "spec file $path: cell $cell has no $key"}
+    if {![dict exists $body kind]} {::epcorner::fail "spec file $path: cell $cell has no kind"}
+    set kind [dict get $body kind]
+    if {$kind eq "flop"} {
+        set keys {clock data clear ff next_state clear_function outputs arcs}
+    } elseif {[namespace exists ::epcorner::plan::$kind]} {
+        set keys [concat [set ::epcorner::plan::${kind}::keys] outputs arcs]
+    } else {
+        ::epcorner::fail "spec file $path: cell $cell has kind $kind, which is not built yet"
     }
-    if {[dict get $body kind] ne "flop"} {
-        ::epcorner::fail "spec file $path: cell $cell has kind [dict get $body kind], which is not built yet"
+    foreach key $keys {
+        if {![dict exists $body $key]} {::epcorner::fail "spec file $path: cell $cell has no $key"}
     }
     foreach arc [dict get $body arcs] {
         if {[catch {dict size $arc}]} {::epcorner::fail "spec file $path: cell $cell has a garbled arc: $arc"}
@@ -147,8 +156,21 @@ proc ::epcorner::spec::CheckCell {path cell body} {
         if {[dict get $known sense] && ![dict exists $arc sense]} {
             ::epcorner::fail "spec file $path: cell $cell: $type arc of [dict get $arc pin] has no timing_sense"
         }
-        if {[dict get $known rule] && (![dict exists $arc rule] || [dict get $arc rule] ni {S K})} {
-            ::epcorner::fail "spec file $path: cell $cell: constraint [dict get $arc pin] $type has no rule S or K"
+        if {[dict get $known rule]} {
+            # A rule is one letter, or one letter a table where the tables differ
+            set rules {}
+            if {[dict exists $arc rule]} {set rules [dict get $arc rule]}
+            if {[llength $rules] == 1} {
+                set rules [concat {*}[lmap table [dict get $arc tables] {list $table $rules}]]
+            }
+            foreach table [dict get $arc tables] {
+                if {[catch {dict get $rules $table} rule] || $rule ni {S K}} {
+                    ::epcorner::fail "spec file $path: cell $cell: constraint [dict get $arc pin] $type $table has no rule S or K"
+                }
+            }
+        }
+        if {[dict exists $arc sdf_cond] && ![dict exists $arc when]} {
+            ::epcorner::fail "spec file $path: cell $cell: arc of [dict get $arc pin] has an sdf_cond but no when"
         }
     }
 }

@@ -1,4 +1,4 @@
-# Cell file with a kind that is not built yet
+# Latch entry written with a flop's keys
 requested {sg13g2_dllrq_1}
 cell sg13g2_dllrq_1 {
     kind latch clock GATE_N data D clear RESET_B ff {IQ IQN} next_state D clear_function !RESET_B
