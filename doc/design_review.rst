@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification, and a third (L) from the first runs of the latch and the clock gate. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A removal check on sg13g2_dfrbp_1 keeps Q at 0, so a pushout rule has no reference delay and the point fails.
      - high
      - Rule S (the output switches, at most 10 % over the reference) and rule K (the output stays within 10 % of the supply of its old level). Each constraint names its rule in ``spec/cells.tcl``.
-     - ``tests/sim.test``: recovery (rule S) and removal (rule K) of sg13g2_dfrbp_1 each pass at the found value and fail one step of twice the resolution short of it. The latch case waits for sg13g2_dllrq_1.
+     - ``tests/sim.test``: recovery (rule S) and removal (rule K) of sg13g2_dfrbp_1 each pass at the found value and fail one step of twice the resolution short of it. ``tests/latch.test``: the hold of D on sg13g2_dllrq_1 under rule K passes at its answer, where Q moves 111.1 and 118.1 mV against the 120 mV band, and fails one resolution step short, at 134.1 and 127.0 mV.
    * - R2
      - The clock gate's hold passes a cut GCLK pulse.
      - high
-     - Rule S on the GCLK falling edge for the disabling edge, rule K for the enabling edge.
-     - Not covered yet: sg13g2_slgcp_1 is built in the second step-1 issue.
+     - Rule S on the GCLK falling edge for the disabling edge, with the high window of C1, and rule K for the enabling edge.
+     - ``bin/epcorner gate-holds`` (``reports/clock_gate_holds.md``) runs both holds of GATE at the middle point. At 30 % short of the written value the enabling edge lets a whole GCLK pulse through and the disabling edge leaves no pulse (0.023 V); 1 ps short, the enabling edge passes a whole pulse and the disabling edge's rise ends too late. At the written values GCLK stays low (0.001 V) and reaches the supply without a sag. ``tests/gate.test`` judges GCLK traces in ngspice: a dip of 9.8 % of the supply passes, 10.2 % fails, and a pulse cut before CLK falls fails.
    * - R3
      - ``reset`` inside the control loop discards every ``alter``, so all points repeat the deck's own load.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The scan shift register cannot be mapped or linked in CI.
      - high
      - Plain flip-flops are inferred and mapped onto sg13g2_dfrbp_1. The scan flip-flops and the clock gate are instantiated by name.
-     - The plain register is mapped and timed in CI by ``bin/epcorner paths``. The scan register waits for sg13g2_sdfrbpq_1 and sg13g2_slgcp_1.
+     - The plain register and the register behind the clock gate (``sta/gated_shift.v``) are mapped and timed in CI by ``bin/epcorner paths`` on the ci library. The scan register (``sta/scan_shift.v``) is mapped and timed by the main job on the full library, and a miss stops it before anything is published. ``tests/paths.test`` plants an unmapped cell in each design.
    * - R7
      - CI builds fewer cells than the committed libraries hold, so ``[[rebuilt]]`` can never match.
      - high
@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C1
      - A GATE edge slightly too early lets the clock gate cut GCLK while CLK is high, and rule S still passes because GCLK ends low.
      - high
-     - For the disabling-edge hold, GCLK must also stay within 10 % of the supply of its high level from the end of its rise until CLK falls, with the pushout limit on its rising edge.
-     - Not built yet: listed on ``signoff/pending`` with sg13g2_slgcp_1.
+     - For the disabling-edge hold, GCLK must also stay within 10 % of the supply of its high level from the end of its rise until CLK falls, with the pushout limit on its rising edge. The end of the rise is where GCLK reaches the supply less half the band, and it may come at most 10 % later after CLK starts to rise than at the reference separation. Without that limit the written hold let GCLK rise to 0.955 V, sag to 0.719 V and only then reach the supply.
+     - ``tests/gate.test``: GCLK traces judged in ngspice, a dip just inside and just outside the band, a cut pulse, and a rise that ends 9 % and 11 % of the reference rise late. ``reports/clock_gate_holds.md``.
    * - C2
      - Constraints have no side-state rule, so a constraint table can be searched in its easier state.
      - high
      - Every legal side state of a constraint table is searched at the table's middle point and the largest value is kept, as for delays. The choice is written to the plan file.
-     - ``tests/plan.test`` and ``tests/tables.test`` (both orders of unequal values). On sg13g2_dfrbp_1 the pulse widths of CLK and RESET_B have more than one state. The SCE case waits for sg13g2_sdfrbpq_1.
+     - ``tests/plan.test`` and ``tests/tables.test`` (both orders of unequal values). On sg13g2_dfrbp_1 the pulse widths of CLK and RESET_B have more than one state, and so do the setup and hold of SCE on the scan flip-flops. Since L1, such tables are searched in every state at every point.
    * - C3
      - The middle and four corners of a sigma table cannot fill a 3 by 3 Liberty table, and all nine points break the CI budget at 100 samples.
      - high
@@ -87,3 +87,23 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - The reader confirms that the kit's model divides the coefficient by ``sqrt(m*l*w*1e12)``, the square root of the gate area in um squared, before it takes the value in V um.
      - ``tests/variation.test`` (the kit's totals read as 3.9 and 2.2 mV um, and a model with another area unit is refused).
+   * - R11
+     - sg13g2_sdfrbpq_1 in the ci sample would take about 42 minutes of CI for its nominal session alone, and ``tests/run`` ran every stage with one worker.
+     - high
+     - The ci scope holds sg13g2_dfrbp_1 and sg13g2_slgcp_1 at nominal. The scan register is timed by the main job. Every stage runs with one worker a core, in CI too, and the own checks run side by side.
+     - ``tests/run`` prints every stage's transients and its estimate on 2 cores; ``reports/cost.md`` keeps the CI wall time of the run it names.
+   * - L1
+     - The latch's GATE_N pulse width was searched in the state chosen at the table's middle point. Its two states cross over the table: at the first slew capturing 1 needs 104.07 ps against 87.04 ps, at the other six capturing 0 needs up to 588.68 ps against 475.44 ps. signoff found the written 87.05 ps too narrow at 18.6 ps.
+     - high
+     - A constraint or pulse-width table with more than one legal state is searched in every state at every point and keeps the greatest at each. The unseen-point check takes the greatest of the same states.
+     - ``tests/latch.test`` (the two states cross, and the plan searches both), ``tests/tables.test`` and ``tests/checks.test`` (the greater of two states in both orders, and a failed state fails the point), and signoff's arcs item on sg13g2_dllrq_1.
+   * - L2
+     - A combinational timing group carries no ``timing_type``, and the reader keyed it by an empty type, so the grid study found no table of D to Q or CLK to GCLK and passed without simulating them.
+     - medium
+     - The reader takes a missing ``timing_type`` as ``combinational``, Liberty's default, and the grid study fails on a delay table that the library does not hold.
+     - ``tests/liberty.test`` (read-3).
+   * - L3
+     - The low CLK pulse of sg13g2_slgcp_1 bends inside the first pulse-width interval, where the pulse turns into a triangle, and linear interpolation missed a direct run at the centre of that interval by 7.53 ps against 5.71 ps.
+     - medium
+     - ``added_pulse_slews`` in ``spec/criteria.tcl`` adds 0.0576 ns to the pulse-width axis.
+     - ``bin/epcorner check-constraints`` in CI (``reports/constraints.md``).

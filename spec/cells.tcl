@@ -99,6 +99,8 @@ cell sg13g2_sdfbbp_1 {
 }
 
 # Latch, transparent while GATE_N is low, with active-low clear
+# Releasing RESET_B with the gate open passes D to Q. The kit's Liberty lists that as a
+# preset arc on RESET_B, which is not characterised here.
 cell sg13g2_dllrq_1 {
     kind latch
     enable GATE_N
@@ -150,5 +152,5 @@ cell sg13g2_slgcp_1 {
 }
 
 # Scopes: ci is built and signed off in CI, full by the main job
-scope ci {sg13g2_dfrbp_1}
-scope full {sg13g2_dfrbp_1 sg13g2_dfrbp_2}
+scope ci {sg13g2_dfrbp_1 sg13g2_slgcp_1}
+scope full {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}

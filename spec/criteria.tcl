@@ -51,6 +51,12 @@ set settled_band 0.02
 # interval again. The grid study in reports/grid_study.md gives the current figures.
 set added_loads {0.0066 0.0122}
 
+# Slew points added to the pulse-width axis, in ns
+# The low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns from a trapezoid
+# into a triangle, inside the first interval: at its centre, 0.0576 ns, linear
+# interpolation missed a direct run by 7.53 ps against a 5.71 ps bound.
+set added_pulse_slews {0.0576}
+
 # Capacitance: grid slew index (0-based) and the tail integrated after the ramp
 set capacitance_slew_index 3
 set capacitance_tail 0.3e-9

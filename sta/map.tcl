@@ -1,20 +1,24 @@
-# Shift register mapping
+# Register mapping
 
 # Import the Yosys commands
 yosys -import
 
 # Require the file names
-foreach name {EPCORNER_VERILOG EPCORNER_LIBERTY EPCORNER_NETLIST} {
+foreach name {EPCORNER_VERILOG EPCORNER_TOP EPCORNER_LIBERTY EPCORNER_NETLIST} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "map.tcl: $name is not set"
     }
 }
 set liberty $::env(EPCORNER_LIBERTY)
+set top $::env(EPCORNER_TOP)
+
+# Read the library cells as black boxes for the instances named in the source
+read_liberty -lib $liberty
 
 # Read and synthesise
 read_verilog $::env(EPCORNER_VERILOG)
-hierarchy -check -top shift
-synth -top shift
+hierarchy -check -top $top
+synth -top $top
 
 # Map the flip-flops
 dfflibmap -liberty $liberty

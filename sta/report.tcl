@@ -1,7 +1,7 @@
-# Shift register timing report
+# Register timing report
 
 # Require the file names
-foreach name {EPCORNER_LIBERTY EPCORNER_NETLIST EPCORNER_SDC} {
+foreach name {EPCORNER_LIBERTY EPCORNER_NETLIST EPCORNER_TOP EPCORNER_SDC} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "report.tcl: $name is not set"
     }
@@ -10,28 +10,31 @@ foreach name {EPCORNER_LIBERTY EPCORNER_NETLIST EPCORNER_SDC} {
 # Read the design
 read_liberty $::env(EPCORNER_LIBERTY)
 read_verilog $::env(EPCORNER_NETLIST)
-link_design shift
+link_design $::env(EPCORNER_TOP)
 read_sdc $::env(EPCORNER_SDC)
 
 # Enable recovery and removal checks
 set sta_recovery_removal_checks_enabled 1
 
 # Collect capture and reset pins
+# all_registers leaves out a clock gate, so the capture pins come from the timing endpoints, outputs of cells left aside.
 set resets {}
 foreach pin [all_registers -async_pins] {lappend resets [get_full_name $pin]}
 set captures {}
-foreach pin [all_registers -data_pins] {
+foreach pin [sta::endpoints] {
     set name [get_full_name $pin]
-    if {$name ni $resets} {lappend captures $name}
+    if {[get_property $pin direction] ne "input" || $name in $resets} continue
+    lappend captures $name
 }
 foreach port [all_outputs] {lappend captures [get_full_name $port]}
 
 # Report setup and hold to each capture pin on both edges
+# The expanded clock shows each cell of the clock path, and with it the latency through a clock gate.
 foreach {section delay} {setup max hold min} {
     puts "section $section"
-    foreach capture [lsort $captures] {
+    foreach capture [lsort -unique $captures] {
         foreach edge {rise fall} {
-            report_checks -path_delay $delay -${edge}_to $capture -digits 4
+            report_checks -path_delay $delay -${edge}_to $capture -format full_clock_expanded -digits 4
         }
     }
 }
@@ -40,7 +43,7 @@ foreach {section delay} {setup max hold min} {
 foreach {section delay} {recovery max removal min} {
     puts "section $section"
     foreach reset [lsort $resets] {
-        report_checks -path_delay $delay -to $reset -digits 4
+        report_checks -path_delay $delay -to $reset -format full_clock_expanded -digits 4
     }
 }
 

@@ -89,4 +89,23 @@ test pending-8 {the project's list holds no accuracy check} -body {
     ::epcorner::checks::pending [::epcorner::checks::read_pending [file join $top signoff pending]] {} {}
 } -result {}
 
+test greatest-1 {the unseen check takes the greater state, first order} -body {
+    set results [dict create a [dict create status ok values {value {2e-10 5e-9}}] b [dict create status ok values {value {1e-10 5e-9}}]]
+    lindex [dict get [::epcorner::checks::Greatest $results {a b}] values value] 0
+} -result 2e-10
+
+test greatest-2 {the unseen check takes the greater state, other order} -body {
+    set results [dict create a [dict create status ok values {value {1e-10 5e-9}}] b [dict create status ok values {value {2e-10 5e-9}}]]
+    lindex [dict get [::epcorner::checks::Greatest $results {a b}] values value] 0
+} -result 2e-10
+
+test greatest-3 {a failed state fails the point} -body {
+    set results [dict create a [dict create status ok values {value {2e-10 5e-9}}] b [dict create status fail reason {reference run did not switch}]]
+    list [dict get [::epcorner::checks::Greatest $results {a b}] status] [dict get [::epcorner::checks::Greatest $results {a c}] status]
+} -result {fail fail}
+
+test greatest-4 {no search to judge fails} -body {
+    message {::epcorner::checks::Greatest {} {}}
+} -match glob -result {*no search to judge*}
+
 cleanupTests

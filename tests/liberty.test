@@ -98,10 +98,15 @@ test cell-2 {a pin whose capacitance failed gets none} -body {
 } -result 0
 
 test write-4 {a pulse-width table is written as one row of values} -body {
-    set start [string first "rise_constraint (mpw_CONSTRAINT_7)" $text]
+    set start [string first "rise_constraint (mpw_CONSTRAINT_8)" $text]
     set body [string range $text $start [string first "\}" $text $start]]
     regexp -all {"[^"]*"} [string range $body [string first values $body] end]
 } -result 1
+
+test read-3 {a timing group without timing_type reads as combinational} -body {
+    set tables [dict get [::epcorner::liberty::read [file join $cases liberty combinational.lib]] cellA]
+    list [lsort [dict keys $tables]] [dict get $tables Q|D|combinational|cell_rise rows]
+} -result {{Q|CLK|rising_edge|cell_rise Q|D|combinational|cell_rise} {{0.1 0.2} {0.3 0.4}}}
 
 test read-1 {a table with a missing value fails to read} -body {
     set broken [file join [::tcltest::temporaryDirectory] broken.lib]

@@ -8,15 +8,20 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require epcorner
 set cases [file join $here cases paths]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] epcorner-paths-[pid]]
 
 proc case {name} {
     return [::epcorner::slurp [file join $::cases $name]]
 }
 
-# Read the two-stage report once
+# Read the reports and netlists once
 set report [case report_two.txt]
+set gatedreport [case report_gated.txt]
 set two [::epcorner::paths::read_netlist [case netlist_two.v]]
 set four [::epcorner::paths::read_netlist [case netlist_four.v]]
+set gated [::epcorner::paths::read_netlist [case netlist_gated.v]]
+set scan [::epcorner::paths::read_netlist [case netlist_scan.v]]
+set roles [::epcorner::paths::roles {sg13g2_dfrbp_1 sg13g2_sdfrbpq_1 sg13g2_slgcp_1}]
 
 proc find {parsed section endpin edge} {
     foreach path [dict get $parsed paths] {
@@ -57,18 +62,18 @@ test parse-4 {a recovery path starts at the reset input} {
 } {{} rst_n recovery 1.6800}
 
 test parse-5 {the report matches the paths the netlist asks for} {
-    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $report] [::epcorner::paths::expected_paths $two]
+    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $report] [::epcorner::paths::expected_paths $two $roles]
 } {}
 
 test parse-6 {a missing path fails} -body {
     set start [string first "Startpoint: _1_" $report]
     set end [string first "Startpoint:" $report [expr {$start + 1}]]
     set short [string replace $report $start [expr {$end - 1}]]
-    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $short] [::epcorner::paths::expected_paths $two]
+    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $short] [::epcorner::paths::expected_paths $two $roles]
 } -returnCodes error -match glob -result {*missing {{setup _2_/D rise}}*}
 
 test parse-7 {the same report against a longer netlist fails} -body {
-    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $report] [::epcorner::paths::expected_paths $four]
+    ::epcorner::paths::confirm_report [::epcorner::paths::parse_report $report] [::epcorner::paths::expected_paths $four $roles]
 } -returnCodes error -match glob -result {*do not match the netlist*}
 
 # Reject garbled reports
@@ -85,8 +90,8 @@ test garbled-3 {a slack that does not follow from its times fails} -body {
 } -returnCodes error -match glob -result {*does not follow*}
 
 test garbled-4 {an unknown line inside a path fails} -body {
-    ::epcorner::paths::parse_report [string map {{   0.0000    0.0000   clock network delay (ideal)} {   0.0000    0.0000   clock source latency}} $report]
-} -returnCodes error -match glob -result {*cannot read*clock source latency*}
+    ::epcorner::paths::parse_report [string map {{   0.0000    0.0000   clock network delay (ideal)} {   0.0000    0.0000   clock network delay (estimated)}} $report]
+} -returnCodes error -match glob -result {*cannot read*clock network delay (estimated)*}
 
 test garbled-5 {a warning line fails} -body {
     ::epcorner::paths::parse_report "Warning 168: report.tcl line 1, unknown field nets.\n$report"
@@ -213,21 +218,21 @@ test netlist-3 {an unreadable statement fails} -body {
 } -returnCodes error -match glob -result {*cannot read 'reg dout'*}
 
 test netlist-4 {four flip-flops of the right cell pass} {
-    ::epcorner::paths::confirm_design $four
+    ::epcorner::paths::confirm_design $four [::epcorner::paths::layout shift] $roles
 } {}
 
 test netlist-5 {two flip-flops fail} -body {
-    ::epcorner::paths::confirm_design $two
+    ::epcorner::paths::confirm_design $two [::epcorner::paths::layout shift] $roles
 } -returnCodes error -match glob -result {*holds 2 sg13g2_dfrbp_1, not 4*}
 
 test chain-1 {the chain gives depths and drivers} {
-    set chain [::epcorner::paths::chain $four]
+    set chain [::epcorner::paths::chain $four $roles {}]
     list [lmap name {_4_ _5_ _6_ _7_} {dict get $chain depth $name depth}] \
         [dict get $chain drivers stage_0] [dict get $chain drivers dout] [dict get $chain nodes {stage[3]}]
 } {{0 1 2 3} _4_ _7_ dout}
 
 test chain-2 {a loop without the data input fails} -body {
-    ::epcorner::paths::chain [::epcorner::paths::read_netlist [string map {.D(din) {.D(stage[3])}} [case netlist_four.v]]]
+    ::epcorner::paths::chain [::epcorner::paths::read_netlist [string map {.D(din) {.D(stage[3])}} [case netlist_four.v]]] $roles {}
 } -returnCodes error -match glob -result {*not a chain*}
 
 test launch-1 {outputs of alternating depth move on alternating edges} {
@@ -304,7 +309,210 @@ test measures-4 {a clock edge away from its plan fails} -body {
     ::epcorner::paths::crossings [::epcorner::paths::parse_measures $text $measures] $plan
 } -returnCodes error -match glob -result {*planned at*}
 
+# Parse a report through a clock gate
+test gated-parse-1 {a launch through the gate counts the gate's latency on both sides} {
+    set path [find [::epcorner::paths::parse_report $gatedreport] setup _2_/D rise]
+    list {*}[fields $path {launch delay latency capture}] [format %.4f [dict get $path capture_latency]]
+} {_1_ 0.32 0.12 _2_/CLK 0.1100}
+
+test gated-parse-2 {the enable check is a path to the gate's GATE pin} {
+    set path [find [::epcorner::paths::parse_report $gatedreport] setup clock_gate/GATE rise]
+    fields $path {launch endkind check margin capture}
+} {{} {rising clock gating-check end-point clocked by clk} setup -0.0800 clock_gate/CLK}
+
+test gated-parse-3 {a capture clock time that is not the sum of its delays fails} -body {
+    ::epcorner::paths::parse_report [string map {{   0.1100    2.1100 ^ clock_gate/GCLK} {   0.1100    2.1300 ^ clock_gate/GCLK}} $gatedreport]
+} -returnCodes error -match glob -result {*time 2.1300 is not 2.0000 plus 0.1100*}
+
+test gated-parse-4 {a launch that misses the flip-flop's clock pin fails} -body {
+    ::epcorner::paths::parse_report [string map {{0.1200 ^ _1_/CLK} {0.1200 ^ _2_/CLK}} $gatedreport]
+} -returnCodes error -match glob -result {*does not launch from _1_/CLK through _1_/Q*}
+
+# Reject unmapped cells of the gated designs
+test unmapped-1 {an unmapped flip-flop behind the gate fails} -body {
+    ::epcorner::paths::read_netlist [case gated_unmapped.v]
+} -returnCodes error -match glob -result {*unmapped cell \\$_DFF_PN0_ (_2_)*}
+
+test unmapped-2 {an unmapped plain stage of the scan chain fails} -body {
+    ::epcorner::paths::read_netlist [case scan_unmapped.v]
+} -returnCodes error -match glob -result {*unmapped cell \\$_DFF_PN0_ (_1_)*}
+
+test unmapped-3 {Yosys stops on a library with the gate and no flip-flop} -body {
+    ::epcorner::paths::Map [file join $cases gate_only.lib] [file join [file dirname $here] sta gated_shift.v] \
+        gated_shift [file join $scratch unmapped]
+} -returnCodes error -match glob -result {*yosys exited with status 1*}
+
+# Read the gated netlists
+test constant-1 {a pin tied low reads as 1'b0 and takes the VSS node} {
+    list [dict get $gated instances clock_gate pins SCE] [dict get [::epcorner::paths::nodes $gated] 1'b0]
+} {1'b0 VSS}
+
+test netlist-6 {the gate and two flip-flops of the gated design pass} {
+    ::epcorner::paths::confirm_design $gated [dict replace [::epcorner::paths::layout gated] cells {sg13g2_slgcp_1 1 sg13g2_dfrbp_1 2}] $roles
+} {}
+
+test netlist-7 {a netlist without the gate fails} -body {
+    set layout [dict replace [::epcorner::paths::layout gated] cells {sg13g2_slgcp_1 1 sg13g2_dfrbp_1 2} top shift]
+    ::epcorner::paths::confirm_design $two $layout $roles
+} -returnCodes error -match glob -result {*holds 0 sg13g2_slgcp_1, not 1*}
+
+# Trace the clock through the gate
+test clock-1 {the flip-flops take the clock through the gate} {
+    set clocking [::epcorner::paths::clocking $gated $roles [::epcorner::paths::nodes $gated] clk]
+    list [dict get $clocking flops] [dict get $clocking gates]
+} {{_2_ clock_gate _1_ clock_gate} {gclk {name clock_gate pin clock_gate/GCLK}}}
+
+test clock-2 {the shift register takes the clock straight from the port} {
+    set clocking [::epcorner::paths::clocking $four $roles [::epcorner::paths::nodes $four] clk]
+    list [dict get $clocking flops] [dict get $clocking gates]
+} {{_7_ {} _5_ {} _4_ {} _6_ {}} {}}
+
+test clock-3 {a flip-flop clocked from another net fails} -body {
+    regsub {\.CLK\(gclk\)} [case netlist_gated.v] {.CLK(en)} text
+    set design [::epcorner::paths::read_netlist $text]
+    ::epcorner::paths::clocking $design $roles [::epcorner::paths::nodes $design] clk
+} -returnCodes error -match glob -result {*_2_ is not clocked from clk or a clock gate*}
+
+test clock-4 {a gate clocked from another net fails} -body {
+    set design [::epcorner::paths::read_netlist [string map {.CLK(clk) .CLK(din)} [case netlist_gated.v]]]
+    ::epcorner::paths::clocking $design $roles [::epcorner::paths::nodes $design] clk
+} -returnCodes error -match glob -result {*clock gate clock_gate is clocked from din, not from clk*}
+
+# List the checks of gate and scan pins
+test expect-1 {the gate's enable is checked and its tied test pin is not} {
+    lsearch -all -inline [::epcorner::paths::expected_paths $gated $roles] *clock_gate/*
+} {{hold clock_gate/GATE fall} {hold clock_gate/GATE rise} {setup clock_gate/GATE fall} {setup clock_gate/GATE rise}}
+
+test expect-2 {a scan flip-flop is checked at D, SCD and SCE and reset at RESET_B} {
+    lsort -unique [lmap item [lsearch -all -inline [::epcorner::paths::expected_paths $scan $roles] *scan_1/*] {lindex $item 1}]
+} {scan_1/D scan_1/RESET_B scan_1/SCD scan_1/SCE}
+
+# Follow the scan chain in either mode
+test scan-1 {a held-high scan enable makes the chain follow SCD from si} {
+    set chain [::epcorner::paths::chain $scan $roles {se 1}]
+    list [dict get $chain selected scan_0] [dict get $chain depth scan_0] [dict get $chain depth _1_ depth]
+} {SCD {depth 0 data si} 2}
+
+test scan-2 {a held-low scan enable makes the chain follow D from din} {
+    set chain [::epcorner::paths::chain $scan $roles {se 0}]
+    list [dict get $chain selected scan_0] [dict get $chain depth scan_0]
+} {D {depth 0 data din}}
+
+test scan-3 {a scan enable no held input sets fails} -body {
+    ::epcorner::paths::chain $scan $roles {}
+} -returnCodes error -match glob -result {*scan enable on se, which no held input sets*}
+
+# Plan the gated stimulus
+set header [::epcorner::paths::read_header [case header_bare.lib]]
+set gatedsdc [::epcorner::paths::read_sdc [file join [file dirname $here] sta gated_shift.sdc]]
+
+test sdc-4 {the gated constraints propagate the clock and ramp its port} {
+    list [dict get $gatedsdc clocks clk propagated] [dict get $gatedsdc transitions clk] [dict exists $gatedsdc clocks clk transition]
+} {1 0.05 0}
+
+test sdc-5 {a transition on a propagated clock fails} -body {
+    ::epcorner::paths::read_sdc [file join $cases propagated_transition.sdc]
+} -returnCodes error -match glob -result {*propagated clock clk, which OpenSTA ignores*}
+
+test stimulus-1 {en rises with the reset and the clock ramps with its port transition} {
+    set planned [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
+    lassign [lindex [dict get $planned drives en edges] 0] time level
+    list [format %.4g $time] $level [format %.4g [dict get $planned drives clk transition]] [dict get $planned first]
+} {2.2e-09 1 5e-11 3}
+
+test stimulus-2 {a gate whose enables stay low fails} -body {
+    set layout [dict replace [::epcorner::paths::layout gated] held {en 0}]
+    ::epcorner::paths::stimulus $gated $layout $roles $gatedsdc $header
+} -returnCodes error -match glob -result {*clock gate clock_gate never opens*}
+
+test stimulus-3 {an input with no planned drive fails} -body {
+    set layout [dict replace [::epcorner::paths::layout gated] held {}]
+    ::epcorner::paths::stimulus $gated $layout $roles $gatedsdc $header
+} -returnCodes error -match glob -result {*input port en has no planned drive*}
+
+test stimulus-4 {a held name that is not an input fails} -body {
+    set layout [dict replace [::epcorner::paths::layout gated] held {en 1 dout 1}]
+    ::epcorner::paths::stimulus $gated $layout $roles $gatedsdc $header
+} -returnCodes error -match glob -result {*holds dout, which is not an input*}
+
+test stimulus-5 {a propagated clock without a port transition fails} -body {
+    ::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles [dict unset gatedsdc transitions clk] $header
+} -returnCodes error -match glob -result {*no input transition on clk*}
+
+# Confirm the library holds the design's cells
+test library-1 {a library without the design's cells fails with their names} -body {
+    ::epcorner::paths::confirm_library [case header_bare.lib] [::epcorner::paths::layout gated] header_bare.lib
+} -returnCodes error -match glob -result {*header_bare.lib holds no sg13g2_slgcp_1, sg13g2_dfrbp_1, which the gated design needs*}
+
+test library-2 {a library with every cell passes} {
+    ::epcorner::paths::confirm_library "cell (sg13g2_dfrbp_1) {}\ncell (\"sg13g2_slgcp_1\") {}" [::epcorner::paths::layout gated] both.lib
+} {}
+
+test library-3 {an unknown design fails} -body {
+    ::epcorner::paths::layout nokit
+} -returnCodes error -match glob -result {*unknown design nokit (known: shift, gated, scan)*}
+
+# Hold the gate's latency to its simulated delay
+set gateplan {chain {nodes {gclk gclk clk clk _1_ _1_}} clocking {gates {gclk {name clock_gate pin clock_gate/GCLK}}} clock clk}
+
+proc latency_rows {paths delay} {
+    set crossings [dict create {gclk rise} [dict create delay $delay driver clock_gate edge 5]]
+    set rows [::epcorner::paths::latencies [dict create paths $paths] $::gated $::gateplan $crossings 1e-9 10.0]
+    return [lmap row $rows {list [dict get $row name] [format %.1f [dict get $row sta_ps]] [dict get $row result]}]
+}
+
+test latency-1 {late and early latencies of the report each get a row} {
+    latency_rows [dict get [::epcorner::paths::parse_report $gatedreport] paths] 115e-12
+} {{{early clock clk->clock_gate/GCLK rise} 110.0 pass} {{late clock clk->clock_gate/GCLK rise} 120.0 pass}}
+
+test latency-2 {a late latency just past the limit above fails} {
+    lmap row [latency_rows [dict get [::epcorner::paths::parse_report $gatedreport] paths] 109e-12] {lindex $row 2}
+} {pass fail}
+
+test latency-3 {an early latency just past the limit below fails} {
+    lmap row [latency_rows [dict get [::epcorner::paths::parse_report $gatedreport] paths] 122.3e-12] {lindex $row 2}
+} {fail pass}
+
+test latency-4 {two late latencies that differ fail, the larger listed last} -body {
+    latency_rows [list {type max launch _1_ latency 0.1200} {type min launch {} capture _2_/CLK capture_latency 0.1300}] 115e-12
+} -returnCodes error -match glob -result {*late clock latencies from 0.1200 to 0.1300 at clock_gate/GCLK*}
+
+test latency-5 {two late latencies that differ fail, the larger listed first} -body {
+    latency_rows [list {type min launch {} capture _2_/CLK capture_latency 0.1300} {type max launch _1_ latency 0.1200}] 115e-12
+} -returnCodes error -match glob -result {*late clock latencies from 0.1200 to 0.1300 at clock_gate/GCLK*}
+
+test latency-6 {a gate without a simulated crossing fails} -body {
+    ::epcorner::paths::latencies [::epcorner::paths::parse_report $gatedreport] $gated $gateplan {} 1e-9 10.0
+} -returnCodes error -match glob -result {*no simulated crossing at clock_gate/GCLK*}
+
+# Check that the gate holds edge 1 back
+set closed [dict merge $measures {gate_gclk_closed {kind closed node gclk driver clock_gate limit 0.12}}]
+
+test closed-1 {a gate output just under the band over edge 1 passes} {
+    set text "[case ngspice_ok.txt]\ngate_gclk_closed    =  1.199000e-01 at=  2.300000e-09\n"
+    dict size [::epcorner::paths::crossings [::epcorner::paths::parse_measures $text $closed] $plan]
+} 2
+
+test closed-2 {a gate output just over the band over edge 1 fails} -body {
+    set text "[case ngspice_ok.txt]\ngate_gclk_closed    =  1.201000e-01 at=  2.300000e-09\n"
+    ::epcorner::paths::crossings [::epcorner::paths::parse_measures $text $closed] $plan
+} -returnCodes error -match glob -result {*clock gate clock_gate let clock edge 1 through*}
+
+test closed-3 {a missing gate measure fails} -body {
+    ::epcorner::paths::parse_measures [case ngspice_ok.txt] $closed
+} -returnCodes error -match glob -result {*gate_gclk_closed failed or is missing*}
+
+# Write the report of a gated design
+test report-1 {a miss puts FAIL in the report} {
+    set result {cells {{1 sg13g2_slgcp_1} {4 sg13g2_dfrbp_1}} gating {} notes {}
+        plan {held {en 1} reset rst_n data din first 5 clock clk}
+        clocks {{late clock clk->clock_gate/GCLK rise} {sta_ps 127.9 ngspice_ps 114.8 error_pct 11.45 result fail}}}
+    set lines [::epcorner::paths::Report [::epcorner::paths::layout gated] [file join $cases header_bare.lib] $result {} FAIL]
+    list [lindex $lines 0] [lsearch -inline $lines Result:*] [lsearch -inline $lines {| late clock*}]
+} {{# Timed paths of the gated shift register} {Result: FAIL.} {| late clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |}}
+
 # Exit nonzero on a failure when run alone
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
+file delete -force $scratch
 cleanupTests
 if {[file normalize $::argv0] eq [file normalize [info script]]} {exit $failed}

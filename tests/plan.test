@@ -37,9 +37,9 @@ proc backwards {measurement sv} {
     return $bad
 }
 
-test grids-1 {constraint axes gain the three first-interval points} -body {
+test grids-1 {constraint axes gain the three first-interval points, the pulse axis also the spec's point} -body {
     list [dict get $grids constraint] [dict get $grids pulse]
-} -result {{0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074} {0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074}}
+} -result {{0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074} {0.0186 0.0576 0.0966 0.174 0.3294 0.51636 1.263 2.5074}}
 
 test grids-2 {the load axis is the kit's with the spec's added point} -body {
     dict get $grids loads
@@ -49,13 +49,21 @@ test plan-1 {measurement counts of one flop} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 3 delay 252 search 315}
+} -result {capacitance 3 delay 252 search 358}
+
+test plan-1b {a multi-state constraint table is searched in every state at every point} -body {
+    set clock [dict get $plan entries CLK|CLK|min_pulse_width|rise_constraint 3,0]
+    set clear [dict get $plan entries RESET_B|RESET_B|min_pulse_width|fall_constraint 0,0]
+    list [llength $clock] [llength $clear] [dict get $plan tables CLK|CLK|min_pulse_width|rise_constraint state]
+} -result {4 8 {x1 x0}}
 
 test plan-2 {every table entry names a planned measurement} -body {
     set missing 0
     dict for {key entries} [dict get $plan entries] {
         dict for {point entry} $entries {
-            if {![dict exists $plan measurements [lindex $entry 0]]} {incr missing}
+            foreach {id field} $entry {
+                if {![dict exists $plan measurements $id]} {incr missing}
+            }
         }
     }
     set missing
@@ -105,10 +113,11 @@ test states-1 {legal side states of each arc} -body {
     lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}
 } -result {- - {c0d0 c0d1 c1d0 c1d1} {c0d0 c0d1 c1d0 c1d1} - - - - {x1 x0} {c0d0 c0d1 c1d0 c1d1}}
 
-test selection-1 {the selection measures every state of a multi-state table at its middle} -body {
+test selection-1 {the selection measures every state of a multi-state delay table at its middle, and no constraint} -body {
     set selection [::epcorner::plan::selection $spec $criteria $grids]
-    list [dict size [dict get $selection measurements]] [dict get $selection choices CLK|CLK|min_pulse_width|rise_constraint]
-} -result {16 {{x1 search.CLK.CLK.min_pulse_width.rise_constraint.x1.3.0 value} {x0 search.CLK.CLK.min_pulse_width.rise_constraint.x0.3.0 value}}}
+    list [dict size [dict get $selection measurements]] [lsort [dict keys [dict get $selection choices]]] \
+        [lindex [dict get $selection choices Q|RESET_B|clear|cell_fall] 1]
+} -result {8 {Q_N|RESET_B|preset|cell_rise Q_N|RESET_B|preset|rise_transition Q|RESET_B|clear|cell_fall Q|RESET_B|clear|fall_transition} {c0d1 delay.Q.clear.c0d1.3.4 e1.delay}}
 
 test build-1 {a multi-state table without a choice stops the plan} -body {
     message {::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids {}}

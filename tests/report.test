@@ -76,4 +76,23 @@ test read-4 {a file that sets another variable fails} -body {
     message {::epcorner::read_variable [makeFile {set study {a 1}} other.tcl] cost}
 } -match glob -result {epcorner: *other.tcl sets no cost}
 
+test side-states-1 {the side-state report lists each choice in ps and each table built in every state} -body {
+    set build [file join [::tcltest::temporaryDirectory] sides]
+    set plan [dict create choices [dict create \
+        Q|RESET_B|clear|cell_fall [dict create state c1d0 values {{c0d0 1.0e-10} {c1d0 1.25e-10}} reason {}] \
+        Q|RESET_B|clear|fall_transition [dict create state {} values {} reason {side state c0d0: output did not settle}]] \
+        tables [dict create \
+        CLK|CLK|min_pulse_width|rise_constraint [dict create state {x1 x0}] \
+        D|CLK|setup_rising|rise_constraint [dict create state -]]]
+    ::epcorner::spit [file join $build plan ci cellA.tcl] "[list set plan $plan]\n"
+    set text [::epcorner::report::side_states $build ci {cellA} {Made by `test` at commit none.}]
+    list [regexp {\| cellA \| Q\\\|RESET_B\\\|clear\\\|cell_fall \| c0d0 100.00, c1d0 125.00 \| c1d0 \|} $text] \
+        [regexp {none: side state c0d0: output did not settle} $text] \
+        [regexp {the greatest of x1, x0 at each point} $text] [regexp {setup_rising} $text] [regexp {3 tables had a choice} $text]
+} -result {1 1 1 0 1}
+
+test side-states-2 {a missing plan fails} -body {
+    message {::epcorner::report::side_states [file join [::tcltest::temporaryDirectory] none] ci {cellA} {Made by `test`.}}
+} -match glob -result {*no plan for cellA*}
+
 cleanupTests

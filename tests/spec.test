@@ -50,7 +50,7 @@ test spec-criteria-8 {an added load that is not a positive number fails} -body {
 
 test spec-cells-1 {the project's cells read with both scopes} -body {
     dict get [::epcorner::spec::cells [file join $top spec cells.tcl]] scopes
-} -result {ci sg13g2_dfrbp_1 full {sg13g2_dfrbp_1 sg13g2_dfrbp_2}}
+} -result {ci {sg13g2_dfrbp_1 sg13g2_slgcp_1} full {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}}
 
 test spec-cells-2 {an unknown timing type fails} -body {
     cells cells_badtype.tcl

@@ -56,6 +56,33 @@ test field-5 {a missing level fails} -body {
     field {1.5e-10 2.0e-11} e1.delay
 } -match glob -result {*no settled level*}
 
+# Search results of two side states at one point
+proc entry {first second pairs} {
+    set results [dict create \
+        s1 [dict create status ok reason {} values [list value [list $first 5e-9]] transients 6] \
+        s2 [dict create status ok reason {} values [list value [list $second 5e-9]] transients 6]]
+    return [message {::epcorner::tables::Entry $results {} $pairs $::criteria}]
+}
+
+test entry-1 {an entry searched in two states keeps the greater, first order} -body {
+    entry 1.2e-10 0.9e-10 {s1 value s2 value}
+} -result 1.2e-10
+
+test entry-2 {an entry searched in two states keeps the greater, other order} -body {
+    entry 0.9e-10 1.2e-10 {s1 value s2 value}
+} -result 1.2e-10
+
+test entry-3 {a state whose search failed fails the entry} -body {
+    set results [dict create \
+        s1 [dict create status ok reason {} values [list value [list 1e-10 5e-9]] transients 6] \
+        s2 [dict create status fail reason {search could not bracket the answer} values {} transients 9]]
+    message {::epcorner::tables::Entry $results {} {s1 value s2 value} $criteria}
+} -match glob -result {*s2: search could not bracket the answer*}
+
+test entry-4 {a garbled entry fails} -body {
+    entry 1e-10 1e-10 {s1 value s2}
+} -match glob -result {*garbled table entry*}
+
 test choose-1 {the slower state is chosen whichever comes first} -body {
     set results [dict create \
         a [dict create status ok values {value {2.0e-10 1e-10}} transients 9] \

@@ -65,10 +65,15 @@ proc ::epcorner::checks::constraints {build scope workers} {
                     if {$label ni {first1 last}} continue
                     set slew2 $slew1
                 }
-                set measurement [::epcorner::plan::SearchAt $spec $criteria $grids $arc \
-                    [dict get $info table] [dict get $info state] $slew1 $slew2 unseen.$label]
-                lappend measurements $measurement
-                lappend points [list $cell $key $label $slew1 $slew2 [dict get $measurement id]]
+                # Search every state the table was built in; the greatest is the direct value
+                set ids {}
+                foreach state [dict get $info state] {
+                    set measurement [::epcorner::plan::SearchAt $spec $criteria $grids $arc \
+                        [dict get $info table] $state $slew1 $slew2 unseen.$label]
+                    lappend measurements $measurement
+                    lappend ids [dict get $measurement id]
+                }
+                lappend points [list $cell $key $label $slew1 $slew2 $ids]
             }
         }
         lappend sessions [list $cell.unseen [file join $build runs $scope $cell.unseen] $cell $measurements]
@@ -80,8 +85,8 @@ proc ::epcorner::checks::constraints {build scope workers} {
     set rows {}
     set failures 0
     foreach point $points {
-        lassign $point cell key label slew1 slew2 id
-        set result [dict get $parsed $cell.unseen results $id]
+        lassign $point cell key label slew1 slew2 ids
+        set result [Greatest [dict get $parsed $cell.unseen results] $ids]
         set line [list $cell $key $label [format %.5g $slew1] [format %.5g $slew2]]
         if {![dict exists $library $cell $key]} {
             lappend rows [concat $line - - - - "FAIL: table not in the library"]
@@ -110,6 +115,20 @@ proc ::epcorner::checks::constraints {build scope workers} {
     ::epcorner::spit [file join $build reports $scope constraints.md] $report
     puts -nonewline $report
     return [dict create failures $failures rows $rows]
+}
+
+# Return the search result with the greatest value among a table's states
+# Any failed state fails the point, because its value could have been the greatest.
+proc ::epcorner::checks::Greatest {results ids} {
+    if {![llength $ids]} {::epcorner::fail "no search to judge"}
+    set pairs {}
+    foreach id $ids {
+        if {![dict exists $results $id]} {return [dict create status fail reason "$id: no result"]}
+        set record [dict get $results $id]
+        if {[dict get $record status] ne "ok"} {return $record}
+        lappend pairs [list $id [lindex [dict get $record values value] 0]]
+    }
+    return [dict get $results [lindex [::epcorner::tables::pick_worst $pairs] 0]]
 }
 
 # Format the constraint check as a short report
@@ -281,7 +300,7 @@ proc ::epcorner::checks::grid_study {build scope workers} {
             set arc [dict get $info arc]
             set type [dict get $arc type]
             if {![::epcorner::plan::is_delay $type]} continue
-            if {![dict exists $library $cell $key]} continue
+            if {![dict exists $library $cell $key]} {::epcorner::fail "grid study: $cell $key is not in the library"}
             set index1 [dict get $info index1]
             set index2 [dict get $info index2]
             for {set i 0} {$i < [llength $index1] - 1} {incr i} {

@@ -8,8 +8,9 @@ namespace eval ::epcorner::cli {
        epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
-       epcorner paths [--scope ci] [--build DIR]
-       epcorner reference [--scope full|ci] [--build DIR] [--out DIR]}
+       epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
+       epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
+       epcorner gate-holds [--scope ci] [--workers N] [--build DIR]}
     variable spec_folder {}
 }
 
@@ -68,9 +69,37 @@ proc ::epcorner::cli::run {arguments} {
     ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
     set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
+    ::epcorner::report::side_states $build $scope $names $made
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
+    if {$publish && $scope eq "full"} {
+        Checks $build $workers
+    }
     if {$publish} {Publish $build $scope $criteria $made}
+    if {$publish && $scope eq "full"} {
+        FullReports $build $workers
+    }
     return $result
+}
+
+# Time the scan register on the full library before anything is published
+# A miss stops the main job here, so no library and no report is committed as a pass.
+proc ::epcorner::cli::Checks {build workers} {
+    ::epcorner::say "epcorner run: timing the scan register on the full library"
+    ::epcorner::paths::command [list --scope full --design scan --build $build]
+}
+
+# Write the full scope's own reports into reports/: the constraint check, the side
+# states, the timed scan register and the errors against the kit's tables
+proc ::epcorner::cli::FullReports {build workers} {
+    set top $::epcorner::top
+    set failures [dict get [::epcorner::checks::constraints $build full $workers] failures]
+    file mkdir [file join $top reports full]
+    foreach name {constraints.md side_states.md} {
+        file copy -force [file join $build reports full $name] [file join $top reports full $name]
+    }
+    file copy -force [file join $build reports full paths.scan.tt.md] [file join $top reports paths.scan.tt.md]
+    ::epcorner::reference::command [list --scope full --build $build --out [file join $top reports]]
+    if {$failures} {::epcorner::fail "constraints at unseen slews: $failures points miss their bound"}
 }
 
 # Copy a scope's library into the repository and sign it off there
@@ -141,6 +170,7 @@ proc ::epcorner::cli::main {arguments} {
         }
         paths {::epcorner::paths::command $arguments}
         reference {::epcorner::reference::command $arguments}
+        gate-holds {::epcorner::plan::gate::holds_command $arguments}
         variation {variation $arguments}
         device-check {
             lassign [Options $arguments {build build spec spec}] options

@@ -138,6 +138,29 @@ proc ::epcorner::deck::Level {measurement criteria} {
         PROBES [join $probes \n] VALUES [join $values]]]
 }
 
+# Render rule S on an output pulse that must first reach the supply
+# A clock gate's pulse can be cut short or stay a runt, and then has no falling crossing
+# after the clock falls, which would fail the when measure and with it the point. The
+# edge is timed only once the output reached within half the keep band of the supply
+# between from and to, and with stay set it must then hold within the band until to.
+# With stay set the rise must also end no later than the pushout allows against the
+# rise at the reference separation, which therefore runs first in every session that
+# judges this rule.
+proc ::epcorner::deck::High {measurement criteria} {
+    set vdd [dict get $criteria vdd]
+    set band [expr {[dict get $criteria keep_band] * $vdd}]
+    set high [dict get $measurement high]
+    set to [dict get $high to]
+    set rise [expr {[dict get $measurement direction] eq "rise"}]
+    return [fill rule_h.ctl [dict create OUTPUT [dict get $measurement output] MIDDLE [N [expr {$vdd / 2}]] \
+        EDGE [dict get $measurement direction] \
+        SWITCHED [expr {$rise ? "> [N [expr {$vdd - $band}]]" : "< [N $band]"}] \
+        REACH [N [expr {$vdd - $band / 2}]] HIGH [N [expr {$vdd - $band}]] \
+        FROM [N [dict get $high from]] TO [expr {$to eq "end" ? {$upto_s} : [N $to]}] \
+        STAY [expr {[dict get $high stay] ? 1 : 0}] REFERENCE [N [dict get $measurement reference]] \
+        LIMIT [N [expr {1 + [dict get $criteria pushout]}]]]]
+}
+
 # Render the evaluation of one separation: move the edges, simulate and measure
 proc ::epcorner::deck::Evaluation {measurement criteria} {
     set vdd [dict get $criteria vdd]
@@ -145,7 +168,11 @@ proc ::epcorner::deck::Evaluation {measurement criteria} {
     set output [dict get $measurement output]
     lassign [Moving $measurement] vectors move
     set rise [expr {[dict get $measurement direction] eq "rise"}]
-    if {[dict get $measurement rule] eq "S"} {
+    if {[dict get $measurement rule] eq "S" && [dict exists $measurement high]} {
+        set measure [High $measurement $criteria]
+        set judge [fill judge_s.ctl [dict create LIMIT [N [expr {1 + [dict get $criteria pushout]}]]]]
+        set first 0
+    } elseif {[dict get $measurement rule] eq "S"} {
         set measure [fill rule_s.ctl [dict create OUTPUT $output MIDDLE [N [expr {$vdd / 2}]] \
             EDGE [dict get $measurement direction] \
             SWITCHED [expr {$rise ? "> [N [expr {$vdd - $band}]]" : "< [N $band]"}]]]

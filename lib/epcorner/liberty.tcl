@@ -128,6 +128,8 @@ proc ::epcorner::liberty::Table {name template index1 index2 rows indent} {
 }
 
 # Write the state group of a cell: a flop here, other kinds from their own file
+# A flop with clear and preset takes clear_preset_var1 and clear_preset_var2 from the
+# plan, where the plan stage put the levels it simulated with both asserted.
 proc ::epcorner::liberty::Sequential {spec plan} {
     set kind [::epcorner::plan::Kind $spec]
     if {$kind ne "flop"} {return [${kind}::liberty_group $spec $plan]}
@@ -135,8 +137,15 @@ proc ::epcorner::liberty::Sequential {spec plan} {
     lappend out "    ff ([join [dict get $spec ff] ,]) \{"
     lappend out "      clocked_on : [Q [dict get $spec clock]];"
     lappend out "      next_state : [Q [dict get $spec next_state]];"
-    foreach {key attribute} {clear_function clear preset_function preset clear_preset_var1 clear_preset_var1 clear_preset_var2 clear_preset_var2} {
+    foreach {key attribute} {clear_function clear preset_function preset} {
         if {[dict exists $spec $key]} {lappend out "      $attribute : [Q [dict get $spec $key]];"}
+    }
+    if {[dict exists $spec clear_function] && [dict exists $spec preset_function]} {
+        if {![dict exists $plan clear_preset]} {
+            ::epcorner::fail "[dict get $plan cell]: no simulated levels with clear and preset both asserted"
+        }
+        lappend out "      clear_preset_var1 : [Q [dict get $plan clear_preset var1]];"
+        lappend out "      clear_preset_var2 : [Q [dict get $plan clear_preset var2]];"
     }
     lappend out "    \}"
     return $out
@@ -149,7 +158,11 @@ proc ::epcorner::liberty::PinLines {spec pin direction} {
     set out {}
     if {$direction eq "input"} {
         if {$pin eq [dict get $spec clock]} {lappend out "      clock : true;"}
-        if {$pin eq [dict get $spec data]} {lappend out "      nextstate_type : data;"}
+        foreach role {data scan_in scan_enable} {
+            if {[dict exists $spec $role] && $pin eq [dict get $spec $role]} {
+                lappend out "      nextstate_type : $role;"
+            }
+        }
     } else {
         lappend out "      function : [Q [dict get [dict get $spec outputs] $pin]];"
     }
@@ -270,7 +283,7 @@ proc ::epcorner::liberty::read {path} {
         foreach pin [::epcorner::libparse::subgroups $cell pin] {
             foreach timing [::epcorner::libparse::subgroups $pin timing] {
                 set related [::epcorner::libparse::attr $timing related_pin]
-                set type [::epcorner::libparse::attr $timing timing_type]
+                set type [::epcorner::libparse::attr $timing timing_type combinational]
                 foreach group [dict get $timing groups] {
                     set index1 [::epcorner::libparse::numbers [::epcorner::libparse::attr $group index_1]]
                     set index2 [::epcorner::libparse::numbers [::epcorner::libparse::attr $group index_2]]

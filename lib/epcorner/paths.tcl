@@ -2,55 +2,141 @@
 
 namespace eval ::epcorner::paths {
     variable limit 10.0
-    variable cell sg13g2_dfrbp_1
-    variable stages 4
     variable criteria {}
+    variable cells {}
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+
+    # Designs in sta/ with the cells each maps onto and the inputs held at one level after the first clock edge
+    # The scan register shifts si with en low, so its clock passes the gate on SCE alone.
+    variable designs {
+        shift {
+            title "shift register" top shift
+            cells {sg13g2_dfrbp_1 4}
+            held {}
+        }
+        gated {
+            title "gated shift register" top gated_shift
+            cells {sg13g2_slgcp_1 1 sg13g2_dfrbp_1 4}
+            held {en 1}
+        }
+        scan {
+            title "scan shift register" top scan_shift
+            cells {sg13g2_slgcp_1 1 sg13g2_sdfrbpq_1 3 sg13g2_dfrbp_1 1}
+            held {en 0 se 1 din 0}
+        }
+    }
 }
 
-# Return the characterisation criteria, read once from the spec
-proc ::epcorner::paths::Criteria {} {
+# Return the criteria and cells, read once from the spec
+proc ::epcorner::paths::Spec {} {
     variable criteria
-    if {$criteria eq ""} {set criteria [lindex [::epcorner::cli::Load] 0]}
-    return $criteria
+    variable cells
+    if {$criteria eq ""} {lassign [::epcorner::cli::Load] criteria cells}
+    return [list $criteria $cells]
 }
 
-# Run the timed-path check
-proc ::epcorner::paths::check {liberty workdir} {
+# Return the characterisation criteria
+proc ::epcorner::paths::Criteria {} {
+    return [lindex [Spec] 0]
+}
+
+# Look up a design
+proc ::epcorner::paths::layout {name} {
+    variable designs
+    if {![dict exists $designs $name]} {
+        ::epcorner::fail "unknown design $name (known: [join [dict keys $designs] {, }])"
+    }
+    return [dict merge [dict get $designs $name] [dict create name $name]]
+}
+
+# Confirm the library holds every cell of a design
+proc ::epcorner::paths::confirm_library {text layout path} {
+    set missing {}
+    foreach cell [dict keys [dict get $layout cells]] {
+        if {![regexp "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $text]} {lappend missing $cell}
+    }
+    if {[llength $missing]} {
+        ::epcorner::fail "library $path holds no [join $missing {, }], which the [dict get $layout name] design needs"
+    }
+}
+
+# Name the pins of each cell by their role, from the spec
+proc ::epcorner::paths::roles {names} {
+    set cells [lindex [Spec] 1]
+    set roles {}
+    foreach name $names {
+        if {![dict exists $cells cells $name]} {::epcorner::fail "spec/cells.tcl has no cell $name"}
+        set entry [dict get $cells cells $name]
+        set role [dict create kind [dict get $entry kind] clock [dict get $entry clock] \
+            output [lindex [dict get $entry outputs] 0]]
+        switch -- [dict get $entry kind] {
+            flop {
+                if {![dict exists $entry clear]} {::epcorner::fail "$name has no clear pin to start the register from"}
+                foreach key {data clear scan_in scan_enable} {
+                    if {[dict exists $entry $key]} {dict set role $key [dict get $entry $key]}
+                }
+            }
+            gate {
+                foreach key {enable test} {dict set role $key [dict get $entry $key]}
+            }
+            default {
+                ::epcorner::fail "$name is a [dict get $entry kind], which the timed-path check does not place"
+            }
+        }
+        dict set roles $name $role
+    }
+    return $roles
+}
+
+# Return the input pins a role times against the clock
+proc ::epcorner::paths::checked_pins {role} {
+    set pins {}
+    foreach key {data scan_in scan_enable enable test} {
+        if {[dict exists $role $key]} {lappend pins [dict get $role $key]}
+    }
+    return $pins
+}
+
+# Run the timed-path check on one design
+proc ::epcorner::paths::check {liberty workdir {name shift}} {
     variable limit
     set started [clock milliseconds]
+    set layout [layout $name]
+    set top [dict get $layout top]
     set liberty [file normalize $liberty]
     set workdir [file normalize $workdir]
     set sources [file join $::epcorner::top sta]
-    foreach name {shift.v shift.sdc map.tcl report.tcl} {
-        if {![file readable [file join $sources $name]]} {
-            ::epcorner::fail "missing [file join $sources $name]"
-        }
+    set verilog [file join $sources $top.v]
+    set sdc [file join $sources $top.sdc]
+    foreach path [list $verilog $sdc [file join $sources map.tcl] [file join $sources report.tcl]] {
+        if {![file readable $path]} {::epcorner::fail "missing $path"}
     }
     if {![file readable $liberty]} {::epcorner::fail "cannot read Liberty $liberty"}
     if {[string match $sources/* $workdir/]} {::epcorner::fail "work folder $workdir lies under $sources"}
+    set library [::epcorner::slurp $liberty]
+    confirm_library $library $layout $liberty
+    set roles [roles [dict keys [dict get $layout cells]]]
     file mkdir $workdir
 
     # Map the register onto the library
-    ::epcorner::say "paths: mapping [file join $sources shift.v] with Yosys"
-    set netlist [Map $liberty $sources $workdir]
+    ::epcorner::say "paths: mapping $verilog with Yosys"
+    set netlist [Map $liberty $verilog $top $workdir]
     set design [read_netlist [::epcorner::slurp $netlist]]
-    confirm_design $design
+    confirm_design $design $layout $roles
 
     # Time the mapped netlist
     ::epcorner::say "paths: timing $netlist with OpenSTA"
-    set text [Time $liberty $netlist [file join $sources shift.sdc] $workdir]
+    set text [Time $liberty $netlist $top $sdc $workdir]
     set report [parse_report $text]
-    set constraints [read_sdc [file join $sources shift.sdc]]
-    set expected [expected_paths $design]
-    confirm_report $report $expected
+    set constraints [read_sdc $sdc]
+    confirm_report $report [expected_paths $design $roles]
 
     # Simulate the same netlist
-    set header [read_header [::epcorner::slurp $liberty]]
-    set plan [stimulus $design $constraints $header]
-    set deck [deck $design $constraints $header $plan]
+    set header [read_header $library]
+    set plan [stimulus $design $layout $roles $constraints $header]
+    set deck [deck $design $roles $constraints $header $plan]
     set rundir [file join $workdir spice]
-    ::epcorner::say "paths: simulating [dict size [dict get $design instances]] flip-flops with ngspice in $rundir"
+    ::epcorner::say "paths: simulating [dict size [dict get $design instances]] cells with ngspice in $rundir"
     set output [Simulate [dict get $deck text] $rundir]
     set values [parse_measures $output [dict get $deck measures]]
     set crossings [crossings $values $plan]
@@ -82,6 +168,7 @@ proc ::epcorner::paths::check {liberty workdir} {
         set spice [expr {[dict get $crossing delay] * 1e12}]
         lappend rows [dict merge [dict create name "$section $label"] [compare $sta $spice $limit]]
     }
+    set clock_rows [latencies $report $design $plan $crossings $scale $limit]
 
     # Check every reported slack
     set slacks {}
@@ -92,9 +179,22 @@ proc ::epcorner::paths::check {liberty workdir} {
         dict set slacks $name [dict create slack_ps $slack result $status]
         if {$status ne "pass"} {::epcorner::say [format "paths: %s: slack %.1f ps VIOLATED" $name $slack]}
     }
+    set gating [gate_checks $report $design $roles $scale]
 
-    # Print the table and the verdict
+    # Print the tables and the verdict
+    # The clock latency alone is reported and not gated: NLDM gives a pin one capacitance,
+    # and the charge of a flop's clock pin arrives late in the edge, so the gate's 50 %
+    # delay into real flops is shorter than into that capacitance while the slower tail
+    # of its edge lengthens each CLK to Q. The clock-to-capture delays carry both.
     foreach line [table $rows] {::epcorner::say $line}
+    if {[llength $clock_rows]} {
+        foreach line [table $clock_rows] {::epcorner::say "clock latency (not gated): $line"}
+    }
+    foreach check $gating {
+        ::epcorner::say [format "paths: %s %s %s checked as '%s', library time %.1f ps, slack %.1f ps" \
+            [dict get $check section] [dict get $check pin] [dict get $check edge] [dict get $check endkind] \
+            [dict get $check library_ps] [dict get $check slack_ps]]
+    }
     foreach note $notes {::epcorner::say "paths: $note"}
     set result [verdict $rows $slacks]
     set worst [worst $rows]
@@ -107,7 +207,78 @@ proc ::epcorner::paths::check {liberty workdir} {
     foreach row $rows {
         dict set paths [dict get $row name] [dict remove $row name]
     }
-    return [dict create result $result paths $paths slacks $slacks worst $worst notes $notes]
+    set cells [lmap {cell count} [dict get $layout cells] {list $count $cell}]
+    set clocks {}
+    foreach row $clock_rows {
+        dict set clocks [dict get $row name] [dict remove $row name]
+    }
+    return [dict create result $result paths $paths clocks $clocks slacks $slacks worst $worst notes $notes gating $gating \
+        cells $cells plan [dict remove $plan chain clocking drives]]
+}
+
+# Compare the clock latency through each gate
+# OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal
+# path, and the early latency for the others. Both are held against the one simulated gate delay.
+proc ::epcorner::paths::latencies {report design plan crossings scale limit} {
+    set nodes [dict get $plan chain nodes]
+    set gates [dict get $plan clocking gates]
+    set found {}
+    foreach path [dict get $report paths] {
+        set late [expr {[dict get $path type] eq "max"}]
+        set sides {}
+        if {[dict get $path launch] ne ""} {
+            lappend sides [dict get $path launch]/CLK [dict get $path latency] [expr {$late ? "late" : "early"}]
+        }
+        if {[dict exists $path capture]} {
+            lappend sides [dict get $path capture] [dict get $path capture_latency] [expr {$late ? "early" : "late"}]
+        }
+        foreach {pin value timing} $sides {
+            set node [pin_node $design $nodes $pin]
+            if {[dict exists $gates $node]} {dict lappend found [list $timing $node] $value}
+        }
+    }
+
+    # Hold every latency of one kind to the gate's simulated delay
+    set rows {}
+    foreach key [lsort [dict keys $found]] {
+        lassign $key timing node
+        set gate [dict get $gates $node]
+        set values [dict get $found $key]
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {$high - $low > 2e-4} {
+            ::epcorner::fail [format "OpenSTA reports %s clock latencies from %.4f to %.4f at %s" $timing $low $high [dict get $gate pin]]
+        }
+        set crossing [list $node rise]
+        if {![dict exists $crossings $crossing]} {::epcorner::fail "no simulated crossing at [dict get $gate pin]"}
+        if {[dict get $crossings $crossing driver] ne [dict get $gate name]} {
+            ::epcorner::fail "the netlist drives $node from [dict get $crossings $crossing driver], not [dict get $gate name]"
+        }
+        set sta [expr {$high * $scale * 1e12}]
+        set spice [expr {[dict get $crossings $crossing delay] * 1e12}]
+        set name "$timing clock [dict get $plan clock]->[dict get $gate pin] rise"
+        lappend rows [dict merge [dict create name $name] [compare $sta $spice $limit]]
+    }
+    return $rows
+}
+
+# Collect the checks on each clock gate's enable pins
+proc ::epcorner::paths::gate_checks {report design roles scale} {
+    set pins {}
+    dict for {name instance} [dict get $design instances] {
+        set role [dict get $roles [dict get $instance cell]]
+        if {[dict get $role kind] ne "gate"} continue
+        foreach key {enable test} {lappend pins $name/[dict get $role $key]}
+    }
+    set checks {}
+    foreach path [dict get $report paths] {
+        if {[dict get $path endpin] ni $pins} continue
+        lappend checks [dict create section [dict get $path section] pin [dict get $path endpin] \
+            edge [dict get $path edge] endkind [dict get $path endkind] \
+            library_ps [expr {[dict get $path margin] * $scale * 1e12}] \
+            slack_ps [expr {[dict get $path slack] * $scale * 1e12}]]
+    }
+    return $checks
 }
 
 # Name a reported path
@@ -218,14 +389,14 @@ proc ::epcorner::paths::clean {text tool log} {
 }
 
 # Map with Yosys
-proc ::epcorner::paths::Map {liberty sources workdir} {
+proc ::epcorner::paths::Map {liberty verilog top workdir} {
     set folder [file join $workdir yosys]
-    set netlist [file join $folder shift_mapped.v]
+    set netlist [file join $folder ${top}_mapped.v]
     set log [file join $folder yosys.log]
     file delete $netlist
-    set environment [list TMPDIR=/tmp EPCORNER_VERILOG=[file join $sources shift.v] \
+    set environment [list TMPDIR=/tmp EPCORNER_VERILOG=$verilog EPCORNER_TOP=$top \
         EPCORNER_LIBERTY=$liberty EPCORNER_NETLIST=$netlist]
-    set text [Run $folder $log $environment [list [tool yosys] -c [file join $sources map.tcl]]]
+    set text [Run $folder $log $environment [list [tool yosys] -c [file join $::epcorner::top sta map.tcl]]]
     clean $text yosys $log
     if {![regexp {(?n)^End of script\.} $text]} {::epcorner::fail "Yosys did not reach the end of its script, see $log"}
     if {![file readable $netlist]} {::epcorner::fail "Yosys wrote no netlist, see $log"}
@@ -233,10 +404,10 @@ proc ::epcorner::paths::Map {liberty sources workdir} {
 }
 
 # Time with OpenSTA
-proc ::epcorner::paths::Time {liberty netlist sdc workdir} {
+proc ::epcorner::paths::Time {liberty netlist top sdc workdir} {
     set folder [file join $workdir sta]
     set log [file join $folder sta.log]
-    set environment [list EPCORNER_LIBERTY=$liberty EPCORNER_NETLIST=$netlist EPCORNER_SDC=$sdc]
+    set environment [list EPCORNER_LIBERTY=$liberty EPCORNER_NETLIST=$netlist EPCORNER_TOP=$top EPCORNER_SDC=$sdc]
     set script [file join $::epcorner::top sta report.tcl]
     set text [Run $folder $log $environment [list [tool sta] -no_init -no_splash -exit $script]]
     clean $text sta $log
@@ -260,6 +431,7 @@ proc ::epcorner::paths::Simulate {text folder} {
 }
 
 # Read a Yosys netlist
+# A pin tied to a constant reads as the net 1'b0 or 1'b1.
 proc ::epcorner::paths::read_netlist {text} {
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {//[^\n]*} $text { } text
@@ -287,6 +459,8 @@ proc ::epcorner::paths::read_netlist {text} {
                 set connection [string trim $connection]
                 if {[regexp {^\.(\w+)\s*\(\s*\)$} $connection -> pin]} {
                     dict set pins $pin ""
+                } elseif {[regexp {^\.(\w+)\s*\(\s*1'[bh]([01])\s*\)$} $connection -> pin level]} {
+                    dict set pins $pin 1'b$level
                 } elseif {[regexp "^\\.(\\w+)\\s*\\(\\s*($identifier)\\s*\\)\$" $connection -> pin net]} {
                     dict set pins $pin $net
                 } else {
@@ -306,35 +480,44 @@ proc ::epcorner::paths::read_netlist {text} {
 }
 
 # Confirm the mapped cells
-proc ::epcorner::paths::confirm_design {design} {
-    variable cell
-    variable stages
-    set count 0
+proc ::epcorner::paths::confirm_design {design layout roles} {
+    set wanted [dict get $layout cells]
+    if {[dict get $design module] ne [dict get $layout top]} {
+        ::epcorner::fail "netlist module is [dict get $design module], not [dict get $layout top]"
+    }
+    set counts {}
     dict for {name instance} [dict get $design instances] {
-        if {[dict get $instance cell] ne $cell} {
-            ::epcorner::fail "netlist instance $name is [dict get $instance cell], not $cell"
+        set cell [dict get $instance cell]
+        if {![dict exists $wanted $cell]} {
+            ::epcorner::fail "netlist instance $name is $cell, which the [dict get $layout name] design does not use"
         }
-        foreach pin {CLK D RESET_B Q} {
+        set role [dict get $roles $cell]
+        set pins [list [dict get $role clock] [dict get $role output] {*}[checked_pins $role]]
+        if {[dict exists $role clear]} {lappend pins [dict get $role clear]}
+        foreach pin $pins {
             if {![dict exists $instance pins $pin] || [dict get $instance pins $pin] eq ""} {
                 ::epcorner::fail "netlist instance $name leaves $pin open"
             }
         }
-        incr count
+        dict incr counts $cell
     }
-    if {$count != $stages} {::epcorner::fail "netlist holds $count $cell, not $stages"}
+    dict for {cell count} $wanted {
+        set found [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
+        if {$found != $count} {::epcorner::fail "netlist holds $found $cell, not $count"}
+    }
     dict for {port direction} [dict get $design ports] {
         if {$direction eq "inout"} {::epcorner::fail "netlist port $port is inout"}
     }
 }
 
 # Name the deck nodes
-# Nets joined by assign share one node, named after the port where there is one.
+# Nets joined by assign share one node, named after the port where there is one. Constants take the supplies.
 proc ::epcorner::paths::nodes {design} {
     set group {}
     set names {}
     dict for {name instance} [dict get $design instances] {
         dict for {pin net} [dict get $instance pins] {
-            if {$net ne ""} {lappend names $net}
+            if {$net ne "" && $net ni {1'b0 1'b1}} {lappend names $net}
         }
     }
     lappend names {*}[dict keys [dict get $design ports]] {*}[dict get $design aliases]
@@ -347,7 +530,7 @@ proc ::epcorner::paths::nodes {design} {
             if {$node eq $from} {dict set group $net $to}
         }
     }
-    set nodes {}
+    set nodes [dict create 1'b0 VSS 1'b1 VDD]
     set used {vdd {} vss {} 0 {}}
     dict for {net node} $group {
         set spice [string map {[ _ ] {}} $node]
@@ -361,26 +544,50 @@ proc ::epcorner::paths::nodes {design} {
     return $nodes
 }
 
+# Return the level each held node settles at
+proc ::epcorner::paths::levels {design layout nodes} {
+    set levels [dict create VSS 0 VDD 1]
+    dict for {port level} [dict get $layout held] {
+        if {![dict exists $design ports $port] || [dict get $design ports $port] ne "input"} {
+            ::epcorner::fail "the [dict get $layout name] design holds $port, which is not an input of the netlist"
+        }
+        if {$level ni {0 1}} {::epcorner::fail "the [dict get $layout name] design holds $port at '$level', not 0 or 1"}
+        dict set levels [dict get $nodes $port] $level
+    }
+    return $levels
+}
+
 # Order the flip-flop chain
-proc ::epcorner::paths::chain {design} {
+# A scan flip-flop follows its scan input when its scan enable is held high, its data input otherwise.
+proc ::epcorner::paths::chain {design roles levels} {
     set nodes [nodes $design]
     set drivers {}
+    set selected {}
     dict for {name instance} [dict get $design instances] {
-        set q [dict get $instance pins Q]
+        set role [dict get $roles [dict get $instance cell]]
+        if {[dict get $role kind] ne "flop"} continue
+        set q [dict get $instance pins [dict get $role output]]
         if {$q eq ""} continue
         dict set drivers [dict get $nodes $q] $name
+        set pin [dict get $role data]
+        if {[dict exists $role scan_enable]} {
+            set node [dict get $nodes [dict get $instance pins [dict get $role scan_enable]]]
+            if {![dict exists $levels $node]} {::epcorner::fail "$name has its scan enable on $node, which no held input sets"}
+            if {[dict get $levels $node]} {set pin [dict get $role scan_in]}
+        }
+        dict set selected $name $pin
     }
     set inputs {}
     dict for {port direction} [dict get $design ports] {
         if {$direction eq "input"} {dict set inputs [dict get $nodes $port] $port}
     }
     set depth {}
-    set pending [dict keys [dict get $design instances]]
+    set pending [dict keys $selected]
     set rounds [llength $pending]
     for {set round 0} {$round <= $rounds && [llength $pending]} {incr round} {
         set waiting {}
         foreach name $pending {
-            set node [dict get $nodes [dict get $design instances $name pins D]]
+            set node [dict get $nodes [dict get $design instances $name pins [dict get $selected $name]]]
             if {[dict exists $inputs $node]} {
                 dict set depth $name [dict create depth 0 data [dict get $inputs $node]]
             } elseif {[dict exists $drivers $node] && [dict exists $depth [dict get $drivers $node]]} {
@@ -394,18 +601,54 @@ proc ::epcorner::paths::chain {design} {
         set pending $waiting
     }
     if {[llength $pending]} {::epcorner::fail "netlist is not a chain from one input: [join $pending {, }]"}
-    return [dict create nodes $nodes drivers $drivers depth $depth]
+    return [dict create nodes $nodes drivers $drivers depth $depth selected $selected]
+}
+
+# Trace the clock from its port to every flip-flop
+# A flip-flop takes the clock straight from the port or from the output of a gate that does.
+proc ::epcorner::paths::clocking {design roles nodes clockport} {
+    set source [dict get $nodes $clockport]
+    set gates {}
+    dict for {name instance} [dict get $design instances] {
+        set role [dict get $roles [dict get $instance cell]]
+        if {[dict get $role kind] ne "gate"} continue
+        set clock [dict get $nodes [dict get $instance pins [dict get $role clock]]]
+        if {$clock ne $source} {::epcorner::fail "clock gate $name is clocked from $clock, not from $clockport"}
+        set output [dict get $nodes [dict get $instance pins [dict get $role output]]]
+        dict set gates $output [dict create name $name pin $name/[dict get $role output]]
+    }
+    set flops {}
+    dict for {name instance} [dict get $design instances] {
+        set role [dict get $roles [dict get $instance cell]]
+        if {[dict get $role kind] ne "flop"} continue
+        set clock [dict get $nodes [dict get $instance pins [dict get $role clock]]]
+        if {$clock eq $source} {
+            dict set flops $name ""
+        } elseif {[dict exists $gates $clock]} {
+            dict set flops $name [dict get $gates $clock name]
+        } else {
+            ::epcorner::fail "$name is not clocked from $clockport or a clock gate"
+        }
+    }
+    return [dict create gates $gates flops $flops]
 }
 
 # List the expected paths
-proc ::epcorner::paths::expected_paths {design} {
+# A pin tied to a constant carries no check, as in OpenSTA.
+proc ::epcorner::paths::expected_paths {design roles} {
     set expected {}
     dict for {name instance} [dict get $design instances] {
-        foreach section {setup hold} {
-            foreach edge {rise fall} {lappend expected [list $section $name/D $edge]}
+        set role [dict get $roles [dict get $instance cell]]
+        foreach pin [checked_pins $role] {
+            if {[dict get $instance pins $pin] in {1'b0 1'b1}} continue
+            foreach section {setup hold} {
+                foreach edge {rise fall} {lappend expected [list $section $name/$pin $edge]}
+            }
         }
-        foreach section {recovery removal} {
-            lappend expected [list $section $name/RESET_B rise]
+        if {[dict exists $role clear]} {
+            foreach section {recovery removal} {
+                lappend expected [list $section $name/[dict get $role clear] rise]
+            }
         }
     }
     dict for {port direction} [dict get $design ports] {
@@ -548,7 +791,7 @@ proc ::epcorner::paths::parse_path {block} {
                     dict set path origin $time
                 } elseif {$previous eq ""} {
                     {*}$fail
-                } elseif {[regexp {^clock network delay \(ideal\)$} $text]} {
+                } elseif {[regexp {^clock network delay \((ideal|propagated)\)$|^clock source latency$} $text]} {
                 } elseif {$text eq "input external delay"} {
                 } elseif {[regexp {^(\S+) \(([^() ]+)\)$} $text -> pin kind]} {
                     if {$edge eq " "} {{*}$fail}
@@ -565,16 +808,29 @@ proc ::epcorner::paths::parse_path {block} {
                 set step [Step $line]
                 if {![llength $step]} {{*}$fail}
                 lassign $step delay time edge text
+                set added [expr {$delay eq "" ? "0" : $delay}]
+                if {$previous ne "" && abs($previous + $added - $time) > 2e-4} {
+                    ::epcorner::fail "report line $number: time $time is not $previous plus $delay"
+                }
                 if {$text eq "data required time"} {
-                    if {$delay ne ""} {{*}$fail}
+                    if {$delay ne "" || $previous eq ""} {{*}$fail}
                     dict set path required $time
                     set phase rule
                 } elseif {[regexp {^clock (\S+) \((rise|fall) edge\)$} $text]} {
-                } elseif {[regexp {^clock network delay \(ideal\)$|^clock reconvergence pessimism$|^output external delay$} $text]} {
+                    if {$previous ne ""} {{*}$fail}
+                    dict set path capture_origin $time
+                } elseif {$previous eq ""} {
+                    {*}$fail
+                } elseif {[regexp {^clock network delay \((ideal|propagated)\)$|^clock source latency$|^clock reconvergence pessimism$|^output external delay$} $text]} {
                 } elseif {[regexp {^library (setup|hold|recovery|removal) time$} $text -> kind]} {
                     dict set path check $kind
-                } elseif {$delay eq "" && [regexp {^(\S+) \(([^() ]+)\)$} $text]} {
+                    dict set path margin $delay
+                } elseif {[regexp {^(\S+) \(([^() ]+)\)$} $text -> pin]} {
+                    if {$edge eq " "} {{*}$fail}
+                    dict set path capture $pin
+                    dict set path capture_time $time
                 } else {{*}$fail}
+                set previous $time
             }
             rule {
                 if {![regexp {^-+$} $line]} {{*}$fail}
@@ -631,17 +887,21 @@ proc ::epcorner::paths::Summarise {path number} {
     if {abs($slack - [dict get $path slack]) > 2e-4} {
         ::epcorner::fail "report path at line $number: slack [dict get $path slack] does not follow from its times"
     }
+    # Split the launch clock path from the data path
     if {[dict get $path startkind] ne "input port clocked by [dict get $path clock]"} {
-        set first [lindex $steps 0]
-        set second [lindex $steps 1]
         set start [dict get $path start]
-        if {[dict get $first pin] ne "$start/CLK" || [dict get $second pin] ne "$start/Q"} {
+        set index [lsearch -exact [lmap step $steps {dict get $step pin}] $start/CLK]
+        if {$index < 0 || $index + 1 >= [llength $steps] || [dict get [lindex $steps $index+1] pin] ne "$start/Q"} {
             ::epcorner::fail "report path at line $number does not launch from $start/CLK through $start/Q"
         }
         dict set path launch $start
+        dict set path latency [expr {[dict get [lindex $steps $index] time] - [dict get $path origin]}]
+    }
+    if {[dict exists $path capture]} {
+        dict set path capture_latency [expr {[dict get $path capture_time] - [dict get $path capture_origin]}]
     }
     set endpin [dict get $path endpin]
-    if {[dict get $path check] ne "output" && $endpin ni [list [dict get $path end]/D [dict get $path end]/RESET_B]} {
+    if {[dict get $path check] ne "output" && [string first [dict get $path end]/ $endpin] != 0} {
         ::epcorner::fail "report path at line $number ends at $endpin, not at a pin of [dict get $path end]"
     }
     return $path
@@ -677,7 +937,7 @@ proc ::epcorner::paths::parse_net {block} {
 proc ::epcorner::paths::read_sdc {path} {
     set child [interp create -safe]
     try {
-        foreach command {set_units create_clock set_clock_transition set_input_transition
+        foreach command {set_units create_clock set_clock_transition set_propagated_clock set_input_transition
                 set_input_delay set_output_delay set_load get_ports get_clocks} {
             $child alias $command ::epcorner::paths::Sdc $command
         }
@@ -691,6 +951,13 @@ proc ::epcorner::paths::read_sdc {path} {
     variable sdc
     if {![dict exists $sdc timescale]} {::epcorner::fail "SDC $path sets no units"}
     if {[dict size [dict get $sdc clocks]] != 1} {::epcorner::fail "SDC $path must define one clock"}
+
+    # Reject a clock transition OpenSTA would not use
+    dict for {clock settings} [dict get $sdc clocks] {
+        if {[dict get $settings propagated] && [dict exists $settings transition]} {
+            ::epcorner::fail "SDC $path sets a transition on propagated clock $clock, which OpenSTA ignores; set an input transition on its port"
+        }
+    }
     return $sdc
 }
 
@@ -722,7 +989,14 @@ proc ::epcorner::paths::Sdc {command args} {
             set waveform [expr {[dict exists $options -waveform] ? [dict get $options -waveform] : [list 0 [expr {$period / 2.0}]]}]
             set name [expr {[dict exists $options -name] ? [dict get $options -name] : [lindex $ports 0]}]
             if {[llength $ports] != 1 || [llength $waveform] != 2} {error "create_clock needs one port and two edges"}
-            dict set sdc clocks $name [dict create port [lindex $ports 0] period $period waveform $waveform]
+            dict set sdc clocks $name [dict create port [lindex $ports 0] period $period waveform $waveform propagated 0]
+        }
+        set_propagated_clock {
+            set options [Options $args {} 1]
+            foreach clock [Objects get_clocks [lindex [dict get $options targets] 0]] {
+                if {![dict exists $sdc clocks $clock]} {error "set_propagated_clock names unknown clock $clock"}
+                dict set sdc clocks $clock propagated 1
+            }
         }
         set_clock_transition {
             set options [Options $args {} 2]
@@ -807,27 +1081,42 @@ proc ::epcorner::paths::read_header {text} {
 }
 
 # Plan the input edges
-proc ::epcorner::paths::stimulus {design constraints header} {
-    variable stages
-    set chain [chain $design]
+proc ::epcorner::paths::stimulus {design layout roles constraints header} {
     set clock [lindex [dict keys [dict get $constraints clocks]] 0]
     set settings [dict get $constraints clocks $clock]
     set scale [dict get $constraints timescale]
     set period [expr {[dict get $settings period] * $scale}]
     set rise [expr {[lindex [dict get $settings waveform] 0] * $scale}]
     set fall [expr {[lindex [dict get $settings waveform] 1] * $scale}]
-    if {![dict exists $settings transition]} {::epcorner::fail "SDC sets no clock transition"}
     set clockport [dict get $settings port]
 
-    # Find the data and reset inputs
+    # Ramp the clock as OpenSTA does
+    # A propagated clock starts from its port's input transition. OpenSTA applies set_clock_transition to an ideal clock only.
+    if {[dict get $settings propagated]} {
+        if {![dict exists $constraints transitions $clockport]} {
+            ::epcorner::fail "SDC sets no input transition on $clockport, which propagated clock $clock ramps with"
+        }
+        set clockramp [dict get $constraints transitions $clockport]
+    } else {
+        if {![dict exists $settings transition]} {::epcorner::fail "SDC sets no clock transition"}
+        set clockramp [dict get $settings transition]
+    }
+
+    # Trace the clock and the data
+    set nodes [nodes $design]
+    set levels [levels $design $layout $nodes]
+    set chain [chain $design $roles $levels]
+    set clocking [clocking $design $roles $nodes $clockport]
+    set stages [dict size [dict get $chain depth]]
+
+    # Find the data, reset and held inputs
     set reset {}
     dict for {name instance} [dict get $design instances] {
-        set node [dict get $chain nodes [dict get $instance pins RESET_B]]
+        set role [dict get $roles [dict get $instance cell]]
+        if {[dict get $role kind] ne "flop"} continue
+        set node [dict get $chain nodes [dict get $instance pins [dict get $role clear]]]
         foreach port [dict keys [dict get $design ports]] {
             if {[dict get $chain nodes $port] eq $node} {lappend reset $port}
-        }
-        if {[dict get $instance pins CLK] eq "" || [dict get $chain nodes [dict get $instance pins CLK]] ne [dict get $chain nodes $clockport]} {
-            ::epcorner::fail "$name is not clocked from $clockport"
         }
     }
     set reset [lsort -unique $reset]
@@ -835,11 +1124,32 @@ proc ::epcorner::paths::stimulus {design constraints header} {
     if {[llength $reset] != 1 || [llength $data] != 1} {
         ::epcorner::fail "netlist needs one reset and one data input, found {$reset} and {$data}"
     }
-    foreach port [list $data $reset] {
+    set held [dict get $layout held]
+    dict for {port direction} [dict get $design ports] {
+        if {$direction ne "input" || $port in [list $clockport $data $reset] || [dict exists $held $port]} continue
+        ::epcorner::fail "input port $port has no planned drive in the [dict get $layout name] design"
+    }
+    foreach port [list $data $reset {*}[dict keys $held]] {
+        if {$port eq $clockport} {::epcorner::fail "clock port $port is also planned as a data input"}
         foreach key {transitions delays} {
             if {![dict exists $constraints $key $port]} {::epcorner::fail "SDC sets no [string range $key 0 end-1] on $port"}
         }
         if {[dict get $constraints delays $port clock] ne $clock} {::epcorner::fail "SDC delays $port from another clock"}
+    }
+
+    # Open every clock gate
+    dict for {output gate} [dict get $clocking gates] {
+        set name [dict get $gate name]
+        set instance [dict get $design instances $name]
+        set role [dict get $roles [dict get $instance cell]]
+        set open {}
+        foreach key {enable test} {
+            set node [dict get $nodes [dict get $instance pins [dict get $role $key]]]
+            if {[dict exists $levels $node] && [dict get $levels $node]} {lappend open [dict get $role $key]}
+        }
+        if {![llength $open]} {
+            ::epcorner::fail "clock gate $name never opens: no held input raises [dict get $role enable] or [dict get $role test]"
+        }
     }
 
     # Hold reset until after edge 1, then alternate the data so that every stage toggles on the last two edges
@@ -860,13 +1170,19 @@ proc ::epcorner::paths::stimulus {design constraints header} {
         lappend dataedges [list [expr {[lindex $edges $k-1] + $datadelay}] [expr {$k % 2}]]
     }
     set resetedges [list [list [expr {[lindex $edges 0] + $resetdelay}] 1]]
-    return [dict create chain $chain period $period edges $edges first [expr {$stages + 1}] \
-        end [expr {[lindex $edges end] + $period}] \
-        drives [list \
-            $clockport [dict create edges $clockedges transition [expr {[dict get $settings transition] * $scale}]] \
-            $data [dict create edges $dataedges transition [expr {[dict get $constraints transitions $data] * $scale}]] \
-            $reset [dict create edges $resetedges transition [expr {[dict get $constraints transitions $reset] * $scale}]]] \
-        clock $clockport]
+    set drives [list \
+        $clockport [dict create edges $clockedges transition [expr {$clockramp * $scale}]] \
+        $data [dict create edges $dataedges transition [expr {[dict get $constraints transitions $data] * $scale}]] \
+        $reset [dict create edges $resetedges transition [expr {[dict get $constraints transitions $reset] * $scale}]]]
+
+    # Set each held input with the reset, so that a gate opens before edge 2
+    dict for {port level} $held {
+        set time [expr {[lindex $edges 0] + [dict get $constraints delays $port value] * $scale}]
+        dict set drives $port [dict create edges [list [list $time $level]] \
+            transition [expr {[dict get $constraints transitions $port] * $scale}]]
+    }
+    return [dict create chain $chain clocking $clocking period $period edges $edges first [expr {$stages + 1}] \
+        end [expr {[lindex $edges end] + $period}] drives $drives clock $clockport data $data reset $reset held $held]
 }
 
 # Write a ramp source
@@ -893,33 +1209,37 @@ proc ::epcorner::paths::pwl {edges transition header} {
 }
 
 # Build the deck
-proc ::epcorner::paths::deck {design constraints header plan} {
-    variable cell
+proc ::epcorner::paths::deck {design roles constraints header plan} {
     set criteria [Criteria]
     set vdd [dict get $criteria vdd]
     set step [format %.6g [dict get $criteria max_step]]
     set chain [dict get $plan chain]
     set nodes [dict get $chain nodes]
-    set subckt [::epcorner::kit::subckt $cell]
-    set lines [list "* Shift register at transistor level" "" \
+    set lines [list "* [dict get $design module] at transistor level" "" \
         ".lib cornerMOSlv.lib [dict get $criteria process_section]" ".temp [dict get $criteria temperature]" \
         ".option reltol=[dict get $criteria reltol] trtol=[dict get $criteria trtol]" "" \
         "* Hold ngspice to one thread: it starts two OpenMP threads unless num_threads says otherwise" \
-        ".option num_threads=1" "" \
-        [string trimright [dict get $subckt text]] "" \
-        "* Supplies" "VVDD VDD 0 $vdd" "VVSS VSS 0 0" "" "* Inputs"]
+        ".option num_threads=1" ""]
+
+    # Write each cell through the threshold-shift layer at zero, as the library was characterised
+    set cells [lsort -unique [lmap instance [dict values [dict get $design instances]] {dict get $instance cell}]]
+    foreach cell $cells {
+        lappend lines [string trimright [::epcorner::variant::netlist $cell {}]] ""
+    }
+    lappend lines "* Supplies" "VVDD VDD 0 $vdd" "VVSS VSS 0 0" "" "* Inputs"
 
     # Drive the inputs with ramps
     dict for {port drive} [dict get $plan drives] {
         lappend lines "V[dict get $nodes $port] [dict get $nodes $port] 0 [pwl [dict get $drive edges] [dict get $drive transition] $header]"
     }
 
-    # Place the flip-flops without multipliers
-    lappend lines "" "* Flip-flops"
+    # Place the cells without multipliers
+    lappend lines "" "* Cells"
     foreach name [lsort [dict keys [dict get $design instances]]] {
+        set cell [dict get $design instances $name cell]
         set pins [dict get $design instances $name pins]
         set words [list X[string map {[ _ ] {}} $name]]
-        foreach port [dict get $subckt ports] {
+        foreach port [dict get [::epcorner::kit::subckt $cell] ports] {
             if {$port in {VDD VSS}} {
                 lappend words $port
             } elseif {![dict exists $pins $port]} {
@@ -966,6 +1286,25 @@ proc ::epcorner::paths::deck {design constraints header plan} {
             lappend lines ".meas tran $name trig v($clocknode) val=$trigger rise=$k targ v($node) val=$level $edge=1 td=$from"
         }
     }
+
+    # Measure each gate output on the first measured edge
+    dict for {node gate} [dict get $plan clocking gates] {
+        set from [format %.6g [lindex [dict get $plan edges] $first-1]]
+        set level [format %.6g [expr {$vdd * [dict get $header output_threshold_pct_rise] / 100.0}]]
+        set name [string tolower "gate_${node}_rise"]
+        dict set measures $name [dict create kind output node $node edge rise driver [dict get $gate name] clock $first]
+        lappend lines ".meas tran $name trig v($clocknode) val=$trigger rise=$first targ v($node) val=$level rise=1 td=$from"
+    }
+
+    # Measure each gate output over edge 1, before the held inputs open it
+    dict for {node gate} [dict get $plan clocking gates] {
+        set from [lindex [dict get $plan edges] 0]
+        set to [expr {$from + [dict get $plan period] / 2.0}]
+        set name [string tolower "gate_${node}_closed"]
+        dict set measures $name [dict create kind closed node $node driver [dict get $gate name] \
+            limit [expr {[dict get $criteria keep_band] * $vdd}]]
+        lappend lines ".meas tran $name max v($node) from=[format %.6g $from] to=[format %.6g $to]"
+    }
     lappend lines "" ".tran $step [format %.6g [dict get $plan end]] 0 $step" ".end"
     return [dict create text "[join $lines \n]\n" measures $measures]
 }
@@ -1010,6 +1349,9 @@ proc ::epcorner::paths::crossings {values plan} {
     }
     set result {}
     dict for {name measure} $measures {
+        if {[dict get $measure kind] eq "closed" && [dict get $values $name] > [dict get $measure limit]} {
+            ::epcorner::fail "clock gate [dict get $measure driver] let clock edge 1 through before it was enabled: [dict get $measure node] reached [::epcorner::num [dict get $values $name]] V"
+        }
         if {[dict get $measure kind] ne "output"} continue
         set delay [dict get $values $name]
         set driver [dict get $measure driver]
@@ -1022,23 +1364,95 @@ proc ::epcorner::paths::crossings {values plan} {
     return $result
 }
 
-# Command line: time the shift register on a scope's library and fail on any miss
+# Command line: time one design on a scope's library and fail on any miss
 proc ::epcorner::paths::command {arguments} {
-    lassign [::epcorner::cli::Options $arguments {scope ci build build corner tt}] options
+    variable limit
+    lassign [::epcorner::cli::Options $arguments {scope ci build build corner tt design shift}] options
     dict with options {}
+    set layout [layout $design]
+
     # Name the run before it starts
-    set made [::epcorner::report::heading "bin/epcorner paths --scope $scope"]
+    set words "bin/epcorner paths --scope $scope"
+    if {$design ne "shift"} {append words " --design $design"}
+    set made [::epcorner::report::heading $words]
     set library [file join $build liberty $scope $corner.lib]
-    set result [check $library [file join $build paths $scope $corner]]
-    set lines [list "# Timed paths of the shift register" "" \
-        "Library $library, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each clock-to-capture delay must agree within $::epcorner::paths::limit %." "" \
-        "| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |" "|---|---|---|---|---|"]
-    dict for {name row} [dict get $result paths] {
-        lappend lines [format "| %s | %.1f | %.1f | %+.2f | %s |" $name [dict get $row sta_ps] \
+    set folder [file join $build paths $scope]
+    set name paths.$corner.md
+    if {$design ne "shift"} {
+        set folder [file join $folder $design]
+        set name paths.$design.$corner.md
+    }
+    set result [check $library [file join $folder $corner] $design]
+
+    # Write the report
+    set table [list "| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |" "|---|---|---|---|---|"]
+    dict for {path row} [dict get $result paths] {
+        lappend table [format "| %s | %.1f | %.1f | %+.2f | %s |" $path [dict get $row sta_ps] \
             [dict get $row ngspice_ps] [dict get $row error_pct] [dict get $row result]]
     }
-    foreach note [dict get $result notes] {lappend lines "" "Not compared: $note."}
-    ::epcorner::spit [file join $build reports $scope paths.$corner.md] \
-        [::epcorner::report::headed "[join $lines \n]\n" $made]
+    set verdict [expr {[dict get $result result] eq "pass" ? "pass" : "FAIL"}]
+    if {$design eq "shift"} {
+        set lines [list "# Timed paths of the shift register" "" \
+            "Library $library, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each clock-to-capture delay must agree within $limit %." "" \
+            {*}$table]
+        foreach note [dict get $result notes] {lappend lines "" "Not compared: $note."}
+        lappend lines "" "Result: $verdict."
+    } else {
+        set lines [Report $layout $library $result $table $verdict]
+    }
+    set path [file join $build reports $scope $name]
+    ::epcorner::spit $path [::epcorner::report::headed "[join $lines \n]\n" $made]
+    ::epcorner::say "paths: wrote $path"
     if {[dict get $result result] ne "pass"} {::epcorner::fail "timed paths miss their bound"}
+}
+
+# Write the report of a design behind a clock gate
+proc ::epcorner::paths::Report {layout library result table verdict} {
+    variable limit
+    set top [dict get $layout top]
+    set text [::epcorner::slurp $library]
+    set comment [expr {[regexp {(?n)^\s*comment\s*:\s*"([^"]*)"} $text -> value] ? $value : "no comment"}]
+    set digest [string range [lindex [exec sha256sum $library] 0] 0 11]
+    set cells [join [lmap item [dict get $result cells] {join $item " "}] " and "]
+    set plan [dict get $result plan]
+    set lines [list "# Timed paths of the [dict get $layout title]" "" \
+        "The design is sta/$top.v, constrained by sta/$top.sdc. Yosys mapped it onto the library $library (\"$comment\", sha256 $digest...), which gives $cells. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within $limit %. The clock latency through the gate is reported against the same figure but not gated (below)." "" \
+        "Result: $verdict." ""]
+
+    # Describe the stimulus
+    set raised {}
+    set low {}
+    dict for {port level} [dict get $plan held] {
+        if {$level} {lappend raised $port} else {lappend low $port}
+    }
+    set sentence "In ngspice, [join [list [dict get $plan reset] {*}$raised] { and }] rise just after the first clock edge"
+    if {[llength $low]} {append sentence ", [join $low { and }] stay low"}
+    append sentence ", and [dict get $plan data] alternates from then on. The delays are taken on clock edges [dict get $plan first] and [expr {[dict get $plan first] + 1}], where every stage toggles."
+    lappend lines "## Stimulus" "" $sentence ""
+
+    # Explain the clock latency
+    lappend lines "## Clock latency" "" \
+        "Every delay runs from the 50 % crossing of [dict get $plan clock] at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others." "" \
+        "These rows are not gated. NLDM gives each flop's CLK pin one capacitance, its charge over the whole swing, while much of that charge arrives after the 50 % point of the edge. The gate's 50 % delay into the real flops is therefore shorter than into that capacitance, and the slower tail of its edge lengthens each CLK to Q by about as much. A row that misses $limit % stands on `signoff/pending` as `figure:gate-clock-latency`." "" \
+        "| clock | OpenSTA (ps) | ngspice (ps) | error (%) | within $limit % |" "|---|---|---|---|---|"
+    dict for {name row} [dict get $result clocks] {
+        lappend lines [format "| %s | %.1f | %.1f | %+.2f | %s |" $name [dict get $row sta_ps] \
+            [dict get $row ngspice_ps] [dict get $row error_pct] [expr {[dict get $row result] eq "pass" ? "yes" : "no"}]]
+    }
+    lappend lines "" "## Paths" "" {*}$table ""
+
+    # List the gate checks
+    lappend lines "## Clock-gate checks" "" \
+        "OpenSTA times the gate's enable pins with the library's setup_rising and hold_rising tables against the gate's own CLK pin. `report_checks -to` shows each as a path to the enable pin, and the table gives the endpoint as OpenSTA names it. These paths start at an input port, so they have no simulated counterpart." "" \
+        "| check | pin | edge | OpenSTA endpoint | library time (ps) | slack (ps) |" "|---|---|---|---|---|---|"
+    foreach check [dict get $result gating] {
+        lappend lines [format "| %s | %s | %s | %s | %.1f | %.1f |" [dict get $check section] [dict get $check pin] \
+            [dict get $check edge] [dict get $check endkind] [dict get $check library_ps] [dict get $check slack_ps]]
+    }
+
+    # List what was not compared
+    lappend lines "" "## Not compared" "" \
+        "Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked." ""
+    foreach note [dict get $result notes] {lappend lines "- [lindex [split $note :] 0]"}
+    return $lines
 }

@@ -8,6 +8,8 @@ namespace eval ::epcorner::plan {
     variable prep_step 0.2e-9
     variable gap 0.1e-9
     variable low_phase 0.3e-9
+    # Input roles of a flop, in the order its sources are written
+    variable roles {clock data clear preset scan_in scan_enable}
 }
 
 # Return the grids read from the kit header, with the spec's load points and the
@@ -27,7 +29,7 @@ proc ::epcorner::plan::grids {criteria} {
         }
     }
     set constraint [lsort -real -unique $constraint]
-    set pulse [lsort -real -unique $pulse]
+    set pulse [lsort -real -unique [concat $pulse [dict get $criteria added_pulse_slews]]]
     return [dict create slews $slews loads $loads constraint $constraint pulse $pulse]
 }
 
@@ -87,20 +89,23 @@ proc ::epcorner::plan::PulseSource {initial before lead ramp base peak} {
 }
 
 # Return the preparation edges that leave the flop in state q with clock c and data d
-# Each pin gets {initial edges}, and end is the time the test edges may start.
-# The stored value needs settle to reach the rail. The clear pin is released at once
-# unless hold_clear is set.
-proc ::epcorner::plan::Prepare {vdd fast settle q c d {hold_clear 0}} {
+# Each role gets {initial edges}, and end is the time the test edges may start. The
+# stored value needs settle to reach the rail. The clear pin is released at once and
+# the preset pin stays high, unless side names one of them in hold. On a scan flop,
+# side selects D (select 0) or SCD (select 1) as the captured input, and the other one
+# holds the level other.
+proc ::epcorner::plan::Prepare {spec vdd fast settle q c d {side {}}} {
     variable reset_release
     variable prep_clock_rise
     variable prep_high
     variable prep_step
+    set side [dict merge {hold {} select 0 other 0} $side]
     set prep_clock_fall [expr {$prep_clock_rise + max($prep_high, $settle)}]
     set prep_data_change [expr {$prep_clock_fall + $prep_step}]
     set prep_end [expr {$prep_data_change + $prep_step}]
 
     set clear_edges {}
-    if {!$hold_clear} {lappend clear_edges [list $reset_release $fast $vdd 0]}
+    if {[dict get $side hold] ne "clear"} {lappend clear_edges [list $reset_release $fast $vdd 0]}
 
     # Capture q with one clock edge; a cleared flop needs none unless the clock ends high
     set data_initial [expr {$q ? $vdd : 0.0}]
@@ -114,8 +119,45 @@ proc ::epcorner::plan::Prepare {vdd fast settle q c d {hold_clear 0}} {
     if {$data_final != $data_initial} {
         lappend data_edges [list $prep_data_change $fast $data_final 0]
     }
-    return [dict create clock [list 0.0 $clock_edges] data [list $data_initial $data_edges] \
+    set prep [dict create clock [list 0.0 $clock_edges] data [list $data_initial $data_edges] \
         clear [list 0.0 $clear_edges] end $prep_end]
+
+    # Hold the preset inactive unless it is held asserted
+    if {[dict exists $spec preset]} {
+        dict set prep preset [list [expr {[dict get $side hold] eq "preset" ? 0.0 : $vdd}] {}]
+    }
+
+    # Route the captured wave through SCD in scan mode
+    if {[dict exists $spec scan_enable]} {
+        set select [dict get $side select]
+        set other [list [expr {[dict get $side other] ? $vdd : 0.0}] {}]
+        dict set prep scan_in $other
+        if {$select} {
+            dict set prep scan_in [dict get $prep data]
+            dict set prep data $other
+        }
+        dict set prep scan_enable [list [expr {$select ? $vdd : 0.0}] {}]
+    }
+    return $prep
+}
+
+# Return the waves of a flop's input pins from waves by role, in role order
+proc ::epcorner::plan::Waves {spec prep} {
+    variable roles
+    set waves {}
+    foreach role $roles {
+        if {[dict exists $spec $role]} {dict set waves [dict get $spec $role] [dict get $prep $role]}
+    }
+    return $waves
+}
+
+# Return the role of a flop's input pin
+proc ::epcorner::plan::Role {spec pin} {
+    variable roles
+    foreach role $roles {
+        if {[dict exists $spec $role] && [dict get $spec $role] eq $pin} {return $role}
+    }
+    ::epcorner::fail "$pin is no input of the flop"
 }
 
 # Turn pin waveforms into sources; pulses carry their own branches
@@ -140,25 +182,41 @@ proc ::epcorner::plan::Direction {function captured} {
 }
 
 # Return the side states an arc table allows
-# cCdD holds the clock at C and the data at D; xV stores V.
+# cCdD holds the clock at C and the data at D while the clear is asserted, and
+# preset.cCdD while the preset is; xV stores V. sce0 captures D and sce1 captures SCD.
+# d0scd1 and d1scd0 hold D and SCD at different levels, so that the scan enable
+# switches the captured value.
 proc ::epcorner::plan::states {spec arc} {
     if {[Kind $spec] ne "flop"} {return [[Kind $spec]::states $spec $arc]}
     set type [dict get $arc type]
     set pin [dict get $arc pin]
-    if {$type in {clear preset}} {return {c0d0 c0d1 c1d0 c1d1}}
+    set scan [dict exists $spec scan_enable]
+    if {$type in {clear preset}} {return [Asserted $spec [dict get $arc related]]}
     if {$type eq "min_pulse_width" && $pin eq [dict get $spec clock]} {return {x1 x0}}
-    if {$type eq "min_pulse_width" && $pin eq [dict get $spec clear]} {return {c0d0 c0d1 c1d0 c1d1}}
+    if {$type eq "min_pulse_width"} {return [Asserted $spec $pin]}
+    if {$type eq "rising_edge" && $scan} {return {sce0 sce1}}
+    if {$type in {setup_rising hold_rising} && $scan && $pin eq [dict get $spec scan_enable]} {
+        return {d0scd1 d1scd0}
+    }
     return [list -]
 }
 
+# Return the side states of an asserted clear or preset pin
+proc ::epcorner::plan::Asserted {spec pin} {
+    set states {c0d0 c0d1 c1d0 c1d1}
+    if {[Role $spec $pin] eq "preset"} {return [lmap state $states {string cat preset. $state}]}
+    return $states
+}
+
 # Build the delay transient of the clock arc on one output at grid point (i, j)
-proc ::epcorner::plan::DelayClock {spec criteria grids output i j} {
+proc ::epcorner::plan::DelayClock {spec criteria grids output i j {state -}} {
     return [DelayClockAt $spec $criteria $grids $output \
-        [lindex [dict get $grids slews] $i] [lindex [dict get $grids loads] $j] $i.$j]
+        [lindex [dict get $grids slews] $i] [lindex [dict get $grids loads] $j] $i.$j $state]
 }
 
 # Build the delay transient of the clock arc at any slew (ns) and load (pF)
-proc ::epcorner::plan::DelayClockAt {spec criteria grids output slew load point} {
+# A scan flop captures through SCD in state sce1 and through D otherwise.
+proc ::epcorner::plan::DelayClockAt {spec criteria grids output slew load point {state -}} {
     variable gap
     variable low_phase
     set vdd [dict get $criteria vdd]
@@ -166,9 +224,11 @@ proc ::epcorner::plan::DelayClockAt {spec criteria grids output slew load point}
     set ramp [ramp $slew]
     set settle [settle $criteria $ramp $load]
     set function [dict get [dict get $spec outputs] $output]
+    set select [expr {$state eq "sce1"}]
+    set input [expr {$select ? "scan_in" : "data"}]
 
     # Capture 1 at t1, then 0 at t2
-    set prep [Prepare $vdd $fast $settle 0 0 1]
+    set prep [Prepare $spec $vdd $fast $settle 0 0 1 [dict create select $select]]
     set prep_end [dict get $prep end]
     set t1 [expr {$prep_end + $ramp / 2 + $gap}]
     set check1 [expr {$t1 + $ramp / 2 + $settle}]
@@ -180,18 +240,18 @@ proc ::epcorner::plan::DelayClockAt {spec criteria grids output slew load point}
 
     lassign [dict get $prep clock] clock_initial clock_edges
     lappend clock_edges [list $t1 $ramp $vdd 0] [list $fall1 $ramp 0.0 0] [list $t2 $ramp $vdd 0]
-    lassign [dict get $prep data] data_initial data_edges
+    dict set prep clock [list $clock_initial $clock_edges]
+    lassign [dict get $prep $input] data_initial data_edges
     lappend data_edges [list $data2 $fast 0.0 0]
-    set waves [dict create [dict get $spec clock] [list $clock_initial $clock_edges] \
-        [dict get $spec data] [list $data_initial $data_edges] \
-        [dict get $spec clear] [dict get $prep clear]]
+    dict set prep $input [list $data_initial $data_edges]
+    set waves [Waves $spec $prep]
 
     set events [list \
         [dict create name e1 output $output direction [Direction $function 1] trigger $t1 \
             from [expr {$t1 - $ramp / 2}] check $check1] \
         [dict create name e2 output $output direction [Direction $function 0] trigger $t2 \
             from [expr {$t2 - $ramp / 2}] check $check2]]
-    return [dict create id "delay.$output.clock.-.$point" kind delay sources [Sources $waves] \
+    return [dict create id "delay.$output.clock.$state.$point" kind delay sources [Sources $waves] \
         loads [Loads $spec $grids $output $load] tstop $tstop events $events]
 }
 
@@ -201,7 +261,8 @@ proc ::epcorner::plan::DelayClear {spec criteria grids output state i j} {
         [lindex [dict get $grids slews] $i] [lindex [dict get $grids loads] $j] $i.$j]
 }
 
-# Build the delay transient of the clear arc at any slew (ns) and load (pF)
+# Build the delay transient of an asynchronous arc at any slew (ns) and load (pF)
+# The state names the asserted pin: preset.cCdD asserts the preset, cCdD the clear.
 proc ::epcorner::plan::DelayClearAt {spec criteria grids output state slew load point} {
     variable gap
     set vdd [dict get $criteria vdd]
@@ -209,23 +270,27 @@ proc ::epcorner::plan::DelayClearAt {spec criteria grids output state slew load 
     set ramp [ramp $slew]
     set settle [settle $criteria $ramp $load]
     set function [dict get [dict get $spec outputs] $output]
-    regexp {c(\d)d(\d)} $state -> clock_level data_level
+    if {![regexp {^(preset\.)?c(\d)d(\d)$} $state -> prefix clock_level data_level]} {
+        ::epcorner::fail "$output: no asynchronous side state $state"
+    }
+    set role [expr {$prefix eq "" ? "clear" : "preset"}]
+    set forced [expr {$role eq "preset"}]
 
-    # Store 1, then assert the clear
-    set prep [Prepare $vdd $fast $settle 1 $clock_level $data_level]
+    # Store the other value, then assert the pin
+    set prep [Prepare $spec $vdd $fast $settle [expr {!$forced}] $clock_level $data_level]
     set prep_end [dict get $prep end]
     set t1 [expr {$prep_end + $ramp / 2 + $gap}]
     set check [expr {$t1 + $ramp / 2 + $settle}]
     set tstop [expr {$check + $gap}]
-    lassign [dict get $prep clear] clear_initial clear_edges
-    lappend clear_edges [list $t1 $ramp 0.0 0]
-    set waves [dict create [dict get $spec clock] [dict get $prep clock] \
-        [dict get $spec data] [dict get $prep data] \
-        [dict get $spec clear] [list $clear_initial $clear_edges]]
+    lassign [dict get $prep $role] initial edges
+    lappend edges [list $t1 $ramp 0.0 0]
+    dict set prep $role [list $initial $edges]
+    set waves [Waves $spec $prep]
 
-    set events [list [dict create name e1 output $output direction [Direction $function 0] \
+    set events [list [dict create name e1 output $output direction [Direction $function $forced] \
         trigger $t1 from [expr {$t1 - $ramp / 2}] check $check]]
-    return [dict create id "delay.$output.clear.$state.$point" kind delay sources [Sources $waves] \
+    set label [expr {$role eq "clear" ? "clear.$state" : $state}]
+    return [dict create id "delay.$output.$label.$point" kind delay sources [Sources $waves] \
         loads [Loads $spec $grids $output $load] tstop $tstop events $events]
 }
 
@@ -265,8 +330,6 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set type [dict get $arc type]
     set pin [dict get $arc pin]
     set clock [dict get $spec clock]
-    set data [dict get $spec data]
-    set clear [dict get $spec clear]
     set least [lindex [dict get $grids loads] 0]
     set reference [dict get $criteria reference_separation]
     set function [dict get [dict get $spec outputs] Q]
@@ -284,69 +347,67 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set trigger_ramp $related_ramp
 
     switch -- $type {
-        setup_rising {
-            # Data edge fixed, clock edge at +sv
-            set captured [expr {$table eq "rise_constraint"}]
-            set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 0 [expr {!$captured}]]
-            lassign [TwoEdges $prep $spec $vdd $data [expr {$captured ? $vdd : 0.0}] related \
+        setup_rising - hold_rising {
+            # Setup: data edge fixed, clock edge at +sv. Hold: clock edge fixed, data edge
+            # to the other value at +sv.
+            set setup [expr {$type eq "setup_rising"}]
+            set level [expr {$table eq "rise_constraint" ? $vdd : 0.0}]
+            lassign [Capture $spec $pin $type $table $state] captured stored final side
+            set prep [Prepare $spec $vdd $fast $prep_settle $stored 0 $final $side]
+            lassign [TwoEdges $prep $spec $vdd $pin $level [expr {$setup ? "related" : "constrained"}] \
                 $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
         }
-        hold_rising {
-            # Clock edge fixed, data edge to the other value at +sv
-            set captured [expr {$table eq "fall_constraint"}]
-            set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 0 $captured]
-            lassign [TwoEdges $prep $spec $vdd $data [expr {$captured ? 0.0 : $vdd}] constrained \
+        recovery_rising - removal_rising {
+            # Recovery: asynchronous pin released at the fixed time, clock edge at +sv.
+            # Removal: clock edge fixed, pin released at +sv; the output must keep the
+            # level the pin forced.
+            set role [Role $spec $pin]
+            set forced [expr {$role eq "preset"}]
+            set captured [expr {!$forced}]
+            set prep [Prepare $spec $vdd $fast $prep_settle 0 0 $captured [dict create hold $role other $forced]]
+            set moving [expr {$type eq "recovery_rising" ? "related" : "constrained"}]
+            lassign [TwoEdges $prep $spec $vdd $pin $vdd $moving \
                 $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
-        }
-        recovery_rising {
-            # Clear released at the fixed time, clock edge at +sv
-            set captured 1
-            set prep [Prepare $vdd $fast $prep_settle 0 0 1 1]
-            lassign [TwoEdges $prep $spec $vdd $clear $vdd related \
-                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
-        }
-        removal_rising {
-            # Clock edge fixed, clear released at +sv; the output must keep its cleared level
-            set captured 1
-            set prep [Prepare $vdd $fast $prep_settle 0 0 1 1]
-            lassign [TwoEdges $prep $spec $vdd $clear $vdd constrained \
-                $constrained_ramp $related_ramp [expr {[dict get $prep end] - $scan_low + $both + $gap}]] waves trigger end
-            set keep [expr {[Direction $function 0] eq "fall" ? "low" : "high"}]
+            if {$type eq "removal_rising"} {
+                set keep [expr {[Direction $function $forced] eq "fall" ? "low" : "high"}]
+            }
         }
         min_pulse_width {
             set ramp $constrained_ramp
             set scan_low 10e-12
             set scan_high [expr {$ramp + 1.5e-9}]
             set guess [expr {max($ramp, 0.15e-9)}]
-            set prep_end [dict get [Prepare $vdd $fast $prep_settle 1 1 1] end]
+            set prep_end [dict get [Prepare $spec $vdd $fast $prep_settle 1 1 1] end]
             set fixed [expr {$prep_end + $ramp / 2 + $gap}]
             set end [list [expr {$fixed + $ramp / 2}] 1 [expr {$fixed + $ramp / 2}]]
             if {$pin eq $clock && $table eq "rise_constraint"} {
                 # High clock pulse stores x at its rising edge
                 set captured [string index $state 1]
-                set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 0 $captured]
+                set prep [Prepare $spec $vdd $fast $prep_settle [expr {!$captured}] 0 $captured \
+                    [dict create other [expr {!$captured}]]]
                 lassign [dict get $prep clock] clock_initial clock_edges
-                set waves [dict create $clock [list pulse $clock_initial $clock_edges $fixed $ramp 0.0 $vdd] \
-                    $data [dict get $prep data] $clear [dict get $prep clear]]
+                dict set prep clock [list pulse $clock_initial $clock_edges $fixed $ramp 0.0 $vdd]
                 set trigger [list $fixed 0]
             } elseif {$pin eq $clock} {
                 # Low clock pulse lets the master take x, stored at the closing rising edge
                 set captured [string index $state 1]
-                set prep [Prepare $vdd $fast $prep_settle [expr {!$captured}] 1 $captured]
+                set prep [Prepare $spec $vdd $fast $prep_settle [expr {!$captured}] 1 $captured \
+                    [dict create other [expr {!$captured}]]]
                 lassign [dict get $prep clock] clock_initial clock_edges
-                set waves [dict create $clock [list pulse $clock_initial $clock_edges $fixed $ramp $vdd 0.0] \
-                    $data [dict get $prep data] $clear [dict get $prep clear]]
+                dict set prep clock [list pulse $clock_initial $clock_edges $fixed $ramp $vdd 0.0]
                 set trigger [list $fixed 1]
             } else {
-                # Low clear pulse on a stored 1
-                set captured 0
+                # Low clear pulse on a stored 1, or low preset pulse on a stored 0
+                set role [Role $spec $pin]
+                set captured [expr {$role eq "preset"}]
                 regexp {c(\d)d(\d)} $state -> clock_level data_level
-                set prep [Prepare $vdd $fast $prep_settle 1 $clock_level $data_level]
-                lassign [dict get $prep clear] clear_initial clear_edges
-                set waves [dict create $clock [dict get $prep clock] $data [dict get $prep data] \
-                    $clear [list pulse $clear_initial $clear_edges $fixed $ramp $vdd 0.0]]
+                set prep [Prepare $spec $vdd $fast $prep_settle [expr {!$captured}] $clock_level $data_level \
+                    [dict create other [expr {!$captured}]]]
+                lassign [dict get $prep $role] initial edges
+                dict set prep $role [list pulse $initial $edges $fixed $ramp $vdd 0.0]
                 set trigger [list $fixed 0]
             }
+            set waves [Waves $spec $prep]
         }
         default {::epcorner::fail "no search recipe for $type"}
     }
@@ -363,14 +424,37 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
         scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]]
 }
 
+# Return what a setup or hold of a data pin captures and how the flop is prepared
+# Returns {captured stored final side}: the flop stores stored, the captured input ends
+# the preparation at final, and side gives the scan mode. The unselected input holds the
+# stored value, so that a mux taking the wrong input leaves the output still and the
+# search fails instead of timing the wrong pin.
+proc ::epcorner::plan::Capture {spec pin type table state} {
+    set setup [expr {$type eq "setup_rising"}]
+    set rising [expr {$table eq "rise_constraint"}]
+    if {[dict exists $spec scan_enable] && $pin eq [dict get $spec scan_enable]} {
+        # The select moves from one data input to the other, which differ by the state
+        if {![regexp {^d(\d)scd(\d)$} $state -> data_level scan_level] || $data_level == $scan_level} {
+            ::epcorner::fail "$pin: no scan enable side state $state"
+        }
+        set select [expr {!$rising}]
+        set before [expr {$select ? $scan_level : $data_level}]
+        set after [expr {$select ? $data_level : $scan_level}]
+        set captured [expr {$setup ? $after : $before}]
+        return [list $captured [expr {!$captured}] $before [dict create select $select other $after]]
+    }
+    set captured [expr {$setup ? $rising : !$rising}]
+    set select [expr {[dict exists $spec scan_in] && $pin eq [dict get $spec scan_in]}]
+    set final [expr {$setup ? !$captured : $captured}]
+    return [list $captured [expr {!$captured}] $final [dict create select $select other [expr {!$captured}]]]
+}
+
 # Add a constrained edge and a rising clock edge after the preparation
 # One edge sits at the fixed time and the other, named by moving, at fixed + sv.
 # Returns the waves, the trigger (the clock edge) and the end of the window.
 proc ::epcorner::plan::TwoEdges {prep spec vdd pin level moving constrained_ramp related_ramp fixed} {
     set clock [dict get $spec clock]
-    set roles [dict create [dict get $spec clock] clock [dict get $spec data] data [dict get $spec clear] clear]
-    set waves {}
-    dict for {name role} $roles {dict set waves $name [dict get $prep $role]}
+    set waves [Waves $spec $prep]
     set constrained_coefficient [expr {$moving eq "constrained"}]
     set related_coefficient [expr {$moving eq "related"}]
     lassign [dict get $waves $pin] initial edges
@@ -424,6 +508,14 @@ proc ::epcorner::plan::delay_at {spec criteria grids arc table state slew load p
     return [list [DelayClearAt $spec $criteria $grids $output $state $slew $load $point] e1.$field]
 }
 
+# Test that a table is built in every legal state at every point, keeping the greatest
+# Side states of a constraint can cross over the table (the GATE_N pulse of the latch
+# needs its widest pulse for one captured value at the fastest slew and for the other
+# everywhere else), so no single state chosen at the middle point is safe.
+proc ::epcorner::plan::every_point {info} {
+    return [expr {[llength [dict get $info states]] > 1 && ![is_delay [dict get $info arc type]]}]
+}
+
 # Return the middle index of an axis, the reference point of a table
 proc ::epcorner::plan::middle {axis} {
     return [expr {[llength $axis] / 2}]
@@ -473,7 +565,7 @@ proc ::epcorner::plan::Entry {spec criteria grids info state i j} {
     }
     switch -- $type {
         rising_edge {
-            set measurement [DelayClock $spec $criteria $grids [dict get $arc pin] $i $j]
+            set measurement [DelayClock $spec $criteria $grids [dict get $arc pin] $i $j $state]
             set event [expr {[string match *rise* $table] == ([Direction [dict get [dict get $spec outputs] [dict get $arc pin]] 1] eq "rise") ? "e1" : "e2"}]
             return [list $measurement "$event.$field"]
         }
@@ -492,7 +584,7 @@ proc ::epcorner::plan::selection {spec criteria grids} {
     set choices {}
     dict for {key info} [tables $spec $grids] {
         set states [dict get $info states]
-        if {[llength $states] < 2} continue
+        if {[llength $states] < 2 || [every_point $info]} continue
         set i [middle [dict get $info index1]]
         set j [expr {[llength [dict get $info index2]] ? [middle [dict get $info index2]] : 0}]
         foreach state $states {
@@ -511,18 +603,26 @@ proc ::epcorner::plan::build {cell spec criteria grids chosen} {
     set table_info [tables $spec $grids]
     dict for {key info} $table_info {
         set states [dict get $info states]
-        set state [lindex $states 0]
-        if {[llength $states] > 1} {
+        set used [lrange $states 0 0]
+        if {[every_point $info]} {
+            set used $states
+        } elseif {[llength $states] > 1} {
             if {![dict exists $chosen $key]} {::epcorner::fail "$cell: no side state chosen for $key"}
-            set state [dict get $chosen $key]
+            set used [list [dict get $chosen $key]]
         }
-        dict set table_info $key state $state
+        dict set table_info $key state $used
+
+        # Each entry lists one {id field} pair a state; the table keeps the greatest
         set size2 [expr {max(1, [llength [dict get $info index2]])}]
-        for {set i 0} {$i < [llength [dict get $info index1]]} {incr i} {
-            for {set j 0} {$j < $size2} {incr j} {
-                lassign [Entry $spec $criteria $grids $info $state $i $j] measurement field
-                dict set measurements [dict get $measurement id] $measurement
-                dict set entries $key $i,$j [list [dict get $measurement id] $field]
+        foreach state $used {
+            for {set i 0} {$i < [llength [dict get $info index1]]} {incr i} {
+                for {set j 0} {$j < $size2} {incr j} {
+                    lassign [Entry $spec $criteria $grids $info $state $i $j] measurement field
+                    dict set measurements [dict get $measurement id] $measurement
+                    set pairs {}
+                    if {[dict exists $entries $key $i,$j]} {set pairs [dict get $entries $key $i,$j]}
+                    dict set entries $key $i,$j [concat $pairs [list [dict get $measurement id] $field]]
+                }
             }
         }
     }
@@ -539,7 +639,12 @@ proc ::epcorner::plan::build {cell spec criteria grids chosen} {
 # List the input pins of a flop
 proc ::epcorner::plan::InputPins {spec} {
     if {[Kind $spec] ne "flop"} {return [[Kind $spec]::input_pins $spec]}
-    return [list [dict get $spec clock] [dict get $spec data] [dict get $spec clear]]
+    variable roles
+    set pins {}
+    foreach role $roles {
+        if {[dict exists $spec $role]} {lappend pins [dict get $spec $role]}
+    }
+    return $pins
 }
 
 # Build the capacitance transient of one input pin, rising then falling
@@ -552,29 +657,113 @@ proc ::epcorner::plan::Capacitance {spec criteria grids pin} {
     set ramp [ramp [lindex [dict get $grids slews] [dict get $criteria capacitance_slew_index]]]
     set tail [dict get $criteria capacitance_tail]
     set least [lindex [dict get $grids loads] 0]
-    set prep [Prepare $vdd $fast [settle $criteria $fast $least] 0 0 0]
+    set role [Role $spec $pin]
+    set stored [expr {$role eq "preset"}]
+    set prep [Prepare $spec $vdd $fast [settle $criteria $fast $least] $stored 0 $stored]
     set rise [expr {[dict get $prep end] + $gap + $ramp / 2}]
     set fall [expr {$rise + $ramp + $tail + $gap}]
     set tstop [expr {$fall + $ramp / 2 + $tail + $gap}]
     set windows [list [expr {$rise - $ramp / 2}] [expr {$rise + $ramp / 2 + $tail}] \
         [expr {$fall - $ramp / 2}] [expr {$fall + $ramp / 2 + $tail}]]
 
-    # Clock rises and falls with the data low; data moves with the clock low; the clear
-    # pulses low after its release, when the flop already holds 0
-    set waves [dict create \
-        [dict get $spec clock] [dict get $prep clock] \
-        [dict get $spec data] [dict get $prep data] \
-        [dict get $spec clear] [dict get $prep clear]]
+    # Clock rises and falls with the data low; data, SCD and SCE move with the clock low.
+    # The clear pulses low after its release, when the flop already holds 0, and the
+    # preset pulses low on a stored 1.
     set edges [list [list $rise $ramp $vdd 0] [list $fall $ramp 0.0 0]]
-    if {$pin eq [dict get $spec clear]} {
+    if {$role in {clear preset}} {
         set edges [list [list $rise $ramp 0.0 0] [list $fall $ramp $vdd 0]]
         set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
-        lassign [dict get $prep clear] initial before
-        dict set waves $pin [list $initial [concat $before $edges]]
-    } else {
-        lassign [dict get $waves $pin] initial before
-        dict set waves $pin [list $initial [concat $before $edges]]
     }
-    return [dict create id "cap.$pin" kind capacitance pin $pin sources [Sources $waves] \
+    lassign [dict get $prep $role] initial before
+    dict set prep $role [list $initial [concat $before $edges]]
+    return [dict create id "cap.$pin" kind capacitance pin $pin sources [Sources [Waves $spec $prep]] \
         loads [Loads $spec $grids {} 0] tstop $tstop windows $windows vdd $vdd]
+}
+
+# Build the transient that asserts clear and preset together, once in each order
+# Probes read every output with both asserted, after the clear came first and after
+# the preset came first. Returns {} for a cell without both pins.
+proc ::epcorner::plan::both_asserted {spec criteria grids} {
+    if {[Kind $spec] ne "flop" || ![dict exists $spec preset]} {return {}}
+    variable gap
+    set vdd [dict get $criteria vdd]
+    set fast [ramp [lindex [dict get $grids slews] 0]]
+    set least [lindex [dict get $grids loads] 0]
+    set settle [settle $criteria $fast $least]
+    set step [expr {$fast + $settle}]
+    set prep [Prepare $spec $vdd $fast $settle 0 0 0]
+
+    # Assert the clear, then the preset; release the preset, then the clear
+    set clear_first [expr {[dict get $prep end] + $fast / 2 + $gap}]
+    set first_probe [expr {$clear_first + 2 * $step}]
+    set release [expr {$first_probe + $gap + $fast / 2}]
+
+    # Assert the preset, then the clear
+    set preset_first [expr {$release + 2 * $step}]
+    set second_probe [expr {$preset_first + 2 * $step}]
+    set tstop [expr {$second_probe + $gap}]
+
+    lassign [dict get $prep clear] initial edges
+    lappend edges [list $clear_first $fast 0.0 0] [list [expr {$release + $step}] $fast $vdd 0] \
+        [list [expr {$preset_first + $step}] $fast 0.0 0]
+    dict set prep clear [list $initial $edges]
+    lassign [dict get $prep preset] initial edges
+    lappend edges [list [expr {$clear_first + $step}] $fast 0.0 0] [list $release $fast $vdd 0] \
+        [list $preset_first $fast 0.0 0]
+    dict set prep preset [list $initial $edges]
+
+    set probes {}
+    foreach time [list $first_probe $second_probe] {
+        foreach output [dict keys [dict get $spec outputs]] {lappend probes [list $output $time]}
+    }
+    return [dict create id level.clear_preset kind level sources [Sources [Waves $spec $prep]] \
+        loads [Loads $spec $grids {} 0] tstop $tstop probes $probes]
+}
+
+# Map the both-asserted levels to L and H for clear_preset_var1 and clear_preset_var2
+# An output counts as held at a rail within keep_band of the supply, as rule K takes
+# it, and must sit at the same rail whichever pin came first.
+proc ::epcorner::plan::clear_preset {spec criteria measurement results} {
+    set id [dict get $measurement id]
+    if {![dict exists $results $id]} {::epcorner::fail "$id: no result"}
+    set record [dict get $results $id]
+    if {[dict get $record status] ne "ok"} {::epcorner::fail "$id: [dict get $record reason]"}
+    if {![dict exists $record values levels]} {::epcorner::fail "$id: no levels line"}
+    set levels [dict get $record values levels]
+    set probes [dict get $measurement probes]
+    if {[llength $levels] != [llength $probes]} {
+        ::epcorner::fail "$id: [llength $levels] levels for [llength $probes] probes"
+    }
+
+    # Name the rail of each probe
+    set vdd [dict get $criteria vdd]
+    set band [expr {[dict get $criteria keep_band] * $vdd}]
+    set rails {}
+    foreach probe $probes level $levels {
+        set output [lindex $probe 0]
+        if {![::epcorner::is_number $level]} {::epcorner::fail "$id: level of $output is not a number: '$level'"}
+        if {abs($level) <= $band} {
+            set rail L
+        } elseif {abs($level - $vdd) <= $band} {
+            set rail H
+        } else {
+            ::epcorner::fail "$id: $output at $level V is not within [format %g $band] V of a rail"
+        }
+        if {[dict exists $rails $output] && [dict get $rails $output] ne $rail} {
+            ::epcorner::fail "$id: $output ends at [dict get $rails $output] or $rail depending on which pin comes first"
+        }
+        dict set rails $output $rail
+    }
+
+    # Give each state variable the rail of the output that shows it
+    lassign [dict get $spec ff] first second
+    set result [dict create levels $levels]
+    dict for {output function} [dict get $spec outputs] {
+        if {$function eq $first} {dict set result var1 [dict get $rails $output]}
+        if {$function eq $second} {dict set result var2 [dict get $rails $output]}
+    }
+    foreach {key variable} [list var1 $first var2 $second] {
+        if {![dict exists $result $key]} {::epcorner::fail "$id: no output shows $variable"}
+    }
+    return $result
 }

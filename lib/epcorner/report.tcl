@@ -140,6 +140,8 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope grid_study.md] "bin/epcorner grid-study --scope $scope" \
         [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" \
         [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope" \
+        [file join $build reports $scope paths.gated.tt.md] "bin/epcorner paths --scope $scope --design gated" \
+        [file join $build reports $scope side_states.md] "bin/epcorner run --scope $scope" \
         [file join $build reports variation.md] "bin/epcorner variation" \
         [file join $build reports device_check.md] "bin/epcorner device-check" \
         [file join $build reports zero_shift.md] "bin/epcorner zero-check"]
@@ -190,7 +192,7 @@ proc ::epcorner::report::variation {build path coefficients totals cells} {
 # Only tables with more than one legal state are listed; the others have no choice to report.
 proc ::epcorner::report::side_states {build scope cells made} {
     set out [list "# Side states" "" \
-        "Each table with more than one legal side state was simulated in every state at its middle point, and the state with the greatest value was kept: the slowest for a delay or slew, the largest for a constraint. Values are in ps." "" \
+        "A delay or slew table with more than one legal side state was simulated in every state at its middle point, and the state with the greatest value, the slowest, was kept. A constraint or pulse-width table with more than one legal state was searched in every state at every point, and each entry keeps the greatest. Values are in ps." "" \
         "| cell | table | values at the middle point | kept |" "|---|---|---|---|"]
     set count 0
     foreach cell $cells {
@@ -205,6 +207,11 @@ proc ::epcorner::report::side_states {build scope cells made} {
             set kept [dict get $record state]
             if {$kept eq ""} {set kept "none: [dict get $record reason]"}
             lappend out [row [list $cell $key [join $values {, }] $kept]]
+            incr count
+        }
+        dict for {key info} [dict get $plan tables] {
+            if {[llength [dict get $info state]] < 2} continue
+            lappend out [row [list $cell $key "searched in every state at every point" "the greatest of [join [dict get $info state] {, }] at each point"]]
             incr count
         }
     }

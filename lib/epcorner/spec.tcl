@@ -7,7 +7,7 @@ namespace eval ::epcorner::spec {
         pushout positive reference_separation positive keep_band positive
         resolution positive iterations count scan_step positive scan_steps count
         settle_base positive settle_ramp number settle_load number settled_band positive
-        capacitance_slew_index count capacitance_tail positive added_loads positives
+        capacitance_slew_index count capacitance_tail positive added_loads positives added_pulse_slews positives
     }
     variable arc_types {
         rising_edge {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}

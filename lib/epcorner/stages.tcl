@@ -55,12 +55,24 @@ proc ::epcorner::stages::plan {build names cells criteria workers scope} {
     set grids [::epcorner::plan::grids $criteria]
     set sessions {}
     set selections {}
+    set levels {}
     foreach cell $names {
-        set selection [::epcorner::plan::selection [dict get $cells cells $cell] $criteria $grids]
+        set spec [dict get $cells cells $cell]
+        set selection [::epcorner::plan::selection $spec $criteria $grids]
         dict set selections $cell $selection
         set measurements [dict values [dict get $selection measurements]]
+        if {[llength $measurements]} {
+            ::epcorner::say "plan $cell: [llength $measurements] side-state measurements at the middle points"
+        }
+
+        # A flop with clear and preset also runs both asserted in its selection session
+        set both [::epcorner::plan::both_asserted $spec $criteria $grids]
+        if {[llength $both]} {
+            ::epcorner::say "plan $cell: clear and preset both asserted, once in each order"
+            lappend measurements $both
+            dict set levels $cell $both
+        }
         if {![llength $measurements]} continue
-        ::epcorner::say "plan $cell: [llength $measurements] side-state measurements at the middle points"
         lappend sessions [list $cell.select [file join $build runs $scope $cell.select] $cell $measurements]
     }
     set parsed [expr {[llength $sessions] ? [Sessions $sessions $criteria $workers] : {}}]
@@ -92,6 +104,14 @@ proc ::epcorner::stages::plan {build names cells criteria workers scope} {
         }
         set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
         dict for {key reason} $failed {dict set plan tables $key failed $reason}
+        if {[dict exists $levels $cell]} {
+            if {[catch {::epcorner::plan::clear_preset $spec $criteria [dict get $levels $cell] \
+                    [dict get $parsed $cell.select results]} clear_preset]} {
+                ::epcorner::fail "$cell: both asserted: [string map {{epcorner: } {}} $clear_preset]"
+            }
+            dict set plan clear_preset $clear_preset
+            ::epcorner::say "plan $cell: clear_preset_var1 [dict get $clear_preset var1], clear_preset_var2 [dict get $clear_preset var2]"
+        }
         dict set plan choices $choice_records
         dict set plan selection_transients $selection_transients
         set path [file join $build plan $scope $cell.tcl]

@@ -40,6 +40,17 @@ proc ::epcorner::tables::Field {results measurements id field criteria} {
     return [expr {$kind eq "delay" ? $delay : $slew}]
 }
 
+# Return one table entry: the greatest of its side states' values
+# pairs is a flat list of id and field, one pair a state; every state must have a value.
+proc ::epcorner::tables::Entry {results measurements pairs criteria} {
+    if {![llength $pairs] || [llength $pairs] % 2} {::epcorner::fail "garbled table entry: $pairs"}
+    set values {}
+    foreach {id field} $pairs {
+        lappend values [list $id [Field $results $measurements $id $field $criteria]]
+    }
+    return [lindex [pick_worst $values] 1]
+}
+
 # Choose each table's side state from the selection results
 # Returns key -> {state S values {{state value} ...}} or {state {} reason R}.
 proc ::epcorner::tables::choose {choices results measurements criteria} {
@@ -81,8 +92,7 @@ proc ::epcorner::tables::assemble {plan results criteria} {
         for {set i 0} {$i < $size1 && $reason eq ""} {incr i} {
             set row {}
             for {set j 0} {$j < $size2} {incr j} {
-                lassign [dict get $plan entries $key $i,$j] id field
-                if {[catch {Field $results $measurements $id $field $criteria} value]} {
+                if {[catch {Entry $results $measurements [dict get $plan entries $key $i,$j] $criteria} value]} {
                     set reason "point ($i, $j): $value"
                     break
                 }

@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, and the threshold-shift layer with its variation spec. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), and the threshold-shift layer with its variation spec. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ bin/epcorner run
 tests/run
 ```
 
-The first is the main job. It characterises every cell of the full scope, writes `liberty/full/tt.lib` and signs it off, and writes the sign-off report beside the library. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build, the project's own checks and `signoff run` on the ci library.
+The first is the main job. It characterises every cell of the full scope and times the scan shift register on the result. Only when every clock-to-capture delay of that register agrees does it write `liberty/full/tt.lib`, sign it off and write the sign-off report beside the library. It then checks every constraint table at unseen slews and writes the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build, the project's own checks and `signoff run` on the ci library.
 
 Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
 
@@ -23,8 +23,10 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 |---|---|
 | tclsh 8.6 with tcltest | the program and its tests |
 | ngspice 45 | every simulation, one thread a run |
-| Yosys | maps the shift register onto the written library |
-| OpenSTA (`sta`) | times the mapped shift register |
+| Yosys | maps the register designs in `sta/` onto the written library |
+| OpenSTA (`sta`) | times the mapped registers |
+| gnuplot (`gnuplot-nox`) | draws the error histograms of `reports/reference.md` |
+| tcllib | reads signoff's `report.json` |
 | `signoff` | the project's sign-off |
 
 `signoff` is the sign-off command installed on the machine. It reads every written library with OpenSTA and Yosys, checks each cell's function against its transistors, re-simulates delays and slews on and off the grid, checks constraints roughly and compares the nominal tables with the kit's. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, so it is not signed off.
@@ -39,7 +41,9 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner device-check` | sweeps one device of each class through the shift layer at plus and minus 20 mV |
 | `bin/epcorner zero-check` | compares the layer at zero with the kit netlist on the CLK-to-Q delay and one setup |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
-| `bin/epcorner paths --scope ci` | maps, times and simulates the shift register in `sta/` |
+| `bin/epcorner paths --scope ci [--design shift\|gated\|scan]` | maps, times and simulates one register design in `sta/` |
+| `bin/epcorner gate-holds` | runs both holds of the clock gate's enable at the written value, 1 ps short and 30 % short |
+| `bin/epcorner reference [--scope full\|ci]` | writes the error of each table kind against the kit's tables, with a histogram each, from signoff's own files |
 | `bin/epcorner step-study` | compares delays at the spec's time step with a step ten times smaller |
 | `bin/epcorner grid-study --scope ci` | simulates the centre of every delay and slew table interval |
 | `bin/epcorner pending --scope ci` | prints `signoff/pending` and holds it to its rules |
@@ -52,8 +56,10 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 | scope | cells | built by | signed off by | committed |
 |---|---|---|---|---|
-| ci | sg13g2_dfrbp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
-| full | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
+| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
+| full | all six | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
+
+The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 
 ## Results
 

@@ -28,35 +28,49 @@ Each measurement prints tagged lines that begin with `@EPC`. The parser reads on
 
 Every input edge is a straight ramp whose 20 % to 80 % time is the table's slew, so the full swing takes the slew divided by 0.6. Delays are measured between 50 % points and slews between the 20 % and 80 % points, as the kit header's thresholds state.
 
-Each transient starts with the clear asserted, which fixes the state of the flop. A short preparation with edges at the first grid slew then stores the value that the measurement needs and moves the clock and data to their side state. The stored value is given time to settle at the measured load before the test edges start.
+Each transient starts from a known state. A flip-flop starts with its clear asserted, the latch starts open with its data at the value it must hold, and the clock gate starts with CLK low so that its latch follows the enable. A short preparation with edges at the first grid slew then stores the value that the measurement needs and moves the other inputs to their side state. The stored value is given time to settle at the measured load before the test edges start. Every input of the cell is driven in every transient, so a pin that an arc does not move is held at its inactive level (SCE low, SCD, SET_B high).
 
 ## Delay tables
 
-Delays and slews use the kit's 7 input slews by its 7 loads plus the loads in `added_loads` of `spec/criteria.tcl` (6.6 and 12.2 fF), which split the kit's first load interval; the grid study (`bin/epcorner grid-study`, `reports/grid_study.md`) shows why. One transient measures both edges of the clock arc of one output: a capture of 1, then a capture of 0. The clear arc of one output takes one transient per side state. The measured output carries the table's load and the other output the least grid load. Each event must leave the output within 2 % of the supply of its new rail at the end of its settling window, or the point fails.
+Delays and slews use the kit's 7 input slews by its 7 loads plus the loads in `added_loads` of `spec/criteria.tcl` (6.6 and 12.2 fF), which split the kit's first load interval; the grid study (`bin/epcorner grid-study`, `reports/grid_study.md`) shows why. One transient measures both edges of a clocked or combinational arc of one output: a capture of 1, then a capture of 0. A clear or preset arc takes one transient per side state. The measured output carries the table's load and any other output the least grid load. Each event must leave the output within 2 % of the supply of its new rail at the end of its settling window, or the point fails.
+
+| arc | timing_type | transient |
+|---|---|---|
+| CLK to Q, Q_N of a flip-flop | rising_edge | a capture of 1, then of 0 |
+| RESET_B, SET_B to Q, Q_N | clear, preset | the asserting edge on a stored opposite value |
+| D to Q of the latch | combinational | D rises and falls with the gate held open |
+| GATE_N to Q of the latch | falling_edge | the opening edge, with D already at the new value |
+| CLK to GCLK of the clock gate | combinational | one CLK pulse with the enable latched high |
 
 ## Side states
 
-A table is characterised in the side state that gives it the greatest value. The plan stage simulates every legal side state of a table at its middle point and keeps the greatest, with ties going to the first state listed. This holds for constraint tables as well as for delay tables.
+A delay or slew table is characterised in the side state that gives it the greatest value. The plan stage simulates every legal side state of such a table at its middle point and keeps the greatest, with ties going to the first state listed. A constraint or pulse-width table with more than one legal state is searched in every state at every point, and each entry keeps the greatest. The states of the latch's GATE_N pulse width cross over its table (capturing 1 needs the wider pulse at the first slew, capturing 0 at the others), so no state chosen at one point is safe for a constraint. `build/reports/SCOPE/side_states.md` lists what each table used.
 
 | table | legal side states |
 |---|---|
-| clear and preset arcs | clock low or high, data low or high |
-| pulse width of the clock | storing 1 or storing 0 |
-| pulse width of the clear | clock low or high, data low or high |
+| clear and preset arcs of a flip-flop | clock low or high, data low or high |
+| CLK to Q of a scan flip-flop | scan enable low (capturing D) or high (capturing SCD) |
+| setup and hold of SCE | D and SCD at different levels, either way round |
+| clear arc of the latch | gate open or closed, data low or high, where Q starts at 1 |
+| CLK to GCLK | GATE high, SCE high, or both |
+| pulse width of a clock or gate | storing 1 or storing 0 |
+| pulse width of a clear or set | the other inputs low or high |
 | every other table | one state |
 
 ## Constraints
 
-Every constraint is a search over the separation between the 50 % points of the constrained and the related edge. A larger separation always passes. Two rules decide whether a separation passes.
+Every constraint is a search over the separation between the 50 % points of the constrained and the related edge. A larger separation always passes. Two rules decide whether a separation passes, and `spec/cells.tcl` gives each constraint table its rule.
 
 | rule | passes when | used for |
 |---|---|---|
-| S | the output ends at its new level and its delay is at most 10 % over a reference delay, measured with the separation at 5 ns | setup, hold, recovery, pulse width |
-| K | the output stays within 10 % of the supply of its old level from the edge to the end of the window | removal |
+| S | the output ends at its new level and its delay is at most 10 % over a reference delay, measured with the separation at 5 ns | setup, hold, recovery and pulse width of the flip-flops; setup and recovery of the latch (on the D-to-Q and RESET_B-to-Q delay); the clock gate's enabling setup (on the CLK-to-GCLK delay) and its disabling hold |
+| K | the output stays within 10 % of the supply of its old level from the edge to the end of the window | removal; hold and removal of the latch; the clock gate's disabling setup and enabling hold (no GCLK pulse) |
+
+The clock gate's disabling hold judges the GCLK pulse as a whole, because a GATE edge just too early cuts the pulse short while GCLK still ends low. GCLK must reach the supply less half the keep band (1.14 V) no more than 10 % later after CLK starts to rise than at the reference separation, stay above the supply less the band (1.08 V) from then until CLK starts to fall, and fall no more than 10 % later after CLK falls than at the reference. `bin/epcorner gate-holds` runs both holds of GATE at the middle point at the written value, 1 ps short and 30 % short, and writes `reports/clock_gate_holds.md`.
 
 The search starts at the answer of the previous point of the same table, or, at the first point of a row, at the answer of the first point of the row before. The first point of a table starts at a default. It steps away from that guess with doubling steps until it has one passing and one failing separation, inside a scan range set by the ramps. A bracket that cannot be found fails the point. It then closes the bracket by regula falsi on the pushout with the Illinois correction, taking a bisection step where the failing side did not switch at all, until the bracket is 0.1 ps wide. The passing end is the answer. The search fails the point if the bracket is still open after 24 closing steps, or if the scan needs more than 10 steps.
 
-A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint and pulse-width axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval.
+A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
 
 ## Capacitance
 
@@ -90,7 +104,15 @@ Note that the split among the three sources is an assumption of this project and
 
 ## Liberty
 
-The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions and wire loads are taken from the kit header. The delay template carries the added loads, and the constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, an `ff` group from `spec/cells.tcl`, `function` on every output, `related_pin`, `timing_type` and, on delay arcs, `timing_sense` on every timing group, area from the kit LEF, and the measured capacitances. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
+The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions and wire loads are taken from the kit header. The delay template carries the added loads, and the constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, area from the kit LEF, the measured capacitances, and on every timing group `related_pin`, `timing_type` (left out for a combinational arc, which is Liberty's default) and, on delay arcs, `timing_sense`. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
+
+| cell | state group and pin attributes |
+|---|---|
+| flip-flops | `ff (IQ,IQN)` with `clocked_on`, `next_state` and `clear`; the scan flip-flops add the scan term to `next_state`, `nextstate_type` on D, SCD and SCE, and `when` with `sdf_cond` on the setup and hold of D (SCE low) and SCD (SCE high); sg13g2_sdfbbp_1 adds `preset` and the two `clear_preset_var` values read from a simulation with both asserted |
+| sg13g2_dllrq_1 | `latch (IQ,IQN)` with `enable : "!GATE_N"`, `data_in : "D"` and `clear : "!RESET_B"`, and `clock : true` on GATE_N |
+| sg13g2_slgcp_1 | `clock_gating_integrated_cell : "latch_posedge_precontrol"`, a `statetable` over CLK, GATE and SCE with the internal pin int_GATE, `state_function : "CLK * int_GATE"` on GCLK, and the `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes |
+
+The kit's Liberty writes `clock_gate_test_pin` as a quoted string; it is written here as the boolean. The kit's latch also has a `preset` group on RESET_B (its release with the gate open passes D to Q), which is not characterised here.
 
 ## Checks
 

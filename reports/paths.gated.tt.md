@@ -1,0 +1,67 @@
+# Timed paths of the gated shift register
+
+Made by `bin/epcorner paths --scope ci --design gated` at commit 9c53d27 with uncommitted changes.
+
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 8350bf645b7f...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
+
+Result: pass.
+
+## Stimulus
+
+In ngspice, rst_n and en rise just after the first clock edge, and din alternates from then on. The delays are taken on clock edges 5 and 6, where every stage toggles.
+
+## Clock latency
+
+Every delay runs from the 50 % crossing of clk at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others.
+
+These rows are not gated. NLDM gives each flop's CLK pin one capacitance, its charge over the whole swing, while much of that charge arrives after the 50 % point of the edge. The gate's 50 % delay into the real flops is therefore shorter than into that capacitance, and the slower tail of its edge lengthens each CLK to Q by about as much. A row that misses 10.0 % stands on `signoff/pending` as `figure:gate-clock-latency`.
+
+| clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
+|---|---|---|---|---|
+| early clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
+| late clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
+
+## Paths
+
+| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
+|---|---|---|---|---|
+| setup _4_/CLK->_5_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| setup _4_/CLK->_5_/D fall | 311.7 | 308.7 | +0.97 | pass |
+| setup _5_/CLK->_6_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| setup _5_/CLK->_6_/D fall | 311.7 | 308.5 | +1.04 | pass |
+| setup _6_/CLK->_7_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| setup _6_/CLK->_7_/D fall | 311.7 | 308.5 | +1.04 | pass |
+| setup _7_/CLK->dout rise | 357.8 | 357.5 | +0.10 | pass |
+| setup _7_/CLK->dout fall | 334.1 | 332.4 | +0.50 | pass |
+| hold _4_/CLK->_5_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| hold _4_/CLK->_5_/D fall | 311.7 | 308.7 | +0.97 | pass |
+| hold _5_/CLK->_6_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| hold _5_/CLK->_6_/D fall | 311.7 | 308.5 | +1.04 | pass |
+| hold _6_/CLK->_7_/D rise | 331.8 | 329.8 | +0.62 | pass |
+| hold _6_/CLK->_7_/D fall | 311.7 | 308.5 | +1.04 | pass |
+| hold _7_/CLK->dout rise | 357.8 | 357.5 | +0.10 | pass |
+| hold _7_/CLK->dout fall | 334.1 | 332.4 | +0.50 | pass |
+
+## Clock-gate checks
+
+OpenSTA times the gate's enable pins with the library's setup_rising and hold_rising tables against the gate's own CLK pin. `report_checks -to` shows each as a path to the enable pin, and the table gives the endpoint as OpenSTA names it. These paths start at an input port, so they have no simulated counterpart.
+
+| check | pin | edge | OpenSTA endpoint | library time (ps) | slack (ps) |
+|---|---|---|---|---|---|
+| setup | clock_gate/GATE | rise | rising clock gating-check end-point clocked by clk | -94.6 | 1705.4 |
+| setup | clock_gate/GATE | fall | rising clock gating-check end-point clocked by clk | -93.8 | 1706.2 |
+| hold | clock_gate/GATE | rise | rising clock gating-check end-point clocked by clk | -58.8 | 258.8 |
+| hold | clock_gate/GATE | fall | rising clock gating-check end-point clocked by clk | -76.5 | 276.5 |
+
+## Not compared
+
+Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
+
+- setup din->_4_/D rise
+- setup din->_4_/D fall
+- setup en->clock_gate/GATE rise
+- setup en->clock_gate/GATE fall
+- hold din->_4_/D rise
+- hold din->_4_/D fall
+- hold en->clock_gate/GATE rise
+- hold en->clock_gate/GATE fall
