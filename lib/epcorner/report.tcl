@@ -56,52 +56,95 @@ proc ::epcorner::report::cost_study {build} {
     return $result
 }
 
-# Write reports/cost.md from a ci run and the cost study
-proc ::epcorner::report::cost {build scope minutes cores} {
+# Write reports/cost.md from a ci run, an optional full run and the cost study
+# Cells of the full run that the ci run also built are taken from the ci run.
+proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}}} {
     lassign [::epcorner::cli::Load] criteria
-    set cost [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost]
+    set corner [dict get $criteria corner]
     set study [::epcorner::read_variable [file join $build reports cost_study.tcl] study]
-    set out [list "# Cost" "" [heading "bin/epcorner report --scope $scope"] \
-        "The figures come from the $scope build in `$build` and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
+    set sources [list $build $scope]
+    if {$full_build ne ""} {lappend sources $full_build full}
+    set command "bin/epcorner report --scope $scope[expr {$full_build ne "" ? " --full-build $full_build" : ""}]"
+    set out [list "# Cost" "" [heading $command] \
+        "The figures come from the $scope build in `$build`[expr {$full_build ne "" ? ", the full build in `$full_build`" : ""}] and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
     lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
     lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study small_slew] [dict get $study small_load] [dict get $study small]]
     lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study large_slew] [dict get $study large_load] [dict get $study large]]
     lappend out [format "| a session load (models, netlist, first operating point) | %.3f |" [dict get $study load]] ""
     lappend out "The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol] from \`spec/criteria.tcl\` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's." ""
-    dict for {cell counts} $cost {
-        set searches [dict get $counts search_count]
-        set search_transients [dict get $counts search]
-        set delays [dict get $counts delay]
-        set total [expr {$delays + $search_transients + [dict get $counts cap] + [dict get $counts selection]}]
-        lappend out "## Nominal stage of $cell" "" "| stage | measurements | transients |" "|---|---|---|"
-        lappend out "| side-state selection at the middle points | | [dict get $counts selection] |"
-        lappend out "| delay and slew tables | [dict get $counts delay_count] | $delays |"
-        lappend out [format "| constraint and pulse-width searches | %d | %d (%.1f a search) |" $searches $search_transients [expr {double($search_transients) / $searches}]]
-        lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
-        lappend out "| all | | $total |" ""
-        # Share the transients out over the written tables
-        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
-        lassign [TableCounts $plan] delay_tables constraint_tables
-        lappend out "| tables | count | transients a table |" "|---|---|---|"
-        lappend out [format "| delay and slew | %d | %.1f |" $delay_tables [expr {double($delays) / $delay_tables}]]
-        lappend out [format "| constraint and pulse width | %d | %.1f |" $constraint_tables [expr {double($search_transients) / $constraint_tables}]] ""
-        lappend out "One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count."
-        lappend out ""
-        set memory [dict get $counts memory]
-        set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
-        set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
-        lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB." \
-            [dict get $counts seconds] [expr {[dict get $counts seconds] / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]]
-        lappend out [Growth [lindex $current 0] [lindex $current end] $total] ""
+
+    # Gather the cells of each build, the ci build first
+    set done {}
+    set summary {}
+    foreach {folder name} $sources {
+        set cost [::epcorner::read_variable [file join $folder reports $name cost.tcl] cost]
+        dict for {cell counts} $cost {
+            if {$cell in $done} continue
+            lappend done $cell
+            set seconds [SessionSeconds [file join $folder runs $name $cell.$corner]]
+            lappend out {*}[CellCost $folder $name $cell $counts $seconds]
+            set searches [dict get $counts search_count]
+            lappend summary [list $cell $name [dict get $counts search_count] \
+                [format %.1f [expr {double([dict get $counts search]) / $searches}]] \
+                [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts selection]}] \
+                [format %.0f $seconds]]
+        }
     }
+    lappend out "## Every cell" "" "| cell | build | searches | transients a search | transients | session (s) |" "|---|---|---|---|---|---|"
+    foreach row $summary {lappend out [row $row]}
+    lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
-        set seconds [lmap {cell counts} $cost {dict get $counts seconds}]
-        lappend out "## CI" "" [format "`tests/run` took %s minutes on this machine with %d cores. Its longest step is the ci build: one ngspice session a cell, here %s s, each on one core whatever the machine. The unit tests run beside the build, and after it the own checks run one after another on one core beside the sign-off. A 2-core machine follows the same path, so the estimate for it is about the time measured here, within the 60-minute limit while the build's sessions fit on two cores." \
-            $minutes $cores [join [lmap value $seconds {format %.0f $value}] ", "]] ""
+        lappend out "## CI" "" [format "`tests/run` took %s minutes on this machine with %d cores. Its longest step is the ci build, whose two nominal sessions run side by side, one a core. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $cores]
+        if {$estimate ne ""} {
+            lappend out "" "On 2 cores the build's two sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
+        }
+        lappend out ""
     }
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
+}
+
+# Return the seconds of one session from its run folder: from the deck's writing to the log's last line
+# The pool starts a session right after its deck is written, when a core is free for it.
+proc ::epcorner::report::SessionSeconds {folder} {
+    foreach name {deck.sp run.log} {
+        if {![file exists [file join $folder $name]]} {::epcorner::fail "no $name in $folder"}
+    }
+    set seconds [expr {[file mtime [file join $folder run.log]] - [file mtime [file join $folder deck.sp]]}]
+    if {$seconds <= 0} {::epcorner::fail "run log of $folder is not newer than its deck"}
+    return $seconds
+}
+
+# Write the cost section of one cell's nominal stage
+proc ::epcorner::report::CellCost {build scope cell counts seconds} {
+    set searches [dict get $counts search_count]
+    set search_transients [dict get $counts search]
+    set delays [dict get $counts delay]
+    set total [expr {$delays + $search_transients + [dict get $counts cap] + [dict get $counts selection]}]
+    set out {}
+    lappend out "## Nominal stage of $cell" "" "From the $scope build." "" "| stage | measurements | transients |" "|---|---|---|"
+    lappend out "| side-state selection at the middle points | | [dict get $counts selection] |"
+    lappend out "| delay and slew tables | [dict get $counts delay_count] | $delays |"
+    lappend out [format "| constraint and pulse-width searches | %d | %d (%.1f a search) |" $searches $search_transients [expr {double($search_transients) / $searches}]]
+    lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
+    lappend out "| all | | $total |" ""
+
+    # Share the transients out over the written tables
+    set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+    lassign [TableCounts $plan] delay_tables constraint_tables
+    lappend out "| tables | count | transients a table |" "|---|---|---|"
+    lappend out [format "| delay and slew | %d | %.1f |" $delay_tables [expr {double($delays) / $delay_tables}]]
+    lappend out [format "| constraint and pulse width | %d | %.1f |" $constraint_tables [expr {double($search_transients) / $constraint_tables}]] ""
+    lappend out "One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count."
+    lappend out ""
+    set memory [dict get $counts memory]
+    set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
+    set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
+    lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB." \
+        $seconds [expr {$seconds / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]]
+    lappend out [Growth [lindex $current 0] [lindex $current end] $total] ""
+    return $out
 }
 
 # Count a plan's delay and slew tables and its constraint and pulse-width tables

@@ -176,9 +176,9 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
   }
-  lu_table_template (mpw_CONSTRAINT_7) {
+  lu_table_template (mpw_CONSTRAINT_8) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -399,16 +399,16 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+        rise_constraint (mpw_CONSTRAINT_8) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.10914, 0.13448, 0.17457, 0.23883, 0.29808, 0.45402, 0.61286" \
+            "0.10914, 0.11602, 0.13447, 0.17452, 0.23883, 0.29808, 0.45402, 0.61286" \
           );
         }
-        fall_constraint (mpw_CONSTRAINT_7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+        fall_constraint (mpw_CONSTRAINT_8) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.13401, 0.14415, 0.17420, 0.22037, 0.25941, 0.35496, 0.44260" \
+            "0.14871, 0.14693, 0.14902, 0.17421, 0.22037, 0.25941, 0.35496, 0.44260" \
           );
         }
       }
@@ -528,10 +528,265 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+        fall_constraint (mpw_CONSTRAINT_8) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11311, 0.18242, 0.25198, 0.35334, 0.44012, 0.65307, 0.86781" \
+            "0.11313, 0.14706, 0.18242, 0.25198, 0.35334, 0.44017, 0.65307, 0.86781" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_slgcp_1) {
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L, \
+               L L H : - : H, \
+               L H L : - : H, \
+               L H H : - : H, \
+               H - - : - : N";
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        cell_rise (TIMING_DELAY_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.07192, 0.09213, 0.10898, 0.14077, 0.18418, 0.25550, 0.37458, 0.57280, 0.90294", \
+            "0.09929, 0.11937, 0.13617, 0.16801, 0.21144, 0.28284, 0.40196, 0.60005, 0.93044", \
+            "0.12190, 0.14290, 0.15993, 0.19178, 0.23527, 0.30654, 0.42584, 0.62410, 0.95437", \
+            "0.15528, 0.17841, 0.19609, 0.22842, 0.27212, 0.34351, 0.46271, 0.66095, 0.99124", \
+            "0.20002, 0.22763, 0.24690, 0.28006, 0.32379, 0.39532, 0.51485, 0.71302, 1.04312", \
+            "0.25883, 0.29361, 0.31661, 0.35267, 0.39720, 0.46868, 0.58788, 0.78628, 1.11663", \
+            "0.33858, 0.38231, 0.41163, 0.45487, 0.50319, 0.57635, 0.69651, 0.89532, 1.22557" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01871, 0.03938, 0.06061, 0.10444, 0.16662, 0.26964, 0.44241, 0.73009, 1.20926", \
+            "0.01896, 0.03953, 0.06079, 0.10456, 0.16634, 0.26972, 0.44262, 0.72993, 1.20928", \
+            "0.02127, 0.04102, 0.06174, 0.10474, 0.16670, 0.26958, 0.44279, 0.72956, 1.20904", \
+            "0.02589, 0.04486, 0.06469, 0.10680, 0.16756, 0.27017, 0.44294, 0.73008, 1.20929", \
+            "0.03465, 0.05314, 0.07107, 0.11066, 0.16974, 0.27126, 0.44390, 0.73037, 1.20918", \
+            "0.04821, 0.06861, 0.08531, 0.12059, 0.17600, 0.27414, 0.44547, 0.73188, 1.21046", \
+            "0.06745, 0.09260, 0.11063, 0.14292, 0.19265, 0.28543, 0.45209, 0.73558, 1.21273" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.06004, 0.07705, 0.09079, 0.11637, 0.15109, 0.20791, 0.30268, 0.45991, 0.72128", \
+            "0.09278, 0.10967, 0.12345, 0.14914, 0.18393, 0.24090, 0.33582, 0.49325, 0.75492", \
+            "0.11918, 0.13715, 0.15128, 0.17711, 0.21193, 0.26893, 0.36379, 0.52157, 0.78349", \
+            "0.15600, 0.17623, 0.19104, 0.21741, 0.25254, 0.30967, 0.40463, 0.56251, 0.82482", \
+            "0.20416, 0.22841, 0.24474, 0.27208, 0.30730, 0.36447, 0.45968, 0.61774, 0.88043", \
+            "0.26460, 0.29473, 0.31405, 0.34394, 0.38007, 0.43724, 0.53230, 0.69034, 0.95355", \
+            "0.33839, 0.37620, 0.40044, 0.43592, 0.47525, 0.53388, 0.62945, 0.78796, 1.05109" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01523, 0.03096, 0.04680, 0.07915, 0.12500, 0.20138, 0.32957, 0.54329, 0.89958", \
+            "0.01563, 0.03122, 0.04692, 0.07921, 0.12498, 0.20138, 0.32961, 0.54316, 0.89958", \
+            "0.01874, 0.03333, 0.04832, 0.07990, 0.12528, 0.20148, 0.32956, 0.54344, 0.89964", \
+            "0.02443, 0.03792, 0.05203, 0.08249, 0.12706, 0.20250, 0.33011, 0.54352, 0.89973", \
+            "0.03352, 0.04654, 0.05916, 0.08721, 0.13008, 0.20465, 0.33174, 0.54461, 0.90020", \
+            "0.04665, 0.06071, 0.07238, 0.09724, 0.13685, 0.20853, 0.33417, 0.54686, 0.90172", \
+            "0.06552, 0.08302, 0.09502, 0.11753, 0.15260, 0.21939, 0.34116, 0.55149, 0.90554" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.005486;
+      rise_capacitance : 0.005517;
+      fall_capacitance : 0.005456;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_8) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.06867, 0.09188, 0.11414, 0.14891, 0.19930, 0.24367, 0.36320, 0.49883" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_8) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.11208, 0.11426, 0.13140, 0.16565, 0.21640, 0.26214, 0.38661, 0.52227" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_enable_pin : true;
+      capacitance : 0.002798;
+      rise_capacitance : 0.002798;
+      fall_capacitance : 0.002798;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.09177, 0.06546, 0.05754, 0.05295, 0.05348, 0.06419, 0.07833", \
+            "0.12518, 0.09866, 0.09015, 0.08509, 0.08572, 0.09639, 0.11024", \
+            "0.15471, 0.12786, 0.11859, 0.11277, 0.11300, 0.12312, 0.13713", \
+            "0.20165, 0.17373, 0.16317, 0.15584, 0.15546, 0.16487, 0.17872", \
+            "0.24494, 0.21619, 0.20434, 0.19579, 0.19480, 0.20353, 0.21664", \
+            "0.36030, 0.32937, 0.31489, 0.30345, 0.30076, 0.30804, 0.32046", \
+            "0.47819, 0.44548, 0.42887, 0.41452, 0.41046, 0.41692, 0.43060" \
+          );
+        }
+        fall_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.09235, 0.06875, 0.05397, 0.03230, 0.01295, -0.03847, -0.09381", \
+            "0.11952, 0.09606, 0.08136, 0.05980, 0.04051, -0.01072, -0.06606", \
+            "0.14768, 0.12431, 0.10969, 0.08806, 0.06877, 0.01731, -0.03862", \
+            "0.19536, 0.17123, 0.15656, 0.13531, 0.11614, 0.06400, 0.00695", \
+            "0.23937, 0.21310, 0.19853, 0.17775, 0.15882, 0.10659, 0.04874", \
+            "0.35253, 0.32465, 0.30701, 0.28766, 0.26974, 0.21865, 0.16084", \
+            "0.46813, 0.44159, 0.42434, 0.40018, 0.38372, 0.33511, 0.27842" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.05002, -0.03891, -0.03323, -0.02564, -0.01952, -0.00798, -0.00583", \
+            "-0.08352, -0.07123, -0.06510, -0.05718, -0.05116, -0.03958, -0.03689", \
+            "-0.11278, -0.09901, -0.09212, -0.08356, -0.07710, -0.06539, -0.06256", \
+            "-0.15698, -0.14119, -0.13327, -0.12375, -0.11666, -0.10435, -0.10143", \
+            "-0.19697, -0.17997, -0.17148, -0.16097, -0.15322, -0.13978, -0.13653", \
+            "-0.30092, -0.28279, -0.27358, -0.26229, -0.25332, -0.23744, -0.23266", \
+            "-0.40413, -0.38588, -0.37692, -0.36639, -0.35847, -0.34328, -0.33822" \
+          );
+        }
+        fall_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.07289, -0.05461, -0.03883, -0.01180, 0.01266, 0.07125, 0.12109", \
+            "-0.10016, -0.08195, -0.06633, -0.03961, -0.01516, 0.04312, 0.09320", \
+            "-0.12789, -0.11023, -0.09477, -0.06836, -0.04383, 0.01500, 0.06617", \
+            "-0.17148, -0.15609, -0.14188, -0.11695, -0.09266, -0.03250, 0.02047", \
+            "-0.20883, -0.19633, -0.18359, -0.16039, -0.13695, -0.07656, -0.02211", \
+            "-0.29961, -0.29734, -0.28961, -0.27242, -0.25258, -0.19633, -0.14219", \
+            "-0.38820, -0.39758, -0.39602, -0.38539, -0.37031, -0.32141, -0.27141" \
+          );
+        }
+      }
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_test_pin : true;
+      capacitance : 0.002670;
+      rise_capacitance : 0.002666;
+      fall_capacitance : 0.002674;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.09697, 0.07055, 0.06232, 0.05761, 0.05830, 0.06926, 0.08337", \
+            "0.13112, 0.10450, 0.09593, 0.09079, 0.09134, 0.10209, 0.11624", \
+            "0.16239, 0.13547, 0.12627, 0.12054, 0.12074, 0.13103, 0.14506", \
+            "0.21297, 0.18518, 0.17483, 0.16770, 0.16733, 0.17681, 0.19048", \
+            "0.26002, 0.23141, 0.21987, 0.21163, 0.21072, 0.21967, 0.23278", \
+            "0.38688, 0.35621, 0.34209, 0.33107, 0.32873, 0.33601, 0.34839", \
+            "0.51963, 0.48738, 0.47118, 0.45755, 0.45358, 0.46020, 0.47332" \
+          );
+        }
+        fall_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.10039, 0.07676, 0.06208, 0.04044, 0.02114, -0.03010, -0.08520", \
+            "0.12748, 0.10389, 0.08916, 0.06763, 0.04848, -0.00250, -0.05762", \
+            "0.15149, 0.12806, 0.11331, 0.09184, 0.07258, 0.02155, -0.03390", \
+            "0.19215, 0.16853, 0.15396, 0.13272, 0.11358, 0.06224, 0.00591", \
+            "0.23035, 0.20533, 0.19091, 0.17012, 0.15110, 0.09923, 0.04241", \
+            "0.33193, 0.30369, 0.28835, 0.26888, 0.25090, 0.19987, 0.14254", \
+            "0.43862, 0.41126, 0.39390, 0.37243, 0.35581, 0.30699, 0.25089" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.05507, -0.04357, -0.03774, -0.03020, -0.02417, -0.01281, -0.01066", \
+            "-0.08920, -0.07691, -0.07072, -0.06281, -0.05679, -0.04537, -0.04290", \
+            "-0.12042, -0.10681, -0.09992, -0.09136, -0.08490, -0.07327, -0.07049", \
+            "-0.16872, -0.15320, -0.14543, -0.13591, -0.12887, -0.11642, -0.11350", \
+            "-0.21282, -0.19606, -0.18778, -0.17736, -0.16969, -0.15615, -0.15280", \
+            "-0.32919, -0.31128, -0.30217, -0.29088, -0.28200, -0.26593, -0.26087", \
+            "-0.44884, -0.43078, -0.42190, -0.41115, -0.40287, -0.38669, -0.38058" \
+          );
+        }
+        fall_constraint (CONSTRAINT_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.08094, -0.06266, -0.04688, -0.02000, 0.00438, 0.06273, 0.11258", \
+            "-0.10805, -0.08977, -0.07398, -0.04734, -0.02312, 0.03484, 0.08484", \
+            "-0.13187, -0.11383, -0.09828, -0.07172, -0.04734, 0.01078, 0.06141", \
+            "-0.16969, -0.15375, -0.13906, -0.11375, -0.08937, -0.03016, 0.02164", \
+            "-0.20344, -0.18938, -0.17609, -0.15227, -0.12852, -0.06867, -0.01586", \
+            "-0.28711, -0.28117, -0.27211, -0.25336, -0.23281, -0.17648, -0.12305", \
+            "-0.36969, -0.37438, -0.37055, -0.35781, -0.34141, -0.29156, -0.24211" \
           );
         }
       }
