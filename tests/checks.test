@@ -108,4 +108,22 @@ test greatest-4 {no search to judge fails} -body {
     message {::epcorner::checks::Greatest {} {}}
 } -match glob -result {*no search to judge*}
 
+test misses-1 {each table that misses is named once, with its first missed point} -body {
+    set rows {
+        {cellA K1 first1 0.0576 0.3294 0.10000 0.10100 1.00 3.00 pass}
+        {cellA K2 last 1.8852 1.8852 0.42178 0.39161 30.16 19.58 FAIL}
+        {cellA K2 inner 0.9 0.9 0.30000 0.20000 100.00 10.00 FAIL}
+        {cellB K2 last 1.8852 1.8852 0.25635 - - - {FAIL: search could not bracket the answer}}
+    }
+    ::epcorner::checks::misses $rows
+} -result {{cellA K2 {misses at unseen slews 1.8852 and 1.8852 ns (last): table 0.42178 ns, direct 0.39161 ns, error 30.16 ps against 19.58 ps}} {cellB K2 {unseen point last: search could not bracket the answer}}}
+
+test misses-2 {a check that passed everywhere leaves nothing out} -body {
+    ::epcorner::checks::misses {{cellA K1 first1 0.0576 0.3294 0.1 0.101 1.00 3.00 pass}}
+} -result {}
+
+test misses-3 {a garbled row fails} -body {
+    message {::epcorner::checks::misses {{cellA K1 first1 0.0576 0.3294 0.1 0.101 1.00 3.00 maybe}}}
+} -match glob -result {*garbled check row*}
+
 cleanupTests

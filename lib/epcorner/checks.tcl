@@ -117,6 +117,25 @@ proc ::epcorner::checks::constraints {build scope workers} {
     return [dict create failures $failures rows $rows]
 }
 
+# Return the tables of a constraint check that missed, one {cell key reason} a table
+# A table is named once, with its first missed point; a search that failed is a miss too.
+proc ::epcorner::checks::misses {rows} {
+    set found {}
+    foreach row $rows {
+        lassign $row cell key label slew1 slew2 value direct error bound result
+        if {$result eq "pass"} continue
+        if {![string match FAIL* $result]} {::epcorner::fail "garbled check row: $row"}
+        if {[dict exists $found "$cell $key"]} continue
+        if {$result eq "FAIL"} {
+            set reason "misses at unseen slews $slew1 and $slew2 ns ($label): table $value ns, direct $direct ns, error $error ps against $bound ps"
+        } else {
+            set reason "unseen point $label: [string range $result 6 end]"
+        }
+        dict set found "$cell $key" [list $cell $key $reason]
+    }
+    return [dict values $found]
+}
+
 # Return the search result with the greatest value among a table's states
 # Any failed state fails the point, because its value could have been the greatest.
 proc ::epcorner::checks::Greatest {results ids} {

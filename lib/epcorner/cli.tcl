@@ -1,7 +1,7 @@
 # Commands of bin/epcorner
 
 namespace eval ::epcorner::cli {
-    variable usage {usage: epcorner run [--scope full|ci] [--workers N] [--build DIR] [--spec DIR]
+    variable usage {usage: epcorner run [--scope full|ci] [--workers N] [--from simulate|write] [--build DIR] [--spec DIR]
        epcorner deck CELL [--variant FILE] [--build DIR] [--spec DIR]
        epcorner variation [--build DIR] [--spec DIR]
        epcorner device-check [--build DIR] [--spec DIR]
@@ -58,48 +58,67 @@ proc ::epcorner::cli::Load {} {
 # Run the main job for one scope
 # The full scope is published: its library is copied into liberty/full and signed off there.
 proc ::epcorner::cli::run {arguments} {
-    lassign [Options $arguments {scope full workers 0 build build spec spec publish auto}] options
+    lassign [Options $arguments {scope full workers 0 build build spec spec publish auto from simulate}] options
     dict with options {}
+    if {$from ni {simulate write}} {::epcorner::fail "--from takes simulate or write, not $from"}
     SpecFolder $spec
     lassign [Load] criteria cells
     if {![dict exists $cells scopes $scope]} {::epcorner::fail "no scope $scope in spec/cells.tcl"}
     set names [dict get $cells scopes $scope]
     # Name the run before it starts, so the report names the commit that made the library
-    set made [::epcorner::report::heading "bin/epcorner run --scope $scope"]
+    set made [::epcorner::report::heading "bin/epcorner run --scope $scope[expr {$from eq "write" ? " --from write" : ""}]"]
     ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
-    set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
+
+    # Simulate, or write again from the plan and result files of an earlier run
+    if {$from eq "simulate"} {
+        set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
+    } else {
+        set result [::epcorner::stages::write $build $scope $names $cells $criteria]
+    }
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
     ::epcorner::report::side_states $build $scope $names $made
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
-        Checks $build $workers
+        Checks $build $workers $names $cells $criteria
     }
     if {$publish} {Publish $build $scope $criteria $made}
     if {$publish && $scope eq "full"} {
-        FullReports $build $workers
+        FullReports $build
     }
     return $result
 }
 
-# Time the scan register on the full library before anything is published
-# A miss stops the main job here, so no library and no report is committed as a pass.
-proc ::epcorner::cli::Checks {build workers} {
+# Check the full library before anything is published
+# Every constraint table is searched again at unseen slews; a table that misses is left
+# out of the library and must stand on signoff/pending. Then the scan register is timed,
+# and a miss there stops the main job, so no library and no report is committed as a pass.
+proc ::epcorner::cli::Checks {build workers names cells criteria} {
+    set check [::epcorner::checks::constraints $build full $workers]
+    set misses [::epcorner::checks::misses [dict get $check rows]]
+    if {[llength $misses]} {
+        ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews"
+        set written [::epcorner::stages::write $build full $names $cells $criteria $misses]
+        set path [file join $build reports full constraints.md]
+        ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe [llength $misses] tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
+        set rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]
+        set problems [::epcorner::checks::pending $rows [dict get $written left_out] {}]
+        foreach problem $problems {::epcorner::say "  $problem"}
+        if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules; nothing is published"}
+    }
     ::epcorner::say "epcorner run: timing the scan register on the full library"
     ::epcorner::paths::command [list --scope full --design scan --build $build]
 }
 
 # Write the full scope's own reports into reports/: the constraint check, the side
 # states, the timed scan register and the errors against the kit's tables
-proc ::epcorner::cli::FullReports {build workers} {
+proc ::epcorner::cli::FullReports {build} {
     set top $::epcorner::top
-    set failures [dict get [::epcorner::checks::constraints $build full $workers] failures]
     file mkdir [file join $top reports full]
     foreach name {constraints.md side_states.md} {
         file copy -force [file join $build reports full $name] [file join $top reports full $name]
     }
     file copy -force [file join $build reports full paths.scan.tt.md] [file join $top reports paths.scan.tt.md]
     ::epcorner::reference::command [list --scope full --build $build --out [file join $top reports]]
-    if {$failures} {::epcorner::fail "constraints at unseen slews: $failures points miss their bound"}
 }
 
 # Copy a scope's library into the repository and sign it off there

@@ -500,7 +500,7 @@ proc ::epcorner::plan::delay_at {spec criteria grids arc table state slew load p
     set output [dict get $arc pin]
     set field [expr {[string match cell_* $table] ? "delay" : "slew"}]
     if {[dict get $arc type] eq "rising_edge"} {
-        set measurement [DelayClockAt $spec $criteria $grids $output $slew $load $point]
+        set measurement [DelayClockAt $spec $criteria $grids $output $slew $load $point $state]
         set rises [expr {[Direction [dict get $spec outputs $output] 1] eq "rise"}]
         set event [expr {[string match *rise* $table] == $rises ? "e1" : "e2"}]
         return [list $measurement $event.$field]

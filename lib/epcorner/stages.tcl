@@ -135,18 +135,39 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     }
     set parsed [Sessions $sessions $criteria $workers]
 
-    # Tables, capacitances and the left-out list
-    set items {}
-    set left_out {}
+    # Results and cost of each cell
     set cost {}
     foreach cell $names {
-        set plan [dict get $plans $cell]
         set log [dict get $parsed $cell.$corner]
         set results [dict get $log results]
         ::epcorner::spit [file join $build results $scope $cell.$corner.tcl] \
             "# Results of $cell at $corner, parsed by epcorner\n[list set results $results]\n"
+        dict set cost $cell [Cost [dict get $plans $cell] $results $log]
+    }
+    ::epcorner::spit [file join $build reports $scope cost.tcl] "[list set cost $cost]\n"
+    set written [write $build $scope $names $cells $criteria]
+    return [dict merge $written [dict create cost $cost]]
+}
+
+# Write the library of a scope from the plan and result files of its nominal stage
+# misses lists {cell key reason} of tables that a check found wrong; they are left out too.
+proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
+    set corner [dict get $criteria corner]
+    set items {}
+    set left_out {}
+    foreach cell $names {
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+        set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
         set tables [::epcorner::tables::assemble $plan $results $criteria]
         set capacitances [::epcorner::tables::capacitances $plan $results $criteria]
+
+        # Leave out what a check found wrong
+        foreach miss $misses {
+            lassign $miss miss_cell key reason
+            if {$miss_cell ne $cell} continue
+            if {![dict exists $tables $key]} {::epcorner::fail "$cell has no table $key to leave out"}
+            dict set tables $key [dict create status fail reason $reason]
+        }
         dict for {key table} $tables {
             if {[dict get $table status] ne "ok"} {
                 lappend left_out [list $cell $key [dict get $table reason]]
@@ -158,10 +179,9 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
             }
         }
         lappend items [list $cell [dict get $cells cells $cell] $plan $tables $capacitances]
-        dict set cost $cell [Cost $plan $results $log]
     }
 
-    # Library and its companion files
+    # Library and its left-out list
     set library [file join $build liberty $scope $corner.lib]
     set comment "epcorner $scope scope at $corner; every value from the project's own ngspice runs"
     ::epcorner::liberty::write $library $corner $criteria [::epcorner::plan::grids $criteria] $items $comment
@@ -172,8 +192,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
         ::epcorner::say "  left out: $cell $key: $reason"
     }
     ::epcorner::spit [file join $build reports $scope left_out.txt] [join $lines \n][expr {[llength $lines] ? "\n" : ""}]
-    ::epcorner::spit [file join $build reports $scope cost.tcl] "[list set cost $cost]\n"
-    return [dict create library $library left_out $left_out cost $cost]
+    return [dict create library $library left_out $left_out]
 }
 
 # Count the cost of a cell's nominal stage

@@ -1,0 +1,54 @@
+# Library writing from the files of a nominal stage
+
+source [file join [file dirname [info script]] setup.tcl]
+lassign [load_spec] criteria cells
+
+# Write a one-table plan of sg13g2_dfrbp_1 and its results into a build folder
+# The D setup table holds four searched points; every input pin has a capacitance.
+set build [file join [::tcltest::temporaryDirectory] stages]
+set key D|CLK|setup_rising|rise_constraint
+set arc {pin D related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
+set measurements {}
+set results {}
+set entries {}
+foreach {point value} {0,0 1.0e-11 0,1 2.0e-11 1,0 3.0e-11 1,1 4.0e-11} {
+    set id search.$point
+    dict set measurements $id [dict create kind search]
+    dict set results $id [dict create status ok reason {} values [list value [list $value 5e-9]] transients 6]
+    dict set entries $key $point [list $id value]
+}
+foreach pin {CLK D RESET_B} {
+    dict set measurements cap.$pin [dict create kind capacitance pin $pin]
+    dict set results cap.$pin [dict create status ok reason {} values {charge {4.8e-15 -4.8e-15}} transients 1]
+}
+set plan [dict create cell sg13g2_dfrbp_1 grids {} entries $entries measurements $measurements \
+    tables [dict create $key [dict create arc $arc table rise_constraint index1 {0.1 0.2} index2 {0.1 0.2} states - state -]]]
+::epcorner::spit [file join $build plan ci sg13g2_dfrbp_1.tcl] "[list set plan $plan]\n"
+::epcorner::spit [file join $build results ci sg13g2_dfrbp_1.tt.tcl] "[list set results $results]\n"
+puts "stages: writing a one-table library twice"
+
+test write-1 {the library holds the table and no left-out row} -body {
+    set written [::epcorner::stages::write $build ci {sg13g2_dfrbp_1} $cells $criteria]
+    set tables [dict get [::epcorner::liberty::read [dict get $written library]] sg13g2_dfrbp_1]
+    list [dict get $tables $key rows] [dict get $written left_out]
+} -result {{{0.01 0.02} {0.03 0.04}} {}}
+
+test write-2 {a table that a check found wrong is left out and listed with its reason} -body {
+    set written [::epcorner::stages::write $build ci {sg13g2_dfrbp_1} $cells $criteria \
+        [list [list sg13g2_dfrbp_1 $key "misses at unseen slews"]]]
+    set tables [dict get [::epcorner::liberty::read [dict get $written library]] sg13g2_dfrbp_1]
+    list [dict exists $tables $key] [dict get $written left_out] \
+        [string trim [::epcorner::slurp [file join $build reports ci left_out.txt]]]
+} -result [list 0 [list [list sg13g2_dfrbp_1 $key "misses at unseen slews"]] "sg13g2_dfrbp_1 $key misses at unseen slews"]
+
+test write-3 {leaving out a table the cell does not have fails} -body {
+    message {::epcorner::stages::write $build ci {sg13g2_dfrbp_1} $cells $criteria {{sg13g2_dfrbp_1 Q|CLK|nothing|cell_rise x}}}
+} -match glob -result {*has no table Q|CLK|nothing|cell_rise to leave out*}
+
+test write-4 {a missing results file fails} -body {
+    file delete [file join $build results ci sg13g2_dfrbp_1.tt.tcl]
+    message {::epcorner::stages::write $build ci {sg13g2_dfrbp_1} $cells $criteria}
+} -match glob -result {*cannot read*sg13g2_dfrbp_1.tt.tcl*}
+
+file delete -force $build
+cleanupTests

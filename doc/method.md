@@ -122,11 +122,15 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 |---|---|---|
 | every constraint table at unseen slews against a direct search | 5 % or 3 ps | `bin/epcorner check-constraints` |
 | clock-to-capture paths of the shift register, OpenSTA against a transistor-level run | 10 % | `bin/epcorner paths` |
+| the same for the register behind the clock gate (CI, ci library) and the scan register behind it (main job, full library) | 10 % | `bin/epcorner paths --design gated`, `--design scan` |
+| both holds of the clock gate's enable at the written value, 1 ps short and 30 % short | a run, not a gate | `bin/epcorner gate-holds` |
 | delays at the spec's time step against a step ten times smaller | 0.5 ps | `bin/epcorner step-study` |
 | one device of each class swept through the shift layer at plus and minus 20 mV: the gate voltage at the kit device's current at half the supply moves by the shift, in the weakening direction | 1 % of the shift | `bin/epcorner device-check` |
 | the CLK-to-Q delays and slews and one setup of the ci cell on the layer at zero against the kit netlist | 0.1 ps (`zero_shift_ps`) | `bin/epcorner zero-check` |
 | one transistor's sigma (0.42 um by 0.13 um) against a hand calculation | 0.1 % | `tests/variation.test` |
 | the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
+
+The main job runs `bin/epcorner paths --design scan` on the full library before it publishes anything, so a miss in the scan register leaves the committed library and reports as they were. It then runs the constraint check on every cell of the full scope and writes `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms. The clock latency through the gate on its own is reported beside the timed paths but not gated, because an NLDM pin has one capacitance. `signoff/pending` holds its miss as `figure:gate-clock-latency`.
 
 The zero check measured differences of 0.001 ps on the delays and slews and 0.006 ps on the setup (`reports/zero_shift.md` names its run). Its bound is the search resolution, because two searches may close their brackets at different steps.
 
