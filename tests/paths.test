@@ -97,11 +97,12 @@ test garbled-5 {a warning line fails} -body {
     ::epcorner::paths::parse_report "Warning 168: report.tcl line 1, unknown field nets.\n$report"
 } -returnCodes error -match glob -result {*Warning 168*}
 
-test garbled-6 {a path OpenSTA did not find fails} -body {
+test garbled-6 {a path OpenSTA did not find fails against the netlist} -body {
     set start [string first "Startpoint: rst_n" $report]
     set end [string first "Startpoint:" $report [expr {$start + 1}]]
-    ::epcorner::paths::parse_report [string replace $report $start [expr {$end - 1}] "No paths found.\n\n"]
-} -returnCodes error -match glob -result {*No paths found.*}
+    set parsed [::epcorner::paths::parse_report [string replace $report $start [expr {$end - 1}] "No paths found.\n\n"]]
+    ::epcorner::paths::confirm_report $parsed [::epcorner::paths::expected_paths $two $roles]
+} -returnCodes error -match glob -result {*missing {{recovery _1_/RESET_B rise}}*}
 
 test garbled-7 {a wire capacitance the deck lacks fails} -body {
     ::epcorner::paths::parse_report [string map {{Wire capacitance: 0.00000} {Wire capacitance: 0.00020}} $report]
@@ -386,6 +387,25 @@ test expect-1 {the gate's enable is checked and its tied test pin is not} {
 test expect-2 {a scan flip-flop is checked at D, SCD and SCE and reset at RESET_B} {
     lsort -unique [lmap item [lsearch -all -inline [::epcorner::paths::expected_paths $scan $roles] *scan_1/*] {lindex $item 1}]
 } {scan_1/D scan_1/RESET_B scan_1/SCD scan_1/SCE}
+
+test expect-3 {a check whose table the library does not hold is not expected} {
+    set cell [dict get $scan instances scan_1 cell]
+    set tables [dict create $cell [dict create SCD|CLK|setup_rising|rise_constraint {}] \
+        sg13g2_dfrbp_1 {} sg13g2_slgcp_1 {}]
+    lsearch -all -inline [::epcorner::paths::expected_paths $scan $roles $tables] *scan_1/*
+} {{setup scan_1/SCD rise}}
+
+test expect-4 {a library without a cell of the design fails} -body {
+    ::epcorner::paths::expected_paths $scan $roles {sg13g2_dfrbp_1 {}}
+} -returnCodes error -match glob -result {*the library holds no cell*}
+
+test expect-5 {a report section with no path reads as no path, and a garbled line still fails} -body {
+    set text [string map [list "section removal\n" "section removal\nNo paths found.\n"] $report]
+    set found [llength [dict get [::epcorner::paths::parse_report $text] paths]]
+    set garbled [string map [list "section removal\n" "section removal\nNo path found.\n"] $report]
+    list [expr {$found == [llength [dict get [::epcorner::paths::parse_report $report] paths]]}] \
+        [catch {::epcorner::paths::parse_report $garbled}]
+} -result {1 1}
 
 # Follow the scan chain in either mode
 test scan-1 {a held-high scan enable makes the chain follow SCD from si} {

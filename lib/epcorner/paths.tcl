@@ -129,7 +129,16 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
     set text [Time $liberty $netlist $top $sdc $workdir]
     set report [parse_report $text]
     set constraints [read_sdc $sdc]
-    confirm_report $report [expected_paths $design $roles]
+    set tables [::epcorner::liberty::read $liberty]
+    set expected [expected_paths $design $roles $tables]
+    confirm_report $report $expected
+    set absent {}
+    foreach item [expected_paths $design $roles] {
+        if {$item ni $expected} {
+            lassign $item section pin edge
+            lappend absent "$section $pin $edge: the library holds no table for this check, which was left out and stands on signoff/pending"
+        }
+    }
 
     # Simulate the same netlist
     set header [read_header $library]
@@ -144,7 +153,7 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
     # Compare each simulated path
     set scale [dict get $constraints timescale]
     set rows {}
-    set notes {}
+    set notes $absent
     foreach path [dict get $report paths] {
         set section [dict get $path section]
         if {$section ni {setup hold}} continue
@@ -635,19 +644,28 @@ proc ::epcorner::paths::clocking {design roles nodes clockport} {
 
 # List the expected paths
 # A pin tied to a constant carries no check, as in OpenSTA.
-proc ::epcorner::paths::expected_paths {design roles} {
+# With tables (cell -> table key -> table, as liberty::read gives them), a check is
+# expected only where the library holds its table; a table left out has no check.
+proc ::epcorner::paths::expected_paths {design roles {tables {}}} {
     set expected {}
     dict for {name instance} [dict get $design instances] {
-        set role [dict get $roles [dict get $instance cell]]
+        set cell [dict get $instance cell]
+        set role [dict get $roles $cell]
+        set clock [dict get $role clock]
         foreach pin [checked_pins $role] {
             if {[dict get $instance pins $pin] in {1'b0 1'b1}} continue
             foreach section {setup hold} {
-                foreach edge {rise fall} {lappend expected [list $section $name/$pin $edge]}
+                foreach edge {rise fall} {
+                    if {![Holds $tables $cell "$pin|$clock|${section}_rising|${edge}_constraint"]} continue
+                    lappend expected [list $section $name/$pin $edge]
+                }
             }
         }
         if {[dict exists $role clear]} {
+            set clear [dict get $role clear]
             foreach section {recovery removal} {
-                lappend expected [list $section $name/[dict get $role clear] rise]
+                if {![Holds $tables $cell "$clear|$clock|${section}_rising|rise_constraint"]} continue
+                lappend expected [list $section $name/$clear rise]
             }
         }
     }
@@ -658,6 +676,13 @@ proc ::epcorner::paths::expected_paths {design roles} {
         }
     }
     return [lsort $expected]
+}
+
+# Test that a library holds a table; with no tables given, every table is taken as held
+proc ::epcorner::paths::Holds {tables cell key} {
+    if {![dict size $tables]} {return 1}
+    if {![dict exists $tables $cell]} {::epcorner::fail "the library holds no cell $cell"}
+    return [dict exists $tables $cell $key]
 }
 
 # Match report and netlist
@@ -722,6 +747,9 @@ proc ::epcorner::paths::parse_report {text} {
             continue
         }
         if {![llength $block] && [string trim $line] eq ""} continue
+
+        # Let a check with no table report nothing; the expected paths catch a real gap
+        if {![llength $block] && [string trim $line] eq "No paths found."} continue
         if {![llength $block] && !$starts} {
             ::epcorner::fail "report line $number: cannot read '$line'"
         }
@@ -1453,6 +1481,6 @@ proc ::epcorner::paths::Report {layout library result table verdict} {
     # List what was not compared
     lappend lines "" "## Not compared" "" \
         "Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked." ""
-    foreach note [dict get $result notes] {lappend lines "- [lindex [split $note :] 0]"}
+    foreach note [dict get $result notes] {lappend lines "- $note"}
     return $lines
 }
