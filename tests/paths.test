@@ -400,7 +400,7 @@ test expect-4 {a library without a cell of the design fails} -body {
 } -returnCodes error -match glob -result {*the library holds no cell*}
 
 test expect-5 {a report section with no path reads as no path, and a garbled line still fails} -body {
-    set text [string map [list "section removal\n" "section removal\nNo paths found.\n"] $report]
+    set text [string map [list "section removal\n" "No paths found.\nsection removal\nNo paths found.\n"] $report]
     set found [llength [dict get [::epcorner::paths::parse_report $text] paths]]
     set garbled [string map [list "section removal\n" "section removal\nNo path found.\n"] $report]
     list [expr {$found == [llength [dict get [::epcorner::paths::parse_report $report] paths]]}] \

@@ -717,7 +717,10 @@ proc ::epcorner::paths::parse_report {text} {
             ::epcorner::fail "report line $number: [string trim $line]"
         }
         set starts [expr {[regexp {^section (\S+)$} $line -> next] || [string match "Startpoint: *" $line] || [string match "Net *" $line]}]
-        if {$starts && [llength $block]} {
+
+        # Let a check with no table report nothing; the expected paths catch a real gap
+        set empty [expr {[string trim $line] eq "No paths found."}]
+        if {($starts || $empty) && [llength $block]} {
             if {$section eq "nets"} {
                 lappend nets {*}[parse_net $block]
             } else {
@@ -727,6 +730,7 @@ proc ::epcorner::paths::parse_report {text} {
             }
             set block {}
         }
+        if {$empty && $section in {setup hold recovery removal}} continue
         if {[regexp {^section (\S+)$} $line -> next]} {
             set position [lsearch -exact $sections $next]
             if {$next eq "eof"} break
@@ -747,9 +751,6 @@ proc ::epcorner::paths::parse_report {text} {
             continue
         }
         if {![llength $block] && [string trim $line] eq ""} continue
-
-        # Let a check with no table report nothing; the expected paths catch a real gap
-        if {![llength $block] && [string trim $line] eq "No paths found."} continue
         if {![llength $block] && !$starts} {
             ::epcorner::fail "report line $number: cannot read '$line'"
         }
