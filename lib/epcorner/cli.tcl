@@ -208,10 +208,10 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::report::cost_study [dict get $options build]
         }
         report {
-            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {}}] options
+            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {}}] options
             dict with options {}
             if {$cores < 1} {set cores [::epcorner::pool::cores]}
-            ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate
+            ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate [dict get $options ci-commit]
             ::epcorner::report::publish $build $scope
         }
         default {

@@ -58,13 +58,13 @@ proc ::epcorner::report::cost_study {build} {
 
 # Write reports/cost.md from a ci run, an optional full run and the cost study
 # Cells of the full run that the ci run also built are taken from the ci run.
-proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}}} {
+proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}} {ci_commit {}}} {
     lassign [::epcorner::cli::Load] criteria
     set corner [dict get $criteria corner]
     set study [::epcorner::read_variable [file join $build reports cost_study.tcl] study]
     set sources [list $build $scope]
     if {$full_build ne ""} {lappend sources $full_build full}
-    set command "bin/epcorner report --scope $scope[expr {$full_build ne "" ? " --full-build $full_build" : ""}]"
+    set command "bin/epcorner report --scope $scope --minutes $minutes --estimate $estimate --ci-commit $ci_commit[expr {$full_build ne "" ? " --full-build $full_build" : ""}]"
     set out [list "# Cost" "" [heading $command] \
         "The figures come from the $scope build in `$build`[expr {$full_build ne "" ? ", the full build in `$full_build`" : ""}] and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
     lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
@@ -94,7 +94,8 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     foreach row $summary {lappend out [row $row]}
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
-        lappend out "## CI" "" [format "`tests/run` took %s minutes on this machine with %d cores. Its longest step is the ci build, whose two nominal sessions run side by side, one a core. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $cores]
+        set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest step is the ci build, whose two nominal sessions run side by side, one a core. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
         if {$estimate ne ""} {
             lappend out "" "On 2 cores the build's two sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
         }
