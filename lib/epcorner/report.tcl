@@ -143,7 +143,7 @@ proc ::epcorner::report::CellCost {build scope cell counts seconds} {
     set current [lmap {which size} $memory {if {$which ne "current"} continue; set size}]
     set peak [lmap {which size} $memory {if {$which ne "maximum"} continue; set size}]
     lappend out [format "The session took %.0f s, %.3f s a transient. ngspice's own size was %s MB after the first 25 measurements and %s MB after the last, with a peak of %s MB." \
-        $seconds [expr {$seconds / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]]
+        $seconds [expr {double($seconds) / $total}] [lindex $current 0] [lindex $current end] [lindex $peak end]]
     lappend out [Growth [lindex $current 0] [lindex $current end] $total] ""
     return $out
 }
