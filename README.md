@@ -63,15 +63,18 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and `bin/epcorner run`; `liberty/README.md` names the commit they ran at. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
 
 | figure | ci | full | from |
 |---|---|---|---|
-| median error of delays and slews against the kit's typical tables | 2.14 % | 2.80 % | `report.json`, `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit's (not judged by signoff) | 7.24 % | 7.00 % | `report.json`, `kit_median_error_tt_constraints_pct` |
-| arcs re-simulated by signoff and passed | 36 of 36 | 72 of 72 | `signoff.txt` |
+| median error of delays and slews against the kit's typical tables | 1.89 % | 2.38 % | `report.json`, `kit_median_error_tt_plain_pct` |
+| median error of constraints against the kit's (not judged by signoff) | 12.65 % | 8.73 % | `report.json`, `kit_median_error_tt_constraints_pct` |
+| arcs re-simulated by signoff and passed | 56 of 56 | 212 of 212 | `signoff.txt` |
+| constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 255 of 258 | `reports/constraints.md`, `reports/full/constraints.md` |
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed shift register (`paths.tt.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). Each names the command and commit that made it.
+Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
+
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). The main job writes the full scope's constraint check and side states into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
 
 ## Where to read on
 

@@ -130,7 +130,7 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | one transistor's sigma (0.42 um by 0.13 um) against a hand calculation | 0.1 % | `tests/variation.test` |
 | the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
 
-The main job runs `bin/epcorner paths --design scan` on the full library before it publishes anything, so a miss in the scan register leaves the committed library and reports as they were. It then runs the constraint check on every cell of the full scope and writes `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms. The clock latency through the gate on its own is reported beside the timed paths but not gated, because an NLDM pin has one capacitance. `signoff/pending` holds its miss as `figure:gate-clock-latency`.
+Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate on its own is reported beside the timed paths but not gated, because an NLDM pin has one capacitance. `signoff/pending` holds its miss as `figure:gate-clock-latency`.
 
 The zero check measured differences of 0.001 ps on the delays and slews and 0.006 ps on the setup (`reports/zero_shift.md` names its run). Its bound is the search resolution, because two searches may close their brackets at different steps.
 
