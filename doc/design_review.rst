@@ -107,3 +107,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - ``added_pulse_slews`` in ``spec/criteria.tcl`` adds 0.0576 ns to the pulse-width axis.
      - ``bin/epcorner check-constraints`` in CI (``reports/constraints.md``).
+   * - L4
+     - The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, bend inside the last interval of the constraint axis (1.263 to 2.5074 ns). At its centre the written tables are 30.16, 26.31 and 12.34 ps above a direct search, against bounds of 19.58, 11.50 and 11.46 ps.
+     - medium
+     - Not fixed yet. The main job leaves the three tables out of the full library and they stand on ``signoff/pending``. A point in the last interval would serve, at the cost of one more row and column in every constraint table.
+     - ``reports/full/constraints.md`` and ``tests/stages.test`` (a table a check found wrong is left out and listed).
+   * - L5
+     - OpenSTA's clock latency through sg13g2_slgcp_1 into the four flip-flops of ``sta/gated_shift.v`` is 11.45 % above ngspice, because a flop's CLK pin capacitance (charge over the whole swing) is more than the load the gate's 50 % delay sees. The clock-to-capture delays agree within 1.04 %, since the slower tail of the real edge lengthens CLK to Q by about as much.
+     - medium
+     - Not fixed yet. The latency is reported beside the timed paths and not gated, and stands on ``signoff/pending`` as ``figure:gate-clock-latency``.
+     - ``reports/paths.gated.tt.md`` and ``tests/paths.test`` (report-1).
