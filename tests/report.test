@@ -95,25 +95,4 @@ test side-states-2 {a missing plan fails} -body {
     message {::epcorner::report::side_states [file join [::tcltest::temporaryDirectory] none] ci {cellA} {Made by `test`.}}
 } -match glob -result {*no plan for cellA*}
 
-test session-seconds-1 {a session's time runs from its deck to its log} -body {
-    set folder [file join [::tcltest::temporaryDirectory] session]
-    ::epcorner::spit [file join $folder deck.sp] "* deck\n"
-    ::epcorner::spit [file join $folder run.log] "@EPC done\n"
-    file mtime [file join $folder deck.sp] 1000000
-    file mtime [file join $folder run.log] 1000742
-    ::epcorner::report::SessionSeconds $folder
-} -result 742
-
-test session-seconds-2 {a log older than its deck fails} -body {
-    set folder [file join [::tcltest::temporaryDirectory] session]
-    file mtime [file join $folder run.log] 999000
-    message {::epcorner::report::SessionSeconds $folder}
-} -match glob -result {*is not newer than its deck*}
-
-test session-seconds-3 {a folder without its log fails} -body {
-    set folder [file join [::tcltest::temporaryDirectory] session]
-    file delete [file join $folder run.log]
-    message {::epcorner::report::SessionSeconds $folder}
-} -match glob -result {*no run.log in*}
-
 cleanupTests

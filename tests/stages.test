@@ -50,5 +50,11 @@ test write-4 {a missing results file fails} -body {
     message {::epcorner::stages::write $build ci {sg13g2_dfrbp_1} $cells $criteria}
 } -match glob -result {*cannot read*sg13g2_dfrbp_1.tt.tcl*}
 
+test cost-1 {a cell's cost keeps its own session time, not the stage's} -body {
+    set results {search.1 {status ok transients 7} delay.1 {status ok transients 1}}
+    set counts [::epcorner::stages::Cost {selection_transients 3} $results {seconds 900 memory {}} 412.5]
+    list [dict get $counts seconds] [dict get $counts search] [dict get $counts delay] [dict get $counts selection]
+} -result {412.5 7 1 3}
+
 file delete -force $build
 cleanupTests

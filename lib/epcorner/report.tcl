@@ -81,7 +81,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         dict for {cell counts} $cost {
             if {$cell in $done} continue
             lappend done $cell
-            set seconds [SessionSeconds [file join $folder runs $name $cell.$corner]]
+            set seconds [dict get $counts seconds]
             lappend out {*}[CellCost $folder $name $cell $counts $seconds]
             set searches [dict get $counts search_count]
             lappend summary [list $cell $name [dict get $counts search_count] \
@@ -104,17 +104,6 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
-}
-
-# Return the seconds of one session from its run folder: from the deck's writing to the log's last line
-# The pool starts a session right after its deck is written, when a core is free for it.
-proc ::epcorner::report::SessionSeconds {folder} {
-    foreach name {deck.sp run.log} {
-        if {![file exists [file join $folder $name]]} {::epcorner::fail "no $name in $folder"}
-    }
-    set seconds [expr {[file mtime [file join $folder run.log]] - [file mtime [file join $folder deck.sp]]}]
-    if {$seconds <= 0} {::epcorner::fail "run log of $folder is not newer than its deck"}
-    return $seconds
 }
 
 # Write the cost section of one cell's nominal stage

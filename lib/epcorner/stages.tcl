@@ -142,7 +142,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
         set results [dict get $log results]
         ::epcorner::spit [file join $build results $scope $cell.$corner.tcl] \
             "# Results of $cell at $corner, parsed by epcorner\n[list set results $results]\n"
-        dict set cost $cell [Cost [dict get $plans $cell] $results $log]
+        dict set cost $cell [Cost [dict get $plans $cell] $results $log [dict get $::epcorner::pool::seconds $cell.$corner]]
     }
     ::epcorner::spit [file join $build reports $scope cost.tcl] "[list set cost $cost]\n"
     set written [write $build $scope $names $cells $criteria]
@@ -196,7 +196,8 @@ proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
 }
 
 # Count the cost of a cell's nominal stage
-proc ::epcorner::stages::Cost {plan results log} {
+# seconds is the session's own time from the pool, not the stage's.
+proc ::epcorner::stages::Cost {plan results log seconds} {
     set counts {}
     dict for {id record} $results {
         set kind [lindex [split $id .] 0]
@@ -204,7 +205,7 @@ proc ::epcorner::stages::Cost {plan results log} {
         dict incr counts ${kind}_count
     }
     dict set counts selection [dict get $plan selection_transients]
-    dict set counts seconds [dict get $log seconds]
+    dict set counts seconds $seconds
     dict set counts memory [dict get $log memory]
     return $counts
 }
