@@ -154,3 +154,8 @@ cell sg13g2_slgcp_1 {
 # Scopes: ci is built and signed off in CI, full by the main job
 scope ci {sg13g2_dfrbp_1 sg13g2_slgcp_1}
 scope full {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
+
+# Statistical samples: the cells of each scope that a statistical stage runs on
+# The ci sample is a fixed list, the same on every machine; the main job takes every cell.
+sample ci sensitivities {sg13g2_dfrbp_1}
+sample full sensitivities {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}

@@ -31,10 +31,17 @@ set reference_separation 5e-9
 set keep_band 0.10
 
 # Constraint search
+# A search brackets its prediction by the margin on both sides and doubles a side's
+# distance until it holds; the first point of a table, which has no prediction, starts
+# from the plan's guess with the scan step instead. scan_steps counts the doublings.
 set resolution 0.1e-12
 set iterations 24
 set scan_step 20e-12
 set scan_steps 10
+# Margin around the neighbouring point's answer in the nominal run
+set margin_nominal 2e-12
+# Margin around the nominal answer at the same point in a variant
+set margin_variant 0.5e-12
 
 # Settling after the end of an input ramp: base + ramp share + load slope
 set settle_base 0.4e-9

@@ -10,10 +10,10 @@
     meas tran rose when v(@OUTPUT@)=@REACH@ rise=1 from=@FROM@
     set rose_s = "$&rose"
     if sv = @REFERENCE@
-      let rlim = @FROM@ + @LIMIT@ * (rose - @FROM@)
-      set rlim_s = "$&rlim"
+      let rrise = rose - @FROM@
+      set rr_@REF@ = "$&rrise"
     end
-    let rlim = $rlim_s
+    let rlim = @FROM@ + @LIMIT@ * $rr_@REF@
     if rose > rlim
       let whole = 0
     end

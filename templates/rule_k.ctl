@@ -2,3 +2,6 @@
   let dev = @DEVIATION@
   set fv_s = "$&dev"
   set sw_s = 0
+  if @CROSSED@
+    set sw_s = 1
+  end

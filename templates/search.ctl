@@ -5,26 +5,28 @@ setplot const
 @VECTORS@
 let ntr = 0
 let it = 0
+let nwid = 0
 let ph = @FIRST_PHASE@
 let dref = 0
 let sv = @REFERENCE@
 let guess = @GUESS@
-let rowstart = @ROW_START@
-if gok_@ARC@ = 1
-  let guess = g_@ARC@
-end
-if rowstart = 1 & g0ok_@ARC@ = 1
-  let guess = g0_@ARC@
-end
+let margin = @MARGIN@
+let found = 0
+@PREDICT@
 if guess < @SCAN_LOW@
   let guess = @SCAN_LOW@
 end
 if guess > @SCAN_HIGH@
   let guess = @SCAN_HIGH@
 end
-let dir = 0
-let stp = @SCAN_STEP@
-let nscan = 0
+if ph = 0 & rok_@REF@ = 1
+  let dref = rd_@REF@
+  let ph = 1
+end
+let up = margin
+let down = margin
+let got_lo = 0
+let got_hi = 0
 let edge_lo = 0
 let edge_hi = 0
 let s_lo = 0
@@ -36,8 +38,18 @@ let last = 0
 while ph < 3
   let was = ph
   if ph = 1
-    if dir = 0
-      let sv = guess
+    if got_hi = 0
+      let sv = guess + up
+    else
+      let sv = guess - down
+    end
+    if sv < @SCAN_LOW@
+      let sv = @SCAN_LOW@
+      let edge_lo = edge_lo + 1
+    end
+    if sv > @SCAN_HIGH@
+      let sv = @SCAN_HIGH@
+      let edge_hi = edge_hi + 1
     end
   end
   if ph = 2
@@ -63,43 +75,36 @@ while ph < 3
   let pass = 0
   let hasf = 1
 @JUDGE@
+  if was = 0 & ph = 1
+    let rd_@REF@ = dref
+    let rok_@REF@ = 1
+  end
   if was = 1
-    if dir = 0
-      if pass = 1
-        let dir = -1
-      else
-        let dir = 1
-      end
-    end
     if pass = 1
-      let s_hi = sv
-      let f_hi = fv
+      if got_hi = 0 | sv < s_hi
+        let s_hi = sv
+        let f_hi = fv
+      end
+      if got_hi = 1
+        let down = down * 2
+        let nwid = nwid + 1
+      end
+      let got_hi = 1
     else
       let s_lo = sv
       let f_lo = fv
       let h_lo = hasf
+      let got_lo = 1
+      if got_hi = 0
+        let up = up * 2
+        let nwid = nwid + 1
+      end
     end
-    if dir = -1 & pass = 0
+    if got_lo = 1 & got_hi = 1
       let ph = 2
     end
-    if dir = 1 & pass = 1
-      let ph = 2
-    end
-    if ph = 1
-      let sv = sv + dir * stp
-      let stp = stp * 2
-      let nscan = nscan + 1
-      if sv < @SCAN_LOW@
-        let sv = @SCAN_LOW@
-        let edge_lo = edge_lo + 1
-      end
-      if sv > @SCAN_HIGH@
-        let sv = @SCAN_HIGH@
-        let edge_hi = edge_hi + 1
-      end
-      if edge_lo > 1 | edge_hi > 1 | nscan > @SCAN_STEPS@
-        let ph = 5
-      end
+    if edge_lo > 1 | edge_hi > 1 | nwid > @SCAN_STEPS@
+      let ph = 5
     end
   end
   if was = 2
@@ -130,15 +135,9 @@ while ph < 3
   end
 end
 if ph = 3
-  let g_@ARC@ = s_hi
-  let gok_@ARC@ = 1
-  if rowstart = 1
-    let g0_@ARC@ = s_hi
-    let g0ok_@ARC@ = 1
-  end
-  echo @EPC result @ID@ ok $&s_hi $&dref $&ntr $&it
+@KEEP@
+  echo @EPC result @ID@ ok $&s_hi $&dref $&ntr $&it $&nwid
 else
-  let gok_@ARC@ = 0
-  echo @EPC result @ID@ fail $&ph $&ntr $&it
+  echo @EPC result @ID@ fail $&ph $&ntr $&it $&nwid
 end
 echo @EPC end @ID@

@@ -206,7 +206,7 @@ test gate-deck-1 {only the high-window searches use the new measure, and flop de
         setup [dict get $plan measurements search.GATE.CLK.setup_rising.rise_constraint.-.3.3] \
         pulse [dict get $plan measurements search.CLK.CLK.min_pulse_width.rise_constraint.-.3.0] \
         flop $flop_search] {
-        set text [lindex [::epcorner::deck::Evaluation $measurement $criteria] 1]
+        set text [lindex [::epcorner::deck::Evaluation $measurement $criteria 0] 1]
         lappend out $name [regexp {let stay = (\d)} $text -> stay] [expr {[info exists stay] ? $stay : "-"}]
         unset -nocomplain stay
     }

@@ -103,11 +103,25 @@ test plan-4 {a narrow pulse is a triangle whose 50 % width is the separation} -b
     list $condition [format %.4f [expr {($fall50 - $rise50) * 1e12}]]
 } -result {{lt 3.1002e-11} 10.0000}
 
-test plan-5 {only the first point of a row starts from the row before} -body {
-    lmap point {0.0 0.3 4.0 4.6} {
-        dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.$point row_start
-    }
-} -result {1 0 1 0}
+test plan-5 {a point is predicted from a plane, then along a row or column, then from a lone neighbour} -body {
+    set axis {0.1 0.2 0.4 0.8}
+    list [::epcorner::plan::predictors $axis $axis 0 0] \
+        [::epcorner::plan::predictors $axis $axis 0 1] \
+        [::epcorner::plan::predictors $axis $axis 1 0] \
+        [::epcorner::plan::predictors $axis $axis 2 3] \
+        [::epcorner::plan::predictors $axis {} 3 0]
+} -result [list {} {{far {{0 0 1}}}} {{far {{0 0 1}}}} \
+    {{near {{2 2 1} {1 3 1} {1 2 -1}}} {near {{2 2 3.0} {2 1 -2.0}}} {near {{1 3 3.0} {0 3 -2.0}}} {far {{2 2 1}}} {far {{1 3 1}}}} \
+    {{near {{2 0 3.0} {1 0 -2.0}}} {far {{2 0 1}}}}]
+
+test plan-6 {searches of one table and state share a chain, and a reference for each trigger ramp} -body {
+    set a [dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.0.3]
+    set b [dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.4.3]
+    set c [dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.4.5]
+    list [expr {[dict get $a chain_key] eq [dict get $c chain_key]}] \
+        [expr {[dict get $a reference_key] eq [dict get $b reference_key]}] \
+        [expr {[dict get $a reference_key] eq [dict get $c reference_key]}] [dict get $c point]
+} -result {1 1 0 {4 5}}
 
 test states-1 {legal side states of each arc} -body {
     lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}

@@ -144,9 +144,9 @@ proc ::epcorner::deck::Level {measurement criteria} {
 # edge is timed only once the output reached within half the keep band of the supply
 # between from and to, and with stay set it must then hold within the band until to.
 # With stay set the rise must also end no later than the pushout allows against the
-# rise at the reference separation, which therefore runs first in every session that
-# judges this rule.
-proc ::epcorner::deck::High {measurement criteria} {
+# rise at the reference separation. That rise is kept from its edge, under the search's
+# reference index, so that a search that reuses the reference also reuses it.
+proc ::epcorner::deck::High {measurement criteria reference} {
     set vdd [dict get $criteria vdd]
     set band [expr {[dict get $criteria keep_band] * $vdd}]
     set high [dict get $measurement high]
@@ -158,18 +158,18 @@ proc ::epcorner::deck::High {measurement criteria} {
         REACH [N [expr {$vdd - $band / 2}]] HIGH [N [expr {$vdd - $band}]] \
         FROM [N [dict get $high from]] TO [expr {$to eq "end" ? {$upto_s} : [N $to]}] \
         STAY [expr {[dict get $high stay] ? 1 : 0}] REFERENCE [N [dict get $measurement reference]] \
-        LIMIT [N [expr {1 + [dict get $criteria pushout]}]]]]
+        LIMIT [N [expr {1 + [dict get $criteria pushout]}]] REF $reference]]
 }
 
 # Render the evaluation of one separation: move the edges, simulate and measure
-proc ::epcorner::deck::Evaluation {measurement criteria} {
+proc ::epcorner::deck::Evaluation {measurement criteria reference} {
     set vdd [dict get $criteria vdd]
     set band [expr {[dict get $criteria keep_band] * $vdd}]
     set output [dict get $measurement output]
     lassign [Moving $measurement] vectors move
     set rise [expr {[dict get $measurement direction] eq "rise"}]
     if {[dict get $measurement rule] eq "S" && [dict exists $measurement high]} {
-        set measure [High $measurement $criteria]
+        set measure [High $measurement $criteria $reference]
         set judge [fill judge_s.ctl [dict create LIMIT [N [expr {1 + [dict get $criteria pushout]}]]]]
         set first 0
     } elseif {[dict get $measurement rule] eq "S"} {
@@ -181,7 +181,8 @@ proc ::epcorner::deck::Evaluation {measurement criteria} {
     } else {
         set low [expr {[dict get $measurement keep] eq "low"}]
         set measure [fill rule_k.ctl [dict create OUTPUT $output EXTREME [expr {$low ? "max" : "min"}] \
-            DEVIATION [expr {$low ? "pk - [N $band]" : "[N [expr {$vdd - $band}]] - pk"}]]]
+            DEVIATION [expr {$low ? "pk - [N $band]" : "[N [expr {$vdd - $band}]] - pk"}] \
+            CROSSED [expr {$low ? "pk > [N [expr {$vdd / 2}]]" : "pk < [N [expr {$vdd / 2}]]"}]]]
         set judge [template judge_k.ctl]
         set first 1
     }
@@ -195,21 +196,61 @@ proc ::epcorner::deck::Evaluation {measurement criteria} {
 }
 
 # Render one constraint search
-proc ::epcorner::deck::Search {measurement criteria arc_index} {
-    lassign [Evaluation $measurement $criteria] vectors evaluation judge first
-    return [fill search.ctl [dict create ID [dict get $measurement id] ARC $arc_index \
+# A variant's search starts from its given prediction. A nominal search starts from the
+# first of its predictors whose answers the session already holds, or else from the
+# plan's guess with the coarse scan step; its own answer is kept for the points after it.
+proc ::epcorner::deck::Search {measurement criteria chain reference {held {}}} {
+    lassign [Evaluation $measurement $criteria $reference] vectors evaluation judge first
+    set predict {}
+    set keep {}
+    if {[dict exists $measurement prediction]} {
+        set guess [dict get $measurement prediction]
+        set margin [dict get $measurement margin]
+    } else {
+        set guess [dict get $measurement guess]
+        set margin [dict get $criteria scan_step]
+        set predict [Predict $chain [dict get $measurement predictors] $criteria $held]
+        lassign [dict get $measurement point] i j
+        set keep "  let a_${chain}_${i}_$j = s_hi\n  let aok_${chain}_${i}_$j = 1"
+    }
+    return [fill search.ctl [dict create ID [dict get $measurement id] REF $reference \
         STATIC [Static $measurement 1] VECTORS $vectors EVAL $evaluation JUDGE $judge \
         FIRST_PHASE $first REFERENCE [N [dict get $measurement reference]] \
-        ROW_START [dict get $measurement row_start] \
-        GUESS [N [dict get $measurement guess]] SCAN_LOW [N [dict get $measurement scan_low]] \
-        SCAN_HIGH [N [dict get $measurement scan_high]] SCAN_STEP [N [dict get $criteria scan_step]] \
+        GUESS [N $guess] MARGIN [N $margin] PREDICT [join $predict \n] KEEP $keep \
+        SCAN_LOW [N [dict get $measurement scan_low]] SCAN_HIGH [N [dict get $measurement scan_high]] \
         SCAN_STEPS [dict get $criteria scan_steps] RESOLUTION [N [dict get $criteria resolution]] \
         ITERATIONS [dict get $criteria iterations]]]
 }
 
+# Write the lines that take the first prediction whose answers exist
+# held names the points of the chain that the session searches; a prediction from any
+# other point is left out.
+proc ::epcorner::deck::Predict {chain predictors criteria held} {
+    set lines {}
+    foreach predictor $predictors {
+        lassign $predictor reach terms
+        set usable 1
+        foreach term $terms {
+            if {![dict exists $held "[lindex $term 0]_[lindex $term 1]"]} {set usable 0}
+        }
+        if {!$usable} continue
+        set known [list "found = 0"]
+        set sum {}
+        foreach term $terms {
+            lassign $term i j coefficient
+            lappend known "aok_${chain}_${i}_$j = 1"
+            lappend sum "[N $coefficient] * a_${chain}_${i}_$j"
+        }
+        set margin [dict get $criteria [dict get {near margin_nominal far scan_step} $reach]]
+        lappend lines "if [join $known { & }]" "  let guess = [join $sum { + }]" \
+            "  let margin = [N $margin]" "  let found = 1" end
+    }
+    return $lines
+}
+
 # Render one probe: a single separation, printing the raw measure
 proc ::epcorner::deck::Probe {measurement criteria} {
-    lassign [Evaluation $measurement $criteria] vectors evaluation
+    lassign [Evaluation $measurement $criteria probe] vectors evaluation
     return [fill probe.ctl [dict create ID [dict get $measurement id] STATIC [Static $measurement 1] \
         VECTORS $vectors EVAL $evaluation SV [N [dict get $measurement separation]]]]
 }
@@ -243,8 +284,22 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
     }
 
     # Control body, one block a measurement
+    # Index the chains and references of the searches, and the points each chain holds
+    set chains {}
+    set references {}
+    set points {}
+    foreach measurement $measurements {
+        if {[dict get $measurement kind] ne "search"} continue
+        foreach {field variable} {chain_key chains reference_key references} {
+            set key [dict get $measurement $field]
+            if {![dict exists [set $variable] $key]} {dict set $variable $key [dict size [set $variable]]}
+        }
+        if {![dict exists $measurement prediction]} {
+            dict set points [dict get $chains [dict get $measurement chain_key]] [join [dict get $measurement point] _] 1
+        }
+    }
+
     set body {}
-    set arcs {}
     set count 0
     foreach measurement $measurements {
         switch -- [dict get $measurement kind] {
@@ -253,17 +308,21 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
             level {lappend body [Level $measurement $criteria]}
             probe {lappend body [Probe $measurement $criteria]}
             search {
-                set key [dict get $measurement arc_key]
-                if {![dict exists $arcs $key]} {dict set arcs $key [dict size $arcs]}
-                lappend body [Search $measurement $criteria [dict get $arcs $key]]
+                set chain [dict get $chains [dict get $measurement chain_key]]
+                set held [expr {[dict exists $points $chain] ? [dict get $points $chain] : {}}]
+                lappend body [Search $measurement $criteria $chain \
+                    [dict get $references [dict get $measurement reference_key]] $held]
             }
             default {::epcorner::fail "unknown measurement kind [dict get $measurement kind]"}
         }
         if {[incr count] % $memory_every == 0} {lappend body "echo @EPC mem\nrusage space"}
     }
     set session {}
-    foreach index [dict values $arcs] {
-        lappend session "let gok_$index = 0" "let g_$index = 0" "let g0ok_$index = 0" "let g0_$index = 0"
+    dict for {index held} $points {
+        foreach point [dict keys $held] {lappend session "let aok_${index}_$point = 0" "let a_${index}_$point = 0"}
+    }
+    foreach index [dict values $references] {
+        lappend session "let rok_$index = 0" "let rd_$index = 0" "set rr_$index = 0"
     }
 
     set deck [fill deck.sp [dict create CELL $cell JOB $job SECTION [dict get $criteria process_section] \

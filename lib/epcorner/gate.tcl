@@ -228,7 +228,7 @@ proc ::epcorner::plan::gate::search {spec criteria grids arc table state slew1 s
     set id "search.$pin.[dict get $arc related].$type.$table.$state.$point"
     set search [dict create id $id kind search rule $rule sources [::epcorner::plan::Sources $waves] \
         loads [::epcorner::plan::Loads $spec $grids $output $least] output $output direction $direction \
-        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess row_start 0 \
+        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
         scan_low $scan_low scan_high $scan_high arc_key [::epcorner::plan::ArcKey $arc $table]]
     if {[dict size $high]} {dict set search high $high}
     return $search

@@ -301,7 +301,7 @@ proc ::epcorner::plan::latch::search {spec criteria grids arc table state slew1 
         sources [::epcorner::plan::Sources $waves] loads [::epcorner::plan::Loads $spec $grids $output $least] \
         output $output direction [expr {$captured ? "rise" : "fall"}] keep $keep \
         trigger $trigger trigger_ramp $trigger_ramp end $end reference [dict get $criteria reference_separation] \
-        guess $guess row_start 0 scan_low $scan_low scan_high $scan_high \
+        guess $guess scan_low $scan_low scan_high $scan_high \
         arc_key [::epcorner::plan::ArcKey $arc $table]]
 }
 

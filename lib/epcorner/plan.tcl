@@ -314,7 +314,56 @@ proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
         set slew2 [lindex [dict get $grids constraint] $j]
     }
     set search [SearchAt $spec $criteria $grids $arc $table $state $slew1 $slew2 $i.$j]
-    dict set search row_start [expr {$j == 0}]
+    set axis1 [dict get $grids [expr {$type eq "min_pulse_width" ? "pulse" : "constraint"}]]
+    set axis2 [expr {$type eq "min_pulse_width" ? {} : [dict get $grids constraint]}]
+    dict set search point [list $i $j]
+    dict set search predictors [predictors $axis1 $axis2 $i $j]
+    return [Keys $search $state $i.$j]
+}
+
+# List the predictions of point (i, j) from the answers before it, best first
+# A table is searched row by row, so the points above and to the left are known. Each
+# prediction is {margin terms}, terms being {i j coefficient} of earlier answers, and
+# margin near (the spec's nominal margin) or far (the coarse scan step). A plane through
+# three neighbours follows both slews; along one axis the last two answers are carried
+# on in proportion to the axis step; a lone neighbour is only a coarse start.
+proc ::epcorner::plan::predictors {axis1 axis2 i j} {
+    set result {}
+    if {$i >= 1 && $j >= 1} {
+        lappend result [list near [list [list $i [expr {$j - 1}] 1] [list [expr {$i - 1}] $j 1] \
+            [list [expr {$i - 1}] [expr {$j - 1}] -1]]]
+    }
+    if {$j >= 2} {
+        set ratio [Ratio $axis2 $j]
+        lappend result [list near [list [list $i [expr {$j - 1}] [expr {1 + $ratio}]] [list $i [expr {$j - 2}] [expr {-$ratio}]]]]
+    }
+    if {$i >= 2} {
+        set ratio [Ratio $axis1 $i]
+        lappend result [list near [list [list [expr {$i - 1}] $j [expr {1 + $ratio}]] [list [expr {$i - 2}] $j [expr {-$ratio}]]]]
+    }
+    if {$j >= 1} {lappend result [list far [list [list $i [expr {$j - 1}] 1]]]}
+    if {$i >= 1} {lappend result [list far [list [list [expr {$i - 1}] $j 1]]]}
+    return $result
+}
+
+# Return the step to index k over the step before it
+proc ::epcorner::plan::Ratio {axis k} {
+    set step [expr {[lindex $axis $k] - [lindex $axis $k-1]}]
+    set before [expr {[lindex $axis $k-1] - [lindex $axis $k-2]}]
+    return [expr {double($step) / $before}]
+}
+
+# Name a search's chain and its reference
+# The answers of one table and state form a chain, each predicting the next point. The
+# rule-S reference depends only on the edge it is timed from, so searches of a chain
+# with the same trigger ramp share one. The disabling hold of a clock gate times the
+# fall just after the enable's edge, so its reference is measured at every point.
+proc ::epcorner::plan::Keys {search state point} {
+    set chain "[dict get $search arc_key]|$state"
+    set reference "$chain|[format %.6g [dict get $search trigger_ramp]]"
+    if {[dict exists $search high]} {append reference |$point}
+    dict set search chain_key $chain
+    dict set search reference_key $reference
     return $search
 }
 
@@ -420,7 +469,7 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set id "search.$pin.[dict get $arc related].$type.$table.$state.$point"
     return [dict create id $id kind search rule $rule sources [Sources $waves] \
         loads [Loads $spec $grids Q $least] output Q direction [Direction $function $captured] \
-        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess row_start 0 \
+        keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
         scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]]
 }
 

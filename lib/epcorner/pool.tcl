@@ -6,6 +6,8 @@ namespace eval ::epcorner::pool {
     variable launched {}
     # Seconds each job of the last run took, by name
     variable seconds {}
+    # Start and end of each job of the last run, in milliseconds, by name
+    variable stamps {}
 }
 
 # Return the default worker count: one a core
@@ -33,12 +35,16 @@ proc ::epcorner::pool::write_list {path jobs} {
 }
 
 # Run jobs, each in its own folder, with at most workers at once
-# A job is {name folder command}; its output goes to run.log in its folder.
+# A job is {name folder command}; its output goes to run.log in its folder. When a job
+# ends, then (a command prefix, if given) is called with its name and exit status and
+# returns the jobs that may start now, which join the end of the queue.
 # Returns name -> exit status.
-proc ::epcorner::pool::run {jobs {workers 0}} {
+proc ::epcorner::pool::run {jobs {workers 0} {then {}}} {
     variable running
     variable finished
     variable seconds
+    variable ended {}
+    variable stamps {}
     if {$workers < 1} {set workers [cores]}
     set queue $jobs
     set finished {}
@@ -52,6 +58,15 @@ proc ::epcorner::pool::run {jobs {workers 0}} {
             Launch $job
         }
         vwait ::epcorner::pool::running
+
+        # Queue the jobs that the ended ones let start
+        foreach name $ended {
+            if {![llength $then]} break
+            set more [{*}$then $name [dict get $finished $name]]
+            lappend queue {*}$more
+            incr total [llength $more]
+        }
+        set ended {}
         set done [dict size $finished]
         set elapsed [expr {([clock milliseconds] - $started) / 1000.0}]
         ::epcorner::say [format "  jobs: %d done, %d left (%.0f s)" $done [expr {$total - $done}] $elapsed]
@@ -84,8 +99,13 @@ proc ::epcorner::pool::Finish {channel name} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
     }
+    variable ended
     dict set finished $name $status
-    dict set seconds $name [expr {([clock milliseconds] - [dict get $launched $name]) / 1000.0}]
+    lappend ended $name
+    variable stamps
+    set now [clock milliseconds]
+    dict set seconds $name [expr {($now - [dict get $launched $name]) / 1000.0}]
+    dict set stamps $name [list [dict get $launched $name] $now]
     ::epcorner::say "  finished $name (exit $status)"
     incr running -1
 }
@@ -106,4 +126,19 @@ proc ::epcorner::pool::estimate {times cores} {
         lset loads $least [expr {[lindex $loads $least] + $time}]
     }
     return [tcl::mathfunc::max {*}$loads]
+}
+
+# Return the seconds from the first start to the last end of the named jobs of the last run
+proc ::epcorner::pool::span {names} {
+    variable stamps
+    set first {}
+    set last {}
+    foreach name $names {
+        if {![dict exists $stamps $name]} {::epcorner::fail "job $name did not run"}
+        lassign [dict get $stamps $name] start end
+        if {$first eq "" || $start < $first} {set first $start}
+        if {$last eq "" || $end > $last} {set last $end}
+    }
+    if {$first eq ""} {::epcorner::fail "no job to time"}
+    return [expr {($last - $first) / 1000.0}]
 }

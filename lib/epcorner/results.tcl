@@ -58,15 +58,17 @@ proc ::epcorner::results::parse {text expected} {
                     if {$id ne $open} {Fail found $id "result line outside its measurement"; continue}
                     set outcome [lindex $words 1]
                     set numbers [lrange $words 2 end]
-                    if {$outcome eq "ok" && [llength $numbers] == 4 && [AllNumbers $numbers]} {
-                        lassign $numbers value reference transients iterations
+                    if {$outcome eq "ok" && [llength $numbers] == 5 && [AllNumbers $numbers]} {
+                        lassign $numbers value reference transients iterations widenings
                         dict set found $id transients [expr {int($transients)}]
                         dict set found $id iterations [expr {int($iterations)}]
+                        dict set found $id widenings [expr {int($widenings)}]
                         if {[dict get $found $id status] ne "fail"} {dict set found $id status ok}
                         dict set found $id values value [list $value $reference]
-                    } elseif {$outcome eq "fail" && [llength $numbers] == 3 && [AllNumbers $numbers]} {
-                        lassign $numbers phase transients iterations
+                    } elseif {$outcome eq "fail" && [llength $numbers] == 4 && [AllNumbers $numbers]} {
+                        lassign $numbers phase transients iterations widenings
                         dict set found $id transients [expr {int($transients)}]
+                        dict set found $id widenings [expr {int($widenings)}]
                         Fail found $id [SearchFailure $phase]
                     } else {
                         Fail found $id "unparsed result line: $line"

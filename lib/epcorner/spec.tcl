@@ -6,6 +6,7 @@ namespace eval ::epcorner::spec {
         max_step positive reltol positive trtol positive step_study_ps number step_limit_ps positive zero_shift_ps positive
         pushout positive reference_separation positive keep_band positive
         resolution positive iterations count scan_step positive scan_steps count
+        margin_nominal positive margin_variant positive
         settle_base positive settle_ramp number settle_load number settled_band positive
         capacitance_slew_index count capacitance_tail positive added_loads positives added_pulse_slews positives
     }
@@ -89,9 +90,11 @@ proc ::epcorner::spec::cells {path} {
     variable Cells {}
     variable Scopes {}
     variable Requested {}
+    variable Samples {}
     Evaluate $path {
         cell ::epcorner::spec::Cell
         scope ::epcorner::spec::Scope
+        sample ::epcorner::spec::Sample
         requested ::epcorner::spec::Requested
     }
     if {![llength $Requested]} {::epcorner::fail "spec file $path: no requested cells"}
@@ -105,7 +108,25 @@ proc ::epcorner::spec::cells {path} {
             }
         }
     }
-    return [dict create cells $Cells scopes $Scopes requested $Requested]
+    dict for {scope stages} $Samples {
+        if {![dict exists $Scopes $scope]} {::epcorner::fail "spec file $path: sample of unknown scope $scope"}
+        dict for {stage names} $stages {
+            foreach name $names {
+                if {$name ni [dict get $Scopes $scope]} {
+                    ::epcorner::fail "spec file $path: $stage sample of scope $scope names $name, which the scope does not build"
+                }
+            }
+        }
+    }
+    return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples]
+}
+
+# Return the cells of a scope that a statistical stage runs on
+proc ::epcorner::spec::sample {cells scope stage} {
+    if {![dict exists $cells samples $scope $stage]} {
+        ::epcorner::fail "spec/cells.tcl gives scope $scope no $stage sample"
+    }
+    return [dict get $cells samples $scope $stage]
 }
 
 proc ::epcorner::spec::Cell {name body} {
@@ -117,6 +138,13 @@ proc ::epcorner::spec::Cell {name body} {
 proc ::epcorner::spec::Scope {name cells} {
     variable Scopes
     dict set Scopes $name $cells
+}
+
+proc ::epcorner::spec::Sample {scope stage cells} {
+    variable Samples
+    if {$stage ni {sensitivities}} {return -code error "sample $scope $stage: unknown stage (known: sensitivities)"}
+    if {[dict exists $Samples $scope $stage]} {return -code error "sample $scope $stage is given twice"}
+    dict set Samples $scope $stage $cells
 }
 
 proc ::epcorner::spec::Requested {names} {

@@ -2,9 +2,9 @@
 
 namespace eval ::epcorner::stages {}
 
-# Run sessions through the pool and parse each log
-# sessions is a list of {name folder cell measurements ?netlist?}; returns name -> parsed log.
-proc ::epcorner::stages::Sessions {sessions criteria workers} {
+# Write the decks of sessions and return their jobs
+# sessions is a list of {name folder cell measurements ?netlist?}.
+proc ::epcorner::stages::Jobs {sessions criteria} {
     set jobs {}
     foreach session $sessions {
         lassign $session name folder cell measurements netlist
@@ -13,40 +13,64 @@ proc ::epcorner::stages::Sessions {sessions criteria workers} {
         # Unbuffer ngspice so that its warnings stay beside the measurement they belong to
         lappend jobs [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
     }
+    return $jobs
+}
+
+# Parse the log of one finished session
+proc ::epcorner::stages::Parse {session status} {
+    lassign $session name folder cell measurements
+    set ids [lmap measurement $measurements {dict get $measurement id}]
+    set log [file join $folder run.log]
+    set text [expr {[file exists $log] ? [::epcorner::slurp $log] : ""}]
+    set result [::epcorner::results::parse $text $ids]
+    if {$status != 0} {
+        # A crashed session keeps the results it printed; the rest fail as missing
+        ::epcorner::say "  session $name exited with $status"
+    }
+    return $result
+}
+
+# Run sessions through the pool and parse each log
+# sessions is a list of {name folder cell measurements ?netlist?}; returns name -> parsed log.
+proc ::epcorner::stages::Sessions {sessions criteria workers {label {}}} {
+    set jobs [Jobs $sessions $criteria]
     ::epcorner::pool::write_list [file join [file dirname [dict get [lindex $jobs 0] folder]] jobs.txt] $jobs
     set started [clock milliseconds]
     set status [::epcorner::pool::run $jobs $workers]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set parsed {}
     foreach session $sessions {
-        lassign $session name folder cell measurements
-        set ids {}
-        foreach measurement $measurements {lappend ids [dict get $measurement id]}
-        set log [file join $folder run.log]
-        set text [expr {[file exists $log] ? [::epcorner::slurp $log] : ""}]
-        set result [::epcorner::results::parse $text $ids]
-        if {[dict get $status $name] != 0} {
-            # A crashed session keeps the results it printed; the rest fail as missing
-            ::epcorner::say "  session $name exited with [dict get $status $name]"
-        }
+        set result [Parse $session [dict get $status [lindex $session 0]]]
         dict set result seconds $seconds
-        dict set parsed $name $result
+        dict set parsed [lindex $session 0] $result
     }
-    Summary $sessions $parsed $seconds
+    Summary $label $sessions $parsed
     return $parsed
 }
 
-# Print one stage line: sessions, transients, wall time and the estimate on two cores
+# Print one stage line: sessions, transients, transients a search, wall time and the
+# estimate on two cores
 # tests/run gathers these lines into the CI summary.
-proc ::epcorner::stages::Summary {sessions parsed seconds} {
+proc ::epcorner::stages::Summary {label sessions parsed} {
     set names [lmap session $sessions {lindex $session 0}]
+    set seconds [::epcorner::pool::span $names]
+    if {$label eq ""} {set label [join $names ,]}
     set transients 0
+    set searched 0
+    set searches 0
     foreach name $names {
-        incr transients [::epcorner::tables::transients [dict get $parsed $name results]]
+        dict for {id record} [dict get $parsed $name results] {
+            incr transients [dict get $record transients]
+            if {[string match search.* $id]} {
+                incr searched [dict get $record transients]
+                incr searches
+            }
+        }
     }
+    set average [expr {$searches ? [format "%.2f transients a search" [expr {double($searched) / $searches}]] : "no search"}]
     set times [lmap name $names {dict get $::epcorner::pool::seconds $name}]
-    ::epcorner::say [format "stage %s: %d sessions, %d transients, %.0f s here, %.0f s estimated on 2 cores" \
-        [join $names ,] [llength $names] $transients $seconds [::epcorner::pool::estimate $times 2]]
+    ::epcorner::say [format "stage %s: %d sessions, %d transients, %s, %.0f s here, %.0f s estimated on 2 cores" \
+        $label [llength $names] $transients $average $seconds [::epcorner::pool::estimate $times 2]]
 }
 
 # Plan the cells of a scope: choose side states by simulation and build each measurement list
@@ -121,32 +145,192 @@ proc ::epcorner::stages::plan {build names cells criteria workers scope} {
     return $plans
 }
 
-# Build the nominal library of a scope
+# Build the nominal library of a scope, with the sensitivities of its sample
+# One session a cell loops over all of its measurements. A cell's sensitivity sessions
+# join the pool as soon as its own nominal session has ended and its results file exists.
 proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
+    variable Run
     set corner [dict get $criteria corner]
     set plans [plan $build $names $cells $criteria $workers $scope]
+    set sample [::epcorner::spec::sample $cells $scope sensitivities]
 
-    # One session a cell, each looping over all of its measurements
     set sessions {}
     foreach cell $names {
         set measurements [dict values [dict get $plans $cell measurements]]
         ::epcorner::say "runs $cell: [llength $measurements] measurements in one session"
         lappend sessions [list $cell.$corner [file join $build runs $scope $cell.$corner] $cell $measurements]
     }
-    set parsed [Sessions $sessions $criteria $workers]
+    set jobs [Jobs $sessions $criteria]
+    ::epcorner::pool::write_list [file join $build jobs $scope nominal.txt] $jobs
+    set Run [dict create build $build scope $scope criteria $criteria plans $plans sample $sample \
+        nominal [dict create] variants [dict create]]
+    foreach session $sessions {dict set Run nominal [lindex $session 0] $session}
+
+    set status [::epcorner::pool::run $jobs $workers ::epcorner::stages::Next]
 
     # Results and cost of each cell
+    set parsed {}
+    foreach session $sessions {
+        lassign $session name
+        if {![dict exists $Run parsed $name]} {dict set Run parsed $name [Parse $session [dict get $status $name]]}
+        dict set parsed $name [dict get $Run parsed $name]
+    }
+    Summary "nominal $scope" $sessions $parsed
     set cost {}
     foreach cell $names {
         set log [dict get $parsed $cell.$corner]
-        set results [dict get $log results]
-        ::epcorner::spit [file join $build results $scope $cell.$corner.tcl] \
-            "# Results of $cell at $corner, parsed by epcorner\n[list set results $results]\n"
-        dict set cost $cell [Cost [dict get $plans $cell] $results $log [dict get $::epcorner::pool::seconds $cell.$corner]]
+        dict set cost $cell [Cost [dict get $plans $cell] [dict get $log results] $log \
+            [dict get $::epcorner::pool::seconds $cell.$corner]]
     }
     ::epcorner::spit [file join $build reports $scope cost.tcl] "[list set cost $cost]\n"
+
+    # Sensitivities of the sample, one table file for the scope
+    set rows {}
+    foreach cell $sample {
+        if {![dict exists $Run variants $cell]} {::epcorner::fail "$cell: its sensitivity sessions never started"}
+        lappend rows {*}[Slopes $build $scope $cell [dict get $Run variants $cell] $status $criteria]
+    }
+    if {[llength $sample]} {
+        set path [file join $build reports $scope sensitivities.csv]
+        ::epcorner::sensitivity::write_csv $path $rows
+        ::epcorner::say "sensitivities: wrote $path ([llength $rows] rows)"
+    }
     set written [write $build $scope $names $cells $criteria]
     return [dict merge $written [dict create cost $cost]]
+}
+
+# Take the next jobs when a session ends
+# A nominal session's results file is written at once; a cell of the sample then gets
+# its sensitivity decks and its own job list.
+proc ::epcorner::stages::Next {name status} {
+    variable Run
+    if {![dict exists $Run nominal $name]} {return {}}
+    set session [dict get $Run nominal $name]
+    set cell [lindex $session 2]
+    set build [dict get $Run build]
+    set scope [dict get $Run scope]
+    set criteria [dict get $Run criteria]
+    set log [Parse $session $status]
+    dict set Run parsed $name $log
+    ::epcorner::spit [file join $build results $scope $name.tcl] \
+        "# Results of $cell at [dict get $criteria corner], parsed by epcorner\n[list set results [dict get $log results]]\n"
+    if {$cell ni [dict get $Run sample]} {return {}}
+
+    set variants [Variants $build $scope $cell [dict get $Run plans $cell] [dict get $log results] $criteria]
+    dict set Run variants $cell $variants
+    set jobs [Jobs [dict get $variants sessions] $criteria]
+    ::epcorner::pool::write_list [file join $build jobs $scope sensitivities.$cell.txt] $jobs
+    ::epcorner::say "sensitivities $cell: [llength $jobs] sessions of [dict size [dict get $variants arcs]] arcs queued"
+    return $jobs
+}
+
+# Plan the sensitivity sessions of a cell from its plan and nominal results
+# Every transistor in turn is shifted by minus and plus its own sigma with the others at
+# zero, and each of these variants measures every arc at its reference point, the middle
+# of its table. A search starts from the nominal answer at the same point. An arc whose
+# nominal table failed has no answer to start from and is already left out, so it is
+# not measured. Returns {arcs key -> pairs, nominal key -> ns, sigmas, sessions}.
+proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys {}} {transistors {}}} {
+    set tables [::epcorner::tables::assemble $plan $results $criteria]
+    set measurements {}
+    set arcs {}
+    set nominal {}
+    dict for {key info} [dict get $plan tables] {
+        if {[llength $keys] && $key ni $keys} continue
+        if {[dict get $tables $key status] ne "ok"} continue
+        set i [::epcorner::plan::middle [dict get $info index1]]
+        set j [expr {[llength [dict get $info index2]] ? [::epcorner::plan::middle [dict get $info index2]] : 0}]
+        set pairs [dict get $plan entries $key $i,$j]
+        dict set arcs $key $pairs
+        dict set nominal $key [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
+        foreach {id field} $pairs {
+            set measurement [dict get $plan measurements $id]
+            if {[dict get $measurement kind] eq "search"} {
+                dict set measurement prediction [lindex [dict get $results $id values value] 0]
+                dict set measurement margin [dict get $criteria margin_variant]
+            }
+            dict set measurements $id $measurement
+        }
+    }
+
+    # Sigma of every transistor from the variation spec
+    set subckt [::epcorner::kit::subckt $cell]
+    set coefficients [::epcorner::variant::load [file join [::epcorner::cli::Folder] variation.tcl]]
+    set sigmas [::epcorner::variant::sigmas $subckt $coefficients]
+    if {[llength $transistors]} {
+        set sigmas [dict filter $sigmas script {name value} {expr {$name in $transistors}}]
+    }
+    set sessions {}
+    dict for {transistor sigma} $sigmas {
+        foreach {sign factor} {minus -1 plus 1} {
+            set vector [::epcorner::variant::zero $subckt]
+            dict set vector $transistor [expr {$factor * $sigma / 1000.0}]
+            set name $cell.$transistor.$sign
+            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
+                [dict values $measurements] [::epcorner::variant::netlist $cell $vector]]
+        }
+    }
+    return [dict create arcs $arcs nominal $nominal sigmas $sigmas sessions $sessions plan $plan]
+}
+
+# Turn a cell's finished sensitivity sessions into table rows
+# A failed measurement has no value, so the stage stops instead of writing a slope.
+proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
+    set plan [dict get $variants plan]
+    set parsed {}
+    set failures {}
+    foreach session [dict get $variants sessions] {
+        set name [lindex $session 0]
+        dict set parsed $name [Parse $session [dict get $status $name]]
+        dict for {id record} [dict get $parsed $name results] {
+            if {[dict get $record status] ne "ok"} {lappend failures "$name $id: [dict get $record reason]"}
+        }
+    }
+    Summary "sensitivities $cell" [dict get $variants sessions] $parsed
+    if {[llength $failures]} {
+        foreach failure $failures {::epcorner::say "  failed: $failure"}
+        ::epcorner::fail "$cell: [llength $failures] sensitivity measurements failed; no slope is written for them"
+    }
+    set rows {}
+    dict for {key pairs} [dict get $variants arcs] {
+        dict for {transistor sigma} [dict get $variants sigmas] {
+            set values {}
+            foreach sign {minus plus} {
+                set results [dict get $parsed $cell.$transistor.$sign results]
+                lappend values [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
+            }
+            lappend rows [::epcorner::sensitivity::row $cell $key $transistor $sigma {*}$values]
+        }
+    }
+    ::epcorner::spit [file join $build reports $scope $cell.reference_values.tcl] \
+        "# Nominal value of every arc of $cell at its reference point, in ns, written by epcorner\n[list set nominal [dict get $variants nominal]]\n"
+    return $rows
+}
+
+# Run the sensitivity stage of cells from the plan and result files of their nominal stage
+# keys and transistors, when given, keep only those arcs and transistors. Returns the
+# table file's path.
+proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys {}} {transistors {}}} {
+    set corner [dict get $criteria corner]
+    set jobs {}
+    set variants {}
+    foreach cell $names {
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+        set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+        dict set variants $cell [Variants $build $scope $cell $plan $results $criteria $keys $transistors]
+        set cell_jobs [Jobs [dict get $variants $cell sessions] $criteria]
+        ::epcorner::pool::write_list [file join $build jobs $scope sensitivities.$cell.txt] $cell_jobs
+        lappend jobs {*}$cell_jobs
+    }
+    set status [::epcorner::pool::run $jobs $workers]
+    set rows {}
+    foreach cell $names {
+        lappend rows {*}[Slopes $build $scope $cell [dict get $variants $cell] $status $criteria]
+    }
+    set path [file join $build reports $scope sensitivities.csv]
+    ::epcorner::sensitivity::write_csv $path $rows
+    ::epcorner::say "sensitivities: wrote $path ([llength $rows] rows)"
+    return $path
 }
 
 # Write the library of a scope from the plan and result files of its nominal stage
