@@ -40,6 +40,8 @@ set scan_step 20e-12
 set scan_steps 10
 # Margin around the neighbouring point's answer in the nominal run
 set margin_nominal 2e-12
+# Share of the change carried on along one axis that widens the nominal margin
+set margin_share 0.25
 # Margin around the nominal answer at the same point in a variant
 set margin_variant 0.5e-12
 

@@ -66,4 +66,30 @@ test write-3 {loads are set in farads from the grid's picofarads} -body {
     regexp -inline {alter @cQ\[capacitance\] = \S+} $deck
 } -result {{alter @cQ[capacitance] = 1e-15}}
 
+test predict-1 {a prediction from a point the session does not search is left out} -body {
+    set predictors {{near {{2 2 1} {1 3 1} {1 2 -1}}} {far {{2 2 1}}} {far {{1 3 1}}}}
+    set lines [::epcorner::deck::Predict 4 $predictors $criteria {2_2 1 1_3 1}]
+    list [llength [lsearch -all $lines if*]] [lsearch -inline $lines "if found = 0 & aok_4_2_2 = 1"] \
+        [lsearch -inline $lines "if found = 0 & aok_4_1_3 = 1"]
+} -result {2 {if found = 0 & aok_4_2_2 = 1} {if found = 0 & aok_4_1_3 = 1}}
+
+test predict-2 {a plane prediction sums its terms and takes the nominal margin} -body {
+    set lines [::epcorner::deck::Predict 0 {{near {{1 0 1} {0 1 1} {0 0 -1}}}} $criteria {1_0 1 0_1 1 0_0 1}]
+    list [lindex $lines 1] [lindex $lines 2]
+} -result [list {  let guess = 1 * a_0_1_0 + 1 * a_0_0_1 + (-1) * a_0_0_0} "  let margin = [::epcorner::deck::N [dict get $criteria margin_nominal]]"]
+
+test search-deck-1 {searches of one chain and trigger ramp share a reference, and a variant search keeps no answer} -body {
+    set spec [dict get $cells cells sg13g2_dfrbp_1]
+    set arc [lsearch -inline -glob [dict get $spec arcs] {pin D related CLK type setup_rising *}]
+    set first [::epcorner::plan::Search $spec $criteria $grids $arc rise_constraint - 0 3]
+    set second [::epcorner::plan::Search $spec $criteria $grids $arc rise_constraint - 1 3]
+    set variant [::epcorner::plan::Search $spec $criteria $grids $arc rise_constraint - 2 3]
+    dict set variant prediction 1e-10
+    dict set variant margin 5e-13
+    set folder [file join [::tcltest::temporaryDirectory] deck-search]
+    set deck [::epcorner::slurp [::epcorner::deck::write $folder sg13g2_dfrbp_1 test [list $first $second $variant] $criteria]]
+    list [llength [regexp -all -inline {(?n)^let rok_\d+ = 0$} $deck]] [llength [regexp -all -inline {(?n)^  let a_0_\d_3 = s_hi$} $deck]] \
+        [regexp {(?n)^let guess = 1e-10$} $deck] [regexp {(?n)^let margin = 5e-13$} $deck]
+} -result {1 2 1 1}
+
 cleanupTests

@@ -111,8 +111,8 @@ test plan-5 {a point is predicted from a plane, then along a row or column, then
         [::epcorner::plan::predictors $axis $axis 2 3] \
         [::epcorner::plan::predictors $axis {} 3 0]
 } -result [list {} {{far {{0 0 1}}}} {{far {{0 0 1}}}} \
-    {{near {{2 2 1} {1 3 1} {1 2 -1}}} {near {{2 2 3.0} {2 1 -2.0}}} {near {{1 3 3.0} {0 3 -2.0}}} {far {{2 2 1}}} {far {{1 3 1}}}} \
-    {{near {{2 0 3.0} {1 0 -2.0}}} {far {{2 0 1}}}}]
+    {{near {{2 2 1} {1 3 1} {1 2 -1}}} {near {{2 2 3.0} {2 1 -2.0}} {{2 2 2.0} {2 1 -2.0}}} {near {{1 3 3.0} {0 3 -2.0}} {{1 3 2.0} {0 3 -2.0}}} {far {{2 2 1}}} {far {{1 3 1}}}} \
+    {{near {{2 0 3.0} {1 0 -2.0}} {{2 0 2.0} {1 0 -2.0}}} {far {{2 0 1}}}}]
 
 test plan-6 {searches of one table and state share a chain, and a reference for each trigger ramp} -body {
     set a [dict get $plan measurements search.D.CLK.setup_rising.rise_constraint.-.0.3]

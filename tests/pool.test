@@ -35,9 +35,24 @@ test pool-4 {the job list holds one self-contained line a job} -body {
     ::epcorner::slurp $path
 } -match glob -result "cd /x/a && env PDK=ihp-sg13g2 PDK_ROOT=* OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1\n"
 
+test pool-follow-1 {a job that ends can let new jobs start in the same pool} -body {
+    proc follow {name status} {
+        if {$name ne "first"} {return {}}
+        file mkdir [file join $::folder second]
+        return [list [dict create name second folder [file join $::folder second] command "test -f [file join $::folder first ran]"]]
+    }
+    file mkdir [file join $folder first]
+    set status [::epcorner::pool::run [list [dict create name first folder [file join $folder first] command "touch ran"]] 2 follow]
+    list [dict get $status first] [dict get $status second] [::epcorner::pool::span {first second}] >= 0
+} -match glob -result {0 0 * >= 0}
+
+test pool-follow-2 {the span of jobs that did not run fails} -body {
+    message {::epcorner::pool::span {first nothing}}
+} -result {epcorner: job nothing did not run}
+
 test pool-5 {each job's seconds are kept by name} -body {
     lsort [dict keys $::epcorner::pool::seconds]
-} -result quiet
+} -result {first second}
 
 test pool-6 {two cores: the longest job alone, the rest on the other core, in either order} -body {
     list [::epcorner::pool::estimate {10 3 4 2} 2] [::epcorner::pool::estimate {2 4 3 10} 2]

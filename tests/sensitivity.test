@@ -291,10 +291,10 @@ puts "sensitivity: report"
 test report-1 {the report holds the heading, the made line and one row per arc} -body {
     set path [file join [::tcltest::temporaryDirectory] report.md]
     set pulled [list [list $flop Q|CLK|rising_edge|cell_rise/cell_fall XN1]]
-    report $path $flop [dict get [summary $hand $nominal] $flop] $pulled {bin/epcorner sensitivity at 282a246}
+    report $path $flop [dict get [summary $hand $nominal] $flop] $pulled {Made by `bin/epcorner run --scope ci` at commit 282a246.}
     set text [::epcorner::slurp $path]
     list [regexp -line "^# Sensitivities of $flop\$" $text] \
-        [regexp -line {^Made by `bin/epcorner sensitivity at 282a246`\.$} $text] \
+        [regexp -line {^Made by `bin/epcorner run --scope ci` at commit 282a246\.$} $text] \
         [regexp -all -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_(rise|fall)` \|} $text] \
         [regexp -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_fall` \| 0\.1325 \| XP1 -8\.000, XN1 \+3\.000 \| 11\.000 \| 8\.544 \|$} $text] \
         [regexp -line {XP2 -6\.000, XN1 \+4\.000, XP1 \+2\.000 \| 33\.000 \| 16\.031 \|$} $text] \

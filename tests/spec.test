@@ -68,6 +68,22 @@ test spec-cells-5 {a scope naming an unknown cell fails} -body {
     cells cells_scope.tcl
 } -match glob -result {*scope ci names sg13g2_dfrbp_2*}
 
+test spec-cells-sample-1 {a sample naming a cell its scope does not build fails} -body {
+    cells cells_sample.tcl
+} -match glob -result {*sensitivities sample of scope ci names sg13g2_dfrbp_2, which the scope does not build*}
+
+test spec-cells-sample-2 {a sample of a stage that is not built fails} -body {
+    cells cells_sample_stage.tcl
+} -match glob -result {*sample ci corners: unknown stage*}
+
+test spec-cells-sample-3 {the project's ci sample runs the sensitivities of sg13g2_dfrbp_1 alone} -body {
+    ::epcorner::spec::sample [lindex [load_spec] 1] ci sensitivities
+} -result sg13g2_dfrbp_1
+
+test spec-cells-sample-4 {a scope without a sample fails when asked for one} -body {
+    message {::epcorner::spec::sample [::epcorner::spec::cells [file join $::cases stages cells_clock_arc.tcl]] full sensitivities}
+} -match glob -result {*gives scope full no sensitivities sample*}
+
 test spec-cells-6 {a cell kind that has no recipes fails} -body {
     cells cells_kind.tcl
 } -match glob -result {*kind mux, which is not built yet*}

@@ -8,6 +8,9 @@ namespace eval ::epcorner::cli {
        epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
+       epcorner sensitivities [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
        epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
        epcorner gate-holds [--scope ci] [--workers N] [--build DIR]}
@@ -77,6 +80,9 @@ proc ::epcorner::cli::run {arguments} {
     }
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
     ::epcorner::report::side_states $build $scope $names $made
+    if {$from eq "simulate" && [llength [::epcorner::spec::sample $cells $scope sensitivities]]} {
+        ::epcorner::slopes::report $build $scope $made
+    }
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
         Checks $build $workers $names $cells $criteria
@@ -182,6 +188,28 @@ proc ::epcorner::cli::main {arguments} {
         deck {deck $arguments}
         check-constraints {::epcorner::checks::constraints_command $arguments}
         step-study {::epcorner::checks::step_study_command $arguments}
+        sensitivities {
+            # Run the sensitivity stage again from the files of an earlier nominal stage
+            lassign [Options $arguments {scope ci workers 0 build build spec spec}] options
+            dict with options {}
+            SpecFolder $spec
+            lassign [Load] criteria cells
+            set made [::epcorner::report::heading "bin/epcorner sensitivities --scope $scope"]
+            ::epcorner::stages::sensitivities $build $scope [::epcorner::spec::sample $cells $scope sensitivities] $criteria $workers
+            ::epcorner::slopes::report $build $scope $made
+        }
+        slope-check {
+            lassign [Options $arguments {scope ci workers 0 build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            set result [::epcorner::slopes::check [dict get $options build] [dict get $options scope] [dict get $options workers]]
+            if {![dict get $result pass]} {::epcorner::fail "slope check: the change misses the slope's prediction by more than its bound"}
+        }
+        search-check {
+            lassign [Options $arguments {scope ci workers 0 build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            set failures [::epcorner::slopes::search_check [dict get $options build] [dict get $options scope] [dict get $options workers]]
+            if {$failures} {::epcorner::fail "search check: $failures points differ by more than the resolution"}
+        }
         pending {::epcorner::checks::pending_command $arguments}
         grid-study {
             lassign [Options $arguments {scope ci workers 0 build build}] options
@@ -208,10 +236,11 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::report::cost_study [dict get $options build]
         }
         report {
-            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {}}] options
+            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {} before {}}] options
             dict with options {}
             if {$cores < 1} {set cores [::epcorner::pool::cores]}
-            ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate [dict get $options ci-commit]
+            ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate \
+                [dict get $options ci-commit] $before
             ::epcorner::report::publish $build $scope
         }
         default {

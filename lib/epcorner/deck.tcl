@@ -210,8 +210,10 @@ proc ::epcorner::deck::Search {measurement criteria chain reference {held {}}} {
         set guess [dict get $measurement guess]
         set margin [dict get $criteria scan_step]
         set predict [Predict $chain [dict get $measurement predictors] $criteria $held]
-        lassign [dict get $measurement point] i j
-        set keep "  let a_${chain}_${i}_$j = s_hi\n  let aok_${chain}_${i}_$j = 1"
+        if {[llength [dict get $measurement point]]} {
+            lassign [dict get $measurement point] i j
+            set keep "  let a_${chain}_${i}_$j = s_hi\n  let aok_${chain}_${i}_$j = 1"
+        }
     }
     return [fill search.ctl [dict create ID [dict get $measurement id] REF $reference \
         STATIC [Static $measurement 1] VECTORS $vectors EVAL $evaluation JUDGE $judge \
@@ -228,7 +230,7 @@ proc ::epcorner::deck::Search {measurement criteria chain reference {held {}}} {
 proc ::epcorner::deck::Predict {chain predictors criteria held} {
     set lines {}
     foreach predictor $predictors {
-        lassign $predictor reach terms
+        lassign $predictor reach terms step
         set usable 1
         foreach term $terms {
             if {![dict exists $held "[lindex $term 0]_[lindex $term 1]"]} {set usable 0}
@@ -242,8 +244,16 @@ proc ::epcorner::deck::Predict {chain predictors criteria held} {
             lappend sum "[N $coefficient] * a_${chain}_${i}_$j"
         }
         set margin [dict get $criteria [dict get {near margin_nominal far scan_step} $reach]]
-        lappend lines "if [join $known { & }]" "  let guess = [join $sum { + }]" \
-            "  let margin = [N $margin]" "  let found = 1" end
+        lappend lines "if [join $known { & }]" "  let guess = [join $sum { + }]" "  let margin = [N $margin]"
+        if {[llength $step]} {
+            set change [lmap term $step {
+                lassign $term i j coefficient
+                string cat [N $coefficient] " * a_${chain}_${i}_$j"
+            }]
+            lappend lines "  let spread = [N [dict get $criteria margin_share]] * abs([join $change { + }])" \
+                "  if spread > margin" "    let margin = spread" "  end"
+        }
+        lappend lines "  let found = 1" end
     }
     return $lines
 }
@@ -285,16 +295,28 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
 
     # Control body, one block a measurement
     # Index the chains and references of the searches, and the points each chain holds
+    # A search built outside a plan is a chain and a reference of its own
     set chains {}
     set references {}
     set points {}
+    set keyed {}
+    foreach measurement $measurements {
+        if {[dict get $measurement kind] eq "search" && ![dict exists $measurement chain_key]} {
+            dict set measurement chain_key [dict get $measurement id]
+            dict set measurement reference_key [dict get $measurement id]
+            dict set measurement point {}
+            dict set measurement predictors {}
+        }
+        lappend keyed $measurement
+    }
+    set measurements $keyed
     foreach measurement $measurements {
         if {[dict get $measurement kind] ne "search"} continue
         foreach {field variable} {chain_key chains reference_key references} {
             set key [dict get $measurement $field]
             if {![dict exists [set $variable] $key]} {dict set $variable $key [dict size [set $variable]]}
         }
-        if {![dict exists $measurement prediction]} {
+        if {![dict exists $measurement prediction] && [llength [dict get $measurement point]]} {
             dict set points [dict get $chains [dict get $measurement chain_key]] [join [dict get $measurement point] _] 1
         }
     }

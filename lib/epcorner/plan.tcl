@@ -323,10 +323,12 @@ proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
 
 # List the predictions of point (i, j) from the answers before it, best first
 # A table is searched row by row, so the points above and to the left are known. Each
-# prediction is {margin terms}, terms being {i j coefficient} of earlier answers, and
-# margin near (the spec's nominal margin) or far (the coarse scan step). A plane through
-# three neighbours follows both slews; along one axis the last two answers are carried
-# on in proportion to the axis step; a lone neighbour is only a coarse start.
+# prediction is {margin terms ?step?}, terms being {i j coefficient} of earlier answers,
+# and margin near (the spec's nominal margin) or far (the coarse scan step). A plane
+# through three neighbours follows both slews. Along one axis the last two answers are
+# carried on in proportion to the axis step, and step gives the terms of the change
+# carried on, whose share widens the margin where the axis steps grow. A lone neighbour
+# is only a coarse start.
 proc ::epcorner::plan::predictors {axis1 axis2 i j} {
     set result {}
     if {$i >= 1 && $j >= 1} {
@@ -335,11 +337,13 @@ proc ::epcorner::plan::predictors {axis1 axis2 i j} {
     }
     if {$j >= 2} {
         set ratio [Ratio $axis2 $j]
-        lappend result [list near [list [list $i [expr {$j - 1}] [expr {1 + $ratio}]] [list $i [expr {$j - 2}] [expr {-$ratio}]]]]
+        lappend result [list near [list [list $i [expr {$j - 1}] [expr {1 + $ratio}]] [list $i [expr {$j - 2}] [expr {-$ratio}]]] \
+            [list [list $i [expr {$j - 1}] $ratio] [list $i [expr {$j - 2}] [expr {-$ratio}]]]]
     }
     if {$i >= 2} {
         set ratio [Ratio $axis1 $i]
-        lappend result [list near [list [list [expr {$i - 1}] $j [expr {1 + $ratio}]] [list [expr {$i - 2}] $j [expr {-$ratio}]]]]
+        lappend result [list near [list [list [expr {$i - 1}] $j [expr {1 + $ratio}]] [list [expr {$i - 2}] $j [expr {-$ratio}]]] \
+            [list [list [expr {$i - 1}] $j $ratio] [list [expr {$i - 2}] $j [expr {-$ratio}]]]]
     }
     if {$j >= 1} {lappend result [list far [list [list $i [expr {$j - 1}] 1]]]}
     if {$i >= 1} {lappend result [list far [list [list [expr {$i - 1}] $j 1]]]}
@@ -371,7 +375,8 @@ proc ::epcorner::plan::Keys {search state point} {
 # sv is the separation between the 50 % points; a larger sv always passes.
 proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2 point} {
     if {[Kind $spec] ne "flop"} {
-        return [[Kind $spec]::search $spec $criteria $grids $arc $table $state $slew1 $slew2 $point]
+        set search [[Kind $spec]::search $spec $criteria $grids $arc $table $state $slew1 $slew2 $point]
+        return [Keys [dict merge {point {} predictors {}} $search] $state $point]
     }
     variable gap
     set vdd [dict get $criteria vdd]
@@ -467,10 +472,10 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set end [list [expr {$end_base + $settle}] $end_coefficient [expr {$end_least + $settle}]]
 
     set id "search.$pin.[dict get $arc related].$type.$table.$state.$point"
-    return [dict create id $id kind search rule $rule sources [Sources $waves] \
+    return [Keys [dict create point {} predictors {} id $id kind search rule $rule sources [Sources $waves] \
         loads [Loads $spec $grids Q $least] output Q direction [Direction $function $captured] \
         keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
-        scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]]
+        scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]] $state $point]
 }
 
 # Return what a setup or hold of a data pin captures and how the flop is prepared

@@ -58,13 +58,13 @@ proc ::epcorner::report::cost_study {build} {
 
 # Write reports/cost.md from a ci run, an optional full run and the cost study
 # Cells of the full run that the ci run also built are taken from the ci run.
-proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}} {ci_commit {}}} {
+proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}} {ci_commit {}} {before {}}} {
     lassign [::epcorner::cli::Load] criteria
     set corner [dict get $criteria corner]
     set study [::epcorner::read_variable [file join $build reports cost_study.tcl] study]
     set sources [list $build $scope]
     if {$full_build ne ""} {lappend sources $full_build full}
-    set command "bin/epcorner report --scope $scope --minutes $minutes --estimate $estimate --ci-commit $ci_commit[expr {$full_build ne "" ? " --full-build $full_build" : ""}]"
+    set command "bin/epcorner report --scope $scope --minutes $minutes --estimate $estimate --ci-commit $ci_commit[expr {$full_build ne "" ? " --full-build $full_build" : ""}][expr {$before ne "" ? " --before $before" : ""}]"
     set out [list "# Cost" "" [heading $command] \
         "The figures come from the $scope build in `$build`[expr {$full_build ne "" ? ", the full build in `$full_build`" : ""}] and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
     lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
@@ -72,6 +72,23 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out [format "| a delay transient at slew %s ns and load %s pF | %.3f |" [dict get $study large_slew] [dict get $study large_load] [dict get $study large]]
     lappend out [format "| a session load (models, netlist, first operating point) | %.3f |" [dict get $study load]] ""
     lappend out "The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol] from \`spec/criteria.tcl\` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's." ""
+
+    # Tabulate the stages of the build
+    set stages [::epcorner::read_variable [file join $build reports $scope stages.tcl] stages]
+    lappend out "## Stages of the $scope build" "" \
+        "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, so the sensitivity stage of sg13g2_dfrbp_1 overlaps the nominal session of the other cell. The wall time is from the first start to the last end of the stage's sessions." "" \
+        "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
+    foreach stage $stages {
+        dict with stage {}
+        lappend out [row [list $stage $sessions $transients $searches \
+            [expr {$searches ? [format %.2f [expr {double($searched) / $searches}]] : "-"}] \
+            [format %.0f $seconds] [format %.0f $estimate]]]
+    }
+    lappend out ""
+    if {$before ne ""} {
+        set counts [dict get [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost] sg13g2_dfrbp_1]
+        lappend out {*}[Before $before $stages $counts]
+    }
 
     # Gather the cells of each build, the ci build first
     set done {}
@@ -168,26 +185,58 @@ proc ::epcorner::report::Growth {first last transients} {
 
 # Copy the short reports of a run into reports/; each already names the command and commit that made it
 proc ::epcorner::report::publish {build scope} {
+    set sample [lindex [dict get [lindex [::epcorner::cli::Load] 1] samples $scope sensitivities] 0]
     set sources [list \
-        [file join $build reports step_study.md] "bin/epcorner step-study" \
-        [file join $build reports $scope grid_study.md] "bin/epcorner grid-study --scope $scope" \
-        [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" \
-        [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope" \
-        [file join $build reports $scope paths.gated.tt.md] "bin/epcorner paths --scope $scope --design gated" \
-        [file join $build reports $scope side_states.md] "bin/epcorner run --scope $scope" \
-        [file join $build reports variation.md] "bin/epcorner variation" \
-        [file join $build reports device_check.md] "bin/epcorner device-check" \
-        [file join $build reports zero_shift.md] "bin/epcorner zero-check"]
-    foreach {path command} $sources {
+        [file join $build reports step_study.md] "bin/epcorner step-study" step_study.md \
+        [file join $build reports $scope grid_study.md] "bin/epcorner grid-study --scope $scope" grid_study.md \
+        [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" constraints.md \
+        [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope" paths.tt.md \
+        [file join $build reports $scope paths.gated.tt.md] "bin/epcorner paths --scope $scope --design gated" paths.gated.tt.md \
+        [file join $build reports $scope side_states.md] "bin/epcorner run --scope $scope" side_states.md \
+        [file join $build reports $scope sensitivities.$sample.md] "bin/epcorner run --scope $scope" sensitivities.md \
+        [file join $build reports $scope slope_check.md] "bin/epcorner slope-check --scope $scope" slope_check.md \
+        [file join $build reports $scope search_check.md] "bin/epcorner search-check --scope $scope" search_check.md \
+        [file join $build reports variation.md] "bin/epcorner variation" variation.md \
+        [file join $build reports device_check.md] "bin/epcorner device-check" device_check.md \
+        [file join $build reports zero_shift.md] "bin/epcorner zero-check" zero_shift.md]
+    foreach {path command name} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
         set text [::epcorner::slurp $path]
         if {![regexp -line {^Made by `[^`]+` at commit \S+} $text]} {
             ::epcorner::fail "report names no run: $path (run `$command` again)"
         }
-        set target [file join $::epcorner::top reports [file tail $path]]
+        set target [file join $::epcorner::top reports $name]
         ::epcorner::spit $target $text
         ::epcorner::say "report: wrote $target"
     }
+}
+
+# Compare the stages of sg13g2_dfrbp_1 before and after the new search
+# path holds the earlier figures with the run that made each.
+proc ::epcorner::report::Before {path stages counts} {
+    set before [::epcorner::read_variable $path before]
+    set out [list "## Before and after the new search" "" \
+        "The earlier figures come from the runs that the table names. The later ones are the stages above." "" \
+        "| stage | search | transients | transients a search | wall time (s) | from |" "|---|---|---|---|---|---|"]
+    foreach name {nominal sensitivities} label {"nominal session of sg13g2_dfrbp_1" "sensitivities of sg13g2_dfrbp_1"} {
+        if {![dict exists $before $name]} {::epcorner::fail "$path has no $name figures"}
+        dict with before $name {
+            lappend out [row [list $label earlier $transients [format %.2f $per_search] [format %.0f $seconds] $source]]
+        }
+    }
+    set transients [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts selection]}]
+    lappend out [row [list "nominal session of sg13g2_dfrbp_1" new $transients \
+        [format %.2f [expr {double([dict get $counts search]) / [dict get $counts search_count]}]] \
+        [format %.0f [dict get $counts seconds]] "the ci build above"]]
+    foreach stage $stages {
+        if {[dict get $stage stage] eq "sensitivities sg13g2_dfrbp_1"} {
+            set searches [dict get $stage searches]
+            lappend out [row [list "sensitivities of sg13g2_dfrbp_1" new [dict get $stage transients] \
+                [format %.2f [expr {double([dict get $stage searched]) / $searches}]] [format %.0f [dict get $stage seconds]] "the stages above"]]
+        }
+    }
+    lappend out ""
+    return $out
 }
 
 # Write the sigma of every transistor of the requested cells

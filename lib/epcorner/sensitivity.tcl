@@ -302,7 +302,7 @@ proc ::epcorner::sensitivity::report {path cell arcs_summary opposite made} {
         by the transistor's direction, and the linear sum and root-sum-square of its size over all\
         transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes\
         the positive direction."
-    lappend lines "" "Made by `$made`." ""
+    lappend lines "" $made ""
 
     # Tabulate each arc
     lappend lines "| arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |"

@@ -69,8 +69,11 @@ proc ::epcorner::stages::Summary {label sessions parsed} {
     }
     set average [expr {$searches ? [format "%.2f transients a search" [expr {double($searched) / $searches}]] : "no search"}]
     set times [lmap name $names {dict get $::epcorner::pool::seconds $name}]
+    set estimate [::epcorner::pool::estimate $times 2]
     ::epcorner::say [format "stage %s: %d sessions, %d transients, %s, %.0f s here, %.0f s estimated on 2 cores" \
-        $label [llength $names] $transients $average $seconds [::epcorner::pool::estimate $times 2]]
+        $label [llength $names] $transients $average $seconds $estimate]
+    return [dict create stage $label sessions [llength $names] transients $transients searches $searches \
+        searched $searched seconds $seconds estimate $estimate]
 }
 
 # Plan the cells of a scope: choose side states by simulation and build each measurement list
@@ -175,7 +178,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
         if {![dict exists $Run parsed $name]} {dict set Run parsed $name [Parse $session [dict get $status $name]]}
         dict set parsed $name [dict get $Run parsed $name]
     }
-    Summary "nominal $scope" $sessions $parsed
+    set stages [list [Summary "nominal $scope" $sessions $parsed]]
     set cost {}
     foreach cell $names {
         set log [dict get $parsed $cell.$corner]
@@ -188,8 +191,11 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     set rows {}
     foreach cell $sample {
         if {![dict exists $Run variants $cell]} {::epcorner::fail "$cell: its sensitivity sessions never started"}
-        lappend rows {*}[Slopes $build $scope $cell [dict get $Run variants $cell] $status $criteria]
+        lassign [Slopes $build $scope $cell [dict get $Run variants $cell] $status $criteria] cell_rows stage
+        lappend rows {*}$cell_rows
+        lappend stages $stage
     }
+    ::epcorner::spit [file join $build reports $scope stages.tcl] "[list set stages $stages]\n"
     if {[llength $sample]} {
         set path [file join $build reports $scope sensitivities.csv]
         ::epcorner::sensitivity::write_csv $path $rows
@@ -286,7 +292,7 @@ proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
             if {[dict get $record status] ne "ok"} {lappend failures "$name $id: [dict get $record reason]"}
         }
     }
-    Summary "sensitivities $cell" [dict get $variants sessions] $parsed
+    set stage [Summary "sensitivities $cell" [dict get $variants sessions] $parsed]
     if {[llength $failures]} {
         foreach failure $failures {::epcorner::say "  failed: $failure"}
         ::epcorner::fail "$cell: [llength $failures] sensitivity measurements failed; no slope is written for them"
@@ -304,7 +310,7 @@ proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
     }
     ::epcorner::spit [file join $build reports $scope $cell.reference_values.tcl] \
         "# Nominal value of every arc of $cell at its reference point, in ns, written by epcorner\n[list set nominal [dict get $variants nominal]]\n"
-    return $rows
+    return [list $rows $stage]
 }
 
 # Run the sensitivity stage of cells from the plan and result files of their nominal stage
@@ -325,7 +331,7 @@ proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys
     set status [::epcorner::pool::run $jobs $workers]
     set rows {}
     foreach cell $names {
-        lappend rows {*}[Slopes $build $scope $cell [dict get $variants $cell] $status $criteria]
+        lappend rows {*}[lindex [Slopes $build $scope $cell [dict get $variants $cell] $status $criteria] 0]
     }
     set path [file join $build reports $scope sensitivities.csv]
     ::epcorner::sensitivity::write_csv $path $rows

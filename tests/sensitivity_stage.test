@@ -1,0 +1,56 @@
+# Sensitivity stage: job lists, follow-up sessions and the worker count
+
+source [file join [file dirname [info script]] setup.tcl]
+
+set criteria [::epcorner::spec::criteria [file join $top spec criteria.tcl]]
+set cells [::epcorner::spec::cells [file join $cases stages cells_clock_arc.tcl]]
+set build [file join [::tcltest::temporaryDirectory] stage]
+set cell sg13g2_dfrbp_1
+
+# Build the clock arc of Q, whose sensitivity sessions follow its nominal session
+puts "sensitivity stage: nominal clock arc of $cell and its 68 sensitivity sessions on 2 workers"
+::epcorner::stages::nominal $build ci [list $cell] $cells $criteria 2
+set whole [::epcorner::slurp [file join $build reports ci sensitivities.csv]]
+
+# Run two transistors again from the same files with one and with two workers
+set copies {}
+foreach workers {1 2} {
+    set copy [file join [::tcltest::temporaryDirectory] stage$workers]
+    file delete -force $copy
+    foreach folder {plan results} {
+        file mkdir [file join $copy $folder]
+        file copy [file join $build $folder ci] [file join $copy $folder ci]
+    }
+    puts "sensitivity stage: two transistors again with $workers workers"
+    ::epcorner::stages::sensitivities $copy ci [list $cell] $criteria $workers {} {XN16 XP15}
+    dict set copies $workers [::epcorner::slurp [file join $copy reports ci sensitivities.csv]]
+}
+
+test stage-1 {the job list of the sensitivity stage is written after the nominal results it reads} -body {
+    set results [file mtime [file join $build results ci $cell.tt.tcl]]
+    set list [file join $build jobs ci sensitivities.$cell.txt]
+    list [llength [split [string trim [::epcorner::slurp $list]] \n]] [expr {[file mtime $list] >= $results}]
+} -result {68 1}
+
+test stage-2 {every arc of the cell has a row for each of its 34 transistors} -body {
+    llength [::epcorner::sensitivity::read_csv [file join $build reports ci sensitivities.csv] \
+        [::epcorner::slopes::expected $build ci $cells]]
+} -result 136
+
+test stage-3 {one and two workers write the same table, byte for byte} -body {
+    expr {[dict get $copies 1] eq [dict get $copies 2]}
+} -result 1
+
+test stage-4 {the rerun rows equal those of the stage that followed the nominal session} -body {
+    set rerun [lrange [split [string trim [dict get $copies 1]] \n] 1 end]
+    set kept {}
+    foreach line [split [string trim $whole] \n] {
+        if {[lindex [split $line ,] 2] in {XN16 XP15}} {lappend kept $line}
+    }
+    expr {[lsort $rerun] eq [lsort $kept]}
+} -result 1
+
+foreach folder [concat $build [lmap workers {1 2} {file join [::tcltest::temporaryDirectory] stage$workers}]] {
+    file delete -force $folder
+}
+cleanupTests

@@ -40,6 +40,9 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner variation` | writes the sigma of every transistor of the six requested cells from `spec/variation.tcl` |
 | `bin/epcorner device-check` | sweeps one device of each class through the shift layer at plus and minus 20 mV |
 | `bin/epcorner zero-check` | compares the layer at zero with the kit netlist on the CLK-to-Q delay and one setup |
+| `bin/epcorner sensitivities --scope ci` | runs the sensitivity stage again from the plan and result files of an earlier nominal stage |
+| `bin/epcorner slope-check --scope ci` | reruns CLK to Q cell_rise of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's prediction |
+| `bin/epcorner search-check --scope ci` | searches one setup and one hold point of sg13g2_dfrbp_1 from the nominal answer and from a coarse scan |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
 | `bin/epcorner paths --scope ci [--design shift\|gated\|scan]` | maps, times and simulates one register design in `sta/` |
 | `bin/epcorner gate-holds` | runs both holds of the clock gate's enable at the written value, 1 ps short and 30 % short |

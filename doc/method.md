@@ -68,7 +68,11 @@ Every constraint is a search over the separation between the 50 % points of the 
 
 The clock gate's disabling hold judges the GCLK pulse as a whole, because a GATE edge just too early cuts the pulse short while GCLK still ends low. GCLK must reach the supply less half the keep band (1.14 V) no more than 10 % later after CLK starts to rise than at the reference separation, stay above the supply less the band (1.08 V) from then until CLK starts to fall, and fall no more than 10 % later after CLK falls than at the reference. `bin/epcorner gate-holds` runs both holds of GATE at the middle point at the written value, 1 ps short and 30 % short, and writes `reports/clock_gate_holds.md`.
 
-The search starts at the answer of the previous point of the same table, or, at the first point of a row, at the answer of the first point of the row before. The first point of a table starts at a default. It steps away from that guess with doubling steps until it has one passing and one failing separation, inside a scan range set by the ramps. A bracket that cannot be found fails the point. It then closes the bracket by regula falsi on the pushout with the Illinois correction, taking a bisection step where the failing side did not switch at all, until the bracket is 0.1 ps wide. The passing end is the answer. The search fails the point if the bracket is still open after 24 closing steps, or if the scan needs more than 10 steps.
+Every search starts from its best prediction and brackets it by a margin. In the nominal run a table is searched row by row, and a point is predicted from the answers before it: from the plane through its three neighbours above and to the left, or else by carrying the last two answers of its row or column on in proportion to the axis step, each with the nominal margin (`margin_nominal`, 2 ps). A point with a single neighbour starts from that answer, and the first point of a table from the plan's guess, each with the coarse scan step (20 ps). In a variant, such as a sensitivity run, every search starts from the nominal answer at the same point with the variant margin (`margin_variant`, 0.5 ps). The search first tries the prediction plus the margin and then the prediction less the margin. A side that does not hold is moved out again with its distance doubled, until one separation passes and one fails. The scan range set by the ramps bounds every step, and a search that needs more than 10 doublings or hits an end of the range twice fails the point.
+
+The bracket is then closed by regula falsi on the measure of each end with the Illinois halving, to 0.1 ps. Under rule S the measure is the pushout, the delay less 110 % of the reference. Under rule K it is the peak departure from the kept level less the band. An end without a measure takes a bisection step instead: a rule-S end whose output did not switch, or a rule-K end whose output crossed half the supply, because its peak then sits at the other rail whatever the separation. The passing end is the answer. The search fails the point if the bracket is still open after 24 closing steps. Each result line carries the search's transients, closing steps and doublings, and each stage prints its average transients a search.
+
+The rule-S reference depends only on the edge that the delay is timed from. A session therefore measures it once for each table, side state and ramp of that edge, and the other searches of the same table reuse it: a 7 by 7 table needs 7 references instead of 49. The disabling hold of the clock gate times its fall just after the enable's edge, so it measures its reference at every point.
 
 A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
 
