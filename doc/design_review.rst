@@ -117,3 +117,28 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - Not fixed yet. The latency is reported beside the timed paths and not gated, and stands on ``signoff/pending`` as ``figure:gate-clock-latency``.
      - ``reports/paths.gated.tt.md`` and ``tests/paths.test`` (report-1).
+   * - R12
+     - A search from the nominal answer costs 8 to 12 transients, not 5: a rule-S search measures its own reference, brackets by a coarse scan and closes close to bisection.
+     - high
+     - One rule-S reference for each table, side state and ramp of the edge the delay is timed from. Every search starts from its best prediction with a margin from ``spec/criteria.tcl`` and doubles a side's distance until it holds: the plane through three neighbours in the nominal run, the nominal answer at the same point in a variant. Regula falsi with the Illinois halving closes the bracket, with a bisection step at an end without a measure.
+     - Each stage's printed average transients a search (``reports/cost.md``). ``bin/epcorner search-check`` in CI (one setup and one hold point from the nominal answer against a coarse scan, within the resolution), ``tests/search.test`` (an answer outside a 0.01 ps first bracket found after nine doublings, within the resolution of a coarse scan), ``tests/plan.test`` and ``tests/deck.test`` (predictions and their terms).
+   * - R14
+     - A job list written at the plan stage holds lines whose inputs do not exist yet.
+     - medium
+     - Each stage writes its own list for each cell once the files it reads exist: ``build/jobs/SCOPE/nominal.txt``, then ``build/jobs/SCOPE/sensitivities.CELL.txt`` when that cell's nominal results file is written. The cell's sensitivity sessions then join the same pool.
+     - ``tests/sensitivity_stage.test`` (the list of 68 sessions is written after the nominal results, and one and two workers write the same table byte for byte) and ``tests/pool.test`` (a job that ends lets new jobs start).
+   * - S1
+     - Sharing the rule-S reference across constrained slews moved the hold of D on sg13g2_dfrbp_1 by up to 1.3 ps at the slowest D slews. The reference measured at the first D slew is 0.13 ps longer than at 2.5074 ns (178.94 against 178.81 ps), and at slow D slews the delay near the hold changes so slowly with the separation that this 0.013 ps change of the limit moves the answer 100 times as far.
+     - low
+     - Kept: the reference does not depend on the constrained slew beyond the 0.16 ps that the step study gives, and the moved values lie well within the constraint bounds.
+     - signoff's constraint checks and ``bin/epcorner check-constraints`` on the recommitted ci library.
+   * - S2
+     - Rule K's measure saturates on both sides of its answer: the flop either keeps its level or flips to the other rail, and the peak departure reads 0.119 V below or 1.08 V above the band. Regula falsi on it took 8 to 17 closing steps on the removal of RESET_B.
+     - medium
+     - An end whose output crossed half the supply has no measure and takes a bisection step, as a rule-S end that did not switch.
+     - The nominal stage's printed average: the removal table of sg13g2_dfrbp_1 fell from 15.6 to 8.7 transients a search in a run of its constraint tables.
+   * - S3
+     - A search of a single point, as in the latch and clock-gate tests, was rendered with predictions from neighbouring points that its session never searched, and ngspice stopped on the missing vectors.
+     - medium
+     - A prediction is rendered only from points that the session searches.
+     - ``tests/deck.test`` (predict-1) and ``tests/latch.test`` (single-point searches of the latch).

@@ -45,6 +45,13 @@ set margin_share 0.25
 # Margin around the nominal answer at the same point in a variant
 set margin_variant 0.5e-12
 
+# Slope against a second simulation at half a sigma, as a share of the predicted change
+# On CLK to Q cell_rise of sg13g2_dfrbp_1, XN2 at half its sigma (6.29 mV) moved the delay
+# 2.58 ps against 2.66 ps predicted, a share of 0.029 from the curvature of the delay in
+# the shift. A tenth leaves room for that curvature on another machine's run and still
+# fails a slope off by a factor of 2 (a share of 1) or of the wrong sign (a share of 2).
+set slope_check_share 0.1
+
 # Settling after the end of an input ramp: base + ramp share + load slope
 set settle_base 0.4e-9
 set settle_ramp 0.25

@@ -275,8 +275,8 @@ test opposite-1 {only a plus and a minus sign pull a pair apart} -body {
         [given $rise XN3 2 0 +=] [given $fall XN3 2 -0.001 -] \
         [given $setup_fall XP1 2 0.001 +] [given $setup_rise XP1 2 -0.001 -]]
 } -result [list \
-    [list $flop D|CLK|setup_rising|rise_constraint/fall_constraint XP1] \
-    [list $flop Q|CLK|rising_edge|cell_rise/cell_fall XN1]]
+    [list $flop D|CLK|setup_rising|rise_constraint/fall_constraint XP1 -0.002 0.002] \
+    [list $flop Q|CLK|rising_edge|cell_rise/cell_fall XN1 0.002 -0.002]]
 
 test opposite-2 {pairs agreeing in sign give nothing} -body {
     opposite [list [given $rise XN1 2 0.001 +] [given $fall XN1 2 0.002 +]]
@@ -290,7 +290,7 @@ puts "sensitivity: report"
 
 test report-1 {the report holds the heading, the made line and one row per arc} -body {
     set path [file join [::tcltest::temporaryDirectory] report.md]
-    set pulled [list [list $flop Q|CLK|rising_edge|cell_rise/cell_fall XN1]]
+    set pulled [list [list $flop Q|CLK|rising_edge|cell_rise/cell_fall XN1 0.006 -0.003]]
     report $path $flop [dict get [summary $hand $nominal] $flop] $pulled {Made by `bin/epcorner run --scope ci` at commit 282a246.}
     set text [::epcorner::slurp $path]
     list [regexp -line "^# Sensitivities of $flop\$" $text] \
@@ -298,7 +298,7 @@ test report-1 {the report holds the heading, the made line and one row per arc} 
         [regexp -all -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_(rise|fall)` \|} $text] \
         [regexp -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_fall` \| 0\.1325 \| XP1 -8\.000, XN1 \+3\.000 \| 11\.000 \| 8\.544 \|$} $text] \
         [regexp -line {XP2 -6\.000, XN1 \+4\.000, XP1 \+2\.000 \| 33\.000 \| 16\.031 \|$} $text] \
-        [regexp -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_rise/cell_fall` \| XN1 \|$} $text] \
+        [regexp -line {^\| `Q\\\|CLK\\\|rising_edge\\\|cell_rise/cell_fall` \| XN1 \| \+6\.000 \| -3\.000 \|$} $text] \
         [regexp {`\+=`} $text]
 } -result {1 1 2 1 1 1 1}
 

@@ -269,9 +269,12 @@ proc ::epcorner::sensitivity::opposite {rows} {
             # Compare each transistor's two signs
             dict for {transistor row} $transistors {
                 if {![dict exists $arcs $fall_arc $transistor]} continue
-                set pair [list [dict get $row sign] [dict get $arcs $fall_arc $transistor sign]]
+                set other [dict get $arcs $fall_arc $transistor]
+                set pair [list [dict get $row sign] [dict get $other sign]]
                 if {$pair in {{+ -} {- +}}} {
-                    lappend found [list $cell "$prefix|$table/$fall_table" $transistor]
+                    lappend found [list $cell "$prefix|$table/$fall_table" $transistor \
+                        [expr {[dict get $row slope] * [dict get $row sigma]}] \
+                        [expr {[dict get $other slope] * [dict get $other sigma]}]]
                 }
             }
         }
@@ -334,17 +337,23 @@ proc ::epcorner::sensitivity::report {path cell arcs_summary opposite made} {
     lappend lines "" "## Rise and fall pulled apart" ""
     set pairs {}
     foreach item $opposite {
-        if {[llength $item] != 3} {::epcorner::fail "garbled opposite entry '$item' for cell $cell"}
+        if {[llength $item] != 5} {::epcorner::fail "garbled opposite entry '$item' for cell $cell"}
         if {[lindex $item 0] eq $cell} {lappend pairs $item}
     }
     if {![llength $pairs]} {
         lappend lines "No transistor moves a rise table and its fall table in opposite directions."
     } else {
-        lappend lines "These transistors move the rise table of a pair one way and its fall table the other way." ""
-        lappend lines "| pair | transistor |" "|---|---|"
+        lappend lines "These transistors move the rise table of a pair one way and its fall table the other way.\
+            Where both sizes are within a few hundredths of a ps for a delay or a tenth of a ps for a\
+            constraint, the two runs differ by little more than the simulation's own step and the\
+            search's resolution." ""
+        lappend lines "| pair | transistor | rise slope times sigma (ps) | fall slope times sigma (ps) |" "|---|---|---|---|"
         foreach item $pairs {
-            lassign $item - pair transistor
-            lappend lines "| `[Cell $pair]` | $transistor |"
+            lassign $item - pair transistor rise fall
+            foreach value [list $rise $fall] {
+                if {![::epcorner::is_number $value]} {::epcorner::fail "garbled opposite entry '$item' for cell $cell"}
+            }
+            lappend lines [format "| `%s` | %s | %+.3f | %+.3f |" [Cell $pair] $transistor [expr {$rise * 1000.0}] [expr {$fall * 1000.0}]]
         }
     }
     ::epcorner::spit $path "[join $lines \n]\n"

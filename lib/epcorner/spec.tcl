@@ -7,6 +7,7 @@ namespace eval ::epcorner::spec {
         pushout positive reference_separation positive keep_band positive
         resolution positive iterations count scan_step positive scan_steps count
         margin_nominal positive margin_variant positive margin_share positive
+        slope_check_share positive
         settle_base positive settle_ramp number settle_load number settled_band positive
         capacitance_slew_index count capacitance_tail positive added_loads positives added_pulse_slews positives
     }
