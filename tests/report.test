@@ -95,4 +95,16 @@ test side-states-2 {a missing plan fails} -body {
     message {::epcorner::report::side_states [file join [::tcltest::temporaryDirectory] none] ci {cellA} {Made by `test`.}}
 } -match glob -result {*no plan for cellA*}
 
+test search-cost-1 {each constraint table gets its searches' mean transients, closing steps and doublings} -body {
+    set folder [file join [::tcltest::temporaryDirectory] search-cost]
+    set key D|CLK|setup_rising|rise_constraint
+    set arc {pin D related CLK type setup_rising rule S tables {rise_constraint}}
+    set plan [dict create tables [dict create $key [dict create arc $arc table rise_constraint]] \
+        entries [dict create $key {0,0 {search.a value} 0,1 {search.b value}}]]
+    set results {search.a {transients 5 iterations 2 widenings 0} search.b {transients 8 iterations 4 widenings 3}}
+    ::epcorner::spit [file join $folder plan ci sg13g2_dfrbp_1.tcl] [list set plan $plan]
+    ::epcorner::spit [file join $folder results ci sg13g2_dfrbp_1.tt.tcl] [list set results $results]
+    lsearch -inline [::epcorner::report::SearchCost $folder ci sg13g2_dfrbp_1 tt] "| D*"
+} -result {| D\|CLK\|setup_rising\|rise_constraint | S | 2 | 6.50 | 3.00 | 1.50 |}
+
 cleanupTests

@@ -32,6 +32,19 @@ test stage-1 {the job list of the sensitivity stage is written after the nominal
     list [llength [split [string trim [::epcorner::slurp $list]] \n]] [expr {[file mtime $list] >= $results}]
 } -result {68 1}
 
+test stage-lists-1 {the job lists print in stage order with the file each waits for} -body {
+    set stages [::epcorner::stages::lists $build ci $cells $criteria]
+    lmap stage $stages {list [lindex $stage 0] [file tail [lindex $stage 1]] [file tail [lindex $stage 2]]}
+} -result {{nominal nominal.txt {}} {{sensitivities sg13g2_dfrbp_1} sensitivities.sg13g2_dfrbp_1.txt sg13g2_dfrbp_1.tt.tcl}}
+
+test stage-lists-2 {a list whose input is missing fails} -body {
+    set copy [file join [::tcltest::temporaryDirectory] stage-lists]
+    file delete -force $copy
+    file mkdir [file join $copy jobs]
+    file copy [file join $build jobs ci] [file join $copy jobs ci]
+    message {::epcorner::stages::lists $copy ci $cells $criteria}
+} -result {epcorner: 1 job lists have no input}
+
 test stage-2 {every arc of the cell has a row for each of its 34 transistors} -body {
     llength [::epcorner::sensitivity::read_csv [file join $build reports ci sensitivities.csv] \
         [::epcorner::slopes::expected $build ci $cells]]
@@ -50,7 +63,7 @@ test stage-4 {the rerun rows equal those of the stage that followed the nominal 
     expr {[lsort $rerun] eq [lsort $kept]}
 } -result 1
 
-foreach folder [concat $build [lmap workers {1 2} {file join [::tcltest::temporaryDirectory] stage$workers}]] {
+foreach folder [concat $build [lmap name {stage1 stage2 stage-lists} {file join [::tcltest::temporaryDirectory] $name}]] {
     file delete -force $folder
 }
 cleanupTests

@@ -56,5 +56,21 @@ test cost-1 {a cell's cost keeps its own session time, not the stage's} -body {
     list [dict get $counts seconds] [dict get $counts search] [dict get $counts delay] [dict get $counts selection]
 } -result {412.5 7 1 3}
 
+test summary-1 {a stage line averages the transients of its searches alone} -body {
+    set ::epcorner::pool::stamps {a {1000 4000} b {2000 9000}}
+    set ::epcorner::pool::seconds {a 3.0 b 7.0}
+    set parsed [dict create \
+        a [dict create results {search.1 {transients 5} search.2 {transients 7} delay.1 {transients 1}}] \
+        b [dict create results {search.3 {transients 9} cap.D {transients 1}}]]
+    set stage [::epcorner::stages::Summary test {{a} {b}} $parsed]
+    list [dict get $stage transients] [dict get $stage searches] [dict get $stage searched] \
+        [dict get $stage seconds] [dict get $stage estimate]
+} -result {23 3 21 8.0 7.0}
+
+test summary-2 {a stage of sessions that never ran fails} -body {
+    set ::epcorner::pool::stamps {}
+    message {::epcorner::stages::Summary test {{a}} {a {results {}}}}
+} -result {epcorner: job a did not run}
+
 file delete -force $build
 cleanupTests

@@ -9,6 +9,7 @@ namespace eval ::epcorner::cli {
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
        epcorner sensitivities [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner jobs [--scope ci] [--build DIR] [--spec DIR]
        epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
@@ -197,6 +198,12 @@ proc ::epcorner::cli::main {arguments} {
             set made [::epcorner::report::heading "bin/epcorner sensitivities --scope $scope"]
             ::epcorner::stages::sensitivities $build $scope [::epcorner::spec::sample $cells $scope sensitivities] $criteria $workers
             ::epcorner::slopes::report $build $scope $made
+        }
+        jobs {
+            lassign [Options $arguments {scope ci build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            lassign [Load] criteria cells
+            ::epcorner::stages::lists [dict get $options build] [dict get $options scope] $cells $criteria
         }
         slope-check {
             lassign [Options $arguments {scope ci workers 0 build build spec spec}] options

@@ -88,6 +88,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     if {$before ne ""} {
         set counts [dict get [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost] sg13g2_dfrbp_1]
         lappend out {*}[Before $before $stages $counts]
+        lappend out {*}[SearchCost $build $scope sg13g2_dfrbp_1 $corner]
     }
 
     # Gather the cells of each build, the ci build first
@@ -234,6 +235,36 @@ proc ::epcorner::report::Before {path stages counts} {
             lappend out [row [list "sensitivities of sg13g2_dfrbp_1" new [dict get $stage transients] \
                 [format %.2f [expr {double([dict get $stage searched]) / $searches}]] [format %.0f [dict get $stage seconds]] "the stages above"]]
         }
+    }
+    lappend out ""
+    return $out
+}
+
+# Tabulate the transients a search of each constraint table of a cell's nominal session
+proc ::epcorner::report::SearchCost {build scope cell corner} {
+    set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+    set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+    set out [list "## Searches of the nominal session of $cell" "" \
+        "Transients a search of each constraint table, with the closing steps and doublings a search. A search under rule K, or a pulse width whose too narrow pulse leaves the output still, has no measure on its failing side, so it closes by bisection." "" \
+        "| table | rule | searches | transients a search | closing steps a search | doublings a search |" "|---|---|---|---|---|---|"]
+    dict for {key info} [dict get $plan tables] {
+        set searches 0
+        set sums {transients 0 iterations 0 widenings 0}
+        dict for {point pairs} [dict get $plan entries $key] {
+            foreach {id field} $pairs {
+                set record [dict get $results $id]
+                if {![string match search.* $id]} continue
+                incr searches
+                foreach name {transients iterations widenings} {
+                    if {[dict exists $record $name]} {dict incr sums $name [dict get $record $name]}
+                }
+            }
+        }
+        if {!$searches} continue
+        set rule [::epcorner::plan::rule [dict get $info arc] [dict get $info table]]
+        lappend out [row [list $key $rule $searches {*}[lmap name {transients iterations widenings} {
+            format %.2f [expr {double([dict get $sums $name]) / $searches}]
+        }]]]
     }
     lappend out ""
     return $out

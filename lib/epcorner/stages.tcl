@@ -399,3 +399,32 @@ proc ::epcorner::stages::Cost {plan results log seconds} {
     dict set counts memory [dict get $log memory]
     return $counts
 }
+
+# Print a scope's job lists in stage order, each with the file it waits for
+# A list appears only once its inputs exist, so a list without its input means the
+# build folder was changed by hand and fails.
+proc ::epcorner::stages::lists {build scope cells criteria} {
+    set corner [dict get $criteria corner]
+    set stages [list [list nominal [file join $build jobs $scope nominal.txt] {}]]
+    foreach cell [::epcorner::spec::sample $cells $scope sensitivities] {
+        lappend stages [list "sensitivities $cell" [file join $build jobs $scope sensitivities.$cell.txt] \
+            [file join $build results $scope $cell.$corner.tcl]]
+    }
+    set problems 0
+    foreach stage $stages {
+        lassign $stage name list input
+        set waits [expr {$input eq "" ? "nothing" : $input}]
+        if {[file exists $list]} {
+            set count [llength [split [string trim [::epcorner::slurp $list]] \n]]
+            ::epcorner::say "$name: $list, $count sessions, after $waits"
+            if {$input ne "" && ![file exists $input]} {
+                ::epcorner::say "  its input $input is missing"
+                incr problems
+            }
+        } else {
+            ::epcorner::say "$name: not written yet, waits for $waits"
+        }
+    }
+    if {$problems} {::epcorner::fail "$problems job lists have no input"}
+    return $stages
+}

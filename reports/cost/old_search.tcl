@@ -4,7 +4,7 @@
 # tclsh8.6 in a clone at commit 282a246, the last commit before the search started from
 # its prediction, with the ci build of that search in BUILD:
 #
-#   tclsh8.6 reports/cost/old_search.tcl CLONE BUILD OUT BUILD_COMMIT
+#   tclsh8.6 reports/cost/old_search.tcl CLONE BUILD OUT BUILD_COMMIT ?WORKERS?
 #
 # BUILD_COMMIT names the commit that BUILD was made at, for the table's source column.
 # It takes the nominal session of sg13g2_dfrbp_1 from BUILD's cost file and runs the
@@ -12,7 +12,8 @@
 # minus and plus its sigma, every arc at its reference point, each search starting its
 # scan at the nominal answer of BUILD. Its run folders go under OUT.
 
-lassign $argv clone build out build_commit
+lassign $argv clone build out build_commit workers
+if {$workers eq ""} {set workers 0}
 lappend auto_path [file join $clone lib]
 package require epcorner
 set cell sg13g2_dfrbp_1
@@ -53,7 +54,7 @@ dict for {transistor sigma} $sigmas {
 }
 puts "old search: [llength $sessions] sessions of [dict size $measurements] measurements"
 set started [clock milliseconds]
-set parsed [::epcorner::stages::Sessions $sessions $criteria 0]
+set parsed [::epcorner::stages::Sessions $sessions $criteria $workers]
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Count the transients and the failures
@@ -77,7 +78,7 @@ set before [dict create \
         per_search [expr {double([dict get $nominal search]) / [dict get $nominal search_count]}] \
         seconds [dict get $nominal seconds] source "ci build at commit $build_commit"] \
     sensitivities [dict create transients $transients per_search [expr {double($searched) / $searches}] \
-        seconds $seconds source "reports/cost/old_search.tcl at commit $commit, $failed measurements failed"]]
+        seconds $seconds source "reports/cost/old_search.tcl at commit $commit on $workers workers, $failed measurements failed"]]
 set path [file join [file dirname [file normalize [info script]]] before.tcl]
 set channel [open $path w]
 puts $channel "# Earlier figures of the cost report, written by reports/cost/old_search.tcl\n[list set before $before]"

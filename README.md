@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), and the threshold-shift layer with its variation spec. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, and the sensitivity of every arc to every transistor's threshold shift. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ bin/epcorner run
 tests/run
 ```
 
-The first is the main job. It characterises every cell of the full scope and times the scan shift register on the result. Only when every clock-to-capture delay of that register agrees does it write `liberty/full/tt.lib`, sign it off and write the sign-off report beside the library. It then checks every constraint table at unseen slews and writes the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build, the project's own checks and `signoff run` on the ci library.
+The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, and times the scan shift register on the result. Only when every clock-to-capture delay of that register agrees does it write `liberty/full/tt.lib`, sign it off and write the sign-off report beside the library. It then checks every constraint table at unseen slews and writes the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
 
 Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
 
@@ -41,6 +41,7 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner device-check` | sweeps one device of each class through the shift layer at plus and minus 20 mV |
 | `bin/epcorner zero-check` | compares the layer at zero with the kit netlist on the CLK-to-Q delay and one setup |
 | `bin/epcorner sensitivities --scope ci` | runs the sensitivity stage again from the plan and result files of an earlier nominal stage |
+| `bin/epcorner jobs --scope ci` | prints the job lists of a build in stage order, each with the file it waits for |
 | `bin/epcorner slope-check --scope ci` | reruns CLK to Q cell_rise of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's prediction |
 | `bin/epcorner search-check --scope ci` | searches one setup and one hold point of sg13g2_dfrbp_1 from the nominal answer and from a coarse scan |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
@@ -62,7 +63,7 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 | ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
 | full | all six | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
 
-The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
+The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, and the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 
 ## Results
 
@@ -77,7 +78,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 
 Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). The main job writes the full scope's constraint check and side states into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check and side states into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
 
 ## Where to read on
 

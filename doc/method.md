@@ -13,6 +13,7 @@ A run moves through the stages below. Each stage writes its own files under `bui
 | runs | `build/runs/SCOPE/JOB/run.log`, parsed into `build/results/SCOPE/JOB.tcl` |
 | tables | NLDM tables in memory, and `build/reports/SCOPE/left_out.txt` for every table that failed |
 | write | `build/liberty/SCOPE/tt.lib` |
+| sensitivities | `build/reports/SCOPE/sensitivities.csv`, for the cells of the scope's sample |
 
 Before anything is simulated, the six requested cells are confirmed against the kit's cell list. A name that is not there stops the run before a file is written.
 
@@ -106,6 +107,30 @@ The kit gives only the total of each class, as the coefficient `sg13g2_lv_nmos_d
 
 Note that the split among the three sources is an assumption of this project and not a measurement. The kit fixes only the total. The split gives dopants the largest share (about 63 % of the variance), as section 7.9.2.1 of the same text names them the major source of mismatch, then line-edge roughness (29 %) and oxide thickness (8 %), with the same shares in both classes. A 0.42 um by 0.13 um NMOS device has a sigma of 16.70 mV. `bin/epcorner variation` writes the sigma of every transistor of the six requested cells to `reports/variation.md`.
 
+## Sensitivities
+
+The sensitivity stage measures how each transistor's threshold shift moves each arc. An arc is one Liberty table, so a delay and its transition are separate arcs. Every transistor in turn is shifted by minus and by plus its own sigma from `spec/variation.tcl`, with every other transistor at zero, and each of these variants is one ngspice session that measures every arc at its reference point, the middle of its table. A constraint table with more than one side state is searched in each of them there and keeps the greatest, as in the nominal table. The slope of an arc to a transistor is the central difference, (plus less minus) over twice sigma, in ns per mV. Its sign is that transistor's direction for the arc. A transistor whose two values print alike at six digits takes the positive direction and is marked `+=`.
+
+| file | holds |
+|---|---|
+| `build/reports/SCOPE/sensitivities.csv` | one row for each cell, arc and transistor: `cell,arc,transistor,sigma,minus,plus,slope,sign`, sigma in mV, values in ns, slope in ns per mV |
+| `build/reports/SCOPE/CELL.reference_values.tcl` | the nominal value of every arc at its reference point |
+| `build/reports/SCOPE/sensitivities.CELL.md` | for every arc, the five transistors with the largest slope times sigma, the linear sum and the root-sum-square, and every transistor that moves a rise table and its fall table apart |
+
+The slope and sign are taken from the values as printed, so the file checks itself: the reader refuses a missing or unknown cell, arc or transistor, a repeated row, a number that does not read, and a slope or sign that does not follow from the row's own values. An arc whose nominal table failed has no nominal answer to start its searches from. It is already left out of the library and listed, and it is not measured here. A failed measurement in any variant stops the stage, because no slope can be taken from it.
+
+The search resolution limits what the slopes of constraints can show. A transistor that moves a setup by less than 0.1 ps at one sigma can come out with either sign, and the same holds for delay slopes below a few hundredths of a ps, where two runs differ by the simulation's own step. Such transistors fill the list of rise and fall tables pulled apart, and the report gives both sizes so that you can tell them from the transistors that matter.
+
+The ci scope runs the sensitivities of sg13g2_dfrbp_1 and the full scope those of every cell. The samples are fixed lists in `spec/cells.tcl` (`sample SCOPE sensitivities CELLS`). `bin/epcorner sensitivities --scope SCOPE` runs the stage again from the plan and result files of an earlier nominal stage.
+
+Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point again with its largest transistor alone at half its sigma, and holds the change to half a sigma times the slope within `slope_check_share` of the predicted change. `bin/epcorner search-check` searches the setup and the hold of D (rising) of the same cell at their middle points twice in one session at zero shift, once from a coarse scan and once from the nominal answer with the variant margin, and requires the two to agree within the resolution.
+
+## Job lists and stages
+
+Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, and `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. A cell's sensitivity sessions join the pool as soon as its own nominal session has ended, while the other cells' nominal sessions still run. No result depends on the worker count or the order in which sessions end.
+
+Each stage prints one line with its sessions, transients, average transients a search, wall time and an estimate on 2 cores, which `tests/run` gathers into the CI summary and `reports/cost.md` keeps.
+
 ## Liberty
 
 The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew derate, defaults, operating conditions and wire loads are taken from the kit header. The delay template carries the added loads, and the constraint and pulse-width templates carry the extended axes. Each cell has `pg_pin` groups, area from the kit LEF, the measured capacitances, and on every timing group `related_pin`, `timing_type` (left out for a combinational arc, which is Liberty's default) and, on delay arcs, `timing_sense`. Times are printed in ns with five decimals and capacitances in pF with six, so that a rebuilt library can be compared with a committed one.
@@ -132,6 +157,10 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | one device of each class swept through the shift layer at plus and minus 20 mV: the gate voltage at the kit device's current at half the supply moves by the shift, in the weakening direction | 1 % of the shift | `bin/epcorner device-check` |
 | the CLK-to-Q delays and slews and one setup of the ci cell on the layer at zero against the kit netlist | 0.1 ps (`zero_shift_ps`) | `bin/epcorner zero-check` |
 | one transistor's sigma (0.42 um by 0.13 um) against a hand calculation | 0.1 % | `tests/variation.test` |
+| CLK to Q `cell_rise` of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's linear prediction | 10 % of the predicted change (`slope_check_share`) | `bin/epcorner slope-check` |
+| one setup and one hold point of sg13g2_dfrbp_1 searched from the nominal answer against a search from a coarse scan | the search resolution, 0.1 ps | `bin/epcorner search-check` |
+| a variant answer outside a 0.01 ps first bracket, found by widening and not clipped | the resolution of a coarse scan of the same variant | `tests/search.test` |
+| the sensitivity stage with one and with two workers | byte for byte | `tests/sensitivity_stage.test` |
 | the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
 
 Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate on its own is reported beside the timed paths but not gated, because an NLDM pin has one capacitance. `signoff/pending` holds its miss as `figure:gate-clock-latency`.
