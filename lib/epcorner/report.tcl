@@ -79,10 +79,10 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, so the sensitivity stage of sg13g2_dfrbp_1 overlaps the nominal session of the other cell. The wall time is from the first start to the last end of the stage's sessions." "" \
         "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
     foreach stage $stages {
-        dict with stage {}
-        lappend out [row [list $stage $sessions $transients $searches \
-            [expr {$searches ? [format %.2f [expr {double($searched) / $searches}]] : "-"}] \
-            [format %.0f $seconds] [format %.0f $estimate]]]
+        set searches [dict get $stage searches]
+        lappend out [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] $searches \
+            [expr {$searches ? [format %.2f [expr {double([dict get $stage searched]) / $searches}]] : "-"}] \
+            [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]]
     }
     lappend out ""
     if {$before ne ""} {
@@ -110,6 +110,9 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     }
     lappend out "## Every cell" "" "| cell | build | searches | transients a search | transients | session (s) |" "|---|---|---|---|---|---|"
     foreach row $summary {lappend out [row $row]}
+    if {$full_build eq ""} {
+        lappend out "" "This report holds the $scope build alone. The other cells of the full scope were last built by the main job with an earlier search, and their costs stand in the history of this file."
+    }
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
         set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]

@@ -402,13 +402,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
         rise_constraint (mpw_CONSTRAINT_8) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.10914, 0.11602, 0.13447, 0.17452, 0.23883, 0.29808, 0.45402, 0.61286" \
+            "0.10914, 0.11602, 0.13451, 0.17452, 0.23884, 0.29807, 0.45403, 0.61284" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_8) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.14871, 0.14693, 0.14902, 0.17421, 0.22037, 0.25941, 0.35496, 0.44260" \
+            "0.14865, 0.14693, 0.14904, 0.17420, 0.22030, 0.25941, 0.35495, 0.44257" \
           );
         }
       }
@@ -429,26 +429,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.12024, 0.09239, 0.07853, 0.06136, 0.04649, 0.00533, -0.03689", \
-            "0.15016, 0.12234, 0.10831, 0.09081, 0.07562, 0.03410, -0.00859", \
-            "0.17932, 0.15150, 0.13720, 0.11888, 0.10321, 0.06083, 0.01763", \
-            "0.23159, 0.20317, 0.18735, 0.16705, 0.14970, 0.10480, 0.06053", \
-            "0.28190, 0.25229, 0.23495, 0.21241, 0.19342, 0.14563, 0.09999", \
-            "0.41999, 0.38723, 0.36627, 0.33824, 0.31468, 0.25740, 0.20638", \
-            "0.56474, 0.52887, 0.50505, 0.47246, 0.44492, 0.37845, 0.32154" \
+            "0.12022, 0.09239, 0.07853, 0.06144, 0.04648, 0.00533, -0.03693", \
+            "0.15013, 0.12230, 0.10832, 0.09082, 0.07562, 0.03411, -0.00859", \
+            "0.17932, 0.15149, 0.13716, 0.11890, 0.10321, 0.06086, 0.01762", \
+            "0.23161, 0.20320, 0.18739, 0.16701, 0.14967, 0.10487, 0.06052", \
+            "0.28188, 0.25228, 0.23488, 0.21237, 0.19344, 0.14559, 0.10002", \
+            "0.41991, 0.38721, 0.36624, 0.33824, 0.31465, 0.25742, 0.20639", \
+            "0.56457, 0.52879, 0.50500, 0.47241, 0.44487, 0.37845, 0.32157" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11925, 0.08425, 0.05921, 0.02384, -0.00697, -0.08640, -0.16734", \
-            "0.15252, 0.11755, 0.09259, 0.05733, 0.02632, -0.05361, -0.13485", \
-            "0.18475, 0.15000, 0.12515, 0.08989, 0.05847, -0.02250, -0.10439", \
-            "0.24175, 0.20759, 0.18299, 0.14758, 0.11592, 0.03365, -0.04952", \
-            "0.29763, 0.26385, 0.23940, 0.20437, 0.17282, 0.09020, 0.00601", \
-            "0.45253, 0.41804, 0.39353, 0.35970, 0.32951, 0.24868, 0.16431", \
-            "0.62493, 0.58806, 0.56135, 0.52654, 0.49766, 0.42143, 0.33992" \
+            "0.11926, 0.08425, 0.05918, 0.02382, -0.00698, -0.08640, -0.16735", \
+            "0.15250, 0.11752, 0.09259, 0.05733, 0.02631, -0.05361, -0.13484", \
+            "0.18475, 0.14998, 0.12517, 0.08988, 0.05850, -0.02252, -0.10439", \
+            "0.24174, 0.20760, 0.18296, 0.14759, 0.11591, 0.03364, -0.04944", \
+            "0.29761, 0.26383, 0.23941, 0.20437, 0.17283, 0.09020, 0.00600", \
+            "0.45241, 0.41801, 0.39352, 0.35968, 0.32950, 0.24869, 0.16429", \
+            "0.62491, 0.58796, 0.56128, 0.52651, 0.49765, 0.42142, 0.33993" \
           );
         }
       }
@@ -459,26 +459,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.04215, -0.02738, -0.02031, -0.00972, 0.00043, 0.03065, 0.06536", \
-            "-0.07144, -0.05638, -0.04918, -0.03841, -0.02816, 0.00236, 0.03748", \
-            "-0.09521, -0.08176, -0.07512, -0.06445, -0.05420, -0.02339, 0.01203", \
-            "-0.12675, -0.11748, -0.11315, -0.10390, -0.09409, -0.06414, -0.02894", \
-            "-0.15291, -0.14645, -0.14657, -0.13915, -0.12990, -0.10026, -0.06544", \
-            "-0.21390, -0.21107, -0.22217, -0.22870, -0.22353, -0.19664, -0.16240", \
-            "-0.26363, -0.26560, -0.28146, -0.30557, -0.31254, -0.29526, -0.26389" \
+            "-0.04211, -0.02733, -0.02028, -0.00972, 0.00043, 0.03059, 0.06536", \
+            "-0.07147, -0.05639, -0.04919, -0.03839, -0.02815, 0.00239, 0.03750", \
+            "-0.09532, -0.08176, -0.07515, -0.06445, -0.05418, -0.02345, 0.01205", \
+            "-0.12689, -0.11749, -0.11316, -0.10389, -0.09410, -0.06418, -0.02893", \
+            "-0.15309, -0.14664, -0.14667, -0.13912, -0.12989, -0.10025, -0.06543", \
+            "-0.21422, -0.21139, -0.22238, -0.22875, -0.22352, -0.19664, -0.16243", \
+            "-0.26450, -0.26626, -0.28204, -0.30576, -0.31262, -0.29527, -0.26391" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.02077, 0.00533, 0.02451, 0.05251, 0.07717, 0.14192, 0.21200", \
-            "-0.05407, -0.02733, -0.00805, 0.01991, 0.04457, 0.10953, 0.18005", \
-            "-0.08316, -0.05714, -0.03809, -0.01009, 0.01464, 0.08002, 0.15120", \
-            "-0.12411, -0.10172, -0.08421, -0.05765, -0.03377, 0.03051, 0.10167", \
-            "-0.15736, -0.14072, -0.12565, -0.10130, -0.07880, -0.01645, 0.05417", \
-            "-0.23540, -0.23520, -0.23101, -0.21661, -0.20023, -0.14831, -0.08209", \
-            "-0.31095, -0.32420, -0.33439, -0.33439, -0.32747, -0.29220, -0.23481" \
+            "-0.02077, 0.00532, 0.02454, 0.05249, 0.07720, 0.14192, 0.21198", \
+            "-0.05410, -0.02730, -0.00806, 0.01986, 0.04455, 0.10957, 0.18004", \
+            "-0.08315, -0.05716, -0.03808, -0.01013, 0.01463, 0.08004, 0.15116", \
+            "-0.12410, -0.10178, -0.08421, -0.05763, -0.03381, 0.03055, 0.10168", \
+            "-0.15753, -0.14080, -0.12569, -0.10136, -0.07880, -0.01644, 0.05415", \
+            "-0.23597, -0.23558, -0.23116, -0.21670, -0.20023, -0.14823, -0.08211", \
+            "-0.31211, -0.32514, -0.33475, -0.33448, -0.32746, -0.29207, -0.23468" \
           );
         }
       }
@@ -498,13 +498,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.12827, 0.10041, 0.08661, 0.06959, 0.05482, 0.01386, -0.02825", \
-            "0.15621, 0.12835, 0.11450, 0.09720, 0.08222, 0.04114, -0.00114", \
-            "0.18302, 0.15511, 0.14108, 0.12330, 0.10798, 0.06653, 0.02400", \
-            "0.23218, 0.20385, 0.18879, 0.16964, 0.15338, 0.11077, 0.06781", \
-            "0.28156, 0.25242, 0.23618, 0.21535, 0.19808, 0.15358, 0.11006", \
-            "0.42856, 0.39756, 0.37845, 0.35358, 0.33282, 0.28184, 0.23416", \
-            "0.60787, 0.57515, 0.55395, 0.52552, 0.50179, 0.44440, 0.39219" \
+            "0.12829, 0.10041, 0.08663, 0.06959, 0.05490, 0.01386, -0.02826", \
+            "0.15620, 0.12836, 0.11449, 0.09722, 0.08223, 0.04115, -0.00115", \
+            "0.18301, 0.15512, 0.14108, 0.12331, 0.10799, 0.06659, 0.02397", \
+            "0.23220, 0.20385, 0.18879, 0.16963, 0.15339, 0.11075, 0.06780", \
+            "0.28154, 0.25241, 0.23612, 0.21538, 0.19805, 0.15361, 0.11005", \
+            "0.42856, 0.39754, 0.37843, 0.35360, 0.33280, 0.28188, 0.23419", \
+            "0.60780, 0.57509, 0.55389, 0.52545, 0.50174, 0.44441, 0.39220" \
           );
         }
       }
@@ -515,13 +515,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.10044, -0.07945, -0.06842, -0.05389, -0.04110, -0.00604, 0.03198", \
-            "-0.12832, -0.10733, -0.09614, -0.08135, -0.06837, -0.03325, 0.00495", \
-            "-0.15507, -0.13384, -0.12239, -0.10705, -0.09391, -0.05859, -0.02020", \
-            "-0.20247, -0.18025, -0.16808, -0.15190, -0.13815, -0.10239, -0.06385", \
-            "-0.24834, -0.22510, -0.21229, -0.19516, -0.18078, -0.14425, -0.10570", \
-            "-0.38186, -0.35718, -0.34264, -0.32381, -0.30778, -0.26807, -0.22798", \
-            "-0.53953, -0.51495, -0.50001, -0.48059, -0.46420, -0.42321, -0.38260" \
+            "-0.10037, -0.07944, -0.06848, -0.05387, -0.04110, -0.00604, 0.03196", \
+            "-0.12834, -0.10734, -0.09614, -0.08134, -0.06838, -0.03326, 0.00493", \
+            "-0.15512, -0.13378, -0.12239, -0.10710, -0.09395, -0.05858, -0.02020", \
+            "-0.20248, -0.18027, -0.16806, -0.15189, -0.13818, -0.10238, -0.06381", \
+            "-0.24833, -0.22512, -0.21228, -0.19511, -0.18085, -0.14422, -0.10566", \
+            "-0.38180, -0.35722, -0.34270, -0.32378, -0.30776, -0.26802, -0.22795", \
+            "-0.53953, -0.51494, -0.50005, -0.48056, -0.46423, -0.42324, -0.38261" \
           );
         }
       }
@@ -531,7 +531,7 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
         fall_constraint (mpw_CONSTRAINT_8) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11313, 0.14706, 0.18242, 0.25198, 0.35334, 0.44017, 0.65307, 0.86781" \
+            "0.11311, 0.14709, 0.18240, 0.25199, 0.35331, 0.44012, 0.65308, 0.86776" \
           );
         }
       }
@@ -640,13 +640,13 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
         rise_constraint (mpw_CONSTRAINT_8) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.06867, 0.09188, 0.11414, 0.14891, 0.19930, 0.24367, 0.36320, 0.49883" \
+            "0.06865, 0.09186, 0.11415, 0.14890, 0.19931, 0.24372, 0.36326, 0.49886" \
           );
         }
         fall_constraint (mpw_CONSTRAINT_8) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.11208, 0.11426, 0.13140, 0.16565, 0.21640, 0.26214, 0.38661, 0.52227" \
+            "0.11210, 0.11426, 0.13140, 0.16565, 0.21643, 0.26216, 0.38665, 0.52227" \
           );
         }
       }
@@ -667,26 +667,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.09177, 0.06546, 0.05754, 0.05295, 0.05348, 0.06419, 0.07833", \
-            "0.12518, 0.09866, 0.09015, 0.08509, 0.08572, 0.09639, 0.11024", \
-            "0.15471, 0.12786, 0.11859, 0.11277, 0.11300, 0.12312, 0.13713", \
-            "0.20165, 0.17373, 0.16317, 0.15584, 0.15546, 0.16487, 0.17872", \
-            "0.24494, 0.21619, 0.20434, 0.19579, 0.19480, 0.20353, 0.21664", \
-            "0.36030, 0.32937, 0.31489, 0.30345, 0.30076, 0.30804, 0.32046", \
-            "0.47819, 0.44548, 0.42887, 0.41452, 0.41046, 0.41692, 0.43060" \
+            "0.09174, 0.06552, 0.05750, 0.05293, 0.05348, 0.06420, 0.07840", \
+            "0.12515, 0.09866, 0.09020, 0.08508, 0.08555, 0.09638, 0.11027", \
+            "0.15469, 0.12783, 0.11858, 0.11272, 0.11291, 0.12317, 0.13716", \
+            "0.20162, 0.17370, 0.16312, 0.15587, 0.15530, 0.16489, 0.17871", \
+            "0.24493, 0.21607, 0.20431, 0.19578, 0.19466, 0.20342, 0.21664", \
+            "0.36027, 0.32932, 0.31488, 0.30344, 0.30057, 0.30799, 0.32046", \
+            "0.47806, 0.44545, 0.42882, 0.41451, 0.41026, 0.41681, 0.43058" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.09235, 0.06875, 0.05397, 0.03230, 0.01295, -0.03847, -0.09381", \
-            "0.11952, 0.09606, 0.08136, 0.05980, 0.04051, -0.01072, -0.06606", \
-            "0.14768, 0.12431, 0.10969, 0.08806, 0.06877, 0.01731, -0.03862", \
-            "0.19536, 0.17123, 0.15656, 0.13531, 0.11614, 0.06400, 0.00695", \
-            "0.23937, 0.21310, 0.19853, 0.17775, 0.15882, 0.10659, 0.04874", \
-            "0.35253, 0.32465, 0.30701, 0.28766, 0.26974, 0.21865, 0.16084", \
-            "0.46813, 0.44159, 0.42434, 0.40018, 0.38372, 0.33511, 0.27842" \
+            "0.09231, 0.06874, 0.05396, 0.03231, 0.01292, -0.03846, -0.09381", \
+            "0.11954, 0.09605, 0.08140, 0.05983, 0.04055, -0.01078, -0.06606", \
+            "0.14767, 0.12434, 0.10965, 0.08806, 0.06877, 0.01728, -0.03860", \
+            "0.19538, 0.17121, 0.15656, 0.13532, 0.11612, 0.06400, 0.00695", \
+            "0.23933, 0.21311, 0.19851, 0.17774, 0.15877, 0.10668, 0.04874", \
+            "0.35252, 0.32468, 0.30697, 0.28767, 0.26976, 0.21868, 0.16080", \
+            "0.46814, 0.44154, 0.42434, 0.40015, 0.38374, 0.33508, 0.27842" \
           );
         }
       }
@@ -697,26 +697,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.05002, -0.03891, -0.03323, -0.02564, -0.01952, -0.00798, -0.00583", \
-            "-0.08352, -0.07123, -0.06510, -0.05718, -0.05116, -0.03958, -0.03689", \
-            "-0.11278, -0.09901, -0.09212, -0.08356, -0.07710, -0.06539, -0.06256", \
-            "-0.15698, -0.14119, -0.13327, -0.12375, -0.11666, -0.10435, -0.10143", \
-            "-0.19697, -0.17997, -0.17148, -0.16097, -0.15322, -0.13978, -0.13653", \
-            "-0.30092, -0.28279, -0.27358, -0.26229, -0.25332, -0.23744, -0.23266", \
-            "-0.40413, -0.38588, -0.37692, -0.36639, -0.35847, -0.34328, -0.33822" \
+            "-0.05000, -0.03891, -0.03323, -0.02566, -0.01947, -0.00799, -0.00582", \
+            "-0.08352, -0.07123, -0.06506, -0.05724, -0.05111, -0.03956, -0.03689", \
+            "-0.11275, -0.09903, -0.09210, -0.08353, -0.07709, -0.06542, -0.06256", \
+            "-0.15699, -0.14121, -0.13335, -0.12372, -0.11665, -0.10435, -0.10143", \
+            "-0.19697, -0.17994, -0.17145, -0.16100, -0.15319, -0.13976, -0.13653", \
+            "-0.30087, -0.28278, -0.27360, -0.26229, -0.25335, -0.23748, -0.23263", \
+            "-0.40412, -0.38590, -0.37698, -0.36641, -0.35847, -0.34330, -0.33825" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.07289, -0.05461, -0.03883, -0.01180, 0.01266, 0.07125, 0.12109", \
-            "-0.10016, -0.08195, -0.06633, -0.03961, -0.01516, 0.04312, 0.09320", \
-            "-0.12789, -0.11023, -0.09477, -0.06836, -0.04383, 0.01500, 0.06617", \
-            "-0.17148, -0.15609, -0.14188, -0.11695, -0.09266, -0.03250, 0.02047", \
-            "-0.20883, -0.19633, -0.18359, -0.16039, -0.13695, -0.07656, -0.02211", \
-            "-0.29961, -0.29734, -0.28961, -0.27242, -0.25258, -0.19633, -0.14219", \
-            "-0.38820, -0.39758, -0.39602, -0.38539, -0.37031, -0.32141, -0.27141" \
+            "-0.07289, -0.05461, -0.03881, -0.01179, 0.01265, 0.07118, 0.12110", \
+            "-0.10016, -0.08188, -0.06639, -0.03962, -0.01518, 0.04310, 0.09321", \
+            "-0.12790, -0.11024, -0.09482, -0.06842, -0.04379, 0.01505, 0.06615", \
+            "-0.17152, -0.15605, -0.14188, -0.11692, -0.09267, -0.03245, 0.02046", \
+            "-0.20884, -0.19631, -0.18363, -0.16042, -0.13698, -0.07658, -0.02216", \
+            "-0.29964, -0.29736, -0.28962, -0.27248, -0.25254, -0.19632, -0.14216", \
+            "-0.38825, -0.39759, -0.39598, -0.38546, -0.37033, -0.32136, -0.27145" \
           );
         }
       }
@@ -737,26 +737,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.09697, 0.07055, 0.06232, 0.05761, 0.05830, 0.06926, 0.08337", \
-            "0.13112, 0.10450, 0.09593, 0.09079, 0.09134, 0.10209, 0.11624", \
-            "0.16239, 0.13547, 0.12627, 0.12054, 0.12074, 0.13103, 0.14506", \
-            "0.21297, 0.18518, 0.17483, 0.16770, 0.16733, 0.17681, 0.19048", \
-            "0.26002, 0.23141, 0.21987, 0.21163, 0.21072, 0.21967, 0.23278", \
-            "0.38688, 0.35621, 0.34209, 0.33107, 0.32873, 0.33601, 0.34839", \
-            "0.51963, 0.48738, 0.47118, 0.45755, 0.45358, 0.46020, 0.47332" \
+            "0.09701, 0.07055, 0.06233, 0.05765, 0.05830, 0.06923, 0.08335", \
+            "0.13112, 0.10451, 0.09592, 0.09079, 0.09135, 0.10216, 0.11626", \
+            "0.16233, 0.13546, 0.12624, 0.12053, 0.12077, 0.13105, 0.14517", \
+            "0.21295, 0.18517, 0.17476, 0.16766, 0.16739, 0.17687, 0.19062", \
+            "0.26003, 0.23137, 0.21986, 0.21162, 0.21068, 0.21965, 0.23287", \
+            "0.38685, 0.35619, 0.34208, 0.33108, 0.32864, 0.33604, 0.34848", \
+            "0.51953, 0.48733, 0.47111, 0.45749, 0.45362, 0.46016, 0.47338" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.10039, 0.07676, 0.06208, 0.04044, 0.02114, -0.03010, -0.08520", \
-            "0.12748, 0.10389, 0.08916, 0.06763, 0.04848, -0.00250, -0.05762", \
-            "0.15149, 0.12806, 0.11331, 0.09184, 0.07258, 0.02155, -0.03390", \
-            "0.19215, 0.16853, 0.15396, 0.13272, 0.11358, 0.06224, 0.00591", \
-            "0.23035, 0.20533, 0.19091, 0.17012, 0.15110, 0.09923, 0.04241", \
-            "0.33193, 0.30369, 0.28835, 0.26888, 0.25090, 0.19987, 0.14254", \
-            "0.43862, 0.41126, 0.39390, 0.37243, 0.35581, 0.30699, 0.25089" \
+            "0.10042, 0.07680, 0.06209, 0.04048, 0.02117, -0.03009, -0.08519", \
+            "0.12749, 0.10389, 0.08915, 0.06768, 0.04851, -0.00250, -0.05767", \
+            "0.15151, 0.12806, 0.11336, 0.09182, 0.07258, 0.02159, -0.03391", \
+            "0.19215, 0.16852, 0.15397, 0.13275, 0.11358, 0.06219, 0.00589", \
+            "0.23044, 0.20537, 0.19090, 0.17013, 0.15116, 0.09925, 0.04241", \
+            "0.33192, 0.30366, 0.28834, 0.26892, 0.25088, 0.19988, 0.14254", \
+            "0.43861, 0.41130, 0.39391, 0.37243, 0.35583, 0.30700, 0.25087" \
           );
         }
       }
@@ -767,26 +767,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.05507, -0.04357, -0.03774, -0.03020, -0.02417, -0.01281, -0.01066", \
-            "-0.08920, -0.07691, -0.07072, -0.06281, -0.05679, -0.04537, -0.04290", \
-            "-0.12042, -0.10681, -0.09992, -0.09136, -0.08490, -0.07327, -0.07049", \
-            "-0.16872, -0.15320, -0.14543, -0.13591, -0.12887, -0.11642, -0.11350", \
-            "-0.21282, -0.19606, -0.18778, -0.17736, -0.16969, -0.15615, -0.15280", \
-            "-0.32919, -0.31128, -0.30217, -0.29088, -0.28200, -0.26593, -0.26087", \
-            "-0.44884, -0.43078, -0.42190, -0.41115, -0.40287, -0.38669, -0.38058" \
+            "-0.05508, -0.04352, -0.03778, -0.03022, -0.02418, -0.01278, -0.01070", \
+            "-0.08922, -0.07691, -0.07073, -0.06280, -0.05676, -0.04536, -0.04291", \
+            "-0.12037, -0.10680, -0.09988, -0.09132, -0.08491, -0.07326, -0.07056", \
+            "-0.16867, -0.15317, -0.14544, -0.13594, -0.12884, -0.11644, -0.11349", \
+            "-0.21283, -0.19608, -0.18778, -0.17735, -0.16969, -0.15616, -0.15277", \
+            "-0.32916, -0.31128, -0.30217, -0.29093, -0.28201, -0.26593, -0.26085", \
+            "-0.44882, -0.43076, -0.42190, -0.41115, -0.40286, -0.38665, -0.38057" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.08094, -0.06266, -0.04688, -0.02000, 0.00438, 0.06273, 0.11258", \
-            "-0.10805, -0.08977, -0.07398, -0.04734, -0.02312, 0.03484, 0.08484", \
-            "-0.13187, -0.11383, -0.09828, -0.07172, -0.04734, 0.01078, 0.06141", \
-            "-0.16969, -0.15375, -0.13906, -0.11375, -0.08937, -0.03016, 0.02164", \
-            "-0.20344, -0.18938, -0.17609, -0.15227, -0.12852, -0.06867, -0.01586", \
-            "-0.28711, -0.28117, -0.27211, -0.25336, -0.23281, -0.17648, -0.12305", \
-            "-0.36969, -0.37438, -0.37055, -0.35781, -0.34141, -0.29156, -0.24211" \
+            "-0.08094, -0.06266, -0.04685, -0.01996, 0.00437, 0.06272, 0.11259", \
+            "-0.10805, -0.08977, -0.07403, -0.04738, -0.02312, 0.03486, 0.08485", \
+            "-0.13185, -0.11388, -0.09833, -0.07175, -0.04735, 0.01081, 0.06136", \
+            "-0.16983, -0.15374, -0.13919, -0.11380, -0.08940, -0.03017, 0.02163", \
+            "-0.20348, -0.18933, -0.17609, -0.15226, -0.12855, -0.06864, -0.01590", \
+            "-0.28702, -0.28118, -0.27212, -0.25335, -0.23277, -0.17648, -0.12306", \
+            "-0.36975, -0.37434, -0.37067, -0.35777, -0.34138, -0.29159, -0.24210" \
           );
         }
       }

@@ -67,14 +67,16 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full library predates the search that starts from its prediction, and the main job has not been run with it or with its sensitivity stage yet. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
 
 | figure | ci | full | from |
 |---|---|---|---|
 | median error of delays and slews against the kit's typical tables | 1.89 % | 2.38 % | `report.json`, `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit's (not judged by signoff) | 12.65 % | 8.73 % | `report.json`, `kit_median_error_tt_constraints_pct` |
+| median error of constraints against the kit's (not judged by signoff) | 12.64 % | 8.73 % | `report.json`, `kit_median_error_tt_constraints_pct` |
 | arcs re-simulated by signoff and passed | 56 of 56 | 212 of 212 | `signoff.txt` |
 | constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 255 of 258 | `reports/constraints.md`, `reports/full/constraints.md` |
+
+In the ci build at 610eb9c a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41. That stage ran 68 sessions and 5561 transients in 193 s on 8 cores, starting when the cell's nominal session ended. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
 

@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope ci --design gated` at commit 442ebff.
+Made by `bin/epcorner paths --scope ci --design gated` at commit 610eb9c.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 8350bf645b7f...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 4b41bd852d36...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
 
 Result: pass.
 
@@ -57,11 +57,11 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- setup din->_4_/D rise
-- setup din->_4_/D fall
-- setup en->clock_gate/GATE rise
-- setup en->clock_gate/GATE fall
-- hold din->_4_/D rise
-- hold din->_4_/D fall
-- hold en->clock_gate/GATE rise
-- hold en->clock_gate/GATE fall
+- setup din->_4_/D rise: input delay only, no cell to simulate
+- setup din->_4_/D fall: input delay only, no cell to simulate
+- setup en->clock_gate/GATE rise: input delay only, no cell to simulate
+- setup en->clock_gate/GATE fall: input delay only, no cell to simulate
+- hold din->_4_/D rise: input delay only, no cell to simulate
+- hold din->_4_/D fall: input delay only, no cell to simulate
+- hold en->clock_gate/GATE rise: input delay only, no cell to simulate
+- hold en->clock_gate/GATE fall: input delay only, no cell to simulate
