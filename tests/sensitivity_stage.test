@@ -45,6 +45,12 @@ test stage-lists-2 {a list whose input is missing fails} -body {
     message {::epcorner::stages::lists $copy ci $cells $criteria}
 } -result {epcorner: 1 job lists have no input}
 
+test stage-variants-1 {a cell whose every nominal table failed has no sensitivity to measure} -body {
+    lassign [::epcorner::stages::Files $build ci $cell $criteria] plan results
+    dict for {id record} $results {dict set results $id status fail}
+    message {::epcorner::stages::Variants $build ci $cell $plan $results $criteria}
+} -result "epcorner: $cell: no arc has a nominal answer, so no sensitivity can be measured"
+
 test stage-2 {every arc of the cell has a row for each of its 34 transistors} -body {
     llength [::epcorner::sensitivity::read_csv [file join $build reports ci sensitivities.csv] \
         [::epcorner::slopes::expected $build ci $cells]]

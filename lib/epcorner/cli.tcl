@@ -117,7 +117,8 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
 }
 
 # Write the full scope's own reports into reports/: the constraint check, the side
-# states, the timed scan register and the errors against the kit's tables
+# states, the sensitivities of each cell, the timed scan register and the errors
+# against the kit's tables
 proc ::epcorner::cli::FullReports {build} {
     set top $::epcorner::top
     file mkdir [file join $top reports full]
@@ -125,6 +126,9 @@ proc ::epcorner::cli::FullReports {build} {
         file copy -force [file join $build reports full $name] [file join $top reports full $name]
     }
     file copy -force [file join $build reports full paths.scan.tt.md] [file join $top reports paths.scan.tt.md]
+    foreach path [glob -nocomplain [file join $build reports full sensitivities.*.md]] {
+        file copy -force $path [file join $top reports full [file tail $path]]
+    }
     ::epcorner::reference::command [list --scope full --build $build --out [file join $top reports]]
 }
 

@@ -114,9 +114,7 @@ proc ::epcorner::slopes::search_check {build scope workers} {
     variable search_arcs
     set made [::epcorner::report::heading "bin/epcorner search-check --scope $scope"]
     lassign [::epcorner::cli::Load] criteria cells
-    set corner [dict get $criteria corner]
-    set plan [::epcorner::read_variable [file join $build plan $scope $check_cell.tcl] plan]
-    set results [::epcorner::read_variable [file join $build results $scope $check_cell.$corner.tcl] results]
+    lassign [::epcorner::stages::Files $build $scope $check_cell $criteria] plan results
     set measurements {}
     set points {}
     foreach key $search_arcs {

@@ -196,11 +196,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
         lappend stages $stage
     }
     ::epcorner::spit [file join $build reports $scope stages.tcl] "[list set stages $stages]\n"
-    if {[llength $sample]} {
-        set path [file join $build reports $scope sensitivities.csv]
-        ::epcorner::sensitivity::write_csv $path $rows
-        ::epcorner::say "sensitivities: wrote $path ([llength $rows] rows)"
-    }
+    if {[llength $sample]} {Table $build $scope $rows}
     set written [write $build $scope $names $cells $criteria]
     return [dict merge $written [dict create cost $cost]]
 }
@@ -258,6 +254,8 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
             dict set measurements $id $measurement
         }
     }
+
+    if {![dict size $arcs]} {::epcorner::fail "$cell: no arc has a nominal answer, so no sensitivity can be measured"}
 
     # Sigma of every transistor from the variation spec
     set subckt [::epcorner::kit::subckt $cell]
@@ -317,12 +315,10 @@ proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
 # keys and transistors, when given, keep only those arcs and transistors. Returns the
 # table file's path.
 proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys {}} {transistors {}}} {
-    set corner [dict get $criteria corner]
     set jobs {}
     set variants {}
     foreach cell $names {
-        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
-        set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+        lassign [Files $build $scope $cell $criteria] plan results
         dict set variants $cell [Variants $build $scope $cell $plan $results $criteria $keys $transistors]
         set cell_jobs [Jobs [dict get $variants $cell sessions] $criteria]
         ::epcorner::pool::write_list [file join $build jobs $scope sensitivities.$cell.txt] $cell_jobs
@@ -333,10 +329,22 @@ proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys
     foreach cell $names {
         lappend rows {*}[lindex [Slopes $build $scope $cell [dict get $variants $cell] $status $criteria] 0]
     }
+    return [Table $build $scope $rows]
+}
+
+# Write a scope's sensitivity table and return its path
+proc ::epcorner::stages::Table {build scope rows} {
     set path [file join $build reports $scope sensitivities.csv]
     ::epcorner::sensitivity::write_csv $path $rows
     ::epcorner::say "sensitivities: wrote $path ([llength $rows] rows)"
     return $path
+}
+
+# Read the plan and the nominal results of a cell
+proc ::epcorner::stages::Files {build scope cell criteria} {
+    set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+    set results [::epcorner::read_variable [file join $build results $scope $cell.[dict get $criteria corner].tcl] results]
+    return [list $plan $results]
 }
 
 # Write the library of a scope from the plan and result files of its nominal stage
@@ -346,8 +354,7 @@ proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
     set items {}
     set left_out {}
     foreach cell $names {
-        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
-        set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+        lassign [Files $build $scope $cell $criteria] plan results
         set tables [::epcorner::tables::assemble $plan $results $criteria]
         set capacitances [::epcorner::tables::capacitances $plan $results $criteria]
 
