@@ -62,10 +62,15 @@ test summary-1 {a stage line averages the transients of its searches alone} -bod
     set parsed [dict create \
         a [dict create results {search.1 {transients 5} search.2 {transients 7} delay.1 {transients 1}}] \
         b [dict create results {search.3 {transients 9} cap.D {transients 1}}]]
+    # Keep the stage line out of the test's output, where CI gathers the real ones
+    rename ::epcorner::say ::epcorner::say_kept
+    proc ::epcorner::say {message} {set ::said $message}
     set stage [::epcorner::stages::Summary test {{a} {b}} $parsed]
-    list [dict get $stage transients] [dict get $stage searches] [dict get $stage searched] \
+    rename ::epcorner::say {}
+    rename ::epcorner::say_kept ::epcorner::say
+    list [string match "stage test: 2 sessions, 23 transients, 7.00 transients a search, 8 s here, 7 s*" $::said] [dict get $stage transients] [dict get $stage searches] [dict get $stage searched] \
         [dict get $stage seconds] [dict get $stage estimate]
-} -result {23 3 21 8.0 7.0}
+} -result {1 23 3 21 8.0 7.0}
 
 test summary-2 {a stage of sessions that never ran fails} -body {
     set ::epcorner::pool::stamps {}

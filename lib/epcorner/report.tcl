@@ -76,13 +76,14 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     # Tabulate the stages of the build
     set stages [::epcorner::read_variable [file join $build reports $scope stages.tcl] stages]
     lappend out "## Stages of the $scope build" "" \
-        "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, so the sensitivity stage of sg13g2_dfrbp_1 overlaps the nominal session of the other cell. The wall time is from the first start to the last end of the stage's sessions." "" \
+        "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions." "" \
         "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
     foreach stage $stages {
         set searches [dict get $stage searches]
+        set average -
+        if {$searches} {set average [format %.2f [expr {double([dict get $stage searched]) / $searches}]]}
         lappend out [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] $searches \
-            [expr {$searches ? [format %.2f [expr {double([dict get $stage searched]) / $searches}]] : "-"}] \
-            [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]]
+            $average [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]]
     }
     lappend out ""
     if {$before ne ""} {
@@ -116,9 +117,9 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
         set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]
-        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest step is the ci build, whose two nominal sessions run side by side, one a core. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
         if {$estimate ne ""} {
-            lappend out "" "On 2 cores the build's two sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
+            lappend out "" "On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
         }
         lappend out ""
     }

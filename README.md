@@ -76,7 +76,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | arcs re-simulated by signoff and passed | 56 of 56 | 212 of 212 | `signoff.txt` |
 | constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 255 of 258 | `reports/constraints.md`, `reports/full/constraints.md` |
 
-In the ci build at 610eb9c a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41. That stage ran 68 sessions and 5561 transients in 193 s on 8 cores, starting when the cell's nominal session ended. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 1f09377 a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 218 s on 8 cores, starting when the cell's 739 s nominal session ended, and the whole of `tests/run` took 19 minutes. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
 

@@ -1,26 +1,26 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes  --estimate  --ci-commit  --before reports/cost/before.tcl` at commit 2971a8d with uncommitted changes.
-The figures come from the ci build in `/work/cirun3/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --before reports/cost/before.tcl` at commit c7be0af with uncommitted changes.
+The figures come from the ci build in `../ci-clone/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
 | figure | seconds |
 |---|---|
-| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.294 |
-| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.472 |
-| a session load (models, netlist, first operating point) | 0.120 |
+| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.331 |
+| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.454 |
+| a session load (models, netlist, first operating point) | 0.566 |
 
 The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol 1e-5 and trtol 1 from `spec/criteria.tcl` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's.
 
 ## Stages of the ci build
 
-Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, so the sensitivity stage of sg13g2_dfrbp_1 overlaps the nominal session of the other cell. The wall time is from the first start to the last end of the stage's sessions.
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions.
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal ci | 2 | 6241 | 766 | 7.4 | 794 | 794 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 193 | 736 |
+| nominal ci | 2 | 6241 | 766 | 7.40 | 739 | 739 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 218 | 835 |
 
 ## Before and after the new search
 
@@ -30,8 +30,8 @@ The earlier figures come from the runs that the table names. The later ones are 
 |---|---|---|---|---|---|
 | nominal session of sg13g2_dfrbp_1 | earlier | 4221 | 10.70 | 1235 | ci build at commit 442ebff |
 | sensitivities of sg13g2_dfrbp_1 | earlier | 5988 | 5.86 | 307 | reports/cost/old_search.tcl at commit 282a246 on 6 workers, 0 measurements failed |
-| nominal session of sg13g2_dfrbp_1 | new | 2894 | 7.00 | 794 | the ci build above |
-| sensitivities of sg13g2_dfrbp_1 | new | 5561 | 5.41 | 193 | the stages above |
+| nominal session of sg13g2_dfrbp_1 | new | 2894 | 7.00 | 739 | the ci build above |
+| sensitivities of sg13g2_dfrbp_1 | new | 5561 | 5.41 | 218 | the stages above |
 
 ## Searches of the nominal session of sg13g2_dfrbp_1
 
@@ -68,7 +68,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 794 s, 0.274 s a transient. ngspice's own size was 36.379 MB after the first 25 measurements and 55.324 MB after the last, with a peak of 62.133 MB.
+The session took 739 s, 0.255 s a transient. ngspice's own size was 36.375 MB after the first 25 measurements and 55.305 MB after the last, with a peak of 62.086 MB.
 It grew by 18.9 MB, 6.7 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_slgcp_1
@@ -90,16 +90,22 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 409 s, 0.122 s a transient. ngspice's own size was 36.977 MB after the first 25 measurements and 56.473 MB after the last, with a peak of 63.406 MB.
-It grew by 19.5 MB, 5.9 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 350 s, 0.104 s a transient. ngspice's own size was 37.094 MB after the first 25 measurements and 56.691 MB after the last, with a peak of 63.410 MB.
+It grew by 19.6 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Every cell
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2894 | 794 |
-| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3358 | 409 |
+| sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2894 | 739 |
+| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3358 | 350 |
 
 This report holds the ci build alone. The other cells of the full scope were last built by the main job with an earlier search, and their costs stand in the history of this file.
 
 The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell.
+
+## CI
+
+`tests/run` took 19 minutes in a clean clone at commit 1f09377 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+
+On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 31 minutes.
