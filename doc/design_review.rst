@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - ``added_pulse_slews`` in ``spec/criteria.tcl`` adds 0.0576 ns to the pulse-width axis.
      - ``bin/epcorner check-constraints`` in CI (``reports/constraints.md``).
    * - L4
-     - The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, bend inside the last interval of the constraint axis (1.263 to 2.5074 ns). At its centre the written tables are 30.16, 26.31 and 12.34 ps above a direct search, against bounds of 19.58, 11.50 and 11.46 ps.
+     - The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, bend inside the last interval of the constraint axis (1.263 to 2.5074 ns). At its centre the written tables of the main job at a65126f are 30.27, 22.18 and 12.13 ps above a direct search, against bounds of 19.58, 11.50 and 11.46 ps (30.16, 26.31 and 12.34 ps with the earlier search).
      - medium
      - Not fixed yet. The main job leaves the three tables out of the full library and they stand on ``signoff/pending``. A point in the last interval would serve, at the cost of one more row and column in every constraint table.
      - ``reports/full/constraints.md`` and ``tests/stages.test`` (a table a check found wrong is left out and listed).

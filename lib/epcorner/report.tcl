@@ -73,19 +73,22 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out [format "| a session load (models, netlist, first operating point) | %.3f |" [dict get $study load]] ""
     lappend out "The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol [dict get $criteria reltol] and trtol [dict get $criteria trtol] from \`spec/criteria.tcl\` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's." ""
 
-    # Tabulate the stages of the build
-    set stages [::epcorner::read_variable [file join $build reports $scope stages.tcl] stages]
-    lappend out "## Stages of the $scope build" "" \
-        "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions." "" \
-        "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
-    foreach stage $stages {
-        set searches [dict get $stage searches]
-        set average -
-        if {$searches} {set average [format %.2f [expr {double([dict get $stage searched]) / $searches}]]}
-        lappend out [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] $searches \
-            $average [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]]
+    # Tabulate the stages of each build
+    foreach {folder name} $sources {
+        set stage_list [::epcorner::read_variable [file join $folder reports $name stages.tcl] stages]
+        if {$name eq $scope} {set stages $stage_list}
+        lappend out "## Stages of the $name build" "" \
+            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions." "" \
+            "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
+        foreach stage $stage_list {
+            set searches [dict get $stage searches]
+            set average -
+            if {$searches} {set average [format %.2f [expr {double([dict get $stage searched]) / $searches}]]}
+            lappend out [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] $searches \
+                $average [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]]
+        }
+        lappend out ""
     }
-    lappend out ""
     if {$before ne ""} {
         set counts [dict get [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost] sg13g2_dfrbp_1]
         lappend out {*}[Before $before $stages $counts]

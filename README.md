@@ -67,7 +67,7 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full library predates the search that starts from its prediction, and the main job has not been run with it or with its sensitivity stage yet. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at a65126f took 84 minutes on 8 cores, its sensitivity stage included. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
 
 | figure | ci | full | from |
 |---|---|---|---|
@@ -78,9 +78,11 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 
 In the clean-clone CI run at 1f09377 a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 218 s on 8 cores, starting when the cell's 739 s nominal session ended, and the whole of `tests/run` took 19 minutes. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
+In the main job a nominal search took 6.71 transients over the six cells and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,673 transients.
+
 Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check and side states into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
 
 ## Where to read on
 

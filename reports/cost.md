@@ -1,7 +1,7 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --before reports/cost/before.tcl` at commit c7be0af with uncommitted changes.
-The figures come from the ci build in `../ci-clone/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --full-build /work/fullrun2/build --before reports/cost/before.tcl` at commit a65126f with uncommitted changes.
+The figures come from the ci build in `../ci-clone/build`, the full build in `/work/fullrun2/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
@@ -21,6 +21,20 @@ Each stage runs its sessions side by side, one worker a core. A cell's sensitivi
 |---|---|---|---|---|---|---|
 | nominal ci | 2 | 6241 | 766 | 7.40 | 739 | 739 |
 | sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 218 | 835 |
+
+## Stages of the full build
+
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions.
+
+| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
+|---|---|---|---|---|---|---|
+| nominal full | 6 | 25453 | 3472 | 6.71 | 3552 | 4401 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 303 | 862 |
+| sensitivities sg13g2_dfrbp_2 | 68 | 5557 | 952 | 5.41 | 342 | 936 |
+| sensitivities sg13g2_sdfrbpq_1 | 84 | 11895 | 2184 | 5.29 | 623 | 2087 |
+| sensitivities sg13g2_sdfbbp_1 | 96 | 17301 | 3072 | 5.29 | 856 | 3241 |
+| sensitivities sg13g2_dllrq_1 | 40 | 2562 | 400 | 6.00 | 85 | 126 |
+| sensitivities sg13g2_slgcp_1 | 44 | 2797 | 440 | 6.06 | 66 | 130 |
 
 ## Before and after the new search
 
@@ -93,14 +107,104 @@ One delay transient serves the delay and the slew table of its edge, and a clock
 The session took 350 s, 0.104 s a transient. ngspice's own size was 37.094 MB after the first 25 measurements and 56.691 MB after the last, with a peak of 63.410 MB.
 It grew by 19.6 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
+## Nominal stage of sg13g2_dfrbp_2
+
+From the full build.
+
+| stage | measurements | transients |
+|---|---|---|
+| side-state selection at the middle points | | 8 |
+| delay and slew tables | 378 | 378 |
+| constraint and pulse-width searches | 358 | 2495 (7.0 a search) |
+| capacitance | 3 | 3 |
+| all | | 2884 |
+
+| tables | count | transients a table |
+|---|---|---|
+| delay and slew | 12 | 31.5 |
+| constraint and pulse width | 9 | 277.2 |
+
+One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
+
+The session took 917 s, 0.318 s a transient. ngspice's own size was 36.145 MB after the first 25 measurements and 55.152 MB after the last, with a peak of 62.172 MB.
+It grew by 19.0 MB, 6.7 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+
+## Nominal stage of sg13g2_sdfrbpq_1
+
+From the full build.
+
+| stage | measurements | transients |
+|---|---|---|
+| side-state selection at the middle points | | 6 |
+| delay and slew tables | 252 | 252 |
+| constraint and pulse-width searches | 946 | 5855 (6.2 a search) |
+| capacitance | 5 | 5 |
+| all | | 6118 |
+
+| tables | count | transients a table |
+|---|---|---|
+| delay and slew | 6 | 42.0 |
+| constraint and pulse width | 17 | 344.4 |
+
+One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
+
+The session took 2610 s, 0.427 s a transient. ngspice's own size was 66.215 MB after the first 25 measurements and 110.008 MB after the last, with a peak of 117.070 MB.
+It grew by 43.8 MB, 7.3 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+
+## Nominal stage of sg13g2_sdfbbp_1
+
+From the full build.
+
+| stage | measurements | transients |
+|---|---|---|
+| side-state selection at the middle points | | 21 |
+| delay and slew tables | 693 | 693 |
+| constraint and pulse-width searches | 1076 | 6936 (6.4 a search) |
+| capacitance | 6 | 6 |
+| all | | 7656 |
+
+| tables | count | transients a table |
+|---|---|---|
+| delay and slew | 16 | 43.3 |
+| constraint and pulse width | 20 | 346.8 |
+
+One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
+
+The session took 3552 s, 0.464 s a transient. ngspice's own size was 78.641 MB after the first 25 measurements and 133.996 MB after the last, with a peak of 140.828 MB.
+It grew by 55.4 MB, 7.4 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+
+## Nominal stage of sg13g2_dllrq_1
+
+From the full build.
+
+| stage | measurements | transients |
+|---|---|---|
+| side-state selection at the middle points | | 3 |
+| delay and slew tables | 252 | 252 |
+| constraint and pulse-width searches | 326 | 2334 (7.2 a search) |
+| capacitance | 3 | 3 |
+| all | | 2592 |
+
+| tables | count | transients a table |
+|---|---|---|
+| delay and slew | 10 | 25.2 |
+| constraint and pulse width | 8 | 291.8 |
+
+One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
+
+The session took 260 s, 0.100 s a transient. ngspice's own size was 32.020 MB after the first 25 measurements and 47.801 MB after the last, with a peak of 54.887 MB.
+It grew by 15.8 MB, 6.2 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+
 ## Every cell
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2894 | 739 |
 | sg13g2_slgcp_1 | ci | 408 | 7.8 | 3358 | 350 |
-
-This report holds the ci build alone. The other cells of the full scope were last built by the main job with an earlier search, and their costs stand in the history of this file.
+| sg13g2_dfrbp_2 | full | 358 | 7.0 | 2884 | 917 |
+| sg13g2_sdfrbpq_1 | full | 946 | 6.2 | 6118 | 2610 |
+| sg13g2_sdfbbp_1 | full | 1076 | 6.4 | 7656 | 3552 |
+| sg13g2_dllrq_1 | full | 326 | 7.2 | 2592 | 260 |
 
 The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell.
 

@@ -1,8 +1,8 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan` at commit 5566634.
+Made by `bin/epcorner paths --scope full --design scan` at commit a65126f.
 
-The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 cf523a1185f6...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
+The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 47bac0e73213...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
 
 Result: pass.
 
@@ -58,11 +58,11 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 |---|---|---|---|---|---|
 | setup | clock_gate/GATE | rise | rising clock gating-check end-point clocked by clk | -94.6 | 1705.4 |
 | setup | clock_gate/GATE | fall | rising clock gating-check end-point clocked by clk | -93.8 | 1706.2 |
-| setup | clock_gate/SCE | rise | rising clock gating-check end-point clocked by clk | -100.0 | 1700.0 |
+| setup | clock_gate/SCE | rise | rising clock gating-check end-point clocked by clk | -100.1 | 1699.9 |
 | setup | clock_gate/SCE | fall | rising clock gating-check end-point clocked by clk | -101.8 | 1698.2 |
 | hold | clock_gate/GATE | rise | rising clock gating-check end-point clocked by clk | -58.8 | 258.8 |
 | hold | clock_gate/GATE | fall | rising clock gating-check end-point clocked by clk | -76.5 | 276.5 |
-| hold | clock_gate/SCE | rise | rising clock gating-check end-point clocked by clk | -64.1 | 264.1 |
+| hold | clock_gate/SCE | rise | rising clock gating-check end-point clocked by clk | -64.0 | 264.0 |
 | hold | clock_gate/SCE | fall | rising clock gating-check end-point clocked by clk | -84.5 | 284.5 |
 
 ## Not compared

@@ -1,10 +1,10 @@
 # Error against the kit's typical tables
 
-Made by `bin/epcorner reference --scope full --build build --out /work/fullrun/reports` at commit 5566634.
+Made by `bin/epcorner reference --scope full --build build --out /work/fullrun2/reports` at commit a65126f.
 
 This report reads the signoff out folder `build/signoff/epcorner_full`. Its `models/reference.tt.csv` holds each entry of the library's tables at corner tt beside the kit's typical table at the same index, and the arcs items of its `report.json` hold the points of the delay and slew tables that signoff simulated again in ngspice. The report shows how the errors spread. Signoff judges the median, and its own line is quoted below unchanged.
 
-Signoff's report names the libraries `build/liberty/full/tt.lib` (sha256 cf523a1185f6), `liberty/full/tt.lib` (sha256 cf523a1185f6).
+Signoff's report names the libraries `build/liberty/full/tt.lib` (sha256 47bac0e73213), `liberty/full/tt.lib` (sha256 47bac0e73213).
 
 The error of an entry is (own - kit) / |kit| in %, so a positive error means the library's value is the larger. Delay and slew tables are grouped by table whatever their timing type, and split by timing type in further rows. Constraint tables are grouped by timing type and table. An entry whose kit value lies within 1 ps of zero has no useful relative error, so it is listed apart with its difference in ps. Medians and percentiles interpolate between the sorted errors. The worst error is the largest in magnitude, and a tie goes to the entry met first in the csv.
 
@@ -40,24 +40,24 @@ Quoted from `checks.reference` of `report.json`:
 | fall_transition | combinational | 126 | -1.27 | 1.31 | 5.62 | -10.61 | +3.36 | 10.61 | sg13g2_slgcp_1 CLK-GCLK combinational fall_transition [1 0] |  |
 | fall_transition | falling_edge | 63 | -1.40 | 1.40 | 6.09 | -8.42 | -0.90 | 8.42 | sg13g2_dllrq_1 GATE_N-Q falling_edge fall_transition [6 0] |  |
 | fall_transition | rising_edge | 441 | -1.87 | 2.27 | 5.43 | -11.63 | +8.84 | 11.63 | sg13g2_dfrbp_2 CLK-Q rising_edge fall_transition [6 0] |  |
-| fall_constraint | hold_rising | 536 | +3.50 | 10.00 | 31.90 | -1284.76 | +219.57 | 1284.76 | sg13g2_slgcp_1 CLK-SCE hold_rising fall_constraint [4 6] | [hold_rising.fall_constraint.png](reference/hold_rising.fall_constraint.png) |
-| rise_constraint | hold_rising | 538 | +3.30 | 11.30 | 67.04 | -1033.10 | +6292.83 | 6292.83 | sg13g2_sdfbbp_1 CLK-SCE hold_rising rise_constraint [2 6] | [hold_rising.rise_constraint.png](reference/hold_rising.rise_constraint.png) |
+| fall_constraint | hold_rising | 536 | +3.49 | 9.98 | 31.88 | -1287.75 | +218.77 | 1287.75 | sg13g2_slgcp_1 CLK-SCE hold_rising fall_constraint [4 6] | [hold_rising.fall_constraint.png](reference/hold_rising.fall_constraint.png) |
+| rise_constraint | hold_rising | 538 | +3.30 | 11.34 | 67.26 | -1033.32 | +6292.83 | 6292.83 | sg13g2_sdfbbp_1 CLK-SCE hold_rising rise_constraint [2 6] | [hold_rising.rise_constraint.png](reference/hold_rising.rise_constraint.png) |
 | fall_constraint | min_pulse_width | 96 | -51.15 | 51.15 | 83.07 | -89.36 | +38.63 | 89.36 | sg13g2_sdfbbp_1 CLK-CLK min_pulse_width fall_constraint [7] | [min_pulse_width.fall_constraint.png](reference/min_pulse_width.fall_constraint.png) |
-| rise_constraint | min_pulse_width | 40 | -63.28 | 63.28 | 84.60 | -87.95 | +10.19 | 87.95 | sg13g2_slgcp_1 CLK-CLK min_pulse_width rise_constraint [7] | [min_pulse_width.rise_constraint.png](reference/min_pulse_width.rise_constraint.png) |
-| rise_constraint | recovery_rising | 195 | +4.89 | 7.43 | 36.66 | -188.93 | +468.40 | 468.40 | sg13g2_sdfbbp_1 CLK-RESET_B recovery_rising rise_constraint [2 4] | [recovery_rising.rise_constraint.png](reference/recovery_rising.rise_constraint.png) |
-| rise_constraint | removal_rising | 293 | -2.63 | 7.74 | 36.99 | -1039.90 | +242.87 | 1039.90 | sg13g2_dllrq_1 GATE_N-RESET_B removal_rising rise_constraint [6 4] | [removal_rising.rise_constraint.png](reference/removal_rising.rise_constraint.png) |
-| fall_constraint | setup_rising | 490 | +1.65 | 5.94 | 39.53 | -34.85 | +1259.39 | 1259.39 | sg13g2_sdfbbp_1 CLK-SCD@SCE setup_rising fall_constraint [1 5] | [setup_rising.fall_constraint.png](reference/setup_rising.fall_constraint.png) |
-| rise_constraint | setup_rising | 539 | +4.16 | 6.24 | 30.57 | -147.02 | +732.24 | 732.24 | sg13g2_sdfbbp_1 CLK-SCE setup_rising rise_constraint [1 6] | [setup_rising.rise_constraint.png](reference/setup_rising.rise_constraint.png) |
+| rise_constraint | min_pulse_width | 40 | -63.29 | 63.29 | 84.60 | -87.94 | +10.20 | 87.94 | sg13g2_slgcp_1 CLK-CLK min_pulse_width rise_constraint [7] | [min_pulse_width.rise_constraint.png](reference/min_pulse_width.rise_constraint.png) |
+| rise_constraint | recovery_rising | 195 | +4.89 | 7.43 | 36.73 | -189.07 | +468.40 | 468.40 | sg13g2_sdfbbp_1 CLK-RESET_B recovery_rising rise_constraint [2 4] | [recovery_rising.rise_constraint.png](reference/recovery_rising.rise_constraint.png) |
+| rise_constraint | removal_rising | 293 | -2.62 | 7.72 | 36.96 | -1041.76 | +242.76 | 1041.76 | sg13g2_dllrq_1 GATE_N-RESET_B removal_rising rise_constraint [6 4] | [removal_rising.rise_constraint.png](reference/removal_rising.rise_constraint.png) |
+| fall_constraint | setup_rising | 490 | +1.62 | 5.94 | 39.60 | -34.86 | +1261.56 | 1261.56 | sg13g2_sdfbbp_1 CLK-SCD@SCE setup_rising fall_constraint [1 5] | [setup_rising.fall_constraint.png](reference/setup_rising.fall_constraint.png) |
+| rise_constraint | setup_rising | 539 | +4.15 | 6.23 | 30.59 | -147.02 | +731.76 | 731.76 | sg13g2_sdfbbp_1 CLK-SCE setup_rising rise_constraint [1 6] | [setup_rising.rise_constraint.png](reference/setup_rising.rise_constraint.png) |
 
 6 entries have a kit value within 1 ps of zero and are left out of the figures above.
 
 | cell | arc | timing type | table | index | own (ps) | kit (ps) | own - kit (ps) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 2 | 24.51 | -0.123033 | +24.63 |
-| sg13g2_dfrbp_2 | CLK-D | hold_rising | fall_constraint | 0 2 | 23.24 | -0.123033 | +23.36 |
-| sg13g2_dllrq_1 | GATE_N-RESET_B | recovery_rising | rise_constraint | 5 3 | 4.72 | -0.104692 | +4.82 |
-| sg13g2_dllrq_1 | GATE_N-RESET_B | removal_rising | rise_constraint | 4 1 | -0.2 | -0.159935 | -0.04 |
-| sg13g2_slgcp_1 | CLK-GATE | hold_rising | rise_constraint | 1 5 | -39.58 | 0.397634 | -39.98 |
+| sg13g2_dfrbp_1 | CLK-D | hold_rising | fall_constraint | 0 2 | 24.54 | -0.123033 | +24.66 |
+| sg13g2_dfrbp_2 | CLK-D | hold_rising | fall_constraint | 0 2 | 23.23 | -0.123033 | +23.35 |
+| sg13g2_dllrq_1 | GATE_N-RESET_B | recovery_rising | rise_constraint | 5 3 | 4.76 | -0.104692 | +4.86 |
+| sg13g2_dllrq_1 | GATE_N-RESET_B | removal_rising | rise_constraint | 4 1 | -0.16 | -0.159935 | -0.00 |
+| sg13g2_slgcp_1 | CLK-GATE | hold_rising | rise_constraint | 1 5 | -39.56 | 0.397634 | -39.96 |
 | sg13g2_slgcp_1 | CLK-SCE | hold_rising | fall_constraint | 1 4 | -23.12 | -0.142995 | -22.98 |
 
 ## Against signoff's ngspice runs
