@@ -242,7 +242,7 @@ test gate-holds-1 {the holds report fails without the reference run of the disab
 # Rule tests on a GCLK trace driven through the stand-in netlist
 # The hold search of the disabling edge is probed with SCE, which GCLK copies, set to
 # a pulse that rises with CLK, may dip in its high window, and falls after CLK falls.
-set hold [::epcorner::plan::gate::search $spec $criteria $grids [arc GATE hold_rising] fall_constraint - 0.3294 0.3294 3.3]
+set hold [::epcorner::plan::SearchAt $spec $criteria $grids [arc GATE hold_rising] fall_constraint - 0.3294 0.3294 3.3]
 set clock [lindex [dict get $hold sources CLK] 0 1]
 set rise [lindex $clock 2 0]
 set fall [expr {[lindex $clock end-1 0] + [::epcorner::plan::ramp 0.3294] / 2}]

@@ -104,7 +104,7 @@ test search-cost-1 {each constraint table gets its searches' mean transients, cl
     set results {search.a {transients 5 iterations 2 widenings 0} search.b {transients 8 iterations 4 widenings 3}}
     ::epcorner::spit [file join $folder plan ci sg13g2_dfrbp_1.tcl] [list set plan $plan]
     ::epcorner::spit [file join $folder results ci sg13g2_dfrbp_1.tt.tcl] [list set results $results]
-    lsearch -inline [::epcorner::report::SearchCost $folder ci sg13g2_dfrbp_1 tt] "| D*"
+    lsearch -inline [::epcorner::report::SearchCost $folder ci sg13g2_dfrbp_1 {corner tt}] "| D*"
 } -result {| D\|CLK\|setup_rising\|rise_constraint | S | 2 | 6.50 | 3.00 | 1.50 |}
 
 cleanupTests

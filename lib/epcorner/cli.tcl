@@ -129,7 +129,7 @@ proc ::epcorner::cli::FullReports {build} {
     foreach path [glob -nocomplain [file join $build reports full sensitivities.*.md]] {
         file copy -force $path [file join $top reports full [file tail $path]]
     }
-    ::epcorner::reference::command [list --scope full --build $build --out [file join $top reports]]
+    ::epcorner::reference::command [list --scope full --build $build --out reports]
 }
 
 # Copy a scope's library into the repository and sign it off there

@@ -295,23 +295,14 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
 
     # Control body, one block a measurement
     # Index the chains and references of the searches, and the points each chain holds
-    # A search built outside a plan is a chain and a reference of its own
     set chains {}
     set references {}
     set points {}
-    set keyed {}
-    foreach measurement $measurements {
-        if {[dict get $measurement kind] eq "search" && ![dict exists $measurement chain_key]} {
-            dict set measurement chain_key [dict get $measurement id]
-            dict set measurement reference_key [dict get $measurement id]
-            dict set measurement point {}
-            dict set measurement predictors {}
-        }
-        lappend keyed $measurement
-    }
-    set measurements $keyed
     foreach measurement $measurements {
         if {[dict get $measurement kind] ne "search"} continue
+        if {![dict exists $measurement chain_key]} {
+            ::epcorner::fail "[dict get $measurement id]: a search needs its chain and reference from the plan"
+        }
         foreach {field variable} {chain_key chains reference_key references} {
             set key [dict get $measurement $field]
             if {![dict exists [set $variable] $key]} {dict set $variable $key [dict size [set $variable]]}

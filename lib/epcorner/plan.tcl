@@ -318,7 +318,7 @@ proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
     set axis2 [expr {$type eq "min_pulse_width" ? {} : [dict get $grids constraint]}]
     dict set search point [list $i $j]
     dict set search predictors [predictors $axis1 $axis2 $i $j]
-    return [Keys $search $state $i.$j]
+    return $search
 }
 
 # List the predictions of point (i, j) from the answers before it, best first
@@ -361,8 +361,10 @@ proc ::epcorner::plan::Ratio {axis k} {
 # The answers of one table and state form a chain, each predicting the next point. The
 # rule-S reference depends only on the edge it is timed from, so searches of a chain
 # with the same trigger ramp share one. The disabling hold of a clock gate times the
-# fall just after the enable's edge, so its reference is measured at every point.
+# fall just after the enable's edge, so its reference is measured at every point. A
+# search starts with no grid point and no prediction; Search gives a table's points both.
 proc ::epcorner::plan::Keys {search state point} {
+    set search [dict merge {point {} predictors {}} $search]
     set chain "[dict get $search arc_key]|$state"
     set reference "$chain|[format %.6g [dict get $search trigger_ramp]]"
     if {[dict exists $search high]} {append reference |$point}
@@ -375,8 +377,7 @@ proc ::epcorner::plan::Keys {search state point} {
 # sv is the separation between the 50 % points; a larger sv always passes.
 proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2 point} {
     if {[Kind $spec] ne "flop"} {
-        set search [[Kind $spec]::search $spec $criteria $grids $arc $table $state $slew1 $slew2 $point]
-        return [Keys [dict merge {point {} predictors {}} $search] $state $point]
+        return [Keys [[Kind $spec]::search $spec $criteria $grids $arc $table $state $slew1 $slew2 $point] $state $point]
     }
     variable gap
     set vdd [dict get $criteria vdd]
@@ -472,7 +473,7 @@ proc ::epcorner::plan::SearchAt {spec criteria grids arc table state slew1 slew2
     set end [list [expr {$end_base + $settle}] $end_coefficient [expr {$end_least + $settle}]]
 
     set id "search.$pin.[dict get $arc related].$type.$table.$state.$point"
-    return [Keys [dict create point {} predictors {} id $id kind search rule $rule sources [Sources $waves] \
+    return [Keys [dict create id $id kind search rule $rule sources [Sources $waves] \
         loads [Loads $spec $grids Q $least] output Q direction [Direction $function $captured] \
         keep $keep trigger $trigger trigger_ramp $trigger_ramp end $end reference $reference guess $guess \
         scan_low $scan_low scan_high $scan_high arc_key [ArcKey $arc $table]] $state $point]

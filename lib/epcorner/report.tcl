@@ -92,7 +92,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     if {$before ne ""} {
         set counts [dict get [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost] sg13g2_dfrbp_1]
         lappend out {*}[Before $before $stages $counts]
-        lappend out {*}[SearchCost $build $scope sg13g2_dfrbp_1 $corner]
+        lappend out {*}[SearchCost $build $scope sg13g2_dfrbp_1 $criteria]
     }
 
     # Gather the cells of each build, the ci build first
@@ -248,9 +248,8 @@ proc ::epcorner::report::Before {path stages counts} {
 }
 
 # Tabulate the transients a search of each constraint table of a cell's nominal session
-proc ::epcorner::report::SearchCost {build scope cell corner} {
-    set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
-    set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+proc ::epcorner::report::SearchCost {build scope cell criteria} {
+    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
     set out [list "## Searches of the nominal session of $cell" "" \
         "Transients a search of each constraint table, with the closing steps and doublings a search. A search under rule K, or a pulse width whose too narrow pulse leaves the output still, has no measure on its failing side, so it closes by bisection." "" \
         "| table | rule | searches | transients a search | closing steps a search | doublings a search |" "|---|---|---|---|---|---|"]

@@ -175,7 +175,6 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     set parsed {}
     foreach session $sessions {
         lassign $session name
-        if {![dict exists $Run parsed $name]} {dict set Run parsed $name [Parse $session [dict get $status $name]]}
         dict set parsed $name [dict get $Run parsed $name]
     }
     set stages [list [Summary "nominal $scope" $sessions $parsed]]
