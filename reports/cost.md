@@ -1,7 +1,7 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --full-build /work/fullrun2/build --before reports/cost/before.tcl` at commit a65126f with uncommitted changes.
-The figures come from the ci build in `../ci-clone/build`, the full build in `/work/fullrun2/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --full-build ../fullrun2/build --before reports/cost/before.tcl` at commit 68bbc4a.
+The figures come from the ci build in `../ci-clone/build`, the full build in `../fullrun2/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
