@@ -34,6 +34,12 @@ cell sg13g2_dfrbp_1 $flop_with_clear
 cell sg13g2_dfrbp_2 $flop_with_clear
 
 # Scan flip-flop with active-low clear, Q only
+# added_slews splits the last interval of a constraint axis (1.263 to 2.5074 ns) at its
+# centre for the tables whose curve bends there: at 1.8852 ns on both axes the main job
+# at a65126f missed the unseen-point bound on the recovery of RESET_B here by 30.27 ps
+# against 19.58 ps, and on sg13g2_sdfbbp_1 the recovery of SET_B by 22.18 ps against
+# 11.50 ps and the falling setup of SCE by 12.13 ps against 11.46 ps. Every other table
+# met it on the shared axis.
 cell sg13g2_sdfrbpq_1 {
     kind flop
     clock CLK
@@ -54,7 +60,7 @@ cell sg13g2_sdfrbpq_1 {
         {pin SCD related CLK type hold_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
         {pin SCE related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
         {pin SCE related CLK type hold_rising rule S tables {rise_constraint fall_constraint}}
-        {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint}}
+        {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint} added_slews {1.8852}}
         {pin RESET_B related CLK type removal_rising rule K tables {rise_constraint}}
         {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
         {pin RESET_B related RESET_B type min_pulse_width rule S tables {fall_constraint}}
@@ -86,11 +92,11 @@ cell sg13g2_sdfbbp_1 {
         {pin D related CLK type hold_rising rule S when !SCE sdf_cond "SCE == 1'b0" tables {rise_constraint fall_constraint}}
         {pin SCD related CLK type setup_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
         {pin SCD related CLK type hold_rising rule S when SCE sdf_cond "SCE == 1'b1" tables {rise_constraint fall_constraint}}
-        {pin SCE related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
+        {pin SCE related CLK type setup_rising rule S tables {rise_constraint fall_constraint} added_slews {fall_constraint {1.8852}}}
         {pin SCE related CLK type hold_rising rule S tables {rise_constraint fall_constraint}}
         {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint}}
         {pin RESET_B related CLK type removal_rising rule K tables {rise_constraint}}
-        {pin SET_B related CLK type recovery_rising rule S tables {rise_constraint}}
+        {pin SET_B related CLK type recovery_rising rule S tables {rise_constraint} added_slews {1.8852}}
         {pin SET_B related CLK type removal_rising rule K tables {rise_constraint}}
         {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
         {pin RESET_B related RESET_B type min_pulse_width rule S tables {fall_constraint}}
@@ -99,8 +105,7 @@ cell sg13g2_sdfbbp_1 {
 }
 
 # Latch, transparent while GATE_N is low, with active-low clear
-# Releasing RESET_B with the gate open passes D to Q. The kit's Liberty lists that as a
-# preset arc on RESET_B, which is not characterised here.
+# Releasing RESET_B with the gate open and D high lets Q rise, the preset arc on RESET_B.
 cell sg13g2_dllrq_1 {
     kind latch
     enable GATE_N
@@ -114,6 +119,7 @@ cell sg13g2_dllrq_1 {
         {pin Q related D type combinational sense positive_unate tables {cell_rise rise_transition cell_fall fall_transition}}
         {pin Q related GATE_N type falling_edge sense non_unate tables {cell_rise rise_transition cell_fall fall_transition}}
         {pin Q related RESET_B type clear sense positive_unate tables {cell_fall fall_transition}}
+        {pin Q related RESET_B type preset sense positive_unate tables {cell_rise rise_transition}}
         {pin D related GATE_N type setup_rising rule S tables {rise_constraint fall_constraint}}
         {pin D related GATE_N type hold_rising rule K tables {rise_constraint fall_constraint}}
         {pin RESET_B related GATE_N type recovery_rising rule S tables {rise_constraint}}

@@ -73,6 +73,8 @@ set added_loads {0.0066 0.0122}
 # interpolation missed a direct run by 7.53 ps against a 5.71 ps bound.
 set added_pulse_slews {0.0576}
 
-# Capacitance: grid slew index (0-based) and the tail integrated after the ramp
-set capacitance_slew_index 3
-set capacitance_tail 0.3e-9
+# Capacitance: index (0-based) of the delay-axis slew at which rise_capacitance and
+# fall_capacitance are stated
+# 0.0966 ns is the grid slew nearest the clock edge that sg13g2_slgcp_1 gives four
+# flip-flops (about 0.07 ns from 20 % to 80 %). The ranges cover every slew of the axis.
+set capacitance_slew_index 1

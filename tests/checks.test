@@ -52,6 +52,21 @@ test unseen-2 {no unseen point lies on the grid} -body {
     set on
 } -result 0
 
+test unseen-3 {an added slew in the last interval brings the middle of the interval below it} -body {
+    # The axis gains 1.8852, the middle of 1.263 to 2.5074. The interval above it has its
+    # middle at (1.8852 + 2.5074) / 2 = 2.1963, the 'last' point; below it (1.263 + 1.8852) / 2 = 1.5741.
+    set axis {0.0186 0.0966 0.174 0.3294 0.51636 1.263 1.8852 2.5074}
+    lmap point [::epcorner::checks::unseen_points $axis {1.8852}] {
+        lassign $point label first second
+        list $label [format %.5f $first] [format %.5f $second]
+    }
+} -result {{first1 0.05760 0.51636} {first2 0.51636 0.05760} {inner 0.88968 0.88968} {last 2.19630 2.19630} {below.1.8852 1.57410 1.57410}}
+
+test unseen-4 {an added slew that is no inner point of the axis fails} -body {
+    list [message {::epcorner::checks::unseen_points {0.1 0.2 0.3} {0.25}}] \
+        [message {::epcorner::checks::unseen_points {0.1 0.2 0.3} {0.3}}]
+} -result {{epcorner: added slew 0.25 is not an inner point of the axis {0.1 0.2 0.3}} {epcorner: added slew 0.3 is not an inner point of the axis {0.1 0.2 0.3}}}
+
 proc pending {name {left_out {}} {standins {}}} {
     set rows [::epcorner::checks::read_pending [file join $::cases pending $name]]
     return [::epcorner::checks::pending $rows $left_out $standins]

@@ -95,7 +95,7 @@ test count-1 {measurement counts of both scan flops} -body {
         lappend result [lsort -stride 2 $kinds]
     }
     set result
-} -result {{capacitance 5 delay 126 search 946} {capacitance 6 delay 378 search 1076}}
+} -result {{capacitance 224 delay 126 search 961} {capacitance 252 delay 378 search 1121}}
 
 test states-1 {side states of the scan flop with clear} -body {
     lmap arc [dict get $scan arcs] {::epcorner::plan::states $scan $arc}
@@ -175,12 +175,22 @@ test capture-10 {a state that names no asynchronous pin level fails} -body {
     message {::epcorner::plan::DelayClear $both $criteria $grids Q c2 3 3}
 } -result {epcorner: Q: no asynchronous side state c2}
 
-test capacitance-1 {the preset pulses low on a stored 1, the clear on a stored 0} -body {
-    set preset [::epcorner::plan::Capacitance $both $criteria $grids SET_B]
-    set clear [::epcorner::plan::Capacitance $both $criteria $grids RESET_B]
+test capacitance-1 {the preset and the clear fall first, on the value each state stores} -body {
+    set preset [::epcorner::plan::capacitance_at $both $criteria $grids SET_B c0q1 0.0966 1]
+    set clear [::epcorner::plan::capacitance_at $both $criteria $grids RESET_B c1q0 0.0966 1]
     list [wave $preset D] [llength [lindex [dict get $preset sources CLK] 0 1]] \
-        [wave $clear D] [llength [lindex [dict get $clear sources CLK] 0 1]]
-} -result {{1 1 0} 5 {0 0 0} 1}
+        [lmap point [lrange [lindex [dict get $preset sources SET_B] 0 1] end-3 end] {lindex $point 2}] \
+        [wave $clear D] [llength [lindex [dict get $clear sources CLK] 0 1]] [dict get $clear id]
+} -result {{1 1 0} 5 {1.2 0.0 0.0 1.2} {0 0 0} 3 cap.RESET_B.c1q0.1}
+
+test capacitance-2 {each pin of the scan flop has its own side states} -body {
+    lmap pin {CLK D SCD SCE RESET_B SET_B} {llength [::epcorner::plan::CapacitanceStates $both $pin]}
+} -result {4 8 8 8 4 4}
+
+test capacitance-3 {a state that names no level of its pin fails} -body {
+    list [message {::epcorner::plan::capacitance_at $both $criteria $grids CLK c0q1 0.0966 1}] \
+        [message {::epcorner::plan::capacitance_at $both $criteria $grids SCE d0scd1 0.0966 1}]
+} -result {{epcorner: CLK: no capacitance side state c0q1} {epcorner: SCE: no capacitance side state d0scd1}}
 
 test levels-1 {levels just inside 10 % of each rail map to L and H} -body {
     set result [levels {1.0801 0.1199 1.0801 0.1199}]
@@ -237,7 +247,7 @@ dict for {cell plan} $plans {
     }
     set capacitances {}
     foreach pin [::epcorner::plan::InputPins [dict get $cells cells $cell]] {
-        dict set capacitances $pin {status ok rise 0.002 fall 0.002}
+        dict set capacitances $pin {status ok rise 0.002 fall 0.002 rise_range {0.0019 0.0021} fall_range {0.0018 0.0022}}
     }
     if {$cell eq "sg13g2_sdfbbp_1"} {
         dict set plan clear_preset {levels {1.2 0.0 1.2 0.0} var1 H var2 L}

@@ -51,7 +51,7 @@ test gate-plan-1 {measurement counts with one state a table} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 3 delay 63 search 408}
+} -result {capacitance 84 delay 63 search 408}
 
 test gate-plan-2 {waveforms move forward in time over each search's range} -body {
     set bad {}
@@ -137,20 +137,54 @@ test gate-rules-3 {the disabling hold's clock falls after the enable at the refe
         [expr {abs([lindex [dict get $search trigger] 0] - $clock_fall_start - $ramp / 2) < 1e-15}]
 } -result {1 1 1}
 
-test gate-capacitance-1 {while one input moves the others hold GCLK low} -body {
+# Return times in seconds as ps with three decimals
+proc ps {args} {
+    lmap time $args {format %.3f [expr {$time * 1e12}]}
+}
+
+# Return the points of a source's first branch as {time-in-ps coefficient}
+proc points {source} {
+    lmap point [lindex $source 0 1] {list [ps [lindex $point 0]] [lindex $point 1]}
+}
+
+# Work the enabling setup of GATE by hand at constraint slews 0.0966 ns (GATE) and 0.3294 ns (CLK)
+# GATE ramp = 0.0966 / 0.6 = 0.161 ns; CLK ramp = 0.3294 / 0.6 = 0.549 ns; half their sum 0.355 ns
+# The scan starts at -0.355 - 0.3 = -0.655 ns, so GATE is fixed at 0.2 (start) + 0.655 + 0.355 + 0.1 (gap) = 1.31 ns,
+# its ramp from 1.2295 to 1.3905 ns; CLK moves with sv, its ramp from 1.0355 to 1.5845 ns at sv = 0
+# settle = 0.4 + 0.25 * 0.549 + 12 * 0.001 = 0.54925 ns
+# The end is 1.31 + 0.2745 + 0.54925 = 2.13375 ns plus sv, and no sooner than 1.31 + 0.0805 + 0.54925 = 1.93975 ns
+test gate-times-1 {the enabling setup's edges, trigger and end, worked by hand} -body {
+    set search [dict get $plan measurements search.GATE.CLK.setup_rising.rise_constraint.-.1.3]
+    lassign [dict get $search end] base coefficient least
+    list [points [dict get $search sources CLK]] [points [dict get $search sources GATE]] \
+        [ps [lindex [dict get $search trigger] 0]] [lindex [dict get $search trigger] 1] [ps $base] $coefficient [ps $least]
+} -result {{{0.000 0} {1035.500 1} {1584.500 1}} {{0.000 0} {1229.500 0} {1390.500 0}} 1310.000 1 2133.750 1 1939.750}
+
+# Work the high CLK pulse by hand at pulse slew index 3 (0.174 ns)
+# ramp = 0.174 / 0.6 = 0.29 ns; CLK rises at 0.2 (start) + 0.145 + 0.1 (gap) = 0.445 ns, its ramp from 0.3 to 0.59 ns,
+# and falls sv later; the high window opens at the start of the rise, 0.3 ns, and lasts to the end
+# settle = 0.4 + 0.25 * 0.29 + 12 * 0.001 = 0.4845 ns; the end is 0.445 + 0.145 + 0.4845 = 1.0745 ns plus sv
+test gate-times-2 {the high pulse's window, edges, trigger and end, worked by hand} -body {
+    set search [dict get $plan measurements search.CLK.CLK.min_pulse_width.rise_constraint.-.3.0]
+    set high [dict get $search high]
+    list [ps [dict get $high from]] [dict get $high to] [dict get $high stay] [points [dict get $search sources CLK]] \
+        [ps [lindex [dict get $search trigger] 0]] [lindex [dict get $search trigger] 1] [ps [lindex [dict get $search end] 0]]
+} -result {300.000 end 0 {{0.000 0} {300.000 0} {590.000 0} {300.000 1} {590.000 1}} 445.000 1 1074.500}
+
+test gate-capacitance-1 {while one input moves the others hold the levels its state names} -body {
     set out {}
-    foreach pin {CLK GATE SCE} {
-        set measurement [dict get $plan measurements cap.$pin]
+    foreach pin {CLK GATE SCE} state {e1t0 c1t1 c0e1} {
+        set measurement [dict get $plan measurements cap.$pin.$state.1]
         set levels {}
         dict for {name source} [dict get $measurement sources] {
             if {$name eq $pin} continue
-            set values [lsort -unique [lmap point [lindex $source 0 1] {lindex $point 2}]]
+            set values [lsort -unique -real [lmap point [lindex $source 0 1] {lindex $point 2}]]
             lappend levels $name $values
         }
         lappend out $pin $levels
     }
     set out
-} -result {CLK {GATE 0.0 SCE 0.0} GATE {CLK 0.0 SCE 0.0} SCE {CLK 0.0 GATE 0.0}}
+} -result {CLK {GATE 1.2 SCE 0.0} GATE {CLK {0.0 1.2} SCE 1.2} SCE {CLK 0.0 GATE 1.2}}
 
 test gate-liberty-1 {clock-gating attribute and statetable} -body {
     set expected [join [lrange [split [string trimright [case gate/statetable.lib] \n] \n] 1 end] \n]

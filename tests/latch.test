@@ -61,7 +61,7 @@ test latch-plan-1 {measurement counts of the latch} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     list [lsort -stride 2 $kinds] [dict size [dict get $selection measurements]]
-} -result {{capacitance 3 delay 189 search 326} 3}
+} -result {{capacitance 91 delay 252 search 326} 3}
 
 test latch-sources-1 {every measurement drives each input port and only the inputs} -body {
     set bad {}
@@ -73,7 +73,7 @@ test latch-sources-1 {every measurement drives each input port and only the inpu
         }
     }
     list [llength $everything] [lrange $bad 0 4]
-} -result {521 {}}
+} -result {672 {}}
 
 test latch-plan-2 {waveforms move forward in time over each search's range} -body {
     set bad {}
@@ -93,7 +93,7 @@ test latch-plan-2 {waveforms move forward in time over each search's range} -bod
 
 test latch-states-1 {legal side states of each arc} -body {
     lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}
-} -result {- - {g0d1 g1d0 g1d1} - - - - {x1 x0} {g1d0 g1d1}}
+} -result {- - {g0d1 g1d0 g1d1} - - - - - {x1 x0} {g1d0 g1d1}}
 
 test latch-rules-1 {rule, kept level and output direction of each constraint table} -body {
     set rows {}
@@ -163,6 +163,68 @@ test latch-delay-2 {the gate arc opens twice, with the data already moved each t
     set opens
 } -result {{rise 1.2} {fall 0.0}}
 
+# Return times in seconds as ps with three decimals
+proc ps {args} {
+    lmap time $args {format %.3f [expr {$time * 1e12}]}
+}
+
+# Return the points of a source's first branch as {time-in-ps coefficient}
+proc points {source} {
+    lmap point [lindex $source 0 1] {list [ps [lindex $point 0]] [lindex $point 1]}
+}
+
+# Work the data arc by hand at slew index 2 (0.174 ns) and load index 5 (0.0648 pF)
+# ramp = 0.174 / 0.6 = 0.29 ns; settle = 0.4 + 0.25 * 0.29 + 12 * 0.0648 = 0.4 + 0.0725 + 0.7776 = 1.2501 ns
+# D rises at 0.2 (preparation close) + 0.145 = 0.345 ns, its ramp from 0.2 to 0.49 ns; check 0.345 + 0.145 + 1.2501 = 1.7401 ns
+# D falls at 1.7401 + 0.145 = 1.8851 ns, its ramp from 1.7401 to 2.0301 ns; check 1.8851 + 0.145 + 1.2501 = 3.2802 ns
+# tstop = 3.2802 + 0.1 (gap) = 3.3802 ns
+test latch-times-1 {the data arc's edges, checks and stop time, worked by hand} -body {
+    set measurement [dict get $plan measurements delay.Q.D.-.2.5]
+    list [points [dict get $measurement sources D]] \
+        [lmap event [dict get $measurement events] {ps [dict get $event trigger] [dict get $event check]}] \
+        [ps [dict get $measurement tstop]]
+} -result {{{0.000 0} {200.000 0} {490.000 0} {1740.100 0} {2030.100 0}} {{345.000 1740.100} {1885.100 3280.200}} 3380.200}
+
+# Work the open pulse of GATE_N capturing 1 by hand at pulse slew index 3 (0.174 ns)
+# ramp = 0.174 / 0.6 = 0.29 ns; fast ramp = 0.0186 / 0.6 = 0.031 ns
+# The preparation closes the gate at 0.2 ns (ramp 0.1845 to 0.2155 ns) and ends at 0.2 + 2 * 0.2 = 0.6 ns
+# The gate opens at 0.6 + 0.145 + 0.1 (gap) = 0.845 ns, its ramp from 0.7 to 0.99 ns, and closes sv later
+# settle = 0.4 + 0.25 * 0.29 + 12 * 0.001 = 0.4845 ns; the end is 0.845 + 0.145 + 0.4845 = 1.4745 ns plus sv
+test latch-times-2 {the open pulse's gate edges, trigger and end, worked by hand} -body {
+    set search [dict get $plan measurements search.GATE_N.GATE_N.min_pulse_width.fall_constraint.x1.3.0]
+    lassign [dict get $search end] base coefficient least
+    list [points [dict get $search sources GATE_N]] [ps [lindex [dict get $search trigger] 0]] \
+        [lindex [dict get $search trigger] 1] [ps $base] $coefficient [ps $least]
+} -result {{{0.000 0} {184.500 0} {215.500 0} {700.000 0} {990.000 0} {700.000 1} {990.000 1}} 845.000 0 1474.500 1 1474.500}
+
+# Work the release of the clear by hand at slew index 1 (0.0966 ns) and load index 0 (0.001 pF)
+# ramp = 0.0966 / 0.6 = 0.161 ns; settle = 0.4 + 0.25 * 0.161 + 12 * 0.001 = 0.45225 ns
+# RESET_B rises at 0.2 + 2 * 0.2 + 0.0805 = 0.6805 ns, its ramp from 0.6 to 0.761 ns
+# check 0.6805 + 0.0805 + 0.45225 = 1.21325 ns; tstop = 1.21325 + 0.1 = 1.31325 ns
+test latch-times-3 {the release arc: gate open, data high, clear rising, worked by hand} -body {
+    set measurement [dict get $plan measurements delay.Q.RESET_B.release.1.0]
+    set event [lindex [dict get $measurement events] 0]
+    list [points [dict get $measurement sources RESET_B]] \
+        [lsort -unique [lmap point [lindex [dict get $measurement sources GATE_N] 0 1] {lindex $point 2}]] \
+        [lsort -unique [lmap point [lindex [dict get $measurement sources D] 0 1] {lindex $point 2}]] \
+        [dict get $event direction] [ps [dict get $event trigger] [dict get $event check] [dict get $measurement tstop]]
+} -result {{{0.000 0} {600.000 0} {761.000 0}} 0.0 1.2 rise {680.500 1213.250 1313.250}}
+
+# Work the capacitance of GATE_N by hand in state q1d0 at slew index 1 (0.0966 ns)
+# The preparation closes the gate at 0.2 ns on Q = 1, lowers D at 0.4 ns and ends at 0.6 ns
+# ramp = 0.161 ns; the gate falls (opens) at 0.6 + 0.1 + 0.0805 = 0.7805 ns, its window 0.7 to 0.7805 ns
+# settle = 0.45225 ns; it rises at 0.7805 + 0.161 + 0.45225 = 1.39375 ns, its window 1.31325 to 1.39375 ns
+# tstop = 1.39375 + 0.0805 + 0.1 = 1.57425 ns
+test latch-capacitance-1 {the gate's capacitance windows run from the start of each edge to its 50 % crossing} -body {
+    set measurement [dict get $plan measurements cap.GATE_N.q1d0.1]
+    list [ps {*}[dict get $measurement windows]] [ps [dict get $measurement tstop]] \
+        [lmap point [lindex [dict get $measurement sources D] 0 1] {lindex $point 2}]
+} -result {{1313.250 1393.750 700.000 780.500} 1574.250 {1.2 1.2 0.0}}
+
+test latch-capacitance-2 {the side states of each input} -body {
+    lmap pin {GATE_N D RESET_B} {::epcorner::plan::latch::capacitance_states $spec $pin}
+} -result {{q0d0 q0d1 q1d0 q1d1} {g0 g1q0 g1q1} {g0d0 g0d1 g1d0q0 g1d0q1 g1d1q0 g1d1q1}}
+
 test latch-state-1 {a garbled side state fails by name} -body {
     message {::epcorner::plan::latch::delay $spec $criteria $grids [arc Q clear] cell_fall g2d1 0.1 0.01 0.0}
 } -result {epcorner: latch side state 'g2d1' is not gGdD}
@@ -228,8 +290,9 @@ dict for {key info} [dict get $plan tables] {
     }
     dict set tables $key [dict create status ok rows $rows]
 }
-set capacitances [dict create GATE_N {status ok rise 0.0031 fall 0.0029} D {status ok rise 0.0026 fall 0.0027} \
-    RESET_B {status ok rise 0.0025 fall 0.0026}]
+set capacitances [dict create GATE_N {status ok rise 0.0031 fall 0.0029 rise_range {0.003 0.0032} fall_range {0.0028 0.003}} \
+    D {status ok rise 0.0026 fall 0.0027 rise_range {0.0025 0.0027} fall_range {0.0026 0.0028}} \
+    RESET_B {status ok rise 0.0025 fall 0.0026 rise_range {0.0024 0.0026} fall_range {0.0025 0.0027}}]
 set path [file join [::tcltest::temporaryDirectory] latch.lib]
 ::epcorner::liberty::write $path tt $criteria $grids [list [list sg13g2_dllrq_1 $spec $plan $tables $capacitances]] "test library"
 set text [::epcorner::slurp $path]
@@ -239,12 +302,19 @@ test latch-liberty-3 {the written cell holds the latch group and no flop attribu
     foreach pattern {
         {latch (IQ,IQN)} {enable : "!GATE_N";} {data_in : "D";} {clear : "!RESET_B";} {function : "IQ";}
         {clock : true;} {timing_type : falling_edge;} {timing_type : clear;} {timing_type : hold_rising;}
-        {ff (} {nextstate_type} {timing_type : combinational;} {timing_type : preset;}
+        {timing_type : preset;} {ff (} {nextstate_type} {timing_type : combinational;}
     } {
         lappend found [expr {[string first $pattern $text] >= 0}]
     }
     set found
-} -result {1 1 1 1 1 1 1 1 1 0 0 0 0}
+} -result {1 1 1 1 1 1 1 1 1 1 0 0 0}
+
+test latch-liberty-5 {the release of the clear is a positive-unate preset arc of Q} -body {
+    regexp -inline {related_pin : "RESET_B";\s*timing_type : preset;\s*timing_sense : positive_unate;\s*cell_rise} $text
+} -result {{related_pin : "RESET_B";
+        timing_type : preset;
+        timing_sense : positive_unate;
+        cell_rise}}
 
 test latch-liberty-4 {every table of the latch reads back under its own key} -body {
     set back [dict get [::epcorner::liberty::read $path] sg13g2_dllrq_1]
@@ -253,7 +323,7 @@ test latch-liberty-4 {every table of the latch reads back under its own key} -bo
         if {![dict exists $back $key]} {lappend missing $key}
     }
     list [dict size $back] $missing
-} -result {18 {}}
+} -result {20 {}}
 
 # Search the hold under rule K at the middle point, then probe around each answer
 set build [file join [::tcltest::temporaryDirectory] latch]

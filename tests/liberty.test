@@ -26,7 +26,8 @@ dict for {key info} [dict get $plan tables] {
     dict set tables $key [dict create status ok rows $rows]
 }
 dict set tables {CLK|CLK|min_pulse_width|fall_constraint} [dict create status fail reason {test}]
-set capacitances [dict create CLK {status ok rise 0.0031 fall 0.0029} D {status ok rise 0.0016 fall 0.0017} \
+set capacitances [dict create CLK {status ok rise 0.0031 fall 0.0029 rise_range {0.003 0.0032} fall_range {0.0028 0.003}} \
+    D {status ok rise 0.0016 fall 0.0017 rise_range {0.0015 0.0017} fall_range {0.0016 0.0018}} \
     RESET_B {status fail reason test}]
 
 set path [file join [::tcltest::temporaryDirectory] sample.lib]

@@ -440,6 +440,14 @@ test stimulus-1 {en rises with the reset and the clock ramps with its port trans
     list [format %.4g $time] $level [format %.4g [dict get $planned drives clk transition]] [dict get $planned first]
 } {2.2e-09 1 5e-11 3}
 
+# Work the clock edges by hand from sta/gated_shift.sdc: period 2.0 ns, waveform {0.0 1.0} ns
+# Two stages drive edges 1 to 2 + 2 = 4, and the clock runs one period further, to cycle 5
+# Cycle k rises at 2k + 0.0 ns and falls at 2k + 1.0 ns: 2 and 3, 4 and 5, ... 10 and 11 ns
+test stimulus-6 {the clock rises and falls at the SDC waveform in every period, worked by hand} -body {
+    set planned [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
+    lmap edge [dict get $planned drives clk edges] {list [format %.4g [expr {[lindex $edge 0] * 1e9}]] [lindex $edge 1]}
+} -result {{2 1} {3 0} {4 1} {5 0} {6 1} {7 0} {8 1} {9 0} {10 1} {11 0}}
+
 test stimulus-2 {a gate whose enables stay low fails} -body {
     set layout [dict replace [::epcorner::paths::layout gated] held {en 0}]
     ::epcorner::paths::stimulus $gated $layout $roles $gatedsdc $header

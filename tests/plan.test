@@ -49,7 +49,7 @@ test plan-1 {measurement counts of one flop} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 3 delay 252 search 358}
+} -result {capacitance 84 delay 252 search 358}
 
 test plan-1b {a multi-state constraint table is searched in every state at every point} -body {
     set clock [dict get $plan entries CLK|CLK|min_pulse_width|rise_constraint 3,0]

@@ -213,6 +213,26 @@ test bins-3 {no values to bin fails} -body {
     message {::epcorner::reference::bins {{} {}}}
 } -result {epcorner: no values to bin}
 
+# Work the x range by hand for errors -3 and 60 %
+# A span of 63 % is more than 50 bins at 1 %, so bins are 2 % wide
+# low = floor(-3 / 2) * 2 = -4; 60 falls in bin (60 + 4) / 2 = 32, so 33 bins; high = -4 + 33 * 2 = 62
+test plot-1 {the x range of a histogram covers every bin, worked by hand} -setup {
+    # Record the script in place of gnuplot and stop there, since no picture is wanted
+    rename ::epcorner::reference::Gnuplot ::epcorner::reference::SavedGnuplot
+    proc ::epcorner::reference::Gnuplot {arguments script} {
+        set ::drawn $script
+        ::epcorner::fail "stopped before drawing"
+    }
+    set ::drawn ""
+} -body {
+    set panels [list [list cell_rise entries [list [list all {-3 60}]]]]
+    set stopped [message {::epcorner::reference::plot [file join [makeDirectory plot] cell_rise.png] $panels png}]
+    list $stopped [lsearch -all -inline [split $::drawn \n] {set xrange *}]
+} -cleanup {
+    rename ::epcorner::reference::Gnuplot {}
+    rename ::epcorner::reference::SavedGnuplot ::epcorner::reference::Gnuplot
+} -result {{epcorner: stopped before drawing} {{set xrange [-4.0:62.0]}}}
+
 test write-1 {the hand case writes the report and one PNG a kind} -body {
     set out [makeDirectory write]
     file mkdir [file join $out reference]

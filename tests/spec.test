@@ -48,6 +48,23 @@ test spec-criteria-8 {an added load that is not a positive number fails} -body {
     criteria {^set added_loads .*$} {set added_loads {0.0122 -1}}
 } -match glob -result {*added_loads = '0.0122 -1' is not a valid positives*}
 
+test spec-criteria-9 {a temperature at either end of the range reads} -body {
+    list [dict get [criteria {^set temperature .*$} {set temperature -40}] temperature] \
+        [dict get [criteria {^set temperature .*$} {set temperature 125}] temperature]
+} -result {-40 125}
+
+test spec-criteria-10 {a temperature just below -40 C fails} -body {
+    criteria {^set temperature .*$} {set temperature -40.1}
+} -match glob -result {*temperature -40.1 C is outside the range of -40 to 125 C*}
+
+test spec-criteria-11 {a temperature just above 125 C fails} -body {
+    criteria {^set temperature .*$} {set temperature 125.1}
+} -match glob -result {*temperature 125.1 C is outside the range of -40 to 125 C*}
+
+test spec-criteria-12 {a temperature that is not a number fails} -body {
+    criteria {^set temperature .*$} {set temperature warm}
+} -match glob -result {*temperature = 'warm' is not a valid number*}
+
 test spec-cells-1 {the project's cells read with both scopes} -body {
     dict get [::epcorner::spec::cells [file join $top spec cells.tcl]] scopes
 } -result {ci {sg13g2_dfrbp_1 sg13g2_slgcp_1} full {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}}

@@ -18,8 +18,8 @@ foreach {point value} {0,0 1.0e-11 0,1 2.0e-11 1,0 3.0e-11 1,1 4.0e-11} {
     dict set entries $key $point [list $id value]
 }
 foreach pin {CLK D RESET_B} {
-    dict set measurements cap.$pin [dict create kind capacitance pin $pin]
-    dict set results cap.$pin [dict create status ok reason {} values {charge {4.8e-15 -4.8e-15}} transients 1]
+    dict set measurements cap.$pin [dict create kind capacitance pin $pin state - slew_index 1 slew 0.0966]
+    dict set results cap.$pin [dict create status ok reason {} values {charge {-4.8e-15 4.8e-15}} transients 1]
 }
 set plan [dict create cell sg13g2_dfrbp_1 grids {} entries $entries measurements $measurements \
     tables [dict create $key [dict create arc $arc table rise_constraint index1 {0.1 0.2} index2 {0.1 0.2} states - state -]]]

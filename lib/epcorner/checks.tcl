@@ -8,16 +8,32 @@ namespace eval ::epcorner::checks {
 
 # Return the unseen slew points of a constraint axis, in ns
 # Each is {label constrained related}: the middle of the first interval on each axis,
-# a middle interval and the last interval.
-proc ::epcorner::checks::unseen_points {axis} {
-    set count [llength $axis]
+# a middle interval and the last interval. A table with slews of its own (added) also
+# gets the middle of each interval that an added slew bounds, on both axes.
+proc ::epcorner::checks::unseen_points {axis {added {}}} {
     set middle [::epcorner::plan::middle $axis]
     set grid [lindex $axis $middle]
     set first [expr {([lindex $axis 0] + [lindex $axis 1]) / 2}]
     set inner [expr {([lindex $axis $middle] + [lindex $axis [expr {$middle + 1}]]) / 2}]
     set last [expr {([lindex $axis end-1] + [lindex $axis end]) / 2}]
-    return [list [list first1 $first $grid] [list first2 $grid $first] \
+    set points [list [list first1 $first $grid] [list first2 $grid $first] \
         [list inner $inner $inner] [list last $last $last]]
+    set taken [list $first $inner $last]
+
+    # Add the middle of each interval beside an added slew
+    foreach slew $added {
+        set index [lsearch -exact -real $axis $slew]
+        if {$index < 1 || $index >= [llength $axis] - 1} {
+            ::epcorner::fail "added slew $slew is not an inner point of the axis {$axis}"
+        }
+        foreach {label low high} [list below [expr {$index - 1}] $index above $index [expr {$index + 1}]] {
+            set centre [expr {([lindex $axis $low] + [lindex $axis $high]) / 2}]
+            if {[lsearch -exact -real $taken $centre] >= 0} continue
+            lappend taken $centre
+            lappend points [list [format %s.%g $label $slew] $centre $centre]
+        }
+    }
+    return $points
 }
 
 # Judge one library value against its direct run, both in ns
@@ -59,10 +75,11 @@ proc ::epcorner::checks::constraints {build scope workers} {
             set arc [dict get $info arc]
             set type [dict get $arc type]
             if {[::epcorner::plan::is_delay $type]} continue
-            foreach point [unseen_points [dict get $info index1]] {
+            set added [::epcorner::plan::Added $arc [dict get $info table]]
+            foreach point [unseen_points [dict get $info index1] $added] {
                 lassign $point label slew1 slew2
                 if {$type eq "min_pulse_width"} {
-                    if {$label ni {first1 last}} continue
+                    if {$label in {first2 inner}} continue
                     set slew2 $slew1
                 }
                 # Search every state the table was built in; the greatest is the direct value

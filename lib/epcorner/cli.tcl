@@ -14,6 +14,7 @@ namespace eval ::epcorner::cli {
        epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
        epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
+       epcorner pin-caps [--library FILE] [--out FILE]
        epcorner gate-holds [--scope ci] [--workers N] [--build DIR]}
     variable spec_folder {}
 }
@@ -228,6 +229,7 @@ proc ::epcorner::cli::main {arguments} {
         }
         paths {::epcorner::paths::command $arguments}
         reference {::epcorner::reference::command $arguments}
+        pin-caps {::epcorner::pincaps::command $arguments}
         gate-holds {::epcorner::plan::gate::holds_command $arguments}
         variation {variation $arguments}
         device-check {

@@ -234,26 +234,46 @@ proc ::epcorner::plan::gate::search {spec criteria grids arc table state slew1 s
     return $search
 }
 
-# Build the capacitance transient of one input pin, rising then falling
-# The clock moves with the enable low; enable and test move with the clock low.
-# Either way the gated clock stays low.
-proc ::epcorner::plan::gate::capacitance {spec criteria grids pin} {
-    variable start
-    set gap $::epcorner::plan::gap
-    set vdd [dict get $criteria vdd]
-    set ramp [::epcorner::plan::ramp [lindex [dict get $grids slews] [dict get $criteria capacitance_slew_index]]]
-    set tail [dict get $criteria capacitance_tail]
-    set rise [expr {$start + $ramp / 2}]
-    set fall [expr {$rise + $ramp + $tail + $gap}]
-    set tstop [expr {$fall + $ramp / 2 + $tail + $gap}]
-    set windows [list [expr {$rise - $ramp / 2}] [expr {$rise + $ramp / 2 + $tail}] \
-        [expr {$fall - $ramp / 2}] [expr {$fall + $ramp / 2 + $tail}]]
+# List the side states of an input pin for its capacitance
+# eEtT holds the enable and test pins while the clock pulses, so e0t0 gives no GCLK
+# pulse and the others do. cC holds the clock at C while the enable (with the test pin
+# at T) or the test pin (with the enable at E) pulses; with the clock high the latch
+# is closed.
+proc ::epcorner::plan::gate::capacitance_states {spec pin} {
+    if {$pin eq [dict get $spec clock]} {return {e0t0 e0t1 e1t0 e1t1}}
+    if {$pin eq [dict get $spec enable]} {return {c0t0 c0t1 c1t0 c1t1}}
+    if {$pin eq [dict get $spec test]} {return {c0e0 c0e1 c1e0 c1e1}}
+    ::epcorner::fail "clock gate has no input pin $pin"
+}
 
-    set waves [Waves $spec {0.0 {}} {0.0 {}} {0.0 {}}]
-    if {![dict exists $waves $pin]} {::epcorner::fail "clock gate has no input pin $pin"}
-    dict set waves $pin [list 0.0 [list [list $rise $ramp $vdd 0] [list $fall $ramp 0.0 0]]]
-    return [dict create id "cap.$pin" kind capacitance pin $pin sources [::epcorner::plan::Sources $waves] \
-        loads [::epcorner::plan::Loads $spec $grids {} 0] tstop $tstop windows $windows vdd $vdd]
+# Return the preparation of a capacitance transient: {waves end first}
+# The operating point has the clock low, so the open latch already holds the enable. A
+# high clock rises once with a fast edge and settles before the pin moves.
+proc ::epcorner::plan::gate::capacitance_prep {spec criteria grids pin state} {
+    variable start
+    set vdd [dict get $criteria vdd]
+    if {$pin eq [dict get $spec clock]} {
+        if {![regexp {^e([01])t([01])$} $state -> enable test]} {::epcorner::fail "$pin: no capacitance side state $state"}
+        set waves [Waves $spec {0.0 {}} [list [expr {$enable * $vdd}] {}] [list [expr {$test * $vdd}] {}]]
+        return [list $waves $start rise]
+    }
+    set letter [expr {$pin eq [dict get $spec enable] ? "t" : "e"}]
+    if {![regexp "^c(\[01\])${letter}(\[01\])\$" $state -> clock other]} {::epcorner::fail "$pin: no capacitance side state $state"}
+    set end $start
+    set clock_wave {0.0 {}}
+    if {$clock} {
+        set fast [::epcorner::plan::ramp [lindex [dict get $grids slews] 0]]
+        set rise [expr {$start + $fast / 2}]
+        set clock_wave [list 0.0 [list [list $rise $fast $vdd 0]]]
+        set end [expr {$rise + $fast / 2 + [::epcorner::plan::settle $criteria $fast [lindex [dict get $grids loads] 0]]}]
+    }
+    set held [list [expr {$other * $vdd}] {}]
+    if {$pin eq [dict get $spec enable]} {
+        set waves [Waves $spec $clock_wave {0.0 {}} $held]
+    } else {
+        set waves [Waves $spec $clock_wave $held {0.0 {}}]
+    }
+    return [list $waves $end rise]
 }
 
 # Write the clock-gating attribute and the statetable, 4-space indent

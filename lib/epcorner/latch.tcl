@@ -110,6 +110,10 @@ proc ::epcorner::plan::latch::delay {spec criteria grids arc table state slew lo
             set measurement [DelayClear $spec $criteria $grids $output $state $slew $load $point]
             set event e1
         }
+        preset {
+            set measurement [DelayRelease $spec $criteria $grids $output $slew $load $point]
+            set event e1
+        }
         default {::epcorner::fail "no latch delay recipe for [dict get $arc type]"}
     }
     return [list $measurement $event.$field]
@@ -193,6 +197,28 @@ proc ::epcorner::plan::latch::DelayClear {spec criteria grids output state slew 
     set events [list [dict create name e1 output $output direction fall trigger $t1 \
         from [expr {$t1 - $ramp / 2}] check $check]]
     return [dict create id "delay.$output.[dict get $spec clear].$state.$point" kind delay \
+        sources [::epcorner::plan::Sources $waves] loads [::epcorner::plan::Loads $spec $grids $output $load] \
+        tstop $tstop events $events]
+}
+
+# Build the release arc: the gate open and the data high, the clear released
+# The operating point holds the clear asserted, so Q starts low and rises on the release.
+proc ::epcorner::plan::latch::DelayRelease {spec criteria grids output slew load point} {
+    variable prep_close
+    variable prep_step
+    variable gap
+    set vdd [dict get $criteria vdd]
+    set ramp [::epcorner::plan::ramp $slew]
+    set settle [::epcorner::plan::settle $criteria $ramp $load]
+
+    set t1 [expr {$prep_close + 2 * $prep_step + $ramp / 2}]
+    set check [expr {$t1 + $ramp / 2 + $settle}]
+    set tstop [expr {$check + $gap}]
+
+    set waves [Waves $spec {0.0 {}} [list $vdd {}] [Edge 0.0 $t1 $ramp $vdd 0]]
+    set events [list [dict create name e1 output $output direction rise trigger $t1 \
+        from [expr {$t1 - $ramp / 2}] check $check]]
+    return [dict create id "delay.$output.[dict get $spec clear].release.$point" kind delay \
         sources [::epcorner::plan::Sources $waves] loads [::epcorner::plan::Loads $spec $grids $output $load] \
         tstop $tstop events $events]
 }
@@ -305,35 +331,47 @@ proc ::epcorner::plan::latch::search {spec criteria grids arc table state slew1 
         arc_key [::epcorner::plan::ArcKey $arc $table]]
 }
 
-# Build the capacitance transient of one input pin, rising then falling
-# The latch holds 0 with the data low. The data pin moves behind a closed gate, the
-# gate pin closes and opens on a low data, and the clear pin pulses low on a cleared latch.
-proc ::epcorner::plan::latch::capacitance {spec criteria grids pin} {
-    variable gap
+# List the side states of an input pin for its capacitance
+# The gate opens on data dD after holding qQ, so q0d1 and q1d0 pass a new value. The
+# data moves behind an open gate (g0) or a closed one holding qQ. The clear falls on
+# an open gate with the data at dD, or on a closed one holding qQ with the data at dD.
+proc ::epcorner::plan::latch::capacitance_states {spec pin} {
+    Check $spec
+    if {$pin eq [dict get $spec enable]} {return {q0d0 q0d1 q1d0 q1d1}}
+    if {$pin eq [dict get $spec data]} {return {g0 g1q0 g1q1}}
+    if {$pin eq [dict get $spec clear]} {return {g0d0 g0d1 g1d0q0 g1d0q1 g1d1q0 g1d1q1}}
+    ::epcorner::fail "latch has no input pin $pin"
+}
+
+# Return the preparation of a capacitance transient: {waves end first}
+# The gate and the clear fall first from their high level; the data rises first.
+proc ::epcorner::plan::latch::capacitance_prep {spec criteria grids pin state} {
     set vdd [dict get $criteria vdd]
     set fast [::epcorner::plan::ramp [lindex [dict get $grids slews] 0]]
-    set ramp [::epcorner::plan::ramp [lindex [dict get $grids slews] [dict get $criteria capacitance_slew_index]]]
-    set tail [dict get $criteria capacitance_tail]
-
-    set prep [Prepare $vdd $fast 0 [expr {$pin eq [dict get $spec data]}] 0]
-    set rise [expr {[dict get $prep end] + $gap + $ramp / 2}]
-    set fall [expr {$rise + $ramp + $tail + $gap}]
-    set tstop [expr {$fall + $ramp / 2 + $tail + $gap}]
-    set windows [list [expr {$rise - $ramp / 2}] [expr {$rise + $ramp / 2 + $tail}] \
-        [expr {$fall - $ramp / 2}] [expr {$fall + $ramp / 2 + $tail}]]
-
-    set waves [Waves $spec [dict get $prep gate] [dict get $prep data] [list $vdd {}]]
-    if {$pin eq [dict get $spec clear]} {
-        # Fall first from the released level; the rising window is the second one
-        set edges [list [list $rise $ramp 0.0 0] [list $fall $ramp $vdd 0]]
-        set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
+    set first fall
+    if {$pin eq [dict get $spec enable]} {
+        if {![regexp {^q([01])d([01])$} $state -> stored data]} {::epcorner::fail "$pin: no capacitance side state $state"}
+        set prep [Prepare $vdd $fast $stored 1 $data]
+    } elseif {$pin eq [dict get $spec data]} {
+        if {$state eq "g0"} {
+            set prep [Prepare $vdd $fast 0 0 0]
+        } elseif {[regexp {^g1q([01])$} $state -> stored]} {
+            set prep [Prepare $vdd $fast $stored 1 0]
+        } else {
+            ::epcorner::fail "$pin: no capacitance side state $state"
+        }
+        set first rise
     } else {
-        set edges [list [list $rise $ramp $vdd 0] [list $fall $ramp 0.0 0]]
+        if {[regexp {^g0d([01])$} $state -> data]} {
+            set prep [Prepare $vdd $fast $data 0 $data]
+        } elseif {[regexp {^g1d([01])q([01])$} $state -> data stored]} {
+            set prep [Prepare $vdd $fast $stored 1 $data]
+        } else {
+            ::epcorner::fail "$pin: no capacitance side state $state"
+        }
     }
-    lassign [dict get $waves $pin] initial before
-    dict set waves $pin [list $initial [concat $before $edges]]
-    return [dict create id "cap.$pin" kind capacitance pin $pin sources [::epcorner::plan::Sources $waves] \
-        loads [::epcorner::plan::Loads $spec $grids {} 0] tstop $tstop windows $windows vdd $vdd]
+    set waves [Waves $spec [dict get $prep gate] [dict get $prep data] [list $vdd {}]]
+    return [list $waves [dict get $prep end] $first]
 }
 
 # Write the latch group

@@ -26,7 +26,7 @@ proc ::epcorner::liberty::List {values format} {
 }
 
 # Write the header: attributes, units and templates read from the kit
-proc ::epcorner::liberty::Header {library corner criteria grids comment} {
+proc ::epcorner::liberty::Header {library corner criteria grids comment {axes {}}} {
     variable own_attributes
     set header [::epcorner::kit::header]
     set out {}
@@ -90,6 +90,14 @@ proc ::epcorner::liberty::Header {library corner criteria grids comment} {
     lappend out "    index_1 ([List [dict get $grids constraint] %g]);"
     lappend out "    index_2 ([List [dict get $grids constraint] %g]);"
     lappend out "  \}"
+    foreach axis $axes {
+        lappend out "  lu_table_template ([AxisTemplate $grids $axis]) \{"
+        lappend out "    variable_1 : constrained_pin_transition;"
+        lappend out "    variable_2 : related_pin_transition;"
+        lappend out "    index_1 ([List $axis %g]);"
+        lappend out "    index_2 ([List $axis %g]);"
+        lappend out "  \}"
+    }
     lappend out "  lu_table_template ([PulseTemplate $grids]) \{"
     lappend out "    variable_1 : constrained_pin_transition;"
     lappend out "    index_1 ([List [dict get $grids pulse] %g]);"
@@ -104,6 +112,40 @@ proc ::epcorner::liberty::DelayTemplate {grids} {
 proc ::epcorner::liberty::ConstraintTemplate {grids} {
     set size [llength [dict get $grids constraint]]
     return "CONSTRAINT_${size}x$size"
+}
+
+# Name the template of a constraint axis that an arc extends with its own slews
+# The name carries the added slews, as CONSTRAINT_8x8_1p8852.
+proc ::epcorner::liberty::AxisTemplate {grids axis} {
+    set size [llength $axis]
+    set added {}
+    foreach value $axis {
+        if {[lsearch -exact -real [dict get $grids constraint] $value] < 0} {
+            lappend added [string map {. p} [format %g $value]]
+        }
+    }
+    return "CONSTRAINT_${size}x${size}_[join $added _]"
+}
+
+# List the extended constraint axes of the written tables, and refuse two under one name
+proc ::epcorner::liberty::ExtendedAxes {grids cells} {
+    set shared [dict get $grids constraint]
+    set axes {}
+    foreach item $cells {
+        lassign $item cell spec plan
+        dict for {key info} [dict get $plan tables] {
+            set type [dict get $info arc type]
+            if {[::epcorner::plan::is_delay $type] || $type eq "min_pulse_width"} continue
+            set axis [dict get $info index1]
+            if {$axis eq $shared} continue
+            set name [AxisTemplate $grids $axis]
+            if {[dict exists $axes $name] && [dict get $axes $name] ne $axis} {
+                ::epcorner::fail "$cell $key: template $name would hold two axes"
+            }
+            dict set axes $name $axis
+        }
+    }
+    return [dict values $axes]
 }
 
 proc ::epcorner::liberty::PulseTemplate {grids} {
@@ -221,7 +263,9 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
                 set fall [dict get $cap fall]
                 lappend out "      capacitance : [format $cap_format [expr {($rise + $fall) / 2}]];"
                 lappend out "      rise_capacitance : [format $cap_format $rise];"
+                lappend out "      rise_capacitance_range ([join [lmap value [dict get $cap rise_range] {format $cap_format $value}] {, }]);"
                 lappend out "      fall_capacitance : [format $cap_format $fall];"
+                lappend out "      fall_capacitance_range ([join [lmap value [dict get $cap fall_range] {format $cap_format $value}] {, }]);"
             }
             lappend out "      max_transition : $max_slew;"
         } else {
@@ -246,8 +290,10 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
                     set template [DelayTemplate $grids]
                 } elseif {$type eq "min_pulse_width"} {
                     set template [PulseTemplate $grids]
-                } else {
+                } elseif {[dict get $info index1] eq [dict get $grids constraint]} {
                     set template [ConstraintTemplate $grids]
+                } else {
+                    set template [AxisTemplate $grids [dict get $info index1]]
                 }
                 lappend out {*}[Table $table $template [dict get $info index1] [dict get $info index2] \
                     [dict get $tables $key rows] "        "]
@@ -264,7 +310,7 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
 # cells is a list of {cell spec plan tables capacitances}.
 proc ::epcorner::liberty::write {path corner criteria grids cells comment} {
     set library [name $corner $criteria]
-    set out [Header $library $corner $criteria $grids $comment]
+    set out [Header $library $corner $criteria $grids $comment [ExtendedAxes $grids $cells]]
     foreach item $cells {
         lassign $item cell spec plan tables capacitances
         lappend out {*}[Cell $cell $spec $plan $tables $capacitances $grids]

@@ -191,13 +191,10 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
     set gating [gate_checks $report $design $roles $scale]
 
     # Print the tables and the verdict
-    # The clock latency alone is reported and not gated: NLDM gives a pin one capacitance,
-    # and the charge of a flop's clock pin arrives late in the edge, so the gate's 50 %
-    # delay into real flops is shorter than into that capacitance while the slower tail
-    # of its edge lengthens each CLK to Q. The clock-to-capture delays carry both.
+    # The clock latency through a gate is held to the same bound as the paths.
     foreach line [table $rows] {::epcorner::say $line}
     if {[llength $clock_rows]} {
-        foreach line [table $clock_rows] {::epcorner::say "clock latency (not gated): $line"}
+        foreach line [table $clock_rows] {::epcorner::say "clock latency: $line"}
     }
     foreach check $gating {
         ::epcorner::say [format "paths: %s %s %s checked as '%s', library time %.1f ps, slack %.1f ps" \
@@ -205,8 +202,8 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
             [dict get $check library_ps] [dict get $check slack_ps]]
     }
     foreach note $notes {::epcorner::say "paths: $note"}
-    set result [verdict $rows $slacks]
-    set worst [worst $rows]
+    set result [verdict [concat $rows $clock_rows] $slacks]
+    set worst [worst [concat $rows $clock_rows]]
     set met [llength [lsearch -all -exact [lmap slack [dict values $slacks] {dict get $slack result}] pass]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     ::epcorner::say [format "paths: worst %s at %+.2f %%, %d paths compared, %d slacks met of %d, %s in %.1f s" \
@@ -1445,7 +1442,7 @@ proc ::epcorner::paths::Report {layout library result table verdict} {
     set cells [join [lmap item [dict get $result cells] {join $item " "}] " and "]
     set plan [dict get $result plan]
     set lines [list "# Timed paths of the [dict get $layout title]" "" \
-        "The design is sta/$top.v, constrained by sta/$top.sdc. Yosys mapped it onto the library $library (\"$comment\", sha256 $digest...), which gives $cells. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within $limit %. The clock latency through the gate is reported against the same figure but not gated (below)." "" \
+        "The design is sta/$top.v, constrained by sta/$top.sdc. Yosys mapped it onto the library $library (\"$comment\", sha256 $digest...), which gives $cells. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within $limit %." "" \
         "Result: $verdict." ""]
 
     # Describe the stimulus
@@ -1462,7 +1459,7 @@ proc ::epcorner::paths::Report {layout library result table verdict} {
     # Explain the clock latency
     lappend lines "## Clock latency" "" \
         "Every delay runs from the 50 % crossing of [dict get $plan clock] at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others." "" \
-        "These rows are not gated. NLDM gives each flop's CLK pin one capacitance, its charge over the whole swing, while much of that charge arrives after the 50 % point of the edge. The gate's 50 % delay into the real flops is therefore shorter than into that capacitance, and the slower tail of its edge lengthens each CLK to Q by about as much. A row that misses $limit % stands on `signoff/pending` as `figure:gate-clock-latency`." "" \
+        "These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees." "" \
         "| clock | OpenSTA (ps) | ngspice (ps) | error (%) | within $limit % |" "|---|---|---|---|---|"
     dict for {name row} [dict get $result clocks] {
         lappend lines [format "| %s | %.1f | %.1f | %+.2f | %s |" $name [dict get $row sta_ps] \

@@ -33,6 +33,38 @@ proc ::epcorner::plan::grids {criteria} {
     return [dict create slews $slews loads $loads constraint $constraint pulse $pulse]
 }
 
+# Return the slew axis of one constraint or pulse-width table, in ns
+# A table may add slews of its own (added_slews in spec/cells.tcl, one list for the arc
+# or one a table) where the unseen-point check found the shared axis too coarse. Each
+# must fall strictly inside the axis and off its points.
+proc ::epcorner::plan::constraint_axis {grids arc table} {
+    set shared [dict get $grids [expr {[dict get $arc type] eq "min_pulse_width" ? "pulse" : "constraint"}]]
+    set added [Added $arc $table]
+    if {![llength $added]} {return $shared}
+    set axis $shared
+    foreach slew $added {
+        if {![::epcorner::is_number $slew] || $slew <= [lindex $shared 0] || $slew >= [lindex $shared end]} {
+            ::epcorner::fail "[dict get $arc pin] [dict get $arc type]: added slew '$slew' is not inside the axis [lindex $shared 0] to [lindex $shared end] ns"
+        }
+        if {[lsearch -exact -real $axis $slew] >= 0} {
+            ::epcorner::fail "[dict get $arc pin] [dict get $arc type]: added slew $slew is already a point of the axis"
+        }
+        lappend axis $slew
+    }
+    return [lsort -real $axis]
+}
+
+# Return the slews an arc adds to one of its tables
+proc ::epcorner::plan::Added {arc table} {
+    if {![dict exists $arc added_slews]} {return {}}
+    set added [dict get $arc added_slews]
+    if {[llength $added] && [lindex $added 0] in {rise_constraint fall_constraint}} {
+        if {[catch {dict size $added}]} {::epcorner::fail "[dict get $arc pin] [dict get $arc type]: garbled added_slews: $added"}
+        return [expr {[dict exists $added $table] ? [dict get $added $table] : {}}]
+    }
+    return $added
+}
+
 # Return the full 0-100 % ramp time of a 20-80 % slew in ns
 proc ::epcorner::plan::ramp {slew_ns} {
     return [expr {$slew_ns * 1e-9 / 0.6}]
@@ -306,16 +338,11 @@ proc ::epcorner::plan::Loads {spec grids output load} {
 # Build one constraint search on grid point (i, j)
 proc ::epcorner::plan::Search {spec criteria grids arc table state i j} {
     set type [dict get $arc type]
-    if {$type eq "min_pulse_width"} {
-        set slew1 [lindex [dict get $grids pulse] $i]
-        set slew2 $slew1
-    } else {
-        set slew1 [lindex [dict get $grids constraint] $i]
-        set slew2 [lindex [dict get $grids constraint] $j]
-    }
+    set axis1 [constraint_axis $grids $arc $table]
+    set axis2 [expr {$type eq "min_pulse_width" ? {} : $axis1}]
+    set slew1 [lindex $axis1 $i]
+    set slew2 [expr {$type eq "min_pulse_width" ? $slew1 : [lindex $axis2 $j]}]
     set search [SearchAt $spec $criteria $grids $arc $table $state $slew1 $slew2 $i.$j]
-    set axis1 [dict get $grids [expr {$type eq "min_pulse_width" ? "pulse" : "constraint"}]]
-    set axis2 [expr {$type eq "min_pulse_width" ? {} : [dict get $grids constraint]}]
     dict set search point [list $i $j]
     dict set search predictors [predictors $axis1 $axis2 $i $j]
     return $search
@@ -592,11 +619,11 @@ proc ::epcorner::plan::tables {spec grids} {
                 set index1 [dict get $grids slews]
                 set index2 [dict get $grids loads]
             } elseif {$type eq "min_pulse_width"} {
-                set index1 [dict get $grids pulse]
+                set index1 [constraint_axis $grids $arc $table]
                 set index2 {}
             } else {
-                set index1 [dict get $grids constraint]
-                set index2 [dict get $grids constraint]
+                set index1 [constraint_axis $grids $arc $table]
+                set index2 $index1
             }
             dict set result [ArcKey $arc $table] [dict create arc $arc table $table \
                 index1 $index1 index2 $index2 states [states $spec $arc]]
@@ -684,8 +711,9 @@ proc ::epcorner::plan::build {cell spec criteria grids chosen} {
 
     # Capacitance of every input pin
     foreach pin [InputPins $spec] {
-        set measurement [Capacitance $spec $criteria $grids $pin]
-        dict set measurements [dict get $measurement id] $measurement
+        foreach measurement [capacitance_measurements $spec $criteria $grids $pin] {
+            dict set measurements [dict get $measurement id] $measurement
+        }
     }
     return [dict create cell $cell grids $grids tables $table_info entries $entries \
         measurements $measurements]
@@ -702,37 +730,119 @@ proc ::epcorner::plan::InputPins {spec} {
     return $pins
 }
 
-# Build the capacitance transient of one input pin, rising then falling
-# The other inputs hold a state in which no output switches.
-proc ::epcorner::plan::Capacitance {spec criteria grids pin} {
-    if {[Kind $spec] ne "flop"} {return [[Kind $spec]::capacitance $spec $criteria $grids $pin]}
+# List the capacitance transients of one input pin: every legal side state at every slew
+proc ::epcorner::plan::capacitance_measurements {spec criteria grids pin} {
+    set kind [Kind $spec]
+    set states [expr {$kind eq "flop" ? [CapacitanceStates $spec $pin] : [${kind}::capacitance_states $spec $pin]}]
+    set measurements {}
+    foreach state $states {
+        set index 0
+        foreach slew [dict get $grids slews] {
+            lappend measurements [capacitance_at $spec $criteria $grids $pin $state $slew $index]
+            incr index
+        }
+    }
+    return $measurements
+}
+
+# Build the capacitance transient of one pin in one side state at one slew (ns)
+# The pin makes two edges, each after the cell has settled. The window of an edge runs
+# from its start to its 50 % crossing, so its charge over half the swing is the load
+# that a driver's 50 % delay sees. index names the slew on the delay axis.
+proc ::epcorner::plan::capacitance_at {spec criteria grids pin state slew index} {
     variable gap
+    set kind [Kind $spec]
+    if {$kind eq "flop"} {
+        lassign [CapacitancePrep $spec $criteria $grids $pin $state] waves end first
+    } else {
+        lassign [${kind}::capacitance_prep $spec $criteria $grids $pin $state] waves end first
+    }
+    set vdd [dict get $criteria vdd]
+    set ramp [ramp $slew]
+    set settle [settle $criteria $ramp [lindex [dict get $grids loads] 0]]
+    set t1 [expr {$end + $gap + $ramp / 2}]
+    set t2 [expr {$t1 + $ramp + $settle}]
+    set tstop [expr {$t2 + $ramp / 2 + $gap}]
+
+    # Start the pin from the rail its first edge leaves
+    if {![dict exists $waves $pin]} {::epcorner::fail "cap.$pin.$state: the cell has no input $pin"}
+    lassign [dict get $waves $pin] initial edges
+    set level [expr {[llength $edges] ? [lindex $edges end 2] : $initial}]
+    set rising [expr {$first eq "rise"}]
+    if {abs($level - ($rising ? 0.0 : $vdd)) > 1e-9} {
+        ::epcorner::fail "cap.$pin.$state: the pin ends its preparation at $level V, and its first edge is a $first"
+    }
+    set high [expr {$rising ? $vdd : 0.0}]
+    set low [expr {$rising ? 0.0 : $vdd}]
+    lappend edges [list $t1 $ramp $high 0] [list $t2 $ramp $low 0]
+    dict set waves $pin [list $initial $edges]
+
+    # Order the windows rise, then fall
+    set windows [list [expr {$t1 - $ramp / 2}] $t1 [expr {$t2 - $ramp / 2}] $t2]
+    if {!$rising} {set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]}
+    return [dict create id "cap.$pin.$state.$index" kind capacitance pin $pin state $state \
+        slew_index $index slew $slew sources [Sources $waves] loads [Loads $spec $grids {} 0] \
+        tstop $tstop windows $windows vdd $vdd]
+}
+
+# List the side states of a flop's input pin for its capacitance
+# qQ stores Q, cC holds the clock at C and dD the data at D; sceS selects D (0) or SCD (1)
+# on a scan flop. The clock edge captures D, and a clear or preset edge on a stored
+# opposite value flips the flop, so internal nodes move in those states too.
+proc ::epcorner::plan::CapacitanceStates {spec pin} {
+    set role [Role $spec $pin]
+    set scan [dict exists $spec scan_enable]
+    switch -- $role {
+        clock {return {q0d0 q0d1 q1d0 q1d1}}
+        clear - preset {return {c0q0 c0q1 c1q0 c1q1}}
+        data - scan_in {
+            set states {c0q0 c0q1 c1q0 c1q1}
+            if {!$scan} {return $states}
+            return [concat [lmap state $states {string cat $state .sce0}] [lmap state $states {string cat $state .sce1}]]
+        }
+        scan_enable {
+            set states {}
+            foreach clock {c0 c1} {
+                foreach levels {d0scd0 d0scd1 d1scd0 d1scd1} {lappend states $clock.$levels}
+            }
+            return $states
+        }
+    }
+}
+
+# Return the preparation of a flop's capacitance transient: {waves end first}
+# The clear and preset pins fall first from their released level; every other pin rises first.
+proc ::epcorner::plan::CapacitancePrep {spec criteria grids pin state} {
     set vdd [dict get $criteria vdd]
     set fast [ramp [lindex [dict get $grids slews] 0]]
-    set ramp [ramp [lindex [dict get $grids slews] [dict get $criteria capacitance_slew_index]]]
-    set tail [dict get $criteria capacitance_tail]
-    set least [lindex [dict get $grids loads] 0]
+    set settle [settle $criteria $fast [lindex [dict get $grids loads] 0]]
     set role [Role $spec $pin]
-    set stored [expr {$role eq "preset"}]
-    set prep [Prepare $spec $vdd $fast [settle $criteria $fast $least] $stored 0 $stored]
-    set rise [expr {[dict get $prep end] + $gap + $ramp / 2}]
-    set fall [expr {$rise + $ramp + $tail + $gap}]
-    set tstop [expr {$fall + $ramp / 2 + $tail + $gap}]
-    set windows [list [expr {$rise - $ramp / 2}] [expr {$rise + $ramp / 2 + $tail}] \
-        [expr {$fall - $ramp / 2}] [expr {$fall + $ramp / 2 + $tail}]]
-
-    # Clock rises and falls with the data low; data, SCD and SCE move with the clock low.
-    # The clear pulses low after its release, when the flop already holds 0, and the
-    # preset pulses low on a stored 1.
-    set edges [list [list $rise $ramp $vdd 0] [list $fall $ramp 0.0 0]]
-    if {$role in {clear preset}} {
-        set edges [list [list $rise $ramp 0.0 0] [list $fall $ramp $vdd 0]]
-        set windows [concat [lrange $windows 2 3] [lrange $windows 0 1]]
+    set first rise
+    switch -- $role {
+        clock {
+            if {![regexp {^q([01])d([01])$} $state -> stored data]} {::epcorner::fail "$pin: no capacitance side state $state"}
+            set prep [Prepare $spec $vdd $fast $settle $stored 0 $data]
+        }
+        data - scan_in {
+            if {![regexp {^c([01])q([01])(?:\.sce([01]))?$} $state -> clock stored select]} {
+                ::epcorner::fail "$pin: no capacitance side state $state"
+            }
+            if {$select eq ""} {set select 0}
+            set prep [Prepare $spec $vdd $fast $settle $stored $clock 0 [dict create select $select other 0]]
+        }
+        clear - preset {
+            if {![regexp {^c([01])q([01])$} $state -> clock stored]} {::epcorner::fail "$pin: no capacitance side state $state"}
+            set prep [Prepare $spec $vdd $fast $settle $stored $clock $stored]
+            set first fall
+        }
+        scan_enable {
+            if {![regexp {^c([01])\.d([01])scd([01])$} $state -> clock data scan]} {
+                ::epcorner::fail "$pin: no capacitance side state $state"
+            }
+            set prep [Prepare $spec $vdd $fast $settle 0 $clock $data [dict create select 0 other $scan]]
+        }
     }
-    lassign [dict get $prep $role] initial before
-    dict set prep $role [list $initial [concat $before $edges]]
-    return [dict create id "cap.$pin" kind capacitance pin $pin sources [Sources [Waves $spec $prep]] \
-        loads [Loads $spec $grids {} 0] tstop $tstop windows $windows vdd $vdd]
+    return [list [Waves $spec $prep] [dict get $prep end] $first]
 }
 
 # Build the transient that asserts clear and preset together, once in each order

@@ -9,7 +9,7 @@ namespace eval ::epcorner::spec {
         margin_nominal positive margin_variant positive margin_share positive
         slope_check_share positive
         settle_base positive settle_ramp number settle_load number settled_band positive
-        capacitance_slew_index count capacitance_tail positive added_loads positives added_pulse_slews positives
+        capacitance_slew_index count added_loads positives added_pulse_slews positives
     }
     variable arc_types {
         rising_edge {sense 1 rule 0 tables {cell_rise rise_transition cell_fall fall_transition}}
@@ -79,6 +79,10 @@ proc ::epcorner::spec::criteria {path} {
     }
     foreach key [dict keys $values] {
         if {![dict exists $result $key]} {::epcorner::fail "spec file $path: unknown setting $key"}
+    }
+    set temperature [dict get $result temperature]
+    if {$temperature < -40 || $temperature > 125} {
+        ::epcorner::fail "spec file $path: temperature $temperature C is outside the range of -40 to 125 C"
     }
     if {[dict get $result pushout] >= 1 || [dict get $result keep_band] >= 0.5} {
         ::epcorner::fail "spec file $path: pushout and keep_band must be shares of the reference and supply"
@@ -195,6 +199,27 @@ proc ::epcorner::spec::CheckCell {path cell body} {
             foreach table [dict get $arc tables] {
                 if {[catch {dict get $rules $table} rule] || $rule ni {S K}} {
                     ::epcorner::fail "spec file $path: cell $cell: constraint [dict get $arc pin] $type $table has no rule S or K"
+                }
+            }
+        }
+        if {[dict exists $arc added_slews]} {
+            if {![dict get $known rule]} {
+                ::epcorner::fail "spec file $path: cell $cell: added_slews on the $type arc of [dict get $arc pin], which is no constraint"
+            }
+            set added [dict get $arc added_slews]
+            if {[llength $added] && [lindex $added 0] in [dict get $arc tables]} {
+                if {[catch {dict size $added}]} {
+                    ::epcorner::fail "spec file $path: cell $cell: garbled added_slews on [dict get $arc pin] $type: $added"
+                }
+                set lists [dict values $added]
+            } else {
+                set lists [list $added]
+            }
+            foreach list $lists {
+                foreach value $list {
+                    if {![::epcorner::is_number $value] || $value <= 0} {
+                        ::epcorner::fail "spec file $path: cell $cell: added slew '$value' of [dict get $arc pin] $type is not a positive number"
+                    }
                 }
             }
         }

@@ -109,23 +109,76 @@ proc ::epcorner::tables::assemble {plan results criteria} {
     return $tables
 }
 
-# Return the input capacitances in pF: pin -> {rise fall} or an error record
+# Return the input capacitances in pF: pin -> record, or an error record
+# Each transient gives the charge from the start of an edge to its 50 % crossing, over
+# half the swing. rise and fall are the greatest over the side states at the stated
+# slew (capacitance_slew_index), and each range runs over every state and slew. A
+# failed or garbled transient fails its pin.
 proc ::epcorner::tables::capacitances {plan results criteria} {
-    set vdd [dict get $criteria vdd]
-    set result {}
+    set half [expr {[dict get $criteria vdd] / 2.0}]
+    set stated [dict get $criteria capacitance_slew_index]
+    set values {}
+    set failed {}
     dict for {id measurement} [dict get $plan measurements] {
         if {[dict get $measurement kind] ne "capacitance"} continue
         set pin [dict get $measurement pin]
-        set record [dict get $results $id]
-        if {[dict get $record status] ne "ok"} {
-            dict set result $pin [dict create status fail reason "$id: [dict get $record reason]"]
+        if {[dict exists $failed $pin]} continue
+        set reason [Charges $id $results]
+        if {[llength $reason] != 2} {
+            dict set failed $pin "$id: $reason"
             continue
         }
-        lassign [dict get $record values charge] rise_charge fall_charge
-        dict set result $pin [dict create status ok \
-            rise [expr {abs($rise_charge) / $vdd * 1e12}] fall [expr {abs($fall_charge) / $vdd * 1e12}]]
+        lassign $reason rise_charge fall_charge
+        set stated_here [expr {[dict get $measurement slew_index] == $stated}]
+        dict lappend values $pin [list [dict get $measurement state] [dict get $measurement slew] $stated_here \
+            [expr {-$rise_charge / $half * 1e12}] [expr {$fall_charge / $half * 1e12}]]
+    }
+    set result {}
+    foreach pin [lsort -unique [concat [dict keys $values] [dict keys $failed]]] {
+        if {[dict exists $failed $pin]} {
+            dict set result $pin [dict create status fail reason [dict get $failed $pin]]
+            continue
+        }
+        dict set result $pin [Ranges $pin [dict get $values $pin]]
     }
     return $result
+}
+
+# Return the two charges of a capacitance record, or the reason it has none
+# The source delivers charge on the rising edge and takes it back on the falling one,
+# so i(v) integrates below zero on the rise and above zero on the fall.
+proc ::epcorner::tables::Charges {id results} {
+    if {![dict exists $results $id]} {return "no result"}
+    set record [dict get $results $id]
+    if {[dict get $record status] ne "ok"} {return [dict get $record reason]}
+    if {![dict exists $record values charge]} {return "no charge line"}
+    set charges [dict get $record values charge]
+    if {[llength $charges] != 2} {return "charge line holds [llength $charges] values, not 2"}
+    lassign $charges rise fall
+    foreach value [list $rise $fall] {
+        if {![::epcorner::is_number $value]} {return "charge '$value' is not a number"}
+    }
+    if {$rise >= 0 || $fall <= 0} {return "charge $rise C on the rise and $fall C on the fall, where the rise must draw and the fall return"}
+    return [list $rise $fall]
+}
+
+# Pick a pin's capacitances from its {state slew stated rise fall} entries
+proc ::epcorner::tables::Ranges {pin entries} {
+    set rise {}
+    set fall {}
+    foreach entry $entries {
+        lassign $entry state slew stated rise_pf fall_pf
+        if {$stated} {
+            if {$rise eq "" || $rise_pf > $rise} {set rise $rise_pf}
+            if {$fall eq "" || $fall_pf > $fall} {set fall $fall_pf}
+        }
+    }
+    if {$rise eq ""} {return [dict create status fail reason "$pin: no transient at the stated slew"]}
+    set rises [lmap entry $entries {lindex $entry 3}]
+    set falls [lmap entry $entries {lindex $entry 4}]
+    return [dict create status ok rise $rise fall $fall \
+        rise_range [list [tcl::mathfunc::min {*}$rises] [tcl::mathfunc::max {*}$rises]] \
+        fall_range [list [tcl::mathfunc::min {*}$falls] [tcl::mathfunc::max {*}$falls]] entries $entries]
 }
 
 # Count the transients of a result set
