@@ -153,4 +153,23 @@ test delay-2 {an unknown arc type fails} -body {
     message {::epcorner::plan::is_delay sideways_edge}
 } -result {epcorner: unknown arc type: sideways_edge}
 
+test axis-1 {an arc's added slew joins its table's axis, and searches take their slews from it} -body {
+    set arc {pin D related CLK type setup_rising rule S tables {rise_constraint fall_constraint} added_slews {fall_constraint {1.8852}}}
+    set rise [::epcorner::plan::constraint_axis $grids $arc rise_constraint]
+    set fall [::epcorner::plan::constraint_axis $grids $arc fall_constraint]
+    set search [::epcorner::plan::Search $spec $criteria $grids $arc fall_constraint - 6 7]
+    list [llength $rise] [lrange $fall end-2 end] [dict get $search id] [format %.4g [dict get $search trigger_ramp]]
+} -result {7 {1.263 1.8852 2.5074} search.D.CLK.setup_rising.fall_constraint.-.6.7 4.179e-09}
+
+test axis-2 {an added slew outside the axis or on one of its points fails} -body {
+    list [message {::epcorner::plan::constraint_axis $grids {pin D related CLK type setup_rising added_slews {2.6}} rise_constraint}] \
+        [message {::epcorner::plan::constraint_axis $grids {pin D related CLK type setup_rising added_slews {1.263}} rise_constraint}]
+} -result {{epcorner: D setup_rising: added slew '2.6' is not inside the axis 0.0186 to 2.5074 ns} {epcorner: D setup_rising: added slew 1.263 is already a point of the axis}}
+
+test axis-3 {the extended table gets a template of its own, named by its added slew} -body {
+    set arc {pin D related CLK type setup_rising rule S tables {rise_constraint} added_slews {1.8852}}
+    set axis [::epcorner::plan::constraint_axis $grids $arc rise_constraint]
+    ::epcorner::liberty::AxisTemplate $grids $axis
+} -result CONSTRAINT_8x8_1p8852
+
 cleanupTests

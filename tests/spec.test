@@ -117,4 +117,12 @@ test spec-cells-8 {a constraint rule given a table must name every table} -body 
     message {::epcorner::spec::cells $path}
 } -match glob -result {*GATE setup_rising fall_constraint has no rule S or K*}
 
+test spec-cells-added-1 {an added slew on a delay arc fails} -body {
+    cells cells_added_delay.tcl
+} -match glob -result {*added_slews on the rising_edge arc of Q, which is no constraint*}
+
+test spec-cells-added-2 {an added slew that is not a number fails} -body {
+    cells cells_added_garbled.tcl
+} -match glob -result {*added slew '1.88x' of D setup_rising is not a positive number*}
+
 cleanupTests

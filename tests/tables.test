@@ -100,4 +100,51 @@ test choose-2 {a failed state leaves the table without a choice} -body {
     list [dict get $chosen k state] [dict get $chosen k reason]
 } -match glob -result {{} {side state x0:*could not bracket*}}
 
+
+# Build a capacitance plan and its results from {id state slew_index rise_charge fall_charge}
+proc capacitances {rows} {
+    set measurements {}
+    set results {}
+    foreach row $rows {
+        lassign $row id state index rise fall
+        dict set measurements $id [dict create kind capacitance pin CLK state $state slew_index $index slew 0.1]
+        if {$rise eq "missing"} continue
+        dict set results $id [dict create status ok reason {} values [list charge [list $rise $fall]] transients 1]
+    }
+    set criteria [dict create vdd 1.2 capacitance_slew_index 1]
+    set result [::epcorner::tables::capacitances [dict create measurements $measurements] $results $criteria]
+    set record [dict get $result CLK]
+    if {[dict get $record status] ne "ok"} {return [dict get $record reason]}
+    lmap key {rise fall rise_range fall_range} {lmap value [dict get $record $key] {format %.4f [expr {$value * 1e3}]}}
+}
+
+test capacitance-1 {the charge to 50 % over half the swing, worked by hand} -body {
+    # -1.5e-15 C drawn over 0.6 V is 2.5 fF; 1.56e-15 C returned over 0.6 V is 2.6 fF
+    capacitances {{a q0 1 -1.5e-15 1.56e-15}}
+} -result {2.5000 2.6000 {2.5000 2.5000} {2.6000 2.6000}}
+
+test capacitance-2 {the greatest state at the stated slew, and the ranges over every slew, first order} -body {
+    capacitances {{a q0 1 -1.5e-15 1.8e-15} {b q1 1 -1.8e-15 1.5e-15} {c q0 0 -1.2e-15 1.2e-15} {d q1 6 -2.4e-15 2.1e-15}}
+} -result {3.0000 3.0000 {2.0000 4.0000} {2.0000 3.5000}}
+
+test capacitance-3 {the same picks in the other order} -body {
+    capacitances {{d q1 6 -2.4e-15 2.1e-15} {c q0 0 -1.2e-15 1.2e-15} {b q1 1 -1.8e-15 1.5e-15} {a q0 1 -1.5e-15 1.8e-15}}
+} -result {3.0000 3.0000 {2.0000 4.0000} {2.0000 3.5000}}
+
+test capacitance-4 {a missing record fails the pin} -body {
+    capacitances {{a q0 1 -1.5e-15 1.8e-15} {b q1 1 missing 0}}
+} -result {b: no result}
+
+test capacitance-5 {a garbled charge fails the pin} -body {
+    capacitances {{a q0 1 -1.5e-15 1.8e-15} {b q1 1 -1.5e-15 nan?}}
+} -result {b: charge 'nan?' is not a number}
+
+test capacitance-6 {a rise that returns charge, a swapped edge, fails the pin} -body {
+    capacitances {{a q0 1 1.5e-15 -1.8e-15}}
+} -result {a: charge 1.5e-15 C on the rise and -1.8e-15 C on the fall, where the rise must draw and the fall return}
+
+test capacitance-7 {a pin without a transient at the stated slew fails} -body {
+    capacitances {{a q0 0 -1.5e-15 1.8e-15}}
+} -result {CLK: no transient at the stated slew}
+
 cleanupTests

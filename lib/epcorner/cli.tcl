@@ -15,6 +15,7 @@ namespace eval ::epcorner::cli {
        epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
        epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
        epcorner pin-caps [--library FILE] [--out FILE]
+       epcorner cap-check [--workers N] [--build DIR] [--spec DIR]
        epcorner gate-holds [--scope ci] [--workers N] [--build DIR]}
     variable spec_folder {}
 }
@@ -131,6 +132,7 @@ proc ::epcorner::cli::FullReports {build} {
         file copy -force $path [file join $top reports full [file tail $path]]
     }
     ::epcorner::reference::command [list --scope full --build $build --out reports]
+    ::epcorner::pincaps::command [list --library liberty/full/tt.lib --out reports/pin_caps.md]
 }
 
 # Copy a scope's library into the repository and sign it off there
@@ -230,6 +232,7 @@ proc ::epcorner::cli::main {arguments} {
         paths {::epcorner::paths::command $arguments}
         reference {::epcorner::reference::command $arguments}
         pin-caps {::epcorner::pincaps::command $arguments}
+        cap-check {::epcorner::capcheck::command $arguments}
         gate-holds {::epcorner::plan::gate::holds_command $arguments}
         variation {variation $arguments}
         device-check {

@@ -206,7 +206,8 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope search_check.md] "bin/epcorner search-check --scope $scope" search_check.md \
         [file join $build reports variation.md] "bin/epcorner variation" variation.md \
         [file join $build reports device_check.md] "bin/epcorner device-check" device_check.md \
-        [file join $build reports zero_shift.md] "bin/epcorner zero-check" zero_shift.md]
+        [file join $build reports zero_shift.md] "bin/epcorner zero-check" zero_shift.md \
+        [file join $build reports $scope cap_check.md] "bin/epcorner cap-check" cap_check.md]
     foreach {path command name} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
         set text [::epcorner::slurp $path]

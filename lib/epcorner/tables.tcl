@@ -123,12 +123,11 @@ proc ::epcorner::tables::capacitances {plan results criteria} {
         if {[dict get $measurement kind] ne "capacitance"} continue
         set pin [dict get $measurement pin]
         if {[dict exists $failed $pin]} continue
-        set reason [Charges $id $results]
-        if {[llength $reason] != 2} {
-            dict set failed $pin "$id: $reason"
+        lassign [Charges $id $results] status rise_charge fall_charge
+        if {$status ne "ok"} {
+            dict set failed $pin "$id: $rise_charge"
             continue
         }
-        lassign $reason rise_charge fall_charge
         set stated_here [expr {[dict get $measurement slew_index] == $stated}]
         dict lappend values $pin [list [dict get $measurement state] [dict get $measurement slew] $stated_here \
             [expr {-$rise_charge / $half * 1e12}] [expr {$fall_charge / $half * 1e12}]]
@@ -144,22 +143,24 @@ proc ::epcorner::tables::capacitances {plan results criteria} {
     return $result
 }
 
-# Return the two charges of a capacitance record, or the reason it has none
+# Return {ok rise fall} from a capacitance record, or {fail reason}
 # The source delivers charge on the rising edge and takes it back on the falling one,
 # so i(v) integrates below zero on the rise and above zero on the fall.
 proc ::epcorner::tables::Charges {id results} {
-    if {![dict exists $results $id]} {return "no result"}
+    if {![dict exists $results $id]} {return {fail "no result"}}
     set record [dict get $results $id]
-    if {[dict get $record status] ne "ok"} {return [dict get $record reason]}
-    if {![dict exists $record values charge]} {return "no charge line"}
+    if {[dict get $record status] ne "ok"} {return [list fail [dict get $record reason]]}
+    if {![dict exists $record values charge]} {return {fail "no charge line"}}
     set charges [dict get $record values charge]
-    if {[llength $charges] != 2} {return "charge line holds [llength $charges] values, not 2"}
+    if {[llength $charges] != 2} {return [list fail "charge line holds [llength $charges] values, not 2"]}
     lassign $charges rise fall
     foreach value [list $rise $fall] {
-        if {![::epcorner::is_number $value]} {return "charge '$value' is not a number"}
+        if {![::epcorner::is_number $value]} {return [list fail "charge '$value' is not a number"]}
     }
-    if {$rise >= 0 || $fall <= 0} {return "charge $rise C on the rise and $fall C on the fall, where the rise must draw and the fall return"}
-    return [list $rise $fall]
+    if {$rise >= 0 || $fall <= 0} {
+        return [list fail "charge $rise C on the rise and $fall C on the fall, where the rise must draw and the fall return"]
+    }
+    return [list ok $rise $fall]
 }
 
 # Pick a pin's capacitances from its {state slew stated rise fall} entries

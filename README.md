@@ -47,6 +47,8 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
 | `bin/epcorner paths --scope ci [--design shift\|gated\|scan]` | maps, times and simulates one register design in `sta/` |
 | `bin/epcorner gate-holds` | runs both holds of the clock gate's enable at the written value, 1 ps short and 30 % short |
+| `bin/epcorner cap-check` | measures the CLK capacitance of sg13g2_dfrbp_1 at the slew that the clock gate gives four flip-flops, against the load that gives the gate the same delay |
+| `bin/epcorner pin-caps [--library FILE]` | writes every input pin's capacitance beside the kit's into `reports/pin_caps.md` |
 | `bin/epcorner reference [--scope full\|ci]` | writes the error of each table kind against the kit's tables, with a histogram each, from signoff's own files |
 | `bin/epcorner step-study` | compares delays at the spec's time step with a step ten times smaller |
 | `bin/epcorner grid-study --scope ci` | simulates the centre of every delay and slew table interval |

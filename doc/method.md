@@ -21,7 +21,7 @@ Before anything is simulated, the six requested cells are confirmed against the 
 
 Each job is one ngspice session for one cell. Its control script loops over all of the job's measurements. Input waveforms, loads and separations are set with `alter` and take effect at the next `tran`. The control script never uses `reset`, because `reset` rebuilds the circuit from the deck and discards every `alter`. Each measurement ends with `destroy all`, which frees its plot. ngspice's own size still grows by a few KB a transient over a session; `reports/cost.md` gives the figure and `signoff/pending` holds it as `figure:session-memory`. A value that must outlive its transient is carried in a control variable.
 
-The deck includes the cell's subcircuit through the threshold-shift layer (below), with every source at zero for the nominal tables. It loads `cornerMOSlv.lib` at section `mos_tt` and sets the temperature. ngspice runs with one thread (`.options num_threads=1`), since `OMP_NUM_THREADS` alone does not stop it from starting a second one. Its output is unbuffered (`stdbuf -o0 -e0`), so that a warning stays beside the measurement it belongs to.
+The deck includes the cell's subcircuit through the threshold-shift layer (below), with every source at zero for the nominal tables. It loads `cornerMOSlv.lib` at section `mos_tt` and sets the temperature, which `spec/criteria.tcl` must keep within -40 to 125 C or the spec is refused. ngspice runs with one thread (`.options num_threads=1`), since `OMP_NUM_THREADS` alone does not stop it from starting a second one. Its output is unbuffered (`stdbuf -o0 -e0`), so that a warning stays beside the measurement it belongs to.
 
 Each measurement prints tagged lines that begin with `@EPC`. The parser reads only these. Any ngspice error or warning, failed measure or missing result inside a measurement fails that measurement, and an error outside every measurement fails the whole session. A failed measurement fails the table entries that use it, and such a table is left out of the library and listed. Nothing is filled in.
 
@@ -75,11 +75,37 @@ The bracket is then closed by regula falsi on the measure of each end with the I
 
 The rule-S reference depends only on the edge that the delay is timed from. A session therefore measures it once for each table, side state and ramp of that edge, and the other searches of the same table reuse it: a 7 by 7 table needs 7 references instead of 49. The disabling hold of the clock gate times its fall just after the enable's edge, so it measures its reference at every point.
 
-A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
+A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. A table whose curve bends inside the last interval (1.263 to 2.5074 ns) gains 1.8852 ns on both axes through `added_slews` in `spec/cells.tcl`, under a template of its own (`CONSTRAINT_8x8_1p8852`), and the unseen-point check then tests the middle of each of the two new intervals. The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, carry it, because they missed the bound at the middle of the last interval on the shared axis. No other table needed it. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
 
 ## Capacitance
 
-Each input pin is driven by one rising and one falling ramp at the fourth grid slew while the other inputs hold a state in which no output switches. The charge drawn from the driving source during the ramp and 0.3 ns after it, divided by the supply, gives `rise_capacitance` and `fall_capacitance`. The pin's `capacitance` is their mean.
+An input pin's capacitance is the charge that it draws from its driving source from the start of an input edge to the edge's 50 % crossing, divided by half the supply. That is the load that a driver's 50 % delay sees. The charge over the whole swing is the same in both directions and includes the charge drawn after the receiving stage has switched, so it overstates that load: on the CLK pin of sg13g2_dfrbp_1 it gave 3.75 fF, where 2.70 fF (rising) and 2.61 fF (falling) of linear load give sg13g2_slgcp_1 the same 50 % delay as a flip-flop, and the clock latency through the gate into four flip-flops came out 11.45 % above ngspice. A window between the 20 % and 80 % points is no better, because the receiving inverter switches inside it and its Miller charge is counted there.
+
+Each transient drives the pin through two straight ramps of one slew, each starting after the cell has settled, while the other inputs hold one legal side state. The clear and preset pins, and the gate pin of the latch, fall first from their inactive level; every other pin rises first. The side states include those in which the edge flips internal nodes or the output, such as a clear falling on a stored 1 or a clock rising on new data.
+
+| cell kind | pin | side states |
+|---|---|---|
+| flip-flop | CLK | stored value and D, both ways (the rising edge captures D) |
+| flip-flop | D, SCD | clock low or high, stored value, and on a scan flop SCE low or high |
+| flip-flop | SCE | clock low or high, D and SCD at every pair of levels |
+| flip-flop | RESET_B, SET_B | clock low or high, stored value |
+| latch | GATE_N | value held at closing and D while closed (opening passes D) |
+| latch | D | gate open, or closed on a stored 0 or 1 |
+| latch | RESET_B | gate open with D low or high, or closed with every D and stored value |
+| clock gate | CLK | GATE and SCE at every pair of levels (e0t0 gives no GCLK pulse) |
+| clock gate | GATE, SCE | CLK low or high, the other enable low or high |
+
+Every state is run at every slew of the delay axis. The library takes:
+
+| attribute | value |
+|---|---|
+| `rise_capacitance`, `fall_capacitance` | the greatest over the side states at the stated slew, 0.0966 ns (`capacitance_slew_index` in `spec/criteria.tcl`, the grid slew nearest the edge that sg13g2_slgcp_1 gives four flip-flops) |
+| `rise_capacitance_range`, `fall_capacitance_range` | the least and the greatest over every side state and every slew of the axis |
+| `capacitance` | the mean of `rise_capacitance` and `fall_capacitance`, the rule of the kit's own Liberty |
+
+The charge to 50 % grows slowly with the slew (on the CLK pin of sg13g2_dfrbp_1 from 2.61 fF rising at 0.0186 ns to 3.07 fF at 2.5074 ns), which the ranges show. A transient that fails, or whose rising edge does not draw charge and falling edge return it, fails its pin, and the pin is written without a capacitance and listed. `bin/epcorner cap-check` repeats the measurement at the slew that the clock gate gives four flip-flops and holds it to the delay-matched load within 3 %. `bin/epcorner pin-caps` writes `reports/pin_caps.md`, which sets every pin beside the kit's values.
+
+signoff compares pin capacitance with its own charge over the whole swing within a factor of 1.35. A pin whose charge to 50 % lies below that floor fails signoff's item although the delay-matched check and the clock latency through the gate agree with it. Such an item stays on `signoff/pending` with a reason that starts with `tool:`, and the value is not raised to pass it.
 
 ## Threshold-shift layer
 
@@ -141,7 +167,7 @@ The library is named `epcorner_sg13g2_tt_1p20V_25C`. Units, thresholds, slew der
 | sg13g2_dllrq_1 | `latch (IQ,IQN)` with `enable : "!GATE_N"`, `data_in : "D"` and `clear : "!RESET_B"`, and `clock : true` on GATE_N |
 | sg13g2_slgcp_1 | `clock_gating_integrated_cell : "latch_posedge_precontrol"`, a `statetable` over CLK, GATE and SCE with the internal pin int_GATE, `state_function : "CLK * int_GATE"` on GCLK, and the `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes |
 
-The kit's Liberty writes `clock_gate_test_pin` as a quoted string; it is written here as the boolean. The kit's latch also has a `preset` group on RESET_B (its release with the gate open passes D to Q), which is not characterised here.
+The kit's Liberty writes `clock_gate_test_pin` as a quoted string; it is written here as the boolean. The latch's RESET_B has two timing groups on Q: `clear` (Q falls as RESET_B falls) and `preset`, positive unate, for its release with GATE_N low and D high, which lets Q rise. The release is measured with the clear asserted from the start, so Q starts low.
 
 ## Checks
 
@@ -151,7 +177,9 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 |---|---|---|
 | every constraint table at unseen slews against a direct search | 5 % or 3 ps | `bin/epcorner check-constraints` |
 | clock-to-capture paths of the shift register, OpenSTA against a transistor-level run | 10 % | `bin/epcorner paths` |
-| the same for the register behind the clock gate (CI, ci library) and the scan register behind it (main job, full library) | 10 % | `bin/epcorner paths --design gated`, `--design scan` |
+| the same for the register behind the clock gate (CI, ci library) and the scan register behind it (main job, full library), with the clock latency through the gate | 10 % | `bin/epcorner paths --design gated`, `--design scan` |
+| the CLK capacitance of sg13g2_dfrbp_1 at the slew that sg13g2_slgcp_1 gives four flip-flops, against the linear load that gives the gate the same 50 % delay | 3 % | `bin/epcorner cap-check` |
+| every input pin against the kit's typical Liberty | reported, not gated | `bin/epcorner pin-caps` |
 | both holds of the clock gate's enable at the written value, 1 ps short and 30 % short | a run, not a gate | `bin/epcorner gate-holds` |
 | delays at the spec's time step against a step ten times smaller | 0.5 ps | `bin/epcorner step-study` |
 | one device of each class swept through the shift layer at plus and minus 20 mV: the gate voltage at the kit device's current at half the supply moves by the shift, in the weakening direction | 1 % of the shift | `bin/epcorner device-check` |
@@ -163,7 +191,7 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | the sensitivity stage with one and with two workers | byte for byte | `tests/sensitivity_stage.test` |
 | the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
 
-Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate on its own is reported beside the timed paths but not gated, because an NLDM pin has one capacitance. `signoff/pending` holds its miss as `figure:gate-clock-latency`.
+Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate, OpenSTA's latency at GCLK against the simulated CLK to GCLK delay, is held to the same 10 % as the paths in the same report.
 
 The zero check measured differences of 0.001 ps on the delays and slews and 0.006 ps on the setup (`reports/zero_shift.md` names its run). Its bound is the search resolution, because two searches may close their brackets at different steps.
 
