@@ -110,13 +110,38 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - L4
      - The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, bend inside the last interval of the constraint axis (1.263 to 2.5074 ns). At its centre the written tables of the main job at a65126f are 30.27, 22.18 and 12.13 ps above a direct search, against bounds of 19.58, 11.50 and 11.46 ps (30.16, 26.31 and 12.34 ps with the earlier search).
      - medium
-     - Not fixed yet. The main job leaves the three tables out of the full library and they stand on ``signoff/pending``. A point in the last interval would serve, at the cost of one more row and column in every constraint table.
-     - ``reports/full/constraints.md`` and ``tests/stages.test`` (a table a check found wrong is left out and listed).
+     - The three tables gain 1.8852 ns on both axes (``added_slews`` in ``spec/cells.tcl``), under a template of their own, and the unseen-point check tests the middle of each new interval. In the main job at 8c36017 all three pass there (the worst, the recovery of SET_B at 1.5741 ns, 8.27 ps against 8.43 ps). The 8-point axis moves the middle interval of the check to 0.51636 to 1.263 ns, never tested before, where the recovery of SET_B misses by 16.68 ps against 3.08 ps. It stays out of the library on ``signoff/pending``, with a ``case:`` row for the interval that the 7-point axis leaves untested.
+     - ``reports/full/constraints.md``, ``tests/checks.test`` (unseen-3, 4), ``tests/plan.test`` (axis-1 to 3), ``tests/spec.test`` (spec-cells-added-1, 2) and ``tests/stages.test`` (a table a check found wrong is left out and listed).
    * - L5
      - OpenSTA's clock latency through sg13g2_slgcp_1 into the four flip-flops of ``sta/gated_shift.v`` is 11.45 % above ngspice, because a flop's CLK pin capacitance (charge over the whole swing) is more than the load the gate's 50 % delay sees. The clock-to-capture delays agree within 1.04 %, since the slower tail of the real edge lengthens CLK to Q by about as much.
      - medium
-     - Not fixed yet. The latency is reported beside the timed paths and not gated, and stands on ``signoff/pending`` as ``figure:gate-clock-latency``.
-     - ``reports/paths.gated.tt.md`` and ``tests/paths.test`` (report-1).
+     - Input capacitance is the charge to the 50 % crossing over half the swing (R15), and the latency is a gated row of the gated-register check, within the same 10 %. In the ci run at 8c36017 the latency is 114.6 ps early and 120.2 ps late in OpenSTA against 114.8 ps in ngspice (-0.14 % and +4.74 %). The clock-to-capture delays moved from within 1.04 % to -3.4 % (setup) and -6.3 % (hold), because the slower tail of the real GCLK edge no longer has a larger latency to offset it, and the hold takes the least capacitance of the ranges.
+     - ``bin/epcorner paths --design gated`` in CI (``reports/paths.gated.tt.md``), ``tests/paths.test`` (report-1).
+   * - R15
+     - A capacitance taken over the whole swing or between the slew thresholds overstates the load that a driver's 50 % delay sees: on the CLK pin of sg13g2_dfrbp_1 the whole swing gives 3.75 fF and the 20 % to 80 % window 3.18 and 3.06 fF, against 2.70 and 2.61 fF of linear load that give sg13g2_slgcp_1 the same 50 % delay. The rise and fall values came out equal within 0.1 % while the kit's differ by up to 30 %.
+     - high
+     - The charge from the start of the edge to its 50 % crossing over half the swing, rise and fall apart, in every legal side state and at every slew of the delay axis. ``rise_capacitance`` and ``fall_capacitance`` are the greatest over the states at 0.0966 ns, the ranges span every state and slew, and ``capacitance`` is their mean. signoff's item for the CLK pin of sg13g2_dfrbp_1 fails its factor of 1.35 against the charge over the swing (2.71 against 3.747 fF) and stands on ``signoff/pending`` as a ``tool:`` row.
+     - ``bin/epcorner cap-check`` in CI: at the slew that the gate gives four flip-flops (70.8 ps rising, 47.5 ps falling) the measured capacitance is 2.728 and 2.613 fF against a delay-matched 2.713 and 2.613 fF (+0.58 % and -0.01 % against 3 %), where the whole swing gives +38 % and +43 %. ``tests/capacitance.test`` (a logged transient integrated by hand within 0.1 %), ``tests/tables.test`` (capacitance-1 to 7: a hand calculation, greatest and least in both orders, a missing, garbled or swapped record), ``tests/capcheck.test``, and the gated latency above.
+   * - P1
+     - signoff's run of the full library noted an arc that the library left out: the release of RESET_B on sg13g2_dllrq_1, which lets Q rise with GATE_N low and D high. The kit ships it as a ``preset`` group, and ``signoff/pending`` did not name it.
+     - medium
+     - A ``preset`` arc of Q on RESET_B, positive unate, on the delay grid, measured with the clear asserted from the start and released by the table's ramp.
+     - The main job's sign-off of ``liberty/full/tt.lib`` (``liberty/full/signoff.txt``), ``tests/latch.test`` (latch-times-3 worked by hand, latch-liberty-3 and 5).
+   * - P2
+     - The kit's sg13g2_sdfbbp_1 has a non-sequential setup and hold between SET_B and RESET_B (``non_seq_setup_rising``, ``non_seq_hold_rising``), which the library lacked and ``signoff/pending`` did not name.
+     - low
+     - Not built yet. Each stands on ``signoff/pending`` as a ``part:`` row, to be built with the Liberty conventions of step 5.
+     - ``bin/epcorner pending`` prints both rows in CI.
+   * - P3
+     - ``spec/criteria.tcl`` could set any temperature, outside the range of the kit's models and of the request.
+     - low
+     - The spec reader refuses a temperature outside -40 to 125 C by name.
+     - ``tests/spec.test`` (spec-criteria-9 to 12: both limits read, -40.1 and 125.1 fail, a word fails).
+   * - P4
+     - Six one-operator changes in the deck times survived the unit tests: the end of a clock-gate constraint window, the start of the GCLK high window, the stop time of a latch deck, the gate edge of the latch's open pulse, the clock waveform of the transistor-level path deck and the x range of the error histograms.
+     - medium
+     - A test for each that checks the planned times against a hand calculation.
+     - ``tests/gate.test`` (gate-times-1, 2), ``tests/latch.test`` (latch-times-1, 2), ``tests/paths.test`` (stimulus-6), ``tests/reference.test`` (plot-1). Each fails in a copy with its change applied and passes on the unchanged code.
    * - R12
      - A search from the nominal answer costs 8 to 12 transients, not 5: a rule-S search measures its own reference, brackets by a coarse scan and closes close to bisection.
      - high

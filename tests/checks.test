@@ -100,9 +100,13 @@ test pending-7 {a key listed twice fails} -body {
     message {pending twice.txt}
 } -match glob -result {*lists part:montecarlo twice*}
 
-test pending-8 {the project's list holds no accuracy check} -body {
-    ::epcorner::checks::pending [::epcorner::checks::read_pending [file join $top signoff pending]] {} {}
-} -result {}
+test pending-8 {the project's list holds no accuracy check but tool rows of capacitance items, which need their stand-ins} -body {
+    set rows [::epcorner::checks::read_pending [file join $top signoff pending]]
+    set standins [::epcorner::checks::capacitance_rows $rows]
+    set flagged [lmap problem [::epcorner::checks::pending $rows {} {}] {lindex [split $problem] end}]
+    list [::epcorner::checks::pending $rows {} $standins] [expr {[lsort $flagged] eq [lsort $standins]}] \
+        [lsort -unique [lmap key $standins {string range [dict get $rows $key] 0 4}]]
+} -result {{} 1 tool:}
 
 test greatest-1 {the unseen check takes the greater state, first order} -body {
     set results [dict create a [dict create status ok values {value {2e-10 5e-9}}] b [dict create status ok values {value {1e-10 5e-9}}]]
@@ -140,5 +144,19 @@ test misses-2 {a check that passed everywhere leaves nothing out} -body {
 test misses-3 {a garbled row fails} -body {
     message {::epcorner::checks::misses {{cellA K1 first1 0.0576 0.3294 0.1 0.101 1.00 3.00 maybe}}}
 } -match glob -result {*garbled check row*}
+
+test capacitance-rows-1 {only capacitance items of signoff's arcs check are picked as stand-in rows} -body {
+    ::epcorner::checks::capacitance_rows [dict create \
+        {epcorner*:arcs:sg13g2_dfrbp_1/tt/capacitance/CLK} {tool: a} \
+        {epcorner_full:arcs:sg13g2_dllrq_1/tt/capacitance/D} {tool: b} \
+        {epcorner*:arcs:sg13g2_dfrbp_1/tt/delay/CLK-Q/rise} {tool: c} \
+        {epcorner*:reference:capacitance/CLK} {tool: d} \
+        {part:capacitance} {not built yet}]
+} -result {epcorner*:arcs:sg13g2_dfrbp_1/tt/capacitance/CLK epcorner_full:arcs:sg13g2_dllrq_1/tt/capacitance/D}
+
+test capacitance-rows-2 {a delay row on the list still fails the rules when the capacitance rows stand in} -body {
+    set rows [dict create {epcorner*:arcs:sg13g2_dfrbp_1/tt/capacitance/CLK} {tool: a} {epcorner*:arcs:sg13g2_dfrbp_1/tt/delay/CLK-Q/rise} {tool: c}]
+    ::epcorner::checks::pending $rows {} [::epcorner::checks::capacitance_rows $rows]
+} -result {{accuracy check on the pending list: epcorner*:arcs:sg13g2_dfrbp_1/tt/delay/CLK-Q/rise}}
 
 cleanupTests

@@ -281,6 +281,11 @@ proc ::epcorner::checks::accuracy_key {key} {
     return [regexp {^([^:]+:(arcs|reference)(:|$)|check:(constraints|paths|step|sigma))} $key]
 }
 
+# List the capacitance rows of signoff's arcs check on the pending list
+proc ::epcorner::checks::capacitance_rows {rows} {
+    return [lsearch -all -inline -regexp [dict keys $rows] {^[^:]+:arcs:[^:]+/capacitance/[^:]+$}]
+}
+
 # Judge the pending list against the run: no accuracy check, every left-out arc listed
 # standins lists the tool rows whose own stand-in ran and passed in this run.
 proc ::epcorner::checks::pending {rows left_out standins} {

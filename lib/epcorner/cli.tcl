@@ -99,23 +99,31 @@ proc ::epcorner::cli::run {arguments} {
 
 # Check the full library before anything is published
 # Every constraint table is searched again at unseen slews; a table that misses is left
-# out of the library and must stand on signoff/pending. Then the scan register is timed,
-# and a miss there stops the main job, so no library and no report is committed as a pass.
+# out of the library and must stand on signoff/pending. Then the capacitance check runs
+# and the scan register is timed behind its clock gate, and a miss in either stops the
+# main job, so no library and no report is committed as a pass. The capacitance rows of
+# signoff/pending stand in only after both have passed.
 proc ::epcorner::cli::Checks {build workers names cells criteria} {
     set check [::epcorner::checks::constraints $build full $workers]
     set misses [::epcorner::checks::misses [dict get $check rows]]
+    set left_out {}
     if {[llength $misses]} {
         ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews"
         set written [::epcorner::stages::write $build full $names $cells $criteria $misses]
+        set left_out [dict get $written left_out]
         set path [file join $build reports full constraints.md]
         ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe [llength $misses] tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
-        set rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]
-        set problems [::epcorner::checks::pending $rows [dict get $written left_out] {}]
-        foreach problem $problems {::epcorner::say "  $problem"}
-        if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules; nothing is published"}
     }
+    ::epcorner::say "epcorner run: checking the clock pin capacitance"
+    ::epcorner::capcheck::command [list --build $build --workers $workers]
     ::epcorner::say "epcorner run: timing the scan register on the full library"
     ::epcorner::paths::command [list --scope full --design scan --build $build]
+
+    # Hold the pending list to its rules
+    set rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]
+    set problems [::epcorner::checks::pending $rows $left_out [::epcorner::checks::capacitance_rows $rows]]
+    foreach problem $problems {::epcorner::say "  $problem"}
+    if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules; nothing is published"}
 }
 
 # Write the full scope's own reports into reports/: the constraint check, the side

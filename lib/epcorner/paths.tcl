@@ -1459,7 +1459,7 @@ proc ::epcorner::paths::Report {layout library result table verdict} {
     # Explain the clock latency
     lappend lines "## Clock latency" "" \
         "Every delay runs from the 50 % crossing of [dict get $plan clock] at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others." "" \
-        "These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees." "" \
+        "These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees. OpenSTA loads the early latency with the least value of each pin's capacitance range and the late one with the greatest." "" \
         "| clock | OpenSTA (ps) | ngspice (ps) | error (%) | within $limit % |" "|---|---|---|---|---|"
     dict for {name row} [dict get $result clocks] {
         lappend lines [format "| %s | %.1f | %.1f | %+.2f | %s |" $name [dict get $row sta_ps] \

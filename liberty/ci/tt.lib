@@ -392,9 +392,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.003750;
-      rise_capacitance : 0.003749;
-      fall_capacitance : 0.003750;
+      capacitance : 0.002710;
+      rise_capacitance : 0.002756;
+      rise_capacitance_range (0.002604, 0.003073);
+      fall_capacitance : 0.002664;
+      fall_capacitance_range (0.002538, 0.002986);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -418,9 +420,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       nextstate_type : data;
-      capacitance : 0.001717;
-      rise_capacitance : 0.001719;
-      fall_capacitance : 0.001715;
+      capacitance : 0.001230;
+      rise_capacitance : 0.001203;
+      rise_capacitance_range (0.001094, 0.001414);
+      fall_capacitance : 0.001258;
+      fall_capacitance_range (0.001133, 0.001397);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -487,9 +491,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003814;
-      rise_capacitance : 0.003809;
-      fall_capacitance : 0.003818;
+      capacitance : 0.003744;
+      rise_capacitance : 0.003568;
+      rise_capacitance_range (0.003428, 0.004044);
+      fall_capacitance : 0.003919;
+      fall_capacitance_range (0.003648, 0.004102);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -630,9 +636,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       related_ground_pin : VSS;
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.005486;
-      rise_capacitance : 0.005517;
-      fall_capacitance : 0.005456;
+      capacitance : 0.004520;
+      rise_capacitance : 0.004455;
+      rise_capacitance_range (0.004191, 0.005295);
+      fall_capacitance : 0.004586;
+      fall_capacitance_range (0.004289, 0.004949);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -656,9 +664,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock_gate_enable_pin : true;
-      capacitance : 0.002798;
-      rise_capacitance : 0.002798;
-      fall_capacitance : 0.002798;
+      capacitance : 0.001984;
+      rise_capacitance : 0.002019;
+      rise_capacitance_range (0.001454, 0.002389);
+      fall_capacitance : 0.001949;
+      fall_capacitance_range (0.001701, 0.002182);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -726,9 +736,11 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock_gate_test_pin : true;
-      capacitance : 0.002670;
-      rise_capacitance : 0.002666;
-      fall_capacitance : 0.002674;
+      capacitance : 0.002033;
+      rise_capacitance : 0.002110;
+      rise_capacitance_range (0.001941, 0.002285);
+      fall_capacitance : 0.001956;
+      fall_capacitance_range (0.001861, 0.002293);
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";

@@ -69,22 +69,26 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at a65126f took 84 minutes on 8 cores, its sensitivity stage included. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off: the only open items are the two statistical corners, which are not built yet and stand on `signoff/pending`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at 8c36017 took 77 minutes on 8 cores with 6 workers, its sensitivity stage included, while a ci build shared the machine. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which are not built yet, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`.
 
 | figure | ci | full | from |
 |---|---|---|---|
-| median error of delays and slews against the kit's typical tables | 1.89 % | 2.38 % | `report.json`, `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit's (not judged by signoff) | 12.64 % | 8.73 % | `report.json`, `kit_median_error_tt_constraints_pct` |
-| arcs re-simulated by signoff and passed | 56 of 56 | 212 of 212 | `signoff.txt` |
-| constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 255 of 258 | `reports/constraints.md`, `reports/full/constraints.md` |
+| median error of delays and slews against the kit's typical tables | 1.89 % | 2.35 % | `report.json`, `kit_median_error_tt_plain_pct` |
+| median error of constraints against the kit's (not judged by signoff) | 12.64 % | 8.54 % | `report.json`, `kit_median_error_tt_constraints_pct` |
+| items of signoff's arcs check passed (delays, slews, constraints, capacitance) | 55 of 56 | 211 of 218 | `signoff.txt`, the rest on `signoff/pending` |
+| constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 260 of 261 | `reports/constraints.md`, `reports/full/constraints.md` |
+| clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.74 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
+| CLK capacitance of sg13g2_dfrbp_1 against the delay-matched load (rise, fall) | +0.58 %, -0.01 % | | `reports/cap_check.md` |
 
 In the clean-clone CI run at 1f09377 a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 218 s on 8 cores, starting when the cell's 739 s nominal session ended, and the whole of `tests/run` took 19 minutes. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
-In the main job a nominal search took 6.71 transients over the six cells and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,673 transients.
+In the main job at 8c36017 a nominal search took 6.69 transients over the six cells (26,663 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,731 transients.
 
-Three constraint tables of the scan flip-flops miss at the centre of the last slew interval: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. The main job leaves them out of `liberty/full/tt.lib`, and each stands on `signoff/pending` with its measured error.
+Three constraint tables of the scan flip-flops bend inside the last slew interval and carry 1.8852 ns on both axes: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. All three now pass at the middles of the two new intervals, and the first and the last are back in `liberty/full/tt.lib`. The recovery of SET_B misses at 0.88968 ns, the middle of 0.51636 to 1.263 ns, which the 8-point axis makes its middle interval (16.68 ps against 3.08 ps). The unseen-point check had never tested that interval on the 7-point axis. The table stays out of the library, and it and the untested interval stand on `signoff/pending`.
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values. Each names the command and commit that made it.
+Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
+
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values, `cap_check.md` the CLK capacitance against the delay-matched load, and `pin_caps.md` every input pin against the kit's. Each names the command and commit that made it.
 
 ## Where to read on
 

@@ -75,7 +75,7 @@ The bracket is then closed by regula falsi on the measure of each end with the I
 
 The rule-S reference depends only on the edge that the delay is timed from. A session therefore measures it once for each table, side state and ramp of that edge, and the other searches of the same table reuse it: a 7 by 7 table needs 7 references instead of 49. The disabling hold of the clock gate times its fall just after the enable's edge, so it measures its reference at every point.
 
-A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. A table whose curve bends inside the last interval (1.263 to 2.5074 ns) gains 1.8852 ns on both axes through `added_slews` in `spec/cells.tcl`, under a template of its own (`CONSTRAINT_8x8_1p8852`), and the unseen-point check then tests the middle of each of the two new intervals. The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, carry it, because they missed the bound at the middle of the last interval on the shared axis. No other table needed it. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
+A pulse narrower than one ramp is a triangle whose 50 % width is still the separation, so its peak falls short of the rail. The constraint axes are the kit's four constraint slews with 0.0966, 0.174 and 0.3294 ns added in the first interval. A table whose curve bends inside the last interval (1.263 to 2.5074 ns) gains 1.8852 ns on both axes through `added_slews` in `spec/cells.tcl`, under a template of its own (`CONSTRAINT_8x8_1p8852`), and the unseen-point check then tests the middle of each of the two new intervals. The recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1, carry it, because they missed the bound at the middle of the last interval on the shared axis in the main job at a65126f, and no other table missed there. On an 8-point axis the middle interval is 0.51636 to 1.263 ns, which the check never tests on the 7-point axis. There the recovery of SET_B misses (main job at 8c36017), so that table stays out of the library, and the untested interval stands on `signoff/pending`. The pulse-width axis also carries `added_pulse_slews` (0.0576 ns), because the low CLK pulse of sg13g2_slgcp_1 bends where the pulse turns into a triangle and missed the unseen-point bound at the centre of the first interval without it.
 
 ## Capacitance
 
@@ -189,7 +189,7 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | one setup and one hold point of sg13g2_dfrbp_1 searched from the nominal answer against a search from a coarse scan | the search resolution, 0.1 ps | `bin/epcorner search-check` |
 | a variant answer outside a 0.01 ps first bracket, found by widening and not clipped | the resolution of a coarse scan of the same variant | `tests/search.test` |
 | the sensitivity stage with one and with two workers | byte for byte | `tests/sensitivity_stage.test` |
-| the pending list holds no accuracy check, and lists every table left out | none may be missing | `bin/epcorner pending` |
+| the pending list holds no accuracy check, and lists every table left out; a `tool:` row of signoff's capacitance item counts only when the capacitance check and the gated register passed in the same run (`--standins`) | none may be missing | `bin/epcorner pending` |
 
 Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate, OpenSTA's latency at GCLK against the simulated CLK to GCLK delay, is held to the same 10 % as the paths in the same report.
 

@@ -4,7 +4,7 @@ Each folder holds one scope's library with the sign-off of the run that made it.
 
 | folder | made by | at commit | sign-off |
 |---|---|---|---|
-| `ci/` | `bin/epcorner run --scope ci --publish 1` | 610eb9c | `signoff run signoff/epcorner.toml`, SIGNOFF OPEN |
-| `full/` | `bin/epcorner run` | a65126f | `signoff run signoff/epcorner_full.toml`, SIGNOFF OPEN |
+| `ci/` | `bin/epcorner run --scope ci --publish 1 --from write`, from the build of `tests/run` at 8c36017 | 7e69086 | `signoff run signoff/epcorner.toml`, SIGNOFF OPEN |
+| `full/` | `bin/epcorner run` | 8c36017 | `signoff run signoff/epcorner_full.toml`, SIGNOFF OPEN |
 
-The first line of `signoff.txt` names the command and commit itself. The main job at a65126f simulated every cell, measured the sensitivities of every arc of every cell, and found three constraint tables that miss at unseen slews. It wrote the library again from the same plan and result files with those tables left out, timed the scan register and signed the library off. Both libraries were built through the threshold-shift layer with every shift at zero, with the search that starts from its prediction and shares each table's rule-S references. CI rebuilds the ci library and signoff's `[[rebuilt]]` item compares it with `ci/tt.lib`.
+The first line of `signoff.txt` names the command and commit itself. The main job at 8c36017 simulated every cell, measured the sensitivities of every arc of every cell, and found one constraint table that misses at unseen slews (the recovery of SET_B on sg13g2_sdfbbp_1). It wrote the library again from the same plan and result files with that table left out, checked the clock pin capacitance, timed the scan register and signed the library off. Its sign-off ended SIGNOFF FAIL on seven pin capacitances, because `signoff/pending` did not list them yet. With their `tool:` rows added, `signoff run signoff/epcorner_full.toml` was run again on the same library, and `full/signoff.txt` and `full/report.json` hold that run, which ends SIGNOFF OPEN. The ci library was written again from the plan and result files of a `tests/run` build at 8c36017 and signed off at 7e69086. Both libraries were built through the threshold-shift layer with every shift at zero, with the capacitance taken as the charge to the 50 % crossing in every side state. CI rebuilds the ci library and signoff's `[[rebuilt]]` item compares it with `ci/tt.lib`.

@@ -1,8 +1,8 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan` at commit a65126f.
+Made by `bin/epcorner paths --scope full --design scan` at commit 8c36017.
 
-The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 47bac0e73213...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
+The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 5dcdb0250400...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -14,41 +14,41 @@ In ngspice, rst_n and se rise just after the first clock edge, en and din stay l
 
 Every delay runs from the 50 % crossing of clk at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others.
 
-These rows are not gated. NLDM gives each flop's CLK pin one capacitance, its charge over the whole swing, while much of that charge arrives after the 50 % point of the edge. The gate's 50 % delay into the real flops is therefore shorter than into that capacitance, and the slower tail of its edge lengthens each CLK to Q by about as much. A row that misses 10.0 % stands on `signoff/pending` as `figure:gate-clock-latency`.
+These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees.
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
-| early clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
-| late clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
+| early clock clk->clock_gate/GCLK rise | 114.5 | 114.8 | -0.23 | yes |
+| late clock clk->clock_gate/GCLK rise | 120.2 | 114.8 | +4.74 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup scan_2/CLK->_1_/D rise | 315.3 | 309.9 | +1.74 | pass |
-| setup scan_2/CLK->_1_/D fall | 321.4 | 316.2 | +1.64 | pass |
-| setup _1_/CLK->dout rise | 357.9 | 357.5 | +0.10 | pass |
-| setup _1_/CLK->dout fall | 334.2 | 332.4 | +0.53 | pass |
-| setup scan_0/CLK->scan_1/D rise | 332.1 | 323.9 | +2.53 | pass |
-| setup scan_0/CLK->scan_1/D fall | 336.8 | 329.0 | +2.37 | pass |
-| setup scan_0/CLK->scan_1/SCD rise | 332.1 | 323.9 | +2.53 | pass |
-| setup scan_0/CLK->scan_1/SCD fall | 336.8 | 329.0 | +2.37 | pass |
-| setup scan_1/CLK->scan_2/D rise | 332.1 | 323.9 | +2.52 | pass |
-| setup scan_1/CLK->scan_2/D fall | 336.8 | 329.0 | +2.37 | pass |
-| setup scan_1/CLK->scan_2/SCD rise | 332.1 | 323.9 | +2.52 | pass |
-| setup scan_1/CLK->scan_2/SCD fall | 336.8 | 329.0 | +2.37 | pass |
-| hold scan_2/CLK->_1_/D rise | 315.3 | 309.9 | +1.74 | pass |
-| hold scan_2/CLK->_1_/D fall | 321.4 | 316.2 | +1.64 | pass |
-| hold _1_/CLK->dout rise | 357.9 | 357.5 | +0.10 | pass |
-| hold _1_/CLK->dout fall | 334.2 | 332.4 | +0.53 | pass |
-| hold scan_0/CLK->scan_1/D rise | 332.1 | 323.9 | +2.53 | pass |
-| hold scan_0/CLK->scan_1/D fall | 336.8 | 329.0 | +2.37 | pass |
-| hold scan_0/CLK->scan_1/SCD rise | 332.1 | 323.9 | +2.53 | pass |
-| hold scan_0/CLK->scan_1/SCD fall | 336.8 | 329.0 | +2.37 | pass |
-| hold scan_1/CLK->scan_2/D rise | 332.1 | 323.9 | +2.52 | pass |
-| hold scan_1/CLK->scan_2/D fall | 336.8 | 329.0 | +2.37 | pass |
-| hold scan_1/CLK->scan_2/SCD rise | 332.1 | 323.9 | +2.52 | pass |
-| hold scan_1/CLK->scan_2/SCD fall | 336.8 | 329.0 | +2.37 | pass |
+| setup scan_2/CLK->_1_/D rise | 301.8 | 309.9 | -2.61 | pass |
+| setup scan_2/CLK->_1_/D fall | 308.0 | 316.2 | -2.59 | pass |
+| setup _1_/CLK->dout rise | 345.7 | 357.5 | -3.31 | pass |
+| setup _1_/CLK->dout fall | 322.0 | 332.4 | -3.14 | pass |
+| setup scan_0/CLK->scan_1/D rise | 320.7 | 323.9 | -0.99 | pass |
+| setup scan_0/CLK->scan_1/D fall | 323.9 | 329.0 | -1.55 | pass |
+| setup scan_0/CLK->scan_1/SCD rise | 320.7 | 323.9 | -0.99 | pass |
+| setup scan_0/CLK->scan_1/SCD fall | 323.9 | 329.0 | -1.55 | pass |
+| setup scan_1/CLK->scan_2/D rise | 320.7 | 323.9 | -1.00 | pass |
+| setup scan_1/CLK->scan_2/D fall | 323.9 | 329.0 | -1.55 | pass |
+| setup scan_1/CLK->scan_2/SCD rise | 320.7 | 323.9 | -1.00 | pass |
+| setup scan_1/CLK->scan_2/SCD fall | 323.9 | 329.0 | -1.55 | pass |
+| hold scan_2/CLK->_1_/D rise | 291.7 | 309.9 | -5.87 | pass |
+| hold scan_2/CLK->_1_/D fall | 298.2 | 316.2 | -5.69 | pass |
+| hold _1_/CLK->dout rise | 337.0 | 357.5 | -5.74 | pass |
+| hold _1_/CLK->dout fall | 313.2 | 332.4 | -5.79 | pass |
+| hold scan_0/CLK->scan_1/D rise | 304.4 | 323.9 | -6.02 | pass |
+| hold scan_0/CLK->scan_1/D fall | 307.3 | 329.0 | -6.60 | pass |
+| hold scan_0/CLK->scan_1/SCD rise | 304.4 | 323.9 | -6.02 | pass |
+| hold scan_0/CLK->scan_1/SCD fall | 307.3 | 329.0 | -6.60 | pass |
+| hold scan_1/CLK->scan_2/D rise | 304.4 | 323.9 | -6.03 | pass |
+| hold scan_1/CLK->scan_2/D fall | 307.3 | 329.0 | -6.59 | pass |
+| hold scan_1/CLK->scan_2/SCD rise | 304.4 | 323.9 | -6.03 | pass |
+| hold scan_1/CLK->scan_2/SCD fall | 307.3 | 329.0 | -6.59 | pass |
 
 ## Clock-gate checks
 
@@ -69,9 +69,6 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- recovery scan_0/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending
-- recovery scan_1/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending
-- recovery scan_2/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending
 - setup en->clock_gate/GATE rise: input delay only, no cell to simulate
 - setup en->clock_gate/GATE fall: input delay only, no cell to simulate
 - setup se->clock_gate/SCE rise: input delay only, no cell to simulate

@@ -1,6 +1,6 @@
 # Constraints at unseen slews
 
-Made by `bin/epcorner check-constraints --scope full` at commit a65126f.
+Made by `bin/epcorner check-constraints --scope full` at commit 8c36017.
 
 Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is 5.0 % or 3.0 ps, whichever is larger.
 
@@ -114,10 +114,11 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_sdfrbpq_1 | SCE\|CLK\|hold_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | -0.21352 | -0.21264 | 0.88 | 10.63 | pass |
 | sg13g2_sdfrbpq_1 | SCE\|CLK\|hold_rising\|fall_constraint | inner | 0.42288 | 0.42288 | -0.15739 | -0.15773 | 0.35 | 7.89 | pass |
 | sg13g2_sdfrbpq_1 | SCE\|CLK\|hold_rising\|fall_constraint | last | 1.8852 | 1.8852 | -0.19154 | -0.19263 | 1.10 | 9.63 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | 0.08300 | 0.08320 | 0.19 | 4.16 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | 0.21608 | 0.21347 | 2.61 | 10.67 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | inner | 0.42288 | 0.42288 | 0.18328 | 0.18359 | 0.31 | 9.18 | pass |
-| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | last | 1.8852 | 1.8852 | 0.42189 | 0.39161 | 30.27 | 19.58 | FAIL |
+| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | first1 | 0.0576 | 0.51636 | 0.06953 | 0.06972 | 0.19 | 3.49 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | first2 | 0.51636 | 0.0576 | 0.26660 | 0.26431 | 2.29 | 13.22 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | inner | 0.88968 | 0.88968 | 0.25795 | 0.25275 | 5.20 | 12.64 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | last | 2.1963 | 2.1963 | 0.44646 | 0.43786 | 8.60 | 21.89 | pass |
+| sg13g2_sdfrbpq_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | below.1.8852 | 1.5741 | 1.5741 | 0.35406 | 0.34718 | 6.88 | 17.36 | pass |
 | sg13g2_sdfrbpq_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | -0.06509 | -0.06531 | 0.22 | 3.27 | pass |
 | sg13g2_sdfrbpq_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.18701 | -0.18479 | 2.22 | 9.24 | pass |
 | sg13g2_sdfrbpq_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | inner | 0.42288 | 0.42288 | -0.16233 | -0.16281 | 0.48 | 8.14 | pass |
@@ -164,10 +165,11 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | 0.27562 | 0.27501 | 0.61 | 13.75 | pass |
 | sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|rise_constraint | inner | 0.42288 | 0.42288 | 0.20700 | 0.20644 | 0.57 | 10.32 | pass |
 | sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|rise_constraint | last | 1.8852 | 1.8852 | 0.37970 | 0.38382 | 4.12 | 19.19 | pass |
-| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | first1 | 0.0576 | 0.3294 | 0.11320 | 0.11440 | 1.20 | 5.72 | pass |
-| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | 0.25411 | 0.25354 | 0.57 | 12.68 | pass |
-| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | inner | 0.42288 | 0.42288 | 0.18602 | 0.18377 | 2.25 | 9.19 | pass |
-| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | last | 1.8852 | 1.8852 | 0.24136 | 0.22923 | 12.13 | 11.46 | FAIL |
+| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | first1 | 0.0576 | 0.51636 | 0.09943 | 0.10061 | 1.18 | 5.03 | pass |
+| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | first2 | 0.51636 | 0.0576 | 0.29549 | 0.29483 | 0.66 | 14.74 | pass |
+| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | inner | 0.88968 | 0.88968 | 0.21228 | 0.20442 | 7.85 | 10.22 | pass |
+| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | last | 2.1963 | 2.1963 | 0.24219 | 0.23779 | 4.41 | 11.89 | pass |
+| sg13g2_sdfbbp_1 | SCE\|CLK\|setup_rising\|fall_constraint | below.1.8852 | 1.5741 | 1.5741 | 0.22796 | 0.22290 | 5.06 | 11.14 | pass |
 | sg13g2_sdfbbp_1 | SCE\|CLK\|hold_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | -0.06574 | -0.06739 | 1.65 | 3.37 | pass |
 | sg13g2_sdfbbp_1 | SCE\|CLK\|hold_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.19919 | -0.20033 | 1.14 | 10.02 | pass |
 | sg13g2_sdfbbp_1 | SCE\|CLK\|hold_rising\|rise_constraint | inner | 0.42288 | 0.42288 | -0.12859 | -0.12826 | 0.33 | 6.41 | pass |
@@ -184,10 +186,11 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_sdfbbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.13044 | -0.12948 | 0.96 | 6.47 | pass |
 | sg13g2_sdfbbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | inner | 0.42288 | 0.42288 | -0.06791 | -0.06820 | 0.30 | 3.41 | pass |
 | sg13g2_sdfbbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | last | 1.8852 | 1.8852 | -0.11446 | -0.11586 | 1.39 | 5.79 | pass |
-| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | -0.05956 | -0.05909 | 0.47 | 3.00 | pass |
-| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | 0.10303 | 0.10258 | 0.45 | 5.13 | pass |
-| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | inner | 0.42288 | 0.42288 | 0.01991 | 0.01868 | 1.22 | 3.00 | pass |
-| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | last | 1.8852 | 1.8852 | 0.25222 | 0.23005 | 22.18 | 11.50 | FAIL |
+| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | first1 | 0.0576 | 0.51636 | -0.09642 | -0.09586 | 0.56 | 4.79 | pass |
+| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | first2 | 0.51636 | 0.0576 | 0.15155 | 0.15112 | 0.43 | 7.56 | pass |
+| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | inner | 0.88968 | 0.88968 | 0.07827 | 0.06159 | 16.68 | 3.08 | FAIL |
+| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | last | 2.1963 | 2.1963 | 0.29082 | 0.29310 | 2.28 | 14.66 | pass |
+| sg13g2_sdfbbp_1 | SET_B\|CLK\|recovery_rising\|rise_constraint | below.1.8852 | 1.5741 | 1.5741 | 0.17696 | 0.16869 | 8.27 | 8.43 | pass |
 | sg13g2_sdfbbp_1 | SET_B\|CLK\|removal_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | 0.11464 | 0.11359 | 1.04 | 5.68 | pass |
 | sg13g2_sdfbbp_1 | SET_B\|CLK\|removal_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.01939 | -0.01891 | 0.48 | 3.00 | pass |
 | sg13g2_sdfbbp_1 | SET_B\|CLK\|removal_rising\|rise_constraint | inner | 0.42288 | 0.42288 | 0.06413 | 0.06445 | 0.32 | 3.22 | pass |
@@ -265,6 +268,6 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_slgcp_1 | CLK\|CLK\|min_pulse_width\|fall_constraint | first1 | 0.0381 | 0.0381 | 0.11318 | 0.11148 | 1.70 | 5.57 | pass |
 | sg13g2_slgcp_1 | CLK\|CLK\|min_pulse_width\|fall_constraint | last | 1.8852 | 1.8852 | 0.45446 | 0.46063 | 6.17 | 23.03 | pass |
 
-258 points, 3 failed.
+261 points, 1 failed.
 
-The 3 tables that miss are left out of the written library and stand on `signoff/pending`.
+The 1 tables that miss are left out of the written library and stand on `signoff/pending`.

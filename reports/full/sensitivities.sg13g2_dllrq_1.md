@@ -2,7 +2,7 @@
 
 This report shows how far each arc of the cell moves when the threshold of one transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with that threshold shifted by minus and by plus its sigma and every other transistor at zero, and measured every arc at the middle of its table. The slope is the central difference, the change between the two runs over twice sigma. You read slope times sigma in ps, signed by the transistor's direction, and the linear sum and root-sum-square of its size over all transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes the positive direction.
 
-Made by `bin/epcorner run --scope full` at commit a65126f.
+Made by `bin/epcorner run --scope full` at commit 8c36017.
 
 | arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |
 |---|---|---|---|---|
@@ -16,6 +16,8 @@ Made by `bin/epcorner run --scope full` at commit a65126f.
 | `Q\|GATE_N\|falling_edge\|fall_transition` | 0.124289 | XN9 +3.219, XN6 +0.032, XP7 +0.028, XP0 -0.010, XN3 +0.005 | 3.311 | 3.219 |
 | `Q\|RESET_B\|clear\|cell_fall` | 0.264249 | XN9 +3.431, XP8 +2.578, XN8 -0.434, XN7 -0.189, XN6 -0.150 | 6.921 | 4.320 |
 | `Q\|RESET_B\|clear\|fall_transition` | 0.128845 | XN9 +2.998, XN6 +0.269, XN5 +0.049, XN8 +0.032, XN1 +0.030 | 3.473 | 3.011 |
+| `Q\|RESET_B\|preset\|cell_rise` | 0.280826 | XN8 +5.680, XP9 +1.650, XN7 +0.574, XP8 -0.092, XN6 -0.058 | 8.148 | 5.944 |
+| `Q\|RESET_B\|preset\|rise_transition` | 0.167311 | XP9 +1.538, XN8 -0.176, XP5 +0.058, XN7 -0.052, XN6 -0.022 | 1.886 | 1.550 |
 | `D\|GATE_N\|setup_rising\|rise_constraint` | 0.0775627 | XN2 +5.796, XN0 -5.213, XN7 +0.847, XP3 +0.684, XP4 +0.615 | 15.301 | 7.929 |
 | `D\|GATE_N\|setup_rising\|fall_constraint` | 0.159465 | XN0 -4.256, XP2 +2.479, XN3 +2.116, XN4 +1.493, XN2 -0.835 | 12.640 | 5.688 |
 | `D\|GATE_N\|hold_rising\|rise_constraint` | -0.0722442 | XN2 -5.908, XN0 +5.242, XN7 -0.755, XP3 -0.678, XP4 -0.579 | 15.475 | 8.024 |

@@ -2,7 +2,7 @@
 
 This report shows how far each arc of the cell moves when the threshold of one transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with that threshold shifted by minus and by plus its sigma and every other transistor at zero, and measured every arc at the middle of its table. The slope is the central difference, the change between the two runs over twice sigma. You read slope times sigma in ps, signed by the transistor's direction, and the linear sum and root-sum-square of its size over all transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes the positive direction.
 
-Made by `bin/epcorner run --scope full` at commit a65126f.
+Made by `bin/epcorner run --scope full` at commit 8c36017.
 
 | arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ Made by `bin/epcorner run --scope full` at commit a65126f.
 | `SCD\|CLK\|hold_rising\|rise_constraint` | -0.175716 | XN5 -7.539, XN2 +4.662, XN8 -2.138, XN4 -1.422, XN9 +0.599 | 19.414 | 9.295 |
 | `SCD\|CLK\|hold_rising\|fall_constraint` | -0.140392 | XN2 +5.168, XP4 -3.475, XN9 -1.738, XP5 -0.896, XP8 -0.866 | 16.168 | 6.690 |
 | `SCE\|CLK\|setup_rising\|rise_constraint` | 0.192977 | XN0 +6.071, XN2 -5.811, XN9 +3.073, XP5 +1.647, XN4 +0.943 | 23.133 | 9.260 |
-| `SCE\|CLK\|setup_rising\|fall_constraint` | 0.177891 | XN2 -4.876, XP0 +3.044, XN7 +2.429, XN8 +2.107, XN6 +1.521 | 17.902 | 6.908 |
+| `SCE\|CLK\|setup_rising\|fall_constraint` | 0.188891 | XN2 -7.188, XP0 +4.432, XN7 +2.692, XN8 +2.618, XN0 -2.238 | 24.251 | 9.705 |
 | `SCE\|CLK\|hold_rising\|rise_constraint` | -0.1301 | XN0 -6.985, XN2 +5.160, XP5 -1.584, XN9 -1.492, XP8 -0.721 | 20.905 | 9.081 |
 | `SCE\|CLK\|hold_rising\|fall_constraint` | -0.106741 | XN2 +5.211, XP6 -3.479, XN9 -1.611, XP8 -0.725, XN15 +0.650 | 14.831 | 6.619 |
 | `RESET_B\|CLK\|recovery_rising\|rise_constraint` | 0.0874599 | XN1 +7.247, XN2 -5.447, XN15 +0.974, XP9 +0.883, XP10 +0.740 | 17.862 | 9.221 |
 | `RESET_B\|CLK\|removal_rising\|rise_constraint` | -0.0624829 | XN1 -7.187, XN2 +5.187, XP9 -0.844, XN13 -0.781, XP13 +0.694 | 17.709 | 9.036 |
-| `SET_B\|CLK\|recovery_rising\|rise_constraint` | 0.0150827 | XN10 +6.227, XN2 -5.875, XN9 +0.949, XP14 +0.646, XP15 -0.598 | 15.858 | 8.671 |
+| `SET_B\|CLK\|recovery_rising\|rise_constraint` | 0.0246106 | XN2 -8.932, XN10 +8.148, XP15 -0.898, XN9 +0.712, XN19 +0.656 | 22.750 | 12.216 |
 | `SET_B\|CLK\|removal_rising\|rise_constraint` | 0.0591054 | XN10 -6.531, XN2 +5.250, XN13 +2.094, XN9 -1.313, XN12 +0.937 | 17.937 | 8.814 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint` | 0.22556 | XN2 +9.398, XP15 +0.836, XP2 -0.834, XN18 +0.214, XN16 -0.177 | 11.973 | 9.477 |
 | `CLK\|CLK\|min_pulse_width\|fall_constraint` | 0.215537 | XP2 +4.027, XN2 -2.744, XN8 +2.336, XP10 +0.322, XN3 -0.250 | 11.086 | 5.434 |
@@ -228,26 +228,25 @@ These transistors move the rise table of a pair one way and its fall table the o
 | `SCE\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP21 | -0.001 | +0.001 |
 | `SCE\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP4 | -0.614 | +0.023 |
 | `SCE\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP9 | +0.018 | -0.004 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN0 | +6.071 | -1.025 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN0 | +6.071 | -2.238 |
 | `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN11 | +0.021 | -0.001 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN12 | -0.032 | +0.017 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN13 | -0.049 | +0.198 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN15 | -0.152 | +0.426 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN17 | -0.009 | +0.003 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN21 | -0.017 | +0.010 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN22 | +0.007 | -0.050 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN23 | -0.056 | +0.001 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN4 | +0.943 | -0.003 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN6 | -0.282 | +1.521 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN7 | -0.138 | +2.429 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN9 | +3.073 | -0.166 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP0 | -0.424 | +3.044 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN12 | -0.032 | +0.032 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN13 | -0.049 | +0.235 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN15 | -0.152 | +0.396 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN17 | -0.009 | +0.004 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN21 | -0.017 | +0.008 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN22 | +0.007 | -0.043 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN23 | -0.056 | +0.000 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN4 | +0.943 | -0.004 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN6 | -0.282 | +1.430 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN7 | -0.138 | +2.692 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN9 | +3.073 | -0.230 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP0 | -0.424 | +4.432 |
 | `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP1 | -0.009 | +0.002 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP10 | -0.085 | +0.651 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP14 | +0.475 | -0.025 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP15 | -0.500 | +0.010 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP18 | +0.025 | -0.007 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP10 | -0.085 | +0.687 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP14 | +0.475 | -0.020 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP15 | -0.500 | +0.021 |
 | `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP22 | -0.088 | +0.001 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP23 | +0.004 | -0.005 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP3 | +0.173 | -0.091 |
-| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP5 | +1.647 | -0.059 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP23 | +0.004 | -0.004 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP3 | +0.173 | -0.082 |
+| `SCE\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XP5 | +1.647 | -0.073 |

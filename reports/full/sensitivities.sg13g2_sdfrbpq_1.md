@@ -2,7 +2,7 @@
 
 This report shows how far each arc of the cell moves when the threshold of one transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with that threshold shifted by minus and by plus its sigma and every other transistor at zero, and measured every arc at the middle of its table. The slope is the central difference, the change between the two runs over twice sigma. You read slope times sigma in ps, signed by the transistor's direction, and the linear sum and root-sum-square of its size over all transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes the positive direction.
 
-Made by `bin/epcorner run --scope full` at commit a65126f.
+Made by `bin/epcorner run --scope full` at commit 8c36017.
 
 | arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ Made by `bin/epcorner run --scope full` at commit a65126f.
 | `SCE\|CLK\|setup_rising\|fall_constraint` | 0.259076 | XN8 -5.083, XP0 +2.679, XN10 +2.633, XN6 +1.978, XN2 +1.554 | 19.550 | 7.026 |
 | `SCE\|CLK\|hold_rising\|rise_constraint` | -0.177037 | XN0 -5.952, XN8 +4.829, XN5 -1.299, XP7 -1.129, XP3 -0.742 | 18.690 | 8.001 |
 | `SCE\|CLK\|hold_rising\|fall_constraint` | -0.153338 | XN8 +4.840, XP1 -2.722, XN5 -1.493, XP7 -1.103, XP10 -0.640 | 14.777 | 5.981 |
-| `RESET_B\|CLK\|recovery_rising\|rise_constraint` | 0.168136 | XN7 +7.364, XN8 -5.170, XN10 +2.584, XN6 +1.097, XP14 +0.601 | 18.764 | 9.465 |
+| `RESET_B\|CLK\|recovery_rising\|rise_constraint` | 0.197906 | XN7 +11.078, XN8 -7.705, XN10 +3.131, XN6 +0.969, XP8 +0.843 | 26.707 | 13.944 |
 | `RESET_B\|CLK\|removal_rising\|rise_constraint` | -0.148135 | XN7 -7.407, XN8 +4.844, XN10 -2.281, XN6 -0.937, XP14 -0.562 | 18.251 | 9.245 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint` | 0.2108 | XN8 +9.557, XP15 +0.880, XP8 -0.707, XN16 -0.417, XP9 -0.255 | 12.369 | 9.639 |
 | `CLK\|CLK\|min_pulse_width\|fall_constraint` | 0.219186 | XP8 +3.950, XN8 -2.959, XN10 +2.564, XP14 +0.301, XN6 +0.186 | 11.102 | 5.584 |
