@@ -80,7 +80,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.74 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
 | CLK capacitance of sg13g2_dfrbp_1 against the delay-matched load (rise, fall) | +0.58 %, -0.01 % | | `reports/cap_check.md` |
 
-In the clean-clone CI run at 1f09377 a nominal search took 7.0 transients on sg13g2_dfrbp_1 (10.7 with the earlier search) and 7.8 on sg13g2_slgcp_1, and a search of the sensitivity stage 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 218 s on 8 cores, starting when the cell's 739 s nominal session ended, and the whole of `tests/run` took 19 minutes. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 07bad62 the nominal session of sg13g2_dfrbp_1 took 2975 transients in 824 s, 7.0 transients a search (10.7 with the earlier search) and 84 capacitance transients, and a search of the sensitivity stage took 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 204 s on 8 cores, starting when the cell's nominal session ended, and the whole of `tests/run` took 20 minutes (about 32 estimated on 2 cores). The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 In the main job at 8c36017 a nominal search took 6.69 transients over the six cells (26,663 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,731 transients.
 

@@ -1,15 +1,15 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 19 --estimate 31 --ci-commit 1f09377 --full-build ../fullrun2/build --before reports/cost/before.tcl` at commit 68bbc4a.
-The figures come from the ci build in `../ci-clone/build`, the full build in `../fullrun2/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 20 --estimate 32 --ci-commit 07bad62 --full-build ../full/build --before reports/cost/before.tcl` at commit 07bad62.
+The figures come from the ci build in `build`, the full build in `../full/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
 | figure | seconds |
 |---|---|
-| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.331 |
-| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.454 |
-| a session load (models, netlist, first operating point) | 0.566 |
+| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.339 |
+| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.541 |
+| a session load (models, netlist, first operating point) | 0.482 |
 
 The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol 1e-5 and trtol 1 from `spec/criteria.tcl` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's.
 
@@ -19,8 +19,8 @@ Each stage runs its sessions side by side, one worker a core. A cell's sensitivi
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal ci | 2 | 6241 | 766 | 7.40 | 739 | 739 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 218 | 835 |
+| nominal ci | 2 | 6403 | 766 | 7.40 | 824 | 824 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 204 | 785 |
 
 ## Stages of the full build
 
@@ -28,13 +28,13 @@ Each stage runs its sessions side by side, one worker a core. A cell's sensitivi
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal full | 6 | 25453 | 3472 | 6.71 | 3552 | 4401 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 303 | 862 |
-| sensitivities sg13g2_dfrbp_2 | 68 | 5557 | 952 | 5.41 | 342 | 936 |
-| sensitivities sg13g2_sdfrbpq_1 | 84 | 11895 | 2184 | 5.29 | 623 | 2087 |
-| sensitivities sg13g2_sdfbbp_1 | 96 | 17301 | 3072 | 5.29 | 856 | 3241 |
-| sensitivities sg13g2_dllrq_1 | 40 | 2562 | 400 | 6.00 | 85 | 126 |
-| sensitivities sg13g2_slgcp_1 | 44 | 2797 | 440 | 6.06 | 66 | 130 |
+| nominal full | 6 | 26663 | 3532 | 6.69 | 3131 | 3839 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 477 | 926 |
+| sensitivities sg13g2_dfrbp_2 | 68 | 5557 | 952 | 5.41 | 361 | 698 |
+| sensitivities sg13g2_sdfrbpq_1 | 84 | 11895 | 2184 | 5.29 | 703 | 1718 |
+| sensitivities sg13g2_sdfbbp_1 | 96 | 17319 | 3072 | 5.29 | 946 | 2770 |
+| sensitivities sg13g2_dllrq_1 | 40 | 2602 | 400 | 6.00 | 157 | 99 |
+| sensitivities sg13g2_slgcp_1 | 44 | 2797 | 440 | 6.06 | 117 | 114 |
 
 ## Before and after the new search
 
@@ -44,8 +44,8 @@ The earlier figures come from the runs that the table names. The later ones are 
 |---|---|---|---|---|---|
 | nominal session of sg13g2_dfrbp_1 | earlier | 4221 | 10.70 | 1235 | ci build at commit 442ebff |
 | sensitivities of sg13g2_dfrbp_1 | earlier | 5988 | 5.86 | 307 | reports/cost/old_search.tcl at commit 282a246 on 6 workers, 0 measurements failed |
-| nominal session of sg13g2_dfrbp_1 | new | 2894 | 7.00 | 739 | the ci build above |
-| sensitivities of sg13g2_dfrbp_1 | new | 5561 | 5.41 | 218 | the stages above |
+| nominal session of sg13g2_dfrbp_1 | new | 2975 | 7.00 | 824 | the ci build above |
+| sensitivities of sg13g2_dfrbp_1 | new | 5561 | 5.41 | 204 | the stages above |
 
 ## Searches of the nominal session of sg13g2_dfrbp_1
 
@@ -72,8 +72,8 @@ From the ci build.
 | side-state selection at the middle points | | 8 |
 | delay and slew tables | 378 | 378 |
 | constraint and pulse-width searches | 358 | 2505 (7.0 a search) |
-| capacitance | 3 | 3 |
-| all | | 2894 |
+| capacitance | 84 | 84 |
+| all | | 2975 |
 
 | tables | count | transients a table |
 |---|---|---|
@@ -82,8 +82,8 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 739 s, 0.255 s a transient. ngspice's own size was 36.375 MB after the first 25 measurements and 55.305 MB after the last, with a peak of 62.086 MB.
-It grew by 18.9 MB, 6.7 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 824 s, 0.277 s a transient. ngspice's own size was 36.684 MB after the first 25 measurements and 56.367 MB after the last, with a peak of 63.180 MB.
+It grew by 19.7 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_slgcp_1
 
@@ -94,8 +94,8 @@ From the ci build.
 | side-state selection at the middle points | | 3 |
 | delay and slew tables | 189 | 189 |
 | constraint and pulse-width searches | 408 | 3163 (7.8 a search) |
-| capacitance | 3 | 3 |
-| all | | 3358 |
+| capacitance | 84 | 84 |
+| all | | 3439 |
 
 | tables | count | transients a table |
 |---|---|---|
@@ -104,8 +104,8 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 350 s, 0.104 s a transient. ngspice's own size was 37.094 MB after the first 25 measurements and 56.691 MB after the last, with a peak of 63.410 MB.
-It grew by 19.6 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 404 s, 0.118 s a transient. ngspice's own size was 37.254 MB after the first 25 measurements and 57.453 MB after the last, with a peak of 64.367 MB.
+It grew by 20.2 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dfrbp_2
 
@@ -116,8 +116,8 @@ From the full build.
 | side-state selection at the middle points | | 8 |
 | delay and slew tables | 378 | 378 |
 | constraint and pulse-width searches | 358 | 2495 (7.0 a search) |
-| capacitance | 3 | 3 |
-| all | | 2884 |
+| capacitance | 84 | 84 |
+| all | | 2965 |
 
 | tables | count | transients a table |
 |---|---|---|
@@ -126,8 +126,8 @@ From the full build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 917 s, 0.318 s a transient. ngspice's own size was 36.145 MB after the first 25 measurements and 55.152 MB after the last, with a peak of 62.172 MB.
-It grew by 19.0 MB, 6.7 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 781 s, 0.263 s a transient. ngspice's own size was 36.336 MB after the first 25 measurements and 56.066 MB after the last, with a peak of 63.223 MB.
+It grew by 19.7 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_sdfrbpq_1
 
@@ -137,19 +137,19 @@ From the full build.
 |---|---|---|
 | side-state selection at the middle points | | 6 |
 | delay and slew tables | 252 | 252 |
-| constraint and pulse-width searches | 946 | 5855 (6.2 a search) |
-| capacitance | 5 | 5 |
-| all | | 6118 |
+| constraint and pulse-width searches | 961 | 5954 (6.2 a search) |
+| capacitance | 224 | 224 |
+| all | | 6436 |
 
 | tables | count | transients a table |
 |---|---|---|
 | delay and slew | 6 | 42.0 |
-| constraint and pulse width | 17 | 344.4 |
+| constraint and pulse width | 17 | 350.2 |
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 2610 s, 0.427 s a transient. ngspice's own size was 66.215 MB after the first 25 measurements and 110.008 MB after the last, with a peak of 117.070 MB.
-It grew by 43.8 MB, 7.3 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 2323 s, 0.361 s a transient. ngspice's own size was 68.641 MB after the first 25 measurements and 114.910 MB after the last, with a peak of 121.758 MB.
+It grew by 46.3 MB, 7.4 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_sdfbbp_1
 
@@ -159,19 +159,19 @@ From the full build.
 |---|---|---|
 | side-state selection at the middle points | | 21 |
 | delay and slew tables | 693 | 693 |
-| constraint and pulse-width searches | 1076 | 6936 (6.4 a search) |
-| capacitance | 6 | 6 |
-| all | | 7656 |
+| constraint and pulse-width searches | 1121 | 7188 (6.4 a search) |
+| capacitance | 252 | 252 |
+| all | | 8154 |
 
 | tables | count | transients a table |
 |---|---|---|
 | delay and slew | 16 | 43.3 |
-| constraint and pulse width | 20 | 346.8 |
+| constraint and pulse width | 20 | 359.4 |
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 3552 s, 0.464 s a transient. ngspice's own size was 78.641 MB after the first 25 measurements and 133.996 MB after the last, with a peak of 140.828 MB.
-It grew by 55.4 MB, 7.4 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 3131 s, 0.384 s a transient. ngspice's own size was 82.621 MB after the first 25 measurements and 142.336 MB after the last, with a peak of 149.250 MB.
+It grew by 59.7 MB, 7.5 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dllrq_1
 
@@ -180,36 +180,36 @@ From the full build.
 | stage | measurements | transients |
 |---|---|---|
 | side-state selection at the middle points | | 3 |
-| delay and slew tables | 252 | 252 |
+| delay and slew tables | 315 | 315 |
 | constraint and pulse-width searches | 326 | 2334 (7.2 a search) |
-| capacitance | 3 | 3 |
-| all | | 2592 |
+| capacitance | 91 | 91 |
+| all | | 2743 |
 
 | tables | count | transients a table |
 |---|---|---|
-| delay and slew | 10 | 25.2 |
+| delay and slew | 12 | 26.2 |
 | constraint and pulse width | 8 | 291.8 |
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 260 s, 0.100 s a transient. ngspice's own size was 32.020 MB after the first 25 measurements and 47.801 MB after the last, with a peak of 54.887 MB.
-It grew by 15.8 MB, 6.2 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 241 s, 0.088 s a transient. ngspice's own size was 32.789 MB after the first 25 measurements and 49.676 MB after the last, with a peak of 56.934 MB.
+It grew by 16.9 MB, 6.3 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Every cell
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2894 | 739 |
-| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3358 | 350 |
-| sg13g2_dfrbp_2 | full | 358 | 7.0 | 2884 | 917 |
-| sg13g2_sdfrbpq_1 | full | 946 | 6.2 | 6118 | 2610 |
-| sg13g2_sdfbbp_1 | full | 1076 | 6.4 | 7656 | 3552 |
-| sg13g2_dllrq_1 | full | 326 | 7.2 | 2592 | 260 |
+| sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2975 | 824 |
+| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 404 |
+| sg13g2_dfrbp_2 | full | 358 | 7.0 | 2965 | 781 |
+| sg13g2_sdfrbpq_1 | full | 961 | 6.2 | 6436 | 2323 |
+| sg13g2_sdfbbp_1 | full | 1121 | 6.4 | 8154 | 3131 |
+| sg13g2_dllrq_1 | full | 326 | 7.2 | 2743 | 241 |
 
 The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell.
 
 ## CI
 
-`tests/run` took 19 minutes in a clean clone at commit 1f09377 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+`tests/run` took 20 minutes in a clean clone at commit 07bad62 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
 
-On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 31 minutes.
+On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 32 minutes.

@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope ci --design gated` at commit 1f09377.
+Made by `bin/epcorner paths --scope ci --design gated` at commit 07bad62.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 4b41bd852d36...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay must agree within 10.0 %. The clock latency through the gate is reported against the same figure but not gated (below).
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 8fe7cc63a9db...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -14,33 +14,33 @@ In ngspice, rst_n and en rise just after the first clock edge, and din alternate
 
 Every delay runs from the 50 % crossing of clk at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others.
 
-These rows are not gated. NLDM gives each flop's CLK pin one capacitance, its charge over the whole swing, while much of that charge arrives after the 50 % point of the edge. The gate's 50 % delay into the real flops is therefore shorter than into that capacitance, and the slower tail of its edge lengthens each CLK to Q by about as much. A row that misses 10.0 % stands on `signoff/pending` as `figure:gate-clock-latency`.
+These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees. OpenSTA loads the early latency with the least value of each pin's capacitance range and the late one with the greatest.
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
-| early clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
-| late clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |
+| early clock clk->clock_gate/GCLK rise | 114.6 | 114.8 | -0.14 | yes |
+| late clock clk->clock_gate/GCLK rise | 120.2 | 114.8 | +4.74 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| setup _4_/CLK->_5_/D fall | 311.7 | 308.7 | +0.97 | pass |
-| setup _5_/CLK->_6_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| setup _5_/CLK->_6_/D fall | 311.7 | 308.5 | +1.04 | pass |
-| setup _6_/CLK->_7_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| setup _6_/CLK->_7_/D fall | 311.7 | 308.5 | +1.04 | pass |
-| setup _7_/CLK->dout rise | 357.8 | 357.5 | +0.10 | pass |
-| setup _7_/CLK->dout fall | 334.1 | 332.4 | +0.50 | pass |
-| hold _4_/CLK->_5_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| hold _4_/CLK->_5_/D fall | 311.7 | 308.7 | +0.97 | pass |
-| hold _5_/CLK->_6_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| hold _5_/CLK->_6_/D fall | 311.7 | 308.5 | +1.04 | pass |
-| hold _6_/CLK->_7_/D rise | 331.8 | 329.8 | +0.62 | pass |
-| hold _6_/CLK->_7_/D fall | 311.7 | 308.5 | +1.04 | pass |
-| hold _7_/CLK->dout rise | 357.8 | 357.5 | +0.10 | pass |
-| hold _7_/CLK->dout fall | 334.1 | 332.4 | +0.50 | pass |
+| setup _4_/CLK->_5_/D rise | 318.6 | 329.8 | -3.38 | pass |
+| setup _4_/CLK->_5_/D fall | 298.5 | 308.7 | -3.31 | pass |
+| setup _5_/CLK->_6_/D rise | 318.6 | 329.8 | -3.38 | pass |
+| setup _5_/CLK->_6_/D fall | 298.5 | 308.5 | -3.24 | pass |
+| setup _6_/CLK->_7_/D rise | 318.6 | 329.8 | -3.39 | pass |
+| setup _6_/CLK->_7_/D fall | 298.5 | 308.5 | -3.24 | pass |
+| setup _7_/CLK->dout rise | 345.7 | 357.5 | -3.29 | pass |
+| setup _7_/CLK->dout fall | 321.9 | 332.4 | -3.17 | pass |
+| hold _4_/CLK->_5_/D rise | 308.9 | 329.8 | -6.33 | pass |
+| hold _4_/CLK->_5_/D fall | 289.1 | 308.7 | -6.35 | pass |
+| hold _5_/CLK->_6_/D rise | 308.9 | 329.8 | -6.33 | pass |
+| hold _5_/CLK->_6_/D fall | 289.1 | 308.5 | -6.29 | pass |
+| hold _6_/CLK->_7_/D rise | 308.9 | 329.8 | -6.33 | pass |
+| hold _6_/CLK->_7_/D fall | 289.1 | 308.5 | -6.28 | pass |
+| hold _7_/CLK->dout rise | 337.0 | 357.5 | -5.72 | pass |
+| hold _7_/CLK->dout fall | 313.2 | 332.4 | -5.78 | pass |
 
 ## Clock-gate checks
 
