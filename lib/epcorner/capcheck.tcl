@@ -188,21 +188,9 @@ proc ::epcorner::capcheck::capacitance {results id line swing} {
             dict set results $id $record
         }
     }
-    lassign [Charges $id $results] status rise fall
+    lassign [::epcorner::tables::Charges $id $results] status rise fall
     if {$status ne "ok"} {::epcorner::fail "cap check: $id: $rise"}
     return [list [expr {-$rise / $swing * 1e15}] [expr {$fall / $swing * 1e15}]]
-}
-
-# Read the library writer's answer as {ok rise fall} or {fail reason}
-# The reader is changing from the two charges or a bare reason to the tagged form, so
-# both forms are read; anything else fails.
-proc ::epcorner::capcheck::Charges {id results} {
-    set answer [::epcorner::tables::Charges $id $results]
-    if {[lindex $answer 0] in {ok fail}} {return $answer}
-    if {[llength $answer] == 2 && [::epcorner::is_number [lindex $answer 0]] && [::epcorner::is_number [lindex $answer 1]]} {
-        return [list ok {*}$answer]
-    }
-    return [list fail $answer]
 }
 
 # Return the CLK waveform and windows shared by every run of the check

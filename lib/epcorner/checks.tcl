@@ -304,8 +304,10 @@ proc ::epcorner::checks::pending {rows left_out standins} {
 }
 
 # Command line: print the pending list and fail when it breaks a rule
+# --capacitance 1 says that the capacitance check and the gated register passed in
+# this run, so the capacitance rows of signoff's arcs check stand in.
 proc ::epcorner::checks::pending_command {arguments} {
-    lassign [::epcorner::cli::Options $arguments {scope ci build build standins {}}] options
+    lassign [::epcorner::cli::Options $arguments {scope ci build build standins {} capacitance 0}] options
     dict with options {}
     set path [file join $::epcorner::top signoff pending]
     set rows [read_pending $path]
@@ -317,6 +319,7 @@ proc ::epcorner::checks::pending_command {arguments} {
     foreach line [split [::epcorner::slurp $left_path] \n] {
         if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key]}
     }
+    if {$capacitance} {lappend standins {*}[capacitance_rows $rows]}
     set problems [pending $rows $left_out $standins]
     foreach problem $problems {::epcorner::say "  $problem"}
     if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules"}
