@@ -7,6 +7,10 @@ requested {
 }
 
 # Flip-flop with active-low clear and both outputs
+# The rising hold of D splits the last interval of its axis at 1.8852 ns: on the slow
+# statistical corner of sg13g2_dfrbp_1 (ci corner check at bec995d) the table read
+# -0.06120 ns at 1.8852 and 0.42288 ns where a direct run gave -0.06582 ns, 4.62 ps off
+# against 3.29 ps.
 set flop_with_clear {
     kind flop
     clock CLK
@@ -22,7 +26,7 @@ set flop_with_clear {
         {pin Q related RESET_B type clear sense positive_unate tables {cell_fall fall_transition}}
         {pin Q_N related RESET_B type preset sense negative_unate tables {cell_rise rise_transition}}
         {pin D related CLK type setup_rising rule S tables {rise_constraint fall_constraint}}
-        {pin D related CLK type hold_rising rule S tables {rise_constraint fall_constraint}}
+        {pin D related CLK type hold_rising rule S tables {rise_constraint fall_constraint} added_slews {rise_constraint {1.8852}}}
         {pin RESET_B related CLK type recovery_rising rule S tables {rise_constraint}}
         {pin RESET_B related CLK type removal_rising rule K tables {rise_constraint}}
         {pin CLK related CLK type min_pulse_width rule S tables {rise_constraint fall_constraint}}
@@ -165,3 +169,6 @@ scope full {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g
 # The ci sample is a fixed list, the same on every machine; the main job takes every cell.
 sample ci sensitivities {sg13g2_dfrbp_1}
 sample full sensitivities {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
+# A cell's statistical corners take their directions from its own sensitivities
+sample ci corners {sg13g2_dfrbp_1}
+sample full corners {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}

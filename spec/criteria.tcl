@@ -45,6 +45,26 @@ set margin_share 0.25
 # Margin around the nominal answer at the same point in a variant
 set margin_variant 0.5e-12
 
+# Statistical corners: every transistor shifted by corner_n of its own sigma
+# A corner search starts at its reference point from the nominal answer moved by
+# corner_n times the sum of absolute slope times sigma, and each later point from the
+# nominal answer moved by the deviation carried from the points already found. The
+# margin is the larger of margin_corner and margin_corner_share of that move.
+set corner_n 3
+set margin_corner 1e-12
+set margin_corner_share 0.25
+
+# Implied sigma of a corner against the linear prediction at the reference point
+# On sg13g2_dfrbp_1 (corner run of the ci scope at bec995d) the implied sigma of every
+# delay and constraint came within 0.95 to 1.05 of the linear sum, and the transitions
+# within 0.73 to 1.06, except the rising transitions of the CLK arc (0.42 to 0.51 on Q
+# and Q_N), where the output pull-up's own slope alone exceeds what the shifted vector
+# gives. A share of 0.3 holds the first, leaves out the second, and fails n taken
+# twice or n multiplied where it divides (ratios of 3 and 9). The floor is twice the
+# search resolution, the spread of two searches of one constraint.
+set implied_share 0.3
+set implied_floor_ps 0.2
+
 # Slope against a second simulation at half a sigma, as a share of the predicted change
 # On CLK to Q cell_rise of sg13g2_dfrbp_1, XN2 at half its sigma (6.29 mV) moved the delay
 # 2.58 ps against 2.66 ps predicted, a share of 0.029 from the curvature of the delay in

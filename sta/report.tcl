@@ -16,6 +16,47 @@ read_sdc $::env(EPCORNER_SDC)
 # Enable recovery and removal checks
 set sta_recovery_removal_checks_enabled 1
 
+# Report the units of every figure below
+puts "section units"
+report_units
+
+# Report each clock as OpenSTA holds it
+# Clock times and slews come back in seconds, so format_time turns them into the reported time unit.
+puts "section clocks"
+set sources {}
+foreach clock [all_clocks] {
+    puts "clock [get_full_name $clock]"
+    puts " period [get_property $clock period]"
+    puts " waveform [lmap time [sta::Clock_waveform $clock] {sta::format_time $time 6}]"
+    set pins [lmap pin [get_property $clock sources] {get_full_name $pin}]
+    lappend sources {*}$pins
+    puts " sources $pins"
+    puts " propagated [get_property $clock is_propagated]"
+    set slews {}
+    foreach limit {max min} {
+        lappend slews $limit
+        foreach edge {rise fall} {lappend slews [sta::format_time [sta::Clock_slew $clock $edge $limit] 6]}
+    }
+    puts " transition $slews"
+}
+
+# Report the ramp and arrival of each input and the load on each output
+puts "section ports"
+foreach port [all_inputs] {
+    set name [get_full_name $port]
+    puts "input $name"
+    puts " transition max [get_property $port slew_max_rise] [get_property $port slew_max_fall] min [get_property $port slew_min_rise] [get_property $port slew_min_fall]"
+    if {$name in $sources} continue
+    sta::with_output_to_variable arrivals [list report_arrival -digits 4 $name]
+    foreach line [split [string trim $arrivals] \n] {
+        puts " arrival $line"
+    }
+}
+foreach port [all_outputs] {
+    puts "output [get_full_name $port]"
+    puts " load pin [sta::format_capacitance [sta::port_ext_pin_cap $port max] 6] wire [sta::format_capacitance [sta::port_ext_wire_cap $port max] 6]"
+}
+
 # Collect capture and reset pins
 # all_registers leaves out a clock gate, so the capture pins come from the timing endpoints, outputs of cells left aside.
 set resets {}

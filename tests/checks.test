@@ -72,9 +72,25 @@ proc pending {name {left_out {}} {standins {}}} {
     return [::epcorner::checks::pending $rows $left_out $standins]
 }
 
-test pending-1 {part rows and tool rows of unbuilt parts pass} -body {
-    pending rows.txt
+test pending-1 {part rows and a corner's tool row pass when the corner's stand-in passed} -body {
+    pending rows.txt {} {epcorner:liberty:stat3_slow/present}
 } -result {}
+
+test pending-1b {a corner's tool row fails when its stand-in did not run or failed} -body {
+    pending rows.txt
+} -result {{no stand-in ran and passed in this run for epcorner:liberty:stat3_slow/present}}
+
+test pending-1c {an arc left out of a corner library must be listed with its corner} -body {
+    set rows [dict create {arc:sg13g2_dfrbp_1/Q|CLK|rising_edge|cell_rise@stat3_fast} {ordering: fast above nominal}]
+    list [::epcorner::checks::pending $rows {{sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise stat3_fast}} {}] \
+        [::epcorner::checks::pending $rows {{sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise stat3_slow}} {}]
+} -result {{} {{left out of the library but not listed: arc:sg13g2_dfrbp_1/Q|CLK|rising_edge|cell_rise@stat3_slow}}}
+
+test corner-rows-1 {only the present rows of the statistical corners are picked} -body {
+    ::epcorner::checks::corner_rows [dict create \
+        {epcorner*:liberty:stat3_slow/present} {tool: a} {epcorner_full:liberty:stat3_fast/present} {tool: b} \
+        {epcorner*:liberty:tt/present} {tool: c} {epcorner*:arcs:stat3_slow} {tool: d}]
+} -result {epcorner*:liberty:stat3_slow/present epcorner_full:liberty:stat3_fast/present}
 
 test pending-2 {an accuracy check on the list fails} -body {
     pending accuracy.txt
@@ -89,7 +105,7 @@ test pending-4 {a tool row of an accuracy check passes when its stand-in passed}
 } -result {}
 
 test pending-5 {an arc left out of the library must be listed} -body {
-    pending rows.txt {{sg13g2_dfrbp_1 CLK|CLK|min_pulse_width|rise_constraint}}
+    pending rows.txt {{sg13g2_dfrbp_1 CLK|CLK|min_pulse_width|rise_constraint}} {epcorner:liberty:stat3_slow/present}
 } -result {{left out of the library but not listed: arc:sg13g2_dfrbp_1/CLK|CLK|min_pulse_width|rise_constraint}}
 
 test pending-6 {a row without a reason fails} -body {
@@ -100,9 +116,9 @@ test pending-7 {a key listed twice fails} -body {
     message {pending twice.txt}
 } -match glob -result {*lists part:montecarlo twice*}
 
-test pending-8 {the project's list holds no accuracy check but tool rows of capacitance items, which need their stand-ins} -body {
+test pending-8 {the project's list holds no accuracy check but tool rows of capacitance items and corners, which need their stand-ins} -body {
     set rows [::epcorner::checks::read_pending [file join $top signoff pending]]
-    set standins [::epcorner::checks::capacitance_rows $rows]
+    set standins [concat [::epcorner::checks::capacitance_rows $rows] [::epcorner::checks::corner_rows $rows]]
     set flagged [lmap problem [::epcorner::checks::pending $rows {} {}] {lindex [split $problem] end}]
     list [::epcorner::checks::pending $rows {} $standins] [expr {[lsort $flagged] eq [lsort $standins]}] \
         [lsort -unique [lmap key $standins {string range [dict get $rows $key] 0 4}]]

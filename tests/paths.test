@@ -240,34 +240,86 @@ test launch-1 {outputs of alternating depth move on alternating edges} {
     lmap {depth edge} {0 rise 0 fall 1 rise 1 fall 3 rise} {::epcorner::paths::launch_edge 5 $depth $edge}
 } {6 5 5 6 5}
 
-# Read constraints and thresholds
-test sdc-1 {the project constraints give clock, ramps, delays and load} {
-    set sdc [::epcorner::paths::read_sdc [file join [file dirname $here] sta shift.sdc]]
-    list [dict get $sdc clocks clk period] [dict get $sdc clocks clk transition] [dict get $sdc delays din value] \
-        [dict get $sdc transitions rst_n] [dict get $sdc loads dout] [dict get $sdc timescale]
-} {2.0 0.05 0.2 0.05 0.01 1e-9}
+# Read constraints from OpenSTA's own report
+set shiftsdc [::epcorner::paths::parse_constraints [case constraints_shift.txt]]
 
-test sdc-2 {a command the deck cannot follow fails} -body {
-    ::epcorner::paths::read_sdc [file join $cases unknown.sdc]
-} -returnCodes error -match glob -result {*set_max_delay*}
+test sdc-1 {the report gives clock, ramps, delays and load as OpenSTA holds them} {
+    list [dict get $shiftsdc clocks clk period] [dict get $shiftsdc clocks clk transition] [dict get $shiftsdc delays din value] \
+        [dict get $shiftsdc transitions rst_n] [dict get $shiftsdc loads dout] [dict get $shiftsdc timescale] \
+        [dict get $shiftsdc capacitancescale] [dict get $shiftsdc clocks clk port]
+} {2.000000 0.050000 0.2 0.050000 0.010000 1e-9 1e-12 clk}
 
-test sdc-3 {constraints without units fail} -body {
-    ::epcorner::paths::read_sdc [file join $cases nounits.sdc]
-} -returnCodes error -match glob -result {*sets no units*}
+test sdc-2 {a report without its ports section fails} -body {
+    set text [case constraints_shift.txt]
+    ::epcorner::paths::parse_constraints [string range $text 0 [string first "section ports" $text]-1]
+} -returnCodes error -match glob -result {*report sections {units clocks} are not {units clocks ports}*}
 
+test sdc-3 {a report without its units section fails} -body {
+    set text [case constraints_shift.txt]
+    ::epcorner::paths::parse_constraints [string range $text [string first "section clocks" $text] end]
+} -returnCodes error -match glob -result {*section clocks out of order after {}*}
+
+test sdc-6 {an unparsed line in each section fails} -body {
+    set text [case constraints_shift.txt]
+    lmap {old new} {{ time 1ns} { time 1 ns} { period 2.000000} { period 2.0ns} { load pin 0.010000 wire 0.000000} { load 0.010000}} {
+        catch {::epcorner::paths::parse_constraints [string map [list $old $new] $text]} message
+        set message
+    }
+} -match glob -result {{*line 2: cannot read ' time 1 ns'} {*line 11: cannot read ' period 2.0ns'} {*line 26: cannot read ' load 0.010000'}}
+
+test sdc-7 {an input from the falling clock edge fails} -body {
+    ::epcorner::paths::parse_constraints [string map {{(clk ^) r 0.2000:0.2000 f 0.2000:0.2000} {(clk v) r 1.2000:1.2000 f 1.2000:1.2000}} [case constraints_shift.txt]]
+} -returnCodes error -match glob -result {*input rst_n arrives after the falling edge of clk*}
+
+test sdc-8 {an input without a clocked arrival fails} -body {
+    ::epcorner::paths::parse_constraints [string map {{ arrival (clk ^) r 0.2000:0.2000 f 0.2000:0.2000} { arrival r 0.0000:0.0000 f 0.0000:0.0000}} [case constraints_shift.txt]]
+} -returnCodes error -match glob -result {*input rst_n has no arrival from a clock that the deck can follow*}
+
+test sdc-9 {unequal rise and fall transitions fail} -body {
+    ::epcorner::paths::parse_constraints [string map {{input din
+ transition max 0.050000 0.050000} {input din
+ transition max 0.050000 0.060000}} [case constraints_shift.txt]]
+} -returnCodes error -match glob -result {*input din has the transitions max 0.050000 0.060000 min 0.050000 0.050000*}
+
+test sdc-10 {a warning in the report fails} -body {
+    ::epcorner::paths::parse_constraints "[case constraints_shift.txt]Warning 363: pin 'clk' not found.\n"
+} -returnCodes error -match glob -result {*line 27: Warning 363*}
+
+test sdc-11 {a second clock fails} -body {
+    set text [case constraints_shift.txt]
+    set clock [string range $text [string first "clock clk" $text] [string first "section ports" $text]-1]
+    ::epcorner::paths::parse_constraints [string map [list "section ports" "[string map {{clock clk} {clock slow}} $clock]section ports"] $text]
+} -returnCodes error -match glob -result {*report gives 2 clocks, and the deck drives exactly one*}
+
+test sdc-13 {a wire load on an output fails} -body {
+    ::epcorner::paths::parse_constraints [string map {{wire 0.000000} {wire 0.002000}} [case constraints_shift.txt]]
+} -returnCodes error -match glob -result {*output dout has a wire load of 0.002000, which the deck does not model}
+
+# Read the thresholds through the Liberty reader
 test header-1 {thresholds come from the header} {
     set header [::epcorner::paths::read_header [case header_30_70.lib]]
     fields $header {slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library}
 } {30 70 0.5}
 
-test header-2 {a bare header takes the Liberty defaults} {
-    set header [::epcorner::paths::read_header [case header_bare.lib]]
-    fields $header {input_threshold_pct_rise slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_derate_from_library}
-} {50 20 80 1}
+test header-2 {a header without the thresholds fails, naming the first} -body {
+    ::epcorner::paths::read_header [case header_bare.lib]
+} -returnCodes error -match glob -result {*library nokit_header sets no input_threshold_pct_rise}
+
+test header-3 {a threshold that is not a number fails} -body {
+    ::epcorner::paths::read_header [string map {{slew_derate_from_library : 0.5} {slew_derate_from_library : O.5}} [case header_30_70.lib]]
+} -returnCodes error -match glob -result {*slew_derate_from_library is not a number: O.5}
+
+test header-4 {a header missing one threshold fails} -body {
+    ::epcorner::paths::read_header [string map {{slew_upper_threshold_pct_fall : 70;} {}} [case header_30_70.lib]]
+} -returnCodes error -match glob -result {*sets no slew_upper_threshold_pct_fall}
+
+test header-5 {a header that the Liberty reader cannot parse fails} -body {
+    ::epcorner::paths::read_header [string map {{output_threshold_pct_rise : 50;} {output_threshold_pct_rise : ;}} [case header_30_70.lib]]
+} -returnCodes error -match glob -result {*attribute output_threshold_pct_rise has no value*}
 
 # Build input ramps
 test pwl-1 {a 50 ps slew at 20-80 ramps over 83 ps around the crossing} {
-    set header [::epcorner::paths::read_header [case header_bare.lib]]
+    set header [::epcorner::paths::read_header [case header_20_80.lib]]
     ::epcorner::paths::pwl {{1e-9 1} {3e-9 0}} 50e-12 $header
 } {PWL(0 0 9.58333e-10 0 1.04167e-09 1.2 2.95833e-09 1.2 3.04167e-09 0)}
 
@@ -277,7 +329,7 @@ test pwl-2 {a derated 30-70 slew ramps over 62.5 ps} {
 } {PWL(0 0 9.6875e-10 0 1.03125e-09 1.2)}
 
 test pwl-3 {overlapping ramps fail} -body {
-    set header [::epcorner::paths::read_header [case header_bare.lib]]
+    set header [::epcorner::paths::read_header [case header_20_80.lib]]
     ::epcorner::paths::pwl {{1e-9 1} {1.05e-9 0}} 50e-12 $header
 } -returnCodes error -match glob -result {*ramps overlap*}
 
@@ -423,16 +475,20 @@ test scan-3 {a scan enable no held input sets fails} -body {
 } -returnCodes error -match glob -result {*scan enable on se, which no held input sets*}
 
 # Plan the gated stimulus
-set header [::epcorner::paths::read_header [case header_bare.lib]]
-set gatedsdc [::epcorner::paths::read_sdc [file join [file dirname $here] sta gated_shift.sdc]]
+set header [::epcorner::paths::read_header [case header_20_80.lib]]
+set gatedsdc [::epcorner::paths::parse_constraints [case constraints_gated.txt]]
 
 test sdc-4 {the gated constraints propagate the clock and ramp its port} {
     list [dict get $gatedsdc clocks clk propagated] [dict get $gatedsdc transitions clk] [dict exists $gatedsdc clocks clk transition]
-} {1 0.05 0}
+} {1 0.050000 0}
 
 test sdc-5 {a transition on a propagated clock fails} -body {
-    ::epcorner::paths::read_sdc [file join $cases propagated_transition.sdc]
+    ::epcorner::paths::parse_constraints [string map {{ transition max 0.000000 0.000000 min 0.000000 0.000000} { transition max 0.050000 0.050000 min 0.050000 0.050000}} [case constraints_gated.txt]]
 } -returnCodes error -match glob -result {*propagated clock clk, which OpenSTA ignores*}
+
+test sdc-12 {a full report carries its constraints} {
+    dict get [::epcorner::paths::parse_report $gatedreport] constraints
+} $gatedsdc
 
 test stimulus-1 {en rises with the reset and the clock ramps with its port transition} {
     set planned [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
@@ -533,14 +589,163 @@ test closed-3 {a missing gate measure fails} -body {
 # Write the report of a gated design
 test report-1 {a miss puts FAIL in the report} {
     set result {cells {{1 sg13g2_slgcp_1} {4 sg13g2_dfrbp_1}} gating {} notes {}
-        plan {held {en 1} reset rst_n data din first 5 clock clk}
+        plan {held {en 1} reset rst_n data din first 5 clock clk} corner {name tt kind nominal runs {} vectors {}}
         clocks {{late clock clk->clock_gate/GCLK rise} {sta_ps 127.9 ngspice_ps 114.8 error_pct 11.45 result fail}}}
     set lines [::epcorner::paths::Report [::epcorner::paths::layout gated] [file join $cases header_bare.lib] $result {} FAIL]
     list [lindex $lines 0] [lsearch -inline $lines Result:*] [lsearch -inline $lines {| late clock*}]
 } {{# Timed paths of the gated shift register} {Result: FAIL.} {| late clock clk->clock_gate/GCLK rise | 127.9 | 114.8 | +11.45 | no |}}
 
-# Exit nonzero on a failure when run alone
-set failed [expr {$::tcltest::numTests(Failed) > 0}]
+# Simulate a statistical corner once a clock-to-Q edge
+# The stand-in gives every transistor of an arc one shift in volts, named by the arc's table, and
+# leaves out the arcs listed in withheld.
+set withheld {}
+namespace eval ::epcorner::corners {}
+proc ::epcorner::corners::arc_vector {build scope corner cell arc} {
+    if {"$cell $arc" in $::withheld} {return {}}
+    set shift [dict get {cell_rise 0.004 cell_fall -0.006} [lindex [split $arc |] end]]
+    set vector {}
+    foreach device [dict get [::epcorner::kit::subckt $cell] devices] {dict set vector [dict get $device name] $shift}
+    return $vector
+}
+
+set corner [dict create name stat3_slow build [file join $scratch build] scope ci]
+set gatedroles [::epcorner::paths::roles {sg13g2_slgcp_1 sg13g2_dfrbp_1}]
+set gatedsdc [::epcorner::paths::parse_constraints [case constraints_gated.txt]]
+set gatedplan [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
+
+proc corner_deck {edge} {
+    set vectors [::epcorner::paths::corner_vectors $::corner $::gatedroles $edge]
+    return [::epcorner::paths::deck $::gated $::gatedroles $::gatedsdc $::header $::gatedplan $vectors [list $edge]]
+}
+
+proc only {deck other} {
+    set lines [split [dict get $other text] \n]
+    set result {}
+    foreach line [split [dict get $deck text] \n] {
+        if {$line ni $lines} {lappend result $line}
+    }
+    return $result
+}
+
+test corner-1 {a flip-flop takes the arc of each output edge and the gate its rising arc in both} {
+    lmap edge {rise fall} {list [::epcorner::paths::arc_key [dict get $gatedroles sg13g2_dfrbp_1] $edge] \
+        [::epcorner::paths::arc_key [dict get $gatedroles sg13g2_slgcp_1] $edge]}
+} {{Q|CLK|rising_edge|cell_rise GCLK|CLK|combinational|cell_rise} {Q|CLK|rising_edge|cell_fall GCLK|CLK|combinational|cell_rise}}
+
+test corner-2 {the rise deck holds the flip-flop at its rising vector and measures rising delays alone} {
+    set rise [corner_deck rise]
+    set vectors [::epcorner::paths::corner_vectors $corner $gatedroles rise]
+    list [expr {[string first [::epcorner::variant::netlist sg13g2_dfrbp_1 [dict get $vectors sg13g2_dfrbp_1 vector]] [dict get $rise text]] > 0}] \
+        [regexp {vsh_XN11 net2 g_XN11 dc 0.004\n} [dict get $rise text]] [regexp {dc -0.006\n} [dict get $rise text]] \
+        [lsort [dict keys [dict get $rise measures]]]
+} {1 1 0 {clock3 clock4 gate_gclk_closed gate_gclk_rise q_dout_rise q_stage_0_rise}}
+
+test corner-3 {the fall deck holds the flip-flop at its falling vector and measures falling delays alone} {
+    set fall [corner_deck fall]
+    list [regexp {(?n)^vsh_XN11 net2 g_XN11 dc -0.006$} [dict get $fall text]] \
+        [regexp {(?n)^\* sg13g2_slgcp_1 at the shift vector of its arc GCLK\|CLK\|combinational\|cell_rise$} [dict get $fall text]] \
+        [lsort [dict keys [dict get $fall measures]]]
+} {1 1 {clock3 clock4 gate_gclk_closed q_dout_fall q_stage_0_fall}}
+
+test corner-4 {the two decks differ only in the flip-flop's shifts and their output measures} {
+    set rise [corner_deck rise]
+    set fall [corner_deck fall]
+    set differ {}
+    foreach line [concat [only $rise $fall] [only $fall $rise]] {
+        if {[regexp {^vsh_(\w+) \S+ \S+ dc (\S+)$} $line -> name value]} {
+            dict lappend differ shifts $value
+        } elseif {[regexp {^\.meas tran (q_\w+) } $line -> name]} {
+            dict lappend differ measures $name
+        } elseif {[regexp {^\.meas tran (gate_\w+) } $line -> name]} {
+            dict lappend differ measures $name
+        } else {
+            dict lappend differ other $line
+        }
+    }
+    set count [llength [dict get [::epcorner::kit::subckt sg13g2_dfrbp_1] devices]]
+    list [expr {[llength [dict get $differ shifts]] == 2 * $count}] [lsort -unique [dict get $differ shifts]] \
+        [lsort [dict get $differ measures]] [dict get $differ other]
+} {1 {-0.006 0.004} {gate_gclk_rise q_dout_fall q_dout_rise q_stage_0_fall q_stage_0_rise} {{* sg13g2_dfrbp_1 at the shift vector of its arc Q|CLK|rising_edge|cell_rise} {* sg13g2_dfrbp_1 at the shift vector of its arc Q|CLK|rising_edge|cell_fall}}}
+
+test corner-5 {a missing vector fails} -body {
+    set withheld {{sg13g2_slgcp_1 GCLK|CLK|combinational|cell_rise}}
+    ::epcorner::paths::corner_vectors $corner $gatedroles fall
+} -cleanup {
+    set withheld {}
+} -returnCodes error -match glob -result {*no shift vector for sg13g2_slgcp_1 GCLK|CLK|combinational|cell_rise at stat3_slow}
+
+test corner-6 {a deck whose vectors leave out a cell fails} -body {
+    set vectors [dict remove [::epcorner::paths::corner_vectors $corner $gatedroles rise] sg13g2_slgcp_1]
+    ::epcorner::paths::deck $gated $gatedroles $gatedsdc $header $gatedplan $vectors rise
+} -returnCodes error -match glob -result {*the deck has no shift vector for sg13g2_slgcp_1}
+
+test corner-7 {a vector that misses a transistor fails} -body {
+    set vectors [::epcorner::paths::corner_vectors $corner $gatedroles rise]
+    dict set vectors sg13g2_dfrbp_1 vector [dict remove [dict get $vectors sg13g2_dfrbp_1 vector] XN11]
+    ::epcorner::paths::deck $gated $gatedroles $gatedsdc $header $gatedplan $vectors rise
+} -returnCodes error -match glob -result {*shift vector has no value for XN11}
+
+test corner-8 {a statistical corner without its vector file fails, and with it runs rise and fall apart} -body {
+    set missing [catch {::epcorner::paths::runs $corner statistical $gatedroles work} message]
+    ::epcorner::spit [file join $scratch build reports ci stat3_slow vectors.csv] "made by the test\n"
+    set runs [::epcorner::paths::runs $corner statistical $gatedroles work]
+    list $missing [string match "*missing */build/reports/ci/stat3_slow/vectors.csv, which holds the shift vectors of stat3_slow" $message] \
+        [lmap run $runs {list [dict get $run edges] [dict get $run folder] [dict keys [dict get $run vectors]]}]
+} -result {1 1 {{rise work/spice/rise {sg13g2_dfrbp_1 sg13g2_slgcp_1}} {fall work/spice/fall {sg13g2_dfrbp_1 sg13g2_slgcp_1}}}}
+
+test corner-9 {the nominal corner runs once at zero shift with both edges} {
+    ::epcorner::paths::runs {} nominal $gatedroles work
+} {{edges {rise fall} folder work/spice vectors {}}}
+
+test corner-10 {an unknown corner fails and the known ones are told apart} -body {
+    list [::epcorner::paths::corner_kind tt] [::epcorner::paths::corner_kind stat3_fast] [catch {::epcorner::paths::corner_kind nokit} message] $message
+} -result {nominal statistical 1 {epcorner: unknown corner nokit (known: tt, stat3_slow, stat3_fast)}}
+
+# Run two decks side by side
+set good "* divider\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.meas tran va max v(a)\n.end\n"
+set bad "* unknown model\nV1 a 0 1\nQ1 a 0 nomodel\n.tran 1n 10n\n.end\n"
+
+test simulate-1 {two decks run side by side, each with its own log} {
+    set outputs [::epcorner::paths::Simulate [dict create [file join $scratch rise] $good [file join $scratch fall] $good]]
+    lmap folder [dict keys $outputs] {
+        list [file tail $folder] [regexp -line {^va\s*=\s*1\.0+e\+00 } [dict get $outputs $folder]] [file exists [file join $folder ngspice.log]]
+    }
+} {{rise 1 1} {fall 1 1}}
+
+test simulate-2 {a failed run fails, naming its log, and the other run still writes its own} {
+    set code [catch {::epcorner::paths::Simulate [dict create [file join $scratch good] $good [file join $scratch bad] $bad]} message]
+    list $code [string match "*ngspice exited with status 1*[file join $scratch bad ngspice.log]*" $message] \
+        [regexp -line {^va\s*=} [::epcorner::slurp [file join $scratch good ngspice.log]]]
+} {1 1 1}
+
+# Name the vectors in the report of a statistical corner
+proc shift_result {corner} {
+    set row {sta_ps 195.0 ngspice_ps 196.0 error_pct -0.51 result pass}
+    return [dict create result pass notes {} paths [dict create {setup _4_/CLK->_5_/D rise} $row] corner $corner]
+}
+
+test report-2 {the report of a statistical corner names each run's arcs and the vector file} {
+    set runs [::epcorner::paths::describe_runs [::epcorner::paths::runs $corner statistical [::epcorner::paths::roles sg13g2_dfrbp_1] work]]
+    set text [::epcorner::paths::document [::epcorner::paths::layout shift] build/liberty/ci/stat3_slow.lib \
+        [shift_result [dict create name stat3_slow kind statistical runs $runs vectors build/reports/ci/stat3_slow/vectors.csv]]]
+    set lines [split $text \n]
+    list [llength [lsearch -all $lines "## Shift vectors"]] [regexp {read from build/reports/ci/stat3_slow/vectors\.csv\.} $text] \
+        [lsearch -all -inline $lines {| rise *}] [lsearch -all -inline $lines {| fall *}]
+} [list 1 1 {{| rise | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|cell_rise | 34 | 4.00 |}} {{| fall | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|cell_fall | 34 | 6.00 |}}]
+
+test report-3 {the report of the nominal corner keeps its form} {
+    ::epcorner::paths::document [::epcorner::paths::layout shift] build/liberty/ci/tt.lib \
+        [shift_result {name tt kind nominal runs {} vectors {}}]
+} {# Timed paths of the shift register
+
+Library build/liberty/ci/tt.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each clock-to-capture delay must agree within 10.0 %.
+
+| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
+|---|---|---|---|---|
+| setup _4_/CLK->_5_/D rise | 195.0 | 196.0 | -0.51 | pass |
+
+Result: pass.
+}
+
 file delete -force $scratch
 cleanupTests
-if {[file normalize $::argv0] eq [file normalize [info script]]} {exit $failed}

@@ -45,11 +45,12 @@ test grids-2 {the load axis is the kit's with the spec's added point} -body {
     dict get $grids loads
 } -result {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
+# The rising hold of D has 8 by 8 points (1.8852 ns added), the other constraint tables 7 by 7
 test plan-1 {measurement counts of one flop} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 84 delay 252 search 358}
+} -result {capacitance 84 delay 252 search 373}
 
 test plan-1b {a multi-state constraint table is searched in every state at every point} -body {
     set clock [dict get $plan entries CLK|CLK|min_pulse_width|rise_constraint 3,0]

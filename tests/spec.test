@@ -91,7 +91,15 @@ test spec-cells-sample-1 {a sample naming a cell its scope does not build fails}
 
 test spec-cells-sample-2 {a sample of a stage that is not built fails} -body {
     cells cells_sample_stage.tcl
-} -match glob -result {*sample ci corners: unknown stage*}
+} -match glob -result {*sample ci montecarlo: unknown stage*}
+
+test spec-cells-sample-5 {a corner sample without sensitivities fails} -body {
+    cells cells_corners_unmeasured.tcl
+} -match glob -result {*corners sample of scope ci names sg13g2_dfrbp_1, which has no sensitivities}
+
+test spec-cells-sample-6 {the ci corners run on sg13g2_dfrbp_1 alone} -body {
+    ::epcorner::spec::sample [lindex [load_spec] 1] ci corners
+} -result sg13g2_dfrbp_1
 
 test spec-cells-sample-3 {the project's ci sample runs the sensitivities of sg13g2_dfrbp_1 alone} -body {
     ::epcorner::spec::sample [lindex [load_spec] 1] ci sensitivities

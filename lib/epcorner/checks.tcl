@@ -286,18 +286,30 @@ proc ::epcorner::checks::capacitance_rows {rows} {
     return [lsearch -all -inline -regexp [dict keys $rows] {^[^:]+:arcs:[^:]+/capacitance/[^:]+$}]
 }
 
+# List the statistical-corner rows of signoff's liberty check on the pending list
+proc ::epcorner::checks::corner_rows {rows} {
+    return [lsearch -all -inline -regexp [dict keys $rows] {^[^:]+:liberty:stat3_(slow|fast)/present$}]
+}
+
 # Judge the pending list against the run: no accuracy check, every left-out arc listed
-# standins lists the tool rows whose own stand-in ran and passed in this run.
+# standins lists the tool rows whose own stand-in ran and passed in this run. A
+# statistical corner's row needs its stand-in as an accuracy check does. A left-out
+# item is {cell key} of the nominal library or {cell key corner} of a statistical one.
 proc ::epcorner::checks::pending {rows left_out standins} {
     set problems {}
+    set corners [corner_rows $rows]
     dict for {key reason} $rows {
-        if {![accuracy_key $key]} continue
+        if {![accuracy_key $key] && $key ni $corners} continue
         if {[string match tool:* $reason] && $key in $standins} continue
-        lappend problems "accuracy check on the pending list: $key"
+        if {$key in $corners} {
+            lappend problems "no stand-in ran and passed in this run for $key"
+        } else {
+            lappend problems "accuracy check on the pending list: $key"
+        }
     }
     foreach item $left_out {
-        lassign $item cell key
-        set row "arc:$cell/$key"
+        lassign $item cell key corner
+        set row "arc:$cell/$key[expr {$corner eq "" ? "" : "@$corner"}]"
         if {![dict exists $rows $row]} {lappend problems "left out of the library but not listed: $row"}
     }
     return $problems
@@ -305,9 +317,11 @@ proc ::epcorner::checks::pending {rows left_out standins} {
 
 # Command line: print the pending list and fail when it breaks a rule
 # --capacitance 1 says that the capacitance check and the gated register passed in
-# this run, so the capacitance rows of signoff's arcs check stand in.
+# this run, so the capacitance rows of signoff's arcs check stand in. --corners 1 says
+# that the corner check and the timed paths at both corners passed, so the rows of the
+# statistical corners stand in.
 proc ::epcorner::checks::pending_command {arguments} {
-    lassign [::epcorner::cli::Options $arguments {scope ci build build standins {} capacitance 0}] options
+    lassign [::epcorner::cli::Options $arguments {scope ci build build standins {} capacitance 0 corners 0}] options
     dict with options {}
     set path [file join $::epcorner::top signoff pending]
     set rows [read_pending $path]
@@ -319,7 +333,18 @@ proc ::epcorner::checks::pending_command {arguments} {
     foreach line [split [::epcorner::slurp $left_path] \n] {
         if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key]}
     }
+    lassign [::epcorner::cli::Load] criteria cells
+    if {[llength [::epcorner::spec::sample $cells $scope corners]]} {
+        foreach corner [dict keys [::epcorner::corners::sides]] {
+            set path [file join [::epcorner::corners::folder $build $scope $corner] left_out.txt]
+            if {![file exists $path]} {::epcorner::fail "no left-out list of $corner: $path"}
+            foreach line [split [::epcorner::slurp $path] \n] {
+                if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key $corner]}
+            }
+        }
+    }
     if {$capacitance} {lappend standins {*}[capacitance_rows $rows]}
+    if {$corners} {lappend standins {*}[corner_rows $rows]}
     set problems [pending $rows $left_out $standins]
     foreach problem $problems {::epcorner::say "  $problem"}
     if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules"}

@@ -9,10 +9,13 @@ namespace eval ::epcorner::cli {
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
        epcorner sensitivities [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner corners [--scope ci] [--workers N] [--arcs LIST] [--points LIST] [--from simulate|write] [--build DIR] [--spec DIR]
+       epcorner corner-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner corner-hand [--scope ci] [--build DIR] [--spec DIR]
        epcorner jobs [--scope ci] [--build DIR] [--spec DIR]
        epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
-       epcorner paths [--scope ci] [--design shift|gated|scan] [--build DIR]
+       epcorner paths [--scope ci] [--design shift|gated|scan] [--corner tt|stat3_slow|stat3_fast] [--build DIR]
        epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
        epcorner pin-caps [--library FILE] [--out FILE]
        epcorner cap-check [--workers N] [--build DIR] [--spec DIR]
@@ -66,13 +69,13 @@ proc ::epcorner::cli::Load {} {
 proc ::epcorner::cli::run {arguments} {
     lassign [Options $arguments {scope full workers 0 build build spec spec publish auto from simulate}] options
     dict with options {}
-    if {$from ni {simulate write}} {::epcorner::fail "--from takes simulate or write, not $from"}
+    if {$from ni {simulate write corners}} {::epcorner::fail "--from takes simulate, write or corners, not $from"}
     SpecFolder $spec
     lassign [Load] criteria cells
     if {![dict exists $cells scopes $scope]} {::epcorner::fail "no scope $scope in spec/cells.tcl"}
     set names [dict get $cells scopes $scope]
     # Name the run before it starts, so the report names the commit that made the library
-    set made [::epcorner::report::heading "bin/epcorner run --scope $scope[expr {$from eq "write" ? " --from write" : ""}]"]
+    set made [::epcorner::report::heading "bin/epcorner run --scope $scope[expr {$from ne "simulate" ? " --from $from" : ""}]"]
     ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
 
     # Simulate, or write again from the plan and result files of an earlier run
@@ -85,6 +88,14 @@ proc ::epcorner::cli::run {arguments} {
     ::epcorner::report::side_states $build $scope $names $made
     if {$from eq "simulate" && [llength [::epcorner::spec::sample $cells $scope sensitivities]]} {
         ::epcorner::slopes::report $build $scope $made
+    }
+
+    # Build the statistical corners from the sensitivities
+    set corner_cells [::epcorner::spec::sample $cells $scope corners]
+    if {$from in {simulate corners} && [llength $corner_cells]} {
+        set corners [::epcorner::corners::stage $build $scope $corner_cells $cells $criteria $workers]
+        ::epcorner::corners::finish $build $scope $corners $criteria $made
+        dict set result corners $corners
     }
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
@@ -119,9 +130,34 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
     ::epcorner::say "epcorner run: timing the scan register on the full library"
     ::epcorner::paths::command [list --scope full --design scan --build $build]
 
+    # Check the corners against a second simulation and leave out what misses
+    set corner_cells [::epcorner::spec::sample $cells full corners]
+    set corners {}
+    if {[llength $corner_cells]} {
+        set check [::epcorner::cornercheck::run $build full $workers]
+        set misses [dict get $check misses]
+        foreach corner [dict keys [::epcorner::corners::sides]] {
+            lappend misses {*}[::epcorner::corners::left_out_misses $build full $corner $corner_cells]
+        }
+        if {[dict get $check failures]} {
+            ::epcorner::say "epcorner run: leaving out [llength [dict get $check misses]] corner tables that miss their second simulation"
+            ::epcorner::corners::write $build full $corner_cells $cells $criteria $misses
+        }
+        foreach corner [dict keys [::epcorner::corners::sides]] {
+            foreach item [::epcorner::corners::left_out_misses $build full $corner $corner_cells] {
+                lappend left_out [lrange $item 0 2]
+            }
+            foreach design {gated scan} {
+                ::epcorner::say "epcorner run: timing the $design register at $corner"
+                ::epcorner::paths::command [list --scope full --design $design --corner $corner --build $build]
+            }
+        }
+        set corners [::epcorner::checks::corner_rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]]
+    }
+
     # Hold the pending list to its rules
     set rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]
-    set problems [::epcorner::checks::pending $rows $left_out [::epcorner::checks::capacitance_rows $rows]]
+    set problems [::epcorner::checks::pending $rows $left_out [concat [::epcorner::checks::capacitance_rows $rows] $corners]]
     foreach problem $problems {::epcorner::say "  $problem"}
     if {[llength $problems]} {::epcorner::fail "signoff/pending breaks [llength $problems] rules; nothing is published"}
 }
@@ -136,6 +172,14 @@ proc ::epcorner::cli::FullReports {build} {
         file copy -force [file join $build reports full $name] [file join $top reports full $name]
     }
     file copy -force [file join $build reports full paths.scan.tt.md] [file join $top reports paths.scan.tt.md]
+    foreach name {corners.md corner_check.md} {
+        file copy -force [file join $build reports full $name] [file join $top reports full $name]
+    }
+    foreach corner [dict keys [::epcorner::corners::sides]] {
+        foreach design {gated scan} {
+            file copy -force [file join $build reports full paths.$design.$corner.md] [file join $top reports full paths.$design.$corner.md]
+        }
+    }
     foreach path [glob -nocomplain [file join $build reports full sensitivities.*.md]] {
         file copy -force $path [file join $top reports full [file tail $path]]
     }
@@ -151,6 +195,13 @@ proc ::epcorner::cli::Publish {build scope criteria made} {
     file mkdir $target
     file copy -force [file join $build liberty $scope $corner.lib] [file join $target $corner.lib]
     ::epcorner::say "epcorner run: published [file join liberty $scope $corner.lib]"
+    lassign [Load] - cells
+    if {[llength [::epcorner::spec::sample $cells $scope corners]]} {
+        foreach statistical [dict keys [::epcorner::corners::sides]] {
+            file copy -force [file join $build liberty $scope $statistical.lib] [file join $target $statistical.lib]
+            ::epcorner::say "epcorner run: published [file join liberty $scope $statistical.lib]"
+        }
+    }
     set configuration [expr {$scope eq "ci" ? "signoff/epcorner.toml" : "signoff/epcorner_$scope.toml"}]
     set name [file rootname [file tail $configuration]]
     ::epcorner::say "epcorner run: signoff run $configuration"
@@ -213,6 +264,13 @@ proc ::epcorner::cli::main {arguments} {
             set made [::epcorner::report::heading "bin/epcorner sensitivities --scope $scope"]
             ::epcorner::stages::sensitivities $build $scope [::epcorner::spec::sample $cells $scope sensitivities] $criteria $workers
             ::epcorner::slopes::report $build $scope $made
+        }
+        corners {::epcorner::corners::command $arguments}
+        corner-check {::epcorner::cornercheck::command $arguments}
+        corner-hand {
+            lassign [Options $arguments {scope ci build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            ::epcorner::cornercheck::hand [dict get $options build] [dict get $options scope]
         }
         jobs {
             lassign [Options $arguments {scope ci build build spec spec}] options

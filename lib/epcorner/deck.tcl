@@ -206,6 +206,11 @@ proc ::epcorner::deck::Search {measurement criteria chain reference {held {}}} {
     if {[dict exists $measurement prediction]} {
         set guess [dict get $measurement prediction]
         set margin [dict get $measurement margin]
+        if {[dict exists $measurement carry]} {
+            set predict [Carry $measurement]
+            set name [dict get $measurement carry name]
+            set keep "  let c_$name = s_hi\n  let ck_$name = 1"
+        }
     } else {
         set guess [dict get $measurement guess]
         set margin [dict get $criteria scan_step]
@@ -222,6 +227,40 @@ proc ::epcorner::deck::Search {measurement criteria chain reference {held {}}} {
         SCAN_LOW [N [dict get $measurement scan_low]] SCAN_HIGH [N [dict get $measurement scan_high]] \
         SCAN_STEPS [dict get $criteria scan_steps] RESOLUTION [N [dict get $criteria resolution]] \
         ITERATIONS [dict get $criteria iterations]]]
+}
+
+# Write the lines that carry a deviation from the answers already found
+# carry is {name N base B floor F share S predictors {{{name nominal coefficient} ...} ...}}.
+# The first predictor whose answers all exist moves the nominal answer B by the sum of
+# each answer's deviation from its own nominal, times its coefficient; its margin is the
+# share S of that move, and at least F.
+proc ::epcorner::deck::Carry {measurement} {
+    set carry [dict get $measurement carry]
+    set base [dict get $carry base]
+    set lines {}
+    foreach predictor [dict get $carry predictors] {
+        set known [list "found = 0"]
+        set sum {}
+        foreach term $predictor {
+            lassign $term name nominal coefficient
+            lappend known "ck_$name = 1"
+            lappend sum "[N $coefficient] * (c_$name - [N $nominal])"
+        }
+        lappend lines "if [join $known { & }]" "  let guess = [N $base] + [join $sum { + }]" \
+            "  let margin = [N [dict get $carry share]] * abs(guess - [N $base])" \
+            "  if margin < [N [dict get $carry floor]]" "    let margin = [N [dict get $carry floor]]" "  end" \
+            "  let found = 1" end
+    }
+    return $lines
+}
+
+# Render the alter lines that set every gate source of the cell
+proc ::epcorner::deck::Shift {measurement} {
+    set lines [list "* [dict get $measurement id]"]
+    dict for {name value} [dict get $measurement vector] {
+        lappend lines "alter @v.xdut.vsh_[string tolower $name]\[dc\] = [N $value]"
+    }
+    return [join $lines \n]
 }
 
 # Write the lines that take the first prediction whose answers exist
@@ -281,7 +320,11 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
     set sources {}
     set loads {}
     set save {}
-    set first [lindex $measurements 0]
+    set first {}
+    foreach measurement $measurements {
+        if {[dict exists $measurement sources]} {set first $measurement; break}
+    }
+    if {$first eq ""} {::epcorner::fail "$job: no measurement drives the cell"}
     foreach port $ports {
         if {$port in {VDD VSS}} continue
         if {[dict exists $first sources $port]} {
@@ -298,6 +341,7 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
     set chains {}
     set references {}
     set points {}
+    set carried {}
     foreach measurement $measurements {
         if {[dict get $measurement kind] ne "search"} continue
         if {![dict exists $measurement chain_key]} {
@@ -310,6 +354,7 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
         if {![dict exists $measurement prediction] && [llength [dict get $measurement point]]} {
             dict set points [dict get $chains [dict get $measurement chain_key]] [join [dict get $measurement point] _] 1
         }
+        if {[dict exists $measurement carry]} {lappend carried [dict get $measurement carry name]}
     }
 
     set body {}
@@ -320,6 +365,7 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
             capacitance {lappend body [Capacitance $measurement $criteria]}
             level {lappend body [Level $measurement $criteria]}
             probe {lappend body [Probe $measurement $criteria]}
+            shift {lappend body [Shift $measurement]}
             search {
                 set chain [dict get $chains [dict get $measurement chain_key]]
                 set held [expr {[dict exists $points $chain] ? [dict get $points $chain] : {}}]
@@ -334,6 +380,7 @@ proc ::epcorner::deck::write {folder cell job measurements criteria {netlist {}}
     dict for {index held} $points {
         foreach point [dict keys $held] {lappend session "let aok_${index}_$point = 0" "let a_${index}_$point = 0"}
     }
+    foreach name $carried {lappend session "let ck_$name = 0" "let c_$name = 0"}
     foreach index [dict values $references] {
         lappend session "let rok_$index = 0" "let rd_$index = 0" "set rr_$index = 0"
     }

@@ -2,6 +2,7 @@
 
 namespace eval ::epcorner::paths {
     variable limit 10.0
+    variable statistical {stat3_slow stat3_fast}
     variable criteria {}
     variable cells {}
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
@@ -47,6 +48,15 @@ proc ::epcorner::paths::layout {name} {
         ::epcorner::fail "unknown design $name (known: [join [dict keys $designs] {, }])"
     }
     return [dict merge [dict get $designs $name] [dict create name $name]]
+}
+
+# Tell the nominal corner from a statistical one
+proc ::epcorner::paths::corner_kind {name} {
+    variable statistical
+    set nominal [dict get [Criteria] corner]
+    if {$name eq $nominal} {return nominal}
+    if {$name in $statistical} {return statistical}
+    ::epcorner::fail "unknown corner $name (known: [join [list $nominal {*}$statistical] {, }])"
 }
 
 # Confirm the library holds every cell of a design
@@ -98,10 +108,15 @@ proc ::epcorner::paths::checked_pins {role} {
 }
 
 # Run the timed-path check on one design
-proc ::epcorner::paths::check {liberty workdir {name shift}} {
+# The corner is a dict of name, build and scope. With none, or at the nominal corner, the netlist
+# is simulated once with every shift at zero. A statistical corner reads its shift vectors from
+# the build and simulates once for each clock-to-Q edge (see runs in pathdeck.tcl).
+proc ::epcorner::paths::check {liberty workdir {name shift} {corner {}}} {
     variable limit
     set started [clock milliseconds]
     set layout [layout $name]
+    if {![dict exists $corner name]} {dict set corner name [dict get [Criteria] corner]}
+    set kind [corner_kind [dict get $corner name]]
     set top [dict get $layout top]
     set liberty [file normalize $liberty]
     set workdir [file normalize $workdir]
@@ -128,27 +143,50 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
     ::epcorner::say "paths: timing $netlist with OpenSTA"
     set text [Time $liberty $netlist $top $sdc $workdir]
     set report [parse_report $text]
-    set constraints [read_sdc $sdc]
+    set constraints [dict get $report constraints]
     set tables [::epcorner::liberty::read $liberty]
     set expected [expected_paths $design $roles $tables]
     confirm_report $report $expected
     set absent {}
+    set unlaunched [Unlaunched $design $roles $tables]
+    dict for {item arc} $unlaunched {
+        lappend absent "paths launched on the [lindex $item 1] of net [lindex $item 0] by [lindex $arc 0]: the library left out [lindex $arc 1], which stands on signoff/pending, so they are not timed"
+    }
     foreach item [expected_paths $design $roles] {
         if {$item ni $expected} {
             lassign $item section pin edge
+
+            # Name a path once, under the arc that launches it
+            set net $pin
+            if {[regexp {^(.*)/([^/]+)$} $pin -> instance port]} {set net [dict get $design instances $instance pins $port]}
+            if {[dict exists $unlaunched [list $net $edge]]} continue
             lappend absent "$section $pin $edge: the library holds no table for this check, which was left out and stands on signoff/pending"
         }
     }
 
-    # Simulate the same netlist
+    # Write one deck for each run of the corner
     set header [read_header $library]
     set plan [stimulus $design $layout $roles $constraints $header]
-    set deck [deck $design $roles $constraints $header $plan]
-    set rundir [file join $workdir spice]
-    ::epcorner::say "paths: simulating [dict size [dict get $design instances]] cells with ngspice in $rundir"
-    set output [Simulate [dict get $deck text] $rundir]
-    set values [parse_measures $output [dict get $deck measures]]
-    set crossings [crossings $values $plan]
+    set runs [runs $corner $kind $roles $workdir]
+    set decks {}
+    foreach run $runs {
+        set deck [deck $design $roles $constraints $header $plan [dict get $run vectors] [dict get $run edges]]
+        dict set decks [dict get $run folder] $deck
+    }
+
+    # Simulate the same netlist and keep each run's own edges
+    set count [dict size [dict get $design instances]]
+    if {[llength $runs] == 1} {
+        ::epcorner::say "paths: simulating $count cells with ngspice in [dict get [lindex $runs 0] folder]"
+    } else {
+        ::epcorner::say "paths: simulating $count cells with ngspice at [dict get $corner name], [llength $runs] runs side by side in [file join $workdir spice]"
+    }
+    set outputs [Simulate [dict map {folder deck} $decks {dict get $deck text}]]
+    set crossings {}
+    dict for {folder deck} $decks {
+        set values [parse_measures [dict get $outputs $folder] [dict get $deck measures]]
+        set crossings [dict merge $crossings [crossings $values $plan]]
+    }
 
     # Compare each simulated path
     set scale [dict get $constraints timescale]
@@ -219,7 +257,9 @@ proc ::epcorner::paths::check {liberty workdir {name shift}} {
         dict set clocks [dict get $row name] [dict remove $row name]
     }
     return [dict create result $result paths $paths clocks $clocks slacks $slacks worst $worst notes $notes gating $gating \
-        cells $cells plan [dict remove $plan chain clocking drives]]
+        cells $cells plan [dict remove $plan chain clocking drives] \
+        corner [dict create name [dict get $corner name] kind $kind runs [describe_runs $runs] \
+            vectors [expr {$kind eq "nominal" ? "" : [vectors_file $corner]}]]]
 }
 
 # Compare the clock latency through each gate
@@ -337,20 +377,6 @@ proc ::epcorner::paths::worst {rows} {
     return $worst
 }
 
-# Format the table
-proc ::epcorner::paths::table {rows} {
-    set width [string length path]
-    foreach row $rows {
-        set width [expr {max($width, [string length [dict get $row name]])}]
-    }
-    set lines [list [format "%-*s %9s %11s %8s  %s" $width path "sta ps" "ngspice ps" "error %" result]]
-    foreach row $rows {
-        lappend lines [format "%-*s %9.1f %11.1f %+8.2f  %s" $width [dict get $row name] \
-            [dict get $row sta_ps] [dict get $row ngspice_ps] [dict get $row error_pct] [dict get $row result]]
-    }
-    return $lines
-}
-
 # Find a tool
 proc ::epcorner::paths::tool {name} {
     set path [auto_execok $name]
@@ -418,22 +444,6 @@ proc ::epcorner::paths::Time {liberty netlist top sdc workdir} {
     set text [Run $folder $log $environment [list [tool sta] -no_init -no_splash -exit $script]]
     clean $text sta $log
     return $text
-}
-
-# Simulate with ngspice
-proc ::epcorner::paths::Simulate {text folder} {
-    file mkdir $folder
-    file copy -force [::epcorner::kit::path spiceinit] [file join $folder .spiceinit]
-    ::epcorner::spit [file join $folder deck.sp] $text
-    set log [file join $folder ngspice.log]
-    set environment [list PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
-    set output [Run $folder $log $environment [list [tool ngspice] -b deck.sp]]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|warning|fatal)|simulation interrupted|timestep too small} $line]} {
-            ::epcorner::fail "ngspice printed '[string trim $line]', see $log"
-        }
-    }
-    return $output
 }
 
 # Read a Yosys netlist
@@ -516,135 +526,13 @@ proc ::epcorner::paths::confirm_design {design layout roles} {
     }
 }
 
-# Name the deck nodes
-# Nets joined by assign share one node, named after the port where there is one. Constants take the supplies.
-proc ::epcorner::paths::nodes {design} {
-    set group {}
-    set names {}
-    dict for {name instance} [dict get $design instances] {
-        dict for {pin net} [dict get $instance pins] {
-            if {$net ne "" && $net ni {1'b0 1'b1}} {lappend names $net}
-        }
-    }
-    lappend names {*}[dict keys [dict get $design ports]] {*}[dict get $design aliases]
-    foreach net $names {dict set group $net $net}
-    foreach {left right} [dict get $design aliases] {
-        set from [dict get $group $left]
-        set to [dict get $group $right]
-        if {[dict exists [dict get $design ports] $from]} {lassign [list $to $from] from to}
-        dict for {net node} $group {
-            if {$node eq $from} {dict set group $net $to}
-        }
-    }
-    set nodes [dict create 1'b0 VSS 1'b1 VDD]
-    set used {vdd {} vss {} 0 {}}
-    dict for {net node} $group {
-        set spice [string map {[ _ ] {}} $node]
-        set owner [dict get $group $net]
-        if {[dict exists $used [string tolower $spice]] && [dict get $used [string tolower $spice]] ne $owner} {
-            ::epcorner::fail "net $net maps onto node $spice, which is taken"
-        }
-        dict set used [string tolower $spice] $owner
-        dict set nodes $net $spice
-    }
-    return $nodes
-}
-
-# Return the level each held node settles at
-proc ::epcorner::paths::levels {design layout nodes} {
-    set levels [dict create VSS 0 VDD 1]
-    dict for {port level} [dict get $layout held] {
-        if {![dict exists $design ports $port] || [dict get $design ports $port] ne "input"} {
-            ::epcorner::fail "the [dict get $layout name] design holds $port, which is not an input of the netlist"
-        }
-        if {$level ni {0 1}} {::epcorner::fail "the [dict get $layout name] design holds $port at '$level', not 0 or 1"}
-        dict set levels [dict get $nodes $port] $level
-    }
-    return $levels
-}
-
-# Order the flip-flop chain
-# A scan flip-flop follows its scan input when its scan enable is held high, its data input otherwise.
-proc ::epcorner::paths::chain {design roles levels} {
-    set nodes [nodes $design]
-    set drivers {}
-    set selected {}
-    dict for {name instance} [dict get $design instances] {
-        set role [dict get $roles [dict get $instance cell]]
-        if {[dict get $role kind] ne "flop"} continue
-        set q [dict get $instance pins [dict get $role output]]
-        if {$q eq ""} continue
-        dict set drivers [dict get $nodes $q] $name
-        set pin [dict get $role data]
-        if {[dict exists $role scan_enable]} {
-            set node [dict get $nodes [dict get $instance pins [dict get $role scan_enable]]]
-            if {![dict exists $levels $node]} {::epcorner::fail "$name has its scan enable on $node, which no held input sets"}
-            if {[dict get $levels $node]} {set pin [dict get $role scan_in]}
-        }
-        dict set selected $name $pin
-    }
-    set inputs {}
-    dict for {port direction} [dict get $design ports] {
-        if {$direction eq "input"} {dict set inputs [dict get $nodes $port] $port}
-    }
-    set depth {}
-    set pending [dict keys $selected]
-    set rounds [llength $pending]
-    for {set round 0} {$round <= $rounds && [llength $pending]} {incr round} {
-        set waiting {}
-        foreach name $pending {
-            set node [dict get $nodes [dict get $design instances $name pins [dict get $selected $name]]]
-            if {[dict exists $inputs $node]} {
-                dict set depth $name [dict create depth 0 data [dict get $inputs $node]]
-            } elseif {[dict exists $drivers $node] && [dict exists $depth [dict get $drivers $node]]} {
-                set driver [dict get $drivers $node]
-                dict set depth $name [dict create depth [expr {[dict get $depth $driver depth] + 1}] \
-                    data [dict get $depth $driver data]]
-            } else {
-                lappend waiting $name
-            }
-        }
-        set pending $waiting
-    }
-    if {[llength $pending]} {::epcorner::fail "netlist is not a chain from one input: [join $pending {, }]"}
-    return [dict create nodes $nodes drivers $drivers depth $depth selected $selected]
-}
-
-# Trace the clock from its port to every flip-flop
-# A flip-flop takes the clock straight from the port or from the output of a gate that does.
-proc ::epcorner::paths::clocking {design roles nodes clockport} {
-    set source [dict get $nodes $clockport]
-    set gates {}
-    dict for {name instance} [dict get $design instances] {
-        set role [dict get $roles [dict get $instance cell]]
-        if {[dict get $role kind] ne "gate"} continue
-        set clock [dict get $nodes [dict get $instance pins [dict get $role clock]]]
-        if {$clock ne $source} {::epcorner::fail "clock gate $name is clocked from $clock, not from $clockport"}
-        set output [dict get $nodes [dict get $instance pins [dict get $role output]]]
-        dict set gates $output [dict create name $name pin $name/[dict get $role output]]
-    }
-    set flops {}
-    dict for {name instance} [dict get $design instances] {
-        set role [dict get $roles [dict get $instance cell]]
-        if {[dict get $role kind] ne "flop"} continue
-        set clock [dict get $nodes [dict get $instance pins [dict get $role clock]]]
-        if {$clock eq $source} {
-            dict set flops $name ""
-        } elseif {[dict exists $gates $clock]} {
-            dict set flops $name [dict get $gates $clock name]
-        } else {
-            ::epcorner::fail "$name is not clocked from $clockport or a clock gate"
-        }
-    }
-    return [dict create gates $gates flops $flops]
-}
-
 # List the expected paths
 # A pin tied to a constant carries no check, as in OpenSTA.
 # With tables (cell -> table key -> table, as liberty::read gives them), a check is
 # expected only where the library holds its table; a table left out has no check.
 proc ::epcorner::paths::expected_paths {design roles {tables {}}} {
     set expected {}
+    set unlaunched [Unlaunched $design $roles $tables]
     dict for {name instance} [dict get $design instances] {
         set cell [dict get $instance cell]
         set role [dict get $roles $cell]
@@ -654,6 +542,7 @@ proc ::epcorner::paths::expected_paths {design roles {tables {}}} {
             foreach section {setup hold} {
                 foreach edge {rise fall} {
                     if {![Holds $tables $cell "$pin|$clock|${section}_rising|${edge}_constraint"]} continue
+                    if {[dict exists $unlaunched [list [dict get $instance pins $pin] $edge]]} continue
                     lappend expected [list $section $name/$pin $edge]
                 }
             }
@@ -669,10 +558,34 @@ proc ::epcorner::paths::expected_paths {design roles {tables {}}} {
     dict for {port direction} [dict get $design ports] {
         if {$direction ne "output"} continue
         foreach section {setup hold} {
-            foreach edge {rise fall} {lappend expected [list $section $port $edge]}
+            foreach edge {rise fall} {
+                if {[dict exists $unlaunched [list $port $edge]]} continue
+                lappend expected [list $section $port $edge]
+            }
         }
     }
     return [lsort $expected]
+}
+
+# List the net edges that no flip-flop launches because the library left out that
+# edge of its clock-to-output arc: {net edge} -> the instance and its arc
+proc ::epcorner::paths::Unlaunched {design roles tables} {
+    set result {}
+    if {![dict size $tables]} {return $result}
+    dict for {name instance} [dict get $design instances] {
+        set cell [dict get $instance cell]
+        set role [dict get $roles $cell]
+        if {[dict get $role kind] ne "flop"} continue
+        set output [dict get $role output]
+        if {![dict exists $instance pins $output]} continue
+        set net [dict get $instance pins $output]
+        if {$net eq "" || $net in {1'b0 1'b1}} continue
+        foreach edge {rise fall} {
+            set key "$output|[dict get $role clock]|rising_edge|cell_$edge"
+            if {![Holds $tables $cell $key]} {dict set result [list $net $edge] "$name $key"}
+        }
+    }
+    return $result
 }
 
 # Test that a library holds a table; with no tables given, every table is taken as held
@@ -700,63 +613,217 @@ proc ::epcorner::paths::confirm_report {report expected} {
 
 # Parse the OpenSTA report
 proc ::epcorner::paths::parse_report {text} {
-    set sections {setup hold recovery removal nets end}
-    set lines [split [string map {\r {}} $text] \n]
-    set section ""
-    set seen {}
-    set block {}
+    set sections [Sections $text {units clocks ports setup hold recovery removal nets end}]
+    set constraints [Constraints $sections]
+
+    # Read the paths of each check
     set paths {}
+    foreach section {setup hold recovery removal} {
+        foreach block [Blocks [dict get $sections $section] {^Startpoint: } "No paths found."] {
+            set path [parse_path $block]
+            dict set path section $section
+            lappend paths $path
+        }
+    }
+
+    # Read the nets and the end
     set nets {}
+    foreach block [Blocks [dict get $sections nets] {^Net }] {
+        lappend nets {*}[parse_net $block]
+    }
+    foreach item [dict get $sections end] {
+        lassign $item number line
+        if {[string trim $line] ne ""} {::epcorner::fail "report line $number: text after the end: $line"}
+    }
+    return [dict create constraints $constraints paths $paths nets $nets]
+}
+
+# Parse the units, clocks and ports of an OpenSTA report
+proc ::epcorner::paths::parse_constraints {text} {
+    return [Constraints [Sections $text {units clocks ports}]]
+}
+
+# Split an OpenSTA report into its sections
+# Every named section must come once and in order, and a warning or error anywhere fails.
+proc ::epcorner::paths::Sections {text names} {
+    set sections {}
+    set section ""
     set number 0
-    foreach line [concat $lines [list "section eof"]] {
+    foreach line [split [string map {\r {}} $text] \n] {
         incr number
         if {[regexp -nocase {warning|error} $line]} {
             ::epcorner::fail "report line $number: [string trim $line]"
         }
-        set starts [expr {[regexp {^section (\S+)$} $line -> next] || [string match "Startpoint: *" $line] || [string match "Net *" $line]}]
-
-        # Let a check with no table report nothing; the expected paths catch a real gap
-        set empty [expr {[string trim $line] eq "No paths found."}]
-        if {($starts || $empty) && [llength $block]} {
-            if {$section eq "nets"} {
-                lappend nets {*}[parse_net $block]
-            } else {
-                set path [parse_path $block]
-                dict set path section $section
-                lappend paths $path
+        if {[regexp {^section (\S+)$} $line -> next]} {
+            set position [lsearch -exact $names $next]
+            if {$position < 0} {::epcorner::fail "report line $number: unknown section $next"}
+            if {$position != [dict size $sections]} {
+                ::epcorner::fail "report line $number: section $next out of order after {[dict keys $sections]}"
             }
+            dict set sections $next {}
+            set section $next
+        } elseif {$section ne ""} {
+            dict lappend sections $section [list $number $line]
+        } elseif {[string trim $line] ne ""} {
+            ::epcorner::fail "report line $number: text before the first section: $line"
+        }
+    }
+    if {[dict keys $sections] ne $names} {
+        ::epcorner::fail "report sections {[dict keys $sections]} are not {$names}: the report is cut short"
+    }
+    return $sections
+}
+
+# Split the lines of a section into blocks, each opened by a line that matches start
+# A check with no table reports the none line, which closes a block and opens none.
+proc ::epcorner::paths::Blocks {items start {none {}}} {
+    set blocks {}
+    set block {}
+    foreach item $items {
+        lassign $item number line
+        set empty [expr {$none ne "" && [string trim $line] eq $none}]
+        if {([regexp $start $line] || $empty) && [llength $block]} {
+            lappend blocks $block
             set block {}
         }
-        if {$empty && $section in {setup hold recovery removal}} continue
-        if {[regexp {^section (\S+)$} $line -> next]} {
-            set position [lsearch -exact $sections $next]
-            if {$next eq "eof"} break
-            if {$position < 0} {::epcorner::fail "report line $number: unknown section $next"}
-            if {$position != [llength $seen]} {
-                ::epcorner::fail "report line $number: section $next out of order after {$seen}"
-            }
-            lappend seen $next
-            set section $next
-            continue
-        }
-        if {$section eq "end"} {
-            if {[string trim $line] ne ""} {::epcorner::fail "report line $number: text after the end: $line"}
-            continue
-        }
-        if {$section eq ""} {
-            if {[string trim $line] ne ""} {::epcorner::fail "report line $number: text before the first section: $line"}
-            continue
-        }
-        if {![llength $block] && [string trim $line] eq ""} continue
-        if {![llength $block] && !$starts} {
+        if {$empty || (![llength $block] && [string trim $line] eq "")} continue
+        if {![llength $block] && ![regexp $start $line]} {
             ::epcorner::fail "report line $number: cannot read '$line'"
         }
-        lappend block [list $number $line]
+        lappend block $item
     }
-    if {$seen ne $sections} {
-        ::epcorner::fail "report sections {$seen} are not {$sections}: the report is cut short"
+    if {[llength $block]} {lappend blocks $block}
+    return $blocks
+}
+
+# Read the units, the clock and the ports from their report sections
+# The deck takes one transition for both edges of an input and one arrival from the rising
+# clock edge, so any report that holds more than that fails rather than being averaged.
+proc ::epcorner::paths::Constraints {sections} {
+    variable number
+    set constraints [dict create clocks {} transitions {} delays {} loads {}]
+    set prefixes {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+
+    # Drop blank lines
+    foreach section {units clocks ports} {
+        dict set sections $section [lmap item [dict get $sections $section] {
+            if {[string trim [lindex $item 1]] eq ""} continue
+            set item
+        }]
     }
-    return [dict create paths $paths nets $nets]
+
+    # Read the time and capacitance units
+    foreach item [dict get $sections units] {
+        lassign $item line text
+        if {![regexp "^ (\\w+) ($number)(\[A-Za-z\]+)\$" $text -> quantity value unit]} {
+            ::epcorner::fail "report line $line: cannot read '$text'"
+        }
+        if {$quantity ni {time capacitance}} continue
+        set base [dict get {time s capacitance F} $quantity]
+        if {![regexp "^(\[munpf\]?)$base\$" $unit -> prefix]} {
+            ::epcorner::fail "report line $line: cannot read the $quantity unit $unit"
+        }
+        if {[dict exists $constraints ${quantity}scale]} {::epcorner::fail "report line $line: a second $quantity unit"}
+        dict set constraints ${quantity}scale [expr {$value * [dict get $prefixes $prefix]}]
+    }
+    foreach quantity {time capacitance} {
+        if {![dict exists $constraints ${quantity}scale]} {::epcorner::fail "report units give no $quantity unit"}
+    }
+
+    # Read each clock
+    set clock ""
+    foreach item [dict get $sections clocks] {
+        lassign $item line text
+        set fail [list ::epcorner::fail "report line $line: cannot read '$text'"]
+        if {[regexp {^clock (\S+)$} $text -> clock]} {
+            if {[dict exists $constraints clocks $clock]} {::epcorner::fail "report line $line: clock $clock comes twice"}
+            dict set constraints clocks $clock {}
+        } elseif {$clock eq ""} {
+            {*}$fail
+        } elseif {[regexp "^ period ($number)\$" $text -> value]} {
+            dict set constraints clocks $clock period $value
+        } elseif {[regexp "^ waveform ($number) ($number)\$" $text -> rise fall]} {
+            dict set constraints clocks $clock waveform [list $rise $fall]
+        } elseif {[regexp {^ sources((?: \S+)*)$} $text -> pins]} {
+            if {[llength $pins] != 1} {
+                ::epcorner::fail "report line $line: clock $clock has the sources {[string trim $pins]}, and the deck drives a clock from one port"
+            }
+            dict set constraints clocks $clock port [lindex $pins 0]
+        } elseif {[regexp {^ propagated ([01])$} $text -> value]} {
+            dict set constraints clocks $clock propagated $value
+        } elseif {[regexp {^ transition } $text]} {
+            set value [Transition $line $text "clock $clock"]
+            if {$value > 0} {dict set constraints clocks $clock transition $value}
+        } else {{*}$fail}
+    }
+    dict for {clock settings} [dict get $constraints clocks] {
+        foreach key {period waveform port propagated} {
+            if {![dict exists $settings $key]} {::epcorner::fail "report gives clock $clock no $key"}
+        }
+
+        # Reject a clock transition OpenSTA would not use
+        if {[dict get $settings propagated] && [dict exists $settings transition]} {
+            ::epcorner::fail "report holds a transition on propagated clock $clock, which OpenSTA ignores; set an input transition on its port"
+        }
+    }
+    if {[dict size [dict get $constraints clocks]] != 1} {
+        ::epcorner::fail "report gives [dict size [dict get $constraints clocks]] clocks, and the deck drives exactly one"
+    }
+
+    # Read each port
+    set port ""
+    set arrivals {}
+    foreach item [dict get $sections ports] {
+        lassign $item line text
+        set fail [list ::epcorner::fail "report line $line: cannot read '$text'"]
+        if {[regexp {^(input|output) (\S+)$} $text -> direction port]} continue
+        if {$port eq ""} {{*}$fail}
+        if {$direction eq "input" && [regexp {^ transition } $text]} {
+            set value [Transition $line $text "input $port"]
+            if {$value > 0} {dict set constraints transitions $port $value}
+        } elseif {$direction eq "input" && [regexp {^ arrival (.*)$} $text -> entry]} {
+            set pattern "^\\((\\S+) (\\^|v)\\) r ($number):($number) f ($number):($number)\$"
+            if {![regexp $pattern $entry -> clock edge rise_min rise_max fall_min fall_max]} {
+                ::epcorner::fail "report line $line: input $port has no arrival from a clock that the deck can follow: '$entry'"
+            }
+            if {$edge ne "^"} {
+                ::epcorner::fail "report line $line: input $port arrives after the falling edge of $clock, and the deck launches every input from the rising edge"
+            }
+            if {[llength [lsort -unique -real [list $rise_min $rise_max $fall_min $fall_max]]] != 1} {
+                ::epcorner::fail "report line $line: input $port has the arrivals $entry, and the deck takes one for every edge"
+            }
+            if {[dict exists $arrivals $port]} {::epcorner::fail "report line $line: input $port has a second arrival"}
+            dict set arrivals $port [dict create clock $clock time $rise_max]
+        } elseif {$direction eq "output" && [regexp "^ load pin ($number) wire ($number)\$" $text -> pin wire]} {
+            if {$wire != 0} {
+                ::epcorner::fail "report line $line: output $port has a wire load of $wire, which the deck does not model"
+            }
+            dict set constraints loads $port $pin
+        } else {{*}$fail}
+    }
+
+    # Take each input delay from its arrival after the clock's rising edge
+    dict for {port arrival} $arrivals {
+        set clock [dict get $arrival clock]
+        if {![dict exists $constraints clocks $clock]} {::epcorner::fail "report: input $port arrives from unknown clock $clock"}
+        set rise [lindex [dict get $constraints clocks $clock waveform] 0]
+        dict set constraints delays $port [dict create value [expr {[dict get $arrival time] - $rise}] clock $clock]
+    }
+    return $constraints
+}
+
+# Read the four transitions of one line, which must all be equal
+proc ::epcorner::paths::Transition {line text owner} {
+    variable number
+    set pattern "^ transition max ($number) ($number) min ($number) ($number)\$"
+    if {![regexp $pattern $text -> rise_max fall_max rise_min fall_min]} {
+        ::epcorner::fail "report line $line: cannot read '$text'"
+    }
+    set values [lsort -unique -real [list $rise_max $fall_max $rise_min $fall_min]]
+    if {[llength $values] != 1} {
+        ::epcorner::fail "report line $line: $owner has the transitions max $rise_max $fall_max min $rise_min $fall_min, and the deck ramps every edge alike"
+    }
+    return $rise_max
 }
 
 # Split a report line
@@ -959,447 +1026,17 @@ proc ::epcorner::paths::parse_net {block} {
     return [list $name]
 }
 
-# Read the constraints
-proc ::epcorner::paths::read_sdc {path} {
-    set child [interp create -safe]
-    try {
-        foreach command {set_units create_clock set_clock_transition set_propagated_clock set_input_transition
-                set_input_delay set_output_delay set_load get_ports get_clocks} {
-            $child alias $command ::epcorner::paths::Sdc $command
-        }
-        variable sdc [dict create clocks {} transitions {} delays {} loads {} outputs {}]
-        $child eval [::epcorner::slurp $path]
-    } on error message {
-        ::epcorner::fail "SDC $path: $message"
-    } finally {
-        interp delete $child
-    }
-    variable sdc
-    if {![dict exists $sdc timescale]} {::epcorner::fail "SDC $path sets no units"}
-    if {[dict size [dict get $sdc clocks]] != 1} {::epcorner::fail "SDC $path must define one clock"}
-
-    # Reject a clock transition OpenSTA would not use
-    dict for {clock settings} [dict get $sdc clocks] {
-        if {[dict get $settings propagated] && [dict exists $settings transition]} {
-            ::epcorner::fail "SDC $path sets a transition on propagated clock $clock, which OpenSTA ignores; set an input transition on its port"
-        }
-    }
-    return $sdc
-}
-
-# Record an SDC command
-proc ::epcorner::paths::Sdc {command args} {
-    variable sdc
-    switch -- $command {
-        get_ports - get_clocks {
-            if {[llength $args] != 1} {error "$command takes one list"}
-            return [list $command {*}[lindex $args 0]]
-        }
-        set_units {
-            set scales {time {ns 1e-9 ps 1e-12} capacitance {pF 1e-12 fF 1e-15}}
-            foreach {option value} $args {
-                set kind [string range $option 1 end]
-                if {![dict exists $scales $kind] || ![dict exists [dict get $scales $kind] $value]} {
-                    error "set_units $option $value is not read"
-                }
-                dict set sdc ${kind}scale [dict get $scales $kind $value]
-            }
-            if {![dict exists $sdc timescale] || ![dict exists $sdc capacitancescale]} {
-                error "set_units must give -time and -capacitance"
-            }
-        }
-        create_clock {
-            set options [Options $args {-name -period -waveform} 1]
-            set ports [Objects get_ports [lindex [dict get $options targets] 0]]
-            set period [dict get $options -period]
-            set waveform [expr {[dict exists $options -waveform] ? [dict get $options -waveform] : [list 0 [expr {$period / 2.0}]]}]
-            set name [expr {[dict exists $options -name] ? [dict get $options -name] : [lindex $ports 0]}]
-            if {[llength $ports] != 1 || [llength $waveform] != 2} {error "create_clock needs one port and two edges"}
-            dict set sdc clocks $name [dict create port [lindex $ports 0] period $period waveform $waveform propagated 0]
-        }
-        set_propagated_clock {
-            set options [Options $args {} 1]
-            foreach clock [Objects get_clocks [lindex [dict get $options targets] 0]] {
-                if {![dict exists $sdc clocks $clock]} {error "set_propagated_clock names unknown clock $clock"}
-                dict set sdc clocks $clock propagated 1
-            }
-        }
-        set_clock_transition {
-            set options [Options $args {} 2]
-            lassign [dict get $options targets] value clocks
-            foreach clock [Objects get_clocks $clocks] {
-                if {![dict exists $sdc clocks $clock]} {error "set_clock_transition names unknown clock $clock"}
-                dict set sdc clocks $clock transition $value
-            }
-        }
-        set_input_transition - set_load {
-            set options [Options $args {} 2]
-            lassign [dict get $options targets] value ports
-            set key [dict get {set_input_transition transitions set_load loads} $command]
-            foreach port [Objects get_ports $ports] {dict set sdc $key $port $value}
-        }
-        set_input_delay - set_output_delay {
-            set options [Options $args {-clock} 2]
-            lassign [dict get $options targets] value ports
-            set key [dict get {set_input_delay delays set_output_delay outputs} $command]
-            foreach port [Objects get_ports $ports] {
-                dict set sdc $key $port [dict create value $value clock [dict get $options -clock]]
-            }
-        }
-    }
-    return
-}
-
-# Split SDC arguments
-proc ::epcorner::paths::Options {words known count} {
-    set options {}
-    set targets {}
-    for {set index 0} {$index < [llength $words]} {incr index} {
-        set word [lindex $words $index]
-        if {[string match -* $word] && ![string is double -strict $word]} {
-            if {$word ni $known} {error "option $word is not read"}
-            dict set options $word [lindex $words [incr index]]
-        } else {
-            lappend targets $word
-        }
-    }
-    if {[llength $targets] != $count} {error "expected $count arguments, found {$targets}"}
-    foreach key [dict keys $options] {
-        if {$key in {-period} && ![string is double -strict [dict get $options $key]]} {error "$key is not a number"}
-    }
-    foreach value [lrange $targets 0 end-1] {
-        if {![string is double -strict $value]} {error "'$value' is not a number"}
-    }
-    dict set options targets $targets
-    return $options
-}
-
-# Unwrap an object list
-proc ::epcorner::paths::Objects {kind value} {
-    if {[lindex $value 0] ne $kind} {error "expected \[$kind ...\], found '$value'"}
-    return [lrange $value 1 end]
-}
-
-# Read the Liberty thresholds
-# Attributes the header leaves out take the Liberty defaults, as OpenSTA does.
-proc ::epcorner::paths::read_header {text} {
-    set end [string first "cell (" $text]
-    if {$end < 0} {set end [string first "cell(" $text]}
-    if {$end < 0} {::epcorner::fail "Liberty holds no cell group"}
-    set head [string range $text 0 $end]
-    set defaults {
-        input_threshold_pct_rise 50 input_threshold_pct_fall 50
-        output_threshold_pct_rise 50 output_threshold_pct_fall 50
-        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
-        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
-        slew_derate_from_library 1
-    }
-    set header {}
-    dict for {key default} $defaults {
-        if {[regexp "(?n)^\\s*$key\\s*:\\s*\"?(\[^\";\]+?)\"?\\s*;" $head -> value]} {
-            if {![::epcorner::is_number $value]} {::epcorner::fail "Liberty $key is not a number: $value"}
-            dict set header $key $value
-        } else {
-            dict set header $key $default
-        }
-    }
-    return $header
-}
-
-# Plan the input edges
-proc ::epcorner::paths::stimulus {design layout roles constraints header} {
-    set clock [lindex [dict keys [dict get $constraints clocks]] 0]
-    set settings [dict get $constraints clocks $clock]
-    set scale [dict get $constraints timescale]
-    set period [expr {[dict get $settings period] * $scale}]
-    set rise [expr {[lindex [dict get $settings waveform] 0] * $scale}]
-    set fall [expr {[lindex [dict get $settings waveform] 1] * $scale}]
-    set clockport [dict get $settings port]
-
-    # Ramp the clock as OpenSTA does
-    # A propagated clock starts from its port's input transition. OpenSTA applies set_clock_transition to an ideal clock only.
-    if {[dict get $settings propagated]} {
-        if {![dict exists $constraints transitions $clockport]} {
-            ::epcorner::fail "SDC sets no input transition on $clockport, which propagated clock $clock ramps with"
-        }
-        set clockramp [dict get $constraints transitions $clockport]
-    } else {
-        if {![dict exists $settings transition]} {::epcorner::fail "SDC sets no clock transition"}
-        set clockramp [dict get $settings transition]
-    }
-
-    # Trace the clock and the data
-    set nodes [nodes $design]
-    set levels [levels $design $layout $nodes]
-    set chain [chain $design $roles $levels]
-    set clocking [clocking $design $roles $nodes $clockport]
-    set stages [dict size [dict get $chain depth]]
-
-    # Find the data, reset and held inputs
-    set reset {}
-    dict for {name instance} [dict get $design instances] {
-        set role [dict get $roles [dict get $instance cell]]
-        if {[dict get $role kind] ne "flop"} continue
-        set node [dict get $chain nodes [dict get $instance pins [dict get $role clear]]]
-        foreach port [dict keys [dict get $design ports]] {
-            if {[dict get $chain nodes $port] eq $node} {lappend reset $port}
-        }
-    }
-    set reset [lsort -unique $reset]
-    set data [lsort -unique [lmap item [dict values [dict get $chain depth]] {dict get $item data}]]
-    if {[llength $reset] != 1 || [llength $data] != 1} {
-        ::epcorner::fail "netlist needs one reset and one data input, found {$reset} and {$data}"
-    }
-    set held [dict get $layout held]
-    dict for {port direction} [dict get $design ports] {
-        if {$direction ne "input" || $port in [list $clockport $data $reset] || [dict exists $held $port]} continue
-        ::epcorner::fail "input port $port has no planned drive in the [dict get $layout name] design"
-    }
-    foreach port [list $data $reset {*}[dict keys $held]] {
-        if {$port eq $clockport} {::epcorner::fail "clock port $port is also planned as a data input"}
-        foreach key {transitions delays} {
-            if {![dict exists $constraints $key $port]} {::epcorner::fail "SDC sets no [string range $key 0 end-1] on $port"}
-        }
-        if {[dict get $constraints delays $port clock] ne $clock} {::epcorner::fail "SDC delays $port from another clock"}
-    }
-
-    # Open every clock gate
-    dict for {output gate} [dict get $clocking gates] {
-        set name [dict get $gate name]
-        set instance [dict get $design instances $name]
-        set role [dict get $roles [dict get $instance cell]]
-        set open {}
-        foreach key {enable test} {
-            set node [dict get $nodes [dict get $instance pins [dict get $role $key]]]
-            if {[dict exists $levels $node] && [dict get $levels $node]} {lappend open [dict get $role $key]}
-        }
-        if {![llength $open]} {
-            ::epcorner::fail "clock gate $name never opens: no held input raises [dict get $role enable] or [dict get $role test]"
-        }
-    }
-
-    # Hold reset until after edge 1, then alternate the data so that every stage toggles on the last two edges
-    set last [expr {$stages + 2}]
-    set edges {}
-    for {set k 1} {$k <= $last} {incr k} {
-        lappend edges [expr {$k * $period + $rise}]
-    }
-    set clockedges {}
-    for {set k 1} {$k <= $last + 1} {incr k} {
-        lappend clockedges [list [expr {$k * $period + $rise}] 1] [list [expr {$k * $period + $fall}] 0]
-    }
-    set clockedges [lsort -real -index 0 $clockedges]
-    set datadelay [expr {[dict get $constraints delays $data value] * $scale}]
-    set resetdelay [expr {[dict get $constraints delays $reset value] * $scale}]
-    set dataedges {}
-    for {set k 1} {$k < $last} {incr k} {
-        lappend dataedges [list [expr {[lindex $edges $k-1] + $datadelay}] [expr {$k % 2}]]
-    }
-    set resetedges [list [list [expr {[lindex $edges 0] + $resetdelay}] 1]]
-    set drives [list \
-        $clockport [dict create edges $clockedges transition [expr {$clockramp * $scale}]] \
-        $data [dict create edges $dataedges transition [expr {[dict get $constraints transitions $data] * $scale}]] \
-        $reset [dict create edges $resetedges transition [expr {[dict get $constraints transitions $reset] * $scale}]]]
-
-    # Set each held input with the reset, so that a gate opens before edge 2
-    dict for {port level} $held {
-        set time [expr {[lindex $edges 0] + [dict get $constraints delays $port value] * $scale}]
-        dict set drives $port [dict create edges [list [list $time $level]] \
-            transition [expr {[dict get $constraints transitions $port] * $scale}]]
-    }
-    return [dict create chain $chain clocking $clocking period $period edges $edges first [expr {$stages + 1}] \
-        end [expr {[lindex $edges end] + $period}] drives $drives clock $clockport data $data reset $reset held $held]
-}
-
-# Write a ramp source
-proc ::epcorner::paths::pwl {edges transition header} {
-    set vdd [dict get [Criteria] vdd]
-    set points [list 0 0]
-    set level 0
-    set previous 0
-    foreach edge $edges {
-        lassign $edge time value
-        if {$value == $level} continue
-        set direction [expr {$value ? "rise" : "fall"}]
-        set span [expr {([dict get $header slew_upper_threshold_pct_$direction] - [dict get $header slew_lower_threshold_pct_$direction]) / 100.0}]
-        set ramp [expr {$transition * [dict get $header slew_derate_from_library] / $span}]
-        set threshold [expr {[dict get $header input_threshold_pct_$direction] / 100.0}]
-        set before [expr {$value ? $threshold * $ramp : (1.0 - $threshold) * $ramp}]
-        set start [expr {$time - $before}]
-        if {$start <= $previous} {::epcorner::fail "input ramps overlap at [::epcorner::num $time] s"}
-        lappend points $start [expr {$level * $vdd}] [expr {$start + $ramp}] [expr {$value * $vdd}]
-        set previous [expr {$start + $ramp}]
-        set level $value
-    }
-    return "PWL([join [lmap {time volts} $points {format "%.6g %.6g" $time $volts}] { }])"
-}
-
-# Build the deck
-proc ::epcorner::paths::deck {design roles constraints header plan} {
-    set criteria [Criteria]
-    set vdd [dict get $criteria vdd]
-    set step [format %.6g [dict get $criteria max_step]]
-    set chain [dict get $plan chain]
-    set nodes [dict get $chain nodes]
-    set lines [list "* [dict get $design module] at transistor level" "" \
-        ".lib cornerMOSlv.lib [dict get $criteria process_section]" ".temp [dict get $criteria temperature]" \
-        ".option reltol=[dict get $criteria reltol] trtol=[dict get $criteria trtol]" "" \
-        "* Hold ngspice to one thread: it starts two OpenMP threads unless num_threads says otherwise" \
-        ".option num_threads=1" ""]
-
-    # Write each cell through the threshold-shift layer at zero, as the library was characterised
-    set cells [lsort -unique [lmap instance [dict values [dict get $design instances]] {dict get $instance cell}]]
-    foreach cell $cells {
-        lappend lines [string trimright [::epcorner::variant::netlist $cell {}]] ""
-    }
-    lappend lines "* Supplies" "VVDD VDD 0 $vdd" "VVSS VSS 0 0" "" "* Inputs"
-
-    # Drive the inputs with ramps
-    dict for {port drive} [dict get $plan drives] {
-        lappend lines "V[dict get $nodes $port] [dict get $nodes $port] 0 [pwl [dict get $drive edges] [dict get $drive transition] $header]"
-    }
-
-    # Place the cells without multipliers
-    lappend lines "" "* Cells"
-    foreach name [lsort [dict keys [dict get $design instances]]] {
-        set cell [dict get $design instances $name cell]
-        set pins [dict get $design instances $name pins]
-        set words [list X[string map {[ _ ] {}} $name]]
-        foreach port [dict get [::epcorner::kit::subckt $cell] ports] {
-            if {$port in {VDD VSS}} {
-                lappend words $port
-            } elseif {![dict exists $pins $port]} {
-                ::epcorner::fail "$name has no pin $port"
-            } elseif {[dict get $pins $port] eq ""} {
-                lappend words open_[string map {[ _ ] {}} $name]_$port
-            } else {
-                lappend words [dict get $nodes [dict get $pins $port]]
-            }
-        }
-        lappend lines [join [concat $words $cell]]
-    }
-
-    # Load the outputs
-    lappend lines "" "* Output loads"
-    dict for {port direction} [dict get $design ports] {
-        if {$direction ne "output"} continue
-        if {![dict exists $constraints loads $port]} {::epcorner::fail "SDC sets no load on $port"}
-        set farads [expr {[dict get $constraints loads $port] * [dict get $constraints capacitancescale]}]
-        lappend lines "C[dict get $nodes $port] [dict get $nodes $port] 0 [format %.6g $farads]"
-    }
-
-    # Measure the clock edges
-    lappend lines "" "* Measures"
-    set measures {}
-    set first [dict get $plan first]
-    set clocknode [dict get $nodes [dict get $plan clock]]
-    set trigger [format %.6g [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}]]
-    foreach k [list $first [expr {$first + 1}]] {
-        set name clock$k
-        dict set measures $name [dict create kind clock edge $k]
-        lappend lines ".meas tran $name when v($clocknode)=$trigger rise=$k"
-    }
-
-    # Measure each flip-flop output
-    dict for {node driver} [dict get $chain drivers] {
-        set depth [dict get $chain depth $driver depth]
-        foreach edge {rise fall} {
-            set k [launch_edge $first $depth $edge]
-            set from [format %.6g [lindex [dict get $plan edges] $k-1]]
-            set level [format %.6g [expr {$vdd * [dict get $header output_threshold_pct_$edge] / 100.0}]]
-            set name [string tolower "q_${node}_$edge"]
-            dict set measures $name [dict create kind output node $node edge $edge driver $driver clock $k]
-            lappend lines ".meas tran $name trig v($clocknode) val=$trigger rise=$k targ v($node) val=$level $edge=1 td=$from"
-        }
-    }
-
-    # Measure each gate output on the first measured edge
-    dict for {node gate} [dict get $plan clocking gates] {
-        set from [format %.6g [lindex [dict get $plan edges] $first-1]]
-        set level [format %.6g [expr {$vdd * [dict get $header output_threshold_pct_rise] / 100.0}]]
-        set name [string tolower "gate_${node}_rise"]
-        dict set measures $name [dict create kind output node $node edge rise driver [dict get $gate name] clock $first]
-        lappend lines ".meas tran $name trig v($clocknode) val=$trigger rise=$first targ v($node) val=$level rise=1 td=$from"
-    }
-
-    # Measure each gate output over edge 1, before the held inputs open it
-    dict for {node gate} [dict get $plan clocking gates] {
-        set from [lindex [dict get $plan edges] 0]
-        set to [expr {$from + [dict get $plan period] / 2.0}]
-        set name [string tolower "gate_${node}_closed"]
-        dict set measures $name [dict create kind closed node $node driver [dict get $gate name] \
-            limit [expr {[dict get $criteria keep_band] * $vdd}]]
-        lappend lines ".meas tran $name max v($node) from=[format %.6g $from] to=[format %.6g $to]"
-    }
-    lappend lines "" ".tran $step [format %.6g [dict get $plan end]] 0 $step" ".end"
-    return [dict create text "[join $lines \n]\n" measures $measures]
-}
-
-# Find the launching edge
-proc ::epcorner::paths::launch_edge {first depth edge} {
-    foreach k [list $first [expr {$first + 1}]] {
-        set value [expr {($k - $depth - 1) % 2}]
-        if {($edge eq "rise") == $value} {return $k}
-    }
-}
-
-# Read the measures
-proc ::epcorner::paths::parse_measures {text measures} {
-    variable number
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^(\\w+)\\s*=\\s*($number)(\\s|\$)" [string trim $line] -> name value] && [dict exists $measures $name]} {
-            if {[dict exists $values $name]} {::epcorner::fail "ngspice printed measure $name twice"}
-            dict set values $name $value
-        }
-    }
-    foreach name [dict keys $measures] {
-        if {![dict exists $values $name]} {::epcorner::fail "ngspice measure $name failed or is missing"}
-        if {![::epcorner::is_number [dict get $values $name]]} {::epcorner::fail "ngspice measure $name is not a number"}
-    }
-    return [dict create values $values measures $measures]
-}
-
-# Check the measured delays
-proc ::epcorner::paths::crossings {values plan} {
-    set measures [dict get $values measures]
-    set values [dict get $values values]
-    set period [dict get $plan period]
-    set first [dict get $plan first]
-    foreach k [list $first [expr {$first + 1}]] {
-        set time [dict get $values clock$k]
-        set nominal [lindex [dict get $plan edges] $k-1]
-        if {abs($time - $nominal) > 1e-12} {
-            ::epcorner::fail "simulated clock edge $k at [::epcorner::num $time] s, planned at [::epcorner::num $nominal] s"
-        }
-    }
-    set result {}
-    dict for {name measure} $measures {
-        if {[dict get $measure kind] eq "closed" && [dict get $values $name] > [dict get $measure limit]} {
-            ::epcorner::fail "clock gate [dict get $measure driver] let clock edge 1 through before it was enabled: [dict get $measure node] reached [::epcorner::num [dict get $values $name]] V"
-        }
-        if {[dict get $measure kind] ne "output"} continue
-        set delay [dict get $values $name]
-        set driver [dict get $measure driver]
-        set edge [dict get $measure edge]
-        if {$delay <= 0 || $delay >= $period / 2.0} {
-            ::epcorner::fail "$driver output [dict get $measure node] $edge [::epcorner::num $delay] s after clock edge [dict get $measure clock] is not within half a period"
-        }
-        dict set result [list [dict get $measure node] $edge] [dict create delay $delay driver $driver edge [dict get $measure clock]]
-    }
-    return $result
-}
-
-# Command line: time one design on a scope's library and fail on any miss
+# Command line: time one design on a scope's library at one corner and fail on any miss
 proc ::epcorner::paths::command {arguments} {
-    variable limit
     lassign [::epcorner::cli::Options $arguments {scope ci build build corner tt design shift}] options
     dict with options {}
     set layout [layout $design]
+    corner_kind $corner
 
     # Name the run before it starts
     set words "bin/epcorner paths --scope $scope"
     if {$design ne "shift"} {append words " --design $design"}
+    if {[corner_kind $corner] ne "nominal"} {append words " --corner $corner"}
     set made [::epcorner::report::heading $words]
     set library [file join $build liberty $scope $corner.lib]
     set folder [file join $build paths $scope]
@@ -1408,77 +1045,11 @@ proc ::epcorner::paths::command {arguments} {
         set folder [file join $folder $design]
         set name paths.$design.$corner.md
     }
-    set result [check $library [file join $folder $corner] $design]
+    set result [check $library [file join $folder $corner] $design [dict create name $corner build $build scope $scope]]
 
     # Write the report
-    set table [list "| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |" "|---|---|---|---|---|"]
-    dict for {path row} [dict get $result paths] {
-        lappend table [format "| %s | %.1f | %.1f | %+.2f | %s |" $path [dict get $row sta_ps] \
-            [dict get $row ngspice_ps] [dict get $row error_pct] [dict get $row result]]
-    }
-    set verdict [expr {[dict get $result result] eq "pass" ? "pass" : "FAIL"}]
-    if {$design eq "shift"} {
-        set lines [list "# Timed paths of the shift register" "" \
-            "Library $library, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each clock-to-capture delay must agree within $limit %." "" \
-            {*}$table]
-        foreach note [dict get $result notes] {lappend lines "" "Not compared: $note."}
-        lappend lines "" "Result: $verdict."
-    } else {
-        set lines [Report $layout $library $result $table $verdict]
-    }
     set path [file join $build reports $scope $name]
-    ::epcorner::spit $path [::epcorner::report::headed "[join $lines \n]\n" $made]
+    ::epcorner::spit $path [::epcorner::report::headed [document $layout $library $result] $made]
     ::epcorner::say "paths: wrote $path"
     if {[dict get $result result] ne "pass"} {::epcorner::fail "timed paths miss their bound"}
-}
-
-# Write the report of a design behind a clock gate
-proc ::epcorner::paths::Report {layout library result table verdict} {
-    variable limit
-    set top [dict get $layout top]
-    set text [::epcorner::slurp $library]
-    set comment [expr {[regexp {(?n)^\s*comment\s*:\s*"([^"]*)"} $text -> value] ? $value : "no comment"}]
-    set digest [string range [lindex [exec sha256sum $library] 0] 0 11]
-    set cells [join [lmap item [dict get $result cells] {join $item " "}] " and "]
-    set plan [dict get $result plan]
-    set lines [list "# Timed paths of the [dict get $layout title]" "" \
-        "The design is sta/$top.v, constrained by sta/$top.sdc. Yosys mapped it onto the library $library (\"$comment\", sha256 $digest...), which gives $cells. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within $limit %." "" \
-        "Result: $verdict." ""]
-
-    # Describe the stimulus
-    set raised {}
-    set low {}
-    dict for {port level} [dict get $plan held] {
-        if {$level} {lappend raised $port} else {lappend low $port}
-    }
-    set sentence "In ngspice, [join [list [dict get $plan reset] {*}$raised] { and }] rise just after the first clock edge"
-    if {[llength $low]} {append sentence ", [join $low { and }] stay low"}
-    append sentence ", and [dict get $plan data] alternates from then on. The delays are taken on clock edges [dict get $plan first] and [expr {[dict get $plan first] + 1}], where every stage toggles."
-    lappend lines "## Stimulus" "" $sentence ""
-
-    # Explain the clock latency
-    lappend lines "## Clock latency" "" \
-        "Every delay runs from the 50 % crossing of [dict get $plan clock] at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others." "" \
-        "These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees. OpenSTA loads the early latency with the least value of each pin's capacitance range and the late one with the greatest." "" \
-        "| clock | OpenSTA (ps) | ngspice (ps) | error (%) | within $limit % |" "|---|---|---|---|---|"
-    dict for {name row} [dict get $result clocks] {
-        lappend lines [format "| %s | %.1f | %.1f | %+.2f | %s |" $name [dict get $row sta_ps] \
-            [dict get $row ngspice_ps] [dict get $row error_pct] [expr {[dict get $row result] eq "pass" ? "yes" : "no"}]]
-    }
-    lappend lines "" "## Paths" "" {*}$table ""
-
-    # List the gate checks
-    lappend lines "## Clock-gate checks" "" \
-        "OpenSTA times the gate's enable pins with the library's setup_rising and hold_rising tables against the gate's own CLK pin. `report_checks -to` shows each as a path to the enable pin, and the table gives the endpoint as OpenSTA names it. These paths start at an input port, so they have no simulated counterpart." "" \
-        "| check | pin | edge | OpenSTA endpoint | library time (ps) | slack (ps) |" "|---|---|---|---|---|---|"
-    foreach check [dict get $result gating] {
-        lappend lines [format "| %s | %s | %s | %s | %.1f | %.1f |" [dict get $check section] [dict get $check pin] \
-            [dict get $check edge] [dict get $check endkind] [dict get $check library_ps] [dict get $check slack_ps]]
-    }
-
-    # List what was not compared
-    lappend lines "" "## Not compared" "" \
-        "Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked." ""
-    foreach note [dict get $result notes] {lappend lines "- $note"}
-    return $lines
 }

@@ -78,7 +78,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         set stage_list [::epcorner::read_variable [file join $folder reports $name stages.tcl] stages]
         if {$name eq $scope} {set stages $stage_list}
         lappend out "## Stages of the $name build" "" \
-            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions." "" \
+            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions." "" \
             "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
         foreach stage $stage_list {
             set searches [dict get $stage searches]
@@ -120,7 +120,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
         set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]
-        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three), and after the build the corner check and the timed paths at the corners among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
         if {$estimate ne ""} {
             lappend out "" "On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
         }
@@ -200,6 +200,11 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope constraints.md] "bin/epcorner check-constraints --scope $scope" constraints.md \
         [file join $build reports $scope paths.tt.md] "bin/epcorner paths --scope $scope" paths.tt.md \
         [file join $build reports $scope paths.gated.tt.md] "bin/epcorner paths --scope $scope --design gated" paths.gated.tt.md \
+        [file join $build reports $scope paths.stat3_slow.md] "bin/epcorner paths --scope $scope --corner stat3_slow" paths.stat3_slow.md \
+        [file join $build reports $scope paths.stat3_fast.md] "bin/epcorner paths --scope $scope --corner stat3_fast" paths.stat3_fast.md \
+        [file join $build reports $scope corners.md] "bin/epcorner run --scope $scope" corners.md \
+        [file join $build reports $scope corner_check.md] "bin/epcorner corner-check --scope $scope" corner_check.md \
+        [file join $build reports $scope corner_hand.md] "bin/epcorner corner-hand --scope $scope" corner_hand.md \
         [file join $build reports $scope side_states.md] "bin/epcorner run --scope $scope" side_states.md \
         [file join $build reports $scope sensitivities.$sample.md] "bin/epcorner run --scope $scope" sensitivities.md \
         [file join $build reports $scope slope_check.md] "bin/epcorner slope-check --scope $scope" slope_check.md \

@@ -8,6 +8,7 @@ namespace eval ::epcorner::spec {
         resolution positive iterations count scan_step positive scan_steps count
         margin_nominal positive margin_variant positive margin_share positive
         slope_check_share positive
+        corner_n positive margin_corner positive margin_corner_share positive implied_share positive implied_floor_ps positive
         settle_base positive settle_ramp number settle_load number settled_band positive
         capacitance_slew_index count added_loads positives added_pulse_slews positives
     }
@@ -123,6 +124,17 @@ proc ::epcorner::spec::cells {path} {
             }
         }
     }
+
+    # Take corner directions only from cells whose sensitivities are measured
+    dict for {scope stages} $Samples {
+        if {![dict exists $stages corners]} continue
+        set measured [expr {[dict exists $stages sensitivities] ? [dict get $stages sensitivities] : {}}]
+        foreach name [dict get $stages corners] {
+            if {$name ni $measured} {
+                ::epcorner::fail "spec file $path: corners sample of scope $scope names $name, which has no sensitivities"
+            }
+        }
+    }
     return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples]
 }
 
@@ -147,7 +159,7 @@ proc ::epcorner::spec::Scope {name cells} {
 
 proc ::epcorner::spec::Sample {scope stage cells} {
     variable Samples
-    if {$stage ni {sensitivities}} {return -code error "sample $scope $stage: unknown stage (known: sensitivities)"}
+    if {$stage ni {sensitivities corners}} {return -code error "sample $scope $stage: unknown stage (known: sensitivities, corners)"}
     if {[dict exists $Samples $scope $stage]} {return -code error "sample $scope $stage is given twice"}
     dict set Samples $scope $stage $cells
 }

@@ -19,7 +19,12 @@ proc ::epcorner::stages::Jobs {sessions criteria} {
 # Parse the log of one finished session
 proc ::epcorner::stages::Parse {session status} {
     lassign $session name folder cell measurements
-    set ids [lmap measurement $measurements {dict get $measurement id}]
+
+    # Expect a result of every measurement but the shift blocks, which print none
+    set ids {}
+    foreach measurement $measurements {
+        if {[dict get $measurement kind] ne "shift"} {lappend ids [dict get $measurement id]}
+    }
     set log [file join $folder run.log]
     set text [expr {[file exists $log] ? [::epcorner::slurp $log] : ""}]
     set result [::epcorner::results::parse $text $ids]
@@ -44,8 +49,18 @@ proc ::epcorner::stages::Sessions {sessions criteria workers {label {}}} {
         dict set result seconds $seconds
         dict set parsed [lindex $session 0] $result
     }
-    Summary $label $sessions $parsed
+    variable last [Summary $label $sessions $parsed]
     return $parsed
+}
+
+# Add a stage's figures to a scope's stage file, in place of an earlier run of the same stage
+proc ::epcorner::stages::record {build scope stage} {
+    set path [file join $build reports $scope stages.tcl]
+    set stages {}
+    if {[file exists $path]} {set stages [::epcorner::read_variable $path stages]}
+    set kept [lmap item $stages {expr {[dict get $item stage] eq [dict get $stage stage] ? [continue] : $item}}]
+    lappend kept $stage
+    ::epcorner::spit $path "[list set stages $kept]\n"
 }
 
 # Print one stage line: sessions, transients, transients a search, wall time and the

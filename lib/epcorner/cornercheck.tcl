@@ -1,0 +1,283 @@
+# Corner tables against a second simulation
+
+namespace eval ::epcorner::cornercheck {
+    # Delays and slews: 5 % or 2 ps; constraints: 5 % or 3 ps, whichever is larger
+    variable bounds {delay {5.0 2.0} constraint {5.0 3.0}}
+}
+
+# Return the two points a table is checked at: {label slew1 slew2}
+# The grid point is the table's last, where a corner departs most from the linear
+# prediction. The other lies in the last interval of the first axis and in the interval
+# above the reference point on the second, so it is off the grid on both.
+proc ::epcorner::cornercheck::points {index1 index2} {
+    if {[llength $index1] < 2} {::epcorner::fail "a table needs two points on its first axis: {$index1}"}
+    set between1 [expr {([lindex $index1 end-1] + [lindex $index1 end]) / 2.0}]
+    if {![llength $index2]} {
+        return [list [list grid [lindex $index1 end] {}] [list between $between1 {}]]
+    }
+    if {[llength $index2] < 2} {::epcorner::fail "a table needs two points on its second axis: {$index2}"}
+    set m [::epcorner::plan::middle $index2]
+    if {$m + 1 >= [llength $index2]} {set m [expr {[llength $index2] - 2}]}
+    set between2 [expr {([lindex $index2 $m] + [lindex $index2 $m+1]) / 2.0}]
+    return [list [list grid [lindex $index1 end] [lindex $index2 end]] [list between $between1 $between2]]
+}
+
+# Interpolate a library table at a point
+proc ::epcorner::cornercheck::value {table slew1 slew2} {
+    if {[llength [dict get $table index2]]} {
+        return [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] [dict get $table rows] $slew1 $slew2]
+    }
+    return [::epcorner::interp::linear [dict get $table index1] [join [dict get $table rows]] $slew1]
+}
+
+# Return the bound class of a table: delay or constraint
+proc ::epcorner::cornercheck::kind {type} {
+    return [expr {[::epcorner::plan::is_delay $type] ? "delay" : "constraint"}]
+}
+
+# Judge a library value against its direct run, both in ns
+# Returns {pass error_ps bound_ps}.
+proc ::epcorner::cornercheck::judge {kind library direct} {
+    variable bounds
+    if {![dict exists $bounds $kind]} {::epcorner::fail "no bound for a $kind table"}
+    lassign [dict get $bounds $kind] pct floor
+    return [::epcorner::checks::judge $library $direct $pct $floor]
+}
+
+# Build the direct runs of one cell at one corner
+# Every table of the written corner library is run with its own vector at its two
+# points, in every side state it was built in. Returns {measurements LIST points LIST},
+# a point being {key label slew1 slew2 kind ids field}.
+proc ::epcorner::cornercheck::session {cell spec plan criteria library nominal vectors {left_out {}}} {
+    set grids [::epcorner::plan::grids $criteria]
+    set floor [dict get $criteria margin_corner]
+    set share [dict get $criteria margin_corner_share]
+    set measurements {}
+    set points {}
+    set number 0
+    dict for {key info} [dict get $plan tables] {
+        if {![dict exists $library $key]} {
+            if {[dict exists $left_out $key]} continue
+            ::epcorner::fail "$cell: the corner library has no table $key, and the corner did not leave it out"
+        }
+        if {![dict exists $vectors $key]} {::epcorner::fail "$cell: no vector for $key"}
+        incr number
+        lappend measurements [dict create kind shift id shift.$number vector [dict get $vectors $key]]
+        set arc [dict get $info arc]
+        set type [dict get $arc type]
+        set kind [kind $type]
+        foreach point [points [dict get $info index1] [dict get $info index2]] {
+            lassign $point label slew1 slew2
+            set ids {}
+            set field value
+            foreach state [dict get $info state] {
+                if {$kind eq "delay"} {
+                    lassign [::epcorner::plan::delay_at $spec $criteria $grids $arc [dict get $info table] $state \
+                        $slew1 $slew2 check.$label] measurement field
+                } else {
+                    set second [expr {$type eq "min_pulse_width" ? $slew1 : $slew2}]
+                    set measurement [::epcorner::plan::SearchAt $spec $criteria $grids $arc [dict get $info table] \
+                        $state $slew1 $second check.$label]
+
+                    # Start from the library's own value
+                    set expected [value [dict get $library $key] $slew1 $slew2]
+                    set move [expr {$expected - [value [dict get $nominal $key] $slew1 $slew2]}]
+                    dict set measurement prediction [expr {$expected * 1e-9}]
+                    dict set measurement margin [expr {max($floor, $share * abs($move) * 1e-9)}]
+                }
+                dict set measurement id "[dict get $measurement id]@$number"
+                lappend measurements $measurement
+                lappend ids [dict get $measurement id] $field
+            }
+            lappend points [list $key $label $slew1 $slew2 $kind $ids]
+        }
+    }
+    return [dict create measurements $measurements points $points]
+}
+
+# Return a point's direct value in ns: the greatest over its states, or a failure
+proc ::epcorner::cornercheck::Direct {results plan_measurements ids criteria} {
+    if {[catch {::epcorner::tables::Entry $results $plan_measurements $ids $criteria} value]} {
+        return [list fail [string map {{epcorner: } {}} $value]]
+    }
+    return [list ok [expr {$value * 1e9}]]
+}
+
+# Re-simulate every table of both corners of a scope and compare with the libraries
+# Returns {failures N rows LIST misses LIST}, a miss being {cell key corner reason}.
+proc ::epcorner::cornercheck::run {build scope workers} {
+    set made [::epcorner::report::heading "bin/epcorner corner-check --scope $scope"]
+    lassign [::epcorner::cli::Load] criteria cells
+    set names [::epcorner::spec::sample $cells $scope corners]
+    set tt_path [file join $build liberty $scope [dict get $criteria corner].lib]
+    if {![file exists $tt_path]} {::epcorner::fail "no nominal library: $tt_path"}
+    set nominal [::epcorner::liberty::read $tt_path]
+
+    # Plan one session a cell and corner
+    set sessions {}
+    set plans {}
+    set libraries {}
+    foreach corner [dict keys [::epcorner::corners::sides]] {
+        set path [file join $build liberty $scope $corner.lib]
+        if {![file exists $path]} {::epcorner::fail "no $corner library: $path"}
+        dict set libraries $corner [::epcorner::liberty::read $path]
+        set vector_path [file join [::epcorner::corners::folder $build $scope $corner] vectors.csv]
+        set vectors [::epcorner::corners::read_vectors $vector_path [::epcorner::corners::expected $build $scope $names]]
+        set left_out [::epcorner::corners::read_left_out [file join [::epcorner::corners::folder $build $scope $corner] left_out.txt] $names]
+        foreach cell $names {
+            if {![dict exists $libraries $corner $cell]} {::epcorner::fail "$path holds no $cell"}
+            lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
+            set built [session $cell [dict get $cells cells $cell] $plan $criteria [dict get $libraries $corner $cell] \
+                [dict get $nominal $cell] [dict get $vectors $cell] [dict get $left_out $cell]]
+            dict set plans $cell.$corner $built
+            lappend sessions [list $cell.$corner.check [file join $build runs $scope $corner $cell.check] $cell \
+                [dict get $built measurements]]
+        }
+    }
+    ::epcorner::say "corner check: [llength $sessions] sessions"
+    set parsed [::epcorner::stages::Sessions $sessions $criteria $workers "corner check $scope"]
+
+    # Compare every point with the interpolated library
+    set rows {}
+    set misses {}
+    set failures 0
+    foreach session $sessions {
+        lassign [split [lindex $session 0] .] cell corner
+        set built [dict get $plans $cell.$corner]
+        set by_id {}
+        foreach measurement [dict get $built measurements] {dict set by_id [dict get $measurement id] $measurement}
+        set results [dict get $parsed [lindex $session 0] results]
+        foreach point [dict get $built points] {
+            lassign $point key label slew1 slew2 kind ids
+            set table [dict get $libraries $corner $cell $key]
+            set library [value $table $slew1 $slew2]
+            set line [list $cell $corner $key $label [format %.5g $slew1] [expr {$slew2 eq "" ? "-" : [format %.5g $slew2]}] \
+                [format %.5f $library]]
+            lassign [Direct $results $by_id $ids $criteria] status direct
+            if {$status ne "ok"} {
+                lappend rows [concat $line - - - "FAIL: $direct"]
+                lappend misses [list $cell $key $corner "stand-in point $label: $direct"]
+                incr failures
+                continue
+            }
+            lassign [judge $kind $library $direct] pass error_ps bound_ps
+            if {!$pass} {
+                incr failures
+                lappend misses [list $cell $key $corner [format "stand-in point %s: library %.5f ns, direct %.5f ns, error %.2f ps against %.2f ps" \
+                    $label $library $direct $error_ps $bound_ps]]
+            }
+            lappend rows [concat $line [format %.5f $direct] [format %.2f $error_ps] [format %.2f $bound_ps] \
+                [expr {$pass ? "pass" : "FAIL"}]]
+        }
+    }
+
+    # Write the report
+    set lines [list "# Statistical corners against a second simulation" "" \
+        "Every table of both corner libraries is simulated again with its own vector, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger." "" \
+        "| cell | corner | table | point | slew or index 1 | index 2 | library (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {lappend lines [::epcorner::report::row $row]}
+    lappend lines "" "[llength $rows] points, $failures failed." ""
+    set report [::epcorner::report::headed [join $lines \n] $made]
+    ::epcorner::spit [file join $build reports $scope corner_check.md] $report
+    puts -nonewline $report
+    return [dict create failures $failures rows $rows misses $misses]
+}
+
+# Command line: check both corners and fail on any miss
+proc ::epcorner::cornercheck::command {arguments} {
+    lassign [::epcorner::cli::Options $arguments {scope ci workers 0 build build spec spec}] options
+    ::epcorner::cli::SpecFolder [dict get $options spec]
+    set result [run [dict get $options build] [dict get $options scope] [dict get $options workers]]
+    if {[dict get $result failures]} {
+        ::epcorner::fail "corner check: [dict get $result failures] points miss their bound"
+    }
+    return $result
+}
+
+# Hold a corner delay to a hand-written second simulation, both in ns
+# Returns {pass error_ps}.
+proc ::epcorner::cornercheck::hand_judge {library hand bound_ps} {
+    foreach value [list $library $hand $bound_ps] {
+        if {![::epcorner::is_number $value]} {::epcorner::fail "hand check: not a number: '$value'"}
+    }
+    set error_ps [expr {($library - $hand) * 1000.0}]
+    return [list [expr {abs($error_ps) <= $bound_ps * (1 + 1e-9)}] $error_ps]
+}
+
+# Read the hand deck's delay and the Q level at its end from the ngspice output
+proc ::epcorner::cornercheck::hand_value {text} {
+    set found [regexp -all -inline -line {^@EPC hand (\S+) (\S+)$} $text]
+    if {[llength $found] != 3} {::epcorner::fail "hand check: ngspice printed [expr {[llength $found] / 3}] hand lines, not one"}
+    lassign $found - delay level
+    foreach value [list $delay $level] {
+        if {![::epcorner::is_number $value]} {::epcorner::fail "hand check: ngspice printed '$value' where a number belongs"}
+    }
+    return [list $delay $level]
+}
+
+# Read a .param value of the hand deck in the unit its suffix names
+proc ::epcorner::cornercheck::Param {text name} {
+    if {![regexp -line "^\\.param .*\\m$name=(\[0-9.eE+-\]+)(\[np\])\\M" $text -> value unit]} {
+        ::epcorner::fail "hand deck sets no $name in ns or pF"
+    }
+    return $value
+}
+
+# Check CLK to Q cell_rise of sg13g2_dfrbp_1 at its reference point on the slow corner
+# against the hand-written deck, on the netlist that bin/epcorner deck writes for the
+# arc's own variant file
+proc ::epcorner::cornercheck::hand {build scope} {
+    set made [::epcorner::report::heading "bin/epcorner corner-hand --scope $scope"]
+    lassign [::epcorner::cli::Load] criteria cells
+    set cell sg13g2_dfrbp_1
+    set arc Q|CLK|rising_edge|cell_rise
+    set corner stat3_slow
+    set bound_ps 0.1
+    set variant [file join [::epcorner::corners::folder $build $scope $corner] variants $cell [::epcorner::corners::variant_name $arc]]
+    if {![file exists $variant]} {::epcorner::fail "hand check: no variant file $variant"}
+
+    # Confirm the hand deck sits at the reference point
+    set deck [::epcorner::slurp [file join $::epcorner::top templates hand_delay.sp]]
+    set grids [::epcorner::plan::grids $criteria]
+    set slew [lindex [dict get $grids slews] [::epcorner::plan::middle [dict get $grids slews]]]
+    set load [lindex [dict get $grids loads] [::epcorner::plan::middle [dict get $grids loads]]]
+    if {[Param $deck slew] != $slew || [Param $deck load] != $load} {
+        ::epcorner::fail "hand check: the deck runs [Param $deck slew] ns and [Param $deck load] pF, the reference point is $slew ns and $load pF"
+    }
+
+    # Write the netlist with bin/epcorner deck and run the hand deck beside it
+    set label [file rootname [file tail $variant]]
+    exec -ignorestderr [file join $::epcorner::top bin epcorner] deck $cell --variant $variant --build $build --spec [::epcorner::cli::Folder]
+    set folder [file join $build runs deck $cell.$label]
+    if {![file exists [file join $folder cell.sp]]} {::epcorner::fail "hand check: bin/epcorner deck wrote no $folder/cell.sp"}
+    ::epcorner::spit [file join $folder hand.sp] $deck
+    set environment [::epcorner::kit::ngspice_env]
+    set command [list env {*}[lmap {key value} $environment {string cat $key = $value}] ngspice -b hand.sp]
+    if {[catch {exec -ignorestderr sh -c "cd [list $folder] && [join $command] 2>&1"} output]} {
+        ::epcorner::fail "hand check: ngspice failed: [string range $output 0 400]"
+    }
+    ::epcorner::spit [file join $folder hand.log] $output
+    lassign [hand_value $output] delay level
+    if {abs($level - [dict get $criteria vdd]) > [dict get $criteria settled_band] * [dict get $criteria vdd]} {
+        ::epcorner::fail "hand check: Q ended at $level V, not at the supply"
+    }
+
+    # Compare with the written library at the reference point
+    set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
+    if {![dict exists $library $cell $arc]} {::epcorner::fail "hand check: the $corner library has no $cell $arc"}
+    set table [dict get $library $cell $arc]
+    set i [::epcorner::plan::middle [dict get $table index1]]
+    set j [::epcorner::plan::middle [dict get $table index2]]
+    set value [lindex [dict get $table rows] $i $j]
+    lassign [hand_judge $value [expr {$delay * 1e9}] $bound_ps] pass error_ps
+    set lines [list "# A corner delay against a hand-written deck" "" \
+        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The library value is the $corner table $arc at that point, and the two must agree within $bound_ps ps." "" \
+        "| library (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
+        [::epcorner::report::row [list [format %.5f $value] [format %.6f [expr {$delay * 1e9}]] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
+    set report [::epcorner::report::headed [join $lines \n] $made]
+    ::epcorner::spit [file join $build reports $scope corner_hand.md] $report
+    puts -nonewline $report
+    if {!$pass} {::epcorner::fail "hand check: the library misses the hand deck by [format %.3f $error_ps] ps"}
+    return $error_ps
+}

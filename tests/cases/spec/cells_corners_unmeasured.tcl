@@ -1,0 +1,9 @@
+# Cell file whose sample names a stage that is not built
+requested {sg13g2_dfrbp_1}
+cell sg13g2_dfrbp_1 {
+    kind flop clock CLK data D clear RESET_B ff {IQ IQN} next_state D clear_function !RESET_B
+    outputs {Q IQ Q_N IQN}
+    arcs {}
+}
+scope ci {sg13g2_dfrbp_1}
+sample ci corners {sg13g2_dfrbp_1}

@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, and the sensitivity of every arc to every transistor's threshold shift. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, and the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ bin/epcorner run
 tests/run
 ```
 
-The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, and times the scan shift register on the result. Only when every clock-to-capture delay of that register agrees does it write `liberty/full/tt.lib`, sign it off and write the sign-off report beside the library. It then checks every constraint table at unseen slews and writes the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
+The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, builds both statistical corners of every cell, checks every constraint table at unseen slews and every corner table against a second simulation, and times the scan shift register and the register behind the clock gate at all three corners. Only when every clock-to-capture delay of those registers agrees does it write `liberty/full/tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, sign them off and write the sign-off report beside them, and then the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities and both corners of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
 
 Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
 
@@ -35,17 +35,20 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 
 | command | what it does |
 |---|---|
-| `bin/epcorner run [--scope full\|ci]` | plans, simulates and writes the library of a scope (default full) |
+| `bin/epcorner run [--scope full\|ci] [--from simulate\|write\|corners]` | plans, simulates and writes the libraries of a scope (default full); `--from write` writes them again from an earlier run's files and `--from corners` runs the corners again from them |
 | `bin/epcorner deck CELL [--variant FILE]` | writes the session deck of one cell without running it, nominal or with the shifts of a variant file (CSV, `transistor,shift_mV`) |
 | `bin/epcorner variation` | writes the sigma of every transistor of the six requested cells from `spec/variation.tcl` |
 | `bin/epcorner device-check` | sweeps one device of each class through the shift layer at plus and minus 20 mV |
 | `bin/epcorner zero-check` | compares the layer at zero with the kit netlist on the CLK-to-Q delay and one setup |
 | `bin/epcorner sensitivities --scope ci` | runs the sensitivity stage again from the plan and result files of an earlier nominal stage |
+| `bin/epcorner corners --scope ci [--arcs LIST --points LIST]` | runs both statistical corners again from the files of the earlier stages, checks them against nominal and writes their libraries; with `--arcs` and `--points` it runs only those tables and grid points and writes no library |
+| `bin/epcorner corner-check --scope ci` | simulates every table of both corner libraries again with its own vector, at its last grid point and off the grid |
+| `bin/epcorner corner-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the slow netlist of CLK to Q `cell_rise` and compares it with the slow library |
 | `bin/epcorner jobs --scope ci` | prints the job lists of a build in stage order, each with the file it waits for |
 | `bin/epcorner slope-check --scope ci` | reruns CLK to Q cell_rise of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's prediction |
 | `bin/epcorner search-check --scope ci` | searches one setup and one hold point of sg13g2_dfrbp_1 from the nominal answer and from a coarse scan |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
-| `bin/epcorner paths --scope ci [--design shift\|gated\|scan]` | maps, times and simulates one register design in `sta/` |
+| `bin/epcorner paths --scope ci [--design shift\|gated\|scan] [--corner tt\|stat3_slow\|stat3_fast]` | maps, times and simulates one register design in `sta/` on one corner's library |
 | `bin/epcorner gate-holds` | runs both holds of the clock gate's enable at the written value, 1 ps short and 30 % short |
 | `bin/epcorner cap-check` | measures the CLK capacitance of sg13g2_dfrbp_1 at the slew that the clock gate gives four flip-flops, against the load that gives the gate the same delay |
 | `bin/epcorner pin-caps [--library FILE]` | writes every input pin's capacitance beside the kit's into `reports/pin_caps.md` |
@@ -62,8 +65,8 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 | scope | cells | built by | signed off by | committed |
 |---|---|---|---|---|
-| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 | `tests/run` | `signoff run signoff/epcorner.toml` in CI | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]` |
-| full | all six | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job | `liberty/full/tt.lib` and its sign-off report |
+| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
+| full | all six at all three corners | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
 
 The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, and the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 

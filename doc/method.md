@@ -151,6 +151,34 @@ The ci scope runs the sensitivities of sg13g2_dfrbp_1 and the full scope those o
 
 Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point again with its largest transistor alone at half its sigma, and holds the change to half a sigma times the slope within `slope_check_share` of the predicted change. `bin/epcorner search-check` searches the setup and the hold of D (rising) of the same cell at their middle points twice in one session at zero shift, once from a coarse scan and once from the nominal answer with the variant margin, and requires the two to agree within the resolution.
 
+## Statistical corners
+
+The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Each arc gets its own pair of vectors. On the slow corner every transistor is shifted by n times its own sigma in its direction for that arc, the sign of its slope in the sensitivity table, so that the arc grows. The fast corner shifts every transistor the other way. A transistor marked `+=` takes the positive direction. A delay and its transition are separate arcs, because one vector cannot worsen both.
+
+| file | holds |
+|---|---|
+| `build/reports/SCOPE/CORNER/vectors.csv` | one row for each cell, arc and transistor: `cell,arc,transistor,sigma_mV,sign,shift_mV` |
+| `build/reports/SCOPE/CORNER/variants/CELL/ARC.csv` | each arc's vector as a variant file (`transistor,shift_mV`), with the bars of the arc key written as dots |
+| `build/liberty/SCOPE/CORNER.lib` | the corner library, named `epcorner_sg13g2_stat3_slow_1p20V_25C` or `epcorner_sg13g2_stat3_fast_1p20V_25C` |
+| `build/reports/SCOPE/CORNER/left_out.txt` | every table left out of that corner, with its reason |
+| `build/reports/SCOPE/corners.md` | every arc at its reference point: nominal, slow and fast values, the implied sigma of each side against the linear prediction, and the least ordering margin over the table |
+
+You reproduce any arc of a corner by hand with `bin/epcorner deck CELL --variant build/reports/SCOPE/CORNER/variants/CELL/ARC.csv`, which writes the whole nominal deck on that arc's netlist.
+
+Each cell and corner is one ngspice session. Each table is measured with its own vector, which an `alter` of every gate source (`@v.xdut.vsh_NAME[dc]`) sets before the table's first measurement, so a delay transient that feeds four tables at nominal runs four times here. A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by n times the linear sum (the sum over transistors of the absolute slope times sigma), on the side of the corner. Each later point starts from the nominal answer there, moved by the deviation from nominal that the points between it and the reference point already found with the same vector, carried on in proportion to the slew step as the nominal run carries its answers. The slopes were taken at the middle of the table and do not hold at its slow ends, where the carried deviation follows the table instead. The first bracket is that start plus and minus the larger of `margin_corner` and `margin_corner_share` of the move, widened by doubling where a side does not hold. The input capacitances are measured in the same session with every shift at zero, because no arc vector belongs to a pin, so the corner libraries carry the nominal pin capacitance from their own runs.
+
+Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. The implied sigma of each side, its distance from nominal over n at the reference point, must lie within `implied_share` of the linear prediction or within `implied_floor_ps`, whichever is larger. A table that misses either check, or whose corner run failed, is left out of that corner's library and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error.
+
+Signoff cannot judge these corners, because it simulates one netlist for each cell and corner, while every arc here has its own vector. The sign-off configurations therefore give them no `lib`, and their `present` rows stand on `signoff/pending` with a reason that starts with `tool:`. Three checks of the project stand in for them, and `bin/epcorner pending --corners 1` accepts those rows only when the corner check and the timed paths at both corners passed in the same run.
+
+| check | bound | command |
+|---|---|---|
+| every table of both corners simulated again with its own vector in a session of its own, at its last grid point and at a point off the grid on both axes (in the last interval of the first axis and above the reference point on the second), against the library interpolated there | delays and slews 5 % or 2 ps, constraints 5 % or 3 ps | `bin/epcorner corner-check` |
+| CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point on the slow corner, against the hand-written deck `templates/hand_delay.sp` on the netlist that `bin/epcorner deck` writes for the arc's variant file | 0.1 ps | `bin/epcorner corner-hand` |
+| the shift register mapped by Yosys onto each corner library and timed by OpenSTA with no warning, against a transistor-level run with every instance at the vector of the arc timed | 10 % | `bin/epcorner paths --corner stat3_slow`, `--corner stat3_fast` |
+
+`bin/epcorner corners --scope SCOPE` runs the corner stage again from the files of the earlier stages, and `bin/epcorner run --from corners` does so and then checks and publishes as the main job does. With `--arcs` and `--points` (for example `--arcs 'Q|CLK|rising_edge|cell_rise' --points '3,4 0,0 6,8'`) it runs only those tables at those grid points, applies the ordering and implied-sigma checks to them, fails on a miss and writes no library. The fault builds of the sign-off use this form.
+
 ## Job lists and stages
 
 Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, and `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. A cell's sensitivity sessions join the pool as soon as its own nominal session has ended, while the other cells' nominal sessions still run. No result depends on the worker count or the order in which sessions end.
@@ -203,5 +231,5 @@ Each fault that the request names is a patch in `tests/faults/`, listed as a `[[
 |---|---|---|
 | the root-sum-square replaced by a linear sum | `linear_sum.patch` | the hand calculation in `tests/variation.test`, on components 3.0, 2.0 and 1.2 mV um (a linear sum 63 % over the root-sum-square) |
 | the shift applied to NMOS only | `nmos_only.patch` | the PMOS sweeps of `bin/epcorner device-check` |
-
-The sensitivity-sign and n faults wait for the statistical corners and stand on `signoff/pending`.
+| the sensitivity sign of CLK to Q `cell_rise` turned round | `sensitivity_sign.patch` | the ordering check of a small corner build of that arc at three grid points, where the slow corner comes out below nominal |
+| n multiplying the corner's distance from nominal where it should divide | `n_multiplies.patch` | the implied-sigma check of the same small build, where the implied sigma reads nine times the linear prediction |
