@@ -440,12 +440,32 @@ test expect-2 {a scan flip-flop is checked at D, SCD and SCE and reset at RESET_
     lsort -unique [lmap item [lsearch -all -inline [::epcorner::paths::expected_paths $scan $roles] *scan_1/*] {lindex $item 1}]
 } {scan_1/D scan_1/RESET_B scan_1/SCD scan_1/SCE}
 
+# Give every flop of a library its two clock-to-Q delays
+proc launched {tables} {
+    foreach cell {sg13g2_sdfrbpq_1 sg13g2_dfrbp_1} {
+        foreach edge {rise fall} {dict set tables $cell Q|CLK|rising_edge|cell_$edge {}}
+    }
+    return $tables
+}
+
 test expect-3 {a check whose table the library does not hold is not expected} {
     set cell [dict get $scan instances scan_1 cell]
-    set tables [dict create $cell [dict create SCD|CLK|setup_rising|rise_constraint {}] \
-        sg13g2_dfrbp_1 {} sg13g2_slgcp_1 {}]
+    set tables [launched [dict create $cell [dict create SCD|CLK|setup_rising|rise_constraint {}] \
+        sg13g2_dfrbp_1 {} sg13g2_slgcp_1 {}]]
     lsearch -all -inline [::epcorner::paths::expected_paths $scan $roles $tables] *scan_1/*
 } {{setup scan_1/SCD rise}}
+
+test expect-3b {a path that a left-out clock-to-Q edge would launch is not expected, and only that edge} {
+    set tables [dict create sg13g2_dfrbp_1 [dict create D|CLK|setup_rising|rise_constraint {} D|CLK|setup_rising|fall_constraint {} \
+        D|CLK|hold_rising|rise_constraint {} D|CLK|hold_rising|fall_constraint {} Q|CLK|rising_edge|cell_fall {}]]
+    set all [::epcorner::paths::expected_paths $four $roles [dict create sg13g2_dfrbp_1 [dict merge [dict get $tables sg13g2_dfrbp_1] {Q|CLK|rising_edge|cell_rise {}}]]]
+    set left [::epcorner::paths::expected_paths $four $roles $tables]
+    list [llength $all] [lmap item $all {if {$item in $left} continue; set item}] [dict size [::epcorner::paths::Unlaunched $four $roles $tables]]
+} {20 {{hold _5_/D rise} {hold _6_/D rise} {hold _7_/D rise} {hold dout rise} {setup _5_/D rise} {setup _6_/D rise} {setup _7_/D rise} {setup dout rise}} 5}
+
+test expect-3c {with no tables every edge is taken as launched} {
+    dict size [::epcorner::paths::Unlaunched $four $roles {}]
+} 0
 
 test expect-4 {a library without a cell of the design fails} -body {
     ::epcorner::paths::expected_paths $scan $roles {sg13g2_dfrbp_1 {}}

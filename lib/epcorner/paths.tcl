@@ -149,7 +149,10 @@ proc ::epcorner::paths::check {liberty workdir {name shift} {corner {}}} {
     confirm_report $report $expected
     set absent {}
     set unlaunched [Unlaunched $design $roles $tables]
+    set named {}
     dict for {item arc} $unlaunched {
+        if {[dict exists $named $arc [lindex $item 1]]} continue
+        dict set named $arc [lindex $item 1] 1
         lappend absent "paths launched on the [lindex $item 1] of net [lindex $item 0] by [lindex $arc 0]: the library left out [lindex $arc 1], which stands on signoff/pending, so they are not timed"
     }
     foreach item [expected_paths $design $roles] {
@@ -572,6 +575,11 @@ proc ::epcorner::paths::expected_paths {design roles {tables {}}} {
 proc ::epcorner::paths::Unlaunched {design roles tables} {
     set result {}
     if {![dict size $tables]} {return $result}
+
+    # Key every net and port by its node, so that an assigned port meets its driver
+    set nodes [nodes $design]
+    set aliases {}
+    dict for {net node} $nodes {dict lappend aliases $node $net}
     dict for {name instance} [dict get $design instances] {
         set cell [dict get $instance cell]
         set role [dict get $roles $cell]
@@ -582,7 +590,8 @@ proc ::epcorner::paths::Unlaunched {design roles tables} {
         if {$net eq "" || $net in {1'b0 1'b1}} continue
         foreach edge {rise fall} {
             set key "$output|[dict get $role clock]|rising_edge|cell_$edge"
-            if {![Holds $tables $cell $key]} {dict set result [list $net $edge] "$name $key"}
+            if {[Holds $tables $cell $key]} continue
+            foreach alias [dict get $aliases [dict get $nodes $net]] {dict set result [list $alias $edge] "$name $key"}
         }
     }
     return $result
