@@ -167,3 +167,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - A prediction is rendered only from points that the session searches.
      - ``tests/deck.test`` (predict-1) and ``tests/latch.test`` (single-point searches of the latch).
+   * - K1
+     - On sg13g2_dfrbp_1 the rising transitions of the CLK arc follow no single vector. At the least load the slow vector of Q's rise_transition, taken from the slopes at the reference point, gives 0.45 to 0.66 ps less than nominal, and at the reference point the implied sigma of Q and Q_N is 0.42 to 0.51 of the linear sum, below the output pull-up's own slope times sigma. A transition run with its delay's vector instead still came out 0.53 ps below nominal at 2.5074 ns and the least load.
+     - medium
+     - Kept as a miss: the table is left out of the corner and stands on ``signoff/pending`` with its error. Its delay partner goes with it, because OpenSTA warns on a timing group that holds one without the other, and the timed-path check names the paths that edge would launch instead of timing them.
+     - The ordering and implied-sigma checks of the corner stage (``reports/corners.md``), ``tests/corners.test`` (partners-1) and ``tests/paths.test`` (expect-3b).
+   * - K2
+     - At the slow corner the rising hold of D on sg13g2_dfrbp_1 lies near zero, where the 3 ps floor is its bound, and the interpolation across 1.263 to 2.5074 ns missed a direct run at 1.8852 and 0.42288 ns by 4.62 ps against 3.29 ps.
+     - medium
+     - 1.8852 ns splits the last interval of that table's axis on both flip-flops with clear, as on the scan flip-flops.
+     - ``bin/epcorner corner-check`` in CI (``reports/corner_check.md``).
+   * - K3
+     - The timed-path check read the SDC with its own reader, which refused any command it did not know. It now takes the clocks, units, input transitions and delays and output loads from OpenSTA's own report, so an SDC command that OpenSTA applies and the deck does not model (such as ``set_max_delay``) is no longer refused.
+     - low
+     - None yet: the designs in ``sta/`` use only the commands the deck models.
+     - Not covered.

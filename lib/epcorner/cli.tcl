@@ -96,6 +96,7 @@ proc ::epcorner::cli::run {arguments} {
         set corners [::epcorner::corners::stage $build $scope $corner_cells $cells $criteria $workers]
         ::epcorner::corners::finish $build $scope $corners $criteria $made
         dict set result corners $corners
+        dict set result corner_check [::epcorner::corners::standin $build $scope $corner_cells $cells $criteria $workers]
     }
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
@@ -130,18 +131,12 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
     ::epcorner::say "epcorner run: timing the scan register on the full library"
     ::epcorner::paths::command [list --scope full --design scan --build $build]
 
-    # Check the corners against a second simulation and leave out what misses
+    # Time the registers at the corners, whose tables the corner check has already held
     set corner_cells [::epcorner::spec::sample $cells full corners]
     set corners {}
     if {[llength $corner_cells]} {
-        set check [::epcorner::cornercheck::run $build full $workers]
-        set misses [dict get $check misses]
-        foreach corner [dict keys [::epcorner::corners::sides]] {
-            lappend misses {*}[::epcorner::corners::left_out_misses $build full $corner $corner_cells]
-        }
-        if {[dict get $check failures]} {
-            ::epcorner::say "epcorner run: leaving out [llength [dict get $check misses]] corner tables that miss their second simulation"
-            ::epcorner::corners::write $build full $corner_cells $cells $criteria $misses
+        if {![file exists [file join $build reports full corner_check.md]]} {
+            ::epcorner::fail "the corners of the full scope have no corner check: run bin/epcorner run --from corners"
         }
         foreach corner [dict keys [::epcorner::corners::sides]] {
             foreach item [::epcorner::corners::left_out_misses $build full $corner $corner_cells] {

@@ -263,21 +263,26 @@ proc ::epcorner::cornercheck::hand {build scope} {
         ::epcorner::fail "hand check: Q ended at $level V, not at the supply"
     }
 
-    # Compare with the written library at the reference point
+    # Compare with the corner run's table at the reference point, printed as the library prints it
+    # The corner's own table is taken, because a check may have left it out of the library.
+    set plan [::epcorner::read_variable [file join $build plan $scope $cell.$corner.tcl] plan]
+    set results [::epcorner::read_variable [file join $build results $scope $cell.$corner.tcl] results]
+    set table [dict get [::epcorner::tables::assemble $plan $results $criteria] $arc]
+    if {[dict get $table status] ne "ok"} {::epcorner::fail "hand check: the $corner run has no $cell $arc: [dict get $table reason]"}
+    set info [dict get $plan tables $arc]
+    set i [::epcorner::plan::middle [dict get $info index1]]
+    set j [::epcorner::plan::middle [dict get $info index2]]
+    set value [::epcorner::corners::Printed [lindex [dict get $table rows] $i $j]]
     set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
-    if {![dict exists $library $cell $arc]} {::epcorner::fail "hand check: the $corner library has no $cell $arc"}
-    set table [dict get $library $cell $arc]
-    set i [::epcorner::plan::middle [dict get $table index1]]
-    set j [::epcorner::plan::middle [dict get $table index2]]
-    set value [lindex [dict get $table rows] $i $j]
+    set written [expr {[dict exists $library $cell $arc] ? "is written in the library" : "is left out of the library and stands on signoff/pending"}]
     lassign [hand_judge $value [expr {$delay * 1e9}] $bound_ps] pass error_ps
     set lines [list "# A corner delay against a hand-written deck" "" \
-        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The library value is the $corner table $arc at that point, and the two must agree within $bound_ps ps." "" \
-        "| library (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
+        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The corner value is the $corner run's table $arc at that point, printed as the library prints it, which $written. The two must agree within $bound_ps ps." "" \
+        "| corner (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
         [::epcorner::report::row [list [format %.5f $value] [format %.6f [expr {$delay * 1e9}]] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
     set report [::epcorner::report::headed [join $lines \n] $made]
     ::epcorner::spit [file join $build reports $scope corner_hand.md] $report
     puts -nonewline $report
-    if {!$pass} {::epcorner::fail "hand check: the library misses the hand deck by [format %.3f $error_ps] ps"}
+    if {!$pass} {::epcorner::fail "hand check: the corner misses the hand deck by [format %.3f $error_ps] ps"}
     return $error_ps
 }

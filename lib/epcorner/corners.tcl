@@ -695,6 +695,9 @@ proc ::epcorner::corners::command {arguments} {
         set result [stage $build $scope $names $cells $criteria $workers $arcs $points]
     }
     finish $build $scope $result $criteria $made
+    if {![llength $arcs] && ![llength $points]} {
+        dict set result corner_check [standin $build $scope $names $cells $criteria $workers]
+    }
     if {[llength [dict get $result checks misses]] && ([llength $arcs] || [llength $points])} {
         ::epcorner::fail "corner checks: [llength [dict get $result checks misses]] tables miss"
     }
@@ -737,4 +740,20 @@ proc ::epcorner::corners::left_out_misses {build scope corner names} {
         dict for {key reason} $keys {lappend misses [list $cell $key $corner $reason]}
     }
     return $misses
+}
+
+# Hold every table of both corners to a second simulation and leave out what misses
+# The libraries are written again from the corner runs, with the tables that the
+# ordering and implied-sigma checks left out and those the second simulation missed.
+proc ::epcorner::corners::standin {build scope names cells criteria workers} {
+    set check [::epcorner::cornercheck::run $build $scope $workers]
+    if {[dict get $check failures]} {
+        set misses [dict get $check misses]
+        foreach corner [dict keys [sides]] {
+            lappend misses {*}[left_out_misses $build $scope $corner $names]
+        }
+        ::epcorner::say "corners: leaving out [llength [dict get $check misses]] tables that miss their second simulation"
+        write $build $scope $names $cells $criteria $misses
+    }
+    return $check
 }
