@@ -176,6 +176,12 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
   }
+  lu_table_template (CONSTRAINT_8x8_1p8852) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 1.8852, 2.5074");
+    index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 1.8852, 2.5074");
+  }
   lu_table_template (mpw_CONSTRAINT_8) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
@@ -459,17 +465,18 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
+        rise_constraint (CONSTRAINT_8x8_1p8852) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 1.8852, 2.5074");
           values ( \
-            "-0.04211, -0.02733, -0.02028, -0.00972, 0.00043, 0.03059, 0.06536", \
-            "-0.07147, -0.05639, -0.04919, -0.03839, -0.02815, 0.00239, 0.03750", \
-            "-0.09532, -0.08176, -0.07515, -0.06445, -0.05418, -0.02345, 0.01205", \
-            "-0.12689, -0.11749, -0.11316, -0.10389, -0.09410, -0.06418, -0.02893", \
-            "-0.15309, -0.14664, -0.14667, -0.13912, -0.12989, -0.10025, -0.06543", \
-            "-0.21422, -0.21139, -0.22238, -0.22875, -0.22352, -0.19664, -0.16243", \
-            "-0.26450, -0.26626, -0.28204, -0.30576, -0.31262, -0.29527, -0.26391" \
+            "-0.04211, -0.02733, -0.02028, -0.00972, 0.00043, 0.03059, 0.04955, 0.06541", \
+            "-0.07147, -0.05639, -0.04919, -0.03839, -0.02815, 0.00239, 0.02154, 0.03750", \
+            "-0.09532, -0.08176, -0.07515, -0.06445, -0.05418, -0.02345, -0.00410, 0.01205", \
+            "-0.12689, -0.11749, -0.11316, -0.10389, -0.09410, -0.06418, -0.04503, -0.02893", \
+            "-0.15309, -0.14664, -0.14667, -0.13912, -0.12989, -0.10025, -0.08130, -0.06543", \
+            "-0.21422, -0.21139, -0.22238, -0.22875, -0.22352, -0.19664, -0.17810, -0.16243", \
+            "-0.24385, -0.24329, -0.25701, -0.27435, -0.27443, -0.25174, -0.23397, -0.21870", \
+            "-0.26448, -0.26625, -0.28202, -0.30578, -0.31261, -0.29531, -0.27867, -0.26392" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {
