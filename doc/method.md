@@ -167,17 +167,17 @@ You reproduce any arc of a corner by hand with `bin/epcorner deck CELL --variant
 
 Each cell and corner is one ngspice session. Each table is measured with its own vector, which an `alter` of every gate source (`@v.xdut.vsh_NAME[dc]`) sets before the table's first measurement, so a delay transient that feeds four tables at nominal runs four times here. A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by n times the linear sum (the sum over transistors of the absolute slope times sigma), on the side of the corner. Each later point starts from the nominal answer there, moved by the deviation from nominal that the points between it and the reference point already found with the same vector, carried on in proportion to the slew step as the nominal run carries its answers. The slopes were taken at the middle of the table and do not hold at its slow ends, where the carried deviation follows the table instead. The first bracket is that start plus and minus the larger of `margin_corner` and `margin_corner_share` of the move, widened by doubling where a side does not hold. The input capacitances are measured in the same session with every shift at zero, because no arc vector belongs to a pin, so the corner libraries carry the nominal pin capacitance from their own runs.
 
-Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. The implied sigma of each side, its distance from nominal over n at the reference point, must lie within `implied_share` of the linear prediction or within `implied_floor_ps`, whichever is larger. A table that misses either check, or whose corner run failed, is left out of that corner's library and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error.
+Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. The implied sigma of each side, its distance from nominal over n at the reference point, must lie within `implied_share` of the linear prediction or within `implied_floor_ps`, whichever is larger. The stage then runs the corner check below on the written libraries. A table that misses any of these checks, or whose corner run failed, is left out of that corner's library, which is written again, and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error. A delay table goes with its transition table and the other way round, because OpenSTA warns on a timing group that holds one without the other. The timed-path check then names the paths that such an edge would launch instead of timing them.
 
-Signoff cannot judge these corners, because it simulates one netlist for each cell and corner, while every arc here has its own vector. The sign-off configurations therefore give them no `lib`, and their `present` rows stand on `signoff/pending` with a reason that starts with `tool:`. Three checks of the project stand in for them, and `bin/epcorner pending --corners 1` accepts those rows only when the corner check and the timed paths at both corners passed in the same run.
+Signoff cannot judge these corners, because it simulates one netlist for each cell and corner, while every arc here has its own vector. The sign-off configurations therefore give them no `lib`, and their `present` rows stand on `signoff/pending` with a reason that starts with `tool:`. Three checks of the project stand in for them, and `bin/epcorner pending --corners 1` accepts those rows only when the build ran the corner check and the timed paths at both corners passed in the same run.
 
 | check | bound | command |
 |---|---|---|
 | every table of both corners simulated again with its own vector in a session of its own, at its last grid point and at a point off the grid on both axes (in the last interval of the first axis and above the reference point on the second), against the library interpolated there | delays and slews 5 % or 2 ps, constraints 5 % or 3 ps | `bin/epcorner corner-check` |
-| CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point on the slow corner, against the hand-written deck `templates/hand_delay.sp` on the netlist that `bin/epcorner deck` writes for the arc's variant file | 0.1 ps | `bin/epcorner corner-hand` |
+| CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point in the slow corner's run, against the hand-written deck `templates/hand_delay.sp` on the netlist that `bin/epcorner deck` writes for the arc's variant file (the corner value is taken from the run, because the ordering check leaves that table out of the library) | 0.1 ps | `bin/epcorner corner-hand` |
 | the shift register mapped by Yosys onto each corner library and timed by OpenSTA with no warning, against a transistor-level run with every instance at the vector of the arc timed | 10 % | `bin/epcorner paths --corner stat3_slow`, `--corner stat3_fast` |
 
-`bin/epcorner corners --scope SCOPE` runs the corner stage again from the files of the earlier stages, and `bin/epcorner run --from corners` does so and then checks and publishes as the main job does. With `--arcs` and `--points` (for example `--arcs 'Q|CLK|rising_edge|cell_rise' --points '3,4 0,0 6,8'`) it runs only those tables at those grid points, applies the ordering and implied-sigma checks to them, fails on a miss and writes no library. The fault builds of the sign-off use this form.
+`bin/epcorner corners --scope SCOPE` runs the corner stage with its corner check again from the files of the earlier stages, and `--from write` checks and writes the libraries again from the corner runs' own files. `bin/epcorner run --from corners` runs the stage and then checks and publishes as the main job does. With `--arcs` and `--points` (for example `--arcs 'Q|CLK|rising_edge|cell_rise' --points '3,4 0,0 6,8'`) it runs only those tables at those grid points, applies the ordering and implied-sigma checks to them, fails on a miss and writes no library. The fault builds of the sign-off use this form.
 
 ## Job lists and stages
 

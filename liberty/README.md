@@ -1,10 +1,12 @@
 # Written libraries
 
-Each folder holds one scope's library with the sign-off of the run that made it. `bin/epcorner run` writes all three files of a folder in one go: `tt.lib`, then `signoff.txt` (the whole output of `signoff run`) and `report.json` (its report).
+Each folder holds one scope's libraries with the sign-off of the run that made them. `bin/epcorner run` writes every file of a folder in one go: `tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, then `signoff.txt` (the whole output of `signoff run`) and `report.json` (its report). Signoff judges `tt.lib`. The statistical corners have no `lib` in the sign-off configurations, and the corner check and the timed paths at each corner stand in for them (`doc/method.md`).
 
 | folder | made by | at commit | sign-off |
 |---|---|---|---|
-| `ci/` | `bin/epcorner run --scope ci --publish 1 --from write`, from the build of `tests/run` at 8c36017 | 7e69086 | `signoff run signoff/epcorner.toml`, SIGNOFF OPEN |
+| `ci/` | `bin/epcorner run --scope ci` at 119280c, its corners checked and written again by `bin/epcorner corners --scope ci --from write` at 5c8325e, published by `bin/epcorner run --scope ci --publish 1 --from write` | 0ac6416 | `signoff run signoff/epcorner.toml`, SIGNOFF OPEN |
 | `full/` | `bin/epcorner run` | 8c36017 | `signoff run signoff/epcorner_full.toml`, SIGNOFF OPEN |
 
 The first line of `signoff.txt` names the command and commit itself. The main job at 8c36017 simulated every cell, measured the sensitivities of every arc of every cell, and found one constraint table that misses at unseen slews (the recovery of SET_B on sg13g2_sdfbbp_1). It wrote the library again from the same plan and result files with that table left out, checked the clock pin capacitance, timed the scan register and signed the library off. Its sign-off ended SIGNOFF FAIL on seven pin capacitances, because `signoff/pending` did not list them yet. With their `tool:` rows added, `signoff run signoff/epcorner_full.toml` was run again on the same library, and `full/signoff.txt` and `full/report.json` hold that run, which ends SIGNOFF OPEN. The ci library was written again from the plan and result files of a `tests/run` build at 8c36017 and signed off at 7e69086. Both libraries were built through the threshold-shift layer with every shift at zero, with the capacitance taken as the charge to the 50 % crossing in every side state. CI rebuilds the ci library and signoff's `[[rebuilt]]` item compares it with `ci/tt.lib`.
+
+The ci libraries come from one build: `tests/run`'s own command `bin/epcorner run --scope ci` at 119280c simulated the nominal tables, the sensitivities and both corners of sg13g2_dfrbp_1. The corner check was then run on that build at 5c8325e, which left the rising hold of D out of `stat3_slow.lib`, and the ci libraries were published and signed off at 0ac6416 from the same plan and result files. `stat3_slow.lib` leaves out 5 tables of sg13g2_dfrbp_1 and `stat3_fast.lib` 6, each listed on `signoff/pending` with its error.
