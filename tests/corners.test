@@ -278,6 +278,14 @@ test corners-partners-1 {a missed transition takes its delay out with it, and a 
     lmap key [dict keys $result] {list $key [dict get $result $key status] [expr {[dict exists $result $key reason] ? [dict get $result $key reason] : ""}]}
 } -result {{Q|CLK|rising_edge|cell_rise fail {left out with rise_transition, which misses: ordering: x}} {Q|CLK|rising_edge|rise_transition fail {ordering: x}} {Q|CLK|rising_edge|cell_fall fail {implied sigma y}} {Q|CLK|rising_edge|fall_transition fail {left out with cell_fall, which misses: implied sigma y}} {Q_N|CLK|rising_edge|cell_rise ok {}} {Q_N|CLK|rising_edge|rise_transition ok {}}}
 
+test corners-enabled-1 {a latch that lost every table of its enable arc is left out, and one table keeps it} -body {
+    set spec [dict create kind latch arcs {{pin Q related GATE_N type falling_edge tables {cell_rise cell_fall}} {pin Q related D type combinational tables {cell_rise}}}]
+    set lost [dict create Q|GATE_N|falling_edge|cell_rise {status fail reason x} Q|GATE_N|falling_edge|cell_fall {status fail reason y} Q|D|combinational|cell_rise {status ok}]
+    set kept [dict replace $lost Q|GATE_N|falling_edge|cell_fall {status ok}]
+    list [::epcorner::corners::Enabled $spec $lost] [::epcorner::corners::Enabled $spec $kept] \
+        [::epcorner::corners::Enabled [dict create kind flop arcs {}] $lost]
+} -result {{every table of the enable arc is left out (Q|GATE_N|falling_edge|cell_rise, Q|GATE_N|falling_edge|cell_fall), and OpenSTA finds no latch enable for D to Q without it} {} {}}
+
 # Hand check
 test corners-hand-1 {the library within 0.1 ps of the hand deck passes on either side, just past it fails} -body {
     list [lindex [::epcorner::cornercheck::hand_judge 0.38846 0.38836 0.1] 0] \

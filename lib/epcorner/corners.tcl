@@ -415,7 +415,13 @@ proc ::epcorner::corners::stage {build scope names cells criteria workers {keys 
         }
     }
     set parsed [::epcorner::stages::Sessions $sessions $criteria $workers "corners $scope"]
-    if {![llength $keys] && ![llength $points]} {::epcorner::stages::record $build $scope $::epcorner::stages::last}
+    if {![llength $keys] && ![llength $points]} {
+        ::epcorner::stages::record $build $scope $::epcorner::stages::last
+
+        # Keep the stage's job list beside the others
+        file mkdir [file join $build jobs $scope]
+        file copy -force [file join $build runs $scope stat3_slow jobs.txt] [file join $build jobs $scope corners.txt]
+    }
 
     # Keep each session's plan and results for a later write
     set tables {}
@@ -589,6 +595,24 @@ proc ::epcorner::corners::Partners {tables} {
     return $result
 }
 
+# Return why a latch cannot be written without its enable arc, or nothing
+# OpenSTA warns that it finds no latch enable for D to Q when every delay table of the
+# enable arc is left out.
+proc ::epcorner::corners::Enabled {spec tables} {
+    if {[dict get $spec kind] ne "latch"} {return ""}
+    set enable {}
+    foreach arc [dict get $spec arcs] {
+        if {[dict get $arc type] ni {rising_edge falling_edge}} continue
+        foreach table [dict get $arc tables] {
+            set key [::epcorner::plan::ArcKey $arc $table]
+            if {[dict exists $tables $key] && [dict get $tables $key status] eq "ok"} {return ""}
+            lappend enable $key
+        }
+    }
+    if {![llength $enable]} {return ""}
+    return "every table of the enable arc is left out ([join $enable {, }]), and OpenSTA finds no latch enable for D to Q without it"
+}
+
 # Write the corner libraries of a scope from their plan and result files
 # misses lists {cell key corner reason} of tables that a check found wrong.
 proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
@@ -628,7 +652,17 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
                     lappend lines "$cell $pin|capacitance [dict get $cap reason]"
                 }
             }
-            lappend items [list $cell [dict get $cells cells $cell] $plan $tables $capacitances]
+
+            # Leave out a latch whose enable arc lost every table, which OpenSTA cannot read
+            set spec [dict get $cells cells $cell]
+            set reason [Enabled $spec $tables]
+            if {$reason ne ""} {
+                lappend left_out [list $cell cell $corner $reason]
+                lappend lines "$cell cell $reason"
+                ::epcorner::say "  left out of $corner: $cell: $reason"
+                continue
+            }
+            lappend items [list $cell $spec $plan $tables $capacitances]
         }
         set library [file join $build liberty $scope $corner.lib]
         set comment "epcorner $scope scope at $corner: every arc with each transistor shifted by [::epcorner::num [dict get $criteria corner_n]] sigma in its own direction at mos_tt; pin capacitance at zero shift"

@@ -431,6 +431,9 @@ proc ::epcorner::stages::lists {build scope cells criteria} {
         lappend stages [list "sensitivities $cell" [file join $build jobs $scope sensitivities.$cell.txt] \
             [file join $build results $scope $cell.$corner.tcl]]
     }
+    if {[dict exists $cells samples $scope corners] && [llength [dict get $cells samples $scope corners]]} {
+        lappend stages [list corners [file join $build jobs $scope corners.txt] [file join $build reports $scope sensitivities.csv]]
+    }
     set problems 0
     foreach stage $stages {
         lassign $stage name list input

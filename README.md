@@ -72,7 +72,7 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at 8c36017 took 77 minutes on 8 cores with 6 workers, its sensitivity stage included, while a ci build shared the machine. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which are not built yet, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at 8c36017 took 77 minutes on 8 cores with 6 workers, its sensitivity stage included, while a ci build shared the machine. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
 
 | figure | ci | full | from |
 |---|---|---|---|
@@ -83,11 +83,17 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.74 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
 | CLK capacitance of sg13g2_dfrbp_1 against the delay-matched load (rise, fall) | +0.58 %, -0.01 % | | `reports/cap_check.md` |
 
-In the clean-clone CI run at 07bad62 the nominal session of sg13g2_dfrbp_1 took 2975 transients in 824 s, 7.0 transients a search (10.7 with the earlier search) and 84 capacitance transients, and a search of the sensitivity stage took 5.41 (5.86 with the earlier search). That stage ran 68 sessions and 5561 transients in 204 s on 8 cores, starting when the cell's nominal session ended, and the whole of `tests/run` took 20 minutes (about 32 estimated on 2 cores). The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 4d5ab55 the nominal stage took 6470 transients in 828 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 265 s on 8 cores (5.42 a search), and the corners 7597 transients in 1152 s, and the whole of `tests/run` took 42 minutes on 8 cores (about 57 estimated on 2 cores). The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 In the main job at 8c36017 a nominal search took 6.69 transients over the six cells (26,663 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,731 transients.
 
 Three constraint tables of the scan flip-flops bend inside the last slew interval and carry 1.8852 ns on both axes: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. All three now pass at the middles of the two new intervals, and the first and the last are back in `liberty/full/tt.lib`. The recovery of SET_B misses at 0.88968 ns, the middle of 0.51636 to 1.263 ns, which the 8-point axis makes its middle interval (16.68 ps against 3.08 ps). The unseen-point check had never tested that interval on the 7-point axis. The table stays out of the library, and it and the untested interval stand on `signoff/pending`.
+
+## Statistical corners
+
+`liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every arc of every built cell is simulated over its whole table with each transistor shifted by three of its own sigma in that arc's direction, one ngspice session for each cell and corner. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at the reference point must lie within 30 % of the linear prediction from the sensitivities, and a second simulation with its own vector must agree with it at its last grid point and off the grid. `reports/corners.md` gives every arc of sg13g2_dfrbp_1 at its reference point, and `reports/corner_check.md` the second simulation.
+
+In the ci build of the clean-clone CI run at 4d5ab55 the two corner sessions took 7597 transients in 1152 s (7.93 a search) and their check 583 transients in 92 s. Delays and constraints came within 0.95 to 1.05 of the linear prediction. The rising transitions of the CLK arc follow no single vector: at the least load the slow vector of Q's `rise_transition` gives about 0.5 ps less than nominal, and on Q and Q_N the implied sigma is about half the linear sum. Those tables are left out with their delay tables, because OpenSTA warns on a delay without its transition, so the corner libraries hold no rising CLK-to-Q edge of sg13g2_dfrbp_1, and the register at the corners is timed on its falling paths alone (within 0.35 to 1.2 % of ngspice, `reports/paths.stat3_slow.md` and `reports/paths.stat3_fast.md`). The rising hold of D on the slow corner misses its second simulation between grid points. `stat3_slow.lib` leaves out 5 tables of sg13g2_dfrbp_1 and `stat3_fast.lib` 6, and each stands on `signoff/pending` with its error. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.008 ps (`reports/corner_hand.md`).
 
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 

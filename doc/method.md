@@ -181,7 +181,7 @@ Signoff cannot judge these corners, because it simulates one netlist for each ce
 
 ## Job lists and stages
 
-Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, and `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. A cell's sensitivity sessions join the pool as soon as its own nominal session has ended, while the other cells' nominal sessions still run. No result depends on the worker count or the order in which sessions end.
+Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written, and `build/jobs/SCOPE/corners.txt`, one line for each cell and corner, once the scope's sensitivity table exists. The corner sessions start when every sensitivity session of the scope has ended, not as each cell's own end, so in the main job the corners of the small cells wait for the sensitivities of sg13g2_sdfbbp_1. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. A cell's sensitivity sessions join the pool as soon as its own nominal session has ended, while the other cells' nominal sessions still run. No result depends on the worker count or the order in which sessions end.
 
 Each stage prints one line with its sessions, transients, average transients a search, wall time and an estimate on 2 cores, which `tests/run` gathers into the CI summary and `reports/cost.md` keeps.
 
