@@ -125,6 +125,7 @@ proc ::epcorner::cornercheck::run {build scope workers} {
         set vectors [::epcorner::corners::read_vectors $vector_path [::epcorner::corners::expected $build $scope $names]]
         set left_out [::epcorner::corners::read_left_out [file join [::epcorner::corners::folder $build $scope $corner] left_out.txt] $names]
         foreach cell $names {
+            if {[dict exists $left_out $cell cell]} continue
             if {![dict exists $libraries $corner $cell]} {::epcorner::fail "$path holds no $cell"}
             lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
             set built [session $cell [dict get $cells cells $cell] $plan $criteria [dict get $libraries $corner $cell] \

@@ -631,6 +631,9 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
             foreach miss $misses {
                 lassign $miss miss_cell key miss_corner reason
                 if {$miss_cell ne $cell || $miss_corner ne $corner} continue
+
+                # Leave a whole cell out again by its own test below
+                if {$key eq "cell"} continue
                 if {![dict exists $tables $key]} {::epcorner::fail "$cell has no $corner table $key to leave out"}
                 if {[dict get $tables $key status] eq "ok"} {dict set tables $key [dict create status fail reason $reason]}
             }
