@@ -86,6 +86,10 @@ test pending-1c {an arc left out of a corner library must be listed with its cor
         [::epcorner::checks::pending $rows {{sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise stat3_slow}} {}]
 } -result {{} {{left out of the library but not listed: arc:sg13g2_dfrbp_1/Q|CLK|rising_edge|cell_rise@stat3_slow}}}
 
+test pending-1d {a left-out item with a reason where its corner belongs fails} -body {
+    message {::epcorner::checks::pending {} {{sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise {misses at unseen slews}}} {}}
+} -result {epcorner: left-out item of sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise names no statistical corner: 'misses at unseen slews'}
+
 test corner-rows-1 {only the present rows of the statistical corners are picked} -body {
     ::epcorner::checks::corner_rows [dict create \
         {epcorner*:liberty:stat3_slow/present} {tool: a} {epcorner_full:liberty:stat3_fast/present} {tool: b} \

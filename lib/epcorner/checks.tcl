@@ -308,7 +308,11 @@ proc ::epcorner::checks::pending {rows left_out standins} {
         }
     }
     foreach item $left_out {
+        if {[llength $item] ni {2 3}} {::epcorner::fail "garbled left-out item '$item'"}
         lassign $item cell key corner
+        if {$corner ne "" && ![dict exists [::epcorner::corners::sides] $corner]} {
+            ::epcorner::fail "left-out item of $cell $key names no statistical corner: '$corner'"
+        }
         set row "arc:$cell/$key[expr {$corner eq "" ? "" : "@$corner"}]"
         if {![dict exists $rows $row]} {lappend problems "left out of the library but not listed: $row"}
     }

@@ -122,7 +122,7 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
     if {[llength $misses]} {
         ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews"
         set written [::epcorner::stages::write $build full $names $cells $criteria $misses]
-        set left_out [dict get $written left_out]
+        set left_out [lmap item [dict get $written left_out] {lrange $item 0 1}]
         set path [file join $build reports full constraints.md]
         ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe [llength $misses] tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
     }
