@@ -95,6 +95,8 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 In the ci build of the clean-clone CI run at 4d5ab55 the two corner sessions took 7597 transients in 1152 s (7.93 a search) and their check 583 transients in 92 s. Delays and constraints came within 0.95 to 1.05 of the linear prediction. The rising transitions of the CLK arc follow no single vector: at the least load the slow vector of Q's `rise_transition` gives about 0.5 ps less than nominal, and on Q and Q_N the implied sigma is about half the linear sum. Those tables are left out with their delay tables, because OpenSTA warns on a delay without its transition, so the corner libraries hold no rising CLK-to-Q edge of sg13g2_dfrbp_1, and the register at the corners is timed on its falling paths alone (within 0.35 to 1.2 % of ngspice, `reports/paths.stat3_slow.md` and `reports/paths.stat3_fast.md`). The rising hold of D on the slow corner misses its second simulation between grid points. `stat3_slow.lib` leaves out 5 tables of sg13g2_dfrbp_1 and `stat3_fast.lib` 6, and each stands on `signoff/pending` with its error. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.008 ps (`reports/corner_hand.md`).
 
+The main job built both corners of all six cells (12 sessions, 64,960 transients, 7.86 a search, 4,752 s on 8 cores beside a ci build). Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation, the rising hold of D on both flip-flops with clear, which that build measured without the point that the ci scope now has. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
+
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 
 The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values, `cap_check.md` the CLK capacitance against the delay-matched load, and `pin_caps.md` every input pin against the kit's. Each names the command and commit that made it.

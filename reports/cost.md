@@ -1,40 +1,42 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 20 --estimate 32 --ci-commit 07bad62 --full-build ../full/build --before reports/cost/before.tcl` at commit 07bad62.
+Made by `bin/epcorner report --scope ci --minutes 42 --estimate 60 --ci-commit 515a473 --full-build ../full/build --before reports/cost/before.tcl` at commit 515a473.
 The figures come from the ci build in `build`, the full build in `../full/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
 | figure | seconds |
 |---|---|
-| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.339 |
-| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.541 |
-| a session load (models, netlist, first operating point) | 0.482 |
+| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.308 |
+| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.548 |
+| a session load (models, netlist, first operating point) | 0.139 |
 
 The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol 1e-5 and trtol 1 from `spec/criteria.tcl` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's.
 
 ## Stages of the ci build
 
-Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions.
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions.
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal ci | 2 | 6403 | 766 | 7.40 | 824 | 824 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 204 | 785 |
+| nominal ci | 2 | 6470 | 781 | 7.34 | 870 | 870 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5570 | 952 | 5.42 | 297 | 1147 |
+| corners ci | 2 | 7597 | 746 | 7.93 | 1121 | 1121 |
 
 ## Stages of the full build
 
-Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The wall time is from the first start to the last end of the stage's sessions.
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions.
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal full | 6 | 26663 | 3532 | 6.69 | 3131 | 3839 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 477 | 926 |
-| sensitivities sg13g2_dfrbp_2 | 68 | 5557 | 952 | 5.41 | 361 | 698 |
-| sensitivities sg13g2_sdfrbpq_1 | 84 | 11895 | 2184 | 5.29 | 703 | 1718 |
-| sensitivities sg13g2_sdfbbp_1 | 96 | 17319 | 3072 | 5.29 | 946 | 2770 |
-| sensitivities sg13g2_dllrq_1 | 40 | 2602 | 400 | 6.00 | 157 | 99 |
-| sensitivities sg13g2_slgcp_1 | 44 | 2797 | 440 | 6.06 | 117 | 114 |
+| nominal full | 6 | 26663 | 3532 | 6.69 | 3743 | 4352 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5561 | 952 | 5.41 | 445 | 860 |
+| sensitivities sg13g2_dfrbp_2 | 68 | 5557 | 952 | 5.41 | 468 | 910 |
+| sensitivities sg13g2_sdfrbpq_1 | 84 | 11895 | 2184 | 5.29 | 967 | 2389 |
+| sensitivities sg13g2_sdfbbp_1 | 96 | 17319 | 3072 | 5.29 | 1444 | 4204 |
+| sensitivities sg13g2_dllrq_1 | 40 | 2602 | 400 | 6.00 | 168 | 104 |
+| sensitivities sg13g2_slgcp_1 | 44 | 2797 | 440 | 6.06 | 129 | 126 |
+| corners full | 12 | 64960 | 7064 | 7.86 | 4752 | 11782 |
 
 ## Before and after the new search
 
@@ -44,8 +46,8 @@ The earlier figures come from the runs that the table names. The later ones are 
 |---|---|---|---|---|---|
 | nominal session of sg13g2_dfrbp_1 | earlier | 4221 | 10.70 | 1235 | ci build at commit 442ebff |
 | sensitivities of sg13g2_dfrbp_1 | earlier | 5988 | 5.86 | 307 | reports/cost/old_search.tcl at commit 282a246 on 6 workers, 0 measurements failed |
-| nominal session of sg13g2_dfrbp_1 | new | 2975 | 7.00 | 824 | the ci build above |
-| sensitivities of sg13g2_dfrbp_1 | new | 5561 | 5.41 | 204 | the stages above |
+| nominal session of sg13g2_dfrbp_1 | new | 3042 | 6.90 | 870 | the ci build above |
+| sensitivities of sg13g2_dfrbp_1 | new | 5570 | 5.42 | 297 | the stages above |
 
 ## Searches of the nominal session of sg13g2_dfrbp_1
 
@@ -55,7 +57,7 @@ Transients a search of each constraint table, with the closing steps and doublin
 |---|---|---|---|---|---|
 | D\|CLK\|setup_rising\|rise_constraint | S | 49 | 6.00 | 3.24 | 0.76 |
 | D\|CLK\|setup_rising\|fall_constraint | S | 49 | 5.84 | 3.53 | 0.35 |
-| D\|CLK\|hold_rising\|rise_constraint | S | 49 | 6.12 | 3.16 | 0.90 |
+| D\|CLK\|hold_rising\|rise_constraint | S | 64 | 5.73 | 2.98 | 0.70 |
 | D\|CLK\|hold_rising\|fall_constraint | S | 49 | 6.33 | 3.18 | 1.10 |
 | RESET_B\|CLK\|recovery_rising\|rise_constraint | S | 49 | 5.86 | 3.29 | 0.57 |
 | RESET_B\|CLK\|removal_rising\|rise_constraint | K | 49 | 8.71 | 6.53 | 0.27 |
@@ -71,19 +73,19 @@ From the ci build.
 |---|---|---|
 | side-state selection at the middle points | | 8 |
 | delay and slew tables | 378 | 378 |
-| constraint and pulse-width searches | 358 | 2505 (7.0 a search) |
+| constraint and pulse-width searches | 373 | 2572 (6.9 a search) |
 | capacitance | 84 | 84 |
-| all | | 2975 |
+| all | | 3042 |
 
 | tables | count | transients a table |
 |---|---|---|
 | delay and slew | 12 | 31.5 |
-| constraint and pulse width | 9 | 278.3 |
+| constraint and pulse width | 9 | 285.8 |
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 824 s, 0.277 s a transient. ngspice's own size was 36.684 MB after the first 25 measurements and 56.367 MB after the last, with a peak of 63.180 MB.
-It grew by 19.7 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
+The session took 870 s, 0.286 s a transient. ngspice's own size was 37.203 MB after the first 25 measurements and 57.539 MB after the last, with a peak of 64.594 MB.
+It grew by 20.3 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_slgcp_1
 
@@ -104,7 +106,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 404 s, 0.118 s a transient. ngspice's own size was 37.254 MB after the first 25 measurements and 57.453 MB after the last, with a peak of 64.367 MB.
+The session took 380 s, 0.110 s a transient. ngspice's own size was 37.148 MB after the first 25 measurements and 57.348 MB after the last, with a peak of 64.398 MB.
 It grew by 20.2 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dfrbp_2
@@ -126,7 +128,7 @@ From the full build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 781 s, 0.263 s a transient. ngspice's own size was 36.336 MB after the first 25 measurements and 56.066 MB after the last, with a peak of 63.223 MB.
+The session took 820 s, 0.277 s a transient. ngspice's own size was 36.504 MB after the first 25 measurements and 56.234 MB after the last, with a peak of 63.223 MB.
 It grew by 19.7 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_sdfrbpq_1
@@ -148,7 +150,7 @@ From the full build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 2323 s, 0.361 s a transient. ngspice's own size was 68.641 MB after the first 25 measurements and 114.910 MB after the last, with a peak of 121.758 MB.
+The session took 2607 s, 0.405 s a transient. ngspice's own size was 68.906 MB after the first 25 measurements and 115.176 MB after the last, with a peak of 121.758 MB.
 It grew by 46.3 MB, 7.4 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_sdfbbp_1
@@ -170,7 +172,7 @@ From the full build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 3131 s, 0.384 s a transient. ngspice's own size was 82.621 MB after the first 25 measurements and 142.336 MB after the last, with a peak of 149.250 MB.
+The session took 3743 s, 0.459 s a transient. ngspice's own size was 82.652 MB after the first 25 measurements and 142.367 MB after the last, with a peak of 149.250 MB.
 It grew by 59.7 MB, 7.5 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dllrq_1
@@ -192,24 +194,24 @@ From the full build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 241 s, 0.088 s a transient. ngspice's own size was 32.789 MB after the first 25 measurements and 49.676 MB after the last, with a peak of 56.934 MB.
+The session took 243 s, 0.088 s a transient. ngspice's own size was 32.875 MB after the first 25 measurements and 49.762 MB after the last, with a peak of 56.934 MB.
 It grew by 16.9 MB, 6.3 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Every cell
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ci | 358 | 7.0 | 2975 | 824 |
-| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 404 |
-| sg13g2_dfrbp_2 | full | 358 | 7.0 | 2965 | 781 |
-| sg13g2_sdfrbpq_1 | full | 961 | 6.2 | 6436 | 2323 |
-| sg13g2_sdfbbp_1 | full | 1121 | 6.4 | 8154 | 3131 |
-| sg13g2_dllrq_1 | full | 326 | 7.2 | 2743 | 241 |
+| sg13g2_dfrbp_1 | ci | 373 | 6.9 | 3042 | 870 |
+| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 380 |
+| sg13g2_dfrbp_2 | full | 358 | 7.0 | 2965 | 820 |
+| sg13g2_sdfrbpq_1 | full | 961 | 6.2 | 6436 | 2607 |
+| sg13g2_sdfbbp_1 | full | 1121 | 6.4 | 8154 | 3743 |
+| sg13g2_dllrq_1 | full | 326 | 7.2 | 2743 | 243 |
 
 The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell.
 
 ## CI
 
-`tests/run` took 20 minutes in a clean clone at commit 07bad62 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends (the stage table above gives both). The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+`tests/run` took 42 minutes in a clean clone at commit 515a473 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three), and after the build the corner check and the timed paths at the corners among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
 
-On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 32 minutes.
+On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 60 minutes.

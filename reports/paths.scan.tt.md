@@ -1,6 +1,6 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan` at commit 8c36017.
+Made by `bin/epcorner paths --scope full --design scan` at commit 9bfbc2a.
 
 The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 5dcdb0250400...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
@@ -14,7 +14,7 @@ In ngspice, rst_n and se rise just after the first clock edge, en and din stay l
 
 Every delay runs from the 50 % crossing of clk at the port, so the launch side counts the gate's CLK to GCLK delay, as OpenSTA's data arrival time does. The capture side of each check takes the same gate arc. The clock rows below hold OpenSTA's latency at the gate output against the simulated CLK to GCLK delay. OpenSTA takes the late latency for the launch of a setup path and the capture of a hold or removal path, and the early latency for the others.
 
-These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees.
+These rows are gated like the paths. The latency depends on the CLK pin capacitance of the flops behind the gate, which the library states as the charge drawn from the start of an edge to its 50 % crossing, the load that the gate's 50 % delay sees. OpenSTA loads the early latency with the least value of each pin's capacitance range and the late one with the greatest.
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|

@@ -1,0 +1,43 @@
+# Timed paths of the shift register
+
+Made by `bin/epcorner paths --scope ci --corner stat3_slow` at commit 515a473.
+
+Library build/liberty/ci/stat3_slow.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each cell carries the shift vector of the arc it contributes, as listed under Shift vectors. Each clock-to-capture delay must agree within 10.0 %.
+
+| path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
+|---|---|---|---|---|
+| setup _4_/CLK->_5_/D fall | 189.5 | 190.2 | -0.35 | pass |
+| setup _5_/CLK->_6_/D fall | 189.5 | 190.2 | -0.35 | pass |
+| setup _6_/CLK->_7_/D fall | 189.5 | 190.2 | -0.35 | pass |
+| setup _7_/CLK->dout fall | 214.6 | 215.8 | -0.58 | pass |
+| hold _4_/CLK->_5_/D fall | 188.7 | 190.2 | -0.77 | pass |
+| hold _5_/CLK->_6_/D fall | 188.7 | 190.2 | -0.77 | pass |
+| hold _6_/CLK->_7_/D fall | 188.7 | 190.2 | -0.77 | pass |
+| hold _7_/CLK->dout fall | 214.6 | 215.8 | -0.58 | pass |
+
+Not compared: paths launched on the rise of net stage[0] by _4_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+
+Not compared: paths launched on the rise of net stage[1] by _5_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+
+Not compared: paths launched on the rise of net stage[2] by _6_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+
+Not compared: paths launched on the rise of net dout by _7_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+
+Not compared: hold _4_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: setup din->_4_/D rise: input delay only, no cell to simulate.
+
+Not compared: setup din->_4_/D fall: input delay only, no cell to simulate.
+
+Not compared: hold din->_4_/D fall: input delay only, no cell to simulate.
+
+Result: pass.
+
+## Shift vectors
+
+At stat3_slow every arc has its own shift vector, so ngspice simulated the netlist twice, side by side. In the rise run every flip-flop carries the vector of its rising clock-to-Q arc (cell_rise), and only the rising output delays are kept. In the fall run every flip-flop carries the vector of its falling arc (cell_fall), and only the falling output delays are kept. The vectors were read from build/reports/ci/stat3_slow/vectors.csv.
+
+| run | cell | arc | transistors | largest shift (mV) |
+|---|---|---|---|---|
+| rise | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|cell_rise | 34 | 50.10 |
+| fall | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|cell_fall | 34 | 50.10 |
