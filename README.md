@@ -99,7 +99,7 @@ The main job built both corners of all six cells (12 sessions, 64,960 transients
 
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 
-The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values, `cap_check.md` the CLK capacitance against the delay-matched load, and `pin_caps.md` every input pin against the kit's. Each names the command and commit that made it.
+The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. `corners.md`, `corner_check.md`, `corner_hand.md`, `paths.stat3_slow.md` and `paths.stat3_fast.md` hold the statistical corners of sg13g2_dfrbp_1, their second simulation, the hand-written deck and the register timed at each corner, and `reports/full/` holds the same for the main job. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values, `cap_check.md` the CLK capacitance against the delay-matched load, and `pin_caps.md` every input pin against the kit's. Each names the command and commit that made it.
 
 ## Where to read on
 

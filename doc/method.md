@@ -217,7 +217,7 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | one setup and one hold point of sg13g2_dfrbp_1 searched from the nominal answer against a search from a coarse scan | the search resolution, 0.1 ps | `bin/epcorner search-check` |
 | a variant answer outside a 0.01 ps first bracket, found by widening and not clipped | the resolution of a coarse scan of the same variant | `tests/search.test` |
 | the sensitivity stage with one and with two workers | byte for byte | `tests/sensitivity_stage.test` |
-| the pending list holds no accuracy check, and lists every table left out; a `tool:` row of signoff's capacitance item counts only when the capacitance check and the gated register passed in the same run (`--capacitance 1`) | none may be missing | `bin/epcorner pending` |
+| the pending list holds no accuracy check, and lists every table left out; a `tool:` row of signoff's capacitance item counts only when the capacitance check and the gated register passed in the same run (`--capacitance 1`), and a statistical corner's row only when the build ran the corner check and the register passed at both corners (`--corners 1`); every table a corner left out stands as `arc:CELL/KEY@CORNER` | none may be missing | `bin/epcorner pending` |
 
 Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate, OpenSTA's latency at GCLK against the simulated CLK to GCLK delay, is held to the same 10 % as the paths in the same report.
 

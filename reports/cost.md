@@ -1,6 +1,6 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 42 --estimate 60 --ci-commit 515a473 --full-build ../full/build --before reports/cost/before.tcl` at commit 515a473.
+Made by `bin/epcorner report --scope ci --minutes 42 --estimate 60 --ci-commit 515a473 --full-build ../full/build --before reports/cost/before.tcl` at commit 49e79e0.
 The figures come from the ci build in `build`, the full build in `../full/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
@@ -212,6 +212,6 @@ The sessions of a stage run side by side with one worker a core, so the nominal 
 
 ## CI
 
-`tests/run` took 42 minutes in a clean clone at commit 515a473 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three), and after the build the corner check and the timed paths at the corners among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+`tests/run` took 42 minutes in a clean clone at commit 515a473 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three) and the corner check, which runs both corners again at two points of every table. After the build the hand check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
 
 On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 60 minutes.
