@@ -182,3 +182,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - None yet: the designs in ``sta/`` use only the commands the deck models.
      - Not covered.
+   * - R13
+     - No sigma value is checked at a point the fit did not see: CI simulates sigma only on the 3 by 3 grid, and bilinear interpolation of the setup sigma of sg13g2_dfrbp_1 across 0.3294 to 2.5074 ns was estimated to overstate it by about 14 %.
+     - high
+     - Every table of a Monte Carlo sample is also measured at one nominal grid point inside the upper interval of both axes, with the same sample vectors as the grid. The sigma tables and the check of their interpolation there are the next part, and ``part:lvf`` and ``case:ci-sigma-points`` stand on ``signoff/pending`` until they are built.
+     - The Monte Carlo stage in CI (``reports/montecarlo.md`` gives the deviation at every point, the off-grid one marked) and ``tests/montecarlo.test`` (grid-1 to grid-4). The check of the interpolation is not built yet.
+   * - R16
+     - Slopes from the reference point do not predict a search at the slow ends of a table: the rising setup of D moves about 42 ps a sample sigma at 2.5074 ns on both axes where the reference slopes predict 5.5 ps.
+     - medium
+     - A sample's table is searched from its reference point outward. Each later point starts from the nominal answer moved by the sample's own deviation carried from the points already found: bilinear inside four done points, the plane through the reference lines at a point off both, a line through two done points of its row or column in proportion to the slew step, else the nearest done neighbour.
+     - The stage's printed transients a search at each sigma grid point (``reports/montecarlo.md``), ``tests/montecarlo.test`` (predict-1 to predict-4, session-1 and session-2), and ``figure:montecarlo-search-cost`` on ``signoff/pending`` while the stage stays above 5.
+   * - R17
+     - An arc's sigma is not its increment in an OpenSTA report once an earlier arc of the path carries sigma.
+     - medium
+     - The OpenSTA check of the sigma tables will run with an ideal clock, with the POCV mode set before the first timing command.
+     - Not built yet: the LVF part, on ``signoff/pending`` as ``part:lvf``.
+   * - R18
+     - The budgets left out the validation run and part of each sample: a ci sample is about 250 transients, not 220.
+     - medium
+     - The Monte Carlo stage prints its sessions, transients, transients a search, wall time and 2-core estimate, and CI prints every stage line. A cell's samples join the pool as soon as its own sensitivities exist, beside its corner sessions, so in CI they run while the two corner sessions run.
+     - The stage lines of CI and ``reports/cost.md``: 255 transients a sample of sg13g2_dfrbp_1 and about 5,560 a sample of the six cells of the main job.
+   * - M1
+     - A deviation carried along a line from the fast end through the reference point misses the slow end of a constraint table by 10 to 20 ps, because the deviation grows faster than linearly in the slew; at the far corner point the same line missed by 15.7 ps where the plane through the two reference lines missed by 0.6 ps (rising setup of D, sample 1).
+     - medium
+     - A point off both reference lines takes the plane first. The margin is 0.15 of the carried move, at least 0.5 ps, from ``spec/criteria.tcl``. Before this the first two samples took 6.60 transients a search (line first, margin 0.25 of the move and at least 1 ps); after it the first four took 5.81, and all 50 take 6.13 (runs of ``bin/epcorner montecarlo --scope ci`` on the files of the ci build at 0ac6416).
+     - ``tests/montecarlo.test`` (predict-3) and the stage's printed figures.
+   * - M2
+     - Tcl's ``rand()`` is one stream for the interpreter, so a sample drawn with it would depend on what was drawn before it and on the order in which samples are planned.
+     - high
+     - Every sample has its own PCG32 generator, seeded from the FNV-1a hash of the cell name and sample index on the stream of the base seed.
+     - ``tests/montecarlo.test`` (generator-1 to generator-5, sample-1 and sample-2) and ``bin/epcorner montecarlo-order`` in CI (the first three samples drawn in two orders, and run with 1 and 2 workers, byte for byte).

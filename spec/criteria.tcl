@@ -54,6 +54,19 @@ set corner_n 3
 set margin_corner 1e-12
 set margin_corner_share 0.25
 
+# Monte Carlo: every sample draws its shifts from its own generator, seeded from the
+# base seed, the cell name and the sample index, so a sample is the same on every
+# machine and in any order. The count is the request's least, 50, in CI and the main
+# job alike; 50 samples give the standard deviation a standard error of about 10 %.
+set montecarlo_seed 1
+set montecarlo_samples 50
+# A sample's search starts at its reference point from the nominal answer moved by the
+# sample's linear prediction, and each later point from the nominal answer moved by the
+# deviation carried from the points already found. The margin is the larger of
+# margin_sample and margin_sample_share of that move, as for the corners.
+set margin_sample 0.5e-12
+set margin_sample_share 0.15
+
 # Implied sigma of a corner against the linear prediction at the reference point
 # On sg13g2_dfrbp_1 (corner run of the ci scope at bec995d) the implied sigma of every
 # delay and constraint came within 0.95 to 1.05 of the linear sum, and the transitions

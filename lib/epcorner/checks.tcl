@@ -294,7 +294,8 @@ proc ::epcorner::checks::corner_rows {rows} {
 # Judge the pending list against the run: no accuracy check, every left-out arc listed
 # standins lists the tool rows whose own stand-in ran and passed in this run. A
 # statistical corner's row needs its stand-in as an accuracy check does. A left-out
-# item is {cell key} of the nominal library or {cell key corner} of a statistical one.
+# item is {cell key} of the nominal library, {cell key corner} of a statistical one, or
+# {cell key montecarlo} of an arc whose samples missed a check.
 proc ::epcorner::checks::pending {rows left_out standins} {
     set problems {}
     set corners [corner_rows $rows]
@@ -310,7 +311,7 @@ proc ::epcorner::checks::pending {rows left_out standins} {
     foreach item $left_out {
         if {[llength $item] ni {2 3}} {::epcorner::fail "garbled left-out item '$item'"}
         lassign $item cell key corner
-        if {$corner ne "" && ![dict exists [::epcorner::corners::sides] $corner]} {
+        if {$corner ne "" && $corner ne "montecarlo" && ![dict exists [::epcorner::corners::sides] $corner]} {
             ::epcorner::fail "left-out item of $cell $key names no statistical corner: '$corner'"
         }
         set row "arc:$cell/$key[expr {$corner eq "" ? "" : "@$corner"}]"
@@ -345,6 +346,12 @@ proc ::epcorner::checks::pending_command {arguments} {
             foreach line [split [::epcorner::slurp $path] \n] {
                 if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key $corner]}
             }
+        }
+    }
+    set sample_cells [::epcorner::spec::sample $cells $scope montecarlo]
+    if {[llength $sample_cells]} {
+        foreach item [::epcorner::montecarlo::read_misses $build $scope $sample_cells] {
+            lappend left_out [list {*}[lrange $item 0 1] montecarlo]
         }
     }
     if {$capacitance} {lappend standins {*}[capacitance_rows $rows]}

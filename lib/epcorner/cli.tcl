@@ -12,6 +12,9 @@ namespace eval ::epcorner::cli {
        epcorner corners [--scope ci] [--workers N] [--arcs LIST] [--points LIST] [--from simulate|write] [--build DIR] [--spec DIR]
        epcorner corner-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner corner-hand [--scope ci] [--build DIR] [--spec DIR]
+       epcorner montecarlo [--scope ci] [--workers N] [--samples N] [--from simulate|statistics] [--build DIR] [--spec DIR]
+       epcorner montecarlo-hand [--scope ci] [--build DIR] [--spec DIR]
+       epcorner montecarlo-order [--scope ci] [--build DIR] [--spec DIR]
        epcorner jobs [--scope ci] [--build DIR] [--spec DIR]
        epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
@@ -79,8 +82,16 @@ proc ::epcorner::cli::run {arguments} {
     ::epcorner::say "epcorner run: scope $scope, cells [join $names {, }]"
 
     # Simulate, or write again from the plan and result files of an earlier run
+    # A cell's corners and Monte Carlo samples join the pool as soon as its own
+    # sensitivities exist.
+    set corner_cells [::epcorner::spec::sample $cells $scope corners]
+    set sample_cells [::epcorner::spec::sample $cells $scope montecarlo]
     if {$from eq "simulate"} {
-        set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers]
+        set ::epcorner::corners::followed {}
+        set ::epcorner::montecarlo::followed {}
+        set followers [list [list ::epcorner::corners::Follow $build $scope $criteria $corner_cells] \
+            [list ::epcorner::montecarlo::Follow $build $scope $cells $criteria $sample_cells]]
+        set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers $followers]
     } else {
         set result [::epcorner::stages::write $build $scope $names $cells $criteria]
     }
@@ -90,13 +101,28 @@ proc ::epcorner::cli::run {arguments} {
         ::epcorner::slopes::report $build $scope $made
     }
 
-    # Build the statistical corners from the sensitivities
-    set corner_cells [::epcorner::spec::sample $cells $scope corners]
-    if {$from in {simulate corners} && [llength $corner_cells]} {
-        set corners [::epcorner::corners::stage $build $scope $corner_cells $cells $criteria $workers]
-        ::epcorner::corners::finish $build $scope $corners $criteria $made
-        dict set result corners $corners
-        dict set result corner_check [::epcorner::corners::standin $build $scope $corner_cells $cells $criteria $workers]
+    # Run the statistical stages again from the files of the earlier ones
+    if {$from eq "corners"} {Statistical $build $scope $cells $criteria $workers $corner_cells $sample_cells}
+
+    # Check and write the statistical corners and the Monte Carlo statistics
+    if {$from in {simulate corners} && ([llength $corner_cells] || [llength $sample_cells])} {
+        lassign [::epcorner::slopes::load $build $scope $cells] rows
+        if {[llength $corner_cells]} {
+            set plans [dict map {cell prepared} $::epcorner::corners::followed {dict get $prepared plans}]
+            set parsed [::epcorner::stages::Followed $build $scope "corners $scope" $::epcorner::corners::followed]
+            set corners [::epcorner::corners::collect $build $scope $corner_cells $cells $criteria $rows $plans $parsed]
+            ::epcorner::corners::finish $build $scope $corners $criteria $made
+            dict set result corners $corners
+        }
+        if {[llength $sample_cells]} {
+            set parsed [::epcorner::stages::Followed $build $scope "montecarlo $scope" $::epcorner::montecarlo::followed]
+            set samples [::epcorner::montecarlo::collect_all $build $scope $sample_cells $rows $parsed $criteria]
+            ::epcorner::montecarlo::finish $build $scope $samples $rows $criteria $made
+            dict set result montecarlo $samples
+        }
+        if {[llength $corner_cells]} {
+            dict set result corner_check [::epcorner::corners::standin $build $scope $corner_cells $cells $criteria $workers]
+        }
     }
     if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
@@ -107,6 +133,28 @@ proc ::epcorner::cli::run {arguments} {
         FullReports $build
     }
     return $result
+}
+
+# Run the corners and the Monte Carlo samples of a scope in one pool from the files of
+# its nominal and sensitivity stages
+proc ::epcorner::cli::Statistical {build scope cells criteria workers corner_cells sample_cells} {
+    lassign [::epcorner::slopes::load $build $scope $cells] rows
+    set ::epcorner::corners::followed {}
+    set ::epcorner::montecarlo::followed {}
+    set sessions {}
+    foreach cell [lsort -unique [concat $corner_cells $sample_cells]] {
+        foreach stage {corners montecarlo} names [list $corner_cells $sample_cells] {
+            if {$cell ni $names} continue
+            if {$stage eq "corners"} {
+                lassign [::epcorner::corners::Follow $build $scope $criteria $names $cell $rows] - cell_sessions
+            } else {
+                lassign [::epcorner::montecarlo::Follow $build $scope $cells $criteria $names $cell $rows] - cell_sessions
+            }
+            ::epcorner::stages::List $build $scope $stage $cell $cell_sessions
+            lappend sessions {*}$cell_sessions
+        }
+    }
+    ::epcorner::pool::run [::epcorner::stages::Jobs $sessions $criteria] $workers
 }
 
 # Check the full library before anything is published
@@ -148,6 +196,14 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
             }
         }
         set corners [::epcorner::checks::corner_rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]]
+    }
+
+    # List the arcs whose samples missed a check
+    set sample_cells [::epcorner::spec::sample $cells full montecarlo]
+    if {[llength $sample_cells]} {
+        foreach item [::epcorner::montecarlo::read_misses $build full $sample_cells] {
+            lappend left_out [list {*}[lrange $item 0 1] montecarlo]
+        }
     }
 
     # Hold the pending list to its rules
@@ -262,6 +318,17 @@ proc ::epcorner::cli::main {arguments} {
         }
         corners {::epcorner::corners::command $arguments}
         corner-check {::epcorner::cornercheck::command $arguments}
+        montecarlo {::epcorner::montecarlo::command $arguments}
+        montecarlo-hand {
+            lassign [Options $arguments {scope ci build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            ::epcorner::montecarlo::hand [dict get $options build] [dict get $options scope]
+        }
+        montecarlo-order {
+            lassign [Options $arguments {scope ci build build spec spec}] options
+            SpecFolder [dict get $options spec]
+            ::epcorner::montecarlo::order_check [dict get $options build] [dict get $options scope]
+        }
         corner-hand {
             lassign [Options $arguments {scope ci build build spec spec}] options
             SpecFolder [dict get $options spec]

@@ -225,17 +225,10 @@ proc ::epcorner::cornercheck::Param {text name} {
     return $value
 }
 
-# Check CLK to Q cell_rise of sg13g2_dfrbp_1 at its reference point on the slow corner
-# against the hand-written deck, on the netlist that bin/epcorner deck writes for the
-# arc's own variant file
-proc ::epcorner::cornercheck::hand {build scope} {
-    set made [::epcorner::report::heading "bin/epcorner corner-hand --scope $scope"]
-    lassign [::epcorner::cli::Load] criteria cells
-    set cell sg13g2_dfrbp_1
-    set arc Q|CLK|rising_edge|cell_rise
-    set corner stat3_slow
-    set bound_ps 0.1
-    set variant [file join [::epcorner::corners::folder $build $scope $corner] variants $cell [::epcorner::corners::variant_name $arc]]
+# Run the hand-written deck on the netlist that bin/epcorner deck writes for a variant file
+# The deck must sit at the reference point of the delay tables, and Q must end at the
+# supply. Returns {delay_ns slew_ns load_pF}.
+proc ::epcorner::cornercheck::hand_run {build cell variant criteria} {
     if {![file exists $variant]} {::epcorner::fail "hand check: no variant file $variant"}
 
     # Confirm the hand deck sits at the reference point
@@ -263,6 +256,21 @@ proc ::epcorner::cornercheck::hand {build scope} {
     if {abs($level - [dict get $criteria vdd]) > [dict get $criteria settled_band] * [dict get $criteria vdd]} {
         ::epcorner::fail "hand check: Q ended at $level V, not at the supply"
     }
+    return [list [expr {$delay * 1e9}] $slew $load]
+}
+
+# Check CLK to Q cell_rise of sg13g2_dfrbp_1 at its reference point on the slow corner
+# against the hand-written deck, on the netlist that bin/epcorner deck writes for the
+# arc's own variant file
+proc ::epcorner::cornercheck::hand {build scope} {
+    set made [::epcorner::report::heading "bin/epcorner corner-hand --scope $scope"]
+    lassign [::epcorner::cli::Load] criteria cells
+    set cell sg13g2_dfrbp_1
+    set arc Q|CLK|rising_edge|cell_rise
+    set corner stat3_slow
+    set bound_ps 0.1
+    set variant [file join [::epcorner::corners::folder $build $scope $corner] variants $cell [::epcorner::corners::variant_name $arc]]
+    lassign [hand_run $build $cell $variant $criteria] hand slew load
 
     # Compare with the corner run's table at the reference point, printed as the library prints it
     # The corner's own table is taken, because a check may have left it out of the library.
@@ -276,11 +284,11 @@ proc ::epcorner::cornercheck::hand {build scope} {
     set value [::epcorner::corners::Printed [lindex [dict get $table rows] $i $j]]
     set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
     set written [expr {[dict exists $library $cell $arc] ? "is written in the library" : "is left out of the library and stands on signoff/pending"}]
-    lassign [hand_judge $value [expr {$delay * 1e9}] $bound_ps] pass error_ps
+    lassign [hand_judge $value $hand $bound_ps] pass error_ps
     set lines [list "# A corner delay against a hand-written deck" "" \
         "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The corner value is the $corner run's table $arc at that point, printed as the library prints it, which $written. The two must agree within $bound_ps ps." "" \
         "| corner (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
-        [::epcorner::report::row [list [format %.5f $value] [format %.6f [expr {$delay * 1e9}]] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
+        [::epcorner::report::row [list [format %.5f $value] [format %.6f $hand] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
     set report [::epcorner::report::headed [join $lines \n] $made]
     ::epcorner::spit [file join $build reports $scope corner_hand.md] $report
     puts -nonewline $report

@@ -392,36 +392,62 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
     return $result
 }
 
+# Plan both corner sessions of one cell from its sensitivity rows
+# The cell's vector file and variant files are written first, and the sessions run the
+# shifts read back from them. keys and points, when given, keep only those tables and
+# "i,j" points. Returns {plans corner -> plan, sessions LIST}.
+proc ::epcorner::corners::prepare {build scope cell rows criteria {keys {}} {points {}}} {
+    set vectors [write_all $build $scope [list $cell] $rows $criteria]
+    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
+    set sums [linear $rows $cell]
+    set plans {}
+    set sessions {}
+    foreach corner [dict keys [sides]] {
+        set built [session $plan $results $criteria [dict get $vectors $corner $cell] $sums $corner $keys $points]
+        dict set plans $corner [dict get $built plan]
+        lappend sessions [list $cell.$corner [file join $build runs $scope $corner $cell] $cell [dict get $built measurements]]
+        ::epcorner::say "corners $cell $corner: [llength [dict get $built measurements]] measurements in one session"
+    }
+    return [dict create plans $plans sessions $sessions]
+}
+
+# Plan a cell's corner sessions once its sensitivities exist, for the nominal stage's pool
+# Returns {corners sessions}; a cell outside the scope's corner sample has none.
+proc ::epcorner::corners::Follow {build scope criteria names cell rows} {
+    variable followed
+    if {$cell ni $names} {return {corners {}}}
+    set prepared [prepare $build $scope $cell $rows $criteria]
+    dict set followed $cell $prepared
+    return [list corners [dict get $prepared sessions]]
+}
+
 # Run both corners of the sample cells of a scope, check them and write their libraries
 # keys and points, when given, keep only those tables and "i,j" points, and then no
 # library is written. Returns {libraries LIST left_out LIST checks LIST}.
 proc ::epcorner::corners::stage {build scope names cells criteria workers {keys {}} {points {}}} {
-    set n [dict get $criteria corner_n]
     lassign [::epcorner::slopes::load $build $scope $cells] rows reference
-    set vectors [write_all $build $scope $names $rows $criteria]
-
-    # Plan one session a cell and corner
     set sessions {}
     set plans {}
     foreach cell $names {
-        lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
-        set sums [linear $rows $cell]
-        foreach corner [dict keys [sides]] {
-            set built [session $plan $results $criteria [dict get $vectors $corner $cell] $sums $corner $keys $points]
-            dict set plans $cell $corner [dict get $built plan]
-            set name $cell.$corner
-            lappend sessions [list $name [file join $build runs $scope $corner $cell] $cell [dict get $built measurements]]
-            ::epcorner::say "corners $cell $corner: [llength [dict get $built measurements]] measurements in one session"
-        }
+        set prepared [prepare $build $scope $cell $rows $criteria $keys $points]
+        dict set plans $cell [dict get $prepared plans]
+        lappend sessions {*}[dict get $prepared sessions]
     }
     set parsed [::epcorner::stages::Sessions $sessions $criteria $workers "corners $scope"]
     if {![llength $keys] && ![llength $points]} {
         ::epcorner::stages::record $build $scope $::epcorner::stages::last
-
-        # Keep the stage's job list beside the others
-        file mkdir [file join $build jobs $scope]
-        file copy -force [file join $build runs $scope stat3_slow jobs.txt] [file join $build jobs $scope corners.txt]
+        foreach cell $names {
+            ::epcorner::stages::List $build $scope corners $cell [lsearch -all -inline -glob -index 0 $sessions $cell.*]
+        }
     }
+    return [collect $build $scope $names $cells $criteria $rows $plans $parsed $keys $points]
+}
+
+# Check and write the corners of a scope from their finished sessions
+# plans is cell -> corner -> plan and parsed is session name -> parsed log. The vector
+# file is written again with every cell of the scope.
+proc ::epcorner::corners::collect {build scope names cells criteria rows plans parsed {keys {}} {points {}}} {
+    write_all $build $scope $names $rows $criteria
 
     # Keep each session's plan and results for a later write
     set tables {}

@@ -106,7 +106,7 @@ proc ::epcorner::pool::Finish {channel name} {
     set now [clock milliseconds]
     dict set seconds $name [expr {($now - [dict get $launched $name]) / 1000.0}]
     dict set stamps $name [list [dict get $launched $name] $now]
-    ::epcorner::say "  finished $name (exit $status)"
+    ::epcorner::say [format "  finished %s (exit %s, %.0f s)" $name $status [dict get $seconds $name]]
     incr running -1
 }
 

@@ -212,7 +212,10 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports variation.md] "bin/epcorner variation" variation.md \
         [file join $build reports device_check.md] "bin/epcorner device-check" device_check.md \
         [file join $build reports zero_shift.md] "bin/epcorner zero-check" zero_shift.md \
-        [file join $build reports $scope cap_check.md] "bin/epcorner cap-check" cap_check.md]
+        [file join $build reports $scope cap_check.md] "bin/epcorner cap-check" cap_check.md \
+        [file join $build reports $scope montecarlo.md] "bin/epcorner run --scope $scope" montecarlo.md \
+        [file join $build reports $scope montecarlo_hand.md] "bin/epcorner montecarlo-hand --scope $scope" montecarlo_hand.md \
+        [file join $build reports $scope montecarlo_order.md] "bin/epcorner montecarlo-order --scope $scope" montecarlo_order.md]
     foreach {path command name} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
         set text [::epcorner::slurp $path]
@@ -222,6 +225,17 @@ proc ::epcorner::report::publish {build scope} {
         set target [file join $::epcorner::top reports $name]
         ::epcorner::spit $target $text
         ::epcorner::say "report: wrote $target"
+    }
+
+    # Copy the Monte Carlo histograms beside their report
+    set pictures [glob -nocomplain -directory [file join [::epcorner::montecarlo::folder $build $scope] pictures] *.png]
+    if {![llength $pictures]} {::epcorner::fail "no Monte Carlo histogram in [::epcorner::montecarlo::folder $build $scope]/pictures (run `bin/epcorner run --scope $scope` first)"}
+    set target [file join $::epcorner::top reports montecarlo]
+    file delete -force $target
+    file mkdir $target
+    foreach picture $pictures {
+        file copy $picture $target
+        ::epcorner::say "report: wrote [file join $target [file tail $picture]]"
     }
 }
 

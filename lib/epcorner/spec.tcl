@@ -9,6 +9,7 @@ namespace eval ::epcorner::spec {
         margin_nominal positive margin_variant positive margin_share positive
         slope_check_share positive
         corner_n positive margin_corner positive margin_corner_share positive implied_share positive implied_floor_ps positive
+        montecarlo_seed count montecarlo_samples count margin_sample positive margin_sample_share positive
         settle_base positive settle_ramp number settle_load number settled_band positive
         capacitance_slew_index count added_loads positives added_pulse_slews positives
     }
@@ -97,10 +98,12 @@ proc ::epcorner::spec::cells {path} {
     variable Scopes {}
     variable Requested {}
     variable Samples {}
+    variable SigmaTables {}
     Evaluate $path {
         cell ::epcorner::spec::Cell
         scope ::epcorner::spec::Scope
         sample ::epcorner::spec::Sample
+        sigma_tables ::epcorner::spec::SigmaTables
         requested ::epcorner::spec::Requested
     }
     if {![llength $Requested]} {::epcorner::fail "spec file $path: no requested cells"}
@@ -125,17 +128,37 @@ proc ::epcorner::spec::cells {path} {
         }
     }
 
-    # Take corner directions only from cells whose sensitivities are measured
+    # Take corner directions and sample predictions only from cells whose sensitivities are measured
     dict for {scope stages} $Samples {
-        if {![dict exists $stages corners]} continue
         set measured [expr {[dict exists $stages sensitivities] ? [dict get $stages sensitivities] : {}}]
-        foreach name [dict get $stages corners] {
-            if {$name ni $measured} {
-                ::epcorner::fail "spec file $path: corners sample of scope $scope names $name, which has no sensitivities"
+        foreach stage {corners montecarlo} {
+            if {![dict exists $stages $stage]} continue
+            foreach name [dict get $stages $stage] {
+                if {$name ni $measured} {
+                    ::epcorner::fail "spec file $path: $stage sample of scope $scope names $name, which has no sensitivities"
+                }
             }
         }
     }
-    return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples]
+
+    # Hold a Monte Carlo set's tables to the cell's arcs
+    dict for {scope names} $SigmaTables {
+        dict for {name keys} $names {
+            if {![dict exists $Samples $scope montecarlo] || $name ni [dict get $Samples $scope montecarlo]} {
+                ::epcorner::fail "spec file $path: sigma tables of scope $scope name $name, which its montecarlo sample lacks"
+            }
+            set known {}
+            foreach arc [dict get $Cells $name arcs] {
+                foreach table [dict get $arc tables] {
+                    lappend known [join [list [dict get $arc pin] [dict get $arc related] [dict get $arc type] $table] |]
+                }
+            }
+            foreach key $keys {
+                if {$key ni $known} {::epcorner::fail "spec file $path: sigma tables of $name in scope $scope name $key, which the cell has no arc for"}
+            }
+        }
+    }
+    return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples sigma_tables $SigmaTables]
 }
 
 # Return the cells of a scope that a statistical stage runs on
@@ -159,9 +182,16 @@ proc ::epcorner::spec::Scope {name cells} {
 
 proc ::epcorner::spec::Sample {scope stage cells} {
     variable Samples
-    if {$stage ni {sensitivities corners}} {return -code error "sample $scope $stage: unknown stage (known: sensitivities, corners)"}
+    if {$stage ni {sensitivities corners montecarlo}} {return -code error "sample $scope $stage: unknown stage (known: sensitivities, corners, montecarlo)"}
     if {[dict exists $Samples $scope $stage]} {return -code error "sample $scope $stage is given twice"}
     dict set Samples $scope $stage $cells
+}
+
+proc ::epcorner::spec::SigmaTables {scope cell keys} {
+    variable SigmaTables
+    if {[dict exists $SigmaTables $scope $cell]} {return -code error "sigma_tables $scope $cell is given twice"}
+    if {![llength $keys]} {return -code error "sigma_tables $scope $cell names no table"}
+    dict set SigmaTables $scope $cell $keys
 }
 
 proc ::epcorner::spec::Requested {names} {

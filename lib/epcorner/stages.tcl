@@ -9,11 +9,23 @@ proc ::epcorner::stages::Jobs {sessions criteria} {
     foreach session $sessions {
         lassign $session name folder cell measurements netlist
         ::epcorner::deck::write $folder $cell $name $measurements $criteria $netlist
-
-        # Unbuffer ngspice so that its warnings stay beside the measurement they belong to
-        lappend jobs [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
+        lappend jobs [Job $session]
     }
     return $jobs
+}
+
+# Return the job of a session whose deck is written
+# ngspice is unbuffered so that its warnings stay beside the measurement they belong to.
+proc ::epcorner::stages::Job {session} {
+    lassign $session name folder
+    return [dict create name $name folder $folder command "stdbuf -o0 -e0 ngspice -b deck.sp"]
+}
+
+# Write the job list of one stage and cell, build/jobs/SCOPE/STAGE.CELL.txt
+proc ::epcorner::stages::List {build scope stage cell sessions} {
+    set path [file join $build jobs $scope $stage.$cell.txt]
+    ::epcorner::pool::write_list $path [lmap session $sessions {Job $session}]
+    return $path
 }
 
 # Parse the log of one finished session
@@ -53,6 +65,22 @@ proc ::epcorner::stages::Sessions {sessions criteria workers {label {}}} {
     return $parsed
 }
 
+# Parse the sessions that a stage's followers queued, print the stage line and record it
+# followed is cell -> {sessions LIST ...}. Returns session name -> parsed log.
+proc ::epcorner::stages::Followed {build scope label followed} {
+    set sessions {}
+    dict for {cell prepared} $followed {lappend sessions {*}[dict get $prepared sessions]}
+    if {![llength $sessions]} {::epcorner::fail "$label: no session was queued"}
+    set parsed {}
+    foreach session $sessions {
+        set name [lindex $session 0]
+        if {![dict exists $::epcorner::pool::finished $name]} {::epcorner::fail "$label: session $name never ran"}
+        dict set parsed $name [Parse $session [dict get $::epcorner::pool::finished $name]]
+    }
+    record $build $scope [Summary $label $sessions $parsed]
+    return $parsed
+}
+
 # Add a stage's figures to a scope's stage file, in place of an earlier run of the same stage
 proc ::epcorner::stages::record {build scope stage} {
     set path [file join $build reports $scope stages.tcl]
@@ -88,7 +116,7 @@ proc ::epcorner::stages::Summary {label sessions parsed} {
     ::epcorner::say [format "stage %s: %d sessions, %d transients, %s, %.0f s here, %.0f s estimated on 2 cores" \
         $label [llength $names] $transients $average $seconds $estimate]
     return [dict create stage $label sessions [llength $names] transients $transients searches $searches \
-        searched $searched seconds $seconds estimate $estimate]
+        searched $searched seconds $seconds estimate $estimate times [lmap name $names time $times {list $name $time}]]
 }
 
 # Plan the cells of a scope: choose side states by simulation and build each measurement list
@@ -166,7 +194,7 @@ proc ::epcorner::stages::plan {build names cells criteria workers scope} {
 # Build the nominal library of a scope, with the sensitivities of its sample
 # One session a cell loops over all of its measurements. A cell's sensitivity sessions
 # join the pool as soon as its own nominal session has ended and its results file exists.
-proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
+proc ::epcorner::stages::nominal {build scope names cells criteria workers {followers {}}} {
     variable Run
     set corner [dict get $criteria corner]
     set plans [plan $build $names $cells $criteria $workers $scope]
@@ -181,7 +209,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     set jobs [Jobs $sessions $criteria]
     ::epcorner::pool::write_list [file join $build jobs $scope nominal.txt] $jobs
     set Run [dict create build $build scope $scope criteria $criteria plans $plans sample $sample \
-        nominal [dict create] variants [dict create]]
+        nominal [dict create] variants [dict create] ended [dict create] slopes [dict create] followers $followers]
     foreach session $sessions {dict set Run nominal [lindex $session 0] $session}
 
     set status [::epcorner::pool::run $jobs $workers ::epcorner::stages::Next]
@@ -204,8 +232,10 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
     # Sensitivities of the sample, one table file for the scope
     set rows {}
     foreach cell $sample {
+        if {[dict exists $Run errors $cell]} {::epcorner::fail [string map {{epcorner: } {}} [dict get $Run errors $cell]]}
         if {![dict exists $Run variants $cell]} {::epcorner::fail "$cell: its sensitivity sessions never started"}
-        lassign [Slopes $build $scope $cell [dict get $Run variants $cell] $status $criteria] cell_rows stage
+        if {![dict exists $Run slopes $cell]} {::epcorner::fail "$cell: its sensitivity sessions never all ended"}
+        lassign [dict get $Run slopes $cell] cell_rows stage
         lappend rows {*}$cell_rows
         lappend stages $stage
     }
@@ -220,6 +250,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers} {
 # its sensitivity decks and its own job list.
 proc ::epcorner::stages::Next {name status} {
     variable Run
+    if {[dict exists $Run waiting $name]} {return [Sensitivity $name $status]}
     if {![dict exists $Run nominal $name]} {return {}}
     set session [dict get $Run nominal $name]
     set cell [lindex $session 2]
@@ -234,9 +265,46 @@ proc ::epcorner::stages::Next {name status} {
 
     set variants [Variants $build $scope $cell [dict get $Run plans $cell] [dict get $log results] $criteria]
     dict set Run variants $cell $variants
+    foreach session [dict get $variants sessions] {dict set Run waiting [lindex $session 0] $cell}
     set jobs [Jobs [dict get $variants sessions] $criteria]
     ::epcorner::pool::write_list [file join $build jobs $scope sensitivities.$cell.txt] $jobs
     ::epcorner::say "sensitivities $cell: [llength $jobs] sessions of [dict size [dict get $variants arcs]] arcs queued"
+    return $jobs
+}
+
+# Take a cell's slopes when its last sensitivity session ends, and the sessions of the
+# stages that follow it
+# The cell's rows are written to build/reports/SCOPE/sensitivities.CELL.csv. Each follower
+# is called with the cell and its rows and returns {stage sessions}; their decks and the
+# job list of each stage and cell are written before they join the queue.
+proc ::epcorner::stages::Sensitivity {name status} {
+    variable Run
+    set cell [dict get $Run waiting $name]
+    dict unset Run waiting $name
+    dict set Run ended $cell $name $status
+    set variants [dict get $Run variants $cell]
+    if {[dict size [dict get $Run ended $cell]] < [llength [dict get $variants sessions]]} {return {}}
+    set build [dict get $Run build]
+    set scope [dict get $Run scope]
+    set criteria [dict get $Run criteria]
+
+    # Keep an error for the end of the pool, so that running sessions are not left behind
+    set jobs {}
+    if {[catch {
+        set slopes [Slopes $build $scope $cell $variants [dict get $Run ended $cell] $criteria]
+        dict set Run slopes $cell $slopes
+        ::epcorner::sensitivity::write_csv [file join $build reports $scope sensitivities.$cell.csv] [lindex $slopes 0]
+        foreach follower [dict get $Run followers] {
+            lassign [{*}$follower $cell [lindex $slopes 0]] stage sessions
+            if {![llength $sessions]} continue
+            List $build $scope $stage $cell $sessions
+            lappend jobs {*}[Jobs $sessions $criteria]
+            ::epcorner::say "$stage $cell: [llength $sessions] sessions queued"
+        }
+    } message]} {
+        ::epcorner::say "  $cell: $message"
+        dict set Run errors $cell $message
+    }
     return $jobs
 }
 
@@ -350,6 +418,13 @@ proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys
 proc ::epcorner::stages::Table {build scope rows} {
     set path [file join $build reports $scope sensitivities.csv]
     ::epcorner::sensitivity::write_csv $path $rows
+
+    # Keep each cell's rows apart too, the file its later stages wait for
+    set by_cell {}
+    foreach row $rows {dict lappend by_cell [dict get $row cell] $row}
+    dict for {cell cell_rows} $by_cell {
+        ::epcorner::sensitivity::write_csv [file join $build reports $scope sensitivities.$cell.csv] $cell_rows
+    }
     ::epcorner::say "sensitivities: wrote $path ([llength $rows] rows)"
     return $path
 }
@@ -431,8 +506,12 @@ proc ::epcorner::stages::lists {build scope cells criteria} {
         lappend stages [list "sensitivities $cell" [file join $build jobs $scope sensitivities.$cell.txt] \
             [file join $build results $scope $cell.$corner.tcl]]
     }
-    if {[dict exists $cells samples $scope corners] && [llength [dict get $cells samples $scope corners]]} {
-        lappend stages [list corners [file join $build jobs $scope corners.txt] [file join $build reports $scope sensitivities.csv]]
+    foreach stage {corners montecarlo} {
+        if {![dict exists $cells samples $scope $stage]} continue
+        foreach cell [dict get $cells samples $scope $stage] {
+            lappend stages [list "$stage $cell" [file join $build jobs $scope $stage.$cell.txt] \
+                [file join $build reports $scope sensitivities.$cell.csv]]
+        }
     }
     set problems 0
     foreach stage $stages {

@@ -235,3 +235,35 @@ proc ::epcorner::variant::write_file {path vector} {
     dict for {name value} $vector {lappend lines "$name,[format %.9g [expr {$value * 1000.0}]]"}
     ::epcorner::spit $path "[join $lines \n]\n"
 }
+
+# Draw one Monte Carlo sample of a subcircuit
+# Every transistor, in netlist order, takes one standard normal draw for each component
+# in the order rdd, ler, otv. Each draw is scaled by that component's sigma at the
+# transistor's W and L (its coefficient over the square root of the gate area) and the
+# three are summed. Returns transistor -> {draws LIST sigmas LIST shift_mV VALUE}.
+proc ::epcorner::variant::sample {subckt coefficients base index} {
+    variable components
+    set generator [::epcorner::random::sample $base [dict get $subckt cell] $index]
+    set result {}
+    foreach device [devices $subckt] {
+        set class [dict get $device class]
+        set area [expr {[dict get $device w] * [dict get $device l]}]
+        set draws [::epcorner::random::normals generator [llength $components]]
+        set sigmas {}
+        set shift 0.0
+        foreach name $components draw $draws {
+            set sigma [expr {[dict get $coefficients $class $name] / sqrt($area)}]
+            lappend sigmas $sigma
+            set shift [expr {$shift + $draw * $sigma}]
+        }
+        dict set result [dict get $device name] [dict create draws $draws sigmas $sigmas shift_mV $shift]
+    }
+    return $result
+}
+
+# Return a sample's vector in V from its draws
+proc ::epcorner::variant::sample_vector {drawn} {
+    set vector {}
+    dict for {name item} $drawn {dict set vector $name [expr {[dict get $item shift_mV] / 1000.0}]}
+    return $vector
+}

@@ -6,4 +6,4 @@ cell sg13g2_dfrbp_1 {
     arcs {}
 }
 scope ci {sg13g2_dfrbp_1}
-sample ci montecarlo {sg13g2_dfrbp_1}
+sample ci lvf {sg13g2_dfrbp_1}

@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, and the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller, and Monte Carlo samples of local mismatch with fixed seeds, with the mean, standard deviation, skewness and excess kurtosis of every arc they measure. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. The LVF sigma tables that the samples feed are not written yet. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ bin/epcorner run
 tests/run
 ```
 
-The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, builds both statistical corners of every cell, checks every constraint table at unseen slews and every corner table against a second simulation, and times the scan shift register and the register behind the clock gate at all three corners. Only when every clock-to-capture delay of those registers agrees does it write `liberty/full/tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, sign them off and write the sign-off report beside them, and then the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities and both corners of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
+The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, builds both statistical corners of every cell, runs 50 Monte Carlo samples of every arc of every cell, checks every constraint table at unseen slews and every corner table against a second simulation, and times the scan shift register and the register behind the clock gate at all three corners. Only when every clock-to-capture delay of those registers agrees does it write `liberty/full/tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, sign them off and write the sign-off report beside them, and then the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities, both corners and 50 Monte Carlo samples of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
 
 Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
 
@@ -25,7 +25,7 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | ngspice 45 | every simulation, one thread a run |
 | Yosys | maps the register designs in `sta/` onto the written library |
 | OpenSTA (`sta`) | times the mapped registers |
-| gnuplot (`gnuplot-nox`) | draws the error histograms of `reports/reference.md` |
+| gnuplot (`gnuplot-nox`) | draws the error histograms of `reports/reference.md` and the sample histograms of `reports/montecarlo.md` |
 | tcllib | reads signoff's `report.json` |
 | `signoff` | the project's sign-off |
 
@@ -44,6 +44,9 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner corners --scope ci [--arcs LIST --points LIST]` | runs both statistical corners again from the files of the earlier stages, checks them against nominal and writes their libraries; with `--arcs` and `--points` it runs only those tables and grid points and writes no library |
 | `bin/epcorner corner-check --scope ci` | simulates every table of both corner libraries again with its own vector, at its last grid point and off the grid |
 | `bin/epcorner corner-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the slow netlist of CLK to Q `cell_rise` and compares it with the slow library |
+| `bin/epcorner montecarlo --scope ci [--samples N] [--from simulate\|statistics]` | runs the Monte Carlo samples again from the files of the earlier stages, or takes their statistics and report again from an earlier run's sample results |
+| `bin/epcorner montecarlo-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the netlist of Monte Carlo sample 1 and compares it with that sample's CLK to Q `cell_rise` |
+| `bin/epcorner montecarlo-order --scope ci` | draws the first samples in two orders and runs them with 1 and 2 workers; the files and results must agree byte for byte |
 | `bin/epcorner jobs --scope ci` | prints the job lists of a build in stage order, each with the file it waits for |
 | `bin/epcorner slope-check --scope ci` | reruns CLK to Q cell_rise of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's prediction |
 | `bin/epcorner search-check --scope ci` | searches one setup and one hold point of sg13g2_dfrbp_1 from the nominal answer and from a coarse scan |
@@ -65,8 +68,8 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 | scope | cells | built by | signed off by | committed |
 |---|---|---|---|---|
-| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
-| full | all six at all three corners | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
+| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners and in 50 Monte Carlo samples of CLK to Q of Q and the setup and hold of D | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
+| full | all six at all three corners, and in 50 Monte Carlo samples of every arc | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
 
 The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, and the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 
@@ -100,6 +103,10 @@ The main job built both corners of all six cells (12 sessions, 64,960 transients
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 
 The project's own checks of the ci library are in `reports/`: constraints at unseen slews (`constraints.md`), the timed registers (`paths.tt.md`, `paths.gated.tt.md`), the side state of each table (`side_states.md`), the time step (`step_study.md`), the delay grid (`grid_study.md`) and the cost (`cost.md`). The shift layer's checks are there too: the sigma of every transistor (`variation.md`), the single-device sweeps (`device_check.md`) and the layer at zero against the kit netlist (`zero_shift.md`). `sensitivities.md` gives, for every arc of sg13g2_dfrbp_1, the five transistors that move it most at one sigma, the linear sum and the root-sum-square, and the transistors that move a rise table and its fall table apart. `slope_check.md` holds one slope against a second simulation, and `search_check.md` the searches from the nominal answer against a coarse scan. `corners.md`, `corner_check.md`, `corner_hand.md`, `paths.stat3_slow.md` and `paths.stat3_fast.md` hold the statistical corners of sg13g2_dfrbp_1, their second simulation, the hand-written deck and the register timed at each corner, and `reports/full/` holds the same for the main job. The main job writes the full scope's constraint check, side states and the sensitivities of every cell into `reports/full/`, the timed scan register into `paths.scan.tt.md`, and the error against the kit's tables, with a histogram for each table kind, into `reference.md`. `clock_gate_holds.md` shows both holds of the clock gate at and short of their written values, `cap_check.md` the CLK capacitance against the delay-matched load, and `pin_caps.md` every input pin against the kit's. Each names the command and commit that made it.
+
+## Monte Carlo
+
+Each Monte Carlo sample draws every transistor's threshold shift from its own generator (PCG32 seeded from the cell name and sample index, on the stream of base seed 1), writes it to `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`, and runs one ngspice session that measures every table of the set on its 3 by 3 sigma grid and at one point off that grid. `reports/montecarlo.md` gives, for every arc of the ci set at its reference point, the nominal value, the mean, the mean less nominal, the standard deviation beside the root-sum-square of slope times sigma from the sensitivities, the skewness and the excess kurtosis, the deviation at every point measured, the transients a search at each grid point, and histograms of CLK to Q `cell_rise` and the rising setup of D with the normal curve of the same mean and deviation. `reports/montecarlo_hand.md` holds sample 1 against the hand-written deck, and `reports/montecarlo_order.md` the samples drawn in two orders and run with 1 and 2 workers. `doc/method.md` names the generator, the normal transform and the estimators.
 
 ## Where to read on
 

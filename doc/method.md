@@ -179,9 +179,49 @@ Signoff cannot judge these corners, because it simulates one netlist for each ce
 
 `bin/epcorner corners --scope SCOPE` runs the corner stage with its corner check again from the files of the earlier stages, and `--from write` checks and writes the libraries again from the corner runs' own files. `bin/epcorner run --from corners` runs the stage and then checks and publishes as the main job does. With `--arcs` and `--points` (for example `--arcs 'Q|CLK|rising_edge|cell_rise' --points '3,4 0,0 6,8'`) it runs only those tables at those grid points, applies the ordering and implied-sigma checks to them, fails on a miss and writes no library. The fault builds of the sign-off use this form.
 
+## Monte Carlo
+
+The Monte Carlo stage draws local mismatch at random and measures what it does to every arc. A sample gives every transistor of a cell, in netlist order, three independent standard normal draws, one for each component of `spec/variation.tcl` in the order `rdd`, `ler`, `otv`. Each draw is multiplied by that component's sigma at the transistor's W and L (its coefficient over the square root of W times L in um squared), and the three are summed into the transistor's shift. The sum of independent normals is normal with the root-sum-square sigma, so a shift over its transistor's sigma is a standard normal draw.
+
+The draws come from a generator defined in `lib/epcorner/random.tcl`, not from Tcl's `rand()`, which is one stream for the whole interpreter. It is PCG32, the XSH RR output function on a 64-bit linear congruential state, from M. E. O'Neill, PCG: A Family of Simple Fast Space-Efficient Statistically Good Algorithms for Random Number Generation (2014), seeded as the reference code's `pcg32_srandom_r`. Its state is seeded with the 64-bit FNV-1a hash (Fowler, Noll and Vo) of the text `CELL:INDEX`, and its sequence is the base seed, so a sample depends only on the base seed, the cell name and the sample index: it is the same on every machine, with any worker count and in any order. A uniform draw is (k + 0.5) / 2^32 for an output k, and the normal draws come from the basic Box-Muller transform, G. E. P. Box and M. E. Muller, A Note on the Generation of Random Normal Deviates (Annals of Mathematical Statistics 29, 1958): two uniforms u1 and u2 give sqrt(-2 ln u1) cos(2 pi u2) and then sqrt(-2 ln u1) sin(2 pi u2). A transistor takes three draws from two uniform pairs, so the sine of its second pair is dropped and the next transistor starts on a new pair.
+
+`spec/criteria.tcl` sets the base seed (`montecarlo_seed`, 1) and the sample count (`montecarlo_samples`, 50), in CI and in the main job alike. `spec/cells.tcl` names the cells of each scope (`sample SCOPE montecarlo CELLS`) and, where a scope measures only some tables of a cell, those tables (`sigma_tables SCOPE CELL KEYS`). The ci set is CLK to Q of Q (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) and the rising and falling setup and hold of D on sg13g2_dfrbp_1, so every kind of sigma table is measured in CI. The main job takes every table of every built cell whose nominal run passed.
+
+| file | holds |
+|---|---|
+| `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv` | one sample's shifts in the variant format (`transistor,shift_mV`) |
+| `build/plan/SCOPE/CELL.montecarlo.tcl` | the tables, points and measurements of the cell's samples |
+| `build/results/SCOPE/montecarlo/CELL/sample_INDEX.tcl` | the parsed results of one sample's session |
+| `build/reports/SCOPE/montecarlo/CELL.values.csv` | every value of every sample at every point, `key,i,j,role,sample,value_ns` |
+| `build/reports/SCOPE/montecarlo/CELL.statistics.tcl` | the moments of every table point, or the count of samples that failed there |
+| `build/reports/SCOPE/montecarlo/misses.txt` | every table whose samples missed a check, with its reason |
+| `build/reports/SCOPE/montecarlo.md` | the report below, with the histograms in `montecarlo/pictures/` |
+
+You reproduce any sample by hand with `bin/epcorner deck CELL --variant build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`. The session of a sample runs the shifts read back from that file, so the two agree to the printed digits.
+
+Each sample of a cell is one ngspice session that holds every measurement of that sample: every table of the set at every point of its sigma grid, and at one point off that grid. The sigma grid is 3 by 3, both ends and the middle of each axis, where the middle is the table's reference point; a table with one axis takes its two ends and its middle. The point off the grid lies in the upper interval of both axes, from the middle to the last point: it is the nominal grid point inside that interval nearest its centre, so the nominal answer there starts the search and the next release can hold the sigma table's interpolation to it (finding R13). On the delay tables it is 1.263 ns and 0.18 pF, on the constraint tables 1.263 ns on both axes. A delay transient that feeds several tables runs once a sample.
+
+A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by the sample's linear prediction, the sum over transistors of slope times shift with the slopes of the sensitivity stage. Every later point starts from the nominal answer there, moved by the sample's own deviation from nominal carried from the points of the same table already found in the session: a point inside four done points takes their bilinear interpolation in the axis values, a point off both reference lines the plane through them (the deviation at the row's reference point plus that at the column's, less the reference point's), another point the line through the two nearest done points of its row or column, in proportion to the slew step, and otherwise the nearest done neighbour's deviation. The first bracket is that start plus and minus the larger of `margin_sample` and `margin_sample_share` of the move, widened by doubling where a side does not hold, with the bracket rules of the earlier stages. The stage prints its transients a search at each point of the 3 by 3 grid and off it.
+
+The statistics of each table point are taken over the samples, in ns: the mean; the standard deviation with N - 1; the skewness and excess kurtosis by the bias-adjusted estimators G1 and G2 of D. N. Joanes and C. A. Gill, Comparing Measures of Sample Skewness and Kurtosis (The Statistician 47, 1998), G1 = n / ((n - 1)(n - 2)) times the sum of cubed deviations over s cubed, and G2 = n (n + 1) / ((n - 1)(n - 2)(n - 3)) times the sum of fourth powers over s to the fourth, less 3 (n - 1)^2 / ((n - 2)(n - 3)); the standard error of the standard deviation, s / sqrt(2 (N - 1)), which holds for normal samples; and the least and greatest sample. The kurtosis needs at least four samples, and the stage refuses fewer. A failed measurement in any sample fails its table at that point: the point gets no statistics, the table is written to the misses with the count of failed samples, and it must stand on `signoff/pending` as `arc:CELL/KEY@montecarlo`. No statistic is taken over the samples that passed, because failures gather at the extreme shifts.
+
+| check | bound | where |
+|---|---|---|
+| the moments of a small set of values against the textbook formulas worked in the test | 1e-9 relative | `tests/montecarlo.test` (moments-1) |
+| one transistor's shift in one sample, recomputed in the test from the generator's draws and the spec's components | exact to the printed digits | `tests/montecarlo.test` (sample-1) |
+| PCG32 at seed 42 and sequence 54 against the published outputs of the PCG demonstration program, and FNV-1a against the published values of its test strings | exact | `tests/montecarlo.test` (generator-1, generator-3) |
+| the shifts of every transistor of a cell over all samples, each over its own sigma, pooled: mean and standard deviation | within three standard errors of 0 and 1 | the stage, which stops when it misses, in `montecarlo.md` |
+| the first three samples drawn in two orders, against each other and the stage's files; and run with 1 and with 2 workers | byte for byte | `bin/epcorner montecarlo-order`, in CI |
+| sample 1 re-simulated with the hand-written deck `templates/hand_delay.sp` on the netlist that `bin/epcorner deck` writes from its shift file: CLK to Q `cell_rise` at the reference point | 0.1 ps | `bin/epcorner montecarlo-hand`, in CI |
+| the standard deviation at each table's reference point against the root-sum-square of slope times sigma from the sensitivity stage | within three standard errors of the deviation | the stage; a table that misses stands on `signoff/pending` |
+
+The last check catches a factor of 2 in the sampler or a sigma in the wrong unit, not the agreement of the two methods, which the validation run of the next release proves with 200 samples.
+
+`bin/epcorner montecarlo --scope SCOPE` runs the stage alone from the files of the nominal and sensitivity stages, `--samples N` runs only the first N samples, and `--from statistics` takes the statistics, the checks and the report again from the sample results of an earlier run. `bin/epcorner run --from corners` runs the corners and the samples again in one pool.
+
 ## Job lists and stages
 
-Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written, and `build/jobs/SCOPE/corners.txt`, one line for each cell and corner, once the scope's sensitivity table exists. The corner sessions start when every sensitivity session of the scope has ended, not as each cell's own end, so in the main job the corners of the small cells wait for the sensitivities of sg13g2_sdfbbp_1. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. A cell's sensitivity sessions join the pool as soon as its own nominal session has ended, while the other cells' nominal sessions still run. No result depends on the worker count or the order in which sessions end.
+Each stage writes its own job list once the files it reads exist: `build/jobs/SCOPE/nominal.txt` before the nominal sessions start, `build/jobs/SCOPE/sensitivities.CELL.txt` when that cell's nominal results file has been written, and `build/jobs/SCOPE/corners.CELL.txt` and `build/jobs/SCOPE/montecarlo.CELL.txt` when that cell's own sensitivity table `build/reports/SCOPE/sensitivities.CELL.csv` has been written, which happens as its last sensitivity session ends. A cell's corner sessions and its Monte Carlo samples join the pool then, the corners first, while the other cells' earlier stages still run. Each line is a self-contained shell command that changes into its run folder and starts ngspice with the kit's environment, so you can hand a list to GNU parallel, or submit it as a Slurm array that depends on the array of the stage before. The local pool runs the same lines with one worker a core. No result depends on the worker count or the order in which sessions end. `bin/epcorner jobs --scope SCOPE` prints the lists in stage order, each with the file it waits for.
 
 Each stage prints one line with its sessions, transients, average transients a search, wall time and an estimate on 2 cores, which `tests/run` gathers into the CI summary and `reports/cost.md` keeps.
 
