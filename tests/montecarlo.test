@@ -312,4 +312,20 @@ test montecarlo-misses-1 {a garbled misses line fails} -setup {
     message {::epcorner::montecarlo::read_misses $build ci sg13g2_dfrbp_1}
 } -match glob -result {epcorner: */misses.txt line 1 is not 'cell table reason': sg13g2_dfrbp_1}
 
+# Byte comparison of the order check
+
+test montecarlo-same-1 {equal files pass and one changed digit fails, in both orders} -setup {
+    set a [file join [temporaryDirectory] same_a.csv]
+    set b [file join [temporaryDirectory] same_b.csv]
+    ::epcorner::spit $a "transistor,shift_mV\nXN1,1.25\n"
+    ::epcorner::spit $b "transistor,shift_mV\nXN1,1.26\n"
+} -body {
+    list [::epcorner::montecarlo::same t $a $a] [llength [::epcorner::montecarlo::same t $a $b]] \
+        [llength [::epcorner::montecarlo::same t $b $a]] [string match {*at character 28*} [::epcorner::montecarlo::same t $a $b]]
+} -result {{} 1 1 1}
+
+test montecarlo-same-2 {a missing file fails} -body {
+    message {::epcorner::montecarlo::same t [file join [temporaryDirectory] nofile.csv] [file join [temporaryDirectory] nofile.csv]}
+} -match glob -result {epcorner: order check: t: no file */nofile.csv}
+
 cleanupTests

@@ -7,9 +7,17 @@ set cells [::epcorner::spec::cells [file join $cases stages cells_clock_arc.tcl]
 set build [file join [::tcltest::temporaryDirectory] stage]
 set cell sg13g2_dfrbp_1
 
+# Record a follower's calls: the cell, its row count and whether its own table exists
+set followed {}
+proc follow {cell rows} {
+    set path [file join $::build reports ci sensitivities.$cell.csv]
+    lappend ::followed [list $cell [llength $rows] [file exists $path] [dict size $::epcorner::pool::finished]]
+    return {later {}}
+}
+
 # Build the clock arc of Q, whose sensitivity sessions follow its nominal session
 puts "sensitivity stage: nominal clock arc of $cell and its 68 sensitivity sessions on 2 workers"
-::epcorner::stages::nominal $build ci [list $cell] $cells $criteria 2
+::epcorner::stages::nominal $build ci [list $cell] $cells $criteria 2 [list follow]
 set whole [::epcorner::slurp [file join $build reports ci sensitivities.csv]]
 
 # Run two transistors again from the same files with one and with two workers
@@ -31,6 +39,10 @@ test stage-1 {the job list of the sensitivity stage is written after the nominal
     set list [file join $build jobs ci sensitivities.$cell.txt]
     list [llength [split [string trim [::epcorner::slurp $list]] \n]] [expr {[file mtime $list] >= $results}]
 } -result {68 1}
+
+test stage-follow-1 {a follower is called once, as the cell's last sensitivity session ends, with its rows and their file} -body {
+    set followed
+} -result [list [list $cell 136 1 69]]
 
 test stage-lists-1 {the job lists print in stage order with the file each waits for} -body {
     set stages [::epcorner::stages::lists $build ci $cells $criteria]

@@ -380,11 +380,11 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::report::cost_study [dict get $options build]
         }
         report {
-            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {} before {}}] options
+            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {} before {} sample-build {} sample-commit {}}] options
             dict with options {}
             if {$cores < 1} {set cores [::epcorner::pool::cores]}
             ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate \
-                [dict get $options ci-commit] $before
+                [dict get $options ci-commit] $before [dict get $options sample-build] [dict get $options sample-commit]
             ::epcorner::report::publish $build $scope
         }
         default {

@@ -739,7 +739,7 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
             set path [file join [folder $build $scope] pictures $name]
             file mkdir [file dirname $path]
             histogram $path "$cell $key at its reference point, $count samples" $values [dict get $nominal $key] $terminal
-            lappend lines "" "![string map {| { }} $key]](montecarlo/$name)"
+            lappend lines "" "!\[[string map {| { }} $key]\](montecarlo/$name)"
             lappend pictures $path
         }
         lappend lines ""
@@ -836,6 +836,20 @@ proc ::epcorner::montecarlo::hand {build scope {index 1}} {
     return $error_ps
 }
 
+# Compare two files byte for byte; returns nothing, or the first difference
+# A missing file fails, as a check that cannot run.
+proc ::epcorner::montecarlo::same {label first second} {
+    foreach path [list $first $second] {
+        if {![file isfile $path]} {::epcorner::fail "order check: $label: no file $path"}
+    }
+    set a [::epcorner::slurp $first]
+    set b [::epcorner::slurp $second]
+    if {$a eq $b} {return {}}
+    set k 0
+    while {$k < min([string length $a], [string length $b]) && [string index $a $k] eq [string index $b $k]} {incr k}
+    return [list "$label: the files differ first at character [expr {$k + 1}] ($first, $second)"]
+}
+
 # Draw the first samples of the scope's first cell in two orders and run them with 1 and
 # with 2 workers; the shift files and the printed results must agree byte for byte
 # The runs measure CLK to Q cell_rise and the rising setup of D at their reference points.
@@ -861,11 +875,9 @@ proc ::epcorner::montecarlo::order_check {build scope {count 3}} {
         }
     }
     foreach index $indices {
-        set forward [::epcorner::slurp [file join $root forward sample_$index.csv]]
-        if {$forward ne [::epcorner::slurp [file join $root backward sample_$index.csv]]} {lappend problems "sample $index differs between the two orders"}
-        set stage [sample_path $build $scope $cell $index]
-        if {![file exists $stage]} {::epcorner::fail "order check: no stage sample file $stage"}
-        if {$forward ne [::epcorner::slurp $stage]} {lappend problems "sample $index differs from the stage's file $stage"}
+        set forward [file join $root forward sample_$index.csv]
+        lappend problems {*}[same "sample $index in the two orders" $forward [file join $root backward sample_$index.csv]]
+        lappend problems {*}[same "sample $index against the stage's file" $forward [sample_path $build $scope $cell $index]]
     }
 
     # Run the samples with one worker in order and with two in reverse
@@ -896,7 +908,9 @@ proc ::epcorner::montecarlo::order_check {build scope {count 3}} {
         }
     }
     foreach index $indices {
-        if {[dict get $printed 1 $index] ne [dict get $printed 2 $index]} {lappend problems "sample $index prints other results with 1 and 2 workers"}
+        set paths [lmap workers {1 2} {file join $root workers_$workers sample_$index results.txt}]
+        foreach workers {1 2} path $paths {::epcorner::spit $path "[join [dict get $printed $workers $index] \n]\n"}
+        lappend problems {*}[same "sample $index with 1 and 2 workers" {*}$paths]
     }
     set lines [list "# Monte Carlo samples in any order and with any worker count" "" \
         "Samples 1 to $count of $cell were drawn in order and in reverse, and each shift file was compared byte for byte with the other and with the file the Monte Carlo stage wrote. The same samples then ran [join $keys { and }] at their reference points, once with 1 worker in order and once with 2 workers in reverse, and the result lines each session printed were compared byte for byte ($transients transients)." "" \

@@ -58,13 +58,13 @@ proc ::epcorner::report::cost_study {build} {
 
 # Write reports/cost.md from a ci run, an optional full run and the cost study
 # Cells of the full run that the ci run also built are taken from the ci run.
-proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}} {ci_commit {}} {before {}}} {
+proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estimate {}} {ci_commit {}} {before {}} {sample_build {}} {sample_commit {}}} {
     lassign [::epcorner::cli::Load] criteria
     set corner [dict get $criteria corner]
     set study [::epcorner::read_variable [file join $build reports cost_study.tcl] study]
     set sources [list $build $scope]
     if {$full_build ne ""} {lappend sources $full_build full}
-    set command "bin/epcorner report --scope $scope --minutes $minutes --estimate $estimate --ci-commit $ci_commit[expr {$full_build ne "" ? " --full-build $full_build" : ""}][expr {$before ne "" ? " --before $before" : ""}]"
+    set command "bin/epcorner report --scope $scope --minutes $minutes --estimate $estimate --ci-commit $ci_commit[expr {$full_build ne "" ? " --full-build $full_build" : ""}][expr {$before ne "" ? " --before $before" : ""}][expr {$sample_build ne "" ? " --sample-build $sample_build --sample-commit $sample_commit" : ""}]"
     set out [list "# Cost" "" [heading $command] \
         "The figures come from the $scope build in `$build`[expr {$full_build ne "" ? ", the full build in `$full_build`" : ""}] and from `bin/epcorner cost-study`, on a machine with $cores cores. They are benchmark figures, not timed tests." ""]
     lappend out "## One transient" "" "| figure | seconds |" "|---|---|"
@@ -78,7 +78,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         set stage_list [::epcorner::read_variable [file join $folder reports $name stages.tcl] stages]
         if {$name eq $scope} {set stages $stage_list}
         lappend out "## Stages of the $name build" "" \
-            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions." "" \
+            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. A cell's corner sessions (one for each corner) and its Monte Carlo samples (one session a sample) start as soon as its own sensitivities end, the corners first, in the same pool. The wall time is from the first start to the last end of the stage's sessions." "" \
             "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
         foreach stage $stage_list {
             set searches [dict get $stage searches]
@@ -112,6 +112,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
                 [format %.0f $seconds]]
         }
     }
+    if {$sample_build ne ""} {lappend out {*}[SampleCost $sample_build $sample_commit $criteria]}
     lappend out "## Every cell" "" "| cell | build | searches | transients a search | transients | session (s) |" "|---|---|---|---|---|---|"
     foreach row $summary {lappend out [row $row]}
     if {$full_build eq ""} {
@@ -120,7 +121,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
         set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]
-        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three) and the corner check, which runs both corners again at two points of every table. After the build the hand check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
         if {$estimate ne ""} {
             lappend out "" "On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
         }
@@ -129,6 +130,48 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
+}
+
+# Write the Monte Carlo section of the main job from a run of its first samples
+# The run's sessions are scaled to the spec's sample count, each cell's sessions at the
+# mean time of its own, and laid out on 8 and on 2 cores as the pool starts them.
+proc ::epcorner::report::SampleCost {build commit criteria} {
+    set stages [::epcorner::read_variable [file join $build reports full stages.tcl] stages]
+    set stage [lsearch -inline -index 1 $stages "montecarlo full"]
+    if {$stage eq ""} {::epcorner::fail "$build holds no Monte Carlo stage of the full scope"}
+    if {![dict exists $stage times]} {::epcorner::fail "$build: the Monte Carlo stage has no session times"}
+    set count [dict get $criteria montecarlo_samples]
+    set per_cell {}
+    foreach item [dict get $stage times] {
+        lassign $item name seconds
+        if {![regexp {^(.+)\.sample_(\d+)$} $name -> cell index]} {::epcorner::fail "$build: '$name' is not a sample session"}
+        set results [::epcorner::read_variable [file join $build results full montecarlo $cell sample_$index.tcl] results]
+        dict lappend per_cell $cell [list $seconds [::epcorner::tables::transients $results]]
+    }
+    set out [list "## Monte Carlo stage of the main job" "" \
+        "The main job's Monte Carlo stage has not been run with its $count samples. The figures below come from a run of its first samples of all six cells, \`bin/epcorner montecarlo --scope full --samples N\` on the nominal and sensitivity files of the main job, in \`$build\` at commit $commit, while other runs shared the machine. Each cell's samples are scaled to $count at the mean of its own sessions." "" \
+        "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|" \
+        [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] [dict get $stage searches] \
+            [format %.2f [expr {double([dict get $stage searched]) / [dict get $stage searches]}]] [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]] "" \
+        "| cell | samples run | transients a sample | session (s) | transients at $count samples | core-hours at $count samples |" "|---|---|---|---|---|---|"]
+    set times {}
+    set all 0
+    set core 0.0
+    dict for {cell items} $per_cell {
+        set n [llength $items]
+        set seconds [expr {[tcl::mathop::+ {*}[lmap item $items {lindex $item 0}]] / double($n)}]
+        set transients [expr {[tcl::mathop::+ {*}[lmap item $items {lindex $item 1}]] / double($n)}]
+        lappend times {*}[lrepeat $count $seconds]
+        set all [expr {$all + $transients * $count}]
+        set core [expr {$core + $seconds * $count}]
+        lappend out [row [list $cell $n [format %.0f $transients] [format %.0f $seconds] [format %.0f [expr {$transients * $count}]] [format %.2f [expr {$seconds * $count / 3600.0}]]]]
+    }
+    set eight [::epcorner::pool::estimate $times 8]
+    set two [::epcorner::pool::estimate $times 2]
+    lappend out "" [format "At %d samples the stage is about %.0f transients and %.1f core-hours: about %.1f hours on 8 cores and %.1f hours on 2, beside the corner sessions that share its pool." \
+        $count $all [expr {$core / 3600.0}] [expr {$eight / 3600.0}] [expr {$two / 3600.0}]] "" \
+        "With it the main job would take well over 2 hours on 8 cores: the stages of the full build above took their wall times one after another on the chain of sg13g2_sdfbbp_1, and the samples add the figure above. The lever is the job list: each sample is one self-contained line of \`build/jobs/full/montecarlo.CELL.txt\`, written as soon as that cell's sensitivities exist, so GNU parallel over several hosts or a Slurm array that depends on the cell's sensitivity array cuts the stage's wall time in proportion to the cores it gets. The sample count is the request's least and the sigma grid the plan's, so neither is cut here; the next release's grid study of the sigma tables may drop points that the unseen-point check shows are not needed." ""
+    return $out
 }
 
 # Write the cost section of one cell's nominal stage

@@ -293,9 +293,15 @@ proc ::epcorner::stages::Sensitivity {name status} {
     if {[catch {
         set slopes [Slopes $build $scope $cell $variants [dict get $Run ended $cell] $criteria]
         dict set Run slopes $cell $slopes
-        ::epcorner::sensitivity::write_csv [file join $build reports $scope sensitivities.$cell.csv] [lindex $slopes 0]
+        set path [file join $build reports $scope sensitivities.$cell.csv]
+        ::epcorner::sensitivity::write_csv $path [lindex $slopes 0]
+
+        # Give the followers the rows read back, as a later stage run alone reads them
+        set nominal [::epcorner::read_variable [file join $build reports $scope $cell.reference_values.tcl] nominal]
+        set transistors [lmap device [dict get [::epcorner::kit::subckt $cell] devices] {dict get $device name}]
+        set rows [::epcorner::sensitivity::read_csv $path [dict create $cell [dict create arcs [dict keys $nominal] transistors $transistors]]]
         foreach follower [dict get $Run followers] {
-            lassign [{*}$follower $cell [lindex $slopes 0]] stage sessions
+            lassign [{*}$follower $cell $rows] stage sessions
             if {![llength $sessions]} continue
             List $build $scope $stage $cell $sessions
             lappend jobs {*}[Jobs $sessions $criteria]

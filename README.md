@@ -108,6 +108,10 @@ The project's own checks of the ci library are in `reports/`: constraints at uns
 
 Each Monte Carlo sample draws every transistor's threshold shift from its own generator (PCG32 seeded from the cell name and sample index, on the stream of base seed 1), writes it to `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`, and runs one ngspice session that measures every table of the set on its 3 by 3 sigma grid and at one point off that grid. `reports/montecarlo.md` gives, for every arc of the ci set at its reference point, the nominal value, the mean, the mean less nominal, the standard deviation beside the root-sum-square of slope times sigma from the sensitivities, the skewness and the excess kurtosis, the deviation at every point measured, the transients a search at each grid point, and histograms of CLK to Q `cell_rise` and the rising setup of D with the normal curve of the same mean and deviation. `reports/montecarlo_hand.md` holds sample 1 against the hand-written deck, and `reports/montecarlo_order.md` the samples drawn in two orders and run with 1 and 2 workers. `doc/method.md` names the generator, the normal transform and the estimators.
 
+In the clean-clone CI run at aa36d62 the 50 samples of sg13g2_dfrbp_1 took 12,768 transients (255 a sample, 6.13 a search) in 655 s on the cores that its two corner sessions left free, so the whole of `tests/run` took 41 minutes on 8 cores (about 86 estimated on 2). At every reference point of the ci set the standard deviation lies within three standard errors of the root-sum-square of slope times sigma: 6.74 ps against 6.23 ps on CLK to Q `cell_rise`, 1.61 against 1.97 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The drawn shifts over their sigmas have mean 0.0067 and standard deviation 0.9914 over 1,700 values, and sample 1 agrees with the hand-written deck within 0.015 ps. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
+
+The main job now runs the samples of every arc of every cell, which the cost report puts at about 276,000 transients, more than the rest of the main job together; `reports/cost.md` gives the figures from a run of one sample of each cell and the lever that cuts the wall time. The main job has not been run with its samples yet.
+
 ## Where to read on
 
 The method and the file layout are described in `doc/method.md`. Its numbers are set in `spec/criteria.tcl`, and the mismatch components in `spec/variation.tcl`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`. Measured costs are in `reports/cost.md`.
