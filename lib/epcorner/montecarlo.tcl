@@ -434,10 +434,9 @@ proc ::epcorner::montecarlo::write_values {path values} {
     ::epcorner::spit $path "[join $lines \n]\n"
 }
 
-# Collect a cell's finished samples: values, statistics and checks
-# parsed is session name -> parsed log. Returns {statistics S rows LIST misses LIST normal N}.
-proc ::epcorner::montecarlo::collect {build scope cell plan parsed rows criteria count} {
-    variable errors
+# Write the results file of each of a cell's samples and return index -> results
+# The files are kept before any statistic is taken, so a later run can take them again.
+proc ::epcorner::montecarlo::Keep {build scope cell parsed count} {
     set sample_results {}
     for {set index 1} {$index <= $count} {incr index} {
         set results [dict get $parsed $cell.sample_$index results]
@@ -445,6 +444,13 @@ proc ::epcorner::montecarlo::collect {build scope cell plan parsed rows criteria
             "# Results of $cell sample $index, parsed by epcorner\n[list set results $results]\n"
         dict set sample_results $index $results
     }
+    return $sample_results
+}
+
+# Collect a cell's finished samples: values, statistics and checks
+# parsed is session name -> parsed log. Returns {statistics S rows LIST misses LIST normal N}.
+proc ::epcorner::montecarlo::collect {build scope cell plan parsed rows criteria count} {
+    set sample_results [Keep $build $scope $cell $parsed $count]
     set values [values $plan $sample_results $criteria]
     write_values [file join [folder $build $scope] $cell.values.csv] $values
     set statistics [statistics $values]
@@ -524,6 +530,7 @@ proc ::epcorner::montecarlo::stage {build scope names cells criteria workers {co
     ::epcorner::stages::record $build $scope $::epcorner::stages::last
     foreach cell $names {
         ::epcorner::stages::List $build $scope montecarlo $cell [dict get $followed $cell sessions]
+        Keep $build $scope $cell $parsed [llength [dict get $followed $cell sessions]]
     }
     return [collect_all $build $scope $names $rows $parsed $criteria]
 }
