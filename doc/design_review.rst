@@ -150,8 +150,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R14
      - A job list written at the plan stage holds lines whose inputs do not exist yet.
      - medium
-     - Each stage writes its own list for each cell once the files it reads exist: ``build/jobs/SCOPE/nominal.txt``, then ``build/jobs/SCOPE/sensitivities.CELL.txt`` when that cell's nominal results file is written. The cell's sensitivity sessions then join the same pool.
-     - ``tests/sensitivity_stage.test`` (the list of 68 sessions is written after the nominal results, ``bin/epcorner jobs`` prints the lists in stage order with the file each waits for and fails on a list without its input, and one and two workers write the same table byte for byte) and ``tests/pool.test`` (a job that ends lets new jobs start).
+     - Each stage writes its own list for each cell once the files it reads exist: ``build/jobs/SCOPE/nominal.txt``, then ``build/jobs/SCOPE/sensitivities.CELL.txt`` when that cell's nominal results file is written, and ``corners.CELL.txt`` and ``montecarlo.CELL.txt`` when that cell's own sensitivity table ``sensitivities.CELL.csv`` is written as its last sensitivity session ends. Each stage's sessions then join the same pool.
+     - ``tests/sensitivity_stage.test`` (the list of 68 sessions is written after the nominal results, ``bin/epcorner jobs`` prints the lists in stage order with the file each waits for and fails on a list without its input, one and two workers write the same table byte for byte, and a follower is called once, as the last sensitivity session ends, with the cell's rows and their file) and ``tests/pool.test`` (a job that ends lets new jobs start).
    * - S1
      - Sharing the rule-S reference across constrained slews moved the hold of D on sg13g2_dfrbp_1 by up to 1.3 ps at the slowest D slews. The reference measured at the first D slew is 0.13 ps longer than at 2.5074 ns (178.94 against 178.81 ps), and at slow D slews the delay near the hold changes so slowly with the separation that this 0.013 ps change of the limit moves the answer 100 times as far.
      - low

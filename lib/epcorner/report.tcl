@@ -149,7 +149,7 @@ proc ::epcorner::report::SampleCost {build commit criteria} {
         dict lappend per_cell $cell [list $seconds [::epcorner::tables::transients $results]]
     }
     set out [list "## Monte Carlo stage of the main job" "" \
-        "The main job's Monte Carlo stage has not been run with its $count samples. The figures below come from a run of its first samples of all six cells, \`bin/epcorner montecarlo --scope full --samples N\` on the nominal and sensitivity files of the main job, in \`$build\` at commit $commit, while other runs shared the machine. Each cell's samples are scaled to $count at the mean of its own sessions." "" \
+        "The main job's Monte Carlo stage has not been run with its $count samples. The figures below come from a run of its first samples of all six cells, \`bin/epcorner montecarlo --scope full --samples [expr {[dict get $stage sessions] / 6}]\` on the nominal and sensitivity files of the main job, in \`$build\` at commit $commit. Each cell's samples are scaled to $count at the mean of its own sessions." "" \
         "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|" \
         [row [list [dict get $stage stage] [dict get $stage sessions] [dict get $stage transients] [dict get $stage searches] \
             [format %.2f [expr {double([dict get $stage searched]) / [dict get $stage searches]}]] [format %.0f [dict get $stage seconds]] [format %.0f [dict get $stage estimate]]]] "" \

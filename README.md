@@ -71,7 +71,7 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 | ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners and in 50 Monte Carlo samples of CLK to Q of Q and the setup and hold of D | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
 | full | all six at all three corners, and in 50 Monte Carlo samples of every arc | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
 
-The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, and the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
+The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends, and its two corner sessions and 50 Monte Carlo samples as soon as its last sensitivity session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 
 ## Results
 
