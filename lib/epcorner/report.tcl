@@ -78,7 +78,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         set stage_list [::epcorner::read_variable [file join $folder reports $name stages.tcl] stages]
         if {$name eq $scope} {set stages $stage_list}
         lappend out "## Stages of the $name build" "" \
-            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. A cell's corner sessions (one for each corner) and its Monte Carlo samples (one session a sample) start as soon as its own sensitivities end, the corners first, in the same pool. The wall time is from the first start to the last end of the stage's sessions." "" \
+            "Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. [expr {$name eq $scope ? "A cell's corner sessions (one for each corner) and its Monte Carlo samples (one session a sample) start as soon as its own sensitivities end, the corners first, in the same pool." : "This build's corner stage ran at an earlier commit, when it started after every sensitivity session of the scope had ended."}] The wall time is from the first start to the last end of the stage's sessions." "" \
             "| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |" "|---|---|---|---|---|---|---|"
         foreach stage $stage_list {
             set searches [dict get $stage searches]
