@@ -1,31 +1,32 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 42 --estimate 60 --ci-commit 515a473 --full-build ../full/build --before reports/cost/before.tcl` at commit 49e79e0.
-The figures come from the ci build in `build`, the full build in `../full/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 41 --estimate 86 --ci-commit aa36d62 --full-build ../full/build --before reports/cost/before.tcl --sample-build ../mcfull1/build --sample-commit 5350a67` at commit 37f1ac8.
+The figures come from the ci build in `../ci-clone/build`, the full build in `../full/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
 | figure | seconds |
 |---|---|
-| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.308 |
-| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.548 |
-| a session load (models, netlist, first operating point) | 0.139 |
+| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.364 |
+| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.555 |
+| a session load (models, netlist, first operating point) | 0.113 |
 
 The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol 1e-5 and trtol 1 from `spec/criteria.tcl` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's.
 
 ## Stages of the ci build
 
-Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions.
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. A cell's corner sessions (one for each corner) and its Monte Carlo samples (one session a sample) start as soon as its own sensitivities end, the corners first, in the same pool. The wall time is from the first start to the last end of the stage's sessions.
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal ci | 2 | 6470 | 781 | 7.34 | 870 | 870 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5570 | 952 | 5.42 | 297 | 1147 |
-| corners ci | 2 | 7597 | 746 | 7.93 | 1121 | 1121 |
+| nominal ci | 2 | 6470 | 781 | 7.34 | 889 | 889 |
+| sensitivities sg13g2_dfrbp_1 | 68 | 5570 | 952 | 5.42 | 214 | 821 |
+| corners ci | 2 | 7598 | 746 | 7.93 | 1101 | 1101 |
+| montecarlo ci | 50 | 12768 | 2000 | 6.13 | 655 | 1883 |
 
 ## Stages of the full build
 
-Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. The corner stage starts when every sensitivity session has ended, with one session for each cell and corner. The wall time is from the first start to the last end of the stage's sessions.
+Each stage runs its sessions side by side, one worker a core. A cell's sensitivity sessions start as soon as its own nominal session ends, while the other cells' nominal sessions may still run. This build's corner stage ran at an earlier commit, when it started after every sensitivity session of the scope had ended. The wall time is from the first start to the last end of the stage's sessions.
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
@@ -46,8 +47,8 @@ The earlier figures come from the runs that the table names. The later ones are 
 |---|---|---|---|---|---|
 | nominal session of sg13g2_dfrbp_1 | earlier | 4221 | 10.70 | 1235 | ci build at commit 442ebff |
 | sensitivities of sg13g2_dfrbp_1 | earlier | 5988 | 5.86 | 307 | reports/cost/old_search.tcl at commit 282a246 on 6 workers, 0 measurements failed |
-| nominal session of sg13g2_dfrbp_1 | new | 3042 | 6.90 | 870 | the ci build above |
-| sensitivities of sg13g2_dfrbp_1 | new | 5570 | 5.42 | 297 | the stages above |
+| nominal session of sg13g2_dfrbp_1 | new | 3042 | 6.90 | 889 | the ci build above |
+| sensitivities of sg13g2_dfrbp_1 | new | 5570 | 5.42 | 214 | the stages above |
 
 ## Searches of the nominal session of sg13g2_dfrbp_1
 
@@ -84,7 +85,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 870 s, 0.286 s a transient. ngspice's own size was 37.203 MB after the first 25 measurements and 57.539 MB after the last, with a peak of 64.594 MB.
+The session took 889 s, 0.292 s a transient. ngspice's own size was 37.090 MB after the first 25 measurements and 57.387 MB after the last, with a peak of 64.621 MB.
 It grew by 20.3 MB, 6.8 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_slgcp_1
@@ -106,7 +107,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 380 s, 0.110 s a transient. ngspice's own size was 37.148 MB after the first 25 measurements and 57.348 MB after the last, with a peak of 64.398 MB.
+The session took 412 s, 0.120 s a transient. ngspice's own size was 37.035 MB after the first 25 measurements and 57.258 MB after the last, with a peak of 64.363 MB.
 It grew by 20.2 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dfrbp_2
@@ -197,12 +198,33 @@ One delay transient serves the delay and the slew table of its edge, and a clock
 The session took 243 s, 0.088 s a transient. ngspice's own size was 32.875 MB after the first 25 measurements and 49.762 MB after the last, with a peak of 56.934 MB.
 It grew by 16.9 MB, 6.3 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
+## Monte Carlo stage of the main job
+
+The main job's Monte Carlo stage has not been run with its 50 samples. The figures below come from a run of its first samples of all six cells, `bin/epcorner montecarlo --scope full --samples 1` on the nominal and sensitivity files of the main job, in `../mcfull1/build` at commit 5350a67. Each cell's samples are scaled to 50 at the mean of its own sessions.
+
+| stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
+|---|---|---|---|---|---|---|
+| montecarlo full | 6 | 5513 | 808 | 6.39 | 621 | 806 |
+
+| cell | samples run | transients a sample | session (s) | transients at 50 samples | core-hours at 50 samples |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 1 | 718 | 185 | 35900 | 2.57 |
+| sg13g2_dfrbp_2 | 1 | 673 | 187 | 33650 | 2.59 |
+| sg13g2_sdfrbpq_1 | 1 | 1254 | 437 | 62700 | 6.06 |
+| sg13g2_sdfbbp_1 | 1 | 1638 | 621 | 81900 | 8.62 |
+| sg13g2_dllrq_1 | 1 | 587 | 49 | 29350 | 0.68 |
+| sg13g2_slgcp_1 | 1 | 643 | 65 | 32150 | 0.90 |
+
+At 50 samples the stage is about 275650 transients and 21.4 core-hours: about 2.7 hours on 8 cores and 10.7 hours on 2, beside the corner sessions that share its pool.
+
+With it the main job would take well over 2 hours on 8 cores: the stages of the full build above took their wall times one after another on the chain of sg13g2_sdfbbp_1, and the samples add the figure above. The lever is the job list: each sample is one self-contained line of `build/jobs/full/montecarlo.CELL.txt`, written as soon as that cell's sensitivities exist, so GNU parallel over several hosts or a Slurm array that depends on the cell's sensitivity array cuts the stage's wall time in proportion to the cores it gets. The sample count is the request's least and the sigma grid the plan's, so neither is cut here; the next release's grid study of the sigma tables may drop points that the unseen-point check shows are not needed.
+
 ## Every cell
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ci | 373 | 6.9 | 3042 | 870 |
-| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 380 |
+| sg13g2_dfrbp_1 | ci | 373 | 6.9 | 3042 | 889 |
+| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 412 |
 | sg13g2_dfrbp_2 | full | 358 | 7.0 | 2965 | 820 |
 | sg13g2_sdfrbpq_1 | full | 961 | 6.2 | 6436 | 2607 |
 | sg13g2_sdfbbp_1 | full | 1121 | 6.4 | 8154 | 3743 |
@@ -212,6 +234,6 @@ The sessions of a stage run side by side with one worker a core, so the nominal 
 
 ## CI
 
-`tests/run` took 42 minutes in a clean clone at commit 515a473 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions side by side (the stage table above gives all three) and the corner check, which runs both corners again at two points of every table. After the build the hand check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+`tests/run` took 41 minutes in a clean clone at commit aa36d62 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
 
-On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 60 minutes.
+On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 86 minutes.
