@@ -339,12 +339,11 @@ proc ::epcorner::checks::pending_command {arguments} {
         if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key]}
     }
     lassign [::epcorner::cli::Load] criteria cells
-    if {[llength [::epcorner::spec::sample $cells $scope corners]]} {
+    set corner_cells [::epcorner::spec::sample $cells $scope corners]
+    if {[llength $corner_cells]} {
         foreach corner [dict keys [::epcorner::corners::sides]] {
-            set path [file join [::epcorner::corners::folder $build $scope $corner] left_out.txt]
-            if {![file exists $path]} {::epcorner::fail "no left-out list of $corner: $path"}
-            foreach line [split [::epcorner::slurp $path] \n] {
-                if {[regexp {^(\S+) (\S+)} $line -> cell key]} {lappend left_out [list $cell $key $corner]}
+            foreach item [::epcorner::corners::left_out_misses $build $scope $corner $corner_cells] {
+                lappend left_out [lrange $item 0 2]
             }
         }
     }

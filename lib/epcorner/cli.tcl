@@ -87,10 +87,7 @@ proc ::epcorner::cli::run {arguments} {
     set corner_cells [::epcorner::spec::sample $cells $scope corners]
     set sample_cells [::epcorner::spec::sample $cells $scope montecarlo]
     if {$from eq "simulate"} {
-        set ::epcorner::corners::followed {}
-        set ::epcorner::montecarlo::followed {}
-        set followers [list [list ::epcorner::corners::Follow $build $scope $criteria $corner_cells] \
-            [list ::epcorner::montecarlo::Follow $build $scope $cells $criteria $sample_cells]]
+        set followers [Followers $build $scope $cells $criteria $corner_cells $sample_cells]
         set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers $followers]
     } else {
         set result [::epcorner::stages::write $build $scope $names $cells $criteria]
@@ -135,21 +132,24 @@ proc ::epcorner::cli::run {arguments} {
     return $result
 }
 
-# Run the corners and the Monte Carlo samples of a scope in one pool from the files of
-# its nominal and sensitivity stages
-proc ::epcorner::cli::Statistical {build scope cells criteria workers corner_cells sample_cells} {
-    lassign [::epcorner::slopes::load $build $scope $cells] rows
+# Return the stages that follow a cell's sensitivities, corners first, with their records cleared
+proc ::epcorner::cli::Followers {build scope cells criteria corner_cells sample_cells} {
     set ::epcorner::corners::followed {}
     set ::epcorner::montecarlo::followed {}
+    return [list [list ::epcorner::corners::Follow $build $scope $criteria $corner_cells] \
+        [list ::epcorner::montecarlo::Follow $build $scope $cells $criteria $sample_cells]]
+}
+
+# Run the corners and the Monte Carlo samples of a scope in one pool from the files of
+# its nominal and sensitivity stages, through the same followers as a whole run
+proc ::epcorner::cli::Statistical {build scope cells criteria workers corner_cells sample_cells} {
+    lassign [::epcorner::slopes::load $build $scope $cells] rows
+    set followers [Followers $build $scope $cells $criteria $corner_cells $sample_cells]
     set sessions {}
     foreach cell [lsort -unique [concat $corner_cells $sample_cells]] {
-        foreach stage {corners montecarlo} names [list $corner_cells $sample_cells] {
-            if {$cell ni $names} continue
-            if {$stage eq "corners"} {
-                lassign [::epcorner::corners::Follow $build $scope $criteria $names $cell $rows] - cell_sessions
-            } else {
-                lassign [::epcorner::montecarlo::Follow $build $scope $cells $criteria $names $cell $rows] - cell_sessions
-            }
+        foreach follower $followers {
+            lassign [{*}$follower $cell $rows] stage cell_sessions
+            if {![llength $cell_sessions]} continue
             ::epcorner::stages::List $build $scope $stage $cell $cell_sessions
             lappend sessions {*}$cell_sessions
         }

@@ -284,14 +284,21 @@ proc ::epcorner::cornercheck::hand {build scope} {
     set value [::epcorner::corners::Printed [lindex [dict get $table rows] $i $j]]
     set library [::epcorner::liberty::read [file join $build liberty $scope $corner.lib]]
     set written [expr {[dict exists $library $cell $arc] ? "is written in the library" : "is left out of the library and stands on signoff/pending"}]
+    return [hand_report [file join $build reports $scope corner_hand.md] "A corner delay against a hand-written deck" \
+        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The corner value is the $corner run's table $arc at that point, printed as the library prints it, which $written. The two must agree within $bound_ps ps." \
+        corner $value %.5f $hand $bound_ps $made]
+}
+
+# Write the report of a hand check, print it, and fail when the value misses the deck
+# label names the checked value in the table and in the failure; value_format prints it.
+proc ::epcorner::cornercheck::hand_report {path title text label value value_format hand bound_ps made} {
     lassign [hand_judge $value $hand $bound_ps] pass error_ps
-    set lines [list "# A corner delay against a hand-written deck" "" \
-        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes for the variant file $variant. The corner value is the $corner run's table $arc at that point, printed as the library prints it, which $written. The two must agree within $bound_ps ps." "" \
-        "| corner (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
-        [::epcorner::report::row [list [format %.5f $value] [format %.6f $hand] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
+    set lines [list "# $title" "" $text "" \
+        "| $label (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
+        [::epcorner::report::row [list [format $value_format $value] [format %.6f $hand] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
     set report [::epcorner::report::headed [join $lines \n] $made]
-    ::epcorner::spit [file join $build reports $scope corner_hand.md] $report
+    ::epcorner::spit $path $report
     puts -nonewline $report
-    if {!$pass} {::epcorner::fail "hand check: the corner misses the hand deck by [format %.3f $error_ps] ps"}
+    if {!$pass} {::epcorner::fail "hand check: the $label misses the hand deck by [format %.3f $error_ps] ps"}
     return $error_ps
 }

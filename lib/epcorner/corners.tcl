@@ -121,11 +121,7 @@ proc ::epcorner::corners::folder {build scope corner} {
 # The arcs are those of the cell's reference values, written by the sensitivity stage.
 proc ::epcorner::corners::expected {build scope names} {
     set expected {}
-    foreach cell $names {
-        set nominal [::epcorner::read_variable [file join $build reports $scope $cell.reference_values.tcl] nominal]
-        set transistors [lmap device [dict get [::epcorner::kit::subckt $cell] devices] {dict get $device name}]
-        dict set expected $cell [dict create arcs [dict keys $nominal] transistors $transistors]
-    }
+    foreach cell $names {dict set expected $cell [::epcorner::slopes::cell_expected $build $scope $cell]}
     return $expected
 }
 
@@ -369,7 +365,7 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
     set result {}
     foreach corner [dict keys [sides]] {
         set dir [folder $build $scope $corner]
-        file delete -force [file join $dir variants]
+        foreach cell $names {file delete -force [file join $dir variants $cell]}
         set selected [lsearch -all -inline -regexp [vectors $rows [dict get $criteria corner_n] $corner] "^([join $names |]) "]
         set path [write_vectors [file join $dir vectors.csv] $selected]
 
@@ -780,17 +776,10 @@ proc ::epcorner::corners::finish {build scope result criteria made} {
 
 # Read a corner's left-out list: cell -> key -> reason
 proc ::epcorner::corners::read_left_out {path names} {
-    if {![file exists $path]} {::epcorner::fail "no left-out list: $path"}
     set result {}
     foreach cell $names {dict set result $cell {}}
-    set number 0
-    foreach line [split [::epcorner::slurp $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^(\S+) (\S+) (\S.*)$} $line -> cell key reason]} {
-            ::epcorner::fail "$path line $number is not 'cell table reason': $line"
-        }
-        if {$cell ni $names} {::epcorner::fail "$path line $number names cell $cell, which the corners do not build"}
+    foreach item [::epcorner::read_reasons $path $names left-out] {
+        lassign $item cell key reason
         dict set result $cell $key $reason
     }
     return $result

@@ -435,28 +435,32 @@ proc ::epcorner::montecarlo::write_values {path values} {
 }
 
 # Write the results file of each of a cell's samples and return index -> results
-# The files are kept before any statistic is taken, so a later run can take them again.
-proc ::epcorner::montecarlo::Keep {build scope cell parsed count} {
+# The files are kept before any statistic is taken, so a later run can take them again;
+# write 0 takes results that were read from those files and writes nothing.
+proc ::epcorner::montecarlo::Keep {build scope cell parsed count {write 1}} {
     set sample_results {}
     for {set index 1} {$index <= $count} {incr index} {
         set results [dict get $parsed $cell.sample_$index results]
-        ::epcorner::spit [file join $build results $scope montecarlo $cell sample_$index.tcl] \
-            "# Results of $cell sample $index, parsed by epcorner\n[list set results $results]\n"
+        if {$write} {
+            ::epcorner::spit [file join $build results $scope montecarlo $cell sample_$index.tcl] \
+                "# Results of $cell sample $index, parsed by epcorner\n[list set results $results]\n"
+        }
         dict set sample_results $index $results
     }
     return $sample_results
 }
 
 # Collect a cell's finished samples: values, statistics and checks
-# parsed is session name -> parsed log. Returns {statistics S rows LIST misses LIST normal N}.
-proc ::epcorner::montecarlo::collect {build scope cell plan parsed rows criteria count} {
-    set sample_results [Keep $build $scope $cell $parsed $count]
+# sample_results is index -> results. Returns {rows LIST misses LIST normal N cost C}, C the
+# transients a search at each sigma grid point.
+proc ::epcorner::montecarlo::collect {build scope cell plan sample_results rows criteria count} {
     set values [values $plan $sample_results $criteria]
     write_values [file join [folder $build $scope] $cell.values.csv] $values
     set statistics [statistics $values]
     ::epcorner::spit [file join [folder $build $scope] $cell.statistics.tcl] \
         "# Moments of every table point of $cell over its samples, in ns, written by epcorner\n[list set statistics $statistics]\n"
-    return [check $build $scope $cell $plan $statistics $rows $count $criteria]
+    set checked [check $build $scope $cell $plan $statistics $rows $count $criteria]
+    return [dict merge $checked [dict create cost [search_cost $plan $sample_results]]]
 }
 
 # Check a cell's statistics: failed points, the deviation at each reference point
@@ -530,21 +534,28 @@ proc ::epcorner::montecarlo::stage {build scope names cells criteria workers {co
     ::epcorner::stages::record $build $scope $::epcorner::stages::last
     foreach cell $names {
         ::epcorner::stages::List $build $scope montecarlo $cell [dict get $followed $cell sessions]
-        Keep $build $scope $cell $parsed [llength [dict get $followed $cell sessions]]
     }
     return [collect_all $build $scope $names $rows $parsed $criteria]
 }
 
 # Collect every cell of a scope from its finished samples and write the misses
-# Returns {cells cell -> check, misses LIST}.
-proc ::epcorner::montecarlo::collect_all {build scope names rows parsed criteria} {
+# parsed is session name -> parsed log; keep 0 takes results read from their files and
+# writes none. Returns {cells cell -> check, misses LIST}.
+proc ::epcorner::montecarlo::collect_all {build scope names rows parsed criteria {keep 1}} {
     variable followed
     set result {}
     set misses {}
+
+    # Keep every cell's results files before any statistic can stop the stage
+    set kept {}
+    foreach cell $names {
+        set count [llength [dict get $followed $cell sessions]]
+        dict set kept $cell [Keep $build $scope $cell $parsed $count $keep]
+    }
     foreach cell $names {
         set prepared [dict get $followed $cell]
         set count [llength [dict get $prepared sessions]]
-        set checked [collect $build $scope $cell [dict get $prepared plan] $parsed $rows $criteria $count]
+        set checked [collect $build $scope $cell [dict get $prepared plan] [dict get $kept $cell] $rows $criteria $count]
         dict set result $cell [dict merge $checked [dict create count $count]]
         lappend misses {*}[dict get $checked misses]
     }
@@ -556,20 +567,7 @@ proc ::epcorner::montecarlo::collect_all {build scope names rows parsed criteria
 
 # Read a scope's Monte Carlo misses: {cell key reason} a line
 proc ::epcorner::montecarlo::read_misses {build scope names} {
-    set path [file join [folder $build $scope] misses.txt]
-    if {![file exists $path]} {::epcorner::fail "no Monte Carlo misses list: $path"}
-    set result {}
-    set number 0
-    foreach line [split [::epcorner::slurp $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^(\S+) (\S+) (\S.*)$} $line -> cell key reason]} {
-            ::epcorner::fail "$path line $number is not 'cell table reason': $line"
-        }
-        if {$cell ni $names} {::epcorner::fail "$path line $number names cell $cell, which the Monte Carlo set lacks"}
-        lappend result [list $cell $key $reason]
-    }
-    return $result
+    return [::epcorner::read_reasons [file join [folder $build $scope] misses.txt] $names "Monte Carlo misses"]
 }
 
 # Return the transients a search at every point of the sigma grids, averaged over tables
@@ -706,11 +704,7 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
         }
 
         # Print the search cost at every sigma grid point
-        set sample_results {}
-        for {set index 1} {$index <= $count} {incr index} {
-            dict set sample_results $index [::epcorner::read_variable [file join $build results $scope montecarlo $cell sample_$index.tcl] results]
-        }
-        set cost [search_cost $plan $sample_results]
+        set cost [dict get $checked cost]
         if {[dict size $cost]} {
             lappend lines "" "Transients a search at each point of the 3 by 3 sigma grid (row, column; 1,1 is the reference point) and off it, over every constraint table and sample:" "" \
                 "| point | searches | transients | transients a search |" "|---|---|---|---|"
@@ -789,10 +783,10 @@ proc ::epcorner::montecarlo::command {arguments} {
     if {$from ne "simulate"} {append words " --from $from"}
     set made [::epcorner::report::heading $words]
     set names [::epcorner::spec::sample $cells $scope montecarlo]
+    lassign [::epcorner::slopes::load $build $scope $cells] rows
     if {$from eq "simulate"} {
         set result [stage $build $scope $names $cells $criteria $workers $samples]
     } else {
-        lassign [::epcorner::slopes::load $build $scope $cells] rows
         set followed {}
         set parsed {}
         foreach cell $names {
@@ -806,9 +800,8 @@ proc ::epcorner::montecarlo::command {arguments} {
             }
             dict set followed $cell [dict create plan $plan sessions $sessions]
         }
-        set result [collect_all $build $scope $names $rows $parsed $criteria]
+        set result [collect_all $build $scope $names $rows $parsed $criteria 0]
     }
-    lassign [::epcorner::slopes::load $build $scope $cells] rows
     finish $build $scope $result $rows $criteria $made
     return $result
 }
@@ -830,17 +823,10 @@ proc ::epcorner::montecarlo::hand {build scope {index 1}} {
     set point [::epcorner::plan::middle [dict get $info index1]],[::epcorner::plan::middle [dict get $info index2]]
     set values [read_values [file join [folder $build $scope] $cell.values.csv] $key $point]
     if {![dict exists $values $index]} {::epcorner::fail "hand check: sample $index has no value of $key at ($point)"}
-    set value [dict get $values $index]
-    lassign [::epcorner::cornercheck::hand_judge $value $hand $bound_ps] pass error_ps
-    set lines [list "# A Monte Carlo sample against a hand-written deck" "" \
-        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes from the shift file $variant of sample $index. The sample value is that sample's $key at the point, from its own session. The two must agree within $bound_ps ps." "" \
-        "| sample (ns) | hand deck (ns) | difference (ps) | bound (ps) | result |" "|---|---|---|---|---|" \
-        [::epcorner::report::row [list [format %.6f $value] [format %.6f $hand] [format %+.3f $error_ps] $bound_ps [expr {$pass ? "pass" : "FAIL"}]]] ""]
-    set report [::epcorner::report::headed [join $lines \n] $made]
-    ::epcorner::spit [file join $build reports $scope montecarlo_hand.md] $report
-    puts -nonewline $report
-    if {!$pass} {::epcorner::fail "hand check: the sample misses the hand deck by [format %.3f $error_ps] ps"}
-    return $error_ps
+    return [::epcorner::cornercheck::hand_report [file join $build reports $scope montecarlo_hand.md] \
+        "A Monte Carlo sample against a hand-written deck" \
+        "The hand-written deck templates/hand_delay.sp runs one CLK to Q rising edge of $cell at its reference point ($slew ns, $load pF) on the netlist that bin/epcorner deck writes from the shift file $variant of sample $index. The sample value is that sample's $key at the point, from its own session. The two must agree within $bound_ps ps." \
+        sample [dict get $values $index] %.6f $hand $bound_ps $made]
 }
 
 # Compare two files byte for byte; returns nothing, or the first difference

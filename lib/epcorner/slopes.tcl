@@ -14,11 +14,16 @@ namespace eval ::epcorner::slopes {
 proc ::epcorner::slopes::expected {build scope cells} {
     set expected {}
     foreach cell [::epcorner::spec::sample $cells $scope sensitivities] {
-        set nominal [::epcorner::read_variable [file join $build reports $scope $cell.reference_values.tcl] nominal]
-        set transistors [lmap device [dict get [::epcorner::kit::subckt $cell] devices] {dict get $device name}]
-        dict set expected $cell [dict create arcs [dict keys $nominal] transistors $transistors]
+        dict set expected $cell [cell_expected $build $scope $cell]
     }
     return $expected
+}
+
+# Return what a cell's sensitivity rows must hold: {arcs LIST transistors LIST}
+proc ::epcorner::slopes::cell_expected {build scope cell} {
+    set nominal [::epcorner::read_variable [file join $build reports $scope $cell.reference_values.tcl] nominal]
+    set transistors [lmap device [dict get [::epcorner::kit::subckt $cell] devices] {dict get $device name}]
+    return [dict create arcs [dict keys $nominal] transistors $transistors]
 }
 
 # Read a scope's sensitivity table and the nominal values at the reference points

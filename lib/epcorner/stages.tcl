@@ -297,9 +297,7 @@ proc ::epcorner::stages::Sensitivity {name status} {
         ::epcorner::sensitivity::write_csv $path [lindex $slopes 0]
 
         # Give the followers the rows read back, as a later stage run alone reads them
-        set nominal [::epcorner::read_variable [file join $build reports $scope $cell.reference_values.tcl] nominal]
-        set transistors [lmap device [dict get [::epcorner::kit::subckt $cell] devices] {dict get $device name}]
-        set rows [::epcorner::sensitivity::read_csv $path [dict create $cell [dict create arcs [dict keys $nominal] transistors $transistors]]]
+        set rows [::epcorner::sensitivity::read_csv $path [dict create $cell [::epcorner::slopes::cell_expected $build $scope $cell]]]
         foreach follower [dict get $Run followers] {
             lassign [{*}$follower $cell $rows] stage sessions
             if {![llength $sessions]} continue

@@ -47,6 +47,24 @@ proc ::epcorner::read_variable {path name} {
     }
 }
 
+# Read a list of 'cell table reason' lines: {cell key reason} a line
+# Every cell must be one of names; owner names the list in messages.
+proc ::epcorner::read_reasons {path names owner} {
+    if {![file exists $path]} {::epcorner::fail "no $owner list: $path"}
+    set result {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\S+) (\S+) (\S.*)$} $line -> cell key reason]} {
+            fail "$path line $number is not 'cell table reason': $line"
+        }
+        if {$cell ni $names} {fail "$path line $number names cell $cell, which is none of [join $names {, }]"}
+        lappend result [list $cell $key $reason]
+    }
+    return $result
+}
+
 # Format a number for tables and reports
 proc ::epcorner::num {value {digits 6}} {
     return [format "%.${digits}g" $value]
