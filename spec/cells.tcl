@@ -172,13 +172,13 @@ sample full sensitivities {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2
 # A cell's statistical corners take their directions from its own sensitivities
 sample ci corners {sg13g2_dfrbp_1}
 sample full corners {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
-# A cell's Monte Carlo samples start from its own slopes; the ci set measures CLK to Q of
-# Q and the setup and hold of D, so that every kind of sigma table is measured in CI
+# A cell's Monte Carlo samples start from its own slopes. The ci set measures CLK to Q of
+# Q and the rising and falling setup of D, which write every kind of sigma table; the hold
+# tables of D take their samples in the main job, where every table of every cell does.
 sample ci montecarlo {sg13g2_dfrbp_1}
 sample full montecarlo {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
 sigma_tables ci sg13g2_dfrbp_1 {
     Q|CLK|rising_edge|cell_rise Q|CLK|rising_edge|rise_transition
     Q|CLK|rising_edge|cell_fall Q|CLK|rising_edge|fall_transition
     D|CLK|setup_rising|rise_constraint D|CLK|setup_rising|fall_constraint
-    D|CLK|hold_rising|rise_constraint D|CLK|hold_rising|fall_constraint
 }

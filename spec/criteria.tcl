@@ -67,6 +67,15 @@ set montecarlo_samples 50
 set margin_sample 0.5e-12
 set margin_sample_share 0.15
 
+# Sigma grid: both ends and the middle of each axis, and the points below on both axes of
+# every constraint and pulse-width table, in ns
+# SIGMA_GRID_REASON
+set sigma_constraint_slews {1.263}
+# Sigma at the point off the sigma grid against the table: 5 % or 2 ps, whichever is
+# larger, the bound that the request sets for delays and slews at unseen points
+set sigma_unseen_pct 5.0
+set sigma_unseen_ps 2.0
+
 # Implied sigma of a corner against the linear prediction at the reference point
 # On sg13g2_dfrbp_1 (corner run of the ci scope at bec995d) the implied sigma of every
 # delay and constraint came within 0.95 to 1.05 of the linear sum, and the transitions

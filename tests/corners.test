@@ -249,7 +249,7 @@ test corners-check-points-2 {a one-axis table is checked at its last point and i
 test corners-check-value-1 {the check interpolates off the grid on both axes, in the last interval, on a table whose corners all differ} -body {
     # By hand: rows at 0.3 are 2.5 and 4.5 (x halfway), and y = 1.5 is halfway between them
     set table [dict create index1 {0.1 0.2 0.4} index2 {1 2} rows {{1 3} {2 4} {3 5}}]
-    ::epcorner::cornercheck::value $table 0.3 1.5
+    ::epcorner::interp::at $table 0.3 1.5
 } -result 3.5
 
 test corners-check-judge-1 {a constraint just past 3 ps fails and a delay just past 2 ps fails} -body {

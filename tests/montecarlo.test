@@ -183,22 +183,44 @@ test montecarlo-normal-4 {a non-numeric shift fails} -body {
 set axis1 {0.1 0.2 0.4 0.8 1.6 3.2 6.4}
 set axis2 {0.01 0.03 0.05 0.11 0.2 0.27 0.5 0.9 1.4}
 
-test montecarlo-grid-1 {the sigma grid is both ends and the middle; the off-grid point is the nominal point nearest the centre of the upper interval} -body {
-    list [::epcorner::montecarlo::grid $axis1] [::epcorner::montecarlo::offgrid $axis1] \
-        [::epcorner::montecarlo::grid $axis2] [::epcorner::montecarlo::offgrid $axis2] [::epcorner::montecarlo::grid {}]
-} -result {{0 3 6} 5 {0 4 8} 7 0}
+test montecarlo-grid-1 {the sigma grid is both ends and the middle, with the added points} -body {
+    list [::epcorner::montecarlo::grid $axis1] [::epcorner::montecarlo::grid $axis1 {3.2}] \
+        [::epcorner::montecarlo::grid $axis2] [::epcorner::montecarlo::grid {}] [::epcorner::montecarlo::grid $axis1 {0.8 6.4}]
+} -result {{0 3 6} {0 3 5 6} {0 4 8} 0 {0 3 6}}
 
-test montecarlo-grid-2 {an upper interval with no nominal point inside fails} -body {
-    message {::epcorner::montecarlo::offgrid {0.1 0.2 0.4}}
-} -result {epcorner: no grid point lies inside the upper interval 0.2 to 0.4}
+test montecarlo-grid-2 {an added point that is not a point of the axis fails} -body {
+    message {::epcorner::montecarlo::grid $axis1 {3.0}}
+} -result {epcorner: sigma grid point 3.0 is not a point of the axis {0.1 0.2 0.4 0.8 1.6 3.2 6.4}}
 
-test montecarlo-grid-3 {points run from the reference outward, the off-grid point last} -body {
+test montecarlo-grid-3 {the value off the grid is the centre of the upper interval of the sigma grid} -body {
+    list [::epcorner::montecarlo::offgrid $axis1 {0 3 6}] [::epcorner::montecarlo::offgrid $axis1 {0 3 5 6}] \
+        [::epcorner::montecarlo::offgrid $axis2 {0 4 8}] [::epcorner::montecarlo::offgrid {} 0]
+} -result {3.6 4.8 0.8 {}}
+
+test montecarlo-grid-4 {points run from the reference outward, the point off the grid last with its axis values} -body {
     ::epcorner::montecarlo::points $axis1 $axis2
-} -result {{3 4 grid} {3 0 grid} {0 4 grid} {6 4 grid} {3 8 grid} {0 0 grid} {6 0 grid} {0 8 grid} {6 8 grid} {5 7 off}}
+} -result {{3 4 grid} {3 0 grid} {0 4 grid} {6 4 grid} {3 8 grid} {0 0 grid} {6 0 grid} {0 8 grid} {6 8 grid} {3.6 0.8 off}}
 
-test montecarlo-grid-4 {a one-axis table takes its two ends, its middle and one point off them} -body {
+test montecarlo-grid-5 {an added point keeps the reference at the nominal middle and moves the point off the grid above it} -body {
+    set points [::epcorner::montecarlo::points $axis1 $axis1 {3.2}]
+    list [llength $points] [lrange $points 0 4] [lindex $points end]
+} -result {17 {{3 3 grid} {3 0 grid} {0 3 grid} {5 3 grid} {3 5 grid}} {4.8 4.8 off}}
+
+test montecarlo-grid-6 {a one-axis table takes its two ends, its middle and the centre of its upper interval} -body {
     ::epcorner::montecarlo::points {0.1 0.2 0.3 0.5 0.8 1.3 2.1 3.4} {}
-} -result {{4 0 grid} {0 0 grid} {7 0 grid} {6 0 off}}
+} -result {{4 0 grid} {0 0 grid} {7 0 grid} {2.1 {} off}}
+
+test montecarlo-grid-7 {constraint tables add the spec's sigma points, delay tables none} -body {
+    list [::epcorner::montecarlo::added_by $criteria [dict create arc {type setup_rising}]] \
+        [::epcorner::montecarlo::added_by $criteria [dict create arc {type min_pulse_width}]] \
+        [::epcorner::montecarlo::added_by $criteria [dict create arc {type rising_edge}]]
+} -result [list [dict get $criteria sigma_constraint_slews] [dict get $criteria sigma_constraint_slews] {}]
+
+test montecarlo-spot-1 {a grid point is named by its indices and the point off the grid by its role, with its axis values} -body {
+    set info [dict create index1 $axis1 index2 $axis2]
+    list [::epcorner::montecarlo::spot {3 4 grid}] [::epcorner::montecarlo::spot {3.6 0.8 off}] \
+        [::epcorner::montecarlo::where $info {3 4 grid}] [::epcorner::montecarlo::where $info {3.6 0.8 off}]
+} -result {3,4 off {0.8 0.2} {3.6 0.8}}
 
 # Apply a predictor's terms to deviations given by a function of the axis values
 proc carried {terms function} {
@@ -212,11 +234,17 @@ proc carried {terms function} {
 proc bilinear {x y} {expr {1.5 + 2.0 * $x - 0.7 * $y + 0.9 * $x * $y}}
 proc additive {x y} {expr {1.5 + 2.0 * $x - 0.7 * $y}}
 
-test montecarlo-predict-1 {the off-grid point in the last interval of both axes interpolates a bilinear deviation exactly} -body {
-    set done [lmap point [lrange [::epcorner::montecarlo::points $axis1 $axis2] 0 end-1] {lrange $point 0 1}]
-    set terms [lindex [::epcorner::montecarlo::predictors 5 7 $done $axis1 $axis2 {3 4}] 0]
-    list [llength $terms] [expr {abs([carried $terms bilinear] - [bilinear 3.2 0.9]) < 1e-12}]
-} -result {4 1}
+test montecarlo-predict-1 {the point off the grid interpolates a bilinear deviation exactly from the four sigma-grid points around it} -body {
+    set predictors [::epcorner::montecarlo::off_predictors 3.6 0.8 $axis1 $axis2 {0 3 6} {0 4 8}]
+    set terms [lindex $predictors 0]
+    list [llength $predictors] [lmap term $terms {lrange $term 0 1}] [expr {abs([carried $terms bilinear] - [bilinear 3.6 0.8]) < 1e-12}]
+} -result {1 {{3 4} {6 4} {3 8} {6 8}} 1}
+
+test montecarlo-predict-5 {off the grid of a one-axis table the deviation is carried on the line through its last two points} -body {
+    set axis {0.1 0.2 0.3 0.5 0.8 1.3 2.1 3.4}
+    set terms [lindex [::epcorner::montecarlo::off_predictors 2.1 {} $axis {} {0 4 7} {0}] 0]
+    list [lmap term $terms {lrange $term 0 1}] [lmap term $terms {format %.4f [lindex $term 2]}]
+} -result {{{4 0} {7 0}} {0.5000 0.5000}}
 
 test montecarlo-predict-2 {a slow end carries the deviation of its row on in proportion to the slew step} -body {
     set terms [lindex [::epcorner::montecarlo::predictors 6 4 {{3 4} {3 0} {0 4}} $axis1 $axis2 {3 4}] 0]
@@ -253,27 +281,75 @@ proc search_case {} {
     return [list $plan $results]
 }
 
+# Add no points to a sigma grid
+proc no_points {info} {return {}}
+
+# Build the test table's search off the grid, whose nominal value is 105 ps
+proc off_case {key info x y} {
+    return [dict create pairs [list search.T.off value] measurements [list [dict create id search.T.off kind search x $x y $y]] base 105e-12]
+}
+
+# Plan the test table's samples
+proc sample_case {plan results} {
+    return [::epcorner::montecarlo::plan $plan $results T no_points off_case]
+}
+
 test montecarlo-session-1 {the reference search starts from nominal moved by the linear prediction, with the spec's margin} -body {
     lassign [search_case] plan results
-    set sample_plan [::epcorner::montecarlo::plan $plan $results T]
+    set sample_plan [sample_case $plan $results]
     set first [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T 0.004}] 0]
     set margin [expr {max([dict get $::criteria margin_sample], [dict get $::criteria margin_sample_share] * 4e-12)}]
     list [dict get $first id] [format %.4g [dict get $first prediction]] [expr {abs([dict get $first margin] - $margin) < 1e-24}] \
         [dict get $first carry predictors]
 } -result {search.T.3.4 1.07e-10 1 {}}
 
-test montecarlo-session-2 {the off-grid search carries the four grid answers around it with their nominal values} -body {
+test montecarlo-session-2 {the search off the grid starts from the interpolated nominal value and carries the four grid answers around it} -body {
     lassign [search_case] plan results
-    set sample_plan [::epcorner::montecarlo::plan $plan $results T]
+    set sample_plan [sample_case $plan $results]
     set last [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T 0.004}] end]
-    list [dict get $last id] [lmap term [lindex [dict get $last carry predictors] 0] {list [lindex $term 0] [format %.4g [lindex $term 1]]}]
-} -result {search.T.5.7 {{mc0 1.03e-10} {mc3 1.06e-10} {mc4 1.03e-10} {mc8 1.06e-10}}}
+    list [dict get $last id] [dict get $last x] [dict get $last y] [format %.4g [dict get $last prediction]] \
+        [lmap term [lindex [dict get $last carry predictors] 0] {list [lindex $term 0] [format %.4g [lindex $term 1]] [format %.3f [lindex $term 2]]}]
+} -result {search.T.off 3.6 0.8 1.09e-10 {{mc0 1.03e-10 0.250} {mc3 1.06e-10 0.250} {mc4 1.03e-10 0.250} {mc8 1.06e-10 0.250}}}
 
 test montecarlo-session-3 {a table without a nominal answer at a sample point fails} -body {
     lassign [search_case] plan results
     dict set results search.T.0.0 status fail
-    message {::epcorner::montecarlo::plan $plan $results T}
+    message {sample_case $plan $results}
 } -result {epcorner: T has no nominal answer at (0, 0) to start a sample's search from}
+
+test montecarlo-session-4 {the sample plan keeps each table's sigma grid and the base off it} -body {
+    lassign [search_case] plan results
+    set sample_plan [sample_case $plan $results]
+    list [dict get $sample_plan sigma T grid1] [dict get $sample_plan sigma T grid2] [dict get $sample_plan sigma T base] \
+        [dict get $sample_plan entries T off]
+} -result {{0 3 6} {0 4 8} 105e-12 {search.T.off value}}
+
+test montecarlo-off-1 {off the grid a delay table times its own transient and a constraint table searches from the nominal table interpolated there} -body {
+    set spec [dict get $cells cells $flop]
+    set grids [::epcorner::plan::grids $criteria]
+    set info_table [::epcorner::plan::tables $spec $grids]
+    set delay [dict get $info_table Q|CLK|rising_edge|cell_rise]
+    dict set delay state [lrange [dict get $delay states] 0 0]
+    set setup [dict get $info_table D|CLK|setup_rising|rise_constraint]
+    dict set setup state [lrange [dict get $setup states] 0 0]
+
+    # Give the setup table rows whose corners all differ: value = 0.1 + 0.01 i + 0.001 j
+    set rows {}
+    for {set i 0} {$i < [llength [dict get $setup index1]]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength [dict get $setup index2]]} {incr j} {lappend row [expr {0.1 + 0.01 * $i + 0.001 * $j}]}
+        lappend rows $row
+    }
+    set tables [dict create D|CLK|setup_rising|rise_constraint [dict create status ok rows $rows] Q|CLK|rising_edge|cell_rise [dict create status ok rows {}]]
+    set built_delay [::epcorner::montecarlo::Off $spec $criteria $grids $tables Q|CLK|rising_edge|cell_rise $delay 1.4184 0.1695]
+    set built_setup [::epcorner::montecarlo::Off $spec $criteria $grids $tables D|CLK|setup_rising|rise_constraint $setup 1.8852 1.8852]
+
+    # By hand: 1.8852 lies halfway between 1.263 (index 5) and 2.5074 (index 6) on both axes
+    set hand [expr {(0.1 + 0.01 * 5.5 + 0.001 * 5.5) * 1e-9}]
+    list [dict get $built_delay pairs] [dict get [lindex [dict get $built_delay measurements] 0] kind] \
+        [lindex [dict get $built_setup pairs] 1] [dict get [lindex [dict get $built_setup measurements] 0] kind] \
+        [expr {abs([dict get $built_setup base] - $hand) < 1e-21}]
+} -result {{delay.Q.clock.-.mc.off e1.delay} delay value search 1}
 
 test montecarlo-moves-1 {a sample's linear prediction is the sum of slope times shift, and a missing shift fails} -body {
     set rows [list [dict create cell c arc T transistor A slope 0.002] [dict create cell c arc T transistor B slope -0.001]]
@@ -285,9 +361,10 @@ test montecarlo-moves-1 {a sample's linear prediction is the sum of slope times 
 
 test montecarlo-statistics-1 {a failed sample fails its point with the count, and the point gets no moments} -body {
     lassign [search_case] plan results
-    set sample_plan [::epcorner::montecarlo::plan $plan $results T]
+    set sample_plan [sample_case $plan $results]
     set samples {}
     foreach index {1 2 3 4 5} {
+        dict set results search.T.off [dict create status ok values {value {1e-10 5e-10}} transients 5]
         set r [dict map {id record} $results {dict set record values value [list [expr {1e-10 + $index * 1e-12}] 5e-10]}]
         if {$index == 2} {dict set r search.T.3.4 [dict create status fail reason "no switch" values {} transients 9]}
         dict set samples $index $r

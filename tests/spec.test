@@ -105,9 +105,9 @@ test spec-cells-sample-8 {a sigma table the cell has no arc for fails} -body {
     cells cells_sigma_unknown.tcl
 } -match glob -result {*sigma tables of sg13g2_dfrbp_1 in scope ci name Q|CLK|falling_edge|cell_rise, which the cell has no arc for}
 
-test spec-cells-sample-9 {the ci Monte Carlo set is CLK to Q of Q and the setup and hold of D} -body {
+test spec-cells-sample-9 {the ci Monte Carlo set is CLK to Q of Q and the setup of D} -body {
     lsort [dict get [lindex [load_spec] 1] sigma_tables ci sg13g2_dfrbp_1]
-} -result {D|CLK|hold_rising|fall_constraint D|CLK|hold_rising|rise_constraint D|CLK|setup_rising|fall_constraint D|CLK|setup_rising|rise_constraint Q|CLK|rising_edge|cell_fall Q|CLK|rising_edge|cell_rise Q|CLK|rising_edge|fall_transition Q|CLK|rising_edge|rise_transition}
+} -result {D|CLK|setup_rising|fall_constraint D|CLK|setup_rising|rise_constraint Q|CLK|rising_edge|cell_fall Q|CLK|rising_edge|cell_rise Q|CLK|rising_edge|fall_transition Q|CLK|rising_edge|rise_transition}
 
 test spec-cells-sample-6 {the ci corners run on sg13g2_dfrbp_1 alone} -body {
     ::epcorner::spec::sample [lindex [load_spec] 1] ci corners

@@ -111,12 +111,7 @@ proc ::epcorner::checks::constraints {build scope workers} {
             continue
         }
         set table [dict get $library $cell $key]
-        if {[llength [dict get $table index2]]} {
-            set value [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] \
-                [dict get $table rows] $slew1 $slew2]
-        } else {
-            set value [::epcorner::interp::linear [dict get $table index1] [join [dict get $table rows]] $slew1]
-        }
+        set value [::epcorner::interp::at $table $slew1 $slew2]
         if {[dict get $result status] ne "ok"} {
             lappend rows [concat $line [format %.5f $value] - - - "FAIL: [dict get $result reason]"]
             incr failures
@@ -294,8 +289,9 @@ proc ::epcorner::checks::corner_rows {rows} {
 # Judge the pending list against the run: no accuracy check, every left-out arc listed
 # standins lists the tool rows whose own stand-in ran and passed in this run. A
 # statistical corner's row needs its stand-in as an accuracy check does. A left-out
-# item is {cell key} of the nominal library, {cell key corner} of a statistical one, or
-# {cell key montecarlo} of an arc whose samples missed a check.
+# item is {cell key} of the nominal library, {cell key corner} of a statistical one,
+# {cell key montecarlo} of an arc whose samples missed a check, or {cell key lvf} of a
+# sigma table left out off its grid.
 proc ::epcorner::checks::pending {rows left_out standins} {
     set problems {}
     set corners [corner_rows $rows]
@@ -311,7 +307,7 @@ proc ::epcorner::checks::pending {rows left_out standins} {
     foreach item $left_out {
         if {[llength $item] ni {2 3}} {::epcorner::fail "garbled left-out item '$item'"}
         lassign $item cell key corner
-        if {$corner ne "" && $corner ne "montecarlo" && ![dict exists [::epcorner::corners::sides] $corner]} {
+        if {$corner ni {"" montecarlo lvf} && ![dict exists [::epcorner::corners::sides] $corner]} {
             ::epcorner::fail "left-out item of $cell $key names no statistical corner: '$corner'"
         }
         set row "arc:$cell/$key[expr {$corner eq "" ? "" : "@$corner"}]"
@@ -351,6 +347,9 @@ proc ::epcorner::checks::pending_command {arguments} {
     if {[llength $sample_cells]} {
         foreach item [::epcorner::montecarlo::read_misses $build $scope $sample_cells] {
             lappend left_out [list {*}[lrange $item 0 1] montecarlo]
+        }
+        foreach item [::epcorner::lvf::read_misses $build $scope $sample_cells] {
+            lappend left_out [list {*}[lrange $item 0 1] lvf]
         }
     }
     if {$capacitance} {lappend standins {*}[capacitance_rows $rows]}

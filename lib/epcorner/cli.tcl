@@ -14,6 +14,7 @@ namespace eval ::epcorner::cli {
        epcorner corner-hand [--scope ci] [--build DIR] [--spec DIR]
        epcorner montecarlo [--scope ci] [--workers N] [--samples N] [--from simulate|statistics] [--build DIR] [--spec DIR]
        epcorner montecarlo-hand [--scope ci] [--build DIR] [--spec DIR]
+       epcorner lvf-check [--scope ci] [--build DIR] [--spec DIR]
        epcorner montecarlo-order [--scope ci] [--build DIR] [--spec DIR]
        epcorner jobs [--scope ci] [--build DIR] [--spec DIR]
        epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
@@ -87,10 +88,12 @@ proc ::epcorner::cli::run {arguments} {
     set corner_cells [::epcorner::spec::sample $cells $scope corners]
     set sample_cells [::epcorner::spec::sample $cells $scope montecarlo]
     if {$from eq "simulate"} {
+        file delete -force [::epcorner::lvf::folder $build $scope]
         set followers [Followers $build $scope $cells $criteria $corner_cells $sample_cells]
         set result [::epcorner::stages::nominal $build $scope $names $cells $criteria $workers $followers]
     } else {
-        set result [::epcorner::stages::write $build $scope $names $cells $criteria]
+        set sigma [expr {[llength $sample_cells] ? [::epcorner::lvf::load $build $scope] : {}}]
+        set result [::epcorner::stages::write $build $scope $names $cells $criteria {} $sigma]
     }
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
     ::epcorner::report::side_states $build $scope $names $made
@@ -116,6 +119,7 @@ proc ::epcorner::cli::run {arguments} {
             set samples [::epcorner::montecarlo::collect_all $build $scope $sample_cells $rows $parsed $criteria]
             ::epcorner::montecarlo::finish $build $scope $samples $rows $criteria $made
             dict set result montecarlo $samples
+            dict set result lvf [::epcorner::lvf::stage $build $scope $cells $criteria]
         }
         if {[llength $corner_cells]} {
             dict set result corner_check [::epcorner::corners::standin $build $scope $corner_cells $cells $criteria $workers]
@@ -167,9 +171,11 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
     set check [::epcorner::checks::constraints $build full $workers]
     set misses [::epcorner::checks::misses [dict get $check rows]]
     set left_out {}
+    set sample_cells [::epcorner::spec::sample $cells full montecarlo]
+    set sigma [expr {[llength $sample_cells] ? [::epcorner::lvf::load $build full] : {}}]
     if {[llength $misses]} {
         ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews"
-        set written [::epcorner::stages::write $build full $names $cells $criteria $misses]
+        set written [::epcorner::stages::write $build full $names $cells $criteria $misses $sigma]
         set left_out [lmap item [dict get $written left_out] {lrange $item 0 1}]
         set path [file join $build reports full constraints.md]
         ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe [llength $misses] tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
@@ -198,11 +204,18 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
         set corners [::epcorner::checks::corner_rows [::epcorner::checks::read_pending [file join $::epcorner::top signoff pending]]]
     }
 
-    # List the arcs whose samples missed a check
-    set sample_cells [::epcorner::spec::sample $cells full montecarlo]
+    # List the arcs whose samples missed a check, and check the sigma tables
+    # A sigma table that misses off its grid is left out and must stand on the list; any
+    # other problem of the LVF check stops the main job.
     if {[llength $sample_cells]} {
         foreach item [::epcorner::montecarlo::read_misses $build full $sample_cells] {
             lappend left_out [list {*}[lrange $item 0 1] montecarlo]
+        }
+        ::epcorner::say "epcorner run: checking the sigma tables"
+        set lvf [::epcorner::lvf::check $build full [::epcorner::report::heading "bin/epcorner lvf-check --scope full"]]
+        if {[llength [dict get $lvf problems]]} {::epcorner::fail "the LVF check found [llength [dict get $lvf problems]] problems; nothing is published"}
+        foreach item [dict get $lvf misses] {
+            lappend left_out [list {*}[lrange $item 0 1] lvf]
         }
     }
 
@@ -230,6 +243,10 @@ proc ::epcorner::cli::FullReports {build} {
         foreach design {gated scan} {
             file copy -force [file join $build reports full paths.$design.$corner.md] [file join $top reports full paths.$design.$corner.md]
         }
+    }
+    lassign [Load] - cells
+    if {[llength [::epcorner::spec::sample $cells full montecarlo]]} {
+        file copy -force [file join $build reports full lvf.md] [file join $top reports full lvf.md]
     }
     foreach path [glob -nocomplain [file join $build reports full sensitivities.*.md]] {
         file copy -force $path [file join $top reports full [file tail $path]]
@@ -319,6 +336,7 @@ proc ::epcorner::cli::main {arguments} {
         corners {::epcorner::corners::command $arguments}
         corner-check {::epcorner::cornercheck::command $arguments}
         montecarlo {::epcorner::montecarlo::command $arguments}
+        lvf-check {::epcorner::lvf::command $arguments}
         montecarlo-hand {
             lassign [Options $arguments {scope ci build build spec spec}] options
             SpecFolder [dict get $options spec]

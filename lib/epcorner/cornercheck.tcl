@@ -22,14 +22,6 @@ proc ::epcorner::cornercheck::points {index1 index2} {
     return [list [list grid [lindex $index1 end] [lindex $index2 end]] [list between $between1 $between2]]
 }
 
-# Interpolate a library table at a point
-proc ::epcorner::cornercheck::value {table slew1 slew2} {
-    if {[llength [dict get $table index2]]} {
-        return [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] [dict get $table rows] $slew1 $slew2]
-    }
-    return [::epcorner::interp::linear [dict get $table index1] [join [dict get $table rows]] $slew1]
-}
-
 # Return the bound class of a table: delay or constraint
 proc ::epcorner::cornercheck::kind {type} {
     return [expr {[::epcorner::plan::is_delay $type] ? "delay" : "constraint"}]
@@ -80,8 +72,8 @@ proc ::epcorner::cornercheck::session {cell spec plan criteria library nominal v
                         $state $slew1 $second check.$label]
 
                     # Start from the library's own value
-                    set expected [value [dict get $library $key] $slew1 $slew2]
-                    set move [expr {$expected - [value [dict get $nominal $key] $slew1 $slew2]}]
+                    set expected [::epcorner::interp::at [dict get $library $key] $slew1 $slew2]
+                    set move [expr {$expected - [::epcorner::interp::at [dict get $nominal $key] $slew1 $slew2]}]
                     dict set measurement prediction [expr {$expected * 1e-9}]
                     dict set measurement margin [expr {max($floor, $share * abs($move) * 1e-9)}]
                 }
@@ -151,7 +143,7 @@ proc ::epcorner::cornercheck::run {build scope workers} {
         foreach point [dict get $built points] {
             lassign $point key label slew1 slew2 kind ids
             set table [dict get $libraries $corner $cell $key]
-            set library [value $table $slew1 $slew2]
+            set library [::epcorner::interp::at $table $slew1 $slew2]
             set line [list $cell $corner $key $label [format %.5g $slew1] [expr {$slew2 eq "" ? "-" : [format %.5g $slew2]}] \
                 [format %.5f $library]]
             lassign [Direct $results $by_id $ids $criteria] status direct

@@ -152,10 +152,11 @@ proc ::epcorner::corners::variant_name {arc} {
 
 # Return the points of a table from its reference point outward
 # Points nearer the reference come first, so each can carry the deviation of the ones
-# between it and the reference.
-proc ::epcorner::corners::order {size1 size2} {
-    set m [::epcorner::plan::middle [lrepeat $size1 0]]
-    set n [expr {$size2 > 1 ? [::epcorner::plan::middle [lrepeat $size2 0]] : 0}]
+# between it and the reference. The reference is the middle of each axis unless m and n
+# place it elsewhere.
+proc ::epcorner::corners::order {size1 size2 {m {}} {n {}}} {
+    if {$m eq ""} {set m [::epcorner::plan::middle [lrepeat $size1 0]]}
+    if {$n eq ""} {set n [expr {$size2 > 1 ? [::epcorner::plan::middle [lrepeat $size2 0]] : 0}]}
     set points {}
     for {set i 0} {$i < $size1} {incr i} {
         for {set j 0} {$j < max(1, $size2)} {incr j} {

@@ -37,3 +37,11 @@ proc ::epcorner::interp::bilinear {index1 index2 rows x y} {
     }
     return [linear $index1 $column $x]
 }
+
+# Interpolate a table {index1 index2 rows} at a point; a one-axis table has one value a row
+proc ::epcorner::interp::at {table x y} {
+    if {[llength [dict get $table index2]]} {
+        return [bilinear [dict get $table index1] [dict get $table index2] [dict get $table rows] $x $y]
+    }
+    return [linear [dict get $table index1] [join [dict get $table rows]] $x]
+}

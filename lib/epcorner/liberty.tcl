@@ -5,6 +5,19 @@ namespace eval ::epcorner::liberty {
     variable cap_format %.6f
     # Header attributes the project writes itself
     variable own_attributes {comment date revision default_operating_conditions}
+    # LVF group of each table
+    variable sigma_groups {
+        cell_rise ocv_sigma_cell_rise cell_fall ocv_sigma_cell_fall
+        rise_transition ocv_sigma_rise_transition fall_transition ocv_sigma_fall_transition
+        rise_constraint ocv_sigma_rise_constraint fall_constraint ocv_sigma_fall_constraint
+    }
+}
+
+# Return the LVF group that carries the sigma of a table
+proc ::epcorner::liberty::sigma_group {table} {
+    variable sigma_groups
+    if {![dict exists $sigma_groups $table]} {::epcorner::fail "no sigma group for a $table table"}
+    return [dict get $sigma_groups $table]
 }
 
 # Return the library name of a corner
@@ -26,7 +39,8 @@ proc ::epcorner::liberty::List {values format} {
 }
 
 # Write the header: attributes, units and templates read from the kit
-proc ::epcorner::liberty::Header {library corner criteria grids comment {axes {}}} {
+# sigma_templates is name -> {kind delay|constraint|pulse index1 LIST index2 LIST}.
+proc ::epcorner::liberty::Header {library corner criteria grids comment {axes {}} {sigma_templates {}}} {
     variable own_attributes
     set header [::epcorner::kit::header]
     set out {}
@@ -102,6 +116,23 @@ proc ::epcorner::liberty::Header {library corner criteria grids comment {axes {}
     lappend out "    variable_1 : constrained_pin_transition;"
     lappend out "    index_1 ([List [dict get $grids pulse] %g]);"
     lappend out "  \}"
+
+    # Sigma templates on the sigma grids
+    foreach name [lsort [dict keys $sigma_templates]] {
+        set template [dict get $sigma_templates $name]
+        switch -- [dict get $template kind] {
+            delay {set variables [list [::epcorner::libparse::attr $delay variable_1] [::epcorner::libparse::attr $delay variable_2]]}
+            constraint {set variables {constrained_pin_transition related_pin_transition}}
+            pulse {set variables {constrained_pin_transition}}
+            default {::epcorner::fail "sigma template $name has no kind: [dict get $template kind]"}
+        }
+        lappend out "  lu_table_template ($name) \{"
+        set k 0
+        foreach variable $variables {lappend out "    variable_[incr k] : $variable;"}
+        lappend out "    index_1 ([List [dict get $template index1] %g]);"
+        if {[llength [dict get $template index2]]} {lappend out "    index_2 ([List [dict get $template index2] %g]);"}
+        lappend out "  \}"
+    }
     return $out
 }
 
@@ -152,11 +183,12 @@ proc ::epcorner::liberty::PulseTemplate {grids} {
     return "mpw_CONSTRAINT_[llength [dict get $grids pulse]]"
 }
 
-# Write one table group
-proc ::epcorner::liberty::Table {name template index1 index2 rows indent} {
+# Write one table group, with attributes before its indices
+proc ::epcorner::liberty::Table {name template index1 index2 rows indent {attributes {}}} {
     variable time_format
     set out {}
     lappend out "$indent$name ($template) \{"
+    foreach {key value} $attributes {lappend out "$indent  $key : $value;"}
     lappend out "$indent  index_1 ([List $index1 %g]);"
     if {[llength $index2]} {lappend out "$indent  index_2 ([List $index2 %g]);"}
     set lines {}
@@ -219,7 +251,9 @@ proc ::epcorner::liberty::InternalPins {spec} {
 }
 
 # Write one cell; tables that failed are left out
-proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
+# sigma is key -> {template NAME index1 LIST index2 LIST rows LIST}, in ns, the LVF tables
+# written beside their nominal tables.
+proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids {sigma {}}} {
     variable cap_format
     set lef [::epcorner::kit::lef $cell]
     set out {}
@@ -297,6 +331,11 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
                 }
                 lappend out {*}[Table $table $template [dict get $info index1] [dict get $info index2] \
                     [dict get $tables $key rows] "        "]
+                if {[dict exists $sigma $key]} {
+                    set deviation [dict get $sigma $key]
+                    lappend out {*}[Table [sigma_group $table] [dict get $deviation template] [dict get $deviation index1] \
+                        [dict get $deviation index2] [dict get $deviation rows] "        " {sigma_type early_and_late}]
+                }
             }
             lappend out "      \}"
         }
@@ -307,20 +346,35 @@ proc ::epcorner::liberty::Cell {cell spec plan tables capacitances grids} {
 }
 
 # Write a library file from the cells that were built
-# cells is a list of {cell spec plan tables capacitances}.
-proc ::epcorner::liberty::write {path corner criteria grids cells comment} {
+# cells is a list of {cell spec plan tables capacitances}. sigma holds the LVF tables,
+# {tables cell -> key -> table templates name -> template}; a sigma table of a nominal
+# table that is left out fails.
+proc ::epcorner::liberty::write {path corner criteria grids cells comment {sigma {}}} {
     set library [name $corner $criteria]
-    set out [Header $library $corner $criteria $grids $comment [ExtendedAxes $grids $cells]]
+    set templates [expr {[dict exists $sigma templates] ? [dict get $sigma templates] : {}}]
+    set out [Header $library $corner $criteria $grids $comment [ExtendedAxes $grids $cells] $templates]
     foreach item $cells {
         lassign $item cell spec plan tables capacitances
-        lappend out {*}[Cell $cell $spec $plan $tables $capacitances $grids]
+        set deviations {}
+        if {[dict exists $sigma tables $cell]} {set deviations [dict get $sigma tables $cell]}
+        dict for {key deviation} $deviations {
+            if {![dict exists $tables $key] || [dict get $tables $key status] ne "ok"} {
+                ::epcorner::fail "$cell $key has a sigma table but no nominal table in the library"
+            }
+            if {![dict exists $templates [dict get $deviation template]]} {
+                ::epcorner::fail "$cell $key names the sigma template [dict get $deviation template], which the library lacks"
+            }
+        }
+        lappend out {*}[Cell $cell $spec $plan $tables $capacitances $grids $deviations]
     }
     lappend out "\}"
     ::epcorner::spit $path "[join $out \n]\n"
     return $path
 }
 
-# Read a written library back: cell -> table key -> {index1 index2 rows}
+# Read a written library back: cell -> table key -> {index1 index2 rows sigma_type}
+# A key is pin|related|timing_type|group, so an LVF table reads back under its own
+# group name in the timing group that holds it; sigma_type is empty on other tables.
 proc ::epcorner::liberty::read {path} {
     set top [::epcorner::libparse::parse [::epcorner::slurp $path]]
     set result {}
@@ -344,7 +398,9 @@ proc ::epcorner::liberty::read {path} {
                         lappend rows [lrange $flat [expr {$i * $width}] [expr {($i + 1) * $width - 1}]]
                     }
                     set key "[dict get $pin name]|$related|$type|[dict get $group type]"
-                    dict set tables $key [dict create index1 $index1 index2 $index2 rows $rows]
+                    if {[dict exists $tables $key]} {::epcorner::fail "$path: [dict get $cell name] holds $key twice"}
+                    dict set tables $key [dict create index1 $index1 index2 $index2 rows $rows \
+                        sigma_type [::epcorner::libparse::attr $group sigma_type]]
                 }
             }
         }

@@ -6,42 +6,66 @@ namespace eval ::epcorner::montecarlo {
     variable errors 3
 }
 
-# Return the sigma grid of one axis: both ends and the middle, as nominal indices
-# A table without a second axis has the single index 0 there.
-proc ::epcorner::montecarlo::grid {axis} {
+# Return the sigma grid of one axis: both ends, the middle and the added points, as
+# nominal indices
+# A table without a second axis has the single index 0 there. An added point must be a
+# point of the axis, so every sigma-grid point has its nominal answer.
+proc ::epcorner::montecarlo::grid {axis {added {}}} {
     if {![llength $axis]} {return {0}}
     if {[llength $axis] < 3} {::epcorner::fail "a sigma grid needs an axis of 3 points or more, this one has [llength $axis]"}
-    return [list 0 [::epcorner::plan::middle $axis] [expr {[llength $axis] - 1}]]
+    set indices [list 0 [::epcorner::plan::middle $axis] [expr {[llength $axis] - 1}]]
+    foreach value $added {
+        set k [lsearch -exact -real $axis $value]
+        if {$k < 0} {::epcorner::fail "sigma grid point $value is not a point of the axis {$axis}"}
+        lappend indices $k
+    }
+    return [lsort -integer -unique $indices]
 }
 
-# Return the nominal index off the sigma grid in the upper interval of an axis
-# The upper interval runs from the middle to the last point; the nominal point inside it
-# nearest its centre is taken, the lower one on a tie.
-proc ::epcorner::montecarlo::offgrid {axis} {
-    if {![llength $axis]} {return 0}
-    lassign [grid $axis] - m last
-    set centre [expr {([lindex $axis $m] + [lindex $axis $last]) / 2.0}]
-    set best {}
-    for {set k [expr {$m + 1}]} {$k < $last} {incr k} {
-        set distance [expr {abs([lindex $axis $k] - $centre)}]
-        if {$best eq "" || $distance < [lindex $best 1]} {set best [list $k $distance]}
-    }
-    if {$best eq ""} {::epcorner::fail "no grid point lies inside the upper interval [lindex $axis $m] to [lindex $axis $last]"}
-    return [lindex $best 0]
+# Return the points that a table class adds to both axes of its sigma grid
+# Delay and slew tables keep both ends and the middle; constraint and pulse-width tables
+# add the spec's sigma_constraint_slews.
+proc ::epcorner::montecarlo::added_by {criteria info} {
+    if {[::epcorner::plan::is_delay [dict get $info arc type]]} {return {}}
+    return [dict get $criteria sigma_constraint_slews]
+}
+
+# Return the value off the sigma grid on one axis: the centre of its upper interval
+# The upper interval runs between the last two sigma-grid points, so the value is off
+# the grid and, where no nominal point lies there, off the nominal grid as well.
+proc ::epcorner::montecarlo::offgrid {axis grid} {
+    if {![llength $axis]} {return {}}
+    return [expr {double([format %.6g [expr {([lindex $axis [lindex $grid end-1]] + [lindex $axis [lindex $grid end]]) / 2.0}]])}]
 }
 
 # Return the points of a table in the order a sample measures them: {i j role}
-# The sigma grid comes from the reference point outward, then the point off the grid.
-proc ::epcorner::montecarlo::points {index1 index2} {
-    set grid1 [grid $index1]
-    set grid2 [grid $index2]
+# The sigma grid comes from the reference point outward, then the point off the grid,
+# whose i and j are its axis values.
+proc ::epcorner::montecarlo::points {index1 index2 {added {}}} {
+    set grid1 [grid $index1 $added]
+    set grid2 [grid $index2 [expr {[llength $index2] ? $added : {}}]]
+    set m [lsearch -exact $grid1 [::epcorner::plan::middle $index1]]
+    set n [expr {[llength $index2] ? [lsearch -exact $grid2 [::epcorner::plan::middle $index2]] : 0}]
     set result {}
-    foreach point [::epcorner::corners::order [llength $grid1] [expr {[llength $index2] ? [llength $grid2] : 0}]] {
+    foreach point [::epcorner::corners::order [llength $grid1] [expr {[llength $index2] ? [llength $grid2] : 0}] $m $n] {
         lassign $point a b
         lappend result [list [lindex $grid1 $a] [lindex $grid2 $b] grid]
     }
-    lappend result [list [offgrid $index1] [offgrid $index2] off]
+    lappend result [list [offgrid $index1 $grid1] [offgrid $index2 $grid2] off]
     return $result
+}
+
+# Name the entry of a point: "i,j" on the sigma grid, "off" off it
+proc ::epcorner::montecarlo::spot {point} {
+    lassign $point i j role
+    return [expr {$role eq "off" ? "off" : "$i,$j"}]
+}
+
+# Return the axis values of a point, in ns and pF
+proc ::epcorner::montecarlo::where {info point} {
+    lassign $point i j role
+    if {$role eq "off"} {return [list $i $j]}
+    return [list [lindex [dict get $info index1] $i] [lindex [dict get $info index2] $j]]
 }
 
 # Return the terms {i j coefficient} of a line through two points of one axis, at x
@@ -144,23 +168,59 @@ proc ::epcorner::montecarlo::moves {rows cell shifts} {
     return $result
 }
 
-# Plan the measurements of a cell's samples: the sigma grid and the off-grid point of
+# Return the carried prediction of the point off the grid: the deviations of the four
+# sigma-grid points around it, interpolated bilinearly (two points on a one-axis table)
+# The point lies in the upper interval of each axis, so its neighbours are the last two
+# points of each sigma grid. Returns one predictor, a list of {i j coefficient}.
+proc ::epcorner::montecarlo::off_predictors {x y index1 index2 grid1 grid2} {
+    set p1 [lindex $grid1 end-1]
+    set q1 [lindex $grid1 end]
+    lassign [Line $index1 $p1 $q1 $x] c1 d1
+    if {![llength $index2]} {return [list [list [list $p1 0 $c1] [list $q1 0 $d1]]]}
+    set p2 [lindex $grid2 end-1]
+    set q2 [lindex $grid2 end]
+    lassign [Line $index2 $p2 $q2 $y] c2 d2
+    return [list [list [list $p1 $p2 [expr {$c1 * $c2}]] [list $q1 $p2 [expr {$d1 * $c2}]] \
+        [list $p1 $q2 [expr {$c1 * $d2}]] [list $q1 $q2 [expr {$d1 * $d2}]]]]
+}
+
+# Plan the measurements of a cell's samples: the sigma grid and the point off it of
 # every table, each measurement once
+# added is a command prefix that returns the points a table adds to its sigma grid from
+# the table's info. off is a command prefix called with the key, the info and the axis
+# values of the point off the grid; it returns {pairs LIST measurements LIST base S},
+# pairs being the {id field} pairs of the entry and base the nominal value there in s.
 # Returns the plan with tables, entries and measurements cut to those points and, for
-# each table, its points in measuring order.
-proc ::epcorner::montecarlo::plan {plan results keys} {
+# each table, its points in measuring order and its sigma grid.
+proc ::epcorner::montecarlo::plan {plan results keys added off} {
     set tables {}
     set entries {}
     set order {}
+    set sigma {}
     set measurements {}
     foreach key $keys {
         if {![dict exists $plan tables $key]} {::epcorner::fail "[dict get $plan cell] has no table $key"}
         set info [dict get $plan tables $key]
-        set points [points [dict get $info index1] [dict get $info index2]]
+        set index1 [dict get $info index1]
+        set index2 [dict get $info index2]
+        set extra [{*}$added $info]
+        set points [points $index1 $index2 $extra]
         dict set tables $key $info
         dict set order $key $points
+        dict set sigma $key [dict create grid1 [grid $index1 $extra] grid2 [grid $index2 [expr {[llength $index2] ? $extra : {}}]]]
         foreach point $points {
-            lassign $point i j
+            lassign $point i j role
+
+            # Build the point off the grid, which no nominal entry holds
+            if {$role eq "off"} {
+                set built [{*}$off $key $info $i $j]
+                foreach measurement [dict get $built measurements] {
+                    dict set measurements [dict get $measurement id] $measurement
+                }
+                dict set entries $key off [dict get $built pairs]
+                dict set sigma $key base [dict get $built base]
+                continue
+            }
             set pairs [dict get $plan entries $key $i,$j]
             dict set entries $key $i,$j $pairs
             foreach {id field} $pairs {
@@ -175,7 +235,32 @@ proc ::epcorner::montecarlo::plan {plan results keys} {
             }
         }
     }
-    return [dict merge $plan [dict create tables $tables entries $entries measurements $measurements order $order]]
+    return [dict merge $plan [dict create tables $tables entries $entries measurements $measurements order $order sigma $sigma]]
+}
+
+# Build the measurements of one table off the sigma grid, in every state it was built in
+# No nominal run measured the point, so a search there starts from the nominal table
+# interpolated at it; a delay needs no start, and its base is empty.
+proc ::epcorner::montecarlo::Off {spec criteria grids tables key info x y} {
+    set arc [dict get $info arc]
+    set type [dict get $arc type]
+    set pairs {}
+    set measurements {}
+    foreach state [dict get $info state] {
+        if {[::epcorner::plan::is_delay $type]} {
+            lassign [::epcorner::plan::delay_at $spec $criteria $grids $arc [dict get $info table] $state $x $y mc.off] measurement field
+        } else {
+            set second [expr {$type eq "min_pulse_width" ? $x : $y}]
+            set measurement [::epcorner::plan::SearchAt $spec $criteria $grids $arc [dict get $info table] $state $x $second mc.off]
+            set field value
+        }
+        lappend measurements $measurement
+        lappend pairs [dict get $measurement id] $field
+    }
+    if {[::epcorner::plan::is_delay $type]} {return [dict create pairs $pairs measurements $measurements base {}]}
+    if {![dict exists $tables $key rows]} {::epcorner::fail "$key has no nominal table to start its search off the grid from"}
+    set table [dict create index1 [dict get $info index1] index2 [dict get $info index2] rows [dict get $tables $key rows]]
+    return [dict create pairs $pairs measurements $measurements base [expr {[::epcorner::interp::at $table $x $y] * 1e-9}]]
 }
 
 # Build the measurements of one sample from its cell's sample plan
@@ -197,18 +282,25 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
         set reference [list [::epcorner::plan::middle $index1] [expr {[llength $index2] ? [::epcorner::plan::middle $index2] : 0}]]
         set done {}
         foreach point $points {
-            lassign $point i j
+            lassign $point i j role
             set state 0
-            foreach {id field} [dict get $plan entries $key $i,$j] {
+            foreach {id field} [dict get $plan entries $key [spot $point]] {
                 if {![dict exists $measurements $id]} {
                     set measurement [dict get $plan measurements $id]
                     if {[dict get $measurement kind] eq "search"} {
                         dict set names $id mc[dict size $names]
-                        set base [lindex [dict get $results $id values value] 0]
+                        if {$role eq "off"} {
+                            set base [dict get $plan sigma $key base]
+                            set candidates [off_predictors $i $j $index1 $index2 \
+                                [dict get $plan sigma $key grid1] [dict get $plan sigma $key grid2]]
+                        } else {
+                            set base [lindex [dict get $results $id values value] 0]
+                            set candidates [predictors $i $j $done $index1 $index2 $reference]
+                        }
                         dict set measurement prediction [expr {$base + $move}]
                         dict set measurement margin [expr {max($floor, $share * abs($move))}]
                         set carried {}
-                        foreach terms [predictors $i $j $done $index1 $index2 $reference] {
+                        foreach terms $candidates {
                             set predictor {}
                             foreach term $terms {
                                 lassign $term ti tj coefficient
@@ -226,7 +318,7 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
                 }
                 incr state
             }
-            lappend done [list $i $j]
+            if {$role ne "off"} {lappend done [list $i $j]}
         }
     }
     return [dict values $measurements]
@@ -322,9 +414,9 @@ proc ::epcorner::montecarlo::sample_path {build scope cell index} {
 }
 
 # Return the tables of a cell that the scope's Monte Carlo set measures
-# A cell without its own list in the spec takes every table whose nominal run passed.
-proc ::epcorner::montecarlo::keys {cells scope cell plan results criteria} {
-    set tables [::epcorner::tables::assemble $plan $results $criteria]
+# tables are the cell's nominal tables; a cell without its own list in the spec takes
+# every table whose nominal run passed.
+proc ::epcorner::montecarlo::keys {cells scope cell tables} {
     if {[dict exists $cells sigma_tables $scope $cell]} {
         set keys [dict get $cells sigma_tables $scope $cell]
         foreach key $keys {
@@ -338,13 +430,22 @@ proc ::epcorner::montecarlo::keys {cells scope cell plan results criteria} {
     return [dict keys [dict filter $tables script {key table} {expr {[dict get $table status] eq "ok"}}]]
 }
 
+# Plan a cell's samples from its nominal files: the scope's tables, or the keys given
+# Returns {sample_plan results}, the results being the cell's nominal ones.
+proc ::epcorner::montecarlo::Planned {build scope cell cells criteria {keys {}}} {
+    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
+    set tables [::epcorner::tables::assemble $plan $results $criteria]
+    if {![llength $keys]} {set keys [keys $cells $scope $cell $tables]}
+    set off [list ::epcorner::montecarlo::Off [dict get $cells cells $cell] $criteria [::epcorner::plan::grids $criteria] $tables]
+    return [list [plan $plan $results $keys [list ::epcorner::montecarlo::added_by $criteria] $off] $results]
+}
+
 # Draw and write the samples of a cell, and plan one session each
 # Each sample's shifts are written in the variant format and read back, so the session
 # runs exactly the shifts of the file that bin/epcorner deck takes. Returns
 # {plan PLAN sessions LIST}.
 proc ::epcorner::montecarlo::sessions {build scope cell cells criteria rows {count {}}} {
-    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
-    set sample_plan [plan $plan $results [keys $cells $scope $cell $plan $results $criteria]]
+    lassign [Planned $build $scope $cell $cells $criteria] sample_plan results
     ::epcorner::spit [file join $build plan $scope $cell.montecarlo.tcl] \
         "# Sample plan of $cell, written by epcorner\n[list set plan $sample_plan]\n"
     set subckt [::epcorner::kit::subckt $cell]
@@ -378,7 +479,8 @@ proc ::epcorner::montecarlo::read_samples {build scope cell count} {
     return $result
 }
 
-# Return every value of a cell's samples: key -> "i,j" -> {role R values LIST failures LIST}
+# Return every value of a cell's samples: key -> spot -> {i I j J role R values LIST failures LIST}
+# The spot is "i,j" on the sigma grid and "off" off it, where i and j are axis values.
 # sample_results is index -> results. A failed measurement leaves its sample out of
 # values and adds "sample INDEX: reason" to failures.
 proc ::epcorner::montecarlo::values {plan sample_results criteria} {
@@ -389,19 +491,19 @@ proc ::epcorner::montecarlo::values {plan sample_results criteria} {
             set values {}
             set failures {}
             dict for {index results} $sample_results {
-                if {[catch {::epcorner::tables::Entry $results [dict get $plan measurements] [dict get $plan entries $key $i,$j] $criteria} value]} {
+                if {[catch {::epcorner::tables::Entry $results [dict get $plan measurements] [dict get $plan entries $key [spot $point]] $criteria} value]} {
                     lappend failures "sample $index: [string map {{epcorner: } {}} $value]"
                 } else {
                     lappend values [expr {$value * 1e9}]
                 }
             }
-            dict set result $key $i,$j [dict create role $role values $values failures $failures]
+            dict set result $key [spot $point] [dict create i $i j $j role $role values $values failures $failures]
         }
     }
     return $result
 }
 
-# Return the statistics of every table point: key -> "i,j" -> moments, or {failed N reason R}
+# Return the statistics of every table point: key -> spot -> moments, or {failed N reason R}
 # A point where any sample failed gets no statistics.
 proc ::epcorner::montecarlo::statistics {values} {
     set result {}
@@ -424,10 +526,9 @@ proc ::epcorner::montecarlo::write_values {path values} {
     set lines [list [join $value_header ,]]
     dict for {key points} $values {
         dict for {point item} $points {
-            lassign [split $point ,] i j
             set index 0
             foreach value [dict get $item values] {
-                lappend lines [join [list $key $i $j [dict get $item role] [incr index] [format %.9g $value]] ,]
+                lappend lines [join [list $key [dict get $item i] [dict get $item j] [dict get $item role] [incr index] [format %.9g $value]] ,]
             }
         }
     }
@@ -571,18 +672,18 @@ proc ::epcorner::montecarlo::read_misses {build scope names} {
 }
 
 # Return the transients a search at every point of the sigma grids, averaged over tables
-# and samples: {role a b} -> {searches N transients T}, a and b the point's place on the
-# 3 by 3 grid (0, 1 or 2; b is 0 on a one-axis table) or "off" for the off-grid point.
+# and samples: place -> {searches N transients T}, the place being "a,b", a and b the
+# point's place on its sigma grid (b is 0 on a one-axis table), or "off" for the point
+# off the grid.
 proc ::epcorner::montecarlo::search_cost {plan sample_results} {
     set result {}
     dict for {key points} [dict get $plan order] {
-        set info [dict get $plan tables $key]
-        set grid1 [grid [dict get $info index1]]
-        set grid2 [grid [dict get $info index2]]
+        set grid1 [dict get $plan sigma $key grid1]
+        set grid2 [dict get $plan sigma $key grid2]
         foreach point $points {
             lassign $point i j role
             set place [expr {$role eq "off" ? "off" : "[lsearch $grid1 $i],[lsearch $grid2 $j]"}]
-            foreach {id field} [dict get $plan entries $key $i,$j] {
+            foreach {id field} [dict get $plan entries $key [spot $point]] {
                 if {[dict get $plan measurements $id kind] ne "search"} continue
                 dict for {index results} $sample_results {
                     if {![dict exists $results $id]} continue
@@ -636,8 +737,8 @@ proc ::epcorner::montecarlo::histogram {path title values nominal terminal} {
     return $path
 }
 
-# Return the values of one table point from a cell's values file: sample -> ns
-proc ::epcorner::montecarlo::read_values {path key point} {
+# Return every value of a cell's values file: key -> spot -> sample -> ns
+proc ::epcorner::montecarlo::read_all_values {path} {
     variable value_header
     if {![file exists $path]} {::epcorner::fail "no values file $path"}
     set lines [split [string trim [::epcorner::slurp $path]] \n]
@@ -648,13 +749,21 @@ proc ::epcorner::montecarlo::read_values {path key point} {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $value_header]} {::epcorner::fail "$path line $number has [llength $fields] fields"}
-        lassign $fields row_key i j role sample value
-        if {$row_key ne $key || "$i,$j" ne $point} continue
+        lassign $fields key i j role sample value
+        if {$role ni {grid off}} {::epcorner::fail "$path line $number: role is neither grid nor off: '$role'"}
         if {![::epcorner::is_number $value]} {::epcorner::fail "$path line $number: value is not a number: '$value'"}
-        dict set result $sample $value
+        set point [spot [list $i $j $role]]
+        if {[dict exists $result $key $point $sample]} {::epcorner::fail "$path line $number repeats sample $sample of $key at ($point)"}
+        dict set result $key $point $sample $value
     }
-    if {![dict size $result]} {::epcorner::fail "$path holds no value of $key at ($point)"}
     return $result
+}
+
+# Return the values of one table point from a cell's values file: sample -> ns
+proc ::epcorner::montecarlo::read_values {path key point} {
+    set values [read_all_values $path]
+    if {![dict exists $values $key $point]} {::epcorner::fail "$path holds no value of $key at ($point)"}
+    return [dict get $values $key $point]
 }
 
 # Write the Monte Carlo report of a scope and print its checks
@@ -669,7 +778,7 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
         set plan [::epcorner::read_variable [file join $build plan $scope $cell.montecarlo.tcl] plan]
         set statistics [::epcorner::read_variable [file join [folder $build $scope] $cell.statistics.tcl] statistics]
         lappend lines "## $cell" "" \
-            "$count samples on base seed $base, indices 1 to $count. Every transistor's threshold shift is the sum of three standard normal draws, one for each mismatch component of the variation spec, each times that component's sigma at the transistor's W and L; the draws come from PCG32 seeded from the FNV-1a hash of \"$cell:INDEX\" on the stream of the base seed, through the Box-Muller transform (doc/method.md). Each sample's shifts are in build/reports/$scope/montecarlo/$cell/sample_INDEX.csv, and one ngspice session a sample measured every table below at its 3 by 3 sigma grid and at one point off that grid." "" \
+            "$count samples on base seed $base, indices 1 to $count. Every transistor's threshold shift is the sum of three standard normal draws, one for each mismatch component of the variation spec, each times that component's sigma at the transistor's W and L; the draws come from PCG32 seeded from the FNV-1a hash of \"$cell:INDEX\" on the stream of the base seed, through the Box-Muller transform (doc/method.md). Each sample's shifts are in build/reports/$scope/montecarlo/$cell/sample_INDEX.csv, and one ngspice session a sample measured every table below on its sigma grid and at one point off that grid, the centre of the grid's upper interval on each axis." "" \
             "At each table's reference point: the nominal value, the sample mean, the mean less nominal, the standard deviation with N - 1 and its standard error s / sqrt(2 (N - 1)), the root-sum-square of slope times sigma from the sensitivity stage, the skewness and excess kurtosis (bias-adjusted G1 and G2), and the least and greatest sample. The deviation must lie within $errors standard errors of the root-sum-square; this catches a factor of 2 in the sampler, not the agreement of the two methods." "" \
             "| arc | nominal (ns) | mean (ns) | mean - nominal (ps) | deviation (ps) | standard error (ps) | root-sum-square (ps) | skewness | excess kurtosis | least (ns) | greatest (ns) | result |" \
             "|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -695,8 +804,9 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
             set items {}
             foreach point [dict get $plan order $key] {
                 lassign $point i j role
-                set item [dict get $points $i,$j]
-                set where [lindex [dict get $info index1] $i][expr {[llength [dict get $info index2]] ? ", [lindex [dict get $info index2] $j]" : ""}]
+                set item [dict get $points [spot $point]]
+                lassign [where $info $point] x y
+                set where [format %g $x][expr {[llength [dict get $info index2]] ? ", [format %g $y]" : ""}]
                 set value [expr {[dict exists $item failed] ? "failed in [dict get $item failed]" : [format %.3f [expr {[dict get $item sd] * 1000}]]}]
                 lappend items "([string map {| /} $where])[expr {$role eq "off" ? " off" : ""}]: $value"
             }
@@ -706,7 +816,7 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
         # Print the search cost at every sigma grid point
         set cost [dict get $checked cost]
         if {[dict size $cost]} {
-            lappend lines "" "Transients a search at each point of the 3 by 3 sigma grid (row, column; 1,1 is the reference point) and off it, over every constraint table and sample:" "" \
+            lappend lines "" "Transients a search at each place on the sigma grid (row, column, counted from 0 on each table's own grid; the reference point is the middle of each axis) and off it, over every constraint table and sample:" "" \
                 "| point | searches | transients | transients a search |" "|---|---|---|---|"
             set all 0
             set total 0
@@ -770,7 +880,8 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
 
 # Command line: run the Monte Carlo stage of a scope from the files of its earlier stages
 # --samples runs only the first samples; --from statistics computes the statistics and
-# the report again from the sample results of an earlier run.
+# the report again from the sample results of an earlier run. Either way the sigma tables
+# are built again and the scope's library is written again with them.
 proc ::epcorner::montecarlo::command {arguments} {
     variable followed
     lassign [::epcorner::cli::Options $arguments {scope ci workers 0 build build spec spec samples {} from simulate}] options
@@ -803,6 +914,9 @@ proc ::epcorner::montecarlo::command {arguments} {
         set result [collect_all $build $scope $names $rows $parsed $criteria 0]
     }
     finish $build $scope $result $rows $criteria $made
+
+    # Write the library again with its sigma tables
+    ::epcorner::lvf::stage $build $scope $cells $criteria
     return $result
 }
 
@@ -874,9 +988,8 @@ proc ::epcorner::montecarlo::order_check {build scope {count 3}} {
     }
 
     # Run the samples with one worker in order and with two in reverse
-    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
+    lassign [Planned $build $scope $cell $cells $criteria $keys] sample_plan results
     lassign [::epcorner::slopes::load $build $scope $cells] rows
-    set sample_plan [plan $plan $results $keys]
     foreach key $keys {dict set sample_plan order $key [lrange [dict get $sample_plan order $key] 0 0]}
     set printed {}
     set transients 0

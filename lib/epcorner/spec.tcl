@@ -10,6 +10,7 @@ namespace eval ::epcorner::spec {
         slope_check_share positive
         corner_n positive margin_corner positive margin_corner_share positive implied_share positive implied_floor_ps positive
         montecarlo_seed count montecarlo_samples count margin_sample positive margin_sample_share positive
+        sigma_constraint_slews positives sigma_unseen_pct positive sigma_unseen_ps positive
         settle_base positive settle_ramp number settle_load number settled_band positive
         capacitance_slew_index count added_loads positives added_pulse_slews positives
     }

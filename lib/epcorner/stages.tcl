@@ -442,7 +442,8 @@ proc ::epcorner::stages::Files {build scope cell criteria} {
 
 # Write the library of a scope from the plan and result files of its nominal stage
 # misses lists {cell key reason} of tables that a check found wrong; they are left out too.
-proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
+# sigma holds the LVF tables (lvf::load); a table left out takes its sigma table with it.
+proc ::epcorner::stages::write {build scope names cells criteria {misses {}} {sigma {}}} {
     set corner [dict get $criteria corner]
     set items {}
     set left_out {}
@@ -461,6 +462,7 @@ proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
         dict for {key table} $tables {
             if {[dict get $table status] ne "ok"} {
                 lappend left_out [list $cell $key [dict get $table reason]]
+                if {[dict exists $sigma tables $cell $key]} {dict unset sigma tables $cell $key}
             }
         }
         dict for {pin cap} $capacitances {
@@ -474,7 +476,7 @@ proc ::epcorner::stages::write {build scope names cells criteria {misses {}}} {
     # Library and its left-out list
     set library [file join $build liberty $scope $corner.lib]
     set comment "epcorner $scope scope at $corner; every value from the project's own ngspice runs"
-    ::epcorner::liberty::write $library $corner $criteria [::epcorner::plan::grids $criteria] $items $comment
+    ::epcorner::liberty::write $library $corner $criteria [::epcorner::plan::grids $criteria] $items $comment $sigma
     set lines {}
     foreach row $left_out {
         lassign $row cell key reason

@@ -185,23 +185,23 @@ The Monte Carlo stage draws local mismatch at random and measures what it does t
 
 The draws come from a generator defined in `lib/epcorner/random.tcl`, not from Tcl's `rand()`, which is one stream for the whole interpreter. It is PCG32, the XSH RR output function on a 64-bit linear congruential state, from M. E. O'Neill, PCG: A Family of Simple Fast Space-Efficient Statistically Good Algorithms for Random Number Generation (2014), seeded as the reference code's `pcg32_srandom_r`. Its state is seeded with the 64-bit FNV-1a hash (Fowler, Noll and Vo) of the text `CELL:INDEX`, and its sequence is the base seed, so a sample depends only on the base seed, the cell name and the sample index: it is the same on every machine, with any worker count and in any order. A uniform draw is (k + 0.5) / 2^32 for an output k, and the normal draws come from the basic Box-Muller transform, G. E. P. Box and M. E. Muller, A Note on the Generation of Random Normal Deviates (Annals of Mathematical Statistics 29, 1958): two uniforms u1 and u2 give sqrt(-2 ln u1) cos(2 pi u2) and then sqrt(-2 ln u1) sin(2 pi u2). A transistor takes three draws from two uniform pairs, so the sine of its second pair is dropped and the next transistor starts on a new pair.
 
-`spec/criteria.tcl` sets the base seed (`montecarlo_seed`, 1) and the sample count (`montecarlo_samples`, 50), in CI and in the main job alike. `spec/cells.tcl` names the cells of each scope (`sample SCOPE montecarlo CELLS`) and, where a scope measures only some tables of a cell, those tables (`sigma_tables SCOPE CELL KEYS`). The ci set is CLK to Q of Q (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) and the rising and falling setup and hold of D on sg13g2_dfrbp_1, so every kind of sigma table is measured in CI. The main job takes every table of every built cell whose nominal run passed.
+`spec/criteria.tcl` sets the base seed (`montecarlo_seed`, 1) and the sample count (`montecarlo_samples`, 50), in CI and in the main job alike. `spec/cells.tcl` names the cells of each scope (`sample SCOPE montecarlo CELLS`) and, where a scope measures only some tables of a cell, those tables (`sigma_tables SCOPE CELL KEYS`). The ci set is CLK to Q of Q (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) and the rising and falling setup of D on sg13g2_dfrbp_1, which write every kind of sigma table in CI. The hold tables of D go through the samples in the main job, which takes every table of every built cell whose nominal run passed.
 
 | file | holds |
 |---|---|
 | `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv` | one sample's shifts in the variant format (`transistor,shift_mV`) |
 | `build/plan/SCOPE/CELL.montecarlo.tcl` | the tables, points and measurements of the cell's samples |
 | `build/results/SCOPE/montecarlo/CELL/sample_INDEX.tcl` | the parsed results of one sample's session |
-| `build/reports/SCOPE/montecarlo/CELL.values.csv` | every value of every sample at every point, `key,i,j,role,sample,value_ns` |
+| `build/reports/SCOPE/montecarlo/CELL.values.csv` | every value of every sample at every point, `key,i,j,role,sample,value_ns`; i and j are nominal indices on the sigma grid and axis values (ns, pF) on the row whose role is `off` |
 | `build/reports/SCOPE/montecarlo/CELL.statistics.tcl` | the moments of every table point, or the count of samples that failed there |
 | `build/reports/SCOPE/montecarlo/misses.txt` | every table whose samples missed a check, with its reason |
 | `build/reports/SCOPE/montecarlo.md` | the report below, with the histograms in `montecarlo/pictures/` |
 
 You reproduce any sample by hand with `bin/epcorner deck CELL --variant build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`. The session of a sample runs the shifts read back from that file, so the two agree to the printed digits.
 
-Each sample of a cell is one ngspice session that holds every measurement of that sample: every table of the set at every point of its sigma grid, and at one point off that grid. The sigma grid is 3 by 3, both ends and the middle of each axis, where the middle is the table's reference point; a table with one axis takes its two ends and its middle. The point off the grid lies in the upper interval of both axes, from the middle to the last point: it is the nominal grid point inside that interval nearest its centre, so the nominal answer there starts the search and the next release can hold the sigma table's interpolation to it (finding R13). On the delay tables it is 1.263 ns and 0.18 pF, on the constraint tables 1.263 ns on both axes. A delay transient that feeds several tables runs once a sample.
+Each sample of a cell is one ngspice session that holds every measurement of that sample: every table of the set at every point of its sigma grid, and at one point off that grid. The sigma grid of a delay or transition table is 3 by 3, both ends and the middle of each axis, where the middle is the table's reference point. Constraint and pulse-width tables add the points of `sigma_constraint_slews` in `spec/criteria.tcl` to each axis (1.263 ns, so 4 by 4 on the shared constraint axis); a table with one axis takes its two ends, its middle and those points. The point off the grid is the centre of the sigma grid's upper interval on each axis, between its last two points: 1.4184 ns and 0.1695 pF on the delay tables and 1.8852 ns on both axes of the constraint tables, which is off the nominal grid of the 7-point axes. It is measured with the same samples as the grid, so most of the sampling error cancels when the sigma table's interpolation is held to it (finding R13, see LVF sigma tables). A delay transient that feeds several tables runs once a sample.
 
-A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by the sample's linear prediction, the sum over transistors of slope times shift with the slopes of the sensitivity stage. Every later point starts from the nominal answer there, moved by the sample's own deviation from nominal carried from the points of the same table already found in the session: a point inside four done points takes their bilinear interpolation in the axis values, a point off both reference lines the plane through them (the deviation at the row's reference point plus that at the column's, less the reference point's), another point the line through the two nearest done points of its row or column, in proportion to the slew step, and otherwise the nearest done neighbour's deviation. The first bracket is that start plus and minus the larger of `margin_sample` and `margin_sample_share` of the move, widened by doubling where a side does not hold, with the bracket rules of the earlier stages. The stage prints its transients a search at each point of the 3 by 3 grid and off it.
+A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by the sample's linear prediction, the sum over transistors of slope times shift with the slopes of the sensitivity stage. Every later point starts from the nominal answer there, moved by the sample's own deviation from nominal carried from the points of the same table already found in the session: a point inside four done points takes their bilinear interpolation in the axis values, a point off both reference lines the plane through them (the deviation at the row's reference point plus that at the column's, less the reference point's), another point the line through the two nearest done points of its row or column, in proportion to the slew step, and otherwise the nearest done neighbour's deviation. The point off the grid, which no nominal run measured, starts from the nominal table interpolated there, moved by the deviations of the four sigma-grid points around it interpolated bilinearly (two on a one-axis table). The first bracket is that start plus and minus the larger of `margin_sample` and `margin_sample_share` of the move, widened by doubling where a side does not hold, with the bracket rules of the earlier stages. The stage prints its transients a search at each place of the sigma grid and off it.
 
 The statistics of each table point are taken over the samples, in ns: the mean; the standard deviation with N - 1; the skewness and excess kurtosis by the bias-adjusted estimators G1 and G2 of D. N. Joanes and C. A. Gill, Comparing Measures of Sample Skewness and Kurtosis (The Statistician 47, 1998), G1 = n / ((n - 1)(n - 2)) times the sum of cubed deviations over s cubed, and G2 = n (n + 1) / ((n - 1)(n - 2)(n - 3)) times the sum of fourth powers over s to the fourth, less 3 (n - 1)^2 / ((n - 2)(n - 3)); the standard error of the standard deviation, s / sqrt(2 (N - 1)), which holds for normal samples; and the least and greatest sample. The kurtosis needs at least four samples, and the stage refuses fewer. A failed measurement in any sample fails its table at that point: the point gets no statistics, the table is written to the misses with the count of failed samples, and it must stand on `signoff/pending` as `arc:CELL/KEY@montecarlo`. No statistic is taken over the samples that passed, because failures gather at the extreme shifts.
 
@@ -217,7 +217,33 @@ The statistics of each table point are taken over the samples, in ns: the mean; 
 
 The last check catches a factor of 2 in the sampler or a sigma in the wrong unit, not the agreement of the two methods, which the validation run of the next release proves with 200 samples.
 
-`bin/epcorner montecarlo --scope SCOPE` runs the stage alone from the files of the nominal and sensitivity stages, `--samples N` runs only the first N samples, and `--from statistics` takes the statistics, the checks and the report again from the sample results of an earlier run. `bin/epcorner run --from corners` runs the corners and the samples again in one pool.
+`bin/epcorner montecarlo --scope SCOPE` runs the stage alone from the files of the nominal and sensitivity stages, `--samples N` runs only the first N samples, and `--from statistics` takes the statistics, the checks and the report again from the sample results of an earlier run. Either way it builds the sigma tables again and writes the scope's library again with them. `bin/epcorner run --from corners` runs the corners and the samples again in one pool.
+
+## LVF sigma tables
+
+The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as Liberty's LVF groups with `sigma_type : early_and_late`: `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` beside the delays, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside the transitions, and `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` beside the constraints and pulse widths, each in the timing group of its nominal table. A sigma table holds the standard deviation, with N - 1, of the samples at every point of the table's sigma grid, in ns, on its own `lu_table_template`: `SIGMA_DELAY_3x3` (input transition and output load), `SIGMA_CONSTRAINT_4x4` (constrained and related pin transition) and `SIGMA_MPW_4`. A table whose sigma grid differs from the shared one, such as a constraint table with 1.8852 ns added to its nominal axis, gets a template whose name adds the values that the shared grid lacks.
+
+The sigma grid of the constraint tables gains 1.263 ns on both axes (`sigma_constraint_slews`). On the 3 by 3 grid of the ci build at 0fc68a6, the interpolated sigma of the four constraint tables of D overstated the samples at 1.263 ns on both axes by 2.50 to 3.40 ps (9 to 12 %), against 5 % or 2 ps, because the sigma grows faster than linearly across 0.3294 to 2.5074 ns, while the four CLK to Q tables came within 1.5 ps of theirs (finding R13). The delay tables keep their 3 by 3 grid.
+
+Each table is held at its point off the grid, the centre of the sigma grid's upper interval on each axis, which the same samples measure: the deviation of the samples there and the sigma table interpolated there must agree within `sigma_unseen_pct` (5 %) of the samples' deviation or `sigma_unseen_ps` (2 ps), whichever is larger. This is an accuracy gate. In CI a miss fails the LVF check. In the main job the table gets no sigma table and must stand on `signoff/pending` as `arc:CELL/KEY@lvf` with its error. A table whose samples missed a check of the Monte Carlo stage gets no sigma table either, and stands there as `arc:CELL/KEY@montecarlo`.
+
+After the library is written, `bin/epcorner lvf-check --scope SCOPE` checks it in three ways.
+
+| check | bound | catches |
+|---|---|---|
+| every sigma value read back from the written library through `libparse.tcl`, against the standard deviation recomputed from the samples' values file; every table of the samples present in the timing group of its nominal table, with `sigma_type : early_and_late` and the sigma grid's axes, unless it missed; no other LVF group | half a unit of the printed fifth decimal (5e-6 ns) | a swapped rise and fall, a wrong unit, a table in the wrong timing group or on the wrong grid |
+| OpenSTA on `sta/shift.v` with an ideal clock, in `scalar` mode: every CLK to Q delay of `report_checks` against the nominal table at the reported clock slew and load | half a unit of the report's sixth decimal, plus what the same rounding of the slew and load moves the table | a mode that adds sigma where it must not |
+| the same in `normal` mode at quantile 3, against the nominal table plus 3 times the sigma table, both interpolated bilinearly by `interp.tcl` | the same | a sigma table that OpenSTA reads otherwise than it is written, a factor of 2 in the sigma |
+| the samples' deviation at the point off the grid against the sigma table there | 5 % or 2 ps | too coarse a sigma grid |
+
+The OpenSTA check sets the mode and the quantile in `sta/lvf.tcl` before the library is read, because OpenSTA 3.1 crashes when the mode is changed after timing has been computed. With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment is its own nominal delay plus 3 times its own sigma; behind an arc that carries sigma OpenSTA adds the variances along the path, and an arc's increment is no longer its own sigma (finding R17). OpenSTA 3.1 reads `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` with no warning but does not apply them, because its reader looks the groups up under a misspelled name (`ocv_sigma_{}_constraiint`). The constraint sigma tables are therefore held to the samples directly, by the read-back and the point off the grid, and a setup or hold time in an OpenSTA report is the nominal table's in either mode.
+
+| file | holds |
+|---|---|
+| `build/reports/SCOPE/lvf/sigma.tcl` | the sigma tables and their templates, which every later write of the library takes |
+| `build/reports/SCOPE/lvf/unseen.tcl` | every table's deviation at its reference point and off the grid, with the interpolation and the verdict |
+| `build/reports/SCOPE/lvf/misses.txt` | every table left out off the grid, with its error |
+| `build/reports/SCOPE/lvf.md` | the report of the LVF check, copied to `reports/lvf.md` (ci) and `reports/full/lvf.md` (main job) |
 
 ## Job lists and stages
 
@@ -265,7 +291,7 @@ The zero check measured differences of 0.001 ps on the delays and slews and 0.00
 
 ## Deliberate test bugs
 
-Each fault that the request names is a patch in `tests/faults/`, listed as a `[[fault]]` entry in `signoff/epcorner.toml`. `signoff run` applies each patch to a copy of the project and requires the named command to fail with the named text.
+Each fault that the request names is a patch in `tests/faults/`, listed as a `[[fault]]` entry in `signoff/epcorner.toml`, and so is one fault of the LVF writer. `signoff run` applies each patch to a copy of the project and requires the named command to fail with the named text.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -273,3 +299,4 @@ Each fault that the request names is a patch in `tests/faults/`, listed as a `[[
 | the shift applied to NMOS only | `nmos_only.patch` | the PMOS sweeps of `bin/epcorner device-check` |
 | the sensitivity sign of CLK to Q `cell_rise` turned round | `sensitivity_sign.patch` | the ordering check of a small corner build of that arc at three grid points, where the slow corner comes out below nominal |
 | n multiplying the corner's distance from nominal where it should divide | `n_multiplies.patch` | the implied-sigma check of the same small build, where the implied sigma reads nine times the linear prediction |
+| the writer putting the sigma of CLK to Q `cell_rise` in `ocv_sigma_cell_fall` and that of `cell_fall` in `ocv_sigma_cell_rise` | `lvf_swap.patch` | the read-back of `bin/epcorner lvf-check`, after `bin/epcorner montecarlo --from statistics` has written the library again from the stored sample statistics |
