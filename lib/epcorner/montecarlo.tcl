@@ -631,7 +631,11 @@ proc ::epcorner::montecarlo::stage {build scope names cells criteria workers {co
         dict set followed $cell $prepared
         lappend sessions {*}[dict get $prepared sessions]
     }
-    set parsed [::epcorner::stages::Sessions $sessions $criteria $workers "montecarlo $scope"]
+    # Record a run of part of the scope's cells under a label of its own, so that it does
+    # not replace the figures of a run of the other cells
+    set label "montecarlo $scope"
+    if {[lsort $names] ne [lsort [dict get $cells scopes $scope]]} {append label " [join $names { }]"}
+    set parsed [::epcorner::stages::Sessions $sessions $criteria $workers $label]
     ::epcorner::stages::record $build $scope $::epcorner::stages::last
     foreach cell $names {
         ::epcorner::stages::List $build $scope montecarlo $cell [dict get $followed $cell sessions]

@@ -258,7 +258,8 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope cap_check.md] "bin/epcorner cap-check" cap_check.md \
         [file join $build reports $scope montecarlo.md] "bin/epcorner run --scope $scope" montecarlo.md \
         [file join $build reports $scope montecarlo_hand.md] "bin/epcorner montecarlo-hand --scope $scope" montecarlo_hand.md \
-        [file join $build reports $scope montecarlo_order.md] "bin/epcorner montecarlo-order --scope $scope" montecarlo_order.md]
+        [file join $build reports $scope montecarlo_order.md] "bin/epcorner montecarlo-order --scope $scope" montecarlo_order.md \
+        [file join $build reports $scope lvf.md] "bin/epcorner lvf-check --scope $scope" lvf.md]
     foreach {path command name} $sources {
         if {![file exists $path]} {::epcorner::fail "report missing: $path (run `$command` first)"}
         set text [::epcorner::slurp $path]
