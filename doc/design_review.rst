@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification, and a third (L) from the first runs of the latch and the clock gate. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification, a third (L) from the first runs of the latch and the clock gate, and a fourth (V) from building the LVF sigma tables. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R8
      - No check reads the sigma tables back, so swapped or mis-scaled tables pass.
      - high
-     - Every sigma value is read back and compared with the stored samples.
-     - Not covered yet: LVF is built with Monte Carlo.
+     - Every sigma value is read back from the written library through ``libparse.tcl`` and compared with the standard deviation recomputed from the samples' values file, to the printed precision (5e-6 ns), with the table's timing group, axes and ``sigma_type``. The check names each LVF group by Liberty's rule (``ocv_sigma_`` and the table's name), not through the writer's list.
+     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``). ``tests/lvf.test``: rise and fall swapped with either one the larger, a table in ps, a table in the clear timing group, a missing table, a row too few, a non-numeric value, a missing ``sigma_type``, a value 0.49 and 0.51 of a printed unit off, a left-out table written. The ``lvf_swap`` fault of ``signoff/epcorner.toml`` swaps the writer's groups of ``cell_rise`` and ``cell_fall``.
    * - R9
      - A 200-sample order statistic biases the percentile report towards "the corner overstates".
      - medium
@@ -183,10 +183,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - None yet: the designs in ``sta/`` use only the commands the deck models.
      - Not covered.
    * - R13
-     - No sigma value is checked at a point the fit did not see: CI simulates sigma only on the 3 by 3 grid, and bilinear interpolation of the setup sigma of sg13g2_dfrbp_1 across 0.3294 to 2.5074 ns was estimated to overstate it by about 14 %.
+     - No sigma value is checked at a point the fit did not see: CI simulates sigma only on the 3 by 3 grid, and bilinear interpolation of the setup sigma of sg13g2_dfrbp_1 across 0.3294 to 2.5074 ns was estimated to overstate it by about 14 %. Measured on the 3 by 3 grid of the ci build at 0fc68a6, the four constraint tables of D overstate the samples at 1.263 ns on both axes by 2.50 to 3.40 ps (9 to 12 %) against 2 ps, while the four CLK to Q tables come within 1.5 ps.
      - high
-     - Every table of a Monte Carlo sample is also measured at one nominal grid point inside the upper interval of both axes, with the same sample vectors as the grid. The sigma tables and the check of their interpolation there are the next part, and ``part:lvf`` and ``case:ci-sigma-points`` stand on ``signoff/pending`` until they are built.
-     - The Monte Carlo stage in CI (``reports/montecarlo.md`` gives the deviation at every point, the off-grid one marked) and ``tests/montecarlo.test`` (grid-1 to grid-4). The check of the interpolation is not built yet.
+     - The constraint and pulse-width sigma grids gain 1.263 ns on both axes (``sigma_constraint_slews``), so the shared constraint grid is 4 by 4. Every table is held at the centre of its sigma grid's upper interval on each axis (1.8852 ns on the constraint tables, 1.4184 ns and 0.1695 pF on the delays), measured with the same samples, within 5 % or 2 ps. A table that misses is left out and listed.
+     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``): on the ci build at 0fc68a6 with the samples run again at 90295f7, the rising and falling setup of D come within +0.92 and +0.72 ps of the samples at 1.8852 ns, and the CLK to Q tables within +1.39 ps. ``tests/lvf.test`` (unseen-1 to unseen-3) and ``tests/montecarlo.test`` (grid-1 to grid-7).
    * - R16
      - Slopes from the reference point do not predict a search at the slow ends of a table: the rising setup of D moves about 42 ps a sample sigma at 2.5074 ns on both axes where the reference slopes predict 5.5 ps.
      - medium
@@ -195,8 +195,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R17
      - An arc's sigma is not its increment in an OpenSTA report once an earlier arc of the path carries sigma.
      - medium
-     - The OpenSTA check of the sigma tables will run with an ideal clock, with the POCV mode set before the first timing command.
-     - Not built yet: the LVF part, on ``signoff/pending`` as ``part:lvf``.
+     - The OpenSTA check runs ``sta/shift.v`` with an ideal clock, so CLK to Q is the first arc of each path that carries sigma, with the mode and quantile set in ``sta/lvf.tcl`` before the library is read. Each CLK to Q delay is held to the nominal table in ``scalar`` mode and to the nominal table plus 3 times the sigma table in ``normal`` mode, interpolated by ``interp.tcl``, within the report's printed precision.
+     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``). ``tests/lvf.test``: a delay just past the tolerance on either side, swapped rise and fall sigma with either one the larger, a report cut short, of another mode, with a garbled or missing Q line or a Q line on the other edge, and OpenSTA on the committed ci library in both modes, and on a copy whose rise sigma is marked ``early``, which OpenSTA leaves out of a late path.
    * - R18
      - The budgets left out the validation run and part of each sample: a ci sample is about 250 transients, not 220.
      - medium
@@ -212,3 +212,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Every sample has its own PCG32 generator, seeded from the FNV-1a hash of the cell name and sample index on the stream of the base seed.
      - ``tests/montecarlo.test`` (generator-1 to generator-5, sample-1 and sample-2) and ``bin/epcorner montecarlo-order`` in CI (the first three samples drawn in two orders, and run with 1 and 2 workers, byte for byte).
+   * - V1
+     - A read-back that names each LVF group through the writer's own list reads a group that the list puts in the wrong place back from that same place, so a writer that swaps ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` passes it.
+     - high
+     - The checks name the group by Liberty's rule, ``ocv_sigma_`` and the table's own name.
+     - The ``lvf_swap`` fault in ``signoff/epcorner.toml``, caught by ``bin/epcorner lvf-check`` after ``bin/epcorner montecarlo --from statistics`` writes the library again with the planted writer.
+   * - V2
+     - The centre of the upper sigma interval of a 4 by 4 constraint grid, 1.8852 ns, is no point of the nominal 7-point axis, so no nominal answer starts a sample's search there.
+     - medium
+     - The point off the grid is measured with its own transients and searches, in every side state of its table, and a search there starts from the nominal table interpolated at it, moved by the sample's deviations at the four sigma-grid points around it, interpolated bilinearly.
+     - ``tests/montecarlo.test`` (off-1, predict-1, predict-5, session-2) and the stage's transients a search off the grid (7.06 in the run of ``bin/epcorner montecarlo --scope ci`` at 90295f7 on the ci build at 0fc68a6).
+   * - V3
+     - An ideal clock without a transition reaches the CLK pins at 0 ns, below the first slew of every table, so the OpenSTA check would hold OpenSTA's extrapolation instead of its interpolation.
+     - low
+     - ``sta/shift.sdc`` sets a 0.05 ns clock transition, inside the first interval of the delay and sigma tables.
+     - ``reports/lvf.md`` gives the clock slew of every arc.

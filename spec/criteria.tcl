@@ -69,7 +69,11 @@ set margin_sample_share 0.15
 
 # Sigma grid: both ends and the middle of each axis, and the points below on both axes of
 # every constraint and pulse-width table, in ns
-# SIGMA_GRID_REASON
+# On the 3 by 3 grid the constraint sigma grows faster than linearly across 0.3294 to
+# 2.5074 ns: at 1.263 ns on both axes the interpolated sigma of the four constraint tables
+# of D on sg13g2_dfrbp_1 overstated their 50 samples by 2.50 to 3.40 ps against 2 ps
+# (ci build at 0fc68a6), while the CLK to Q tables came within 1.5 ps. With 1.263 ns added
+# the setup tables come within 0.92 ps at 1.8852 ns, the centre of the new upper interval.
 set sigma_constraint_slews {1.263}
 # Sigma at the point off the sigma grid against the table: 5 % or 2 ps, whichever is
 # larger, the bound that the request sets for delays and slews at unseen points
