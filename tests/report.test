@@ -107,4 +107,49 @@ test search-cost-1 {each constraint table gets its searches' mean transients, cl
     lsearch -inline [::epcorner::report::SearchCost $folder ci sg13g2_dfrbp_1 {corner tt}] "| D*"
 } -result {| D\|CLK\|setup_rising\|rise_constraint | S | 2 | 6.50 | 3.00 | 1.50 |}
 
+# Sigma grid cost
+
+# Write a build of one cell's sample plan with a 4 by 4 constraint grid and its samples' results
+# The searches at the added index 5 take 7 transients, the others 5, the delay 1.
+proc sigma_build {name samples} {
+    set build [file join [temporaryDirectory] $name]
+    file delete -force $build
+    file mkdir [file join $build plan ci] [file join $build results ci montecarlo c]
+    set axis {0.0186 0.0966 0.174 0.3294 0.51636 1.263 2.5074}
+    set info [dict create index1 $axis index2 $axis]
+    set points [::epcorner::montecarlo::points $axis $axis {1.263}]
+    set entries {}
+    set measurements [dict create delay.1 {kind delay}]
+    set results [dict create delay.1 {transients 1}]
+    foreach point $points {
+        lassign $point i j role
+        if {$role ne "grid"} continue
+        set id search.$i.$j
+        dict set entries T $i,$j [list $id value]
+        dict set measurements $id {kind search}
+        dict set results $id [dict create transients [expr {$i == 5 || $j == 5 ? 7 : 5}]]
+    }
+    set plan [dict create tables [dict create T $info] order [dict create T $points] entries $entries measurements $measurements]
+    ::epcorner::spit [file join $build plan ci c.montecarlo.tcl] [list set plan $plan]\n
+    for {set k 1} {$k <= $samples} {incr k} {
+        ::epcorner::spit [file join $build results ci montecarlo c sample_$k.tcl] [list set results $results]\n
+    }
+    return [list $build $results]
+}
+
+test sigma-cost-1 {the transients at the added row and column of a constraint sigma grid are counted apart} -body {
+    lassign [load_spec] criteria
+    dict set criteria sigma_constraint_slews {1.263}
+    lassign [sigma_build sigma 2] build
+    # By hand: the 4 by 4 grid has 7 points on row or column 5, 7 * 7 = 49 transients of 9 * 5 + 7 * 7 + 1 = 95
+    lindex [::epcorner::report::SigmaCost $build ci $criteria] end-1
+} -result {| c | 2 | 95 | 7.0 | 49 | 51.6 % |}
+
+test sigma-cost-2 {a sample without the result of an added point's search fails} -body {
+    lassign [load_spec] criteria
+    lassign [sigma_build sigma_short 1] build results
+    ::epcorner::spit [file join $build results ci montecarlo c sample_1.tcl] [list set results [dict remove $results search.5.3]]\n
+    message {::epcorner::report::SigmaCost $build ci $criteria}
+} -match glob -result {epcorner: */sample_1.tcl has no result of search.5.3}
+
 cleanupTests

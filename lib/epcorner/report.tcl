@@ -113,6 +113,9 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         }
     }
     if {$sample_build ne ""} {lappend out {*}[SampleCost $sample_build $sample_commit $criteria]}
+    foreach {folder name} $sources {
+        lappend out {*}[SigmaCost $folder $name $criteria]
+    }
     lappend out "## Every cell" "" "| cell | build | searches | transients a search | transients | session (s) |" "|---|---|---|---|---|---|"
     foreach row $summary {lappend out [row $row]}
     if {$full_build eq ""} {
@@ -172,6 +175,62 @@ proc ::epcorner::report::SampleCost {build commit criteria} {
         $count $all [expr {$core / 3600.0}] [expr {$eight / 3600.0}] [expr {$two / 3600.0}]] "" \
         "With it the main job would take well over 2 hours on 8 cores: the stages of the full build above took their wall times one after another on the chain of sg13g2_sdfbbp_1, and the samples add the figure above. The lever is the job list: each sample is one self-contained line of \`build/jobs/full/montecarlo.CELL.txt\`, written as soon as that cell's sensitivities exist, so GNU parallel over several hosts or a Slurm array that depends on the cell's sensitivity array cuts the stage's wall time in proportion to the cores it gets. The sample count is the request's least and the sigma grid the plan's, so neither is cut here; the next release's grid study of the sigma tables may drop points that the unseen-point check shows are not needed." ""
     return $out
+}
+
+# Write the cost of the points that the sigma grids of a build's samples add
+# The transients of every sample's searches are split into those at a point on an added
+# row or column of a constraint or pulse-width table's sigma grid and the rest. A build
+# without samples has no section.
+proc ::epcorner::report::SigmaCost {build scope criteria} {
+    set added [dict get $criteria sigma_constraint_slews]
+    set cells [lmap path [glob -nocomplain -directory [file join $build plan $scope] *.montecarlo.tcl] {
+        string range [file tail $path] 0 end-[string length .montecarlo.tcl]
+    }]
+    if {![llength $cells]} {return {}}
+    set out [list "## Sigma grid points of the $scope build" "" \
+        "Constraint and pulse-width tables add [join $added {, }] ns to both axes of their sigma grid (\`sigma_constraint_slews\`). The table splits each cell's sample transients into the searches at a point on an added row or column and the rest (delays, rule-S references and the other searches), over every sample of the build." "" \
+        "| cell | samples | transients a sample | searches a sample at added points | their transients a sample | share |" "|---|---|---|---|---|---|"]
+    foreach cell [lsort $cells] {
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.montecarlo.tcl] plan]
+
+        # Name the searches at the added points
+        set ids {}
+        dict for {key points} [dict get $plan order] {
+            set info [dict get $plan tables $key]
+            set positions {}
+            foreach axis [list [dict get $info index1] [dict get $info index2]] {
+                lappend positions [lmap value $added {lsearch -exact -real $axis $value}]
+            }
+            foreach point $points {
+                lassign $point i j role
+                if {$role ne "grid"} continue
+                if {$i ni [lindex $positions 0] && ([llength [dict get $info index2]] == 0 || $j ni [lindex $positions 1])} continue
+                foreach {id field} [dict get $plan entries $key $i,$j] {
+                    if {[dict get $plan measurements $id kind] eq "search"} {dict set ids $id 1}
+                }
+            }
+        }
+
+        # Count their transients in every sample
+        set files [glob -nocomplain -directory [file join $build results $scope montecarlo $cell] sample_*.tcl]
+        if {![llength $files]} {::epcorner::fail "$build has a sample plan of $cell but no sample results"}
+        set all 0
+        set at 0
+        set searches 0
+        foreach path $files {
+            set results [::epcorner::read_variable $path results]
+            incr all [::epcorner::tables::transients $results]
+            dict for {id -} $ids {
+                if {![dict exists $results $id]} {::epcorner::fail "$path has no result of $id"}
+                incr at [dict get $results $id transients]
+                incr searches
+            }
+        }
+        set n [llength $files]
+        lappend out [row [list $cell $n [format %.0f [expr {double($all) / $n}]] [format %.1f [expr {double($searches) / $n}]] \
+            [format %.0f [expr {double($at) / $n}]] [format "%.1f %%" [expr {100.0 * $at / $all}]]]]
+    }
+    return [concat $out [list ""]]
 }
 
 # Write the cost section of one cell's nominal stage

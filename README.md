@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller, and Monte Carlo samples of local mismatch with fixed seeds, with the mean, standard deviation, skewness and excess kurtosis of every arc they measure. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. The LVF sigma tables that the samples feed are not written yet. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller, Monte Carlo samples of local mismatch with fixed seeds, with the mean, standard deviation, skewness and excess kurtosis of every arc they measure, and the LVF sigma tables that those samples give, written into the nominal library beside every table whose samples passed their checks. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ bin/epcorner run
 tests/run
 ```
 
-The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, builds both statistical corners of every cell, runs 50 Monte Carlo samples of every arc of every cell, checks every constraint table at unseen slews and every corner table against a second simulation, and times the scan shift register and the register behind the clock gate at all three corners. Only when every clock-to-capture delay of those registers agrees does it write `liberty/full/tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, sign them off and write the sign-off report beside them, and then the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities, both corners and 50 Monte Carlo samples of sg13g2_dfrbp_1, the project's own checks and `signoff run` on the ci library.
+The first is the main job. It characterises every cell of the full scope, measures the sensitivities of every arc of every cell, builds both statistical corners of every cell, runs 50 Monte Carlo samples of every arc of every cell and writes their sigma tables, checks every constraint table at unseen slews, every corner table against a second simulation and every sigma table against its samples and in OpenSTA, and times the scan shift register and the register behind the clock gate at all three corners. Only when every clock-to-capture delay of those registers agrees does it write `liberty/full/tt.lib`, `stat3_slow.lib` and `stat3_fast.lib`, sign them off and write the sign-off report beside them, and then the full scope's reports. The second is the test command that CI runs through `.ci/run`: the unit tests, the ci build with the sensitivities and both corners of sg13g2_dfrbp_1 and 50 Monte Carlo samples of its ci set, the project's own checks, the LVF check and `signoff run` on the ci library.
 
 Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice run is started with `PDK=ihp-sg13g2`, whatever your own `PDK` says.
 
@@ -44,7 +44,8 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner corners --scope ci [--arcs LIST --points LIST]` | runs both statistical corners again from the files of the earlier stages, checks them against nominal and writes their libraries; with `--arcs` and `--points` it runs only those tables and grid points and writes no library |
 | `bin/epcorner corner-check --scope ci` | simulates every table of both corner libraries again with its own vector, at its last grid point and off the grid |
 | `bin/epcorner corner-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the slow netlist of CLK to Q `cell_rise` and compares it with the slow library |
-| `bin/epcorner montecarlo --scope ci [--samples N] [--from simulate\|statistics]` | runs the Monte Carlo samples again from the files of the earlier stages, or takes their statistics and report again from an earlier run's sample results |
+| `bin/epcorner montecarlo --scope ci [--samples N] [--from simulate\|statistics]` | runs the Monte Carlo samples again from the files of the earlier stages, or takes their statistics and report again from an earlier run's sample results; either way it builds the sigma tables and writes the nominal library again with them |
+| `bin/epcorner lvf-check --scope ci` | reads every sigma value of the nominal library back against its samples, lists the tables left out at their point off the sigma grid, and times the shift register in OpenSTA's scalar and normal modes against the tables; writes `lvf.md` |
 | `bin/epcorner montecarlo-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the netlist of Monte Carlo sample 1 and compares it with that sample's CLK to Q `cell_rise` |
 | `bin/epcorner montecarlo-order --scope ci` | draws the first samples in two orders and runs them with 1 and 2 workers; the files and results must agree byte for byte |
 | `bin/epcorner jobs --scope ci` | prints the job lists of a build in stage order, each with the file it waits for |
@@ -68,8 +69,8 @@ All of them take `--build DIR` (default `build`) and most take `--workers N` (de
 
 | scope | cells | built by | signed off by | committed |
 |---|---|---|---|---|
-| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners and in 50 Monte Carlo samples of CLK to Q of Q and the setup and hold of D | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
-| full | all six at all three corners, and in 50 Monte Carlo samples of every arc | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
+| ci | sg13g2_dfrbp_1, sg13g2_slgcp_1 at tt, sg13g2_dfrbp_1 at the statistical corners and in 50 Monte Carlo samples of CLK to Q of Q and the rising and falling setup of D, with their sigma tables | `tests/run` | `signoff run signoff/epcorner.toml` in CI, with the project's corner checks standing in for the corners | `liberty/ci/tt.lib`, compared with the rebuilt one by `[[rebuilt]]`, and `stat3_slow.lib` and `stat3_fast.lib` |
+| full | all six at all three corners, and in 50 Monte Carlo samples of every arc, with their sigma tables | `bin/epcorner run` | `signoff run signoff/epcorner_full.toml` in the main job, with the same stand-ins | `liberty/full/` and its sign-off report |
 
 The sessions of a stage run side by side, one worker a core, in CI too, so the two ci cells build at the same time, the 68 sensitivity sessions of sg13g2_dfrbp_1 start as soon as its own nominal session ends, and its two corner sessions and 50 Monte Carlo samples as soon as its last sensitivity session ends. Each stage writes its own job list under `build/jobs/`, one self-contained line a session, which you can also hand to GNU parallel or a Slurm array. sg13g2_sdfrbpq_1 stays out of the ci scope because its nominal session alone takes about 40 minutes on one core; the scan register is timed by the main job instead.
 
