@@ -282,6 +282,13 @@ test lvf-readback-10 {a table left out by a check must not be written} -body {
     dict get $problems problems
 } -result {{sg13g2_dfrbp_1 Q|CLK|rising_edge|ocv_sigma_cell_fall is written, but Q|CLK|rising_edge|cell_fall missed a check}}
 
+test lvf-readback-12 {a table that another check left out of the library must take its sigma table with it} -body {
+    set nominal [block $text cell_fall]
+    set both [string map [list $nominal {} [block $text ocv_sigma_cell_fall] {}] $text]
+    set alone [string map [list $nominal {}] $text]
+    list [readback [changed both $both]] [readback [changed alone $alone]]
+} -result {{} {{sg13g2_dfrbp_1 Q|CLK|rising_edge|ocv_sigma_cell_fall is written without its nominal table Q|CLK|rising_edge|cell_fall}}}
+
 test lvf-readback-11 {a missing library fails} -body {
     message {::epcorner::lvf::readback [file join [temporaryDirectory] nolib.lib] $build ci [list $cell]}
 } -match glob -result {epcorner: no library to read back: */nolib.lib}

@@ -204,9 +204,9 @@ proc ::epcorner::lvf::Group {table} {
 
 # Read every sigma value back from a written library and hold it to the deviation
 # recomputed from the samples' values file, to the printed precision
-# A table whose samples or point off the grid missed must be absent, every other table of
-# the samples present in the timing group of its nominal table, and no other sigma table
-# written. Returns {rows LIST problems LIST}, a row being {cell key group values worst_ps}.
+# A table whose samples or point off the grid missed must be absent, and so must one whose
+# nominal table another check left out; every other table of the samples must be present
+# in the timing group of its nominal table, and no other sigma table written. Returns {rows LIST problems LIST}, a row being {cell key group values worst_ps}.
 proc ::epcorner::lvf::readback {path build scope names} {
     if {![regexp {^%\.(\d+)f$} $::epcorner::liberty::time_format -> digits]} {
         ::epcorner::fail "the library's time format $::epcorner::liberty::time_format has no fixed digits"
@@ -235,6 +235,12 @@ proc ::epcorner::lvf::readback {path build scope names} {
             dict set expected $group 1
             if {[dict exists $left $cell $key]} {
                 if {[dict exists $library $cell $group]} {lappend problems "$cell $group is written, but $key missed a check"}
+                continue
+            }
+
+            # A table that another check left out of the library takes its sigma table with it
+            if {![dict exists $library $cell $key]} {
+                if {[dict exists $library $cell $group]} {lappend problems "$cell $group is written without its nominal table $key"}
                 continue
             }
             if {![dict exists $library $cell $group]} {
