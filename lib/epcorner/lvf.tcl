@@ -425,6 +425,10 @@ proc ::epcorner::lvf::Expected {nominal sigma factor slew load} {
 proc ::epcorner::lvf::timing {liberty folder} {
     variable design
     variable quantile
+
+    # Name the files absolutely, since the tools run in their own folders
+    set liberty [file normalize $liberty]
+    set folder [file normalize $folder]
     set layout [::epcorner::paths::layout $design]
     set top [dict get $layout top]
     set verilog [file join $::epcorner::top sta $top.v]
