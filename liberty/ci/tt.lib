@@ -186,6 +186,18 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
   }
+  lu_table_template (SIGMA_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+    index_2 ("0.0186, 0.3294, 1.263, 2.5074");
+  }
+  lu_table_template (SIGMA_DELAY_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.001, 0.039, 0.3");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -225,6 +237,16 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.52688, 0.54588, 0.56190, 0.59323, 0.63654, 0.70780, 0.82692, 1.02512, 1.35527" \
           );
         }
+        ocv_sigma_cell_rise (SIGMA_DELAY_3x3) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.00316, 0.00339, 0.00974", \
+            "0.00658, 0.00674, 0.01154", \
+            "0.03382, 0.03390, 0.03564" \
+          );
+        }
         rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -236,6 +258,16 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.01951, 0.03767, 0.05866, 0.10277, 0.16456, 0.26800, 0.44003, 0.72790, 1.20716", \
             "0.01974, 0.03775, 0.05868, 0.10277, 0.16483, 0.26782, 0.44056, 0.72768, 1.20725", \
             "0.02067, 0.03825, 0.05899, 0.10273, 0.16501, 0.26814, 0.44099, 0.72813, 1.20711" \
+          );
+        }
+        ocv_sigma_rise_transition (SIGMA_DELAY_3x3) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.00017, 0.00161, 0.01186", \
+            "0.00017, 0.00161, 0.01187", \
+            "0.00019, 0.00162, 0.01183" \
           );
         }
         cell_fall (TIMING_DELAY_7x9) {
@@ -251,6 +283,16 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.46915, 0.48548, 0.49891, 0.52427, 0.55877, 0.61547, 0.71037, 0.86815, 1.13095" \
           );
         }
+        ocv_sigma_cell_fall (SIGMA_DELAY_3x3) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.00184, 0.00327, 0.01830", \
+            "0.00596, 0.00654, 0.01915", \
+            "0.03277, 0.03288, 0.03743" \
+          );
+        }
         fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
@@ -262,6 +304,16 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.01531, 0.03021, 0.04583, 0.07813, 0.12387, 0.20023, 0.32828, 0.54222, 0.89825", \
             "0.01529, 0.03021, 0.04583, 0.07811, 0.12387, 0.20019, 0.32843, 0.54203, 0.89846", \
             "0.01527, 0.03018, 0.04580, 0.07810, 0.12389, 0.20017, 0.32843, 0.54206, 0.89853" \
+          );
+        }
+        ocv_sigma_fall_transition (SIGMA_DELAY_3x3) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.001, 0.039, 0.3");
+          values ( \
+            "0.00016, 0.00318, 0.02334", \
+            "0.00016, 0.00318, 0.02336", \
+            "0.00016, 0.00318, 0.02340" \
           );
         }
       }
@@ -448,6 +500,17 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.56457, 0.52879, 0.50500, 0.47241, 0.44487, 0.37845, 0.32157" \
           );
         }
+        ocv_sigma_rise_constraint (SIGMA_CONSTRAINT_4x4) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          index_2 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00299, 0.00629, 0.01865, 0.03345", \
+            "0.00757, 0.00869, 0.01862, 0.03277", \
+            "0.02653, 0.02579, 0.02881, 0.03776", \
+            "0.04901, 0.04778, 0.04800, 0.05247" \
+          );
+        }
         fall_constraint (CONSTRAINT_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.51636, 1.263, 2.5074");
@@ -459,6 +522,17 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
             "0.29761, 0.26383, 0.23941, 0.20437, 0.17283, 0.09020, 0.00600", \
             "0.45241, 0.41801, 0.39352, 0.35968, 0.32950, 0.24869, 0.16429", \
             "0.62491, 0.58796, 0.56128, 0.52651, 0.49765, 0.42142, 0.33993" \
+          );
+        }
+        ocv_sigma_fall_constraint (SIGMA_CONSTRAINT_4x4) {
+          sigma_type : early_and_late;
+          index_1 ("0.0186, 0.3294, 1.263, 2.5074");
+          index_2 ("0.0186, 0.3294, 1.263, 2.5074");
+          values ( \
+            "0.00301, 0.00646, 0.01891, 0.03403", \
+            "0.00564, 0.00799, 0.01959, 0.03452", \
+            "0.01844, 0.01928, 0.02673, 0.03961", \
+            "0.03539, 0.03597, 0.04092, 0.05092" \
           );
         }
       }
