@@ -107,11 +107,15 @@ The project's own checks of the ci library are in `reports/`: constraints at uns
 
 ## Monte Carlo
 
-Each Monte Carlo sample draws every transistor's threshold shift from its own generator (PCG32 seeded from the cell name and sample index, on the stream of base seed 1), writes it to `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`, and runs one ngspice session that measures every table of the set on its 3 by 3 sigma grid and at one point off that grid. `reports/montecarlo.md` gives, for every arc of the ci set at its reference point, the nominal value, the mean, the mean less nominal, the standard deviation beside the root-sum-square of slope times sigma from the sensitivities, the skewness and the excess kurtosis, the deviation at every point measured, the transients a search at each grid point, and histograms of CLK to Q `cell_rise` and the rising setup of D with the normal curve of the same mean and deviation. `reports/montecarlo_hand.md` holds sample 1 against the hand-written deck, and `reports/montecarlo_order.md` the samples drawn in two orders and run with 1 and 2 workers. `doc/method.md` names the generator, the normal transform and the estimators.
+Each Monte Carlo sample draws every transistor's threshold shift from its own generator (PCG32 seeded from the cell name and sample index, on the stream of base seed 1), writes it to `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`, and runs one ngspice session that measures every table of the set on its sigma grid and at one point off that grid. The sigma grid is both ends and the middle of each axis, 3 by 3 on the delay and transition tables, and the constraint and pulse-width tables add 1.263 ns to both axes. `reports/montecarlo.md` gives, for every arc of the ci set at its reference point, the nominal value, the mean, the mean less nominal, the standard deviation beside the root-sum-square of slope times sigma from the sensitivities, the skewness and the excess kurtosis, the deviation at every point measured, the transients a search at each grid point, and histograms of CLK to Q `cell_rise` and the rising setup of D with the normal curve of the same mean and deviation. `reports/montecarlo_hand.md` holds sample 1 against the hand-written deck, and `reports/montecarlo_order.md` the samples drawn in two orders and run with 1 and 2 workers. `doc/method.md` names the generator, the normal transform and the estimators.
 
-In the clean-clone CI run at aa36d62 the 50 samples of sg13g2_dfrbp_1 took 12,768 transients (255 a sample, 6.13 a search) in 655 s on the cores that its two corner sessions left free, so the whole of `tests/run` took 41 minutes on 8 cores (about 86 estimated on 2). At every reference point of the ci set the standard deviation lies within three standard errors of the root-sum-square of slope times sigma: 6.74 ps against 6.23 ps on CLK to Q `cell_rise`, 1.61 against 1.97 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The drawn shifts over their sigmas have mean 0.0067 and standard deviation 0.9914 over 1,700 values, and sample 1 agrees with the hand-written deck within 0.015 ps. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
+In the clean-clone CI run at 580e925 the 50 samples of the ci set (CLK to Q of Q and the rising and falling setup of D on sg13g2_dfrbp_1) took 10,459 transients (209 a sample, 5.86 a search) in 411 s on the cores that its two corner sessions left free. At every reference point the standard deviation lies within three standard errors of the root-sum-square of slope times sigma: 6.74 ps against 6.23 ps on CLK to Q `cell_rise`, 1.61 against 1.97 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
 
-The main job now runs the samples of every arc of every cell, which the cost report puts at about 276,000 transients, more than the rest of the main job together; `reports/cost.md` gives the figures from a run of one sample of each cell and the lever that cuts the wall time. The main job has not been run with its samples yet.
+## LVF sigma tables
+
+The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` groups with `sigma_type : early_and_late`, each in the timing group of its nominal table and on its own template (`SIGMA_DELAY_3x3`, `SIGMA_CONSTRAINT_4x4`). OpenSTA applies the cell and transition groups when you set `sta::set_pocv_mode normal` before the first timing command, at the quantile of `sta::set_pocv_quantile` (3 unless you set it). OpenSTA 3.1 reads the constraint groups but does not apply them, so a setup or hold time in its reports is the nominal one in either mode.
+
+`bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v` with an ideal clock in scalar mode, where each CLK to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (`doc/method.md`, finding R13 of `doc/design_review.rst`). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
 
 ## Where to read on
 
