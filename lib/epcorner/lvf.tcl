@@ -3,7 +3,7 @@
 namespace eval ::epcorner::lvf {
     # Template names of the sigma tables, by kind
     variable prefixes {delay SIGMA_DELAY constraint SIGMA_CONSTRAINT pulse SIGMA_MPW}
-    # Variation mode and quantile of the OpenSTA check
+    # Quantile of the OpenSTA check in normal mode
     variable quantile 3
     # Design of the OpenSTA check: CLK to Q is the first arc of every path that carries sigma
     variable design shift
