@@ -227,8 +227,8 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
 }
 
 # Write the full scope's own reports into reports/: the constraint check, the side
-# states, the sensitivities of each cell, the timed scan register and the errors
-# against the kit's tables
+# states, the sensitivities of each cell, the Monte Carlo statistics and sigma tables, the
+# timed scan register and the errors against the kit's tables
 proc ::epcorner::cli::FullReports {build} {
     set top $::epcorner::top
     file mkdir [file join $top reports full]
@@ -244,9 +244,17 @@ proc ::epcorner::cli::FullReports {build} {
             file copy -force [file join $build reports full paths.$design.$corner.md] [file join $top reports full paths.$design.$corner.md]
         }
     }
+    # Copy the Monte Carlo and LVF reports with the sample histograms
     lassign [Load] - cells
     if {[llength [::epcorner::spec::sample $cells full montecarlo]]} {
-        file copy -force [file join $build reports full lvf.md] [file join $top reports full lvf.md]
+        foreach name {montecarlo.md lvf.md} {
+            file copy -force [file join $build reports full $name] [file join $top reports full $name]
+        }
+        set pictures [glob -nocomplain -directory [file join [::epcorner::montecarlo::folder $build full] pictures] *.png]
+        if {![llength $pictures]} {::epcorner::fail "no Monte Carlo histogram of the full scope in [::epcorner::montecarlo::folder $build full]/pictures"}
+        file delete -force [file join $top reports full montecarlo]
+        file mkdir [file join $top reports full montecarlo]
+        foreach picture $pictures {file copy $picture [file join $top reports full montecarlo]}
     }
     foreach path [glob -nocomplain [file join $build reports full sensitivities.*.md]] {
         file copy -force $path [file join $top reports full [file tail $path]]
