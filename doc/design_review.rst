@@ -227,3 +227,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - low
      - ``sta/shift.sdc`` sets a 0.05 ns clock transition, inside the first interval of the delay and sigma tables.
      - ``reports/lvf.md`` gives the clock slew of every arc.
+   * - V4
+     - In the main job the delay sigma grid (three slews by three loads) misses at its unseen point on six of the 62 delay and slew tables of the six cells, all by overstating the samples: the falling clear of Q on sg13g2_dfrbp_1, sg13g2_sdfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dllrq_1, the falling clear of Q_N by SET_B on sg13g2_sdfbbp_1 and the rising GATE_N to Q of sg13g2_dllrq_1, by +2.08 to +3.15 ps against 2 ps at 1.4184 ns and 0.1695 pF. The recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns, where the other 71 constraint and pulse-width tables come within 1.09 ps. Of the 56 delay and slew tables that pass, the closest comes within +1.996 ps. The ci set passes (CLK to Q within +1.39 ps).
+     - medium
+     - Each table that misses is left out of the sigma tables of ``liberty/full/tt.lib`` and stands on ``signoff/pending`` with its error. The delay class's grid gains a slew point inside 0.3294 to 2.5074 ns, and the recovery table a point inside 1.263 to 2.5074 ns, with the next main-job run of the Monte Carlo stage; every sample session measures all of a cell's points at once, so a point costs a run of the whole stage: its three parts in the main job took 444,214 transients and 41,636 s of wall time on this 8-core machine, shared with other runs (stage lines of ``bin/epcorner montecarlo --scope full``).
+     - ``reports/full/lvf.md`` (main job: samples at cd16355 and 4c404bb on the stages at 0fc68a6, tables written at 50ddec6); ``signoff/pending`` rows ``arc:...@lvf``.
