@@ -44,6 +44,12 @@ test cli-4 {an unknown option stops the run} -body {
     list $status [string match "*unknown or incomplete option --colour*" $output]
 } -result {1 1}
 
+test cli-6 {publishing from a build folder that signoff does not read stops the run before it starts} -body {
+    file delete -force $build
+    lassign [epcorner run --scope ci --build $build --publish 1 --from write] status output
+    list $status [string match "*signs off build/ of the checkout*" $output] [file exists [file join $build liberty]]
+} -result {1 1 0}
+
 test cli-5 {an unknown command prints the usage} -body {
     lassign [epcorner frobnicate] status output
     list $status [string match "usage: epcorner run*" $output]

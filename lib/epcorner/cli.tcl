@@ -74,6 +74,12 @@ proc ::epcorner::cli::run {arguments} {
     lassign [Options $arguments {scope full workers 0 build build spec spec publish auto from simulate}] options
     dict with options {}
     if {$from ni {simulate write corners}} {::epcorner::fail "--from takes simulate, write or corners, not $from"}
+    # Refuse to publish from a build that signoff does not read
+    # The sign-off configurations name the libraries under build/ of the checkout.
+    if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
+    if {$publish && [file normalize $build] ne [file normalize [file join $::epcorner::top build]]} {
+        ::epcorner::fail "--publish 1 signs off build/ of the checkout, which signoff reads, not $build: link build to it or run with --publish 0"
+    }
     SpecFolder $spec
     lassign [Load] criteria cells
     if {![dict exists $cells scopes $scope]} {::epcorner::fail "no scope $scope in spec/cells.tcl"}
@@ -125,7 +131,6 @@ proc ::epcorner::cli::run {arguments} {
             dict set result corner_check [::epcorner::corners::standin $build $scope $corner_cells $cells $criteria $workers]
         }
     }
-    if {$publish eq "auto"} {set publish [expr {$scope eq "full"}]}
     if {$publish && $scope eq "full"} {
         Checks $build $workers $names $cells $criteria
     }
