@@ -418,4 +418,13 @@ test lvf-sta-2 {a copy whose CLK to Q rise sigma is marked early only, which Ope
         [llength [lsearch -all [dict get $timed problems] "normal mode:* fall *"]]
 } -result {0 4 0}
 
+test lvf-sta-3 {a design without its file fails before OpenSTA runs} -body {
+    ::epcorner::lvf::timing [file join $top liberty ci tt.lib] [file join [temporaryDirectory] sta_none] {shift nodesign}
+} -returnCodes error -match glob -result {*no design file*nodesign.v*}
+
+test lvf-sta-4 {each scope names its designs, the full one a register of each flip-flop} -body {
+    list [dict get $::epcorner::lvf::designs ci] [dict get $::epcorner::lvf::designs full] \
+        [file exists [file join $top sta lvf_registers.v]] [file exists [file join $top sta lvf_registers.sdc]]
+} -result {shift {shift lvf_registers} 1 1}
+
 cleanupTests

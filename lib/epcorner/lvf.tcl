@@ -5,8 +5,9 @@ namespace eval ::epcorner::lvf {
     variable prefixes {delay SIGMA_DELAY constraint SIGMA_CONSTRAINT pulse SIGMA_MPW}
     # Quantile of the OpenSTA check in normal mode
     variable quantile 3
-    # Design of the OpenSTA check: CLK to Q is the first arc of every path that carries sigma
-    variable design shift
+    # Designs of the OpenSTA check in sta/, by scope: CLK to Q is the first arc of every
+    # path that carries sigma. The ci library holds one flip-flop; the full one holds four.
+    variable designs {ci {shift} full {shift lvf_registers}}
 }
 
 # Return the folder of a scope's sigma tables
@@ -420,40 +421,43 @@ proc ::epcorner::lvf::Expected {nominal sigma factor slew load} {
     return $value
 }
 
-# Time the plain shift register in both modes on a library and hold every CLK to Q arc
+# Time each design in both modes on a library and hold every CLK to Q arc
+# Each design is a top in sta/ with its .v and .sdc. An arc is named DESIGN/INSTANCE.
 # Returns {rows {scalar LIST normal LIST} problems LIST}.
-proc ::epcorner::lvf::timing {liberty folder} {
-    variable design
+proc ::epcorner::lvf::timing {liberty folder {tops shift}} {
     variable quantile
 
     # Name the files absolutely, since the tools run in their own folders
     set liberty [file normalize $liberty]
     set folder [file normalize $folder]
-    set layout [::epcorner::paths::layout $design]
-    set top [dict get $layout top]
-    set verilog [file join $::epcorner::top sta $top.v]
-    set sdc [file join $::epcorner::top sta $top.sdc]
     file delete -force $folder
-    set netlist [::epcorner::paths::Map $liberty $verilog $top $folder]
     set library [::epcorner::liberty::read $liberty]
-    set rows {}
+    set rows [dict create scalar {} normal {}]
     set problems {}
-    foreach mode {scalar normal} {
-        ::epcorner::say "lvf check: timing $top in $mode mode"
-        set arcs [Timed $liberty $netlist $top $sdc [file join $folder $mode] $mode]
-        set compared [compare $arcs $library $mode $quantile 6]
-        dict set rows $mode $compared
-        set edges {}
-        foreach row $compared {
-            lassign $row instance cell edge slew load delay - - expected tolerance pass
-            dict set edges $edge 1
-            if {!$pass} {
-                lappend problems [format "%s mode: %s %s CLK to Q %s is %s ns, the library gives %.6f ns within %.6f ns" \
-                    $mode $instance $cell $edge $delay $expected $tolerance]
-            }
+    foreach top $tops {
+        set verilog [file join $::epcorner::top sta $top.v]
+        set sdc [file join $::epcorner::top sta $top.sdc]
+        foreach path [list $verilog $sdc] {
+            if {![file readable $path]} {::epcorner::fail "lvf check: no design file $path"}
         }
-        foreach edge {rise fall} {
-            if {![dict exists $edges $edge]} {lappend problems "$mode mode: no $edge CLK to Q arc was reported"}
+        set netlist [::epcorner::paths::Map $liberty $verilog $top [file join $folder $top]]
+        foreach mode {scalar normal} {
+            ::epcorner::say "lvf check: timing $top in $mode mode"
+            set arcs [Timed $liberty $netlist $top $sdc [file join $folder $top $mode] $mode]
+            set compared [compare $arcs $library $mode $quantile 6]
+            set edges {}
+            foreach row $compared {
+                lassign $row instance cell edge slew load delay - - expected tolerance pass
+                dict lappend rows $mode [lreplace $row 0 0 $top/$instance]
+                dict set edges $edge 1
+                if {!$pass} {
+                    lappend problems [format "%s mode: %s/%s %s CLK to Q %s is %s ns, the library gives %.6f ns within %.6f ns" \
+                        $mode $top $instance $cell $edge $delay $expected $tolerance]
+                }
+            }
+            foreach edge {rise fall} {
+                if {![dict exists $edges $edge]} {lappend problems "$mode mode: no $edge CLK to Q arc was reported in $top"}
+            }
         }
     }
     return [dict create rows $rows problems $problems]
@@ -476,7 +480,9 @@ proc ::epcorner::lvf::check {build scope made} {
     # Read back, then time the register
     ::epcorner::say "lvf check: reading every sigma value of $library back"
     set back [readback $library $build $scope $names]
-    set timed [timing $library [file join $build runs $scope lvf]]
+    variable designs
+    if {![dict exists $designs $scope]} {::epcorner::fail "lvf check: no OpenSTA design for scope $scope"}
+    set timed [timing $library [file join $build runs $scope lvf] [dict get $designs $scope]]
     set problems [concat [dict get $back problems] [dict get $timed problems]]
     set path [file join $build reports $scope lvf.md]
     ::epcorner::spit $path [::epcorner::report::headed [Report $library $scope $criteria $unseen $back $timed $misses $problems] $made]
@@ -489,6 +495,8 @@ proc ::epcorner::lvf::check {build scope made} {
 # Write the LVF report of a scope
 proc ::epcorner::lvf::Report {library scope criteria unseen back timed misses problems} {
     variable quantile
+    variable designs
+    set tops [dict get $designs $scope]
     set pct [dict get $criteria sigma_unseen_pct]
     set floor [dict get $criteria sigma_unseen_ps]
     set counts {}
@@ -518,9 +526,9 @@ proc ::epcorner::lvf::Report {library scope criteria unseen back timed misses pr
 
     # Show OpenSTA's arcs in both modes
     lappend lines "" "## OpenSTA" "" \
-        "OpenSTA timed sta/shift.v, mapped by Yosys onto the library, with an ideal clock of 0.05 ns transition (sta/shift.sdc), once in `scalar` mode and once in `normal` mode at quantile $quantile, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus $quantile times its own sigma. Each CLK to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus $quantile times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value." "" \
-        "| instance | edge | clock slew (ns) | load (pF) | nominal table (ns) | sigma table (ps) | scalar (ns) | normal (ns) | nominal + $quantile sigma (ns) | tolerance (ns) | result |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"
+        "OpenSTA timed [join [lmap top $tops {string cat sta/$top.v}] { and }], mapped by Yosys onto the library, each with an ideal clock of 0.05 ns transition (its .sdc file beside it), once in `scalar` mode and once in `normal` mode at quantile $quantile, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus $quantile times its own sigma. Each CLK to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus $quantile times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value." "" \
+        "| instance | cell | edge | clock slew (ns) | load (pF) | nominal table (ns) | sigma table (ps) | scalar (ns) | normal (ns) | nominal + $quantile sigma (ns) | tolerance (ns) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach scalar [dict get $timed rows scalar] normal [dict get $timed rows normal] {
         lassign $scalar instance cell edge slew load delay nominal - - - scalar_pass
         lassign $normal instance2 - edge2 slew2 load2 delay2 - sigma expected tolerance normal_pass
@@ -528,7 +536,7 @@ proc ::epcorner::lvf::Report {library scope criteria unseen back timed misses pr
         set tolerance [expr {max($tolerance, [lindex $scalar 9])}]
         set printed none
         if {$sigma ne ""} {set printed [format %.3f [expr {$sigma * 1000}]]}
-        lappend lines [::epcorner::report::row [list $instance $edge $slew $load [format %.6f $nominal] \
+        lappend lines [::epcorner::report::row [list $instance $cell $edge $slew $load [format %.6f $nominal] \
             $printed $delay $delay2 [format %.6f $expected] \
             [format %.6f $tolerance] [expr {$scalar_pass && $normal_pass ? "pass" : "FAIL"}]]]
     }
