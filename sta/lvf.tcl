@@ -19,12 +19,14 @@ link_design $::env(EPCORNER_TOP)
 read_sdc $::env(EPCORNER_SDC)
 puts "mode [sta::pocv_mode] quantile [sta::pocv_quantile]"
 
-# Report every register's CLK to Q arc on both edges of Q
-# Each path starts at the register's own clock pin, so the Q line is its CLK to Q arc.
-foreach register [lsort [lmap cell [all_registers -cells] {get_full_name $cell}]] {
+# Report every register's clock to Q arc on both edges of Q
+# Each path starts at the register's own clock pin (CLK of a flip-flop, GATE_N of the
+# latch), so the Q line is its clock to Q arc.
+foreach pin [lsort [lmap pin [all_registers -clock_pins] {get_full_name $pin}]] {
+    set register [file dirname $pin]
     foreach edge {rise fall} {
-        puts "arc $register $edge"
-        report_checks -path_delay max -from [get_pins $register/CLK] -${edge}_through [get_pins $register/Q] \
+        puts "arc $register [file tail $pin] $edge"
+        report_checks -path_delay max -from [get_pins $pin] -${edge}_through [get_pins $register/Q] \
             -fields {slew cap} -digits 6
     }
 }

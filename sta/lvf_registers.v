@@ -1,4 +1,4 @@
-// One register of each flip-flop of the full scope, for the LVF check
+// One register of each flip-flop and of the latch of the full scope, for the LVF check
 
 module lvf_registers (
     input  wire clk,
@@ -10,10 +10,11 @@ module lvf_registers (
     output wire q_dfrbp_1,
     output wire q_dfrbp_2,
     output wire q_sdfrbpq_1,
-    output wire q_sdfbbp_1
+    output wire q_sdfbbp_1,
+    output wire q_dllrq_1
 );
 
-    // Clock every register straight from the ideal clock, so CLK to Q is the first arc of its path
+    // Clock every register straight from the ideal clock, so its clock to Q arc is the first arc of its path
     sg13g2_dfrbp_1 r_dfrbp_1 (
         .CLK(clk),
         .D(din),
@@ -48,6 +49,14 @@ module lvf_registers (
         .SET_B(set_n),
         .Q(q_sdfbbp_1),
         .Q_N()
+    );
+
+    // Open the latch while the clock is low, so GATE_N to Q starts on the falling clock
+    sg13g2_dllrq_1 r_dllrq_1 (
+        .GATE_N(clk),
+        .D(din),
+        .RESET_B(rst_n),
+        .Q(q_dllrq_1)
     );
 
 endmodule

@@ -319,11 +319,11 @@ test lvf-build-3 {a table whose samples missed a check gets no sigma table} -bod
 
 test lvf-report-1 {the report gives each arc's instance, cell, edge, clock slew, load and delay} -body {
     ::epcorner::lvf::parse_arcs [case lvf/normal.txt] normal 3
-} -result {{_4_ sg13g2_dfrbp_1 rise 0.050000 0.001414 0.209670} {_4_ sg13g2_dfrbp_1 fall 0.050000 0.001397 0.181460} {_5_ sg13g2_dfrbp_1 rise 0.050000 0.001414 0.209670} {_5_ sg13g2_dfrbp_1 fall 0.050000 0.001397 0.181460}}
+} -result {{_4_ sg13g2_dfrbp_1 rise 0.050000 0.001414 0.209670 Q|CLK|rising_edge} {_4_ sg13g2_dfrbp_1 fall 0.050000 0.001397 0.181460 Q|CLK|rising_edge} {_5_ sg13g2_dfrbp_1 rise 0.050000 0.001414 0.209670 Q|CLK|rising_edge} {_5_ sg13g2_dfrbp_1 fall 0.050000 0.001397 0.181460 Q|CLK|rising_edge}}
 
 test lvf-report-2 {a report cut short, of another mode, a garbled Q line or an arc without its Q line fails} -body {
     set text [case lvf/normal.txt]
-    set cut [string range $text 0 [expr {[string first "arc _5_ fall" $text] - 1}]]
+    set cut [string range $text 0 [expr {[string first "arc _5_ CLK fall" $text] - 1}]]
     set garbled [regsub {0\.209670    0\.209670 \^ _4_/Q} $text {0.2O9670    0.209670 ^ _4_/Q}]
     set lost [regsub {[^\n]*\^ _4_/Q \(sg13g2_dfrbp_1\)\n} $text {}]
     list [message {::epcorner::lvf::parse_arcs $cut normal 3}] [message {::epcorner::lvf::parse_arcs $text scalar 3}] \
@@ -334,6 +334,17 @@ test lvf-report-3 {a Q line on the other edge fails} -body {
     set text [string map {"^ _4_/Q (sg13g2_dfrbp_1)" "v _4_/Q (sg13g2_dfrbp_1)"} [case lvf/normal.txt]]
     message {::epcorner::lvf::parse_arcs $text normal 3}
 } -result {epcorner: report line 13: _4_/Q moves on 'v', the arc asks for rise}
+
+test lvf-report-4 {the latch's arcs start at GATE_N on the falling clock} -body {
+    ::epcorner::lvf::parse_arcs [case lvf/latch.txt] normal 3
+} -result {{r_dllrq_1 sg13g2_dllrq_1 rise 0.050000 0.030000 0.299752 Q|GATE_N|falling_edge} {r_dllrq_1 sg13g2_dllrq_1 fall 0.050000 0.030000 0.247941 Q|GATE_N|falling_edge}}
+
+test lvf-report-5 {an arc line without its clock pin, or a block without its clock pin's line, fails} -body {
+    set text [case lvf/latch.txt]
+    set short [string map {"arc r_dllrq_1 GATE_N rise" "arc r_dllrq_1 rise"} $text]
+    set lost [regsub {[^\n]*v r_dllrq_1/GATE_N \(sg13g2_dllrq_1\)\n} $text {}]
+    list [message {::epcorner::lvf::parse_arcs $short normal 3}] [message {::epcorner::lvf::parse_arcs $lost normal 3}]
+} -result {{epcorner: report line 2: cannot read 'arc r_dllrq_1 rise'} {epcorner: report line 2: arc r_dllrq_1 rise has no GATE_N line}}
 
 # The comparison with the library
 
@@ -394,6 +405,14 @@ test lvf-compare-3 {swapped rise and fall sigma tables fail in normal mode, with
     }
     set results
 } -result {{1 1} {0 0} {1 1} {0 0}}
+
+test lvf-compare-5 {an arc's key picks its tables: a latch arc is held to its own falling_edge tables, and a flip-flop clocked on the wrong edge finds none} -body {
+    set library [plane_library 0.004 0.002]
+    dict for {key table} [dict get $library c] {dict set library c [string map {Q|CLK|rising_edge Q|GATE_N|falling_edge} $key] $table}
+    set hand [expr {0.2 + 0.1 * 0.05 + 2.0 * 0.002 + 3 * (0.004 + 0.01 * 0.05 + 0.02 * 0.002)}]
+    set row [lindex [::epcorner::lvf::compare [list [list r c rise 0.05 0.002 [format %.6f $hand] Q|GATE_N|falling_edge]] $library normal 3 6] 0]
+    list [lindex $row 10] [message {::epcorner::lvf::compare {{r c rise 0.05 0.002 0.2 Q|CLK|falling_edge}} $library normal 3 6}]
+} -result {1 {epcorner: the library has no c Q|CLK|falling_edge|cell_rise for r}}
 
 test lvf-compare-4 {an arc of a cell or table that the library lacks fails} -body {
     message {::epcorner::lvf::compare {{r other rise 0.05 0.002 0.2}} [plane_library 0.004 0.002] normal 3 6}

@@ -5,8 +5,9 @@ namespace eval ::epcorner::lvf {
     variable prefixes {delay SIGMA_DELAY constraint SIGMA_CONSTRAINT pulse SIGMA_MPW}
     # Quantile of the OpenSTA check in normal mode
     variable quantile 3
-    # Designs of the OpenSTA check in sta/, by scope: CLK to Q is the first arc of every
-    # path that carries sigma. The ci library holds one flip-flop; the full one holds four.
+    # Designs of the OpenSTA check in sta/, by scope: clock to Q is the first arc of every
+    # path that carries sigma. The ci library holds one flip-flop; the full one holds four
+    # and the latch.
     variable designs {ci {shift} full {shift lvf_registers}}
 }
 
@@ -303,9 +304,9 @@ proc ::epcorner::lvf::readback {path build scope names} {
     return [dict create rows $rows problems $problems]
 }
 
-# Run OpenSTA on a mapped netlist in one variation mode and read every register's CLK to
-# Q arcs from its report
-# Returns a list of {instance cell edge slew load delay}, in the library's units.
+# Run OpenSTA on a mapped netlist in one variation mode and read every register's clock
+# to Q arcs from its report
+# Returns a list of {instance cell edge slew load delay key}, in the library's units.
 proc ::epcorner::lvf::Timed {liberty netlist top sdc folder mode} {
     variable quantile
     set log [file join $folder $mode.log]
@@ -317,9 +318,11 @@ proc ::epcorner::lvf::Timed {liberty netlist top sdc folder mode} {
     return [parse_arcs $text $mode $quantile]
 }
 
-# Read the CLK to Q arcs of an OpenSTA report written by sta/lvf.tcl
-# Each block opens with "arc INSTANCE rise|fall" and must hold one CLK line and one Q
-# line of that instance, the Q line on that edge; the report ends with "end".
+# Read the clock to Q arcs of an OpenSTA report written by sta/lvf.tcl
+# Each block opens with "arc INSTANCE PIN rise|fall" and must hold one line of the clock
+# pin PIN and one Q line of that instance, the Q line on that edge; the report ends with
+# "end". The clock pin's edge names the arc's timing type. Returns a list of {instance
+# cell edge slew load delay key}, where key is the arc's Q|PIN|rising_edge or falling_edge.
 proc ::epcorner::lvf::parse_arcs {text mode quantile} {
     set number {-?[0-9]+\.[0-9]+}
     set arcs {}
@@ -335,23 +338,26 @@ proc ::epcorner::lvf::parse_arcs {text mode quantile} {
                 ::epcorner::fail "report line $line_number: OpenSTA reports mode $reported_mode at quantile $reported_quantile, not $mode at $quantile"
             }
             set seen_mode 1
-        } elseif {[regexp {^arc (\S+) (rise|fall)$} $line -> instance edge]} {
+        } elseif {[regexp {^arc (\S+) (\S+) (rise|fall)$} $line -> instance pin edge]} {
             if {!$seen_mode} {::epcorner::fail "report line $line_number: an arc before the mode line"}
             if {[llength $block]} {lappend arcs [Arc $block]}
-            set block [dict create instance $instance edge $edge line $line_number]
+            set block [dict create instance $instance pin $pin edge $edge line $line_number]
+        } elseif {[string match "arc *" $line]} {
+            ::epcorner::fail "report line $line_number: cannot read '$line'"
         } elseif {$line eq "end"} {
             if {[llength $block]} {lappend arcs [Arc $block]}
             set block {}
             set ended 1
         } elseif {[llength $block]} {
             set instance [dict get $block instance]
+            set pin [dict get $block pin]
             if {[string first "$instance/" $line] < 0} continue
             regsub -all {[][{}()*+?.\\^$|]} $instance {\\&} quoted
-            if {[regexp "^\\s+($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+$quoted/CLK \\((\\S+)\\)\$" $line -> slew - - edge cell]} {
-                if {[dict exists $block slew]} {::epcorner::fail "report line $line_number: a second CLK line for $instance"}
-                if {$edge ne "^"} {::epcorner::fail "report line $line_number: $instance/CLK is not timed from its rising edge"}
+            if {[regexp "^\\s+($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+$quoted/$pin \\((\\S+)\\)\$" $line -> slew - - edge cell]} {
+                if {[dict exists $block slew]} {::epcorner::fail "report line $line_number: a second $pin line for $instance"}
                 dict set block slew $slew
                 dict set block cell $cell
+                dict set block timing [expr {$edge eq "^" ? "rising_edge" : "falling_edge"}]
             } elseif {[regexp "^\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+(\\^|v)\\s+$quoted/Q \\((\\S+)\\)\$" $line -> load - delay - edge cell]} {
                 if {[dict exists $block delay]} {::epcorner::fail "report line $line_number: a second Q line for $instance"}
                 set wanted [expr {[dict get $block edge] eq "rise" ? "^" : "v"}]
@@ -365,7 +371,7 @@ proc ::epcorner::lvf::parse_arcs {text mode quantile} {
         }
     }
     if {!$ended} {::epcorner::fail "the OpenSTA report has no end line: it is cut short"}
-    if {![llength $arcs]} {::epcorner::fail "the OpenSTA report holds no CLK to Q arc"}
+    if {![llength $arcs]} {::epcorner::fail "the OpenSTA report holds no clock to Q arc"}
     return $arcs
 }
 
@@ -373,15 +379,17 @@ proc ::epcorner::lvf::parse_arcs {text mode quantile} {
 proc ::epcorner::lvf::Arc {block} {
     foreach name {slew delay} {
         if {![dict exists $block $name]} {
-            ::epcorner::fail "report line [dict get $block line]: arc [dict get $block instance] [dict get $block edge] has no [expr {$name eq "slew" ? "CLK" : "Q"}] line"
+            ::epcorner::fail "report line [dict get $block line]: arc [dict get $block instance] [dict get $block edge] has no [expr {$name eq "slew" ? [dict get $block pin] : "Q"}] line"
         }
     }
-    if {[dict get $block cell] ne [dict get $block qcell]} {::epcorner::fail "report line [dict get $block line]: CLK and Q name two cells"}
-    return [list [dict get $block instance] [dict get $block cell] [dict get $block edge] [dict get $block slew] [dict get $block load] [dict get $block delay]]
+    if {[dict get $block cell] ne [dict get $block qcell]} {::epcorner::fail "report line [dict get $block line]: [dict get $block pin] and Q name two cells"}
+    return [list [dict get $block instance] [dict get $block cell] [dict get $block edge] [dict get $block slew] [dict get $block load] [dict get $block delay] \
+        "Q|[dict get $block pin]|[dict get $block timing]"]
 }
 
-# Hold each reported CLK to Q delay to the library: the nominal table, plus quantile
+# Hold each reported clock to Q delay to the library: the nominal table, plus quantile
 # times the sigma table in normal mode, both interpolated at the reported slew and load
+# An arc's key names its Q|PIN|timing_type; without one it is Q|CLK|rising_edge.
 # The tolerance is half a unit of the report's last digit on the delay, plus what the same
 # rounding of the printed slew and load moves the expected value. An arc without a sigma
 # table is expected at its nominal value, as OpenSTA then has no sigma to add. Returns
@@ -390,12 +398,13 @@ proc ::epcorner::lvf::compare {arcs library mode quantile digits} {
     set half [expr {0.5 * 10.0 ** -$digits}]
     set rows {}
     foreach arc $arcs {
-        lassign $arc instance cell edge slew load delay
+        lassign $arc instance cell edge slew load delay arc_key
+        if {$arc_key eq ""} {set arc_key Q|CLK|rising_edge}
         set table [expr {$edge eq "rise" ? "cell_rise" : "cell_fall"}]
-        set key "Q|CLK|rising_edge|$table"
+        set key "$arc_key|$table"
         if {![dict exists $library $cell $key]} {::epcorner::fail "the library has no $cell $key for $instance"}
         set nominal [dict get $library $cell $key]
-        set group "Q|CLK|rising_edge|[Group $table]"
+        set group "$arc_key|[Group $table]"
         set sigma [expr {[dict exists $library $cell $group] ? [dict get $library $cell $group] : {}}]
         set factor [expr {$mode eq "normal" ? $quantile : 0.0}]
         set expected [Expected $nominal $sigma $factor $slew $load]
@@ -421,7 +430,7 @@ proc ::epcorner::lvf::Expected {nominal sigma factor slew load} {
     return $value
 }
 
-# Time each design in both modes on a library and hold every CLK to Q arc
+# Time each design in both modes on a library and hold every clock to Q arc
 # Each design is a top in sta/ with its .v and .sdc. An arc is named DESIGN/INSTANCE.
 # Returns {rows {scalar LIST normal LIST} problems LIST}.
 proc ::epcorner::lvf::timing {liberty folder {tops shift}} {
@@ -451,12 +460,12 @@ proc ::epcorner::lvf::timing {liberty folder {tops shift}} {
                 dict lappend rows $mode [lreplace $row 0 0 $top/$instance]
                 dict set edges $edge 1
                 if {!$pass} {
-                    lappend problems [format "%s mode: %s/%s %s CLK to Q %s is %s ns, the library gives %.6f ns within %.6f ns" \
+                    lappend problems [format "%s mode: %s/%s %s clock to Q %s is %s ns, the library gives %.6f ns within %.6f ns" \
                         $mode $top $instance $cell $edge $delay $expected $tolerance]
                 }
             }
             foreach edge {rise fall} {
-                if {![dict exists $edges $edge]} {lappend problems "$mode mode: no $edge CLK to Q arc was reported in $top"}
+                if {![dict exists $edges $edge]} {lappend problems "$mode mode: no $edge clock to Q arc was reported in $top"}
             }
         }
     }
@@ -526,7 +535,7 @@ proc ::epcorner::lvf::Report {library scope criteria unseen back timed misses pr
 
     # Show OpenSTA's arcs in both modes
     lappend lines "" "## OpenSTA" "" \
-        "OpenSTA timed [join [lmap top $tops {string cat sta/$top.v}] { and }], mapped by Yosys onto the library, each with an ideal clock of 0.05 ns transition (its .sdc file beside it), once in `scalar` mode and once in `normal` mode at quantile $quantile, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus $quantile times its own sigma. Each CLK to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus $quantile times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value." "" \
+        "OpenSTA timed [join [lmap top $tops {string cat sta/$top.v}] { and }], mapped by Yosys onto the library, each with an ideal clock of 0.05 ns transition (its .sdc file beside it), once in `scalar` mode and once in `normal` mode at quantile $quantile, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the clock to Q arc (from CLK, or from GATE_N on the latch, whose arc starts on the falling clock) is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus $quantile times its own sigma. Each clock to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus $quantile times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value." "" \
         "| instance | cell | edge | clock slew (ns) | load (pF) | nominal table (ns) | sigma table (ps) | scalar (ns) | normal (ns) | nominal + $quantile sigma (ns) | tolerance (ns) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach scalar [dict get $timed rows scalar] normal [dict get $timed rows normal] {

@@ -111,6 +111,8 @@ Each Monte Carlo sample draws every transistor's threshold shift from its own ge
 
 In the clean-clone CI run at 580e925 the 50 samples of the ci set (CLK to Q of Q and the rising and falling setup of D on sg13g2_dfrbp_1) took 10,459 transients (209 a sample, 5.86 a search) in 411 s on the cores that its two corner sessions left free. At every reference point the standard deviation lies within three standard errors of the root-sum-square of slope times sigma: 6.74 ps against 6.23 ps on CLK to Q `cell_rise`, 1.61 against 1.97 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
 
+The main job ran 50 samples of every arc of the six cells, 135 tables, in three parts on the files of its nominal, sensitivity and corner stages at 0fc68a6: the two flip-flops with clear, the latch and the clock gate at cd16355 (200 sessions, 201,194 transients, 6.93 a search, 15,148 s), sg13g2_sdfrbpq_1 at 4c404bb (50 sessions, 108,014 transients, 6.13 a search, 14,970 s) and sg13g2_sdfbbp_1 at 4c404bb (50 sessions, 135,006 transients, 6.48 a search, 11,518 s), on this 8-core machine while other runs shared it. `bin/epcorner montecarlo --scope full --from statistics` then took the statistics of all six from those sample results at 50ddec6. The sensitivities file of the full scope that it reads was put together from the six cells' own files of the same build. At 134 of the 135 reference points the deviation lies within three standard errors of the root-sum-square; the falling pulse width of CLK on sg13g2_sdfrbpq_1 does not (4.15 ps against 5.58 ps) and stands on `signoff/pending` as `arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo` (`reports/full/montecarlo.md`).
+
 ## LVF sigma tables
 
 The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` groups with `sigma_type : early_and_late`, each in the timing group of its nominal table and on its own template (`SIGMA_DELAY_3x3`, `SIGMA_CONSTRAINT_4x4`). OpenSTA applies the cell and transition groups when you set `sta::set_pocv_mode normal` before the first timing command, at the quantile of `sta::set_pocv_quantile` (3 unless you set it). OpenSTA 3.1 reads the constraint groups but does not apply them, so a setup or hold time in its reports is the nominal one in either mode.

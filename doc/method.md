@@ -232,7 +232,7 @@ After the library is written, `bin/epcorner lvf-check --scope SCOPE` checks it i
 | check | bound | catches |
 |---|---|---|
 | every sigma value read back from the written library through `libparse.tcl`, against the standard deviation recomputed from the samples' values file; every table of the samples present in the timing group of its nominal table, with `sigma_type : early_and_late` and the sigma grid's axes, unless it missed; no other LVF group | half a unit of the printed fifth decimal (5e-6 ns) | a swapped rise and fall, a wrong unit, a table in the wrong timing group or on the wrong grid |
-| OpenSTA on `sta/shift.v` with an ideal clock, in `scalar` mode: every CLK to Q delay of `report_checks` against the nominal table at the reported clock slew and load | half a unit of the report's sixth decimal, plus what the same rounding of the slew and load moves the table | a mode that adds sigma where it must not |
+| OpenSTA on `sta/shift.v`, and in the main job also on `sta/lvf_registers.v` (one register of each flip-flop and of the latch, each output at its own load; the latch's arc starts at GATE_N on the falling clock), with an ideal clock, in `scalar` mode: every CLK to Q delay of `report_checks` against the nominal table at the reported clock slew and load | half a unit of the report's sixth decimal, plus what the same rounding of the slew and load moves the table | a mode that adds sigma where it must not |
 | the same in `normal` mode at quantile 3, against the nominal table plus 3 times the sigma table, both interpolated bilinearly by `interp.tcl` | the same | a sigma table that OpenSTA reads otherwise than it is written, a factor of 2 in the sigma |
 | the samples' deviation at the point off the grid against the sigma table there | 5 % or 2 ps | too coarse a sigma grid |
 
