@@ -1,6 +1,6 @@
 # Statistical corners against a second simulation
 
-Made by `bin/epcorner corner-check --scope ci` at commit aa36d62.
+Made by `bin/epcorner corner-check --scope ci` at commit 580e925.
 
 Every table of both corner libraries is simulated again with its own vector, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger.
 
@@ -27,9 +27,9 @@ Every table of both corner libraries is simulated again with its own vector, in 
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.60271 | 0.60266 | 0.05 | 30.13 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | between | 1.8852 | 0.42288 | 0.55845 | 0.56520 | 6.75 | 28.26 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.06041 | 0.06036 | 0.05 | 3.02 | pass |
-| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.04259 | -0.05059 | 8.00 | 3.00 | FAIL |
+| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.04260 | -0.05059 | 7.98 | 3.00 | FAIL |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.02810 | 0.02805 | 0.05 | 3.00 | pass |
-| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.13667 | -0.14371 | 7.04 | 7.19 | pass |
+| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.13668 | -0.14370 | 7.03 | 7.19 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | RESET_B\|CLK\|recovery_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.70706 | 0.70706 | 0.00 | 35.35 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | RESET_B\|CLK\|recovery_rising\|rise_constraint | between | 1.8852 | 0.42288 | 0.59432 | 0.59922 | 4.90 | 29.96 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | RESET_B\|CLK\|removal_rising\|rise_constraint | grid | 2.5074 | 2.5074 | -0.08013 | -0.08013 | 0.00 | 4.01 | pass |

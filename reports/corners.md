@@ -1,6 +1,6 @@
 # Statistical corners
 
-Made by `bin/epcorner run --scope ci` at commit aa36d62.
+Made by `bin/epcorner run --scope ci` at commit 580e925.
 
 Each arc of the slow corner has every transistor's threshold shifted by 3 of its own sigma in the direction that makes the arc larger, and the fast corner the other way, with the directions from the sensitivity table. The implied sigma is the corner's distance from nominal over 3 at the arc's reference point, the middle of its table. The linear prediction is the sum over transistors of the absolute slope times sigma. An implied sigma must lie within 30 % of the prediction or within 0.2 ps, whichever is larger. The ordering margin is the least distance of either corner from nominal over every point of the table, as the library prints it, and must not fall below zero.
 
@@ -20,10 +20,10 @@ Each arc of the slow corner has every transistor's threshold shifted by 3 of its
 | sg13g2_dfrbp_1 | Q_N\|RESET_B\|preset\|rise_transition | 0.17679 | 0.18443 | 0.17062 | 2.544 | 2.059 | 2.823 | 0.901 | 0.729 | 1.50 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 0.16701 | 0.22487 | 0.11083 | 19.286 | 18.729 | 19.149 | 1.007 | 0.978 | 22.27 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | 0.14759 | 0.19381 | 0.10330 | 15.406 | 14.762 | 15.216 | 1.012 | 0.97 | 21.56 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | -0.12989 | -0.03854 | -0.21638 | 30.449 | 28.829 | 29.519 | 1.032 | 0.977 | 21.28 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | -0.12989 | -0.03854 | -0.21638 | 30.449 | 28.830 | 29.519 | 1.032 | 0.977 | 21.29 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|fall_constraint | -0.05763 | -0.01776 | -0.09875 | 13.291 | 13.707 | 13.555 | 0.981 | 1.011 | 9.37 | pass |
 | sg13g2_dfrbp_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | 0.16963 | 0.22843 | 0.11318 | 19.602 | 18.815 | 19.317 | 1.015 | 0.974 | 22.96 | pass |
-| sg13g2_dfrbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | -0.15189 | -0.09764 | -0.20792 | 18.085 | 18.678 | 18.409 | 0.982 | 1.015 | 19.52 | pass |
+| sg13g2_dfrbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | -0.15189 | -0.09764 | -0.20793 | 18.085 | 18.678 | 18.409 | 0.982 | 1.015 | 19.52 | pass |
 | sg13g2_dfrbp_1 | CLK\|CLK\|min_pulse_width\|rise_constraint | 0.23884 | 0.27468 | 0.20263 | 11.947 | 12.069 | 12.161 | 0.982 | 0.992 | 1.38 | pass |
 | sg13g2_dfrbp_1 | CLK\|CLK\|min_pulse_width\|fall_constraint | 0.22030 | 0.25374 | 0.18591 | 11.149 | 11.463 | 11.128 | 1.002 | 1.03 | 2.39 | pass |
 | sg13g2_dfrbp_1 | RESET_B\|RESET_B\|min_pulse_width\|fall_constraint | 0.35331 | 0.38867 | 0.31736 | 11.789 | 11.982 | 12.175 | 0.968 | 0.984 | 0.44 | pass |

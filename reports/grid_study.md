@@ -1,6 +1,6 @@
 # Delay and slew tables between grid points
 
-Made by `bin/epcorner grid-study --scope ci` at commit aa36d62.
+Made by `bin/epcorner grid-study --scope ci` at commit f41d9b1.
 
 The centre of every interval of every delay and slew table is simulated and compared with bilinear interpolation of the written table, against 5 % or 2 ps.
 

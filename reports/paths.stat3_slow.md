@@ -1,6 +1,6 @@
 # Timed paths of the shift register
 
-Made by `bin/epcorner paths --scope ci --corner stat3_slow` at commit aa36d62.
+Made by `bin/epcorner paths --scope ci --corner stat3_slow` at commit 580e925.
 
 Library build/liberty/ci/stat3_slow.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each cell carries the shift vector of the arc it contributes, as listed under Shift vectors. Each clock-to-capture delay must agree within 10.0 %.
 
