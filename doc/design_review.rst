@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An arc's sigma is not its increment in an OpenSTA report once an earlier arc of the path carries sigma.
      - medium
      - The OpenSTA check runs ``sta/shift.v``, and in the main job also ``sta/lvf_registers.v`` with one register of each flip-flop and of the latch, with an ideal clock, so CLK to Q is the first arc of each path that carries sigma, with the mode and quantile set in ``sta/lvf.tcl`` before the library is read. Each CLK to Q delay is held to the nominal table in ``scalar`` mode and to the nominal table plus 3 times the sigma table in ``normal`` mode, interpolated by ``interp.tcl``, within the report's printed precision.
-     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``). ``tests/lvf.test``: a delay just past the tolerance on either side, swapped rise and fall sigma with either one the larger, a report cut short, of another mode, with a garbled or missing Q line or a Q line on the other edge, and OpenSTA on the committed ci library in both modes, and on a copy whose rise sigma is marked ``early``, which OpenSTA leaves out of a late path.
+     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``), and in the main job on the full library (``reports/full/lvf.md``: 18 arcs of the four flip-flops and the latch at c79187f, each within 2e-6 ns in both modes). ``tests/lvf.test``: a delay just past the tolerance on either side, swapped rise and fall sigma with either one the larger, a report cut short, of another mode, with a garbled or missing Q line or a Q line on the other edge, and OpenSTA on the committed ci library in both modes, and on a copy whose rise sigma is marked ``early``, which OpenSTA leaves out of a late path.
    * - R18
      - The budgets left out the validation run and part of each sample: a ci sample is about 250 transients, not 220.
      - medium

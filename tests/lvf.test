@@ -437,6 +437,14 @@ test lvf-sta-2 {a copy whose CLK to Q rise sigma is marked early only, which Ope
         [llength [lsearch -all [dict get $timed problems] "normal mode:* fall *"]]
 } -result {0 4 0}
 
+test lvf-sta-5 {OpenSTA on the committed full library holds the clock to Q arcs of the four flip-flops and the latch in both modes} -body {
+    set timed [::epcorner::lvf::timing [file join $top liberty full tt.lib] [file join [temporaryDirectory] sta_full] {shift lvf_registers}]
+    set cells [lsort -unique [lmap row [dict get $timed rows normal] {lindex $row 1}]]
+    set moved [lmap scalar [dict get $timed rows scalar] normal [dict get $timed rows normal] {
+        expr {[lindex $normal 5] > [lindex $scalar 5] ? 1 : 0}}]
+    list [dict get $timed problems] [llength [dict get $timed rows normal]] $cells [llength [lsearch -all $moved 1]]
+} -result {{} 18 {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_sdfbbp_1 sg13g2_sdfrbpq_1} 17}
+
 test lvf-sta-3 {a design without its file fails before OpenSTA runs} -body {
     ::epcorner::lvf::timing [file join $top liberty ci tt.lib] [file join [temporaryDirectory] sta_none] {shift nodesign}
 } -returnCodes error -match glob -result {*no design file*nodesign.v*}

@@ -76,20 +76,22 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The main job at 8c36017 took 77 minutes on 8 cores with 6 workers, its sensitivity stage included, while a ci build shared the machine. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full libraries come from the main job's build at 0fc68a6: its nominal, sensitivity and corner stages ran in one `bin/epcorner run --scope full --publish 0` (nominal 6,309 s, corners 11,057 s, about six hours on 8 cores in all, with other runs sharing the machine), its Monte Carlo samples ran in three parts beside it and after it (below), and `bin/epcorner run --scope full --from write` checked, timed, published and signed them off at c79187f. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
 
 | figure | ci | full | from |
 |---|---|---|---|
 | median error of delays and slews against the kit's typical tables | 1.89 % | 2.35 % | `report.json`, `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit's (not judged by signoff) | 12.64 % | 8.54 % | `report.json`, `kit_median_error_tt_constraints_pct` |
+| median error of constraints against the kit's (not judged by signoff) | 12.61 % | 8.52 % | `report.json`, `kit_median_error_tt_constraints_pct` |
 | items of signoff's arcs check passed (delays, slews, constraints, capacitance) | 55 of 56 | 211 of 218 | `signoff.txt`, the rest on `signoff/pending` |
-| constraint points at unseen slews within 5 % or 3 ps | 66 of 66 | 260 of 261 | `reports/constraints.md`, `reports/full/constraints.md` |
+| constraint points at unseen slews within 5 % or 3 ps | 67 of 67 | 262 of 263 | `reports/constraints.md`, `reports/full/constraints.md` |
 | clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.74 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
 | CLK capacitance of sg13g2_dfrbp_1 against the delay-matched load (rise, fall) | +0.58 %, -0.01 % | | `reports/cap_check.md` |
+| sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 126 of 134 | `reports/lvf.md`, `reports/full/lvf.md` |
+| OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/lvf.md` |
 
-In the clean-clone CI run at 4d5ab55 the nominal stage took 6470 transients in 828 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 265 s on 8 cores (5.42 a search), and the corners 7597 transients in 1152 s, and the whole of `tests/run` took 42 minutes on 8 cores (about 57 estimated on 2 cores). The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 580e925 the nominal stage took 6470 transients in 667 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 160 s on 8 cores (5.42 a search), the corners 7597 transients in 844 s and the Monte Carlo samples 10,459 transients in 411 s, and the whole of `tests/run` took 31 minutes on 8 cores (about 60 estimated on 2 cores, which stands on `signoff/pending` as `figure:ci-two-core-estimate`). The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
-In the main job at 8c36017 a nominal search took 6.69 transients over the six cells (26,663 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,731 transients.
+In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients.
 
 Three constraint tables of the scan flip-flops bend inside the last slew interval and carry 1.8852 ns on both axes: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. All three now pass at the middles of the two new intervals, and the first and the last are back in `liberty/full/tt.lib`. The recovery of SET_B misses at 0.88968 ns, the middle of 0.51636 to 1.263 ns, which the 8-point axis makes its middle interval (16.68 ps against 3.08 ps). The unseen-point check had never tested that interval on the 7-point axis. The table stays out of the library, and it and the untested interval stand on `signoff/pending`.
 
@@ -97,9 +99,9 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 `liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every arc of every built cell is simulated over its whole table with each transistor shifted by three of its own sigma in that arc's direction, one ngspice session for each cell and corner. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at the reference point must lie within 30 % of the linear prediction from the sensitivities, and a second simulation with its own vector must agree with it at its last grid point and off the grid. `reports/corners.md` gives every arc of sg13g2_dfrbp_1 at its reference point, and `reports/corner_check.md` the second simulation.
 
-In the ci build of the clean-clone CI run at 4d5ab55 the two corner sessions took 7597 transients in 1152 s (7.93 a search) and their check 583 transients in 92 s. Delays and constraints came within 0.95 to 1.05 of the linear prediction. The rising transitions of the CLK arc follow no single vector: at the least load the slow vector of Q's `rise_transition` gives about 0.5 ps less than nominal, and on Q and Q_N the implied sigma is about half the linear sum. Those tables are left out with their delay tables, because OpenSTA warns on a delay without its transition, so the corner libraries hold no rising CLK-to-Q edge of sg13g2_dfrbp_1, and the register at the corners is timed on its falling paths alone (within 0.35 to 1.2 % of ngspice, `reports/paths.stat3_slow.md` and `reports/paths.stat3_fast.md`). The rising hold of D on the slow corner misses its second simulation between grid points. `stat3_slow.lib` leaves out 5 tables of sg13g2_dfrbp_1 and `stat3_fast.lib` 6, and each stands on `signoff/pending` with its error. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.008 ps (`reports/corner_hand.md`).
+In the ci build of the clean-clone CI run at 580e925 the two corner sessions took 7597 transients in 844 s (7.93 a search) and their check 583 transients in 68 s. Delays and constraints came within 0.95 to 1.05 of the linear prediction. The rising transitions of the CLK arc follow no single vector: at the least load the slow vector of Q's `rise_transition` gives about 0.5 ps less than nominal, and on Q and Q_N the implied sigma is about half the linear sum. Those tables are left out with their delay tables, because OpenSTA warns on a delay without its transition, so the corner libraries hold no rising CLK-to-Q edge of sg13g2_dfrbp_1, and the register at the corners is timed on its falling paths alone (within 0.35 to 1.18 % of ngspice, `reports/paths.stat3_slow.md` and `reports/paths.stat3_fast.md`). The rising hold of D on the slow corner misses its second simulation between grid points. `stat3_slow.lib` leaves out 5 tables of sg13g2_dfrbp_1 and `stat3_fast.lib` 6, and each stands on `signoff/pending` with its error. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.008 ps (`reports/corner_hand.md`).
 
-The main job built both corners of all six cells (12 sessions, 64,960 transients, 7.86 a search, 4,752 s on 8 cores beside a ci build). Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation, the rising hold of D on both flip-flops with clear, which that build measured without the point that the ci scope now has. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
+The main job's build at 0fc68a6 built both corners of all six cells (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
 
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 
@@ -117,7 +119,9 @@ The main job ran 50 samples of every arc of the six cells, 135 tables, in three 
 
 The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` groups with `sigma_type : early_and_late`, each in the timing group of its nominal table and on its own template (`SIGMA_DELAY_3x3`, `SIGMA_CONSTRAINT_4x4`). OpenSTA applies the cell and transition groups when you set `sta::set_pocv_mode normal` before the first timing command, at the quantile of `sta::set_pocv_quantile` (3 unless you set it). OpenSTA 3.1 reads the constraint groups but does not apply them, so a setup or hold time in its reports is the nominal one in either mode.
 
-`bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v` with an ideal clock in scalar mode, where each CLK to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (`doc/method.md`, finding R13 of `doc/design_review.rst`). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
+`bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v`, and in the main job also `sta/lvf_registers.v` with one register of each flip-flop and of the latch, with an ideal clock in scalar mode, where each clock to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (the method's LVF section, finding R13 of the design review). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
+
+In the main job, sigma tables written at 50ddec6 from the samples above and checked at c79187f, 127 of the 135 tables that the samples measured pass, and `liberty/full/tt.lib` carries 126 sigma tables, since the recovery of SET_B on sg13g2_sdfbbp_1 stays out of it with its nominal table. The passing delay and slew tables come within 2.00 ps of their samples off the grid and the passing constraint and pulse-width tables within 1.09 ps. Six delay tables miss by +2.08 to +3.15 ps at 1.4184 ns and 0.1695 pF, five of them the falling clear of an output, all of them above the samples there, and the recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns. The falling pulse width of CLK on sg13g2_sdfrbpq_1 missed its sample check and has no sigma table. Each stands on `signoff/pending` with its error, and finding V4 of the design review gives the grid points they need. OpenSTA's 18 clock to Q arcs of the four flip-flops and the latch agree with the tables within 2e-6 ns in both modes (`reports/full/lvf.md`). OpenSTA finds no path through the clock gate's CLK to GCLK arc with an ideal clock, so that arc is not timed in either mode; it stands on `signoff/pending` as `case:lvf-sta-clock-gate`.
 
 ## Where to read on
 

@@ -1,10 +1,10 @@
 # Error against the kit's typical tables
 
-Made by `bin/epcorner reference --scope full --build build --out reports` at commit 9bfbc2a.
+Made by `bin/epcorner reference --scope full --build build --out reports` at commit c79187f.
 
 This report reads the signoff out folder `build/signoff/epcorner_full`. Its `models/reference.tt.csv` holds each entry of the library's tables at corner tt beside the kit's typical table at the same index, and the arcs items of its `report.json` hold the points of the delay and slew tables that signoff simulated again in ngspice. The report shows how the errors spread. Signoff judges the median, and its own line is quoted below unchanged.
 
-Signoff's report names the libraries `build/liberty/full/tt.lib` (sha256 5dcdb0250400), `liberty/full/tt.lib` (sha256 5dcdb0250400).
+Signoff's report names the libraries `build/liberty/full/tt.lib` (sha256 54a43da6d022), `liberty/full/tt.lib` (sha256 54a43da6d022).
 
 The error of an entry is (own - kit) / |kit| in %, so a positive error means the library's value is the larger. Delay and slew tables are grouped by table whatever their timing type, and split by timing type in further rows. Constraint tables are grouped by timing type and table. An entry whose kit value lies within 1 ps of zero has no useful relative error, so it is listed apart with its difference in ps. Medians and percentiles interpolate between the sorted errors. The worst error is the largest in magnitude, and a tie goes to the entry met first in the csv.
 
@@ -41,7 +41,7 @@ Quoted from `checks.reference` of `report.json`:
 | fall_transition | falling_edge | 63 | -1.40 | 1.40 | 6.09 | -8.42 | -0.90 | 8.42 | sg13g2_dllrq_1 GATE_N-Q falling_edge fall_transition [6 0] |  |
 | fall_transition | rising_edge | 441 | -1.87 | 2.27 | 5.43 | -11.63 | +8.84 | 11.63 | sg13g2_dfrbp_2 CLK-Q rising_edge fall_transition [6 0] |  |
 | fall_constraint | hold_rising | 536 | +3.49 | 9.98 | 31.88 | -1287.75 | +218.77 | 1287.75 | sg13g2_slgcp_1 CLK-SCE hold_rising fall_constraint [4 6] | [hold_rising.fall_constraint.png](reference/hold_rising.fall_constraint.png) |
-| rise_constraint | hold_rising | 538 | +3.30 | 11.34 | 67.26 | -1033.32 | +6292.83 | 6292.83 | sg13g2_sdfbbp_1 CLK-SCE hold_rising rise_constraint [2 6] | [hold_rising.rise_constraint.png](reference/hold_rising.rise_constraint.png) |
+| rise_constraint | hold_rising | 568 | +2.89 | 10.96 | 66.57 | -1033.32 | +6292.83 | 6292.83 | sg13g2_sdfbbp_1 CLK-SCE hold_rising rise_constraint [2 6] | [hold_rising.rise_constraint.png](reference/hold_rising.rise_constraint.png) |
 | fall_constraint | min_pulse_width | 96 | -51.15 | 51.15 | 83.07 | -89.36 | +38.63 | 89.36 | sg13g2_sdfbbp_1 CLK-CLK min_pulse_width fall_constraint [7] | [min_pulse_width.fall_constraint.png](reference/min_pulse_width.fall_constraint.png) |
 | rise_constraint | min_pulse_width | 40 | -63.29 | 63.29 | 84.60 | -87.94 | +10.20 | 87.94 | sg13g2_slgcp_1 CLK-CLK min_pulse_width rise_constraint [7] | [min_pulse_width.rise_constraint.png](reference/min_pulse_width.rise_constraint.png) |
 | rise_constraint | recovery_rising | 259 | +3.51 | 7.12 | 29.52 | -189.07 | +468.40 | 468.40 | sg13g2_sdfbbp_1 CLK-RESET_B recovery_rising rise_constraint [2 4] | [recovery_rising.rise_constraint.png](reference/recovery_rising.rise_constraint.png) |

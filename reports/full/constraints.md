@@ -1,6 +1,6 @@
 # Constraints at unseen slews
 
-Made by `bin/epcorner check-constraints --scope full` at commit 9bfbc2a.
+Made by `bin/epcorner check-constraints --scope full` at commit c79187f.
 
 Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is 5.0 % or 3.0 ps, whichever is larger.
 
@@ -14,10 +14,11 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | 0.22467 | 0.22392 | 0.75 | 11.20 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | inner | 0.42288 | 0.42288 | 0.16018 | 0.16077 | 0.60 | 8.04 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | last | 1.8852 | 1.8852 | 0.29358 | 0.29769 | 4.11 | 14.88 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | -0.02405 | -0.02419 | 0.14 | 3.00 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.12219 | -0.12038 | 1.81 | 6.02 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | inner | 0.42288 | 0.42288 | -0.11675 | -0.11769 | 0.94 | 5.88 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | last | 1.8852 | 1.8852 | -0.22956 | -0.23394 | 4.38 | 11.70 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | first1 | 0.0576 | 0.51636 | -0.01386 | -0.01388 | 0.02 | 3.00 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | first2 | 0.51636 | 0.0576 | -0.14986 | -0.14718 | 2.69 | 7.36 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | inner | 0.88968 | 0.88968 | -0.16258 | -0.16799 | 5.41 | 8.40 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | last | 2.1963 | 2.1963 | -0.24882 | -0.24965 | 0.83 | 12.48 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | below.1.8852 | 1.5741 | 1.5741 | -0.21511 | -0.21648 | 1.37 | 10.82 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|fall_constraint | first1 | 0.0576 | 0.3294 | 0.03618 | 0.03605 | 0.13 | 3.00 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | -0.11294 | -0.11261 | 0.33 | 5.63 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|fall_constraint | inner | 0.42288 | 0.42288 | -0.06790 | -0.06851 | 0.61 | 3.43 | pass |
@@ -44,10 +45,11 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_dfrbp_2 | D\|CLK\|setup_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | 0.22485 | 0.22410 | 0.74 | 11.21 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|setup_rising\|fall_constraint | inner | 0.42288 | 0.42288 | 0.16062 | 0.16123 | 0.61 | 8.06 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|setup_rising\|fall_constraint | last | 1.8852 | 1.8852 | 0.29439 | 0.29847 | 4.08 | 14.92 | pass |
-| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | first1 | 0.0576 | 0.3294 | -0.02272 | -0.02280 | 0.08 | 3.00 | pass |
-| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | first2 | 0.3294 | 0.0576 | -0.12096 | -0.11886 | 2.09 | 5.94 | pass |
-| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | inner | 0.42288 | 0.42288 | -0.11504 | -0.11603 | 0.99 | 5.80 | pass |
-| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | last | 1.8852 | 1.8852 | -0.22774 | -0.23212 | 4.38 | 11.61 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | first1 | 0.0576 | 0.51636 | -0.01254 | -0.01264 | 0.10 | 3.00 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | first2 | 0.51636 | 0.0576 | -0.14812 | -0.14542 | 2.69 | 7.27 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | inner | 0.88968 | 0.88968 | -0.16080 | -0.16634 | 5.54 | 8.32 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | last | 2.1963 | 2.1963 | -0.24687 | -0.24773 | 0.85 | 12.39 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | below.1.8852 | 1.5741 | 1.5741 | -0.21337 | -0.21486 | 1.48 | 10.74 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|fall_constraint | first1 | 0.0576 | 0.3294 | 0.03514 | 0.03508 | 0.06 | 3.00 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|fall_constraint | first2 | 0.3294 | 0.0576 | -0.11663 | -0.11614 | 0.49 | 5.81 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|fall_constraint | inner | 0.42288 | 0.42288 | -0.06928 | -0.06982 | 0.54 | 3.49 | pass |
@@ -268,6 +270,6 @@ Each library value is interpolated from the written table and compared with a di
 | sg13g2_slgcp_1 | CLK\|CLK\|min_pulse_width\|fall_constraint | first1 | 0.0381 | 0.0381 | 0.11318 | 0.11148 | 1.70 | 5.57 | pass |
 | sg13g2_slgcp_1 | CLK\|CLK\|min_pulse_width\|fall_constraint | last | 1.8852 | 1.8852 | 0.45446 | 0.46063 | 6.17 | 23.03 | pass |
 
-261 points, 1 failed.
+263 points, 1 failed.
 
 The 1 tables that miss are left out of the written library and stand on `signoff/pending`.

@@ -1,6 +1,6 @@
 # Statistical corners against a second simulation
 
-Made by `bin/epcorner corner-check --scope full` at commit 9bfbc2a.
+Made by `bin/epcorner corner-check --scope full` at commit 0fc68a6.
 
 Every table of both corner libraries is simulated again with its own vector, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger.
 
@@ -26,8 +26,8 @@ Every table of both corner libraries is simulated again with its own vector, in 
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|setup_rising\|rise_constraint | between | 1.8852 | 0.42288 | 0.56522 | 0.57165 | 6.42 | 28.58 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.60271 | 0.60266 | 0.05 | 30.13 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | between | 1.8852 | 0.42288 | 0.55845 | 0.56520 | 6.75 | 28.26 | pass |
-| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.06065 | 0.06060 | 0.05 | 3.03 | pass |
-| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 1.8852 | 0.42288 | -0.06120 | -0.06582 | 4.62 | 3.29 | FAIL |
+| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.06041 | 0.06036 | 0.05 | 3.02 | pass |
+| sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.04260 | -0.05059 | 7.98 | 3.00 | FAIL |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.02810 | 0.02805 | 0.05 | 3.00 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.13668 | -0.14370 | 7.03 | 7.19 | pass |
 | sg13g2_dfrbp_1 | stat3_slow | RESET_B\|CLK\|recovery_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.70706 | 0.70706 | 0.00 | 35.35 | pass |
@@ -56,8 +56,8 @@ Every table of both corner libraries is simulated again with its own vector, in 
 | sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|setup_rising\|rise_constraint | between | 1.8852 | 0.42288 | 0.56352 | 0.56995 | 6.43 | 28.50 | pass |
 | sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.60442 | 0.60442 | 0.00 | 30.22 | pass |
 | sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|setup_rising\|fall_constraint | between | 1.8852 | 0.42288 | 0.55978 | 0.56647 | 6.69 | 28.32 | pass |
-| sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.06493 | 0.06493 | 0.00 | 3.25 | pass |
-| sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 1.8852 | 0.42288 | -0.05382 | -0.05809 | 4.27 | 3.00 | FAIL |
+| sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.06548 | 0.06548 | 0.00 | 3.27 | pass |
+| sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.03536 | -0.04316 | 7.80 | 3.00 | FAIL |
 | sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.02990 | 0.02990 | 0.00 | 3.00 | pass |
 | sg13g2_dfrbp_2 | stat3_slow | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.13705 | -0.14379 | 6.74 | 7.19 | pass |
 | sg13g2_dfrbp_2 | stat3_slow | RESET_B\|CLK\|recovery_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.70409 | 0.70409 | 0.00 | 35.20 | pass |
@@ -234,8 +234,8 @@ Every table of both corner libraries is simulated again with its own vector, in 
 | sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|setup_rising\|rise_constraint | between | 1.8852 | 0.42288 | 0.22299 | 0.22845 | 5.45 | 11.42 | pass |
 | sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|setup_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.07910 | 0.07910 | 0.00 | 3.96 | pass |
 | sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|setup_rising\|fall_constraint | between | 1.8852 | 0.42288 | 0.29983 | 0.30754 | 7.72 | 15.38 | pass |
-| sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | -0.58178 | -0.58178 | 0.00 | 29.09 | pass |
-| sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | between | 1.8852 | 0.42288 | -0.45168 | -0.45850 | 6.82 | 22.92 | pass |
+| sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | -0.58166 | -0.58171 | 0.05 | 29.09 | pass |
+| sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.50710 | -0.50830 | 1.20 | 25.41 | pass |
 | sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|fall_constraint | grid | 2.5074 | 2.5074 | -0.49899 | -0.49904 | 0.05 | 24.95 | pass |
 | sg13g2_dfrbp_1 | stat3_fast | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.40435 | -0.41069 | 6.34 | 20.53 | pass |
 | sg13g2_dfrbp_1 | stat3_fast | RESET_B\|CLK\|recovery_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.08950 | 0.08945 | 0.05 | 4.47 | pass |
@@ -264,8 +264,8 @@ Every table of both corner libraries is simulated again with its own vector, in 
 | sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|setup_rising\|rise_constraint | between | 1.8852 | 0.42288 | 0.21962 | 0.22511 | 5.49 | 11.26 | pass |
 | sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|setup_rising\|fall_constraint | grid | 2.5074 | 2.5074 | 0.07960 | 0.07960 | 0.00 | 3.98 | pass |
 | sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|setup_rising\|fall_constraint | between | 1.8852 | 0.42288 | 0.30006 | 0.30782 | 7.76 | 15.39 | pass |
-| sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | -0.58116 | -0.58116 | 0.00 | 29.06 | pass |
-| sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | between | 1.8852 | 0.42288 | -0.45068 | -0.45743 | 6.75 | 22.87 | pass |
+| sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | grid | 2.5074 | 2.5074 | -0.58114 | -0.58114 | 0.00 | 29.06 | pass |
+| sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|rise_constraint | between | 2.1963 | 0.88968 | -0.50634 | -0.50764 | 1.30 | 25.38 | pass |
 | sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|fall_constraint | grid | 2.5074 | 2.5074 | -0.49879 | -0.49884 | 0.05 | 24.94 | pass |
 | sg13g2_dfrbp_2 | stat3_fast | D\|CLK\|hold_rising\|fall_constraint | between | 1.8852 | 0.42288 | -0.41011 | -0.41642 | 6.30 | 20.82 | pass |
 | sg13g2_dfrbp_2 | stat3_fast | RESET_B\|CLK\|recovery_rising\|rise_constraint | grid | 2.5074 | 2.5074 | 0.08687 | 0.08687 | 0.00 | 4.34 | pass |

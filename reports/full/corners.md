@@ -1,6 +1,6 @@
 # Statistical corners
 
-Made by `bin/epcorner corners --scope full --from write` at commit 9bfbc2a.
+Made by `bin/epcorner run --scope full` at commit 0fc68a6.
 
 Each arc of the slow corner has every transistor's threshold shifted by 3 of its own sigma in the direction that makes the arc larger, and the fast corner the other way, with the directions from the sensitivity table. The implied sigma is the corner's distance from nominal over 3 at the arc's reference point, the middle of its table. The linear prediction is the sum over transistors of the absolute slope times sigma. An implied sigma must lie within 30 % of the prediction or within 0.2 ps, whichever is larger. The ordering margin is the least distance of either corner from nominal over every point of the table, as the library prints it, and must not fall below zero.
 
@@ -20,7 +20,7 @@ Each arc of the slow corner has every transistor's threshold shifted by 3 of its
 | sg13g2_dfrbp_1 | Q_N\|RESET_B\|preset\|rise_transition | 0.17679 | 0.18443 | 0.17062 | 2.544 | 2.059 | 2.823 | 0.901 | 0.729 | 1.50 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 0.16701 | 0.22487 | 0.11083 | 19.286 | 18.729 | 19.149 | 1.007 | 0.978 | 22.27 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | 0.14759 | 0.19381 | 0.10330 | 15.406 | 14.762 | 15.216 | 1.012 | 0.97 | 21.56 | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | -0.10389 | -0.03599 | -0.16623 | 22.633 | 20.778 | 21.590 | 1.048 | 0.962 | 21.38 | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|rise_constraint | -0.12989 | -0.03854 | -0.21638 | 30.449 | 28.830 | 29.519 | 1.032 | 0.977 | 21.29 | pass |
 | sg13g2_dfrbp_1 | D\|CLK\|hold_rising\|fall_constraint | -0.05763 | -0.01776 | -0.09875 | 13.291 | 13.707 | 13.555 | 0.981 | 1.011 | 9.37 | pass |
 | sg13g2_dfrbp_1 | RESET_B\|CLK\|recovery_rising\|rise_constraint | 0.16963 | 0.22843 | 0.11318 | 19.602 | 18.815 | 19.317 | 1.015 | 0.974 | 22.96 | pass |
 | sg13g2_dfrbp_1 | RESET_B\|CLK\|removal_rising\|rise_constraint | -0.15189 | -0.09764 | -0.20793 | 18.085 | 18.678 | 18.409 | 0.982 | 1.015 | 19.52 | pass |
@@ -41,7 +41,7 @@ Each arc of the slow corner has every transistor's threshold shifted by 3 of its
 | sg13g2_dfrbp_2 | Q_N\|RESET_B\|preset\|rise_transition | 0.11309 | 0.11912 | 0.10803 | 2.012 | 1.686 | 2.042 | 0.985 | 0.825 | 1.58 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|setup_rising\|rise_constraint | 0.16577 | 0.22387 | 0.10902 | 19.367 | 18.916 | 19.026 | 1.018 | 0.994 | 22.36 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|setup_rising\|fall_constraint | 0.14801 | 0.19426 | 0.10367 | 15.418 | 14.780 | 15.152 | 1.018 | 0.975 | 21.74 | pass |
-| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | -0.10222 | -0.03227 | -0.16562 | 23.320 | 21.131 | 22.138 | 1.053 | 0.955 | 21.88 | pass |
+| sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|rise_constraint | -0.12811 | -0.03445 | -0.21578 | 31.220 | 29.223 | 29.969 | 1.042 | 0.975 | 21.62 | pass |
 | sg13g2_dfrbp_2 | D\|CLK\|hold_rising\|fall_constraint | -0.05919 | -0.01811 | -0.10172 | 13.696 | 14.176 | 13.974 | 0.98 | 1.014 | 10.37 | pass |
 | sg13g2_dfrbp_2 | RESET_B\|CLK\|recovery_rising\|rise_constraint | 0.16842 | 0.22741 | 0.11165 | 19.662 | 18.924 | 19.360 | 1.016 | 0.977 | 22.98 | pass |
 | sg13g2_dfrbp_2 | RESET_B\|CLK\|removal_rising\|rise_constraint | -0.15325 | -0.09908 | -0.20935 | 18.057 | 18.702 | 18.344 | 0.984 | 1.02 | 19.45 | pass |

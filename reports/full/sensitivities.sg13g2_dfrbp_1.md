@@ -2,7 +2,7 @@
 
 This report shows how far each arc of the cell moves when the threshold of one transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with that threshold shifted by minus and by plus its sigma and every other transistor at zero, and measured every arc at the middle of its table. The slope is the central difference, the change between the two runs over twice sigma. You read slope times sigma in ps, signed by the transistor's direction, and the linear sum and root-sum-square of its size over all transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes the positive direction.
 
-Made by `bin/epcorner run --scope full` at commit bec995d.
+Made by `bin/epcorner run --scope full` at commit 0fc68a6.
 
 | arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ Made by `bin/epcorner run --scope full` at commit bec995d.
 | `Q_N\|RESET_B\|preset\|rise_transition` | 0.176794 | XP14 +1.624, XN10 +0.445, XN11 +0.381, XN16 -0.057, XP16 +0.047 | 2.823 | 1.730 |
 | `D\|CLK\|setup_rising\|rise_constraint` | 0.167014 | XN0 +7.268, XN2 -5.237, XN4 +2.612, XN1 +0.901, XP8 +0.699 | 19.149 | 9.434 |
 | `D\|CLK\|setup_rising\|fall_constraint` | 0.14759 | XN2 -5.567, XP1 +4.123, XN8 +2.099, XP4 +0.975, XN0 -0.339 | 15.216 | 7.342 |
-| `D\|CLK\|hold_rising\|rise_constraint` | -0.103892 | XN0 -7.197, XN2 +4.242, XN8 +2.662, XN4 -1.736, XP6 +1.048 | 21.590 | 9.120 |
+| `D\|CLK\|hold_rising\|rise_constraint` | -0.129889 | XN0 -10.883, XN2 +6.334, XN8 +2.912, XN4 -2.234, XP6 +1.326 | 29.519 | 13.314 |
 | `D\|CLK\|hold_rising\|fall_constraint` | -0.0576314 | XN2 +4.709, XP1 -4.085, XP4 -0.656, XP8 +0.651, XP3 +0.628 | 13.555 | 6.408 |
 | `RESET_B\|CLK\|recovery_rising\|rise_constraint` | 0.169626 | XN1 +7.377, XN2 -5.199, XN4 +2.709, XN0 +1.068, XP8 +0.636 | 19.317 | 9.535 |
 | `RESET_B\|CLK\|removal_rising\|rise_constraint` | -0.151891 | XN1 -7.407, XN2 +4.813, XN4 -2.344, XN0 -0.937, XP8 -0.625 | 18.409 | 9.243 |
@@ -53,26 +53,21 @@ These transistors move the rise table of a pair one way and its fall table the o
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP6 | +0.016 | -0.118 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP8 | -0.007 | +0.314 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP9 | +0.474 | -0.098 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN0 | -7.197 | +0.403 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN1 | -0.633 | +0.008 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN10 | +0.007 | -0.018 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN11 | +0.007 | -0.022 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN13 | -0.018 | +0.022 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN14 | +0.009 | -0.022 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN3 | +0.057 | -0.086 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN5 | -0.218 | +0.500 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN7 | -0.020 | +0.099 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN8 | +2.662 | -0.096 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP1 | +0.240 | -4.085 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP10 | -0.032 | +0.003 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP11 | -0.039 | +0.000 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP14 | -0.052 | +0.009 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP15 | +0.070 | -0.029 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP16 | +0.010 | -0.014 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP3 | -0.257 | +0.628 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP6 | +1.048 | -0.045 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP7 | -0.004 | +0.025 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP8 | -0.287 | +0.651 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN0 | -10.883 | +0.403 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN1 | -0.714 | +0.008 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN10 | +0.058 | -0.018 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN3 | +0.002 | -0.086 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN5 | -0.204 | +0.500 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN7 | -0.024 | +0.099 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN8 | +2.912 | -0.096 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP1 | +0.527 | -4.085 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP12 | -0.007 | +0.003 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP13 | -0.002 | +0.026 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP14 | -0.032 | +0.009 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP15 | +0.034 | -0.029 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP3 | -0.360 | +0.628 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP6 | +1.326 | -0.045 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP8 | -0.439 | +0.651 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN0 | +7.268 | -0.339 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN11 | +0.001 | -0.001 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN14 | -0.008 | +0.000 |

@@ -2,7 +2,7 @@
 
 This report shows how far each arc of the cell moves when the threshold of one transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with that threshold shifted by minus and by plus its sigma and every other transistor at zero, and measured every arc at the middle of its table. The slope is the central difference, the change between the two runs over twice sigma. You read slope times sigma in ps, signed by the transistor's direction, and the linear sum and root-sum-square of its size over all transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes the positive direction.
 
-Made by `bin/epcorner run --scope full` at commit bec995d.
+Made by `bin/epcorner run --scope full` at commit 0fc68a6.
 
 | arc | nominal (ns) | five largest slope times sigma (ps) | linear sum (ps) | root-sum-square (ps) |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ Made by `bin/epcorner run --scope full` at commit bec995d.
 | `Q_N\|RESET_B\|preset\|rise_transition` | 0.113086 | XN10 +0.710, XP14 +0.564, XN11 +0.476, XN16 -0.035, XP11 -0.027 | 2.042 | 1.027 |
 | `D\|CLK\|setup_rising\|rise_constraint` | 0.165771 | XN0 +7.254, XN2 -5.190, XN4 +2.575, XN1 +0.850, XP8 +0.678 | 19.026 | 9.382 |
 | `D\|CLK\|setup_rising\|fall_constraint` | 0.148011 | XN2 -5.545, XP1 +4.110, XN8 +2.091, XP4 +1.025, XP5 +0.367 | 15.152 | 7.325 |
-| `D\|CLK\|hold_rising\|rise_constraint` | -0.102225 | XN0 -7.279, XN2 +4.246, XN8 +2.832, XN4 -1.662, XP6 +1.041 | 22.138 | 9.248 |
+| `D\|CLK\|hold_rising\|rise_constraint` | -0.128112 | XN0 -10.906, XN2 +6.371, XN8 +3.005, XN4 -2.227, XP6 +1.396 | 29.969 | 13.390 |
 | `D\|CLK\|hold_rising\|fall_constraint` | -0.0591924 | XN2 +4.823, XP1 -4.041, XN6 +0.758, XP4 -0.625, XP8 +0.619 | 13.974 | 6.479 |
 | `RESET_B\|CLK\|recovery_rising\|rise_constraint` | 0.168425 | XN1 +7.379, XN2 -5.121, XN4 +2.692, XN0 +1.069, XP8 +0.653 | 19.360 | 9.495 |
 | `RESET_B\|CLK\|removal_rising\|rise_constraint` | -0.153246 | XN1 -7.407, XN2 +4.844, XN4 -2.375, XN0 -0.969, XP8 -0.625 | 18.344 | 9.269 |
@@ -48,25 +48,25 @@ These transistors move the rise table of a pair one way and its fall table the o
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP2 | -0.948 | +3.975 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP6 | +0.017 | -0.095 |
 | `CLK\|CLK\|min_pulse_width\|rise_constraint/fall_constraint` | XP9 | +0.568 | -0.092 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN0 | -7.279 | +0.437 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN1 | -0.663 | +0.014 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN11 | +0.005 | -0.002 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN13 | -0.028 | +0.000 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN16 | -0.030 | +0.008 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN3 | +0.058 | -0.089 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN5 | -0.218 | +0.475 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN8 | +2.832 | -0.100 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP1 | +0.256 | -4.041 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP10 | -0.006 | +0.001 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP11 | -0.016 | +0.017 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP12 | -0.010 | +0.003 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP13 | +0.002 | -0.004 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP14 | -0.007 | +0.030 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP16 | +0.011 | -0.017 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP3 | -0.273 | +0.575 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP6 | +1.041 | -0.070 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP7 | +0.019 | -0.002 |
-| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP8 | -0.288 | +0.619 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN0 | -10.906 | +0.437 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN1 | -0.725 | +0.014 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN10 | +0.010 | -0.023 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN11 | +0.012 | -0.002 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN16 | -0.032 | +0.008 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN3 | +0.040 | -0.089 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN5 | -0.176 | +0.475 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XN8 | +3.005 | -0.100 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP1 | +0.569 | -4.041 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP10 | -0.015 | +0.001 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP11 | -0.041 | +0.017 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP12 | -0.012 | +0.003 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP14 | -0.009 | +0.030 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP15 | +0.008 | -0.019 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP16 | +0.008 | -0.017 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP3 | -0.376 | +0.575 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP6 | +1.396 | -0.070 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP7 | +0.005 | -0.002 |
+| `D\|CLK\|hold_rising\|rise_constraint/fall_constraint` | XP8 | -0.366 | +0.619 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN0 | +7.254 | -0.339 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN1 | +0.850 | -0.003 |
 | `D\|CLK\|setup_rising\|rise_constraint/fall_constraint` | XN12 | +0.011 | -0.004 |
