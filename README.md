@@ -45,7 +45,7 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner corner-check --scope ci` | simulates every table of both corner libraries again with its own vector, at its last grid point and off the grid |
 | `bin/epcorner corner-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the slow netlist of CLK to Q `cell_rise` and compares it with the slow library |
 | `bin/epcorner montecarlo --scope ci [--samples N] [--from simulate\|statistics]` | runs the Monte Carlo samples again from the files of the earlier stages, or takes their statistics and report again from an earlier run's sample results; either way it builds the sigma tables and writes the nominal library again with them |
-| `bin/epcorner lvf-check --scope ci` | reads every sigma value of the nominal library back against its samples, lists the tables left out at their point off the sigma grid, and times the shift register in OpenSTA's scalar and normal modes against the tables; writes `lvf.md` |
+| `bin/epcorner lvf-check --scope ci` | reads every sigma value of the nominal library back against its samples, lists the tables left out at their point off the sigma grid, and times the shift register (and with `--scope full` one register of each flip-flop and of the latch) in OpenSTA's scalar and normal modes against the tables; writes `lvf.md` |
 | `bin/epcorner montecarlo-hand --scope ci` | runs the hand-written deck `templates/hand_delay.sp` on the netlist of Monte Carlo sample 1 and compares it with that sample's CLK to Q `cell_rise` |
 | `bin/epcorner montecarlo-order --scope ci` | draws the first samples in two orders and runs them with 1 and 2 workers; the files and results must agree byte for byte |
 | `bin/epcorner jobs --scope ci` | prints the job lists of a build in stage order, each with the file it waits for |

@@ -236,7 +236,7 @@ After the library is written, `bin/epcorner lvf-check --scope SCOPE` checks it i
 | the same in `normal` mode at quantile 3, against the nominal table plus 3 times the sigma table, both interpolated bilinearly by `interp.tcl` | the same | a sigma table that OpenSTA reads otherwise than it is written, a factor of 2 in the sigma |
 | the samples' deviation at the point off the grid against the sigma table there | 5 % or 2 ps | too coarse a sigma grid |
 
-The OpenSTA check sets the mode and the quantile in `sta/lvf.tcl` before the library is read, because OpenSTA 3.1 crashes when the mode is changed after timing has been computed. With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment is its own nominal delay plus 3 times its own sigma; behind an arc that carries sigma OpenSTA adds the variances along the path, and an arc's increment is no longer its own sigma (finding R17). OpenSTA 3.1 reads `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` with no warning but does not apply them, because its reader looks the groups up under a misspelled name (`ocv_sigma_{}_constraiint`). The constraint sigma tables are therefore held to the samples directly, by the read-back and the point off the grid, and a setup or hold time in an OpenSTA report is the nominal table's in either mode.
+The OpenSTA check sets the mode and the quantile in `sta/lvf.tcl` before the library is read, because OpenSTA 3.1 crashes when the mode is changed after timing has been computed. With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment is its own nominal delay plus 3 times its own sigma; behind an arc that carries sigma OpenSTA adds the variances along the path, and an arc's increment is no longer its own sigma (finding R17). OpenSTA 3.1 reads `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` with no warning but does not apply them, because its reader looks the groups up under a misspelled name (`ocv_sigma_{}_constraiint`). The constraint sigma tables are therefore held to the samples directly, by the read-back and the point off the grid, and a setup or hold time in an OpenSTA report is the nominal table's in either mode. With an ideal clock OpenSTA 3.1 finds no path from the clock gate's CLK pin through GCLK, so CLK to GCLK of sg13g2_slgcp_1 is not timed by this check; its sigma tables are held by the read-back and the point off the grid alone, and `signoff/pending` lists it as `case:lvf-sta-clock-gate`.
 
 | file | holds |
 |---|---|
