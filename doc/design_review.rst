@@ -232,3 +232,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - Each table that misses is left out of the sigma tables of ``liberty/full/tt.lib`` and stands on ``signoff/pending`` with its error. The delay class's grid gains a slew point inside 0.3294 to 2.5074 ns, and the recovery table a point inside 1.263 to 2.5074 ns, with the next main-job run of the Monte Carlo stage; every sample session measures all of a cell's points at once, so a point costs a run of the whole stage: its three parts in the main job took 444,214 transients and 41,636 s of wall time on this 8-core machine, shared with other runs (stage lines of ``bin/epcorner montecarlo --scope full``).
      - ``reports/full/lvf.md`` (main job: samples at cd16355 and 4c404bb on the stages at 0fc68a6, tables written at 50ddec6); ``signoff/pending`` rows ``arc:...@lvf``.
+   * - V5
+     - ``bin/epcorner run --scope full --from write --publish 1`` with ``--build`` naming a folder outside the checkout ran every check and then signed off nothing: the sign-off configurations name the libraries under ``build/`` of the checkout, so every signoff item failed on a missing file.
+     - medium
+     - ``bin/epcorner run`` refuses ``--publish 1`` with any other build folder before it starts, and names the way out (link ``build`` to it, or ``--publish 0``). The main job's publication at c79187f ran with ``build`` linked to its build folder.
+     - ``tests/cli.test`` (cli-6).
+   * - V6
+     - OpenSTA 3.1 finds no path from the clock gate's CLK pin through GCLK with an ideal clock ('No paths found'), so the sigma of CLK to GCLK of sg13g2_slgcp_1 cannot be held in OpenSTA by the check's design.
+     - medium
+     - The check times the four flip-flops and the latch; the gate's sigma tables are held by the read-back and the point off the grid, and the arc stands on ``signoff/pending`` as ``case:lvf-sta-clock-gate``.
+     - Tried on the main job's library at 57e9ed8 with the latch and the gate in one design; ``reports/full/lvf.md`` lists the arcs that are timed.
+   * - V7
+     - In the main job the falling pulse width of CLK on sg13g2_sdfrbpq_1 has a sample deviation of 4.15 ps at its reference point against a root-sum-square of 5.58 ps from the sensitivities, -1.43 ps against 3 standard errors (1.26 ps); the other 134 tables of the six cells agree.
+     - medium
+     - The table gets no sigma table and stands on ``signoff/pending`` as ``arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo``. Whether the linear sensitivities or the samples are off for this pulse width is not looked into yet.
+     - ``reports/full/montecarlo.md`` (main job, samples at 4c404bb, statistics at 50ddec6).
