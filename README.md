@@ -89,7 +89,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 126 of 134 | `reports/lvf.md`, `reports/full/lvf.md` |
 | OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/lvf.md` |
 
-In the clean-clone CI run at 580e925 the nominal stage took 6470 transients in 667 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 160 s on 8 cores (5.42 a search), the corners 7597 transients in 844 s and the Monte Carlo samples 10,459 transients in 411 s, and the whole of `tests/run` took 31 minutes on 8 cores (about 60 estimated on 2 cores). In the clean-clone CI run at 6c4a59d it took 30 minutes on 8 cores and printed about 58 minutes estimated on 2 cores (build 3,194 s, own checks 189 s, sign-off 21 s, unit tests 84 s), within the 60 minutes that CI must end in, with two minutes to spare. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 580e925 the nominal stage took 6470 transients in 667 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 160 s on 8 cores (5.42 a search), the corners 7597 transients in 844 s and the Monte Carlo samples 10,459 transients in 411 s, and the whole of `tests/run` took 31 minutes on 8 cores (about 60 estimated on 2 cores). In the clean-clone CI runs at 6c4a59d and 0d6880e it took 30 and 33 minutes on 8 cores and printed about 58 and 64 minutes estimated on 2 cores, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients.
 
