@@ -227,6 +227,13 @@ test corners-session-6 {points keep a few grid points of each table} -body {
     lmap measurement [dict get $built measurements] {dict get $measurement id}
 } -result {shift.1 search.1.1@1 search.2.2@1 shift.2 delay.1.1@2 delay.2.2@2}
 
+test corners-session-7 {the reference search margin is a share of the move on either side} -body {
+    # Take a quarter of the 12 ps move up or down, above the 1 ps floor
+    lmap corner {stat3_slow stat3_fast} {
+        format %.4g [dict get [lindex [dict get [made_up_session $corner] measurements] 1] margin]
+    }
+} -result {3e-12 3e-12}
+
 # Deck
 test corners-deck-1 {a shift block sets every gate source with alter} -body {
     ::epcorner::deck::Shift [dict create id shift.1 vector {XN11 0.0126 XP11 -0.0093}]

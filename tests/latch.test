@@ -197,6 +197,20 @@ test latch-times-2 {the open pulse's gate edges, trigger and end, worked by hand
         [lindex [dict get $search trigger] 1] [ps $base] $coefficient [ps $least]
 } -result {{{0.000 0} {184.500 0} {215.500 0} {700.000 0} {990.000 0} {700.000 1} {990.000 1}} 845.000 0 1474.500 1 1474.500}
 
+# Work the end of each constraint search by hand at slews 0.06 ns on the constrained pin and 0.3 ns on the related
+# ramps 0.1 and 0.5 ns; both = 0.3 ns, scan_low = -0.6 ns; fixed = 0.2 + 0.6 + 0.3 + 0.1 (gap) = 1.2 ns
+# settle = 0.4 + 0.25 * 0.5 + 12 * 0.001 = 0.537 ns
+# Setup and recovery end at 1.2 + 0.25 + 0.537 = 1.987 ns plus sv, least at 1.2 + 0.05 + 0.537 = 1.787 ns
+# Hold and removal end at 1.2 + 0.05 + 0.537 = 1.787 ns plus sv, least at 1.2 + 0.25 + 0.537 = 1.987 ns
+test latch-times-4 {each constraint search's end with unequal ramps, worked by hand} -body {
+    lmap {pin type} {D setup_rising D hold_rising RESET_B recovery_rising RESET_B removal_rising} {
+        # Build the search and read its end
+        set search [::epcorner::plan::latch::search $spec $criteria $grids [arc $pin $type] rise_constraint - 0.06 0.3 0.0]
+        lassign [dict get $search end] base coefficient least
+        list $type [ps $base] $coefficient [ps $least]
+    }
+} -result {{setup_rising 1987.000 1 1787.000} {hold_rising 1787.000 1 1987.000} {recovery_rising 1987.000 1 1787.000} {removal_rising 1787.000 1 1987.000}}
+
 # Work the release of the clear by hand at slew index 1 (0.0966 ns) and load index 0 (0.001 pF)
 # ramp = 0.0966 / 0.6 = 0.161 ns; settle = 0.4 + 0.25 * 0.161 + 12 * 0.001 = 0.45225 ns
 # RESET_B rises at 0.2 + 2 * 0.2 + 0.0805 = 0.6805 ns, its ramp from 0.6 to 0.761 ns

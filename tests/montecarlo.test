@@ -405,4 +405,12 @@ test montecarlo-same-2 {a missing file fails} -body {
     message {::epcorner::montecarlo::same t [file join [temporaryDirectory] nofile.csv] [file join [temporaryDirectory] nofile.csv]}
 } -match glob -result {epcorner: order check: t: no file */nofile.csv}
 
+test report-row-1 {a table's reference row prints the deviation, its standard error and the root-sum-square in ps, the values in ns} -body {
+    # Take the CLK to Q rise of sg13g2_dfrbp_1 in the main job, in ns
+    set row [dict create key Q|CLK|rising_edge|cell_rise nominal 0.38836 mean 0.38934 sd 0.006736 se_sd 0.00068 \
+        rss 0.006231 skewness 0.645 kurtosis 0.985 min 0.37657 max 0.41161 result pass]
+    set failed [dict create key Q|CLK|rising_edge|cell_fall nominal 0.34698 rss 0.006239 result failed]
+    list [::epcorner::montecarlo::ReferenceRow $row] [::epcorner::montecarlo::ReferenceRow $failed]
+} -result {{Q|CLK|rising_edge|cell_rise 0.38836 0.38934 +0.980 6.736 0.680 6.231 0.645 0.985 0.37657 0.41161 pass} {Q|CLK|rising_edge|cell_fall 0.34698 - - - - 6.239 - - - - failed}}
+
 cleanupTests

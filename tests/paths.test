@@ -108,6 +108,15 @@ test garbled-7 {a wire capacitance the deck lacks fails} -body {
     ::epcorner::paths::parse_report [string map {{Wire capacitance: 0.00000} {Wire capacitance: 0.00020}} $report]
 } -returnCodes error -match glob -result {*wire capacitance 0.00020*}
 
+# Hold each step to its delay within 2e-4 ns
+test garbled-8 {a delay off its time by exactly the limit passes} {
+    llength [dict get [::epcorner::paths::parse_report [string map {{   0.0000    0.0000   clock network delay (ideal)} {   0.0002    0.0000   clock network delay (ideal)}} $report]] paths]
+} 16
+
+test garbled-9 {a delay just past the limit off its time fails} -body {
+    ::epcorner::paths::parse_report [string map {{   0.0000    0.0000   clock network delay (ideal)} {   0.0003    0.0000   clock network delay (ideal)}} $report]
+} -returnCodes error -match glob -result {*time 0.0000 is not 0.0000 plus 0.0003*}
+
 # Reject truncated reports
 test truncated-1 {a report cut inside a path fails} -body {
     set lines [split $report \n]
@@ -523,6 +532,15 @@ test stimulus-6 {the clock rises and falls at the SDC waveform in every period, 
     set planned [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
     lmap edge [dict get $planned drives clk edges] {list [format %.4g [expr {[lindex $edge 0] * 1e9}]] [lindex $edge 1]}
 } -result {{2 1} {3 0} {4 1} {5 0} {6 1} {7 0} {8 1} {9 0} {10 1} {11 0}}
+
+# Work the reset edge by hand: edge 1 at 2.0 ns plus the 0.2 ns input delay of rst_n, in 1 ns units
+# At the 50 % threshold of header_20_80.lib the edge sits in the middle of its ramp
+test deck-1 {the deck releases the reset at edge 1 plus its input delay, worked by hand} {
+    set planned [::epcorner::paths::stimulus $gated [::epcorner::paths::layout gated] $roles $gatedsdc $header]
+    set text [dict get [::epcorner::paths::deck $gated $roles $gatedsdc $header $planned] text]
+    regexp -line {^Vrst_n rst_n 0 PWL\(0 0 (\S+) 0 (\S+) 1\.2\)$} $text -> start end
+    format %.4g [expr {($start + $end) / 2 * 1e9}]
+} 2.2
 
 test stimulus-2 {a gate whose enables stay low fails} -body {
     set layout [dict replace [::epcorner::paths::layout gated] held {en 0}]

@@ -371,12 +371,19 @@ proc ::epcorner::capcheck::Run {sessions workers criteria {gate_spec {}} {spec {
         }
         dict set parsed $name [dict get $log results]
     }
-    dict incr Stage sessions [llength $sessions]
-    dict incr Stage transients $transients
-    dict set Stage seconds [expr {[dict get $Stage seconds] + $seconds}]
     set times [lmap session $sessions {dict get $::epcorner::pool::seconds [lindex $session 0]}]
-    dict set Stage estimate [expr {[dict get $Stage estimate] + [::epcorner::pool::estimate $times 2]}]
+    set Stage [Tally $Stage [llength $sessions] $transients $seconds $times]
     return $parsed
+}
+
+# Add one pool run to the stage figures: its sessions, transients, wall time, and the
+# time its sessions' own times would take on 2 cores
+proc ::epcorner::capcheck::Tally {stage sessions transients seconds times} {
+    dict incr stage sessions $sessions
+    dict incr stage transients $transients
+    dict set stage seconds [expr {[dict get $stage seconds] + $seconds}]
+    dict set stage estimate [expr {[dict get $stage estimate] + [::epcorner::pool::estimate $times 2]}]
+    return $stage
 }
 
 # Return the gate's rise and fall delays into each load in pF, one dict a load

@@ -770,6 +770,22 @@ proc ::epcorner::montecarlo::read_values {path key point} {
     return [dict get $values $key $point]
 }
 
+# Return the cells of one table's row at its reference point, in ns and ps
+# row holds key, nominal, rss and result, and unless it failed mean, sd, se_sd,
+# skewness, kurtosis, min and max, all in ns.
+proc ::epcorner::montecarlo::ReferenceRow {row} {
+    if {[dict get $row result] eq "failed"} {
+        return [list [dict get $row key] [format %.5f [dict get $row nominal]] - - - - \
+            [format %.3f [expr {[dict get $row rss] * 1000}]] - - - - failed]
+    }
+    return [list [dict get $row key] [format %.5f [dict get $row nominal]] \
+        [format %.5f [dict get $row mean]] [format %+.3f [expr {([dict get $row mean] - [dict get $row nominal]) * 1000}]] \
+        [format %.3f [expr {[dict get $row sd] * 1000}]] [format %.3f [expr {[dict get $row se_sd] * 1000}]] \
+        [format %.3f [expr {[dict get $row rss] * 1000}]] [format %.3f [dict get $row skewness]] \
+        [format %.3f [dict get $row kurtosis]] [format %.5f [dict get $row min]] [format %.5f [dict get $row max]] \
+        [dict get $row result]]
+}
+
 # Write the Monte Carlo report of a scope and print its checks
 # samples is the result of collect_all.
 proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
@@ -787,17 +803,7 @@ proc ::epcorner::montecarlo::finish {build scope samples rows criteria made} {
             "| arc | nominal (ns) | mean (ns) | mean - nominal (ps) | deviation (ps) | standard error (ps) | root-sum-square (ps) | skewness | excess kurtosis | least (ns) | greatest (ns) | result |" \
             "|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach row [dict get $checked rows] {
-            if {[dict get $row result] eq "failed"} {
-                lappend lines [::epcorner::report::row [list [dict get $row key] [format %.5f [dict get $row nominal]] - - - - \
-                    [format %.3f [expr {[dict get $row rss] * 1000}]] - - - - failed]]
-                continue
-            }
-            lappend lines [::epcorner::report::row [list [dict get $row key] [format %.5f [dict get $row nominal]] \
-                [format %.5f [dict get $row mean]] [format %+.3f [expr {([dict get $row mean] - [dict get $row nominal]) * 1000}]] \
-                [format %.3f [expr {[dict get $row sd] * 1000}]] [format %.3f [expr {[dict get $row se_sd] * 1000}]] \
-                [format %.3f [expr {[dict get $row rss] * 1000}]] [format %.3f [dict get $row skewness]] \
-                [format %.3f [dict get $row kurtosis]] [format %.5f [dict get $row min]] [format %.5f [dict get $row max]] \
-                [dict get $row result]]]
+            lappend lines [::epcorner::report::row [ReferenceRow $row]]
         }
 
         # Show the deviation at every point of each table
