@@ -213,11 +213,11 @@ test deck-4 {a deck without the charge line of a transient fails} -body {
     message {::epcorner::capcheck::WholeSwing $path [list $measurement]}
 } -match glob -result {epcorner: cap check: the deck * does not hold the charge line of cap.CLK.q0d0.rise once}
 
-file delete -force [file join [::tcltest::temporaryDirectory] capcheck]
 test capcheck-tally-1 {a pool run adds its sessions, transients, wall time and 2-core time to the stage figures} -body {
     # Lay 2.5, 1 and 1 s out on 2 cores by hand: 2.5 s on one, 1 + 1 s on the other
     set stage [dict create sessions 2 transients 10 seconds 5.0 estimate 4.0]
     ::epcorner::capcheck::Tally $stage 3 7 2.75 {2.5 1.0 1.0}
 } -result {sessions 5 transients 17 seconds 7.75 estimate 6.5}
 
+file delete -force [file join [::tcltest::temporaryDirectory] capcheck]
 cleanupTests

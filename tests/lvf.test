@@ -376,18 +376,18 @@ test lvf-compare-1 {in normal mode the delay is nominal plus 3 sigma, and just p
     set library [plane_library 0.004 0.002]
     # By hand at slew 0.05 and load 0.002: rise 0.2 + 0.005 + 0.004 + 3 (0.004 + 0.0005 + 0.00004)
     set hand [expr {0.209 + 3 * 0.00454}]
-    set row [lindex [::epcorner::lvf::compare [list [list r c rise 0.05 0.002 [format %.6f $hand]]] $library normal 3 6] 0]
+    set row [lindex [::epcorner::lvf::compare [list [list r c rise 0.05 0.002 [format %.6f $hand] Q|CLK|rising_edge]] $library normal 3 6] 0]
     set tolerance [lindex $row 9]
     set results [list [lindex $row 10] [format %.6f [lindex $row 8]]]
     foreach delay [list [expr {$hand + $tolerance * 0.99}] [expr {$hand + $tolerance * 1.01}] [expr {$hand - $tolerance * 1.01}]] {
-        lappend results [lindex [::epcorner::lvf::compare [list [list r c rise 0.05 0.002 $delay]] $library normal 3 6] 0 10]
+        lappend results [lindex [::epcorner::lvf::compare [list [list r c rise 0.05 0.002 $delay Q|CLK|rising_edge]] $library normal 3 6] 0 10]
     }
     set results
 } -result {1 0.222620 1 0 0}
 
 test lvf-compare-2 {in scalar mode the delay is the nominal table alone} -body {
     set library [plane_library 0.004 0.002]
-    set rows [::epcorner::lvf::compare [list {r c rise 0.05 0.002 0.209000} {r c fall 0.05 0.002 0.159000} {r c rise 0.05 0.002 0.222620}] $library scalar 3 6]
+    set rows [::epcorner::lvf::compare [list {r c rise 0.05 0.002 0.209000 Q|CLK|rising_edge} {r c fall 0.05 0.002 0.159000 Q|CLK|rising_edge} {r c rise 0.05 0.002 0.222620 Q|CLK|rising_edge}] $library scalar 3 6]
     lmap row $rows {lindex $row 10}
 } -result {1 1 0}
 
@@ -397,8 +397,8 @@ test lvf-compare-3 {swapped rise and fall sigma tables fail in normal mode, with
         set right [plane_library $rise $fall]
         set swapped [plane_library $fall $rise]
         set arcs {}
-        foreach row [::epcorner::lvf::compare [list {r c rise 0.05 0.002 0} {r c fall 0.05 0.002 0}] $right normal 3 6] {
-            lappend arcs [list r c [lindex $row 2] 0.05 0.002 [format %.6f [lindex $row 8]]]
+        foreach row [::epcorner::lvf::compare [list {r c rise 0.05 0.002 0 Q|CLK|rising_edge} {r c fall 0.05 0.002 0 Q|CLK|rising_edge}] $right normal 3 6] {
+            lappend arcs [list r c [lindex $row 2] 0.05 0.002 [format %.6f [lindex $row 8]] Q|CLK|rising_edge]
         }
         lappend results [lmap row [::epcorner::lvf::compare $arcs $right normal 3 6] {lindex $row 10}] \
             [lmap row [::epcorner::lvf::compare $arcs $swapped normal 3 6] {lindex $row 10}]
@@ -414,9 +414,10 @@ test lvf-compare-5 {an arc's key picks its tables: a latch arc is held to its ow
     list [lindex $row 10] [message {::epcorner::lvf::compare {{r c rise 0.05 0.002 0.2 Q|CLK|falling_edge}} $library normal 3 6}]
 } -result {1 {epcorner: the library has no c Q|CLK|falling_edge|cell_rise for r}}
 
-test lvf-compare-4 {an arc of a cell or table that the library lacks fails} -body {
-    message {::epcorner::lvf::compare {{r other rise 0.05 0.002 0.2}} [plane_library 0.004 0.002] normal 3 6}
-} -result {epcorner: the library has no other Q|CLK|rising_edge|cell_rise for r}
+test lvf-compare-4 {an arc of a cell or table that the library lacks, or an arc without its key, fails} -body {
+    list [message {::epcorner::lvf::compare {{r other rise 0.05 0.002 0.2 Q|CLK|rising_edge}} [plane_library 0.004 0.002] normal 3 6}] \
+        [message {::epcorner::lvf::compare {{r c rise 0.05 0.002 0.2}} [plane_library 0.004 0.002] normal 3 6}]
+} -result {{epcorner: the library has no other Q|CLK|rising_edge|cell_rise for r} {epcorner: garbled arc 'r c rise 0.05 0.002 0.2'}}
 
 # OpenSTA on the committed ci library
 

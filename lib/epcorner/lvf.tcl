@@ -389,7 +389,7 @@ proc ::epcorner::lvf::Arc {block} {
 
 # Hold each reported clock to Q delay to the library: the nominal table, plus quantile
 # times the sigma table in normal mode, both interpolated at the reported slew and load
-# An arc's key names its Q|PIN|timing_type; without one it is Q|CLK|rising_edge.
+# An arc is {instance cell edge slew load delay key}, its key Q|PIN|timing_type.
 # The tolerance is half a unit of the report's last digit on the delay, plus what the same
 # rounding of the printed slew and load moves the expected value. An arc without a sigma
 # table is expected at its nominal value, as OpenSTA then has no sigma to add. Returns
@@ -398,8 +398,8 @@ proc ::epcorner::lvf::compare {arcs library mode quantile digits} {
     set half [expr {0.5 * 10.0 ** -$digits}]
     set rows {}
     foreach arc $arcs {
+        if {[llength $arc] != 7} {::epcorner::fail "garbled arc '$arc'"}
         lassign $arc instance cell edge slew load delay arc_key
-        if {$arc_key eq ""} {set arc_key Q|CLK|rising_edge}
         set table [expr {$edge eq "rise" ? "cell_rise" : "cell_fall"}]
         set key "$arc_key|$table"
         if {![dict exists $library $cell $key]} {::epcorner::fail "the library has no $cell $key for $instance"}
@@ -477,6 +477,7 @@ proc ::epcorner::lvf::timing {liberty folder {tops shift}} {
 # Returns {problems LIST misses LIST report PATH}; misses are the tables left out off the
 # grid, which fail CI and stand on signoff/pending in the main job.
 proc ::epcorner::lvf::check {build scope made} {
+    variable designs
     lassign [::epcorner::cli::Load] criteria cells
     set names [::epcorner::spec::sample $cells $scope montecarlo]
     if {![llength $names]} {::epcorner::fail "scope $scope has no Monte Carlo cells, so it has no sigma tables to check"}
@@ -489,7 +490,6 @@ proc ::epcorner::lvf::check {build scope made} {
     # Read back, then time the register
     ::epcorner::say "lvf check: reading every sigma value of $library back"
     set back [readback $library $build $scope $names]
-    variable designs
     if {![dict exists $designs $scope]} {::epcorner::fail "lvf check: no OpenSTA design for scope $scope"}
     set timed [timing $library [file join $build runs $scope lvf] [dict get $designs $scope]]
     set problems [concat [dict get $back problems] [dict get $timed problems]]
