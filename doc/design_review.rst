@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An arc's sigma is not its increment in an OpenSTA report once an earlier arc of the path carries sigma.
      - medium
      - The OpenSTA check runs ``sta/shift.v``, and in the main job also ``sta/lvf_registers.v`` with one register of each flip-flop and of the latch, with an ideal clock, so CLK to Q is the first arc of each path that carries sigma, with the mode and quantile set in ``sta/lvf.tcl`` before the library is read. Each CLK to Q delay is held to the nominal table in ``scalar`` mode and to the nominal table plus 3 times the sigma table in ``normal`` mode, interpolated by ``interp.tcl``, within the report's printed precision.
-     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``), and in the main job on the full library (``reports/full/lvf.md``: 18 arcs of the four flip-flops and the latch at c79187f, each within 2e-6 ns in both modes). ``tests/lvf.test``: a delay just past the tolerance on either side, swapped rise and fall sigma with either one the larger, a report cut short, of another mode, with a garbled or missing Q line or a Q line on the other edge, and OpenSTA on the committed ci library in both modes, and on a copy whose rise sigma is marked ``early``, which OpenSTA leaves out of a late path.
+     - ``bin/epcorner lvf-check`` in CI (``reports/lvf.md``), and in the main job on the full library (``reports/full/lvf.md``: 18 arcs of the four flip-flops and the latch at b0ae1d6, each within 2e-6 ns in both modes). ``tests/lvf.test``: a delay just past the tolerance on either side, swapped rise and fall sigma with either one the larger, a report cut short, of another mode, with a garbled or missing Q line or a Q line on the other edge, and OpenSTA on the committed ci library in both modes, and on a copy whose rise sigma is marked ``early``, which OpenSTA leaves out of a late path.
    * - R18
      - The budgets left out the validation run and part of each sample: a ci sample is about 250 transients, not 220.
      - medium
@@ -235,7 +235,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V5
      - ``bin/epcorner run --scope full --from write --publish 1`` with ``--build`` naming a folder outside the checkout ran every check and then signed off nothing: the sign-off configurations name the libraries under ``build/`` of the checkout, so every signoff item failed on a missing file.
      - medium
-     - ``bin/epcorner run`` refuses ``--publish 1`` with any other build folder before it starts, and names the way out (link ``build`` to it, or ``--publish 0``). The main job's publication at c79187f ran with ``build`` linked to its build folder.
+     - ``bin/epcorner run`` refuses ``--publish 1`` with any other build folder before it starts, and names the way out (link ``build`` to it, or ``--publish 0``). The main job's publication at c79187f ran with ``build`` linked to its build folder, so signoff's report named the build by its absolute path; the one at b0ae1d6 ran with the build folder moved into the checkout.
      - ``tests/cli.test`` (cli-6).
    * - V6
      - OpenSTA 3.1 finds no path from the clock gate's CLK pin through GCLK with an ideal clock ('No paths found'), so the sigma of CLK to GCLK of sg13g2_slgcp_1 cannot be held in OpenSTA by the check's design.

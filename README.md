@@ -76,7 +76,7 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full libraries come from the main job's build at 0fc68a6: its nominal, sensitivity and corner stages ran in one `bin/epcorner run --scope full --publish 0` (nominal 6,309 s, corners 11,057 s, about six hours on 8 cores in all, with other runs sharing the machine), its Monte Carlo samples ran in three parts beside it and after it (below), and `bin/epcorner run --scope full --from write` checked, timed, published and signed them off at c79187f. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full libraries come from the main job's build at 0fc68a6: its nominal, sensitivity and corner stages ran in one `bin/epcorner run --scope full --publish 0` (nominal 6,309 s, corners 11,057 s, about six hours on 8 cores in all, with other runs sharing the machine), its Monte Carlo samples ran in three parts beside it and after it (below), and `bin/epcorner run --scope full --from write` checked, timed, published and signed them off at b0ae1d6. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
 
 | figure | ci | full | from |
 |---|---|---|---|
@@ -121,7 +121,7 @@ The nominal library carries the Monte Carlo sigma of every table whose samples p
 
 `bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v`, and in the main job also `sta/lvf_registers.v` with one register of each flip-flop and of the latch, with an ideal clock in scalar mode, where each clock to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (the method's LVF section, finding R13 of the design review). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
 
-In the main job, sigma tables written at 50ddec6 from the samples above and checked at c79187f, 127 of the 135 tables that the samples measured pass, and `liberty/full/tt.lib` carries 126 sigma tables, since the recovery of SET_B on sg13g2_sdfbbp_1 stays out of it with its nominal table. The passing delay and slew tables come within 2.00 ps of their samples off the grid and the passing constraint and pulse-width tables within 1.09 ps. Six delay tables miss by +2.08 to +3.15 ps at 1.4184 ns and 0.1695 pF, five of them the falling clear of an output, all of them above the samples there, and the recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns. The falling pulse width of CLK on sg13g2_sdfrbpq_1 missed its sample check and has no sigma table. Each stands on `signoff/pending` with its error, and finding V4 of the design review gives the grid points they need. OpenSTA's 18 clock to Q arcs of the four flip-flops and the latch agree with the tables within 2e-6 ns in both modes (`reports/full/lvf.md`). OpenSTA finds no path through the clock gate's CLK to GCLK arc with an ideal clock, so that arc is not timed in either mode; it stands on `signoff/pending` as `case:lvf-sta-clock-gate`.
+In the main job, sigma tables written at 50ddec6 from the samples above and checked at b0ae1d6, 127 of the 135 tables that the samples measured pass, and `liberty/full/tt.lib` carries 126 sigma tables, since the recovery of SET_B on sg13g2_sdfbbp_1 stays out of it with its nominal table. The passing delay and slew tables come within 2.00 ps of their samples off the grid and the passing constraint and pulse-width tables within 1.09 ps. Six delay tables miss by +2.08 to +3.15 ps at 1.4184 ns and 0.1695 pF, five of them the falling clear of an output, all of them above the samples there, and the recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns. The falling pulse width of CLK on sg13g2_sdfrbpq_1 missed its sample check and has no sigma table. Each stands on `signoff/pending` with its error, and finding V4 of the design review gives the grid points they need. OpenSTA's 18 clock to Q arcs of the four flip-flops and the latch agree with the tables within 2e-6 ns in both modes (`reports/full/lvf.md`). OpenSTA finds no path through the clock gate's CLK to GCLK arc with an ideal clock, so that arc is not timed in either mode; it stands on `signoff/pending` as `case:lvf-sta-clock-gate`.
 
 ## Where to read on
 

@@ -1,7 +1,7 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 31 --estimate 60 --ci-commit 580e925 --full-build /work/full-run/build --before reports/cost/before.tcl` at commit ea9e9e1.
-The figures come from the ci build in `build`, the full build in `/work/full-run/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
+Made by `bin/epcorner report --scope ci --minutes 31 --estimate 60 --ci-commit 580e925 --full-build ../mc-run/build --before reports/cost/before.tcl` at commit b0ae1d6.
+The figures come from the ci build in `build`, the full build in `../mc-run/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 

@@ -1,6 +1,6 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan` at commit c79187f.
+Made by `bin/epcorner paths --scope full --design scan` at commit b0ae1d6.
 
 The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 54a43da6d022...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 

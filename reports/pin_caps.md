@@ -1,6 +1,6 @@
 # Input pin capacitance against the kit
 
-Made by `bin/epcorner pin-caps --library liberty/full/tt.lib --out reports/pin_caps.md` at commit c79187f.
+Made by `bin/epcorner pin-caps --library liberty/full/tt.lib --out reports/pin_caps.md` at commit b0ae1d6.
 
 This report gives you the capacitance, rise_capacitance and fall_capacitance of every input pin of every cell in the written library, beside the kit's, in fF. The project's values are the charge that the pin draws from the start of an input edge to its 50 % crossing, divided by half the swing (the new method); rise is the rising input edge and fall the falling one. The kit's values are read from its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. Each ratio is the project's value over the kit's. The library read is `liberty/full/tt.lib` unless the command above names another with `--library`. The figures are reported, not judged: no ratio fails a run.
 

@@ -1,6 +1,6 @@
 # Error against the kit's typical tables
 
-Made by `bin/epcorner reference --scope full --build build --out reports` at commit c79187f.
+Made by `bin/epcorner reference --scope full --build build --out reports` at commit b0ae1d6.
 
 This report reads the signoff out folder `build/signoff/epcorner_full`. Its `models/reference.tt.csv` holds each entry of the library's tables at corner tt beside the kit's typical table at the same index, and the arcs items of its `report.json` hold the points of the delay and slew tables that signoff simulated again in ngspice. The report shows how the errors spread. Signoff judges the median, and its own line is quoted below unchanged.
 

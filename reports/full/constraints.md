@@ -1,6 +1,6 @@
 # Constraints at unseen slews
 
-Made by `bin/epcorner check-constraints --scope full` at commit c79187f.
+Made by `bin/epcorner check-constraints --scope full` at commit b0ae1d6.
 
 Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is 5.0 % or 3.0 ps, whichever is larger.
 

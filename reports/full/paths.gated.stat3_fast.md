@@ -1,6 +1,6 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope full --design gated --corner stat3_fast` at commit c79187f.
+Made by `bin/epcorner paths --scope full --design gated --corner stat3_fast` at commit b0ae1d6.
 
 The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_fast.lib ("epcorner full scope at stat3_fast: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 8b841be46d9d...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
