@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification, a third (L) from the first runs of the latch and the clock gate, and a fourth (V) from building the LVF sigma tables. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. A second set of cases came later from a reading of the plan and the specification, a third (L) from the first runs of the latch and the clock gate, a fourth (V) from building the LVF sigma tables, and a fifth from the review of the corner method (R19 to R24, R21 being the main job's resume), with the three causes (C) that runs on this machine had shown for its corner misses. Each finding is kept here with the fix and the test or run that covers it. Findings whose part is not built yet name the stage that will cover them, and their part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,48 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - The table gets no sigma table and stands on ``signoff/pending`` as ``arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo``. Whether the linear sensitivities or the samples are off for this pulse width is not looked into yet.
      - ``reports/full/montecarlo.md`` (main job, samples at 4c404bb, statistics at 50ddec6).
+   * - R19
+     - On the rising transition of CLK to Q of sg13g2_dfrbp_1 one vector a table, taken from the slopes at the reference point, moved the edge 0.57 ps the wrong way at the table's first point, and a dozen slopes of simulation noise added about 2 ps to a linear sum of 3.9 ps, so the implied-sigma check left correct corner tables out.
+     - high
+     - Slopes on each table's 3 by 3 slope grid, between them where a sign is in doubt, and interpolated elsewhere; a vector for each table point; the noise of a slope measured from noise transistors at two maximum steps and kept out of the signs and the linear sum; a shift of two sigmas, which holds the noise within 0.1 ps.
+     - ``tests/slopes.test`` (between-1 to between-5, noise-1 to noise-4), ``tests/corners.test`` (vector-5, session-8), ``reports/noise_study.md`` and ``reports/corners.md`` of the clean-clone CI run at CIRUN, where both ci corner libraries hold all six tables of the ci set.
+   * - R20
+     - CI ran the statistical stages on all 21 tables of sg13g2_dfrbp_1, about 86 minutes by its own 2-core estimate at 0fc68a6, and slopes on the whole sigma grid would have added more.
+     - high
+     - The sensitivity, corner and Monte Carlo stages of CI take the ci set alone (CLK to Q of Q, both edges, delay and transition, and the setup of D); the other 15 tables of the cell stand on ``signoff/pending`` as not built in CI and go through the statistical stages in the main job.
+     - The stage lines and the 2-core estimate that ``tests/run`` prints, and ``reports/cost.md`` (clean-clone CI run at CIRUN).
+   * - R21
+     - A resume that reads a missing result line as not done runs a sample whose search reached its iteration limit again for ever, and a stop while a file is rewritten can leave a number cut short with every key present.
+     - high
+     - Not built yet: results files with an end line that holds the deck's hash and the count, written under a temporary name and renamed, and a failed point final for its hash. It is built with the main job's resume and stands on ``signoff/pending`` as ``part:resume``.
+     - The resume tests of the main-job work (a cut last line, another deck's file, a failed point), not written yet.
+   * - R22
+     - Points of one row of a rule-S table with their own vectors would share the reference delay measured with the first point's vector, moving the pass limit of the others.
+     - high
+     - In a corner session a rule-S reference is shared only by the points of a table that have the same vector; a new vector gets a reference of its own.
+     - ``tests/corners.test`` (session-8: the point with its own vector gets its own shift block and the reference key of its vector).
+   * - R23
+     - A one-sided slope taken against the nominal table carries the nominal search's error into every slope at the point.
+     - medium
+     - Every slope is a central difference of two variants with the variants' own search settings; no slope is taken against the nominal table.
+     - ``lib/epcorner/stages.tcl`` (``Variants``, ``Slopes``); ``tests/sensitivity_stage.test`` (stage-2: a row for every transistor at all nine points of the slope grid, each from its minus and plus runs).
+   * - R24
+     - A slope that changes sign between two slope-grid points interpolates to the wrong sign in between.
+     - medium
+     - Where the slope-grid values around a point that lie outside their floors take both signs, or the interpolated slope falls inside the floor while they all lie outside theirs, the slope is measured at that point in a session of its own, and the corner takes it.
+     - ``tests/slopes.test`` (between-2 in both orders, between-3, between-4); the stage line ``sensitivities between`` of the clean-clone CI run at CIRUN.
+   * - C1
+     - Slope noise counted as signal: on the rising transition of CLK to Q, XP16 gave 1.913 ps of slope times sigma and a dozen other transistors 0.09 to 0.19 ps each, among them PMOS gated by RESET_B that are off throughout.
+     - high
+     - The noise transistors run again at a fifth of the maximum step; a slope within three times the root mean square of the difference is noise. At the 10 ps step XP16 gives 1.755 ps and the small slopes fall to a few hundredths of a ps. The off PMOS leave the time steps untouched and understate the noise, so they are not used for it.
+     - ``reports/noise_study.md`` and ``reports/noise_steps.md``; ``reports/sensitivities.md`` names every slope inside the floor.
+   * - C2
+     - The response is linear, the prediction was not: the slow vector of that table moved the edge +1.73, +3.51 and +5.33 ps at n = 1, 2 and 3, an implied sigma of 1.73 to 1.78 ps against the project's 1.68 ps, while the linear sum was 3.9 ps.
+     - high
+     - The linear prediction leaves out the slopes inside the noise floor; at the reference point it comes to the measured response.
+     - ``reports/corners.md`` of the clean-clone CI run at CIRUN (the rising transition within the bound at every point of its slope grid).
+   * - C3
+     - Signs that change across a table: the reference point's slow vector moved the rising transition -0.57 ps at the table's first point.
+     - high
+     - Each table point runs with the vector of its own slopes.
+     - ``reports/corners.md`` of the clean-clone CI run at CIRUN (ordering margin of the rising transition at or above zero).

@@ -172,11 +172,31 @@ sample full sensitivities {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2
 # A cell's statistical corners take their directions from its own sensitivities
 sample ci corners {sg13g2_dfrbp_1}
 sample full corners {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
-# A cell's Monte Carlo samples start from its own slopes. The ci set measures CLK to Q of
-# Q and the rising and falling setup of D, which write every kind of sigma table; the hold
-# tables of D take their samples in the main job, where every table of every cell does.
+# A cell's Monte Carlo samples start from its own slopes.
 sample ci montecarlo {sg13g2_dfrbp_1}
 sample full montecarlo {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dllrq_1 sg13g2_slgcp_1}
+# Noise transistors: each is run again at a share of the maximum step (noise_step_share
+# in spec/criteria.tcl), and the spread of its slopes between the two steps is the noise
+# of a slope (spec/criteria.tcl, noise_factor). They are taken from the output stage and
+# the slave latch, which move CLK to Q by tenths of a ps to ps, and from the data input,
+# which moves the setup. On the rising transition of CLK to Q of sg13g2_dfrbp_1 (ci build
+# of the corners repair) the slopes of XN0, XN9, XN12, XN14, XN15 and XP16 at the nine
+# slope-grid points differed by 0.072 ps in root mean square between the 50 ps and the
+# 10 ps step. The PMOS gated by RESET_B, which are off throughout, showed slopes of 0.010
+# to 0.082 ps in root mean square by point; being off, they leave the waveform and its
+# time steps untouched, so they understate the noise of the transistors that move it.
+noise_transistors sg13g2_dfrbp_1 {XN0 XN9 XP16}
+noise_transistors sg13g2_dfrbp_2 {XN0 XN9 XP16}
+# The other cells take their data input and their output stage
+noise_transistors sg13g2_sdfrbpq_1 {XN1 XN20 XP20}
+noise_transistors sg13g2_sdfbbp_1 {XN6 XN23 XP23}
+noise_transistors sg13g2_dllrq_1 {XN2 XN9 XP9}
+noise_transistors sg13g2_slgcp_1 {XN3 XN10 XP10}
+# The statistical set: the tables of a cell that go through the sensitivity, corner and
+# Monte Carlo stages of the scope; a cell without a set takes every table. The ci set is
+# CLK to Q of Q, both edges, delay and transition, and the rising and falling setup of D,
+# which write every kind of sigma table and keep CI within 60 minutes on 2 cores. The
+# hold tables and every other table go through the statistical stages in the main job.
 sigma_tables ci sg13g2_dfrbp_1 {
     Q|CLK|rising_edge|cell_rise Q|CLK|rising_edge|rise_transition
     Q|CLK|rising_edge|cell_fall Q|CLK|rising_edge|fall_transition

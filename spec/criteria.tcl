@@ -91,6 +91,26 @@ set sigma_unseen_ps 2.0
 set implied_share 0.3
 set implied_floor_ps 0.2
 
+# Noise of a slope: the noise transistors of a cell (spec/cells.tcl) are run again at
+# noise_step_share of max_step, and the root mean square of the difference of their
+# slope times sigma between the two steps, over the tables of one table word (cell_rise,
+# rise_transition and so on) at one slope-grid position, is the noise there. A slope within
+# noise_factor times that noise is taken for noise: it takes the positive direction and
+# counts as zero in the linear prediction. Three times the root mean square leaves about
+# one noise slope in 400 outside the floor where the noise is normal. noise_limit_ps is
+# the most noise that the sensitivity stage accepts at max_step, from the noise study in
+# reports/noise_study.md.
+set noise_factor 3
+# Finite-difference step of the sensitivity stage, in sigmas: every variant shifts its
+# transistor by minus and plus slope_step of its own sigma. At one sigma the noise of the
+# rising transition of CLK to Q of sg13g2_dfrbp_1 reached 0.138 ps against the 0.1 ps
+# limit (ci build of the corners repair); a step of two sigmas halves the noise of a
+# slope per sigma (reports/noise_steps.md), and a central difference over it carries
+# only the third-order curvature of the response.
+set slope_step 2
+set noise_step_share 0.2
+set noise_limit_ps 0.1
+
 # Slope against a second simulation at half a sigma, as a share of the predicted change
 # On CLK to Q cell_rise of sg13g2_dfrbp_1, XN2 at half its sigma (6.29 mV) moved the delay
 # 2.58 ps against 2.66 ps predicted, a share of 0.029 from the curvature of the delay in

@@ -20,38 +20,68 @@ proc millivolts {vector} {
 }
 
 # Vectors
-test corners-direction-1 {a sensitivity sign gives its direction, += the positive one} -body {
-    lmap sign {+ - +=} {::epcorner::corners::direction $sign}
-} -result {1 -1 1}
+test corners-direction-1 {a sign word gives its direction; +=, and a slope inside the noise, the positive one} -body {
+    lmap sign {+ - += noise} {::epcorner::corners::direction $sign}
+} -result {1 -1 1 1}
 
 test corners-direction-2 {a garbled sign fails} -body {
     message {::epcorner::corners::direction =}
-} -result {epcorner: sensitivity sign '=' is none of +, - and +=}
+} -result {epcorner: sensitivity sign '=' is none of +, -, += and noise}
+
+# Turn sensitivity rows of one point into slopes at point 3,4 with a floor: key -> point -> transistor -> entry
+proc point_entries {rows floor} {
+    set result {}
+    foreach row $rows {
+        dict set result [dict get $row arc] 3,4 [dict get $row transistor] [dict create \
+            value [expr {[dict get $row slope] * [dict get $row sigma]}] floor $floor source grid measure 0]
+    }
+    return $result
+}
+
+# Return the sigma of each transistor of the rows, in mV
+proc row_sigmas {rows} {
+    set result {}
+    foreach row $rows {dict set result [dict get $row transistor] [dict get $row sigma]}
+    return $result
+}
 
 test corners-vector-1 {the slow vector of one arc, recomputed from a small slopes file, matches the hand figures exactly} -body {
     set rows [::epcorner::sensitivity::read_csv [file join $::cases corners slopes.csv] $::expected]
     set written [file join [temporaryDirectory] slow_vectors.csv]
-    ::epcorner::corners::write_vectors $written [::epcorner::corners::vectors $rows 3 stat3_slow]
-    list [millivolts [dict get [::epcorner::corners::read_vectors $written $::expected] $::flop $::rise]] \
+    ::epcorner::corners::write_vectors $written [::epcorner::corners::vectors [point_entries $rows 0.0] [row_sigmas $rows] 3 stat3_slow $::flop]
+    list [millivolts [dict get [::epcorner::corners::read_vectors $written $::expected] $::flop $::rise 3,4]] \
         [string equal [::epcorner::slurp $written] [case corners/vectors_good.csv]]
 } -result {{XN11 12.6 XP11 -9.3 XN10 7.5} 1}
 
 test corners-vector-2 {the fast vector is the slow one turned round} -body {
     set rows [::epcorner::sensitivity::read_csv [file join $::cases corners slopes.csv] $::expected]
-    lmap row [::epcorner::corners::vectors $rows 3 stat3_fast] {format %.6g [lindex $row 5]}
+    lmap row [::epcorner::corners::vectors [point_entries $rows 0.0] [row_sigmas $rows] 3 stat3_fast $::flop] {format %.6g [lindex $row 6]}
 } -result {-12.6 9.3 -7.5}
 
 test corners-vector-3 {n below zero fails} -body {
-    message {::epcorner::corners::vectors {} -3 stat3_slow}
+    message {::epcorner::corners::vectors {} {} -3 stat3_slow $::flop}
 } -result {epcorner: corner n must be above zero: '-3'}
 
 test corners-vector-4 {an unknown corner fails} -body {
-    message {::epcorner::corners::vectors {} 3 stat3_typical}
+    message {::epcorner::corners::vectors {} {} 3 stat3_typical $::flop}
 } -result {epcorner: no statistical corner stat3_typical (known: stat3_slow, stat3_fast)}
+
+test corners-vector-5 {a slope inside the noise floor takes the positive direction and leaves the linear sum} -body {
+    # XP11 moves the arc -1.24e-3 ns; with a floor of 1.3e-3 ns it is noise, with 1.2e-3 ns it counts.
+    # XN11 (6.3e-4 ns) and XN10 (0) lie inside both floors.
+    set rows [::epcorner::sensitivity::read_csv [file join $::cases corners slopes.csv] $::expected]
+    set result {}
+    foreach floor {0.0013 0.0012} {
+        set slopes [point_entries $rows $floor]
+        set signs [lmap row [::epcorner::corners::vectors $slopes [row_sigmas $rows] 3 stat3_slow $::flop] {lindex $row 5}]
+        lappend result $signs [format %.6g [dict get [::epcorner::corners::linear $slopes] $::rise 3,4]]
+    }
+    set result
+} -result {{noise noise noise} 0 {noise - noise} 0.00124}
 
 test corners-read-1 {a vector file with a missing transistor fails} -body {
     vectors vectors_missing.csv
-} -match glob -result {epcorner: */vectors_missing.csv: sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise has no shift for transistor XN10}
+} -match glob -result {epcorner: */vectors_missing.csv: sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise has no shift for transistor XN10 at (3,4)}
 
 test corners-read-2 {a garbled shift fails} -body {
     vectors vectors_garbled.csv
@@ -59,7 +89,7 @@ test corners-read-2 {a garbled shift fails} -body {
 
 test corners-read-3 {a repeated transistor fails} -body {
     vectors vectors_repeated.csv
-} -match glob -result {epcorner: */vectors_repeated.csv line 5: repeats transistor XN10 of sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise}
+} -match glob -result {epcorner: */vectors_repeated.csv line 5: repeats transistor XN10 of sg13g2_dfrbp_1 Q|CLK|rising_edge|cell_rise at (3,4)}
 
 test corners-read-4 {a wrong header fails} -body {
     vectors vectors_header.csv
@@ -165,7 +195,7 @@ proc made_up_plan {} {
     for {set i 0} {$i < 3} {incr i} {
         for {set j 0} {$j < 3} {incr j} {
             dict set plan entries $setup $i,$j [list search.$i.$j value]
-            dict set plan measurements search.$i.$j [dict create kind search id search.$i.$j]
+            dict set plan measurements search.$i.$j [dict create kind search id search.$i.$j reference_key r$i]
             dict set results search.$i.$j [dict create status ok values [list value [list [expr {(10 + $i + $j) * 1e-12}] 0]] transients 5]
             dict set plan entries $::rise $i,$j [list delay.$i.$j e1.delay]
             dict set plan measurements delay.$i.$j [dict create kind delay id delay.$i.$j \
@@ -176,21 +206,30 @@ proc made_up_plan {} {
     return [list $plan $results]
 }
 
+# Give every point of a 3 by 3 table the same value: "I,J" -> value
+proc every_point {value} {
+    set result {}
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {dict set result $i,$j $value}
+    }
+    return $result
+}
+
 proc made_up_session {corner} {
     lassign [made_up_plan] plan results
-    set vectors [dict create D|CLK|setup_rising|rise_constraint {XN11 0.0126} $::rise {XN11 -0.0126}]
-    set linear [dict create D|CLK|setup_rising|rise_constraint 0.004 $::rise 0.002]
+    set vectors [dict create D|CLK|setup_rising|rise_constraint [every_point {XN11 0.0126}] $::rise [every_point {XN11 -0.0126}]]
+    set linear [dict create D|CLK|setup_rising|rise_constraint [every_point 0.004] $::rise [every_point 0.002]]
     return [::epcorner::corners::session $plan $results $::criteria $vectors $linear $corner]
 }
 
-test corners-session-1 {each table opens with its own vector, and a delay is run again for each table} -body {
+test corners-session-1 {each table opens with its own vector, set once while its points share it, and a delay is run again for each table} -body {
     set built [made_up_session stat3_slow]
     set shifts [lmap measurement [dict get $built measurements] {
         if {[dict get $measurement kind] ne "shift"} continue
         list [dict get $measurement id] [dict get $measurement vector]
     }]
     list $shifts [llength [dict get $built measurements]] [dict get $built plan entries $::rise 2,2]
-} -result {{{shift.1 {XN11 0.0126}} {shift.2 {XN11 -0.0126}}} 20 {delay.2.2@2 e1.delay}}
+} -result {{{shift.1.1_1 {XN11 0.0126}} {shift.2.1_1 {XN11 -0.0126}}} 20 {delay.2.2@2 e1.delay}}
 
 test corners-session-2 {the reference search starts from nominal moved by n times the linear sum} -body {
     set built [made_up_session stat3_slow]
@@ -222,10 +261,27 @@ test corners-session-5 {a table without a vector fails} -body {
 test corners-session-6 {points keep a few grid points of each table} -body {
     lassign [made_up_plan] plan results
     set built [::epcorner::corners::session $plan $results $::criteria \
-        [dict create D|CLK|setup_rising|rise_constraint {} $::rise {}] \
-        [dict create D|CLK|setup_rising|rise_constraint 0.004 $::rise 0.002] stat3_slow {} {1,1 2,2}]
+        [dict create D|CLK|setup_rising|rise_constraint [every_point {}] $::rise [every_point {}]] \
+        [dict create D|CLK|setup_rising|rise_constraint [every_point 0.004] $::rise [every_point 0.002]] stat3_slow {} {1,1 2,2}]
     lmap measurement [dict get $built measurements] {dict get $measurement id}
-} -result {shift.1 search.1.1@1 search.2.2@1 shift.2 delay.1.1@2 delay.2.2@2}
+} -result {shift.1.1_1 search.1.1@1 search.2.2@1 shift.2.1_1 delay.1.1@2 delay.2.2@2}
+
+test corners-session-8 {a point with its own vector gets its own shift, its own prediction and its own rule-S reference} -body {
+    lassign [made_up_plan] plan results
+    set setup D|CLK|setup_rising|rise_constraint
+    set vectors [dict create $setup [dict merge [every_point {XN11 0.0126}] {1,2 {XN11 -0.0126}}] $::rise [every_point {}]]
+    set linear [dict create $setup [dict merge [every_point 0.004] {1,2 0.001}] $::rise [every_point 0.002]]
+    dict set plan measurements search.1.1 reference_key r
+    dict set plan measurements search.1.2 reference_key r
+    dict set plan measurements search.1.0 reference_key r
+    set built [::epcorner::corners::session $plan $results $::criteria $vectors $linear stat3_slow {} {1,1 1,2 1,0}]
+    lmap measurement [lrange [dict get $built measurements] 0 5] {
+        set id [dict get $measurement id]
+        if {[dict get $measurement kind] eq "shift"} {list $id [dict get $measurement vector]} else {
+            list $id [dict get $measurement reference_key] [format %.4g [dict get $measurement prediction]]
+        }
+    }
+} -result {{shift.1.1_1 {XN11 0.0126}} {search.1.1@1 r|v0 2.4e-11} {search.1.0@1 r|v0 2.3e-11} {shift.1.1_2 {XN11 -0.0126}} {search.1.2@1 r|v1 1.6e-11} {shift.2.1_1 {}}}
 
 test corners-session-7 {the reference search margin is a share of the move on either side} -body {
     # Take a quarter of the 12 ps move up or down, above the 1 ps floor

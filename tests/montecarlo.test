@@ -297,7 +297,7 @@ proc sample_case {plan results} {
 test montecarlo-session-1 {the reference search starts from nominal moved by the linear prediction, with the spec's margin} -body {
     lassign [search_case] plan results
     set sample_plan [sample_case $plan $results]
-    set first [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T 0.004}] 0]
+    set first [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T {3.4 0.004}}] 0]
     set margin [expr {max([dict get $::criteria margin_sample], [dict get $::criteria margin_sample_share] * 4e-12)}]
     list [dict get $first id] [format %.4g [dict get $first prediction]] [expr {abs([dict get $first margin] - $margin) < 1e-24}] \
         [dict get $first carry predictors]
@@ -306,7 +306,7 @@ test montecarlo-session-1 {the reference search starts from nominal moved by the
 test montecarlo-session-2 {the search off the grid starts from the interpolated nominal value and carries the four grid answers around it} -body {
     lassign [search_case] plan results
     set sample_plan [sample_case $plan $results]
-    set last [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T 0.004}] end]
+    set last [lindex [::epcorner::montecarlo::session $sample_plan $results $::criteria {T {3.4 0.004}}] end]
     list [dict get $last id] [dict get $last x] [dict get $last y] [format %.4g [dict get $last prediction]] \
         [lmap term [lindex [dict get $last carry predictors] 0] {list [lindex $term 0] [format %.4g [lindex $term 1]] [format %.3f [lindex $term 2]]}]
 } -result {search.T.off 3.6 0.8 1.09e-10 {{mc0 1.03e-10 0.250} {mc3 1.06e-10 0.250} {mc4 1.03e-10 0.250} {mc8 1.06e-10 0.250}}}
@@ -351,11 +351,35 @@ test montecarlo-off-1 {off the grid a delay table times its own transient and a 
         [expr {abs([dict get $built_setup base] - $hand) < 1e-21}]
 } -result {{delay.Q.clock.-.mc.off e1.delay} delay value search 1}
 
-test montecarlo-moves-1 {a sample's linear prediction is the sum of slope times shift, and a missing shift fails} -body {
-    set rows [list [dict create cell c arc T transistor A slope 0.002] [dict create cell c arc T transistor B slope -0.001]]
-    list [format %.6g [dict get [::epcorner::montecarlo::moves $rows c {A 3.0 B 2.0}] T]] \
+test montecarlo-moves-1 {a sample's linear prediction is the sum of slope times shift at each point, and a missing shift fails} -body {
+    set rows [list [dict create cell c arc T point 3.4 transistor A slope 0.002] [dict create cell c arc T point 3.4 transistor B slope -0.001] \
+        [dict create cell c arc T point 0.0 transistor A slope 0.001] [dict create cell c arc T point 0.0 transistor B slope 0.003]]
+    set moves [::epcorner::montecarlo::moves $rows c {A 3.0 B 2.0}]
+    list [format %.6g [dict get $moves T 3.4]] [format %.6g [dict get $moves T 0.0]] \
         [message {::epcorner::montecarlo::moves $rows c {A 3.0}}]
-} -result {0.004 {epcorner: the sample has no shift for c B}}
+} -result {0.004 0.009 {epcorner: the sample has no shift for c B}}
+
+test montecarlo-session-5 {a slope-grid point starts from its own linear prediction and carries what the points with slopes found departed from theirs} -body {
+    # Slopes on the 3 by 3 slope grid: 4 ps of prediction at the reference point (3, 4),
+    # -2 ps at the other eight. Nominal is 100 ps plus 1 ps an index of the first axis.
+    # (0, 0) starts from 100 - 2 ps; its first plane runs through (3, 0), (0, 4) and (3, 4),
+    # expected at 103 - 2, 100 - 2 and 103 + 4 ps, and the carried guess starts from 98 ps.
+    lassign [search_case] plan results
+    set sample_plan [sample_case $plan $results]
+    set moves {}
+    foreach i {0 3 6} {foreach j {0 4 8} {dict set moves $i.$j -0.002}}
+    dict set moves 3.4 0.004
+    set measurements [::epcorner::montecarlo::session $sample_plan $results $::criteria [dict create T $moves]]
+    set found {}
+    foreach measurement $measurements {
+        if {[dict get $measurement id] eq "search.T.0.0"} {
+            set carry [dict get $measurement carry]
+            lappend found [dict get $measurement id] [format %.4g [dict get $measurement prediction]] \
+                [format %.4g [dict get $carry base]] [lmap term [lindex [dict get $carry predictors] 0] {format %.4g [lindex $term 1]}]
+        }
+    }
+    set found
+} -result {search.T.0.0 9.8e-11 9.8e-11 {1.01e-10 9.8e-11 1.07e-10}}
 
 # Statistics of sample results
 

@@ -26,7 +26,7 @@ proc table {name} {
 
 # Make a row dict with a given slope and sigma
 proc given {arc transistor sigma slope sign} {
-    return [dict create cell $::flop arc $arc transistor $transistor sigma $sigma \
+    return [dict create cell $::flop arc $arc point 3.4 transistor $transistor sigma $sigma step 1 \
         minus 0.1 plus 0.1 slope $slope sign $sign]
 }
 
@@ -58,60 +58,69 @@ test direction-6 {a value that is not a number fails} -body {
 
 test row-1 {the slope is the central difference over twice sigma} -body {
     # (0.13278 - 0.13152) / (2 * 4.2) = 0.00126 / 8.4 = 1.5e-4 ns/mV
-    brief [row $flop $rise XN11 4.2 0.13152 0.13278]
-} -result [list cell $flop arc $rise transistor XN11 sigma 4.2 minus 0.13152 plus 0.13278 slope 0.00015 sign +]
+    brief [row $flop $rise 3.4 XN11 4.2 0.13152 0.13278]
+} -result [list cell $flop arc $rise point 3.4 transistor XN11 sigma 4.2 step 1 minus 0.13152 plus 0.13278 slope 0.00015 sign +]
+
+test row-6 {a step of two sigmas halves the slope of the same two values} -body {
+    # (0.13278 - 0.13152) / (2 * 2 * 4.2) = 0.00126 / 16.8 = 7.5e-5 ns/mV
+    brief [row $flop $rise 3.4 XN11 4.2 0.13152 0.13278 2]
+} -result [list cell $flop arc $rise point 3.4 transistor XN11 sigma 4.2 step 2 minus 0.13152 plus 0.13278 slope 7.5e-05 sign +]
+
+test row-7 {a step of zero fails} -body {
+    message {row $flop $rise 3.4 XN11 4.2 0.1 0.2 0}
+} -result {epcorner: step of XN11 is not above zero: '0'}
 
 test row-2 {values equal at six digits give a slope of exactly zero} -body {
-    set made [row $flop $rise XN11 5 0.1234561 0.1234564]
+    set made [row $flop $rise 3.4 XN11 5 0.1234561 0.1234564]
     list [dict get $made minus] [dict get $made plus] [dict get $made slope] [dict get $made sign]
 } -result {0.123456 0.123456 0.0 +=}
 
 test row-3 {a sigma of zero fails} -body {
-    message {row $flop $rise XN11 0 0.1 0.2}
+    message {row $flop $rise 3.4 XN11 0 0.1 0.2}
 } -result {epcorner: sigma of XN11 is not above zero: 0}
 
 test row-4 {a sigma that is not a number fails} -body {
-    message {row $flop $rise XN11 4.2mV 0.1 0.2}
+    message {row $flop $rise 3.4 XN11 4.2mV 0.1 0.2}
 } -result {epcorner: sigma of XN11 is not a number: '4.2mV'}
 
 test row-5 {the slope is taken from the values rounded to six digits} -body {
     # (0.13278 - 0.131523) / (2 * 4.2) = 1.49643e-4 ns/mV, where the raw values give 1.49607e-4
-    brief [row $flop $rise XN11 4.2000004 0.1315234 0.1327801]
-} -result [list cell $flop arc $rise transistor XN11 sigma 4.2 minus 0.131523 plus 0.13278 slope 0.000149643 sign +]
+    brief [row $flop $rise 3.4 XN11 4.2000004 0.1315234 0.1327801]
+} -result [list cell $flop arc $rise point 3.4 transistor XN11 sigma 4.2 step 1 minus 0.131523 plus 0.13278 slope 0.000149643 sign +]
 
 puts "sensitivity: writing and reading the table"
 
 test csv-1 {rows written and read back keep their fields} -body {
     set rows [list \
-        [row $flop $rise XN11 4.2 0.13152 0.13278] \
-        [row $flop $rise XP11 3.1 0.1000004 0.1000021] \
-        [row $flop $fall XN11 4.2 0.1508 0.14996] \
-        [row $flop $fall XP11 5 0.1234561 0.1234564]]
+        [row $flop $rise 3.4 XN11 4.2 0.13152 0.13278] \
+        [row $flop $rise 3.4 XP11 3.1 0.1000004 0.1000021] \
+        [row $flop $fall 3.4 XN11 4.2 0.1508 0.14996] \
+        [row $flop $fall 3.4 XP11 5 0.1234561 0.1234564]]
     set path [file join [::tcltest::temporaryDirectory] round.csv]
     write_csv $path $rows
     lmap record [read_csv $path $expected] {brief $record}
 } -result [list \
-    [list cell $flop arc $rise transistor XN11 sigma 4.2 minus 0.13152 plus 0.13278 slope 0.00015 sign +] \
-    [list cell $flop arc $rise transistor XP11 sigma 3.1 minus 0.1 plus 0.100002 slope 3.22581e-07 sign +] \
-    [list cell $flop arc $fall transistor XN11 sigma 4.2 minus 0.1508 plus 0.14996 slope -0.0001 sign -] \
-    [list cell $flop arc $fall transistor XP11 sigma 5 minus 0.123456 plus 0.123456 slope 0 sign +=]]
+    [list cell $flop arc $rise point 3.4 transistor XN11 sigma 4.2 step 1 minus 0.13152 plus 0.13278 slope 0.00015 sign + role reference] \
+    [list cell $flop arc $rise point 3.4 transistor XP11 sigma 3.1 step 1 minus 0.1 plus 0.100002 slope 3.22581e-07 sign + role reference] \
+    [list cell $flop arc $fall point 3.4 transistor XN11 sigma 4.2 step 1 minus 0.1508 plus 0.14996 slope -0.0001 sign - role reference] \
+    [list cell $flop arc $fall point 3.4 transistor XP11 sigma 5 step 1 minus 0.123456 plus 0.123456 slope 0 sign += role reference]]
 
 test csv-2 {the written file has the header and six-digit numbers} -body {
     set path [file join [::tcltest::temporaryDirectory] round.csv]
-    write_csv $path [list [row $flop $rise XN11 4.2 0.1315234 0.1327801]]
+    write_csv $path [list [row $flop $rise 3.4 XN11 4.2 0.1315234 0.1327801]]
     ::epcorner::slurp $path
-} -result "cell,arc,transistor,sigma,minus,plus,slope,sign\n$flop,$rise,XN11,4.2,0.131523,0.13278,0.000149643,+\n"
+} -result "cell,arc,point,transistor,sigma,step,minus,plus,slope,sign\n$flop,$rise,3.4,XN11,4.2,1,0.131523,0.13278,0.000149643,+\n"
 
 test csv-3 {a field that holds a comma fails} -body {
-    message {write_csv [file join [::tcltest::temporaryDirectory] comma.csv] [list [row $flop $rise XN11,XN12 4.2 0.1 0.2]]}
+    message {write_csv [file join [::tcltest::temporaryDirectory] comma.csv] [list [row $flop $rise 3.4 XN11,XN12 4.2 0.1 0.2]]}
 } -match glob -result {epcorner: transistor 'XN11,XN12' holds a comma and cannot go in *comma.csv}
 
 test csv-4 {a row whose values differ past the sixth digit reads back with a slope of zero} -body {
     set path [file join [::tcltest::temporaryDirectory] round.csv]
-    write_csv $path [list [row $flop $rise XN11 5 0.1234561 0.1234564]]
+    write_csv $path [list [row $flop $rise 3.4 XN11 5 0.1234561 0.1234564]]
     set back [lindex [read_csv $path $only] 0]
     list [lindex [split [::epcorner::slurp $path] \n] 1] [dict get $back slope] [dict get $back sign]
-} -result [list "$flop,$rise,XN11,5,0.123456,0.123456,0,+=" 0 +=]
+} -result [list "$flop,$rise,3.4,XN11,5,1,0.123456,0.123456,0,+=" 0 +=]
 
 # Steps run from 1e-10 to 1e-2 ns, so about a third of the rows print as equal
 test csv-5 {rows of random values over many scales all read back} -body {
@@ -122,7 +131,7 @@ test csv-5 {rows of random values over many scales all read back} -body {
         set sigma [expr {1.0 + 9.0 * rand()}]
         set minus [expr {0.05 + 0.45 * rand()}]
         set step [expr {(rand() < 0.5 ? -1.0 : 1.0) * 10.0 ** (-10.0 + 8.0 * rand())}]
-        lappend rows [row $flop $rise XN$index $sigma $minus [expr {$minus + $step}]]
+        lappend rows [row $flop $rise 3.4 XN$index $sigma $minus [expr {$minus + $step}]]
         lappend names XN$index
     }
     set path [file join [::tcltest::temporaryDirectory] round.csv]
@@ -145,11 +154,11 @@ test read-2 {a missing file fails} -body {
 
 test read-3 {a missing transistor row fails and names it} -body {
     table missing_row.csv
-} -match glob -result "*missing_row.csv: cell $flop has no row for transistor XP11 on arc $fall"
+} -match glob -result "*missing_row.csv: cell $flop has no row for transistor XP11 on arc $fall at point 3.4"
 
 test read-4 {a header with only some rows lists how many are missing} -body {
     table header_only.csv
-} -match glob -result "*header_only.csv: cell $flop has no row for transistor XN11 on arc $rise, and 3 more rows are missing"
+} -match glob -result "*header_only.csv: cell $flop has no row for transistor XN11 on arc $rise at point 3.4, and 3 more rows are missing"
 
 test read-5 {a slope that is not a number fails} -body {
     table slope_text.csv
@@ -157,15 +166,15 @@ test read-5 {a slope that is not a number fails} -body {
 
 test read-6 {a wrong header fails} -body {
     table bad_header.csv
-} -match glob -result {*bad_header.csv line 1: header is 'cell,arc,transistor,sigma,plus,minus,slope,sign', expected *}
+} -match glob -result {*bad_header.csv line 1: header is 'cell,arc,point,transistor,sigma,step,plus,minus,slope,sign', expected *}
 
 test read-7 {a line with a missing field fails} -body {
     table short_line.csv
-} -match glob -result {*short_line.csv line 4 has 7 fields, expected 8}
+} -match glob -result {*short_line.csv line 4 has 9 fields, expected 10}
 
 test read-8 {a repeated row fails} -body {
     table repeated.csv
-} -match glob -result "*repeated.csv line 6: repeats cell $flop arc $rise transistor XP11 of line 3"
+} -match glob -result "*repeated.csv line 6: repeats cell $flop arc $rise point 3.4 transistor XP11 of line 3"
 
 test read-9 {a sign that does not match the values fails} -body {
     table sign_wrong.csv
@@ -173,7 +182,7 @@ test read-9 {a sign that does not match the values fails} -body {
 
 test read-10 {a slope that does not match the values fails} -body {
     table slope_wrong.csv
-} -match glob -result {*slope_wrong.csv line 2: slope -0.00015 does not match minus 0.13152, plus 0.13278 and sigma 4.2, which give 0.00015}
+} -match glob -result {*slope_wrong.csv line 2: slope -0.00015 does not match minus 0.13152, plus 0.13278, sigma 4.2 and step 1, which give 0.00015}
 
 test read-11 {an arc the cell does not have fails} -body {
     table unknown_arc.csv
@@ -202,7 +211,7 @@ test read-16 {a slope 8.9e-6 relative off its values reads} -body {
 
 test read-17 {a slope 1.1e-5 relative off its values fails} -body {
     message {read_csv [file join $cases sensitivity slope_past.csv] $only}
-} -match glob -result {*slope_past.csv line 2: slope 0.00090001 does not match minus 0.13152, plus 0.14052 and sigma 5, which give 0.0009}
+} -match glob -result {*slope_past.csv line 2: slope 0.00090001 does not match minus 0.13152, plus 0.14052, sigma 5 and step 1, which give 0.0009}
 
 test read-18 {an expected cell without transistors fails} -body {
     message {read_csv [file join $cases sensitivity good.csv] [dict create $flop [dict create arcs [list $rise]]]}
@@ -214,7 +223,7 @@ test read-19 {a += row with a slope below 1e-15 reads} -body {
 
 test read-20 {a += row with a slope above 1e-15 fails} -body {
     message {read_csv [file join $cases sensitivity zero_past.csv] $only}
-} -match glob -result {*zero_past.csv line 2: slope 1.1e-15 does not match minus 0.15037, plus 0.15037 and sigma 3.1, which give 0}
+} -match glob -result {*zero_past.csv line 2: slope 1.1e-15 does not match minus 0.15037, plus 0.15037, sigma 3.1 and step 1, which give 0}
 
 puts "sensitivity: summary and opposite directions"
 

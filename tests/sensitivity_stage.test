@@ -16,7 +16,7 @@ proc follow {cell rows} {
 }
 
 # Build the clock arc of Q, whose sensitivity sessions follow its nominal session
-puts "sensitivity stage: nominal clock arc of $cell and its 68 sensitivity sessions on 2 workers"
+puts "sensitivity stage: nominal clock arc of $cell and its 72 sensitivity sessions (4 of them at the finer step) on 2 workers"
 ::epcorner::stages::nominal $build ci [list $cell] $cells $criteria 2 [list follow]
 set whole [::epcorner::slurp [file join $build reports ci sensitivities.csv]]
 
@@ -30,7 +30,7 @@ foreach workers {1 2} {
         file copy [file join $build $folder ci] [file join $copy $folder ci]
     }
     puts "sensitivity stage: two transistors again with $workers workers"
-    ::epcorner::stages::sensitivities $copy ci [list $cell] $criteria $workers {} {XN16 XP15}
+    ::epcorner::stages::sensitivities $copy ci [list $cell] $cells $criteria $workers {} {XN16 XP15}
     dict set copies $workers [::epcorner::slurp [file join $copy reports ci sensitivities.csv]]
 }
 
@@ -38,11 +38,14 @@ test stage-1 {the job list of the sensitivity stage is written after the nominal
     set results [file mtime [file join $build results ci $cell.tt.tcl]]
     set list [file join $build jobs ci sensitivities.$cell.txt]
     list [llength [split [string trim [::epcorner::slurp $list]] \n]] [expr {[file mtime $list] >= $results}]
-} -result {68 1}
+} -result {72 1}
 
+# The counts: 34 transistors at 9 points of 4 tables, 1224 rows, and 137 rows measured
+# between slope-grid points in 28 sessions of their own; 72 variant sessions (4 of them of
+# the noise transistors at the finer step) and the nominal session before them
 test stage-follow-1 {a follower is called once, as the cell's last sensitivity session ends, with its rows and their file} -body {
     set followed
-} -result [list [list $cell 136 1 69]]
+} -result [list [list $cell 1361 1 101]]
 
 test stage-lists-1 {the job lists print in stage order with the file each waits for} -body {
     set stages [::epcorner::stages::lists $build ci $cells $criteria]
@@ -63,23 +66,27 @@ test stage-variants-1 {a cell whose every nominal table failed has no sensitivit
     message {::epcorner::stages::Variants $build ci $cell $plan $results $criteria}
 } -result "epcorner: $cell: no arc has a nominal answer, so no sensitivity can be measured"
 
-test stage-2 {every arc of the cell has a row for each of its 34 transistors} -body {
+test stage-2 {every arc of the cell has a row for each of its 34 transistors at each of the 9 points of its slope grid, and the slopes measured between them} -body {
     llength [::epcorner::sensitivity::read_csv [file join $build reports ci sensitivities.csv] \
         [::epcorner::slopes::expected $build ci $cells]]
-} -result 136
+} -result 1361
 
 test stage-3 {one and two workers write the same table, byte for byte} -body {
     expr {[dict get $copies 1] eq [dict get $copies 2]}
 } -result 1
 
 test stage-4 {the rerun rows equal those of the stage that followed the nominal session} -body {
-    set rerun [lrange [split [string trim [dict get $copies 1]] \n] 1 end]
+    # The rerun also runs the noise transistors, so that its floors are the same
+    set rerun {}
+    foreach line [lrange [split [string trim [dict get $copies 1]] \n] 1 end] {
+        if {[lindex [split $line ,] 3] in {XN16 XP15}} {lappend rerun $line}
+    }
     set kept {}
     foreach line [split [string trim $whole] \n] {
-        if {[lindex [split $line ,] 2] in {XN16 XP15}} {lappend kept $line}
+        if {[lindex [split $line ,] 3] in {XN16 XP15}} {lappend kept $line}
     }
-    expr {[lsort $rerun] eq [lsort $kept]}
-} -result 1
+    list [expr {[llength $rerun] > 0}] [expr {[lsort $rerun] eq [lsort $kept]}]
+} -result {1 1}
 
 foreach folder [concat $build [lmap name {stage1 stage2 stage-lists} {file join [::tcltest::temporaryDirectory] $name}]] {
     file delete -force $folder

@@ -18,6 +18,7 @@ namespace eval ::epcorner::cli {
        epcorner montecarlo-order [--scope ci] [--build DIR] [--spec DIR]
        epcorner jobs [--scope ci] [--build DIR] [--spec DIR]
        epcorner slope-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner noise-study [--scope ci] [--compare STEP] [--workers N] [--build DIR] [--spec DIR]
        epcorner search-check [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner paths [--scope ci] [--design shift|gated|scan] [--corner tt|stat3_slow|stat3_fast] [--build DIR]
        epcorner reference [--scope full|ci] [--build DIR] [--out DIR]
@@ -112,11 +113,12 @@ proc ::epcorner::cli::run {arguments} {
 
     # Check and write the statistical corners and the Monte Carlo statistics
     if {$from in {simulate corners} && ([llength $corner_cells] || [llength $sample_cells])} {
-        lassign [::epcorner::slopes::load $build $scope $cells] rows
+        lassign [::epcorner::slopes::load_grid $build $scope $cells] grid_rows
+        set rows [::epcorner::sensitivity::reference_rows $grid_rows]
         if {[llength $corner_cells]} {
             set plans [dict map {cell prepared} $::epcorner::corners::followed {dict get $prepared plans}]
             set parsed [::epcorner::stages::Followed $build $scope "corners $scope" $::epcorner::corners::followed]
-            set corners [::epcorner::corners::collect $build $scope $corner_cells $cells $criteria $rows $plans $parsed]
+            set corners [::epcorner::corners::collect $build $scope $corner_cells $cells $criteria $grid_rows $plans $parsed]
             ::epcorner::corners::finish $build $scope $corners $criteria $made
             dict set result corners $corners
         }
@@ -152,7 +154,7 @@ proc ::epcorner::cli::Followers {build scope cells criteria corner_cells sample_
 # Run the corners and the Monte Carlo samples of a scope in one pool from the files of
 # its nominal and sensitivity stages, through the same followers as a whole run
 proc ::epcorner::cli::Statistical {build scope cells criteria workers corner_cells sample_cells} {
-    lassign [::epcorner::slopes::load $build $scope $cells] rows
+    lassign [::epcorner::slopes::load_grid $build $scope $cells] rows
     set followers [Followers $build $scope $cells $criteria $corner_cells $sample_cells]
     set sessions {}
     foreach cell [lsort -unique [concat $corner_cells $sample_cells]] {
@@ -343,7 +345,7 @@ proc ::epcorner::cli::main {arguments} {
             SpecFolder $spec
             lassign [Load] criteria cells
             set made [::epcorner::report::heading "bin/epcorner sensitivities --scope $scope"]
-            ::epcorner::stages::sensitivities $build $scope [::epcorner::spec::sample $cells $scope sensitivities] $criteria $workers
+            ::epcorner::stages::sensitivities $build $scope [::epcorner::spec::sample $cells $scope sensitivities] $cells $criteria $workers
             ::epcorner::slopes::report $build $scope $made
         }
         corners {::epcorner::corners::command $arguments}
@@ -376,6 +378,12 @@ proc ::epcorner::cli::main {arguments} {
             SpecFolder [dict get $options spec]
             set result [::epcorner::slopes::check [dict get $options build] [dict get $options scope] [dict get $options workers]]
             if {![dict get $result pass]} {::epcorner::fail "slope check: the change misses the slope's prediction by more than its bound"}
+        }
+        noise-study {
+            lassign [Options $arguments {scope ci build build spec spec compare {} workers 0}] options
+            SpecFolder [dict get $options spec]
+            ::epcorner::slopes::noise_study [dict get $options build] [dict get $options scope] \
+                [dict get $options compare] [dict get $options workers]
         }
         search-check {
             lassign [Options $arguments {scope ci workers 0 build build spec spec}] options

@@ -22,6 +22,20 @@ proc ::epcorner::cornercheck::points {index1 index2} {
     return [list [list grid [lindex $index1 end] [lindex $index2 end]] [list between $between1 $between2]]
 }
 
+# Return the table point "I,J" nearest to a pair of axis values, the lower on a tie
+proc ::epcorner::cornercheck::nearest {index1 index2 slew1 slew2} {
+    set result {}
+    foreach axis [list $index1 $index2] value [list $slew1 $slew2] {
+        if {![llength $axis]} {lappend result 0; continue}
+        set best 0
+        for {set k 1} {$k < [llength $axis]} {incr k} {
+            if {abs([lindex $axis $k] - $value) < abs([lindex $axis $best] - $value)} {set best $k}
+        }
+        lappend result $best
+    }
+    return [join $result ,]
+}
+
 # Return the bound class of a table: delay or constraint
 proc ::epcorner::cornercheck::kind {type} {
     return [expr {[::epcorner::plan::is_delay $type] ? "delay" : "constraint"}]
@@ -37,9 +51,10 @@ proc ::epcorner::cornercheck::judge {kind library direct} {
 }
 
 # Build the direct runs of one cell at one corner
-# Every table of the written corner library is run with its own vector at its two
-# points, in every side state it was built in. Returns {measurements LIST points LIST},
-# a point being {key label slew1 slew2 kind ids field}.
+# Every table of the written corner library is run at its two points, each with the
+# vector of the table point nearest to it, in every side state it was built in. vectors
+# is key -> "I,J" -> vector. Returns {measurements LIST points LIST}, a point being
+# {key label slew1 slew2 kind ids field}.
 proc ::epcorner::cornercheck::session {cell spec plan criteria library nominal vectors {left_out {}}} {
     set grids [::epcorner::plan::grids $criteria]
     set floor [dict get $criteria margin_corner]
@@ -54,12 +69,16 @@ proc ::epcorner::cornercheck::session {cell spec plan criteria library nominal v
         }
         if {![dict exists $vectors $key]} {::epcorner::fail "$cell: no vector for $key"}
         incr number
-        lappend measurements [dict create kind shift id shift.$number vector [dict get $vectors $key]]
         set arc [dict get $info arc]
         set type [dict get $arc type]
         set kind [kind $type]
         foreach point [points [dict get $info index1] [dict get $info index2]] {
             lassign $point label slew1 slew2
+
+            # Run the point with the vector of the nearest table point
+            set near [nearest [dict get $info index1] [dict get $info index2] $slew1 $slew2]
+            if {![dict exists $vectors $key $near]} {::epcorner::fail "$cell: no vector for $key at ($near)"}
+            lappend measurements [dict create kind shift id shift.$number.$label vector [dict get $vectors $key $near]]
             set ids {}
             set field value
             foreach state [dict get $info state] {
@@ -166,7 +185,7 @@ proc ::epcorner::cornercheck::run {build scope workers} {
 
     # Write the report
     set lines [list "# Statistical corners against a second simulation" "" \
-        "Every table of both corner libraries is simulated again with its own vector, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger." "" \
+        "Every table of both corner libraries is simulated again, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. Each point runs with the vector of the table point nearest to it, because the points of a corner table have their own vectors. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger." "" \
         "| cell | corner | table | point | slew or index 1 | index 2 | library (ns) | direct (ns) | error (ps) | bound (ps) | result |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {lappend lines [::epcorner::report::row $row]}

@@ -3,8 +3,8 @@
 namespace eval ::epcorner::corners {
     # Corner names and the side each moves an arc to
     variable sides {stat3_slow 1 stat3_fast -1}
-    variable vector_header {cell arc transistor sigma_mV sign shift_mV}
-    # Corner vectors read so far: path -> cell -> arc -> transistor -> V
+    variable vector_header {cell arc point transistor sigma_mV sign shift_mV}
+    # Corner vectors read so far: path -> cell -> arc -> point -> transistor -> V
     variable cache {}
 }
 
@@ -23,31 +23,76 @@ proc ::epcorner::corners::side {corner} {
     return [dict get $sides $corner]
 }
 
-# Return a transistor's direction for an arc from its sensitivity sign
-# A transistor whose two runs printed alike (+=) takes the positive direction.
+# Return a transistor's direction for an arc from its sign word
+# A transistor whose two runs printed alike (+=) or whose slope lies within the noise
+# floor (noise) takes the positive direction.
 proc ::epcorner::corners::direction {sign} {
     switch -- $sign {
-        + - += {return 1}
+        + - += - noise {return 1}
         - {return -1}
-        default {::epcorner::fail "sensitivity sign '$sign' is none of +, - and +="}
+        default {::epcorner::fail "sensitivity sign '$sign' is none of +, -, += and noise"}
     }
 }
 
-# Build the vector rows of one corner from the sensitivity rows
-# Each transistor of each arc is shifted by n sigma, in its direction on the slow corner
-# and against it on the fast one. Returns {cell arc transistor sigma sign shift} rows, in mV.
-proc ::epcorner::corners::vectors {rows n corner} {
+# Return the sign word of one point's slope entry: +, -, += or noise
+# A value within the floor is noise, unless both are zero, as for equal runs.
+proc ::epcorner::corners::sign_of {entry} {
+    set value [dict get $entry value]
+    set floor [dict get $entry floor]
+    if {$value == 0 && $floor == 0} {return +=}
+    if {abs($value) <= $floor} {return noise}
+    return [expr {$value > 0 ? "+" : "-"}]
+}
+
+# Return the slopes of every table of a cell at every point of its table
+# rows are the cell's sensitivity rows at every point, read back with their roles.
+# Returns key -> "I,J" -> transistor -> entry of slopes::at_points.
+proc ::epcorner::corners::point_slopes {rows plan noise factor cell} {
+    set by_arc {}
+    foreach row $rows {
+        if {[dict get $row cell] ne $cell} continue
+        dict lappend by_arc [dict get $row arc] $row
+    }
+    set result {}
+    dict for {key arc_rows} $by_arc {
+        if {![dict exists $plan tables $key]} {::epcorner::fail "$cell has slopes of $key, which its plan lacks"}
+        dict set result $key [::epcorner::slopes::at_points $arc_rows [dict get $plan tables $key] $noise $factor]
+    }
+    return $result
+}
+
+# Return the transistors that must be measured at a point between slope-grid points
+# Returns {key "I,J" transistor} items.
+proc ::epcorner::corners::to_measure {slopes} {
+    set items {}
+    dict for {key points} $slopes {
+        dict for {point transistors} $points {
+            dict for {transistor entry} $transistors {
+                if {[dict get $entry measure]} {lappend items [list $key $point $transistor]}
+            }
+        }
+    }
+    return $items
+}
+
+# Build the vector rows of one corner from the slopes at every point
+# Each transistor of each table point is shifted by n sigma, in its direction there on
+# the slow corner and against it on the fast one. sigmas is transistor -> mV. Returns
+# {cell arc point transistor sigma sign shift} rows, point as "I.J" and shift in mV.
+proc ::epcorner::corners::vectors {slopes sigmas n corner cell} {
     set side [side $corner]
     if {![::epcorner::is_number $n] || $n <= 0} {::epcorner::fail "corner n must be above zero: '$n'"}
     set result {}
-    foreach row $rows {
-        foreach name {cell arc transistor sigma sign} {
-            if {![dict exists $row $name]} {::epcorner::fail "sensitivity row has no $name: '$row'"}
+    dict for {key points} $slopes {
+        dict for {point transistors} $points {
+            dict for {transistor entry} $transistors {
+                if {![dict exists $sigmas $transistor]} {::epcorner::fail "no sigma for $cell $transistor"}
+                set sigma [dict get $sigmas $transistor]
+                set sign [sign_of $entry]
+                set shift [expr {$side * [direction $sign] * $n * $sigma}]
+                lappend result [list $cell $key [string map {, .} $point] $transistor $sigma $sign $shift]
+            }
         }
-        set sign [dict get $row sign]
-        set shift [expr {$side * [direction $sign] * $n * [dict get $row sigma]}]
-        lappend result [list [dict get $row cell] [dict get $row arc] [dict get $row transistor] \
-            [dict get $row sigma] $sign $shift]
     }
     return $result
 }
@@ -57,15 +102,16 @@ proc ::epcorner::corners::write_vectors {path rows} {
     variable vector_header
     set lines [list [join $vector_header ,]]
     foreach row $rows {
-        lassign $row cell arc transistor sigma sign shift
-        lappend lines [join [list $cell $arc $transistor [format %.6g $sigma] $sign [format %.9g $shift]] ,]
+        lassign $row cell arc point transistor sigma sign shift
+        lappend lines [join [list $cell $arc $point $transistor [format %.6g $sigma] $sign [format %.9g $shift]] ,]
     }
     ::epcorner::spit $path "[join $lines \n]\n"
     return $path
 }
 
-# Read a corner's vector file: cell -> arc -> transistor -> shift in V
-# expected is cell -> {arcs LIST transistors LIST}; every arc needs every transistor once.
+# Read a corner's vector file: cell -> arc -> "I,J" -> transistor -> shift in V
+# expected is cell -> {arcs LIST transistors LIST}; every arc needs a point, and every
+# point of an arc needs every transistor once.
 proc ::epcorner::corners::read_vectors {path expected} {
     variable vector_header
     if {![file isfile $path] || ![file readable $path]} {::epcorner::fail "vector file $path is missing or unreadable"}
@@ -83,9 +129,10 @@ proc ::epcorner::corners::read_vectors {path expected} {
         if {[llength $fields] != [llength $vector_header]} {
             ::epcorner::fail "$path line $number has [llength $fields] fields, expected [llength $vector_header]"
         }
-        lassign $fields cell arc transistor sigma sign shift
+        lassign $fields cell arc point transistor sigma sign shift
         if {![dict exists $expected $cell]} {::epcorner::fail "$path line $number: cell $cell is not expected"}
         if {$arc ni [dict get $expected $cell arcs]} {::epcorner::fail "$path line $number: cell $cell has no arc $arc"}
+        if {![regexp {^[0-9]+\.[0-9]+$} $point]} {::epcorner::fail "$path line $number: point is not I.J: '$point'"}
         if {$transistor ni [dict get $expected $cell transistors]} {
             ::epcorner::fail "$path line $number: cell $cell has no transistor $transistor"
         }
@@ -93,18 +140,22 @@ proc ::epcorner::corners::read_vectors {path expected} {
             if {![::epcorner::is_number $value]} {::epcorner::fail "$path line $number: $name is not a number: '$value'"}
         }
         direction $sign
-        if {[dict exists $vectors $cell $arc $transistor]} {
-            ::epcorner::fail "$path line $number: repeats transistor $transistor of $cell $arc"
+        set point [string map {. ,} $point]
+        if {[dict exists $vectors $cell $arc $point $transistor]} {
+            ::epcorner::fail "$path line $number: repeats transistor $transistor of $cell $arc at ($point)"
         }
-        dict set vectors $cell $arc $transistor [expr {$shift / 1000.0}]
+        dict set vectors $cell $arc $point $transistor [expr {$shift / 1000.0}]
     }
 
-    # Check that no arc misses a transistor
+    # Check that no arc misses a point or a transistor
     dict for {cell items} $expected {
         foreach arc [dict get $items arcs] {
-            foreach transistor [dict get $items transistors] {
-                if {![dict exists $vectors $cell $arc $transistor]} {
-                    ::epcorner::fail "$path: $cell $arc has no shift for transistor $transistor"
+            if {![dict exists $vectors $cell $arc]} {::epcorner::fail "$path: $cell $arc has no point"}
+            dict for {point shifts} [dict get $vectors $cell $arc] {
+                foreach transistor [dict get $items transistors] {
+                    if {![dict exists $shifts $transistor]} {
+                        ::epcorner::fail "$path: $cell $arc has no shift for transistor $transistor at ($point)"
+                    }
                 }
             }
         }
@@ -125,8 +176,9 @@ proc ::epcorner::corners::expected {build scope names} {
     return $expected
 }
 
-# Return the vector of one arc of a corner: transistor -> shift in V
-proc ::epcorner::corners::arc_vector {build scope corner cell arc} {
+# Return the vector of one arc of a corner at one point "I,J": transistor -> shift in V
+# Without a point the arc's reference point is taken, from the cell's nominal plan.
+proc ::epcorner::corners::arc_vector {build scope corner cell arc {point {}}} {
     variable cache
     side $corner
     set path [file join [folder $build $scope $corner] vectors.csv]
@@ -142,12 +194,19 @@ proc ::epcorner::corners::arc_vector {build scope corner cell arc} {
     }
     set vectors [dict get $cache $path]
     if {![dict exists $vectors $cell $arc]} {::epcorner::fail "$path holds no vector for $cell $arc"}
-    return [dict get $vectors $cell $arc]
+    if {$point eq ""} {
+        set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
+        set point [string map {. ,} [::epcorner::slopes::reference_point [dict get $plan tables $arc]]]
+    }
+    if {![dict exists $vectors $cell $arc $point]} {::epcorner::fail "$path holds no vector for $cell $arc at ($point)"}
+    return [dict get $vectors $cell $arc $point]
 }
 
-# Name an arc's own variant file
-proc ::epcorner::corners::variant_name {arc} {
-    return "[string map {| .} $arc].csv"
+# Name an arc's own variant file, at its reference point or at point "I,J"
+proc ::epcorner::corners::variant_name {arc {point {}}} {
+    set name [string map {| .} $arc]
+    if {$point ne ""} {append name @[string map {, _} $point]}
+    return "$name.csv"
 }
 
 # Return the points of a table from its reference point outward
@@ -200,12 +259,14 @@ proc ::epcorner::corners::Ratio {axis k d} {
 }
 
 # Build the measurements of one cell at one corner
-# Every table is measured with its own vector, set by a shift block before it. A search
-# starts at the reference point from the nominal answer moved by n times the linear sum,
-# and later points carry the deviation of the points already found. Capacitance runs at
-# zero shift, because no arc vector belongs to a pin. points, when given, keeps only
-# those "i,j" points. Returns {measurements LIST plan PLAN}, plan holding the renamed
-# measurements and entries.
+# Every point of every table is measured with its own vector, set by a shift block before
+# it wherever it differs from the vector already set. vectors is key -> "I,J" -> vector
+# and linear key -> "I,J" -> ns. A search starts at the reference point from the nominal
+# answer moved by n times the point's linear sum, and later points carry the deviation
+# of the points already found. A rule-S reference is shared only by points with the same
+# vector. Capacitance runs at zero shift, because no arc vector belongs to a pin. points,
+# when given, keeps only those "i,j" points. Returns {measurements LIST plan PLAN}, plan
+# holding the renamed measurements and entries.
 proc ::epcorner::corners::session {plan results criteria vectors linear corner {keys {}} {points {}}} {
     set side [side $corner]
     set n [dict get $criteria corner_n]
@@ -222,11 +283,10 @@ proc ::epcorner::corners::session {plan results criteria vectors linear corner {
         if {[llength $keys] && $key ni $keys} continue
         if {[dict get $tables $key status] ne "ok"} continue
         if {![dict exists $vectors $key]} {::epcorner::fail "no $key vector for the corner"}
-        if {![dict exists $linear $key]} {::epcorner::fail "no linear sum for $key"}
         incr number
         dict set info_tables $key $info
-        lappend measurements [dict create kind shift id shift.$number vector [dict get $vectors $key]]
-        set move [expr {$side * $n * [dict get $linear $key] * 1e-9}]
+        set current none
+        set vector_ids {}
         set index1 [dict get $info index1]
         set index2 [dict get $info index2]
         set m [::epcorner::plan::middle $index1]
@@ -235,6 +295,18 @@ proc ::epcorner::corners::session {plan results criteria vectors linear corner {
         foreach point [order [llength $index1] [llength $index2]] {
             lassign $point i j
             if {[llength $points] && "$i,$j" ni $points} continue
+            if {![dict exists $vectors $key $i,$j]} {::epcorner::fail "no $key vector at ($i, $j) for the corner"}
+            if {![dict exists $linear $key $i,$j]} {::epcorner::fail "no linear sum of $key at ($i, $j)"}
+
+            # Set the point's own vector where it differs from the one already set
+            set vector [dict get $vectors $key $i,$j]
+            if {![dict exists $vector_ids $vector]} {dict set vector_ids $vector [dict size $vector_ids]}
+            set vid [dict get $vector_ids $vector]
+            if {$current eq "none" || $vector ne $current} {
+                lappend measurements [dict create kind shift id shift.$number.${i}_$j vector $vector]
+                set current $vector
+            }
+            set move [expr {$side * $n * [dict get $linear $key $i,$j] * 1e-9}]
             set pairs {}
             set state 0
             foreach {id field} [dict get $plan entries $key $i,$j] {
@@ -242,6 +314,7 @@ proc ::epcorner::corners::session {plan results criteria vectors linear corner {
                 set new "$id@$number"
                 dict set measurement id $new
                 if {[dict get $measurement kind] eq "search"} {
+                    dict set measurement reference_key "[dict get $measurement reference_key]|v$vid"
                     if {![dict exists $chains $state]} {dict set chains $state [incr chain]}
                     set link [dict get $chains $state]
                     set base [lindex [dict get $results $id values value] 0]
@@ -291,16 +364,39 @@ proc ::epcorner::corners::session {plan results criteria vectors linear corner {
     return [dict create measurements $measurements plan $corner_plan]
 }
 
-# Return the sum of absolute slope times sigma of every arc of a cell, in ns
-proc ::epcorner::corners::linear {rows cell} {
+# Return the linear sum at every point of every table: the sum over transistors of the
+# absolute slope times sigma outside the noise floor, in ns
+# slopes is key -> "I,J" -> transistor -> entry of slopes::at_points.
+proc ::epcorner::corners::linear {slopes} {
     set result {}
-    foreach row $rows {
-        if {[dict get $row cell] ne $cell} continue
-        set arc [dict get $row arc]
-        if {![dict exists $result $arc]} {dict set result $arc 0.0}
-        dict set result $arc [expr {[dict get $result $arc] + abs([dict get $row slope] * [dict get $row sigma])}]
+    dict for {key points} $slopes {
+        dict for {point transistors} $points {
+            set sum 0.0
+            dict for {transistor entry} $transistors {
+                if {[sign_of $entry] in {+ -}} {set sum [expr {$sum + abs([dict get $entry value])}]}
+            }
+            dict set result $key $point $sum
+        }
     }
     return $result
+}
+
+# Return the slopes, noise and sigmas of one cell from its sensitivity rows
+# rows may hold other cells; the noise comes from the cell's noise file of the sensitivity
+# stage. Returns {slopes key -> "I,J" -> transistor -> entry, noise, sigmas transistor -> mV}.
+proc ::epcorner::corners::cell_slopes {build scope cell rows criteria} {
+    set noise [::epcorner::read_variable [file join $build reports $scope $cell.noise.tcl] noise]
+    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
+    set cell_rows {}
+    set sigmas {}
+    foreach row $rows {
+        if {[dict get $row cell] ne $cell} continue
+        lappend cell_rows $row
+        dict set sigmas [dict get $row transistor] [dict get $row sigma]
+    }
+    if {![llength $cell_rows]} {::epcorner::fail "$cell has no sensitivity rows"}
+    set slopes [point_slopes $cell_rows $plan $noise [dict get $criteria noise_factor] $cell]
+    return [dict create slopes $slopes noise $noise sigmas $sigmas]
 }
 
 # Round a table value as the library prints it
@@ -361,29 +457,38 @@ proc ::epcorner::corners::implied {nominal value n linear side share floor_ps} {
 }
 
 # Write the vector files of every corner of a scope from its sensitivity table
-# Returns corner -> cell -> arc -> transistor -> V.
+# rows are the sensitivity rows at every point. Each table point also gets a variant
+# file for bin/epcorner deck, and each table one at its reference point. Returns
+# corner -> cell -> arc -> "I,J" -> transistor -> V.
 proc ::epcorner::corners::write_all {build scope names rows criteria} {
     set result {}
+    set computed {}
+    foreach cell $names {dict set computed $cell [cell_slopes $build $scope $cell $rows $criteria]}
     foreach corner [dict keys [sides]] {
         set dir [folder $build $scope $corner]
-        foreach cell $names {file delete -force [file join $dir variants $cell]}
-        set selected [lsearch -all -inline -regexp [vectors $rows [dict get $criteria corner_n] $corner] "^([join $names |]) "]
+        set selected {}
+        foreach cell $names {
+            file delete -force [file join $dir variants $cell]
+            lappend selected {*}[vectors [dict get $computed $cell slopes] [dict get $computed $cell sigmas] \
+                [dict get $criteria corner_n] $corner $cell]
+        }
         set path [write_vectors [file join $dir vectors.csv] $selected]
-
-        # Write each arc as a variant file for bin/epcorner deck
-        set by_arc {}
-        foreach row $selected {
-            lassign $row cell arc transistor sigma sign shift
-            dict set by_arc $cell $arc $transistor [expr {$shift / 1000.0}]
-        }
-        dict for {cell arcs} $by_arc {
-            dict for {arc vector} $arcs {
-                ::epcorner::variant::write_file [file join $dir variants $cell [variant_name $arc]] $vector
-            }
-        }
         variable cache
         dict unset cache $path
-        dict set result $corner [read_vectors $path [expected $build $scope $names]]
+        set read [read_vectors $path [expected $build $scope $names]]
+
+        # Write each table point as a variant file for bin/epcorner deck
+        dict for {cell arcs} $read {
+            lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
+            dict for {arc points} $arcs {
+                set reference [string map {. ,} [::epcorner::slopes::reference_point [dict get $plan tables $arc]]]
+                dict for {point vector} $points {
+                    ::epcorner::variant::write_file [file join $dir variants $cell [variant_name $arc $point]] $vector
+                }
+                ::epcorner::variant::write_file [file join $dir variants $cell [variant_name $arc]] [dict get $points $reference]
+            }
+        }
+        dict set result $corner $read
         ::epcorner::say "corners: wrote $path ([llength $selected] rows)"
     }
     return $result
@@ -396,7 +501,8 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
 proc ::epcorner::corners::prepare {build scope cell rows criteria {keys {}} {points {}}} {
     set vectors [write_all $build $scope [list $cell] $rows $criteria]
     lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
-    set sums [linear $rows $cell]
+    set sums [linear [dict get [cell_slopes $build $scope $cell $rows $criteria] slopes]]
+    if {![llength $keys]} {set keys [dict keys $sums]}
     set plans {}
     set sessions {}
     foreach corner [dict keys [sides]] {
@@ -422,7 +528,7 @@ proc ::epcorner::corners::Follow {build scope criteria names cell rows} {
 # keys and points, when given, keep only those tables and "i,j" points, and then no
 # library is written. Returns {libraries LIST left_out LIST checks LIST}.
 proc ::epcorner::corners::stage {build scope names cells criteria workers {keys {}} {points {}}} {
-    lassign [::epcorner::slopes::load $build $scope $cells] rows reference
+    lassign [::epcorner::slopes::load_grid $build $scope $cells] rows
     set sessions {}
     set plans {}
     foreach cell $names {
@@ -466,15 +572,22 @@ proc ::epcorner::corners::collect {build scope names cells criteria rows plans p
     }
 
     # Check the corners against nominal and the linear prediction
-    set checks [check $tables $rows $criteria]
+    set checks [check $tables [Sums $build $scope $names $rows $criteria] $criteria]
     if {[llength $keys] || [llength $points]} {return [dict create libraries {} left_out {} checks $checks]}
     set written [write $build $scope $names $cells $criteria [dict get $checks misses]]
     return [dict merge $written [dict create checks $checks]]
 }
 
+# Return the linear sums of the cells: cell -> key -> "I,J" -> ns
+proc ::epcorner::corners::Sums {build scope names rows criteria} {
+    set sums {}
+    foreach cell $names {dict set sums $cell [linear [dict get [cell_slopes $build $scope $cell $rows $criteria] slopes]]}
+    return $sums
+}
+
 # Check and write the corners of a scope again from the plan and result files of a run
 proc ::epcorner::corners::rewrite {build scope names cells criteria} {
-    lassign [::epcorner::slopes::load $build $scope $cells] rows
+    lassign [::epcorner::slopes::load_grid $build $scope $cells] rows
     set tables {}
     foreach cell $names {
         lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
@@ -486,7 +599,7 @@ proc ::epcorner::corners::rewrite {build scope names cells criteria} {
         }
         dict set tables $cell tt [Assemble $plan $results $criteria $keep {}]
     }
-    set checks [check $tables $rows $criteria]
+    set checks [check $tables [Sums $build $scope $names $rows $criteria] $criteria]
     set written [write $build $scope $names $cells $criteria [dict get $checks misses]]
     return [dict merge $written [dict create checks $checks]]
 }
@@ -517,21 +630,49 @@ proc ::epcorner::corners::Assemble {plan results criteria keys points} {
         if {$reason ne ""} {
             dict set tables $key [dict create status fail reason $reason]
         } else {
-            dict set tables $key [dict create status ok rows [list $row] reference [list 0 $position]]
+            dict set tables $key [dict create status ok rows [list $row] reference [list 0 $position] points $points]
         }
     }
     return $tables
 }
 
+# Return the points of a table at which the implied sigma is checked: {i j "I,J"}
+# A whole table is checked at every point of its slope grid, the reference point first;
+# a row of a small build at those of its points that the slope grid holds.
+proc ::epcorner::corners::implied_points {table} {
+    set rows [dict get $table rows]
+    if {[dict exists $table points]} {
+        set result {}
+        set position 0
+        foreach point [dict get $table points] {
+            lappend result [list 0 $position $point]
+            incr position
+        }
+        return $result
+    }
+    set n1 [llength $rows]
+    set n2 [llength [lindex $rows 0]]
+    set m1 [::epcorner::plan::middle [lrepeat $n1 0]]
+    set m2 [expr {$n2 > 1 ? [::epcorner::plan::middle [lrepeat $n2 0]] : 0}]
+    set result [list [list $m1 $m2 $m1,$m2]]
+    foreach i [list 0 $m1 [expr {$n1 - 1}]] {
+        foreach j [expr {$n2 > 1 ? [list 0 $m2 [expr {$n2 - 1}]] : {0}}] {
+            if {[lsearch -exact $result [list $i $j $i,$j]] < 0} {lappend result [list $i $j $i,$j]}
+        }
+    }
+    return $result
+}
+
 # Hold each table of each corner to the ordering and implied-sigma checks
-# tables is cell -> corner (tt and both statistical corners) -> key -> assembled table.
-# Returns {rows LIST misses LIST}: one row a table, {cell key corner reason} a miss.
-proc ::epcorner::corners::check {tables rows criteria} {
+# tables is cell -> corner (tt and both statistical corners) -> key -> assembled table,
+# and sums cell -> key -> "I,J" -> linear sum in ns. The implied sigma is checked at every
+# point of the slope grid against that point's own linear sum. Returns {rows LIST misses
+# LIST}: one row a table, {cell key corner reason} a miss.
+proc ::epcorner::corners::check {tables sums criteria} {
     set n [dict get $criteria corner_n]
     set report {}
     set misses {}
     dict for {cell corners} $tables {
-        set sums [linear $rows $cell]
         dict for {key nominal} [dict get $corners tt] {
             if {[dict get $nominal status] ne "ok"} continue
             set slow [dict get $corners stat3_slow $key]
@@ -561,29 +702,40 @@ proc ::epcorner::corners::check {tables rows criteria} {
                     $side $word [llength $wrong] [Count [dict get $nominal rows]] $i $j $corner_value $value]]
             }
 
-            # Check the implied sigma at the reference point
+            # Check the implied sigma at every point of the slope grid, the reference first
             set rows_nominal [dict get $nominal rows]
-            if {[dict exists $nominal reference]} {
-                lassign [dict get $nominal reference] i j
-            } else {
-                set i [::epcorner::plan::middle $rows_nominal]
-                set j [::epcorner::plan::middle [lindex $rows_nominal 0]]
-                if {[llength [lindex $rows_nominal 0]] == 1} {set j 0}
-            }
-            if {![dict exists $sums $key]} {::epcorner::fail "$cell has no sensitivity rows for $key"}
-            set sum [dict get $sums $key]
-            set base [lindex $rows_nominal $i $j]
-            dict set line nominal $base
-            dict set line linear $sum
-            foreach corner {stat3_slow stat3_fast} side {1 -1} table [list $slow $fast] {
-                set value [lindex [dict get $table rows] $i $j]
-                set result [implied $base $value $n $sum $side [dict get $criteria implied_share] [dict get $criteria implied_floor_ps]]
-                dict set line $corner [dict merge $result [dict create value $value]]
-                if {![dict get $result pass]} {
-                    lappend misses [list $cell $key $corner [format "implied sigma %.3f ps against a linear prediction of %.3f ps at the reference point, bound %.3f ps" \
-                        [expr {[dict get $result sigma] * 1000}] [expr {$sum * 1000}] [expr {[dict get $result bound] * 1000}]]]
+            set checked 0
+            set passed 0
+            foreach item [implied_points $nominal] {
+                lassign $item i j point
+                if {![dict exists $sums $cell $key $point]} {
+                    if {[dict exists $nominal points]} continue
+                    ::epcorner::fail "$cell has no linear sum of $key at ($point)"
                 }
+                set sum [dict get $sums $cell $key $point]
+                set base [lindex $rows_nominal $i $j]
+                set first [expr {!$checked}]
+                if {$first} {
+                    dict set line nominal $base
+                    dict set line linear $sum
+                    dict set line point $point
+                }
+                incr checked
+                set all 1
+                foreach corner {stat3_slow stat3_fast} side {1 -1} table [list $slow $fast] {
+                    set value [lindex [dict get $table rows] $i $j]
+                    set result [implied $base $value $n $sum $side [dict get $criteria implied_share] [dict get $criteria implied_floor_ps]]
+                    if {$first} {dict set line $corner [dict merge $result [dict create value $value]]}
+                    if {![dict get $result pass]} {
+                        set all 0
+                        lappend misses [list $cell $key $corner [format "implied sigma %.3f ps against a linear prediction of %.3f ps at (%s), bound %.3f ps" \
+                            [expr {[dict get $result sigma] * 1000}] [expr {$sum * 1000}] $point [expr {[dict get $result bound] * 1000}]]]
+                    }
+                }
+                if {$all} {incr passed}
             }
+            if {!$checked} {::epcorner::fail "$cell $key has no point of its slope grid to check the implied sigma at"}
+            dict set line implied "$passed of $checked"
             set missed [lsearch -all -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $misses $cell] $key]
             dict set line result [expr {[llength $missed] ? "miss" : "pass"}]
             lappend report $line
@@ -661,9 +813,17 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
                 if {[dict get $tables $key status] eq "ok"} {dict set tables $key [dict create status fail reason $reason]}
             }
             set tables [Partners $tables]
-            lassign [::epcorner::stages::Files $build $scope $cell $criteria] nominal_plan
+            # Name why a table of the nominal plan has no corner run
+            lassign [::epcorner::stages::Files $build $scope $cell $criteria] nominal_plan nominal_results
+            set nominal_tables [::epcorner::tables::assemble $nominal_plan $nominal_results $criteria]
             dict for {key info} [dict get $nominal_plan tables] {
-                if {![dict exists $tables $key]} {dict set tables $key [dict create status fail reason "no nominal table"]}
+                if {[dict exists $tables $key]} continue
+                if {[dict get $nominal_tables $key status] eq "ok"} {
+                    set reason "not in the statistical set of the $scope scope, so no corner run; the main job builds it"
+                } else {
+                    set reason "no nominal table"
+                }
+                dict set tables $key [dict create status fail reason $reason]
             }
             dict for {key table} $tables {
                 if {[dict get $table status] ne "ok"} {
@@ -704,12 +864,12 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
 proc ::epcorner::corners::report {path rows misses criteria made} {
     set n [dict get $criteria corner_n]
     set lines [list "# Statistical corners" "" \
-        "Each arc of the slow corner has every transistor's threshold shifted by $n of its own sigma in the direction that makes the arc larger, and the fast corner the other way, with the directions from the sensitivity table. The implied sigma is the corner's distance from nominal over $n at the arc's reference point, the middle of its table. The linear prediction is the sum over transistors of the absolute slope times sigma. An implied sigma must lie within [::epcorner::num [expr {100 * [dict get $criteria implied_share]}]] % of the prediction or within [::epcorner::num [dict get $criteria implied_floor_ps]] ps, whichever is larger. The ordering margin is the least distance of either corner from nominal over every point of the table, as the library prints it, and must not fall below zero." "" \
-        "| cell | arc | nominal (ns) | slow (ns) | fast (ns) | slow sigma (ps) | fast sigma (ps) | linear (ps) | slow ratio | fast ratio | ordering margin (ps) | result |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        "Each point of each table of the slow corner has every transistor's threshold shifted by $n of its own sigma in the direction that makes the arc larger at that point, and the fast corner the other way. The directions come from the slopes at the point: its own on the slope grid (both ends and the middle of each axis), interpolated between them elsewhere. A slope within the noise floor takes the positive direction and counts as zero in the linear prediction, the sum over transistors of the absolute slope times sigma. The implied sigma is the corner's distance from nominal over $n. At every point of the slope grid it must lie within [::epcorner::num [expr {100 * [dict get $criteria implied_share]}]] % of that point's prediction or within [::epcorner::num [dict get $criteria implied_floor_ps]] ps, whichever is larger; the columns show the reference point, the middle of the table, and the count of slope-grid points that pass. The ordering margin is the least distance of either corner from nominal over every point of the table, as the library prints it, and must not fall below zero." "" \
+        "| cell | arc | nominal (ns) | slow (ns) | fast (ns) | slow sigma (ps) | fast sigma (ps) | linear (ps) | slow ratio | fast ratio | slope-grid points within bound | ordering margin (ps) | result |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         if {![dict exists $row stat3_slow]} {
-            lappend lines [::epcorner::report::row [list [dict get $row cell] [dict get $row key] - - - - - - - - - [dict get $row result]]]
+            lappend lines [::epcorner::report::row [list [dict get $row cell] [dict get $row key] - - - - - - - - - - [dict get $row result]]]
             continue
         }
         set slow [dict get $row stat3_slow]
@@ -721,7 +881,7 @@ proc ::epcorner::corners::report {path rows misses criteria made} {
         lappend lines [::epcorner::report::row [list [dict get $row cell] [dict get $row key] \
             [format %.5f [dict get $row nominal]] [format %.5f [dict get $slow value]] [format %.5f [dict get $fast value]] \
             [format %.3f [expr {[dict get $slow sigma] * 1000}]] [format %.3f [expr {[dict get $fast sigma] * 1000}]] \
-            [format %.3f [expr {[dict get $row linear] * 1000}]] {*}$ratios \
+            [format %.3f [expr {[dict get $row linear] * 1000}]] {*}$ratios [dict get $row implied] \
             [format %.2f [expr {[dict get $row margin] * 1000}]] [dict get $row result]]]
     }
     lappend lines "" "[llength $rows] tables, [llength $misses] misses." ""

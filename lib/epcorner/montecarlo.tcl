@@ -154,16 +154,20 @@ proc ::epcorner::montecarlo::predictors {i j done index1 index2 reference} {
     return $result
 }
 
-# Return a sample's linear prediction of every arc: the sum of slope times shift, in ns
-# rows are the sensitivity rows of the cell and shifts transistor -> mV.
+# Return a sample's linear prediction of every arc at every point with slopes: the sum
+# of slope times shift, in ns
+# rows are the sensitivity rows of the cell, at one point or several, and shifts
+# transistor -> mV. Returns key -> "I.J" -> ns.
 proc ::epcorner::montecarlo::moves {rows cell shifts} {
     set result {}
     foreach row $rows {
         if {[dict get $row cell] ne $cell} continue
         set transistor [dict get $row transistor]
         if {![dict exists $shifts $transistor]} {::epcorner::fail "the sample has no shift for $cell $transistor"}
-        dict set result [dict get $row arc] [expr {([dict exists $result [dict get $row arc]] ? [dict get $result [dict get $row arc]] : 0.0) \
-            + [dict get $row slope] * [dict get $shifts $transistor]}]
+        set arc [dict get $row arc]
+        set point [dict get $row point]
+        set before [expr {[dict exists $result $arc $point] ? [dict get $result $arc $point] : 0.0}]
+        dict set result $arc $point [expr {$before + [dict get $row slope] * [dict get $shifts $transistor]}]
     }
     return $result
 }
@@ -264,22 +268,26 @@ proc ::epcorner::montecarlo::Off {spec criteria grids tables key info x y} {
 }
 
 # Build the measurements of one sample from its cell's sample plan
-# A search starts at the table's reference point from the nominal answer moved by the
-# sample's linear prediction, and at every later point from the nominal answer moved by
-# the deviation carried from the points of the same table already found in the deck.
-# moves is key -> ns. Returns the measurement list.
+# A search at a point with slopes of its own (the slope grid) starts from the nominal
+# answer moved by the sample's linear prediction there, and then by what the points of
+# the same table already found with slopes of their own departed from their predictions,
+# carried on as below. Any other point of the sigma grid starts from the nominal answer
+# moved by the reference point's prediction, or by the deviation carried from the points
+# already found in the deck, which follows the faster than linear growth of a constraint
+# between slope-grid points. moves is key -> "I.J" -> ns and must hold each table's
+# reference point. Returns the measurement list.
 proc ::epcorner::montecarlo::session {plan results criteria moves} {
     set floor [dict get $criteria margin_sample]
     set share [dict get $criteria margin_sample_share]
     set names {}
     set measurements {}
     dict for {key points} [dict get $plan order] {
-        if {![dict exists $moves $key]} {::epcorner::fail "no linear prediction of $key for the sample"}
-        set move [expr {[dict get $moves $key] * 1e-9}]
         set info [dict get $plan tables $key]
         set index1 [dict get $info index1]
         set index2 [dict get $info index2]
         set reference [list [::epcorner::plan::middle $index1] [expr {[llength $index2] ? [::epcorner::plan::middle $index2] : 0}]]
+        if {![dict exists $moves $key [join $reference .]]} {::epcorner::fail "no linear prediction of $key for the sample"}
+        set reference_move [expr {[dict get $moves $key [join $reference .]] * 1e-9}]
         set done {}
         foreach point $points {
             lassign $point i j role
@@ -289,10 +297,17 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
                     set measurement [dict get $plan measurements $id]
                     if {[dict get $measurement kind] eq "search"} {
                         dict set names $id mc[dict size $names]
+                        set move $reference_move
+                        set residual 0
                         if {$role eq "off"} {
                             set base [dict get $plan sigma $key base]
                             set candidates [off_predictors $i $j $index1 $index2 \
                                 [dict get $plan sigma $key grid1] [dict get $plan sigma $key grid2]]
+                        } elseif {[dict exists $moves $key $i.$j]} {
+                            set base [lindex [dict get $results $id values value] 0]
+                            set move [expr {[dict get $moves $key $i.$j] * 1e-9}]
+                            set candidates [predictors $i $j $done $index1 $index2 $reference]
+                            set residual 1
                         } else {
                             set base [lindex [dict get $results $id values value] 0]
                             set candidates [predictors $i $j $done $index1 $index2 $reference]
@@ -306,12 +321,20 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
                                 lassign $term ti tj coefficient
                                 set other [lindex [dict get $plan entries $key $ti,$tj] [expr {2 * $state}]]
                                 if {![dict exists $names $other]} {set predictor {}; break}
-                                lappend predictor [list [dict get $names $other] \
-                                    [lindex [dict get $results $other values value] 0] $coefficient]
+                                set expected [lindex [dict get $results $other values value] 0]
+
+                                # Carry what a point departed from its own prediction
+                                # Carry what a point with slopes of its own departed from its prediction
+                                if {$residual} {
+                                    if {![dict exists $moves $key $ti.$tj]} {set predictor {}; break}
+                                    set expected [expr {$expected + [dict get $moves $key $ti.$tj] * 1e-9}]
+                                }
+                                lappend predictor [list [dict get $names $other] $expected $coefficient]
                             }
                             if {[llength $predictor]} {lappend carried $predictor}
                         }
-                        dict set measurement carry [dict create name [dict get $names $id] base $base \
+                        set carry_base [expr {$residual ? $base + $move : $base}]
+                        dict set measurement carry [dict create name [dict get $names $id] base $carry_base \
                             floor $floor share $share predictors $carried]
                     }
                     dict set measurements $id $measurement
@@ -413,16 +436,17 @@ proc ::epcorner::montecarlo::sample_path {build scope cell index} {
     return [file join [folder $build $scope] $cell sample_$index.csv]
 }
 
-# Return the tables of a cell that the scope's Monte Carlo set measures
+# Return the tables of a cell that the scope's statistical set measures
 # tables are the cell's nominal tables; a cell without its own list in the spec takes
-# every table whose nominal run passed.
+# every table whose nominal run passed. The same set goes through the sensitivity, corner
+# and Monte Carlo stages.
 proc ::epcorner::montecarlo::keys {cells scope cell tables} {
     if {[dict exists $cells sigma_tables $scope $cell]} {
         set keys [dict get $cells sigma_tables $scope $cell]
         foreach key $keys {
-            if {![dict exists $tables $key]} {::epcorner::fail "the Monte Carlo set names $cell $key, which the plan lacks"}
+            if {![dict exists $tables $key]} {::epcorner::fail "the statistical set names $cell $key, which the plan lacks"}
             if {[dict get $tables $key status] ne "ok"} {
-                ::epcorner::fail "the Monte Carlo set names $cell $key, whose nominal table failed: [dict get $tables $key reason]"
+                ::epcorner::fail "the statistical set names $cell $key, whose nominal table failed: [dict get $tables $key reason]"
             }
         }
         return $keys
@@ -446,6 +470,12 @@ proc ::epcorner::montecarlo::Planned {build scope cell cells criteria {keys {}}}
 # {plan PLAN sessions LIST}.
 proc ::epcorner::montecarlo::sessions {build scope cell cells criteria rows {count {}}} {
     lassign [Planned $build $scope $cell $cells $criteria] sample_plan results
+
+    # Start every search from the reference point's prediction and the carried deviations
+    # Starts from the slopes at each slope-grid point cost more transients a search in the
+    # ci build (6.16 to 6.56 in four trials against 5.86), so they are not taken yet
+    # (signoff/pending, figure:montecarlo-search-cost).
+    set reference_rows [lmap row $rows {expr {[dict exists $row role] && [dict get $row role] ne "reference" ? [continue] : $row}}]
     ::epcorner::spit [file join $build plan $scope $cell.montecarlo.tcl] \
         "# Sample plan of $cell, written by epcorner\n[list set plan $sample_plan]\n"
     set subckt [::epcorner::kit::subckt $cell]
@@ -458,7 +488,7 @@ proc ::epcorner::montecarlo::sessions {build scope cell cells criteria rows {cou
         ::epcorner::variant::write_file $path [::epcorner::variant::sample_vector $drawn]
         set vector [::epcorner::variant::read_file $path $subckt]
         set shifts [dict map {name value} $vector {expr {$value * 1000.0}}]
-        set measurements [session $sample_plan $results $criteria [moves $rows $cell $shifts]]
+        set measurements [session $sample_plan $results $criteria [moves $reference_rows $cell $shifts]]
         lappend sessions [list $cell.sample_$index [file join $build runs $scope montecarlo $cell sample_$index] $cell \
             $measurements [::epcorner::variant::netlist $cell $vector]]
     }
@@ -624,10 +654,11 @@ proc ::epcorner::montecarlo::Follow {build scope cells criteria names cell rows}
 # count, when given, runs only the first samples. Returns the stage's result.
 proc ::epcorner::montecarlo::stage {build scope names cells criteria workers {count {}}} {
     variable followed {}
-    lassign [::epcorner::slopes::load $build $scope $cells] rows
+    lassign [::epcorner::slopes::load_grid $build $scope $cells] grid_rows
+    set rows [::epcorner::sensitivity::reference_rows $grid_rows]
     set sessions {}
     foreach cell $names {
-        set prepared [sessions $build $scope $cell $cells $criteria $rows $count]
+        set prepared [sessions $build $scope $cell $cells $criteria $grid_rows $count]
         dict set followed $cell $prepared
         lappend sessions {*}[dict get $prepared sessions]
     }

@@ -89,6 +89,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
         }
         lappend out ""
     }
+    if {$full_build ne ""} {lappend out {*}[SlopeGridCost $stages [::epcorner::read_variable [file join $full_build reports full stages.tcl] stages]]}
     if {$before ne ""} {
         set counts [dict get [::epcorner::read_variable [file join $build reports $scope cost.tcl] cost] sg13g2_dfrbp_1]
         lappend out {*}[Before $before $stages $counts]
@@ -124,7 +125,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     lappend out "" "The sessions of a stage run side by side with one worker a core, so the nominal stage takes about as long as its longest session on a machine with a core for each cell." ""
     if {$minutes ne ""} {
         set run [expr {$ci_commit ne "" ? " in a clean clone at commit $ci_commit" : ""}]
-        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
+        lappend out "## CI" "" [format "`tests/run` took %s minutes%s on this machine with %d cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the sessions of its sensitivity stage, which start when that session ends, and those between its slope-grid points, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off." $minutes $run $cores]
         if {$estimate ne ""} {
             lappend out "" "On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that \`tests/run\` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about $estimate minutes."
         }
@@ -133,6 +134,35 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
     set path [file join $::epcorner::top reports cost.md]
     ::epcorner::spit $path [join $out \n]
     ::epcorner::say "report: wrote $path"
+}
+
+# Return the section on the sensitivity stage on the slope grid: measured in the ci build,
+# estimated for the full one from its stage at the reference points
+# The full estimate takes the full build's sensitivity transients nine times, for the nine
+# points of the slope grid, and adds the share that the ci build spent between slope-grid
+# points.
+proc ::epcorner::report::SlopeGridCost {ci_stages full_stages} {
+    set grid 0
+    set between 0
+    foreach stage $ci_stages {
+        if {[string match "sensitivities between *" [dict get $stage stage]]} {
+            incr between [dict get $stage transients]
+        } elseif {[string match "sensitivities *" [dict get $stage stage]]} {
+            incr grid [dict get $stage transients]
+        }
+    }
+    if {!$grid} {::epcorner::fail "cost: the ci build has no sensitivity stage"}
+    set reference 0
+    foreach stage $full_stages {
+        if {[string match "sensitivities *" [dict get $stage stage]] && ![string match "sensitivities between *" [dict get $stage stage]]} {
+            incr reference [dict get $stage transients]
+        }
+    }
+    if {!$reference} {::epcorner::fail "cost: the full build has no sensitivity stage"}
+    set share [expr {double($between) / $grid}]
+    set estimate [expr {round($reference * 9 * (1 + $share))}]
+    return [list "## Sensitivity stage on the slope grid" "" \
+        "The ci build measures the slopes of its statistical set at the nine points of each table's slope grid ($grid transients, with the noise transistors at the finer step) and $between transients more between slope-grid points, a share of [format %.2f $share]. The full build's stage above measured every table at its reference point alone ($reference transients). On the slope grid it would take about nine times that and the same share more, about $estimate transients; this is an estimate from the two builds, not a run." ""]
 }
 
 # Write the Monte Carlo section of the main job from a run of its first samples
@@ -311,6 +341,7 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope sensitivities.$sample.md] "bin/epcorner run --scope $scope" sensitivities.md \
         [file join $build reports $scope slope_check.md] "bin/epcorner slope-check --scope $scope" slope_check.md \
         [file join $build reports $scope search_check.md] "bin/epcorner search-check --scope $scope" search_check.md \
+        [file join $build reports $scope noise_study.md] "bin/epcorner noise-study --scope $scope" noise_study.md \
         [file join $build reports variation.md] "bin/epcorner variation" variation.md \
         [file join $build reports device_check.md] "bin/epcorner device-check" device_check.md \
         [file join $build reports zero_shift.md] "bin/epcorner zero-check" zero_shift.md \

@@ -1,8 +1,8 @@
 # Threshold sensitivity tables
 
 namespace eval ::epcorner::sensitivity {
-    namespace export direction row write_csv read_csv summary opposite report slope_check
-    variable header {cell arc transistor sigma minus plus slope sign}
+    namespace export direction row write_csv read_csv reference_rows summary opposite report slope_check
+    variable header {cell arc point transistor sigma step minus plus slope sign}
     variable signs {+ - +=}
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
 }
@@ -25,14 +25,18 @@ proc ::epcorner::sensitivity::Printed {value} {
 }
 
 # Make one table row from the two shifted values
-# Sigma, minus and plus are rounded to six digits before the slope is taken, so that
-# the slope in the file agrees with the values printed beside it.
-proc ::epcorner::sensitivity::row {cell arc transistor sigma minus plus} {
+# point names the grid point "I.J" by its indices on the table's two axes, and step the
+# shift of the two runs in sigmas. Sigma, minus and plus are rounded to six digits before
+# the slope, (plus - minus) / (2 step sigma), is taken, so that the slope in the file
+# agrees with the values printed beside it.
+proc ::epcorner::sensitivity::row {cell arc point transistor sigma minus plus {step 1}} {
     foreach {name value} [list cell $cell arc $arc transistor $transistor] {
         if {$value eq ""} {::epcorner::fail "row has an empty $name"}
     }
+    Point $point $transistor
     if {![::epcorner::is_number $sigma]} {::epcorner::fail "sigma of $transistor is not a number: '$sigma'"}
     if {$sigma <= 0} {::epcorner::fail "sigma of $transistor is not above zero: $sigma"}
+    if {![::epcorner::is_number $step] || $step <= 0} {::epcorner::fail "step of $transistor is not above zero: '$step'"}
     set sign [direction $minus $plus]
 
     # Round to the printed digits
@@ -40,9 +44,15 @@ proc ::epcorner::sensitivity::row {cell arc transistor sigma minus plus} {
     set minus [Printed $minus]
     set plus [Printed $plus]
 
-    set slope [expr {($plus - $minus) / (2.0 * $sigma)}]
-    return [dict create cell $cell arc $arc transistor $transistor sigma $sigma \
+    set step [Printed $step]
+    set slope [expr {($plus - $minus) / (2.0 * $step * $sigma)}]
+    return [dict create cell $cell arc $arc point $point transistor $transistor sigma $sigma step $step \
         minus $minus plus $plus slope $slope sign $sign]
+}
+
+# Check a grid point's name: two indices joined by a dot
+proc ::epcorner::sensitivity::Point {point what} {
+    if {![regexp {^[0-9]+\.[0-9]+$} $point]} {::epcorner::fail "point of $what is not I.J: '$point'"}
 }
 
 # Check that a row dict holds every field
@@ -52,7 +62,7 @@ proc ::epcorner::sensitivity::Fields {row} {
     foreach name $header {
         if {![dict exists $row $name]} {::epcorner::fail "row has no $name: '$row'"}
     }
-    foreach name {sigma minus plus slope} {
+    foreach name {sigma step minus plus slope} {
         set value [dict get $row $name]
         if {![::epcorner::is_number $value]} {
             ::epcorner::fail "$name of [dict get $row transistor] on [dict get $row arc] is not a number: '$value'"
@@ -74,8 +84,8 @@ proc ::epcorner::sensitivity::write_csv {path rows} {
             }
         }
 
-        set fields [list [dict get $row cell] [dict get $row arc] [dict get $row transistor]]
-        foreach name {sigma minus plus slope} {
+        set fields [list [dict get $row cell] [dict get $row arc] [dict get $row point] [dict get $row transistor]]
+        foreach name {sigma step minus plus slope} {
             lappend fields [format %.6g [dict get $row $name]]
         }
         lappend fields [dict get $row sign]
@@ -92,15 +102,17 @@ proc ::epcorner::sensitivity::Line {where line} {
     if {[llength $fields] != [llength $header]} {
         ::epcorner::fail "$where has [llength $fields] fields, expected [llength $header]"
     }
-    lassign $fields cell arc transistor sigma minus plus slope sign
+    lassign $fields cell arc point transistor sigma step minus plus slope sign
+    if {![regexp {^[0-9]+\.[0-9]+$} $point]} {::epcorner::fail "$where: point is not I.J: '$point'"}
 
     # Check the numbers and the sign word
-    foreach name {sigma minus plus slope} {
+    foreach name {sigma step minus plus slope} {
         if {![::epcorner::is_number [set $name]]} {
             ::epcorner::fail "$where: $name is not a number: '[set $name]'"
         }
     }
     if {$sigma <= 0} {::epcorner::fail "$where: sigma is not above zero: $sigma"}
+    if {$step <= 0} {::epcorner::fail "$where: step is not above zero: $step"}
     if {$sign ni $signs} {::epcorner::fail "$where: sign '$sign' is none of [join $signs {, }]"}
 
     # Check the sign against the row's own values
@@ -112,17 +124,21 @@ proc ::epcorner::sensitivity::Line {where line} {
     # Check the slope against the same values
     # Printing the slope to six digits moves it by up to 5e-6 of its size, so allow 1e-5
     # relative. A += row has equal printed values and must show a slope of zero.
-    set recomputed [expr {($plus - $minus) / (2.0 * $sigma)}]
+    set recomputed [expr {($plus - $minus) / (2.0 * $step * $sigma)}]
     if {abs($slope - $recomputed) > max(1e-5 * abs($recomputed), 1e-15)} {
-        ::epcorner::fail "$where: slope $slope does not match minus $minus, plus $plus and sigma $sigma, which give [format %.6g $recomputed]"
+        ::epcorner::fail "$where: slope $slope does not match minus $minus, plus $plus, sigma $sigma and step $step, which give [format %.6g $recomputed]"
     }
 
-    return [dict create cell $cell arc $arc transistor $transistor sigma $sigma \
+    return [dict create cell $cell arc $arc point $point transistor $transistor sigma $sigma step $step \
         minus $minus plus $plus slope $slope sign $sign]
 }
 
-# Read a table file back and check it against the cells' arcs and transistors
-# expected is cell -> {arcs LIST transistors LIST}.
+# Read a table file back and check it against the cells' arcs, points and transistors
+# expected is cell -> {arcs LIST transistors LIST points ARC -> {reference P grid LIST}}.
+# Every arc needs a row for every transistor at every point of its grid; a row at another
+# point is a slope measured between grid points. A cell without points takes the single
+# point 3.4 as its grid, as the short test tables do. Each row read back gains its role:
+# reference, grid or between.
 proc ::epcorner::sensitivity::read_csv {path expected} {
     variable header
     if {![file isfile $path] || ![file readable $path]} {
@@ -133,6 +149,14 @@ proc ::epcorner::sensitivity::read_csv {path expected} {
         foreach name {arcs transistors} {
             if {[catch {dict get $items $name} list] || ![llength $list]} {
                 ::epcorner::fail "expected cell $cell of $path has no $name"
+            }
+        }
+        if {![dict exists $items points]} {
+            foreach arc [dict get $items arcs] {dict set expected $cell points $arc [dict create reference 3.4 grid 3.4]}
+        }
+        foreach arc [dict get $items arcs] {
+            if {![dict exists $expected $cell points $arc reference] || ![dict exists $expected $cell points $arc grid]} {
+                ::epcorner::fail "expected cell $cell of $path has no grid points for $arc"
             }
         }
     }
@@ -153,27 +177,37 @@ proc ::epcorner::sensitivity::read_csv {path expected} {
         incr number
         set where "$path line $number"
         set row [Line $where $line]
-        foreach name {cell arc transistor} {set $name [dict get $row $name]}
+        foreach name {cell arc point transistor} {set $name [dict get $row $name]}
         if {![dict exists $expected $cell]} {::epcorner::fail "$where: cell $cell is not expected"}
         if {$arc ni [dict get $expected $cell arcs]} {::epcorner::fail "$where: cell $cell has no arc $arc"}
         if {$transistor ni [dict get $expected $cell transistors]} {
             ::epcorner::fail "$where: cell $cell has no transistor $transistor"
         }
-        set item [list $cell $arc $transistor]
+        set item [list $cell $arc $point $transistor]
         if {[dict exists $seen $item]} {
-            ::epcorner::fail "$where: repeats cell $cell arc $arc transistor $transistor of line [dict get $seen $item]"
+            ::epcorner::fail "$where: repeats cell $cell arc $arc point $point transistor $transistor of line [dict get $seen $item]"
         }
         dict set seen $item $number
+        set points [dict get $expected $cell points $arc]
+        if {$point eq [dict get $points reference]} {
+            dict set row role reference
+        } elseif {$point in [dict get $points grid]} {
+            dict set row role grid
+        } else {
+            dict set row role between
+        }
         lappend rows $row
     }
 
-    # Check that every arc has a row for every transistor
+    # Check that every arc has a row for every transistor at every grid point
     set missing {}
     dict for {cell items} $expected {
         foreach arc [dict get $items arcs] {
-            foreach transistor [dict get $items transistors] {
-                if {![dict exists $seen [list $cell $arc $transistor]]} {
-                    lappend missing "cell $cell has no row for transistor $transistor on arc $arc"
+            foreach point [dict get $items points $arc grid] {
+                foreach transistor [dict get $items transistors] {
+                    if {![dict exists $seen [list $cell $arc $point $transistor]]} {
+                        lappend missing "cell $cell has no row for transistor $transistor on arc $arc at point $point"
+                    }
                 }
             }
         }
@@ -183,6 +217,16 @@ proc ::epcorner::sensitivity::read_csv {path expected} {
         ::epcorner::fail "$path: [lindex $missing 0], and [expr {[llength $missing] - 1}] more rows are missing"
     }
     return $rows
+}
+
+# Keep the rows at each table's reference point
+proc ::epcorner::sensitivity::reference_rows {rows} {
+    set kept {}
+    foreach row $rows {
+        if {![dict exists $row role]} {::epcorner::fail "row of [dict get $row transistor] on [dict get $row arc] has no role; read it back first"}
+        if {[dict get $row role] eq "reference"} {lappend kept $row}
+    }
+    return $kept
 }
 
 # Index rows by cell, arc and transistor, failing on a repeat
@@ -299,9 +343,10 @@ proc ::epcorner::sensitivity::report {path cell arcs_summary opposite made} {
     set lines [list "# Sensitivities of $cell" ""]
     lappend lines "This report shows how far each arc of the cell moves when the threshold of one\
         transistor moves by its own sigma. For every transistor, ngspice ran the cell twice with\
-        that threshold shifted by minus and by plus its sigma and every other transistor at zero,\
-        and measured every arc at the middle of its table. The slope is the central difference,\
-        the change between the two runs over twice sigma. You read slope times sigma in ps, signed\
+        that threshold shifted by minus and by plus the stage's step of its sigma and every other\
+        transistor at zero, and measured every arc at every point of its slope grid; the table\
+        below is the middle of each table. The slope is the central difference, the change\
+        between the two runs over twice the shift. You read slope times sigma in ps, signed\
         by the transistor's direction, and the linear sum and root-sum-square of its size over all\
         transistors of the arc. A transistor marked `+=` had equal values at both shifts and takes\
         the positive direction."

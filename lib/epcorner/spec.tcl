@@ -7,8 +7,9 @@ namespace eval ::epcorner::spec {
         pushout positive reference_separation positive keep_band positive
         resolution positive iterations count scan_step positive scan_steps count
         margin_nominal positive margin_variant positive margin_share positive
-        slope_check_share positive
+        slope_check_share positive slope_step positive
         corner_n positive margin_corner positive margin_corner_share positive implied_share positive implied_floor_ps positive
+        noise_factor positive noise_limit_ps positive noise_step_share positive
         montecarlo_seed count montecarlo_samples count margin_sample positive margin_sample_share positive
         sigma_constraint_slews positives sigma_unseen_pct positive sigma_unseen_ps positive
         settle_base positive settle_ramp number settle_load number settled_band positive
@@ -100,7 +101,9 @@ proc ::epcorner::spec::cells {path} {
     variable Requested {}
     variable Samples {}
     variable SigmaTables {}
+    variable NoiseTransistors {}
     Evaluate $path {
+        noise_transistors ::epcorner::spec::NoiseTransistors
         cell ::epcorner::spec::Cell
         scope ::epcorner::spec::Scope
         sample ::epcorner::spec::Sample
@@ -159,7 +162,11 @@ proc ::epcorner::spec::cells {path} {
             }
         }
     }
-    return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples sigma_tables $SigmaTables]
+    # Hold noise transistors to a cell of the spec
+    dict for {name transistors} $NoiseTransistors {
+        if {![dict exists $Cells $name]} {::epcorner::fail "spec file $path: noise transistors of $name, which has no cell entry"}
+    }
+    return [dict create cells $Cells scopes $Scopes requested $Requested samples $Samples sigma_tables $SigmaTables noise_transistors $NoiseTransistors]
 }
 
 # Return the cells of a scope that a statistical stage runs on
@@ -193,6 +200,13 @@ proc ::epcorner::spec::SigmaTables {scope cell keys} {
     if {[dict exists $SigmaTables $scope $cell]} {return -code error "sigma_tables $scope $cell is given twice"}
     if {![llength $keys]} {return -code error "sigma_tables $scope $cell names no table"}
     dict set SigmaTables $scope $cell $keys
+}
+
+proc ::epcorner::spec::NoiseTransistors {cell transistors} {
+    variable NoiseTransistors
+    if {[dict exists $NoiseTransistors $cell]} {return -code error "noise_transistors $cell is given twice"}
+    if {![llength $transistors]} {return -code error "noise_transistors $cell names no transistor"}
+    dict set NoiseTransistors $cell $transistors
 }
 
 proc ::epcorner::spec::Requested {names} {

@@ -3,12 +3,13 @@
 namespace eval ::epcorner::stages {}
 
 # Write the decks of sessions and return their jobs
-# sessions is a list of {name folder cell measurements ?netlist?}.
+# sessions is a list of {name folder cell measurements ?netlist? ?settings?}; settings
+# replace criteria of that session's deck, as the noise sessions' finer step does.
 proc ::epcorner::stages::Jobs {sessions criteria} {
     set jobs {}
     foreach session $sessions {
-        lassign $session name folder cell measurements netlist
-        ::epcorner::deck::write $folder $cell $name $measurements $criteria $netlist
+        lassign $session name folder cell measurements netlist settings
+        ::epcorner::deck::write $folder $cell $name $measurements [dict merge $criteria $settings] $netlist
         lappend jobs [Job $session]
     }
     return $jobs
@@ -208,7 +209,7 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers {foll
     }
     set jobs [Jobs $sessions $criteria]
     ::epcorner::pool::write_list [file join $build jobs $scope nominal.txt] $jobs
-    set Run [dict create build $build scope $scope criteria $criteria plans $plans sample $sample \
+    set Run [dict create build $build scope $scope cells $cells criteria $criteria plans $plans sample $sample \
         nominal [dict create] variants [dict create] ended [dict create] slopes [dict create] followers $followers]
     foreach session $sessions {dict set Run nominal [lindex $session 0] $session}
 
@@ -235,9 +236,10 @@ proc ::epcorner::stages::nominal {build scope names cells criteria workers {foll
         if {[dict exists $Run errors $cell]} {::epcorner::fail [string map {{epcorner: } {}} [dict get $Run errors $cell]]}
         if {![dict exists $Run variants $cell]} {::epcorner::fail "$cell: its sensitivity sessions never started"}
         if {![dict exists $Run slopes $cell]} {::epcorner::fail "$cell: its sensitivity sessions never all ended"}
-        lassign [dict get $Run slopes $cell] cell_rows stage
+        lassign [dict get $Run slopes $cell] cell_rows stage between_stage
         lappend rows {*}$cell_rows
         lappend stages $stage
+        if {$between_stage ne ""} {lappend stages $between_stage}
     }
     ::epcorner::spit [file join $build reports $scope stages.tcl] "[list set stages $stages]\n"
     if {[llength $sample]} {Table $build $scope $rows}
@@ -263,7 +265,11 @@ proc ::epcorner::stages::Next {name status} {
         "# Results of $cell at [dict get $criteria corner], parsed by epcorner\n[list set results [dict get $log results]]\n"
     if {$cell ni [dict get $Run sample]} {return {}}
 
-    set variants [Variants $build $scope $cell [dict get $Run plans $cell] [dict get $log results] $criteria]
+    set plan [dict get $Run plans $cell]
+    set keys [::epcorner::montecarlo::keys [dict get $Run cells] $scope $cell \
+        [::epcorner::tables::assemble $plan [dict get $log results] $criteria]]
+    set variants [Variants $build $scope $cell $plan [dict get $log results] $criteria $keys {} {} \
+        [NoiseTransistors [dict get $Run cells] $cell]]
     dict set Run variants $cell $variants
     foreach session [dict get $variants sessions] {dict set Run waiting [lindex $session 0] $cell}
     set jobs [Jobs [dict get $variants sessions] $criteria]
@@ -274,27 +280,68 @@ proc ::epcorner::stages::Next {name status} {
 
 # Take a cell's slopes when its last sensitivity session ends, and the sessions of the
 # stages that follow it
-# The cell's rows are written to build/reports/SCOPE/sensitivities.CELL.csv. Each follower
-# is called with the cell and its rows and returns {stage sessions}; their decks and the
-# job list of each stage and cell are written before they join the queue.
+# When the slopes on the slope grid are in, the points between them where a slope must
+# be measured get sessions of their own; the cell's rows are written once those end too,
+# to build/reports/SCOPE/sensitivities.CELL.csv. Each follower is called with the cell and
+# its rows and returns {stage sessions}; their decks and the job list of each stage and
+# cell are written before they join the queue.
 proc ::epcorner::stages::Sensitivity {name status} {
     variable Run
     set cell [dict get $Run waiting $name]
     dict unset Run waiting $name
-    dict set Run ended $cell $name $status
-    set variants [dict get $Run variants $cell]
-    if {[dict size [dict get $Run ended $cell]] < [llength [dict get $variants sessions]]} {return {}}
     set build [dict get $Run build]
     set scope [dict get $Run scope]
     set criteria [dict get $Run criteria]
+
+    # Wait for the last session of the round that this one belongs to
+    if {[dict exists $Run between $cell]} {
+        dict set Run ended_between $cell $name $status
+        if {[dict size [dict get $Run ended_between $cell]] < [llength [dict get $Run between $cell sessions]]} {return {}}
+        return [Followers $cell]
+    }
+    dict set Run ended $cell $name $status
+    set variants [dict get $Run variants $cell]
+    if {[dict size [dict get $Run ended $cell]] < [llength [dict get $variants sessions]]} {return {}}
 
     # Keep an error for the end of the pool, so that running sessions are not left behind
     set jobs {}
     if {[catch {
         set slopes [Slopes $build $scope $cell $variants [dict get $Run ended $cell] $criteria]
         dict set Run slopes $cell $slopes
+        set between [Between $build $scope $cell $variants [lindex $slopes 0] $criteria]
+        if {[llength [dict get $between sessions]]} {
+            dict set Run between $cell $between
+            dict set Run ended_between $cell {}
+            foreach session [dict get $between sessions] {dict set Run waiting [lindex $session 0] $cell}
+            set jobs [Jobs [dict get $between sessions] $criteria]
+            ::epcorner::pool::write_list [file join $build jobs $scope sensitivities_between.$cell.txt] $jobs
+            ::epcorner::say "sensitivities $cell: [llength $jobs] sessions between slope-grid points queued"
+        }
+    } message]} {
+        ::epcorner::say "  $cell: $message"
+        dict set Run errors $cell $message
+        return {}
+    }
+    if {[llength $jobs]} {return $jobs}
+    return [Followers $cell]
+}
+
+# Write a cell's rows and queue the sessions of the stages that follow it
+proc ::epcorner::stages::Followers {cell} {
+    variable Run
+    set build [dict get $Run build]
+    set scope [dict get $Run scope]
+    set criteria [dict get $Run criteria]
+    set jobs {}
+    if {[catch {
+        lassign [dict get $Run slopes $cell] rows stage
+        if {[dict exists $Run between $cell]} {
+            lassign [BetweenRows $cell [dict get $Run between $cell] [dict get $Run ended_between $cell] $criteria] more between_stage
+            lappend rows {*}$more
+            dict set Run slopes $cell [list $rows $stage $between_stage]
+        }
         set path [file join $build reports $scope sensitivities.$cell.csv]
-        ::epcorner::sensitivity::write_csv $path [lindex $slopes 0]
+        ::epcorner::sensitivity::write_csv $path $rows
 
         # Give the followers the rows read back, as a later stage run alone reads them
         set rows [::epcorner::sensitivity::read_csv $path [dict create $cell [::epcorner::slopes::cell_expected $build $scope $cell]]]
@@ -312,13 +359,117 @@ proc ::epcorner::stages::Sensitivity {name status} {
     return $jobs
 }
 
+# Plan the sessions that measure slopes between slope-grid points
+# rows are the cell's rows on the slope grid. A transistor whose slope changes sign inside
+# an interval, or falls inside the noise floor between neighbours outside theirs
+# (slopes::at_points), is shifted by minus and plus the stage step of its sigma alone and measured at those
+# points, each search from the nominal answer there. Returns {items LIST arcs transistor ->
+# key -> "I.J" -> pairs, sigmas, sessions, plan}.
+proc ::epcorner::stages::Between {build scope cell variants rows criteria} {
+    set plan [dict get $variants plan]
+    lassign [Files $build $scope $cell $criteria] - results
+    set roled {}
+    foreach row $rows {
+        set reference [::epcorner::slopes::reference_point [dict get $plan tables [dict get $row arc]]]
+        lappend roled [dict merge $row [dict create role [expr {[dict get $row point] eq $reference ? "reference" : "grid"}]]]
+    }
+    set items [::epcorner::corners::to_measure [dict get [::epcorner::corners::cell_slopes $build $scope $cell $roled $criteria] slopes]]
+    set arcs {}
+    set measurements {}
+    foreach item $items {
+        lassign $item key point transistor
+        set pairs [dict get $plan entries $key $point]
+        dict set arcs $transistor $key [string map {, .} $point] $pairs
+        foreach {id field} $pairs {
+            set measurement [dict get $plan measurements $id]
+            if {[dict get $measurement kind] eq "search"} {
+                if {![dict exists $results $id] || [dict get $results $id status] ne "ok"} {
+                    ::epcorner::fail "$cell $key has no nominal answer at ($point) to start a variant's search from"
+                }
+                dict set measurement prediction [lindex [dict get $results $id values value] 0]
+                dict set measurement margin [dict get $criteria margin_variant]
+            }
+            dict set measurements $transistor $id $measurement
+        }
+    }
+    set subckt [::epcorner::kit::subckt $cell]
+    set step [dict get $variants step]
+    set sessions {}
+    dict for {transistor by_key} $arcs {
+        set sigma [dict get $variants sigmas $transistor]
+        foreach {sign factor} {minus -1 plus 1} {
+            set vector [::epcorner::variant::zero $subckt]
+            dict set vector $transistor [expr {$factor * $step * $sigma / 1000.0}]
+            set name $cell.$transistor.between.$sign
+            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
+                [dict values [dict get $measurements $transistor]] [::epcorner::variant::netlist $cell $vector]]
+        }
+    }
+    if {[llength $items]} {
+        ::epcorner::say "sensitivities $cell: [llength $items] slopes to measure between slope-grid points, [dict size $arcs] transistors"
+    }
+    return [dict create items $items arcs $arcs sigmas [dict get $variants sigmas] step $step sessions $sessions plan $plan]
+}
+
+# Turn a cell's finished sessions between slope-grid points into table rows
+# Returns {rows stage}; a failed measurement stops the stage.
+proc ::epcorner::stages::BetweenRows {cell between status criteria} {
+    set plan [dict get $between plan]
+    set parsed {}
+    set failures {}
+    foreach session [dict get $between sessions] {
+        set name [lindex $session 0]
+        dict set parsed $name [Parse $session [dict get $status $name]]
+        dict for {id record} [dict get $parsed $name results] {
+            if {[dict get $record status] ne "ok"} {lappend failures "$name $id: [dict get $record reason]"}
+        }
+    }
+    set stage [Summary "sensitivities between $cell" [dict get $between sessions] $parsed]
+    if {[llength $failures]} {
+        foreach failure $failures {::epcorner::say "  failed: $failure"}
+        ::epcorner::fail "$cell: [llength $failures] sensitivity measurements between slope-grid points failed; no slope is written for them"
+    }
+    set rows {}
+    dict for {transistor by_key} [dict get $between arcs] {
+        dict for {key points} $by_key {
+            dict for {point pairs} $points {
+                set values {}
+                foreach sign {minus plus} {
+                    set results [dict get $parsed $cell.$transistor.between.$sign results]
+                    lappend values [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
+                }
+                lappend rows [::epcorner::sensitivity::row $cell $key $point $transistor [dict get $between sigmas $transistor] {*}$values \
+                    [dict get $between step]]
+            }
+        }
+    }
+    return [list $rows $stage]
+}
+
+# Return the noise transistors of a cell from the spec, or none
+proc ::epcorner::stages::NoiseTransistors {cells cell} {
+    return [expr {[dict exists $cells noise_transistors $cell] ? [dict get $cells noise_transistors $cell] : {}}]
+}
+
 # Plan the sensitivity sessions of a cell from its plan and nominal results
-# Every transistor in turn is shifted by minus and plus its own sigma with the others at
-# zero, and each of these variants measures every arc at its reference point, the middle
-# of its table. A search starts from the nominal answer at the same point. An arc whose
-# nominal table failed has no answer to start from and is already left out, so it is
-# not measured. Returns {arcs key -> pairs, nominal key -> ns, sigmas, sessions}.
-proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys {}} {transistors {}}} {
+# Every transistor in turn is shifted by minus and plus slope_step of its own sigma with the others at
+# zero, and each of these variants measures every arc at every point of its slope grid:
+# both ends and the middle of each axis, the middle being the arc's reference point. A
+# search starts from the nominal answer at the same point. An arc whose nominal table
+# failed has no answer to start from and is already left out, so it is not measured.
+# keys, when given, keep only those arcs. Returns {arcs key -> point -> pairs, nominal
+# key -> ns at the reference point, sigmas, step, sessions, plan, noise}. Each variant
+# shifts by slope_step sigmas of the criteria, or by step sigmas where step is given, in
+# sessions named apart when it differs. noise names the transistors that also run at
+# noise_step_share of the maximum step, in sessions named CELL.TRANSISTOR.SIGN.fine,
+# whose spread from the others is the noise of a slope.
+proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys {}} {transistors {}} {step {}} {noise {}}} {
+    set suffix ""
+    if {$step eq ""} {
+        set step [dict get $criteria slope_step]
+    } elseif {$step != [dict get $criteria slope_step]} {
+        set suffix .x$step
+    }
     set tables [::epcorner::tables::assemble $plan $results $criteria]
     set measurements {}
     set arcs {}
@@ -326,18 +477,24 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
     dict for {key info} [dict get $plan tables] {
         if {[llength $keys] && $key ni $keys} continue
         if {[dict get $tables $key status] ne "ok"} continue
-        set i [::epcorner::plan::middle [dict get $info index1]]
-        set j [expr {[llength [dict get $info index2]] ? [::epcorner::plan::middle [dict get $info index2]] : 0}]
-        set pairs [dict get $plan entries $key $i,$j]
-        dict set arcs $key $pairs
-        dict set nominal $key [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
-        foreach {id field} $pairs {
-            set measurement [dict get $plan measurements $id]
-            if {[dict get $measurement kind] eq "search"} {
-                dict set measurement prediction [lindex [dict get $results $id values value] 0]
-                dict set measurement margin [dict get $criteria margin_variant]
+        lassign [split [::epcorner::slopes::reference_point $info] .] i j
+        dict set nominal $key [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] \
+            [dict get $plan entries $key $i,$j] $criteria] * 1e9}]
+        foreach point [::epcorner::slopes::grid_points $info] {
+            lassign [split $point .] i j
+            set pairs [dict get $plan entries $key $i,$j]
+            dict set arcs $key $point $pairs
+            foreach {id field} $pairs {
+                set measurement [dict get $plan measurements $id]
+                if {[dict get $measurement kind] eq "search"} {
+                    if {![dict exists $results $id] || [dict get $results $id status] ne "ok"} {
+                        ::epcorner::fail "$cell $key has no nominal answer at ($i, $j) to start a variant's search from"
+                    }
+                    dict set measurement prediction [lindex [dict get $results $id values value] 0]
+                    dict set measurement margin [dict get $criteria margin_variant]
+                }
+                dict set measurements $id $measurement
             }
-            dict set measurements $id $measurement
         }
     }
 
@@ -347,20 +504,36 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
     set subckt [::epcorner::kit::subckt $cell]
     set coefficients [::epcorner::variant::load [file join [::epcorner::cli::Folder] variation.tcl]]
     set sigmas [::epcorner::variant::sigmas $subckt $coefficients]
+    # Keep the noise transistors beside any others asked for, so the noise is the same
     if {[llength $transistors]} {
-        set sigmas [dict filter $sigmas script {name value} {expr {$name in $transistors}}]
+        set sigmas [dict filter $sigmas script {name value} {expr {$name in $transistors || $name in $noise}}]
     }
     set sessions {}
     dict for {transistor sigma} $sigmas {
         foreach {sign factor} {minus -1 plus 1} {
             set vector [::epcorner::variant::zero $subckt]
-            dict set vector $transistor [expr {$factor * $sigma / 1000.0}]
-            set name $cell.$transistor.$sign
+            dict set vector $transistor [expr {$factor * $step * $sigma / 1000.0}]
+            set name $cell.$transistor.$sign$suffix
             lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
                 [dict values $measurements] [::epcorner::variant::netlist $cell $vector]]
         }
     }
-    return [dict create arcs $arcs nominal $nominal sigmas $sigmas sessions $sessions plan $plan]
+
+    # Run the noise transistors again at a finer maximum step
+    set noisy {}
+    set fine [dict create max_step [expr {[dict get $criteria noise_step_share] * [dict get $criteria max_step]}]]
+    foreach transistor $noise {
+        if {![dict exists $sigmas $transistor]} continue
+        lappend noisy $transistor
+        foreach {sign factor} {minus -1 plus 1} {
+            set vector [::epcorner::variant::zero $subckt]
+            dict set vector $transistor [expr {$factor * $step * [dict get $sigmas $transistor] / 1000.0}]
+            set name $cell.$transistor.$sign$suffix.fine
+            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
+                [dict values $measurements] [::epcorner::variant::netlist $cell $vector] $fine]
+        }
+    }
+    return [dict create arcs $arcs nominal $nominal sigmas $sigmas step $step suffix $suffix sessions $sessions plan $plan noise $noisy]
 }
 
 # Turn a cell's finished sensitivity sessions into table rows
@@ -382,38 +555,71 @@ proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
         ::epcorner::fail "$cell: [llength $failures] sensitivity measurements failed; no slope is written for them"
     }
     set rows {}
-    dict for {key pairs} [dict get $variants arcs] {
-        dict for {transistor sigma} [dict get $variants sigmas] {
-            set values {}
-            foreach sign {minus plus} {
-                set results [dict get $parsed $cell.$transistor.$sign results]
-                lappend values [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
+    set fine {}
+    dict for {key points} [dict get $variants arcs] {
+        dict for {point pairs} $points {
+            dict for {transistor sigma} [dict get $variants sigmas] {
+                foreach {fine_suffix list} {{} rows .fine fine} {
+                    if {$fine_suffix ne "" && $transistor ni [dict get $variants noise]} continue
+                    set values {}
+                    foreach sign {minus plus} {
+                        set results [dict get $parsed $cell.$transistor.$sign[dict get $variants suffix]$fine_suffix results]
+                        lappend values [expr {[::epcorner::tables::Entry $results [dict get $plan measurements] $pairs $criteria] * 1e9}]
+                    }
+                    lappend $list [::epcorner::sensitivity::row $cell $key $point $transistor $sigma {*}$values [dict get $variants step]]
+                }
             }
-            lappend rows [::epcorner::sensitivity::row $cell $key $transistor $sigma {*}$values]
         }
     }
     ::epcorner::spit [file join $build reports $scope $cell.reference_values.tcl] \
         "# Nominal value of every arc of $cell at its reference point, in ns, written by epcorner\n[list set nominal [dict get $variants nominal]]\n"
+
+    # Keep the noise of the slopes, for this stage and the ones after it
+    set coarse [lsearch -all -inline -regexp $rows "transistor ([join [dict get $variants noise] |]) "]
+    set noise [::epcorner::slopes::noise $coarse $fine $plan]
+    ::epcorner::spit [file join $build reports $scope $cell.noise.tcl] \
+        "# Noise of the slopes of $cell by class and slope-grid position, in ns, written by epcorner\n[list set noise $noise]\n"
     return [list $rows $stage]
 }
 
 # Run the sensitivity stage of cells from the plan and result files of their nominal stage
-# keys and transistors, when given, keep only those arcs and transistors. Returns the
-# table file's path.
-proc ::epcorner::stages::sensitivities {build scope names criteria workers {keys {}} {transistors {}}} {
+# keys and transistors, when given, keep only those arcs and transistors; otherwise each
+# cell takes the scope's statistical set. Returns the table file's path.
+proc ::epcorner::stages::sensitivities {build scope names cells criteria workers {keys {}} {transistors {}}} {
     set jobs {}
     set variants {}
     foreach cell $names {
         lassign [Files $build $scope $cell $criteria] plan results
-        dict set variants $cell [Variants $build $scope $cell $plan $results $criteria $keys $transistors]
+        set cell_keys $keys
+        if {![llength $cell_keys]} {
+            set cell_keys [::epcorner::montecarlo::keys $cells $scope $cell [::epcorner::tables::assemble $plan $results $criteria]]
+        }
+        dict set variants $cell [Variants $build $scope $cell $plan $results $criteria $cell_keys $transistors {} \
+            [NoiseTransistors $cells $cell]]
         set cell_jobs [Jobs [dict get $variants $cell sessions] $criteria]
         ::epcorner::pool::write_list [file join $build jobs $scope sensitivities.$cell.txt] $cell_jobs
         lappend jobs {*}$cell_jobs
     }
     set status [::epcorner::pool::run $jobs $workers]
     set rows {}
+    set betweens {}
+    set jobs {}
     foreach cell $names {
-        lappend rows {*}[lindex [Slopes $build $scope $cell [dict get $variants $cell] $status $criteria] 0]
+        set cell_rows [lindex [Slopes $build $scope $cell [dict get $variants $cell] $status $criteria] 0]
+        lappend rows {*}$cell_rows
+
+        # Measure the slopes that the slope grid leaves in doubt
+        dict set betweens $cell [Between $build $scope $cell [dict get $variants $cell] $cell_rows $criteria]
+        set cell_jobs [Jobs [dict get $betweens $cell sessions] $criteria]
+        ::epcorner::pool::write_list [file join $build jobs $scope sensitivities_between.$cell.txt] $cell_jobs
+        lappend jobs {*}$cell_jobs
+    }
+    if {[llength $jobs]} {
+        set status [::epcorner::pool::run $jobs $workers]
+        foreach cell $names {
+            if {![llength [dict get $betweens $cell sessions]]} continue
+            lappend rows {*}[lindex [BetweenRows $cell [dict get $betweens $cell] $status $criteria] 0]
+        }
     }
     return [Table $build $scope $rows]
 }

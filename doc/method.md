@@ -135,47 +135,59 @@ Note that the split among the three sources is an assumption of this project and
 
 ## Sensitivities
 
-The sensitivity stage measures how each transistor's threshold shift moves each arc. An arc is one Liberty table, so a delay and its transition are separate arcs. Every transistor in turn is shifted by minus and by plus its own sigma from `spec/variation.tcl`, with every other transistor at zero, and each of these variants is one ngspice session that measures every arc at its reference point, the middle of its table. A constraint table with more than one side state is searched in each of them there and keeps the greatest, as in the nominal table. The slope of an arc to a transistor is the central difference, (plus less minus) over twice sigma, in ns per mV. Its sign is that transistor's direction for the arc. A transistor whose two values print alike at six digits takes the positive direction and is marked `+=`.
+The sensitivity stage measures how each transistor's threshold shift moves each arc. An arc is one Liberty table, so a delay and its transition are separate arcs. Every transistor in turn is shifted by minus and by plus `slope_step` (2, in `spec/criteria.tcl`) of its own sigma from `spec/variation.tcl`, with every other transistor at zero, and each of these variants is one ngspice session that measures every arc at every point of its slope grid: both ends and the middle of each axis, 3 by 3 points, where the middle is the arc's reference point. A constraint table with more than one side state is searched in each of them there and keeps the greatest, as in the nominal table. A search starts from the nominal answer at the same point with the variant margin. The slope of an arc to a transistor at a point is the central difference, (plus less minus) over twice the shift, in ns per mV, at every point of the grid, so no slope is taken against the nominal table, whose answer can be off by part of the search resolution (finding R23). Its sign is that transistor's direction for the arc there. A transistor whose two values print alike at six digits takes the positive direction and is marked `+=`.
+
+The statistical set of a scope names the tables that go through the sensitivity, corner and Monte Carlo stages (`sigma_tables SCOPE CELL KEYS` in `spec/cells.tcl`; a cell without a set takes every table whose nominal run passed). The ci set is CLK to Q of Q, both edges, delay and transition, and the rising and falling setup of D on sg13g2_dfrbp_1, which write every kind of sigma table and keep CI within 60 minutes on 2 cores (finding R20). The hold tables and every other table of the cell go through the statistical stages in the main job.
+
+### Noise of a slope
+
+A shifted run places its own time steps, so a slope carries simulation noise. The spec names, for each cell, a few noise transistors (`noise_transistors CELL TRANSISTORS` in `spec/cells.tcl`), from its data input and its output stage. The stage runs their variants a second time at `noise_step_share` of the maximum step (0.2, so 10 ps against 50 ps), and the noise of a table word (`cell_rise`, `rise_transition` and so on) at a position of the slope grid is the root mean square of the difference of their slope times sigma between the two steps, over those transistors and the cell's tables of that word. Each word is a class of its own because the edges differ: at the largest slew and the least load of CLK to Q, the rising transition's noise was about three times the falling one's, and a floor taken over both (0.19 ps there) counted every slope of the falling transition as noise, the 0.16 ps of XN16, the pull-down of Q, among them, while the corner moved that transition by 0.27 ps a sigma (ci build of this change). It is written to `build/reports/SCOPE/CELL.noise.tcl`. A slope within `noise_factor` times that noise (3, in `spec/criteria.tcl`) is taken for noise: it takes the positive direction in a corner vector and counts as zero in the linear prediction, and the cell's sensitivity report names every such slope at every point with slopes of its own. `bin/epcorner noise-study` writes the figures of a build to `build/reports/SCOPE/noise_study.md` (`reports/noise_study.md` holds those of the ci build) and fails when one passes `noise_limit_ps` (0.1 ps), a twentieth of the 2 ps that the request allows a sigma table at unseen points. With a shift of one sigma the rising transition of CLK to Q reached 0.138 ps at two positions, over the limit, so the stage shifts by two sigmas, which halves the noise of a slope per sigma; `bin/epcorner noise-study --compare 1` runs the noise transistors at one sigma beside the stage's figures (`reports/noise_steps.md`). A central difference over plus and minus two sigmas carries the third-order curvature of the response and no second-order term, and `bin/epcorner slope-check` holds a slope to a run at half a sigma.
+
+The plan took the noise from transistors that are off throughout an arc, such as the PMOS of sg13g2_dfrbp_1 gated by RESET_B on CLK to Q. Being off, they leave the waveform and so its time steps untouched, and their slopes understate the noise of the transistors that move the edge: on the rising transition of CLK to Q their slopes came to 0.010 to 0.082 ps in root mean square by point, while six active transistors' slopes moved by 0.072 ps between the 50 ps and the 10 ps step (a run of the project's stage functions at both steps on the ci build of this change, outside the commands of the tool), and XP16's slope times sigma at the reference point went from 1.913 to 1.755 ps. The two-step measure is therefore the one the stage uses.
+
+### Slopes between grid points
+
+A point of a table off the slope grid takes each transistor's slope interpolated bilinearly, in the axis values, from the slope-grid points around it. Interpolation, not the nearest grid point, because the slopes of a table move smoothly with slew and load between the points measured (on the rising transition of CLK to Q the linear sum runs from 0.5 ps at the first point to 14 ps at the last), and a nearest point would jump at the middle of each interval. Where the slope-grid values around a point that lie outside their floors take both signs, or where the interpolated value falls inside the floor while all of them lie outside theirs, the sign there is in doubt, and the stage measures that transistor's slope at that point: the transistor is shifted by minus and plus its sigma in a session of its own and measured at every such point (finding R24). These rows carry their point like the others, and a corner takes them in place of the interpolated value.
 
 | file | holds |
 |---|---|
-| `build/reports/SCOPE/sensitivities.csv` | one row for each cell, arc and transistor: `cell,arc,transistor,sigma,minus,plus,slope,sign`, sigma in mV, values in ns, slope in ns per mV |
+| `build/reports/SCOPE/sensitivities.csv` | one row for each cell, arc, point and transistor: `cell,arc,point,transistor,sigma,minus,plus,slope,sign`, the point as `I.J` (indices on the table's two axes), sigma in mV, values in ns, slope in ns per mV |
 | `build/reports/SCOPE/CELL.reference_values.tcl` | the nominal value of every arc at its reference point |
-| `build/reports/SCOPE/sensitivities.CELL.md` | for every arc, the five transistors with the largest slope times sigma, the linear sum and the root-sum-square, and every transistor that moves a rise table and its fall table apart |
+| `build/reports/SCOPE/sensitivities.CELL.md` | for every arc, the five transistors with the largest slope times sigma at the reference point, the linear sum and the root-sum-square, every transistor that moves a rise table and its fall table apart, the noise of each class and position with its floor, and at every point with slopes of its own the linear sum and the slopes inside the floor |
 
-The slope and sign are taken from the values as printed, so the file checks itself: the reader refuses a missing or unknown cell, arc or transistor, a repeated row, a number that does not read, and a slope or sign that does not follow from the row's own values. An arc whose nominal table failed has no nominal answer to start its searches from. It is already left out of the library and listed, and it is not measured here. A failed measurement in any variant stops the stage, because no slope can be taken from it.
+The slope and sign are taken from the values as printed, so the file checks itself: the reader refuses a missing or unknown cell, arc or transistor, a missing row at a point of the slope grid, a repeated row, a point that does not read as `I.J`, a number that does not read, and a slope or sign that does not follow from the row's own values. An arc whose nominal table failed has no nominal answer to start its searches from. It is already left out of the library and listed, and it is not measured here. A failed measurement in any variant stops the stage, because no slope can be taken from it.
 
 The search resolution limits what the slopes of constraints can show. A transistor that moves a setup by less than 0.1 ps at one sigma can come out with either sign, and the same holds for delay slopes below a few hundredths of a ps, where two runs differ by the simulation's own step. Such transistors fill the list of rise and fall tables pulled apart, and the report gives both sizes so that you can tell them from the transistors that matter.
 
-The ci scope runs the sensitivities of sg13g2_dfrbp_1 and the full scope those of every cell. The samples are fixed lists in `spec/cells.tcl` (`sample SCOPE sensitivities CELLS`). `bin/epcorner sensitivities --scope SCOPE` runs the stage again from the plan and result files of an earlier nominal stage.
+The ci scope runs the sensitivities of the ci set of sg13g2_dfrbp_1 and the full scope those of every table of every cell. The samples are fixed lists in `spec/cells.tcl` (`sample SCOPE sensitivities CELLS`). `bin/epcorner sensitivities --scope SCOPE` runs the stage again from the plan and result files of an earlier nominal stage.
 
 Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point again with its largest transistor alone at half its sigma, and holds the change to half a sigma times the slope within `slope_check_share` of the predicted change. `bin/epcorner search-check` searches the setup and the hold of D (rising) of the same cell at their middle points twice in one session at zero shift, once from a coarse scan and once from the nominal answer with the variant margin, and requires the two to agree within the resolution.
 
 ## Statistical corners
 
-The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Each arc gets its own pair of vectors. On the slow corner every transistor is shifted by n times its own sigma in its direction for that arc, the sign of its slope in the sensitivity table, so that the arc grows. The fast corner shifts every transistor the other way. A transistor marked `+=` takes the positive direction. A delay and its transition are separate arcs, because one vector cannot worsen both.
+The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19). On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners; every other table of sg13g2_dfrbp_1, and every table of sg13g2_slgcp_1, is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`. The main job builds them.
 
 | file | holds |
 |---|---|
-| `build/reports/SCOPE/CORNER/vectors.csv` | one row for each cell, arc and transistor: `cell,arc,transistor,sigma_mV,sign,shift_mV` |
-| `build/reports/SCOPE/CORNER/variants/CELL/ARC.csv` | each arc's vector as a variant file (`transistor,shift_mV`), with the bars of the arc key written as dots |
+| `build/reports/SCOPE/CORNER/vectors.csv` | one row for each cell, arc, table point and transistor: `cell,arc,point,transistor,sigma_mV,sign,shift_mV`, the point as `I.J` and the sign `+`, `-`, `+=` or `noise` |
+| `build/reports/SCOPE/CORNER/variants/CELL/ARC@I_J.csv` | the vector of each table point as a variant file (`transistor,shift_mV`), with the bars of the arc key written as dots; `ARC.csv` holds the vector of the reference point |
 | `build/liberty/SCOPE/CORNER.lib` | the corner library, named `epcorner_sg13g2_stat3_slow_1p20V_25C` or `epcorner_sg13g2_stat3_fast_1p20V_25C` |
 | `build/reports/SCOPE/CORNER/left_out.txt` | every table left out of that corner, with its reason |
-| `build/reports/SCOPE/corners.md` | every arc at its reference point: nominal, slow and fast values, the implied sigma of each side against the linear prediction, and the least ordering margin over the table |
+| `build/reports/SCOPE/corners.md` | every arc at its reference point: nominal, slow and fast values, the implied sigma of each side against the linear prediction, the count of slope-grid points within the bound, and the least ordering margin over the table |
 
-You reproduce any arc of a corner by hand with `bin/epcorner deck CELL --variant build/reports/SCOPE/CORNER/variants/CELL/ARC.csv`, which writes the whole nominal deck on that arc's netlist.
+You reproduce any point of a corner by hand with `bin/epcorner deck CELL --variant build/reports/SCOPE/CORNER/variants/CELL/ARC@I_J.csv`, which writes the whole nominal deck on that point's netlist.
 
-Each cell and corner is one ngspice session. Each table is measured with its own vector, which an `alter` of every gate source (`@v.xdut.vsh_NAME[dc]`) sets before the table's first measurement, so a delay transient that feeds four tables at nominal runs four times here. A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by n times the linear sum (the sum over transistors of the absolute slope times sigma), on the side of the corner. Each later point starts from the nominal answer there, moved by the deviation from nominal that the points between it and the reference point already found with the same vector, carried on in proportion to the slew step as the nominal run carries its answers. The slopes were taken at the middle of the table and do not hold at its slow ends, where the carried deviation follows the table instead. The first bracket is that start plus and minus the larger of `margin_corner` and `margin_corner_share` of the move, widened by doubling where a side does not hold. The input capacitances are measured in the same session with every shift at zero, because no arc vector belongs to a pin, so the corner libraries carry the nominal pin capacitance from their own runs.
+Each cell and corner is one ngspice session. Every point is measured with its own vector, which an `alter` of every gate source (`@v.xdut.vsh_NAME[dc]`) sets before the point wherever it differs from the vector already set, so a delay transient that feeds four tables at nominal runs four times here. A rule-S reference is shared only by the points of a table that have the same vector, because a reference taken with another point's vector would move the pass limit (finding R22). A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by n times that point's linear sum (the sum over transistors of the absolute slope times sigma outside the noise floor), on the side of the corner. Each later point starts from the nominal answer there, moved by the deviation from nominal that the points between it and the reference point already found, carried on in proportion to the slew step as the nominal run carries its answers. The first bracket is that start plus and minus the larger of `margin_corner` and `margin_corner_share` of the move, widened by doubling where a side does not hold. The input capacitances are measured in the same session with every shift at zero, because no arc vector belongs to a pin, so the corner libraries carry the nominal pin capacitance from their own runs.
 
-Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. The implied sigma of each side, its distance from nominal over n at the reference point, must lie within `implied_share` of the linear prediction or within `implied_floor_ps`, whichever is larger. The stage then runs the corner check below on the written libraries. A table that misses any of these checks, or whose corner run failed, is left out of that corner's library, which is written again, and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error. A delay table goes with its transition table and the other way round, because OpenSTA warns on a timing group that holds one without the other. The timed-path check then names the paths that such an edge would launch instead of timing them.
+Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. At every point of the slope grid the implied sigma of each side, its distance from nominal over n, must lie within `implied_share` of that point's linear prediction or within `implied_floor_ps`, whichever is larger. The stage then runs the corner check below on the written libraries. A table that misses any of these checks, or whose corner run failed, is left out of that corner's library, which is written again, and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error. A delay table goes with its transition table and the other way round, because OpenSTA warns on a timing group that holds one without the other. The timed-path check then names the paths that such an edge would launch instead of timing them.
 
 Signoff cannot judge these corners, because it simulates one netlist for each cell and corner, while every arc here has its own vector. The sign-off configurations therefore give them no `lib`, and their `present` rows stand on `signoff/pending` with a reason that starts with `tool:`. Three checks of the project stand in for them, and `bin/epcorner pending --corners 1` accepts those rows only when the build ran the corner check and the timed paths at both corners passed in the same run.
 
 | check | bound | command |
 |---|---|---|
-| every table of both corners simulated again with its own vector in a session of its own, at its last grid point and at a point off the grid on both axes (in the last interval of the first axis and above the reference point on the second), against the library interpolated there | delays and slews 5 % or 2 ps, constraints 5 % or 3 ps | `bin/epcorner corner-check` |
+| every table of both corners simulated again in a session of its own, at its last grid point and at a point off the grid on both axes (in the last interval of the first axis and above the reference point on the second), each with the vector of the table point nearest to it, against the library interpolated there | delays and slews 5 % or 2 ps, constraints 5 % or 3 ps | `bin/epcorner corner-check` |
 | CLK to Q `cell_rise` of sg13g2_dfrbp_1 at its reference point in the slow corner's run, against the hand-written deck `templates/hand_delay.sp` on the netlist that `bin/epcorner deck` writes for the arc's variant file (the corner value is taken from the run, because the ordering check leaves that table out of the library) | 0.1 ps | `bin/epcorner corner-hand` |
-| the shift register mapped by Yosys onto each corner library and timed by OpenSTA with no warning, against a transistor-level run with every instance at the vector of the arc timed | 10 % | `bin/epcorner paths --corner stat3_slow`, `--corner stat3_fast` |
+| the shift register mapped by Yosys onto each corner library and timed by OpenSTA with no warning, against a transistor-level run with every instance at the vector of the arc timed at its reference point | 10 % | `bin/epcorner paths --corner stat3_slow`, `--corner stat3_fast` |
 
 `bin/epcorner corners --scope SCOPE` runs the corner stage with its corner check again from the files of the earlier stages, and `--from write` checks and writes the libraries again from the corner runs' own files. `bin/epcorner run --from corners` runs the stage and then checks and publishes as the main job does. With `--arcs` and `--points` (for example `--arcs 'Q|CLK|rising_edge|cell_rise' --points '3,4 0,0 6,8'`) it runs only those tables at those grid points, applies the ordering and implied-sigma checks to them, fails on a miss and writes no library. The fault builds of the sign-off use this form.
 
@@ -201,7 +213,7 @@ You reproduce any sample by hand with `bin/epcorner deck CELL --variant build/re
 
 Each sample of a cell is one ngspice session that holds every measurement of that sample: every table of the set at every point of its sigma grid, and at one point off that grid. The sigma grid of a delay or transition table is 3 by 3, both ends and the middle of each axis, where the middle is the table's reference point. Constraint and pulse-width tables add the points of `sigma_constraint_slews` in `spec/criteria.tcl` to each axis (1.263 ns, so 4 by 4 on the shared constraint axis); a table with one axis takes its two ends, its middle and those points. The point off the grid is the centre of the sigma grid's upper interval on each axis, between its last two points: 1.4184 ns and 0.1695 pF on the delay tables and 1.8852 ns on both axes of the constraint tables, which is off the nominal grid of the 7-point axes. It is measured with the same samples as the grid, so most of the sampling error cancels when the sigma table's interpolation is held to it (finding R13, see LVF sigma tables). A delay transient that feeds several tables runs once a sample.
 
-A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by the sample's linear prediction, the sum over transistors of slope times shift with the slopes of the sensitivity stage. Every later point starts from the nominal answer there, moved by the sample's own deviation from nominal carried from the points of the same table already found in the session: a point inside four done points takes their bilinear interpolation in the axis values, a point off both reference lines the plane through them (the deviation at the row's reference point plus that at the column's, less the reference point's), another point the line through the two nearest done points of its row or column, in proportion to the slew step, and otherwise the nearest done neighbour's deviation. The point off the grid, which no nominal run measured, starts from the nominal table interpolated there, moved by the deviations of the four sigma-grid points around it interpolated bilinearly (two on a one-axis table). The first bracket is that start plus and minus the larger of `margin_sample` and `margin_sample_share` of the move, widened by doubling where a side does not hold, with the bracket rules of the earlier stages. The stage prints its transients a search at each place of the sigma grid and off it.
+A table is measured from its reference point outward. At the reference point a constraint search starts from the nominal answer moved by the sample's linear prediction, the sum over transistors of slope times shift with the slopes of the sensitivity stage at that point. Every later point starts from the nominal answer there, moved by the sample's own deviation from nominal carried from the points of the same table already found in the session. Starting the points of the slope grid from their own slopes instead (their own linear prediction, and what the points found departed from theirs) cost more in four trials on the ci build of this change, 6.16 to 6.56 transients a search against 5.86, most of it on the added 1.263 ns row and column, so the stage keeps the carried start and `signoff/pending` holds the search cost as `figure:montecarlo-search-cost`. Deviations are carried as follows: a point inside four done points takes their bilinear interpolation in the axis values, a point off both reference lines the plane through them (the deviation at the row's reference point plus that at the column's, less the reference point's), another point the line through the two nearest done points of its row or column, in proportion to the slew step, and otherwise the nearest done neighbour's deviation. The point off the grid, which no nominal run measured, starts from the nominal table interpolated there, moved by the deviations of the four sigma-grid points around it interpolated bilinearly (two on a one-axis table). The first bracket is that start plus and minus the larger of `margin_sample` and `margin_sample_share` of the move, widened by doubling where a side does not hold, with the bracket rules of the earlier stages. The stage prints its transients a search at each place of the sigma grid and off it.
 
 The statistics of each table point are taken over the samples, in ns: the mean; the standard deviation with N - 1; the skewness and excess kurtosis by the bias-adjusted estimators G1 and G2 of D. N. Joanes and C. A. Gill, Comparing Measures of Sample Skewness and Kurtosis (The Statistician 47, 1998), G1 = n / ((n - 1)(n - 2)) times the sum of cubed deviations over s cubed, and G2 = n (n + 1) / ((n - 1)(n - 2)(n - 3)) times the sum of fourth powers over s to the fourth, less 3 (n - 1)^2 / ((n - 2)(n - 3)); the standard error of the standard deviation, s / sqrt(2 (N - 1)), which holds for normal samples; and the least and greatest sample. The kurtosis needs at least four samples, and the stage refuses fewer. A failed measurement in any sample fails its table at that point: the point gets no statistics, the table is written to the misses with the count of failed samples, and it must stand on `signoff/pending` as `arc:CELL/KEY@montecarlo`. No statistic is taken over the samples that passed, because failures gather at the extreme shifts.
 

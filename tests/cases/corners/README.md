@@ -1,6 +1,6 @@
 # Statistical corner cases
 
-These files are written by the project for tests/corners.test. The values are made up for the tests and do not come from a run. The transistor names XN11, XP11 and XN10 are those of sg13g2_dfrbp_1, and each file holds the one arc `Q|CLK|rising_edge|cell_rise`.
+These files are written by the project for tests/corners.test. The values are made up for the tests and do not come from a run. The transistor names XN11, XP11 and XN10 are those of sg13g2_dfrbp_1, and each file holds the one arc `Q|CLK|rising_edge|cell_rise` at the one point 3.4; the slopes file has a step of one sigma.
 
 | file | what it holds |
 |---|---|

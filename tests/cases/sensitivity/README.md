@@ -1,6 +1,6 @@
 # Sensitivity table cases
 
-These tables are written by the project for the tests in tests/sensitivity.test. The values are made up for the tests and do not come from a run. The transistor names XN11 and XP11 are those of sg13g2_dfrbp_1. Most cases are `good.csv` with the one change that the table below names. The tests expect every case except `good.csv`, `slope_inside.csv` and `zero_inside.csv` to fail with a message that names the file and the line, or the missing row.
+These tables are written by the project for the tests in tests/sensitivity.test. The values are made up for the tests and do not come from a run. The transistor names XN11 and XP11 are those of sg13g2_dfrbp_1. Every row sits at point 3.4, the reference point that the reader takes when it is given no slope grid, with a step of one sigma. Most cases are `good.csv` with the one change that the table below names. The tests expect every case except `good.csv`, `slope_inside.csv` and `zero_inside.csv` to fail with a message that names the file and the line, or the missing row.
 
 | file | what it holds |
 |---|---|
