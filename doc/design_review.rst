@@ -251,12 +251,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - On the rising transition of CLK to Q of sg13g2_dfrbp_1 one vector a table, taken from the slopes at the reference point, moved the edge 0.57 ps the wrong way at the table's first point, and a dozen slopes of simulation noise added about 2 ps to a linear sum of 3.9 ps, so the implied-sigma check left correct corner tables out.
      - high
      - Slopes on each table's 3 by 3 slope grid, between them where a sign is in doubt, and interpolated elsewhere; a vector for each table point; the noise of a slope measured from noise transistors at two maximum steps and kept out of the signs and the linear sum; a shift of two sigmas, which holds the noise within 0.1 ps.
-     - ``tests/slopes.test`` (between-1 to between-5, noise-1 to noise-4), ``tests/corners.test`` (vector-5, session-8), ``reports/noise_study.md`` and ``reports/corners.md`` of the clean-clone CI run at CIRUN, where both ci corner libraries hold all six tables of the ci set.
+     - ``tests/slopes.test`` (between-1 to between-5, noise-1 to noise-4), ``tests/corners.test`` (vector-5, session-8), ``reports/noise_study.md`` and ``reports/corners.md`` of the clean-clone CI run at 4883319, where both ci corner libraries hold all six tables of the ci set.
    * - R20
      - CI ran the statistical stages on all 21 tables of sg13g2_dfrbp_1, about 86 minutes by its own 2-core estimate at 0fc68a6, and slopes on the whole sigma grid would have added more.
      - high
      - The sensitivity, corner and Monte Carlo stages of CI take the ci set alone (CLK to Q of Q, both edges, delay and transition, and the setup of D); the other 15 tables of the cell stand on ``signoff/pending`` as not built in CI and go through the statistical stages in the main job.
-     - The stage lines and the 2-core estimate that ``tests/run`` prints, and ``reports/cost.md`` (clean-clone CI run at CIRUN).
+     - The stage lines and the 2-core estimate that ``tests/run`` prints, and ``reports/cost.md`` (clean-clone CI run at 4883319).
    * - R21
      - A resume that reads a missing result line as not done runs a sample whose search reached its iteration limit again for ever, and a stop while a file is rewritten can leave a number cut short with every key present.
      - high
@@ -276,7 +276,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A slope that changes sign between two slope-grid points interpolates to the wrong sign in between.
      - medium
      - Where the slope-grid values around a point that lie outside their floors take both signs, or the interpolated slope falls inside the floor while they all lie outside theirs, the slope is measured at that point in a session of its own, and the corner takes it.
-     - ``tests/slopes.test`` (between-2 in both orders, between-3, between-4); the stage line ``sensitivities between`` of the clean-clone CI run at CIRUN.
+     - ``tests/slopes.test`` (between-2 in both orders, between-3, between-4); the stage line ``sensitivities between`` of the clean-clone CI run at 4883319.
    * - C1
      - Slope noise counted as signal: on the rising transition of CLK to Q, XP16 gave 1.913 ps of slope times sigma and a dozen other transistors 0.09 to 0.19 ps each, among them PMOS gated by RESET_B that are off throughout.
      - high
@@ -286,9 +286,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The response is linear, the prediction was not: the slow vector of that table moved the edge +1.73, +3.51 and +5.33 ps at n = 1, 2 and 3, an implied sigma of 1.73 to 1.78 ps against the project's 1.68 ps, while the linear sum was 3.9 ps.
      - high
      - The linear prediction leaves out the slopes inside the noise floor; at the reference point it comes to the measured response.
-     - ``reports/corners.md`` of the clean-clone CI run at CIRUN (the rising transition within the bound at every point of its slope grid).
+     - ``reports/corners.md`` of the clean-clone CI run at 4883319 (the rising transition within the bound at every point of its slope grid).
    * - C3
      - Signs that change across a table: the reference point's slow vector moved the rising transition -0.57 ps at the table's first point.
      - high
      - Each table point runs with the vector of its own slopes.
-     - ``reports/corners.md`` of the clean-clone CI run at CIRUN (ordering margin of the rising transition at or above zero).
+     - ``reports/corners.md`` of the clean-clone CI run at 4883319 (ordering margin of the rising transition at or above zero).

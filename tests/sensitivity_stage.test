@@ -3,6 +3,9 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 set criteria [::epcorner::spec::criteria [file join $top spec criteria.tcl]]
+# Run the noise transistor at half the maximum step, which costs less than the spec's fifth;
+# the stage's mechanics, not its noise figures, are under test here
+dict set criteria noise_step_share 0.5
 set cells [::epcorner::spec::cells [file join $cases stages cells_clock_arc.tcl]]
 set build [file join [::tcltest::temporaryDirectory] stage]
 set cell sg13g2_dfrbp_1
@@ -16,7 +19,7 @@ proc follow {cell rows} {
 }
 
 # Build the clock arc of Q, whose sensitivity sessions follow its nominal session
-puts "sensitivity stage: nominal clock arc of $cell and its 72 sensitivity sessions (4 of them at the finer step) on 2 workers"
+puts "sensitivity stage: nominal clock arc of $cell and its 70 sensitivity sessions (2 of them at the finer step) on 2 workers"
 ::epcorner::stages::nominal $build ci [list $cell] $cells $criteria 2 [list follow]
 set whole [::epcorner::slurp [file join $build reports ci sensitivities.csv]]
 
@@ -38,14 +41,14 @@ test stage-1 {the job list of the sensitivity stage is written after the nominal
     set results [file mtime [file join $build results ci $cell.tt.tcl]]
     set list [file join $build jobs ci sensitivities.$cell.txt]
     list [llength [split [string trim [::epcorner::slurp $list]] \n]] [expr {[file mtime $list] >= $results}]
-} -result {72 1}
+} -result {70 1}
 
-# The counts: 34 transistors at 9 points of 4 tables, 1224 rows, and 137 rows measured
-# between slope-grid points in 28 sessions of their own; 72 variant sessions (4 of them of
-# the noise transistors at the finer step) and the nominal session before them
+# The counts: 34 transistors at 9 points of 4 tables, 1224 rows, and 207 rows measured
+# between slope-grid points in 38 sessions of their own; 70 variant sessions (2 of them of
+# the noise transistor at the finer step) and the nominal session before them
 test stage-follow-1 {a follower is called once, as the cell's last sensitivity session ends, with its rows and their file} -body {
     set followed
-} -result [list [list $cell 1361 1 101]]
+} -result [list [list $cell 1431 1 109]]
 
 test stage-lists-1 {the job lists print in stage order with the file each waits for} -body {
     set stages [::epcorner::stages::lists $build ci $cells $criteria]
@@ -69,7 +72,7 @@ test stage-variants-1 {a cell whose every nominal table failed has no sensitivit
 test stage-2 {every arc of the cell has a row for each of its 34 transistors at each of the 9 points of its slope grid, and the slopes measured between them} -body {
     llength [::epcorner::sensitivity::read_csv [file join $build reports ci sensitivities.csv] \
         [::epcorner::slopes::expected $build ci $cells]]
-} -result 1361
+} -result 1431
 
 test stage-3 {one and two workers write the same table, byte for byte} -body {
     expr {[dict get $copies 1] eq [dict get $copies 2]}

@@ -507,8 +507,8 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           values ( \
             "0.00299, 0.00629, 0.01865, 0.03345", \
             "0.00757, 0.00869, 0.01862, 0.03277", \
-            "0.02653, 0.02579, 0.02881, 0.03776", \
-            "0.04901, 0.04778, 0.04800, 0.05247" \
+            "0.02652, 0.02579, 0.02881, 0.03776", \
+            "0.04900, 0.04778, 0.04800, 0.05247" \
           );
         }
         fall_constraint (CONSTRAINT_7x7) {

@@ -9,4 +9,4 @@ cell sg13g2_dfrbp_1 {
 }
 scope ci {sg13g2_dfrbp_1}
 sample ci sensitivities {sg13g2_dfrbp_1}
-noise_transistors sg13g2_dfrbp_1 {XN9 XP16}
+noise_transistors sg13g2_dfrbp_1 {XP16}

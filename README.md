@@ -90,7 +90,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 126 of 134 | `reports/lvf.md`, `reports/full/lvf.md` |
 | OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/lvf.md` |
 
-In the clean-clone CI run at 580e925 the nominal stage took 6470 transients in 667 s (7.34 a search), the sensitivity stage of sg13g2_dfrbp_1 5570 transients in 160 s on 8 cores (5.42 a search), the corners 7597 transients in 844 s and the Monte Carlo samples 10,459 transients in 411 s, and the whole of `tests/run` took 31 minutes on 8 cores (about 60 estimated on 2 cores). In the clean-clone CI runs at 6c4a59d and 0d6880e it took 30 and 33 minutes on 8 cores and printed about 58 and 64 minutes estimated on 2 cores, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 4883319 the nominal stage took 6470 transients in 607 s (7.34 a search), the sensitivity stage of the ci set 7647 transients in 262 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2217 transients in 257 s and the Monte Carlo samples 10,465 transients in 373 s, 30,363 transients in all stages, and the whole of `tests/run` took 23 minutes on 8 cores and printed about 59 minutes estimated on 2 cores. Earlier clean-clone runs printed 57 to 64 minutes, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients.
 
@@ -100,7 +100,7 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 `liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
 
-In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at CIRUN both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 and the clock gate are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
+In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 and the clock gate are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
 
 The main job's build at 0fc68a6 built both corners of all six cells with the earlier method, one vector a table from the slopes at its reference point (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
 

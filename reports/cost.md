@@ -1,15 +1,15 @@
 # Cost
 
-Made by `bin/epcorner report --scope ci --minutes 31 --estimate 60 --ci-commit 580e925 --full-build ../mc-run/build --before reports/cost/before.tcl` at commit b0ae1d6.
+Made by `bin/epcorner report --scope ci --minutes 23 --estimate 59 --ci-commit 4883319 --full-build ../mc-run/build --before reports/cost/before.tcl` at commit 4883319.
 The figures come from the ci build in `build`, the full build in `../mc-run/build` and from `bin/epcorner cost-study`, on a machine with 8 cores. They are benchmark figures, not timed tests.
 
 ## One transient
 
 | figure | seconds |
 |---|---|
-| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.224 |
-| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.415 |
-| a session load (models, netlist, first operating point) | 0.165 |
+| a delay transient at slew 0.0186 ns and load 0.001 pF | 0.249 |
+| a delay transient at slew 2.5074 ns and load 0.3 pF | 0.431 |
+| a session load (models, netlist, first operating point) | 0.117 |
 
 The plan's cost table assumed about 0.08 s a transient with a 50 ps step and reltol 1e-4. These transients use reltol 1e-5 and trtol 1 from `spec/criteria.tcl` and windows that let every output settle, so the sample sizes of later stages must be sized from the figures here, not from the plan's.
 
@@ -19,10 +19,11 @@ Each stage runs its sessions side by side, one worker a core. A cell's sensitivi
 
 | stage | sessions | transients | searches | transients a search | wall time (s) | estimated on 2 cores (s) |
 |---|---|---|---|---|---|---|
-| nominal ci | 2 | 6470 | 781 | 7.34 | 667 | 667 |
-| sensitivities sg13g2_dfrbp_1 | 68 | 5570 | 952 | 5.42 | 160 | 618 |
-| corners ci | 2 | 7597 | 746 | 7.93 | 844 | 844 |
-| montecarlo ci | 50 | 10459 | 1700 | 5.86 | 411 | 1142 |
+| nominal ci | 2 | 6470 | 781 | 7.34 | 607 | 607 |
+| sensitivities sg13g2_dfrbp_1 | 74 | 7647 | 1332 | 5.24 | 262 | 959 |
+| sensitivities between sg13g2_dfrbp_1 | 28 | 664 | 116 | 4.41 | 25 | 74 |
+| corners ci | 2 | 2217 | 196 | 7.88 | 257 | 257 |
+| montecarlo ci | 50 | 10465 | 1700 | 5.86 | 373 | 1139 |
 
 ## Stages of the full build
 
@@ -42,6 +43,10 @@ Each stage runs its sessions side by side, one worker a core. A cell's sensitivi
 | montecarlo full sg13g2_sdfrbpq_1 | 50 | 108014 | 17300 | 6.13 | 14970 | 56879 |
 | montecarlo full sg13g2_sdfbbp_1 | 50 | 135006 | 20000 | 6.48 | 11518 | 44025 |
 
+## Sensitivity stage on the slope grid
+
+The ci build measures the slopes of its statistical set at the nine points of each table's slope grid (7647 transients, with the noise transistors at the finer step) and 664 transients more between slope-grid points, a share of 0.09. The full build's stage above measured every table at its reference point alone (45752 transients). On the slope grid it would take about nine times that and the same share more, about 447522 transients; this is an estimate from the two builds, not a run.
+
 ## Before and after the new search
 
 The earlier figures come from the runs that the table names. The later ones are the stages above.
@@ -50,8 +55,8 @@ The earlier figures come from the runs that the table names. The later ones are 
 |---|---|---|---|---|---|
 | nominal session of sg13g2_dfrbp_1 | earlier | 4221 | 10.70 | 1235 | ci build at commit 442ebff |
 | sensitivities of sg13g2_dfrbp_1 | earlier | 5988 | 5.86 | 307 | reports/cost/old_search.tcl at commit 282a246 on 6 workers, 0 measurements failed |
-| nominal session of sg13g2_dfrbp_1 | new | 3042 | 6.90 | 667 | the ci build above |
-| sensitivities of sg13g2_dfrbp_1 | new | 5570 | 5.42 | 160 | the stages above |
+| nominal session of sg13g2_dfrbp_1 | new | 3042 | 6.90 | 607 | the ci build above |
+| sensitivities of sg13g2_dfrbp_1 | new | 7647 | 5.24 | 262 | the stages above |
 
 ## Searches of the nominal session of sg13g2_dfrbp_1
 
@@ -88,7 +93,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 667 s, 0.219 s a transient. ngspice's own size was 36.918 MB after the first 25 measurements and 57.277 MB after the last, with a peak of 64.621 MB.
+The session took 607 s, 0.199 s a transient. ngspice's own size was 37.445 MB after the first 25 measurements and 57.805 MB after the last, with a peak of 64.621 MB.
 It grew by 20.4 MB, 6.9 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_slgcp_1
@@ -110,7 +115,7 @@ From the ci build.
 
 One delay transient serves the delay and the slew table of its edge, and a clock transient serves both edges, so a delay table costs less than its point count.
 
-The session took 302 s, 0.088 s a transient. ngspice's own size was 37.500 MB after the first 25 measurements and 57.664 MB after the last, with a peak of 64.367 MB.
+The session took 277 s, 0.081 s a transient. ngspice's own size was 37.227 MB after the first 25 measurements and 57.453 MB after the last, with a peak of 64.367 MB.
 It grew by 20.2 MB, 6.0 KB a transient, so it does not stay flat; signoff/pending holds this as figure:session-memory.
 
 ## Nominal stage of sg13g2_dfrbp_2
@@ -207,7 +212,7 @@ Constraint and pulse-width tables add 1.263 ns to both axes of their sigma grid 
 
 | cell | samples | transients a sample | searches a sample at added points | their transients a sample | share |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 50 | 209 | 14.0 | 79 | 37.9 % |
+| sg13g2_dfrbp_1 | 50 | 209 | 14.0 | 79 | 38.0 % |
 
 ## Sigma grid points of the full build
 
@@ -226,8 +231,8 @@ Constraint and pulse-width tables add 1.263 ns to both axes of their sigma grid 
 
 | cell | build | searches | transients a search | transients | session (s) |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | ci | 373 | 6.9 | 3042 | 667 |
-| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 302 |
+| sg13g2_dfrbp_1 | ci | 373 | 6.9 | 3042 | 607 |
+| sg13g2_slgcp_1 | ci | 408 | 7.8 | 3439 | 277 |
 | sg13g2_dfrbp_2 | full | 373 | 6.9 | 3033 | 1382 |
 | sg13g2_sdfrbpq_1 | full | 961 | 6.2 | 6436 | 3528 |
 | sg13g2_sdfbbp_1 | full | 1121 | 6.4 | 8154 | 6309 |
@@ -237,6 +242,6 @@ The sessions of a stage run side by side with one worker a core, so the nominal 
 
 ## CI
 
-`tests/run` took 31 minutes in a clean clone at commit 580e925 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the 68 sessions of its sensitivity stage, which start when that session ends, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
+`tests/run` took 23 minutes in a clean clone at commit 4883319 on this machine with 8 cores. Its longest chain is the ci build: the nominal session of sg13g2_dfrbp_1, then the sessions of its sensitivity stage, which start when that session ends, and those between its slope-grid points, then its two corner sessions and its Monte Carlo samples in one pool, the corners first and the samples on the other cores (the stage table above gives all four), and the corner check, which runs both corners again at two points of every table. After the build the hand checks of a corner and of a sample, the sample order check and the timed paths at the corners run among the own checks. The unit tests run beside the build, and after it the own checks run side by side beside the sign-off.
 
-On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 60 minutes.
+On 2 cores the build's two nominal sessions still run side by side, and the rest is taken one step after another: the estimate that `tests/run` prints adds every stage's own 2-core estimate, from its sessions' measured times, with the sign-off and the unit tests as measured here, and comes to about 59 minutes.

@@ -1,6 +1,6 @@
 # LVF sigma tables
 
-Made by `bin/epcorner lvf-check --scope ci` at commit 57e9ed8.
+Made by `bin/epcorner lvf-check --scope ci` at commit 4883319.
 
 The nominal library build/liberty/ci/tt.lib carries an LVF table with `sigma_type : early_and_late` beside every table whose Monte Carlo samples passed their checks, in the same timing group: `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` beside the delays, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside the transitions, and `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` beside the constraints. Each value is the standard deviation, with N - 1, of the samples at that point of the table's sigma grid, in ns.
 
@@ -14,12 +14,12 @@ Every table is also held at one point off its sigma grid, the centre of the grid
 | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|rise_transition | 3 by 3 | 1.611 | (1.4184, 0.1695) | 6.770 | 6.731 | -0.038 | 2.000 | 9, 0.0050 ps | pass |
 | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|cell_fall | 3 by 3 | 6.537 | (1.4184, 0.1695) | 22.615 | 24.001 | +1.386 | 2.000 | 9, 0.0049 ps | pass |
 | sg13g2_dfrbp_1 | Q\|CLK\|rising_edge\|fall_transition | 3 by 3 | 3.181 | (1.4184, 0.1695) | 13.309 | 13.279 | -0.030 | 2.000 | 9, 0.0045 ps | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 4 by 4 | 8.693 | (1.8852, 1.8852) | 40.839 | 41.760 | +0.921 | 2.042 | 16, 0.0038 ps | pass |
-| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | 4 by 4 | 7.986 | (1.8852, 1.8852) | 38.822 | 39.545 | +0.722 | 2.000 | 16, 0.0041 ps | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|rise_constraint | 4 by 4 | 8.692 | (1.8852, 1.8852) | 40.839 | 41.761 | +0.922 | 2.042 | 16, 0.0049 ps | pass |
+| sg13g2_dfrbp_1 | D\|CLK\|setup_rising\|fall_constraint | 4 by 4 | 7.986 | (1.8852, 1.8852) | 38.822 | 39.545 | +0.723 | 2.000 | 16, 0.0044 ps | pass |
 
 ## OpenSTA
 
-OpenSTA timed sta/shift.v, mapped by Yosys onto the library, each with an ideal clock of 0.05 ns transition (its .sdc file beside it), once in `scalar` mode and once in `normal` mode at quantile 3, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the CLK to Q arc is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus 3 times its own sigma. Each CLK to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus 3 times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value.
+OpenSTA timed sta/shift.v, mapped by Yosys onto the library, each with an ideal clock of 0.05 ns transition (its .sdc file beside it), once in `scalar` mode and once in `normal` mode at quantile 3, each mode set before the library was read (sta/lvf.tcl). With an ideal clock the clock to Q arc (from CLK, or from GATE_N on the latch, whose arc starts on the falling clock) is the first arc of each path that carries sigma, so its increment in `report_checks` is its own nominal delay plus 3 times its own sigma. Each clock to Q delay of the report must equal the nominal table in scalar mode, and the nominal table plus 3 times the sigma table in normal mode, both interpolated bilinearly at the reported clock slew and load, within half a unit of the report's sixth decimal plus what that rounding of the slew and load moves the expected value.
 
 | instance | cell | edge | clock slew (ns) | load (pF) | nominal table (ns) | sigma table (ps) | scalar (ns) | normal (ns) | nominal + 3 sigma (ns) | tolerance (ns) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope ci --design gated` at commit 580e925.
+Made by `bin/epcorner paths --scope ci --design gated` at commit 4883319.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 a715bb1c74b7...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 22a19ac45f2b...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 

@@ -1,35 +1,57 @@
 # Timed paths of the shift register
 
-Made by `bin/epcorner paths --scope ci --corner stat3_fast` at commit 580e925.
+Made by `bin/epcorner paths --scope ci --corner stat3_fast` at commit 4883319.
 
 Library build/liberty/ci/stat3_fast.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each cell carries the shift vector of the arc it contributes, as listed under Shift vectors. Each clock-to-capture delay must agree within 10.0 %.
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D fall | 159.6 | 160.8 | -0.74 | pass |
-| setup _5_/CLK->_6_/D fall | 159.6 | 160.8 | -0.74 | pass |
-| setup _6_/CLK->_7_/D fall | 159.6 | 160.8 | -0.74 | pass |
-| setup _7_/CLK->dout fall | 181.4 | 183.3 | -1.02 | pass |
-| hold _4_/CLK->_5_/D fall | 158.9 | 160.8 | -1.17 | pass |
-| hold _5_/CLK->_6_/D fall | 158.9 | 160.8 | -1.18 | pass |
-| hold _6_/CLK->_7_/D fall | 158.9 | 160.8 | -1.17 | pass |
-| hold _7_/CLK->dout fall | 181.4 | 183.3 | -1.02 | pass |
+| setup _4_/CLK->_5_/D rise | 174.7 | 177.3 | -1.49 | pass |
+| setup _4_/CLK->_5_/D fall | 159.5 | 160.9 | -0.90 | pass |
+| setup _5_/CLK->_6_/D rise | 174.7 | 177.3 | -1.49 | pass |
+| setup _5_/CLK->_6_/D fall | 159.5 | 160.9 | -0.90 | pass |
+| setup _6_/CLK->_7_/D rise | 174.7 | 177.4 | -1.49 | pass |
+| setup _6_/CLK->_7_/D fall | 159.5 | 160.9 | -0.89 | pass |
+| setup _7_/CLK->dout rise | 201.9 | 204.4 | -1.21 | pass |
+| setup _7_/CLK->dout fall | 181.4 | 183.3 | -1.03 | pass |
+| hold _7_/CLK->dout rise | 201.9 | 204.4 | -1.21 | pass |
+| hold _7_/CLK->dout fall | 181.4 | 183.3 | -1.03 | pass |
 
-Not compared: paths launched on the rise of net stage[0] by _4_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+Not compared: hold _4_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
 
-Not compared: paths launched on the rise of net stage[1] by _5_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+Not compared: hold _4_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
 
-Not compared: paths launched on the rise of net stage[2] by _6_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+Not compared: hold _5_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
 
-Not compared: paths launched on the rise of net dout by _7_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+Not compared: hold _5_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _6_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _6_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _7_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _7_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _4_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _5_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _6_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _7_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _4_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _5_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _6_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _7_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
 
 Not compared: setup din->_4_/D rise: input delay only, no cell to simulate.
 
 Not compared: setup din->_4_/D fall: input delay only, no cell to simulate.
-
-Not compared: hold din->_4_/D rise: input delay only, no cell to simulate.
-
-Not compared: hold din->_4_/D fall: input delay only, no cell to simulate.
 
 Result: pass.
 

@@ -1,35 +1,57 @@
 # Timed paths of the shift register
 
-Made by `bin/epcorner paths --scope ci --corner stat3_slow` at commit 580e925.
+Made by `bin/epcorner paths --scope ci --corner stat3_slow` at commit 4883319.
 
 Library build/liberty/ci/stat3_slow.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each cell carries the shift vector of the arc it contributes, as listed under Shift vectors. Each clock-to-capture delay must agree within 10.0 %.
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D fall | 189.5 | 190.2 | -0.35 | pass |
-| setup _5_/CLK->_6_/D fall | 189.5 | 190.2 | -0.35 | pass |
-| setup _6_/CLK->_7_/D fall | 189.5 | 190.2 | -0.35 | pass |
-| setup _7_/CLK->dout fall | 214.6 | 215.8 | -0.58 | pass |
-| hold _4_/CLK->_5_/D fall | 188.7 | 190.2 | -0.77 | pass |
-| hold _5_/CLK->_6_/D fall | 188.7 | 190.2 | -0.77 | pass |
-| hold _6_/CLK->_7_/D fall | 188.7 | 190.2 | -0.77 | pass |
-| hold _7_/CLK->dout fall | 214.6 | 215.8 | -0.58 | pass |
+| setup _4_/CLK->_5_/D rise | 214.5 | 213.9 | +0.29 | pass |
+| setup _4_/CLK->_5_/D fall | 189.6 | 190.0 | -0.20 | pass |
+| setup _5_/CLK->_6_/D rise | 214.5 | 213.9 | +0.30 | pass |
+| setup _5_/CLK->_6_/D fall | 189.6 | 190.0 | -0.20 | pass |
+| setup _6_/CLK->_7_/D rise | 214.5 | 213.9 | +0.30 | pass |
+| setup _6_/CLK->_7_/D fall | 189.6 | 190.0 | -0.20 | pass |
+| setup _7_/CLK->dout rise | 241.0 | 242.5 | -0.61 | pass |
+| setup _7_/CLK->dout fall | 214.6 | 215.8 | -0.56 | pass |
+| hold _7_/CLK->dout rise | 241.0 | 242.5 | -0.61 | pass |
+| hold _7_/CLK->dout fall | 214.6 | 215.8 | -0.56 | pass |
 
-Not compared: paths launched on the rise of net stage[0] by _4_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
-
-Not compared: paths launched on the rise of net stage[1] by _5_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
-
-Not compared: paths launched on the rise of net stage[2] by _6_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
-
-Not compared: paths launched on the rise of net dout by _7_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed.
+Not compared: hold _4_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
 
 Not compared: hold _4_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _5_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _5_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _6_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _6_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _7_/D fall: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: hold _7_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _4_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _5_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _6_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: recovery _7_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _4_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _5_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _6_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
+
+Not compared: removal _7_/RESET_B rise: the library holds no table for this check, which was left out and stands on signoff/pending.
 
 Not compared: setup din->_4_/D rise: input delay only, no cell to simulate.
 
 Not compared: setup din->_4_/D fall: input delay only, no cell to simulate.
-
-Not compared: hold din->_4_/D fall: input delay only, no cell to simulate.
 
 Result: pass.
 

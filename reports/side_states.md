@@ -1,6 +1,6 @@
 # Side states
 
-Made by `bin/epcorner run --scope ci --from write` at commit 52aba42.
+Made by `bin/epcorner run --scope ci --from write` at commit 4883319.
 
 A delay or slew table with more than one legal side state was simulated in every state at its middle point, and the state with the greatest value, the slowest, was kept. A constraint or pulse-width table with more than one legal state was searched in every state at every point, and each entry keeps the greatest. Values are in ps.
 
