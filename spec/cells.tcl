@@ -179,10 +179,10 @@ sample full montecarlo {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sd
 # in spec/criteria.tcl), and the spread of its slopes between the two steps is the noise
 # of a slope (spec/criteria.tcl, noise_factor). They are taken from the output stage and
 # the slave latch, which move CLK to Q by tenths of a ps to ps, and from the data input,
-# which moves the setup. On the rising transition of CLK to Q of sg13g2_dfrbp_1 (ci build
-# of the corners repair) the slopes of XN0, XN9, XN12, XN14, XN15 and XP16 at the nine
-# slope-grid points differed by 0.072 ps in root mean square between the 50 ps and the
-# 10 ps step. The PMOS gated by RESET_B, which are off throughout, showed slopes of 0.010
+# which moves the setup. On the rising transition of CLK to Q of sg13g2_dfrbp_1 (a trial
+# on the ci build before the shift of two sigmas) the slopes of XN0, XN9, XN12, XN14,
+# XN15 and XP16 at the nine slope-grid points differed by 0.072 ps in root mean square
+# between the 50 ps and the 10 ps step. The PMOS gated by RESET_B, which are off throughout, showed slopes of 0.010
 # to 0.082 ps in root mean square by point; being off, they leave the waveform and its
 # time steps untouched, so they understate the noise of the transistors that move it.
 noise_transistors sg13g2_dfrbp_1 {XN0 XN9 XP16}

@@ -104,9 +104,9 @@ set noise_factor 3
 # Finite-difference step of the sensitivity stage, in sigmas: every variant shifts its
 # transistor by minus and plus slope_step of its own sigma. At one sigma the noise of the
 # rising transition of CLK to Q of sg13g2_dfrbp_1 reached 0.138 ps against the 0.1 ps
-# limit (ci build of the corners repair); a step of two sigmas halves the noise of a
-# slope per sigma (reports/noise_steps.md), and a central difference over it carries
-# only the third-order curvature of the response.
+# limit, and at two sigmas 0.056 ps (reports/noise_steps.md, clean-clone CI build at
+# 4883319); a central difference over two sigmas carries only the third-order
+# curvature of the response.
 set slope_step 2
 set noise_step_share 0.2
 set noise_limit_ps 0.1

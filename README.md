@@ -100,7 +100,7 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 `liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
 
-In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 and the clock gate are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
+In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI, and the clock gate is not in the ci corner sample; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
 
 The main job's build at 0fc68a6 built both corners of all six cells with the earlier method, one vector a table from the slopes at its reference point (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
 
@@ -112,7 +112,7 @@ The project's own checks of the ci library are in `reports/`: constraints at uns
 
 Each Monte Carlo sample draws every transistor's threshold shift from its own generator (PCG32 seeded from the cell name and sample index, on the stream of base seed 1), writes it to `build/reports/SCOPE/montecarlo/CELL/sample_INDEX.csv`, and runs one ngspice session that measures every table of the set on its sigma grid and at one point off that grid. The sigma grid is both ends and the middle of each axis, 3 by 3 on the delay and transition tables, and the constraint and pulse-width tables add 1.263 ns to both axes. `reports/montecarlo.md` gives, for every arc of the ci set at its reference point, the nominal value, the mean, the mean less nominal, the standard deviation beside the root-sum-square of slope times sigma from the sensitivities, the skewness and the excess kurtosis, the deviation at every point measured, the transients a search at each grid point, and histograms of CLK to Q `cell_rise` and the rising setup of D with the normal curve of the same mean and deviation. `reports/montecarlo_hand.md` holds sample 1 against the hand-written deck, and `reports/montecarlo_order.md` the samples drawn in two orders and run with 1 and 2 workers. `doc/method.md` names the generator, the normal transform and the estimators.
 
-In the clean-clone CI run at 580e925 the 50 samples of the ci set (CLK to Q of Q and the rising and falling setup of D on sg13g2_dfrbp_1) took 10,459 transients (209 a sample, 5.86 a search) in 411 s on the cores that its two corner sessions left free. At every reference point the standard deviation lies within three standard errors of the root-sum-square of slope times sigma: 6.74 ps against 6.23 ps on CLK to Q `cell_rise`, 1.61 against 1.97 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
+In the clean-clone CI run at 4883319 the 50 samples of the ci set (CLK to Q of Q and the rising and falling setup of D on sg13g2_dfrbp_1) took 10,465 transients (209 a sample, 5.86 a search) in 373 s on the cores that its two corner sessions left free. At every reference point the standard deviation lies within three standard errors of the root-sum-square of slope times sigma, now from slopes at two sigmas: 6.74 ps against 6.21 ps on CLK to Q `cell_rise`, 1.61 against 1.80 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
 
 The main job ran 50 samples of every arc of the six cells, 135 tables, in three parts on the files of its nominal, sensitivity and corner stages at 0fc68a6: the two flip-flops with clear, the latch and the clock gate at cd16355 (200 sessions, 201,194 transients, 6.93 a search, 15,148 s), sg13g2_sdfrbpq_1 at 4c404bb (50 sessions, 108,014 transients, 6.13 a search, 14,970 s) and sg13g2_sdfbbp_1 at 4c404bb (50 sessions, 135,006 transients, 6.48 a search, 11,518 s), on this 8-core machine while other runs shared it. `bin/epcorner montecarlo --scope full --from statistics` then took the statistics of all six from those sample results at 50ddec6. The sensitivities file of the full scope that it reads was put together from the six cells' own files of the same build. At 134 of the 135 reference points the deviation lies within three standard errors of the root-sum-square; the falling pulse width of CLK on sg13g2_sdfrbpq_1 does not (4.15 ps against 5.58 ps) and stands on `signoff/pending` as `arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo` (`reports/full/montecarlo.md`).
 

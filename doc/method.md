@@ -141,7 +141,7 @@ The statistical set of a scope names the tables that go through the sensitivity,
 
 ### Noise of a slope
 
-A shifted run places its own time steps, so a slope carries simulation noise. The spec names, for each cell, a few noise transistors (`noise_transistors CELL TRANSISTORS` in `spec/cells.tcl`), from its data input and its output stage. The stage runs their variants a second time at `noise_step_share` of the maximum step (0.2, so 10 ps against 50 ps), and the noise of a table word (`cell_rise`, `rise_transition` and so on) at a position of the slope grid is the root mean square of the difference of their slope times sigma between the two steps, over those transistors and the cell's tables of that word. Each word is a class of its own because the edges differ: at the largest slew and the least load of CLK to Q, the rising transition's noise was about three times the falling one's, and a floor taken over both (0.19 ps there) counted every slope of the falling transition as noise, the 0.16 ps of XN16, the pull-down of Q, among them, while the corner moved that transition by 0.27 ps a sigma (ci build of this change). It is written to `build/reports/SCOPE/CELL.noise.tcl`. A slope within `noise_factor` times that noise (3, in `spec/criteria.tcl`) is taken for noise: it takes the positive direction in a corner vector and counts as zero in the linear prediction, and the cell's sensitivity report names every such slope at every point with slopes of its own. `bin/epcorner noise-study` writes the figures of a build to `build/reports/SCOPE/noise_study.md` (`reports/noise_study.md` holds those of the ci build) and fails when one passes `noise_limit_ps` (0.1 ps), a twentieth of the 2 ps that the request allows a sigma table at unseen points. With a shift of one sigma the rising transition of CLK to Q reached 0.138 ps at two positions, over the limit, so the stage shifts by two sigmas, which halves the noise of a slope per sigma; `bin/epcorner noise-study --compare 1` runs the noise transistors at one sigma beside the stage's figures (`reports/noise_steps.md`). A central difference over plus and minus two sigmas carries the third-order curvature of the response and no second-order term, and `bin/epcorner slope-check` holds a slope to a run at half a sigma.
+A shifted run places its own time steps, so a slope carries simulation noise. The spec names, for each cell, a few noise transistors (`noise_transistors CELL TRANSISTORS` in `spec/cells.tcl`), from its data input and its output stage. The stage runs their variants a second time at `noise_step_share` of the maximum step (0.2, so 10 ps against 50 ps), and the noise of a table word (`cell_rise`, `rise_transition` and so on) at a position of the slope grid is the root mean square of the difference of their slope times sigma between the two steps, over those transistors and the cell's tables of that word. Each word is a class of its own because the edges differ: at the largest slew and the least load of CLK to Q, the rising transition's noise was about three times the falling one's, and a floor taken over both (0.19 ps there) counted every slope of the falling transition as noise, the 0.16 ps of XN16, the pull-down of Q, among them, while the corner moved that transition by 0.27 ps a sigma (a trial of the pooled classes on the ci build of this change, before the shift of two sigmas). It is written to `build/reports/SCOPE/CELL.noise.tcl`. A slope within `noise_factor` times that noise (3, in `spec/criteria.tcl`) is taken for noise: it takes the positive direction in a corner vector and counts as zero in the linear prediction, and the cell's sensitivity report names every such slope at every point with slopes of its own. `bin/epcorner noise-study` writes the figures of a build to `build/reports/SCOPE/noise_study.md` (`reports/noise_study.md` holds those of the ci build) and fails when one passes `noise_limit_ps` (0.1 ps), a twentieth of the 2 ps that the request allows a sigma table at unseen points. With a shift of one sigma the rising transition of CLK to Q reached 0.138 ps at two positions, over the limit (`reports/noise_steps.md`, clean-clone CI build at 4883319), so the stage shifts by two sigmas, which halves the noise of a slope per sigma; `bin/epcorner noise-study --compare 1` runs the noise transistors at one sigma beside the stage's figures (`reports/noise_steps.md`). A central difference over plus and minus two sigmas carries the third-order curvature of the response and no second-order term, and `bin/epcorner slope-check` holds a slope to a run at half a sigma.
 
 The plan took the noise from transistors that are off throughout an arc, such as the PMOS of sg13g2_dfrbp_1 gated by RESET_B on CLK to Q. Being off, they leave the waveform and so its time steps untouched, and their slopes understate the noise of the transistors that move the edge: on the rising transition of CLK to Q their slopes came to 0.010 to 0.082 ps in root mean square by point, while six active transistors' slopes moved by 0.072 ps between the 50 ps and the 10 ps step (a run of the project's stage functions at both steps on the ci build of this change, outside the commands of the tool), and XP16's slope times sigma at the reference point went from 1.913 to 1.755 ps. The two-step measure is therefore the one the stage uses.
 
@@ -165,7 +165,7 @@ Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cel
 
 ## Statistical corners
 
-The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19). On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners; every other table of sg13g2_dfrbp_1, and every table of sg13g2_slgcp_1, is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`. The main job builds them.
+The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19). On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners: every other table of sg13g2_dfrbp_1 is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`, and sg13g2_slgcp_1 is not in the ci corner sample, so the ci corner libraries hold no clock gate. The main job builds them all.
 
 | file | holds |
 |---|---|
