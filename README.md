@@ -90,7 +90,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 126 of 134 | `reports/lvf.md`, `reports/full/lvf.md` |
 | OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/lvf.md` |
 
-In the clean-clone CI run at 4883319 the nominal stage took 6470 transients in 607 s (7.34 a search), the sensitivity stage of the ci set 7647 transients in 262 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2217 transients in 257 s and the Monte Carlo samples 10,465 transients in 373 s, 30,363 transients in all stages, and the whole of `tests/run` took 23 minutes on 8 cores and printed about 59 minutes estimated on 2 cores. Earlier clean-clone runs printed 57 to 64 minutes, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at 4883319 the nominal stage took 6470 transients in 607 s (7.34 a search), the sensitivity stage of the ci set 7647 transients in 262 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2217 transients in 257 s and the Monte Carlo samples 10,465 transients in 373 s, 30,363 transients in all stages, and the whole of `tests/run` took 23 minutes on 8 cores and printed about 59 minutes estimated on 2 cores; the clean-clone run at a6d941c, with the same stages and transient counts, took 25 minutes and printed 64. Earlier clean-clone runs printed 57 to 64 minutes, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients.
 
