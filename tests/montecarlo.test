@@ -359,28 +359,6 @@ test montecarlo-moves-1 {a sample's linear prediction is the sum of slope times 
         [message {::epcorner::montecarlo::moves $rows c {A 3.0}}]
 } -result {0.004 0.009 {epcorner: the sample has no shift for c B}}
 
-test montecarlo-session-5 {a slope-grid point starts from its own linear prediction and carries what the points with slopes found departed from theirs} -body {
-    # Slopes on the 3 by 3 slope grid: 4 ps of prediction at the reference point (3, 4),
-    # -2 ps at the other eight. Nominal is 100 ps plus 1 ps an index of the first axis.
-    # (0, 0) starts from 100 - 2 ps; its first plane runs through (3, 0), (0, 4) and (3, 4),
-    # expected at 103 - 2, 100 - 2 and 103 + 4 ps, and the carried guess starts from 98 ps.
-    lassign [search_case] plan results
-    set sample_plan [sample_case $plan $results]
-    set moves {}
-    foreach i {0 3 6} {foreach j {0 4 8} {dict set moves $i.$j -0.002}}
-    dict set moves 3.4 0.004
-    set measurements [::epcorner::montecarlo::session $sample_plan $results $::criteria [dict create T $moves]]
-    set found {}
-    foreach measurement $measurements {
-        if {[dict get $measurement id] eq "search.T.0.0"} {
-            set carry [dict get $measurement carry]
-            lappend found [dict get $measurement id] [format %.4g [dict get $measurement prediction]] \
-                [format %.4g [dict get $carry base]] [lmap term [lindex [dict get $carry predictors] 0] {format %.4g [lindex $term 1]}]
-        }
-    }
-    set found
-} -result {search.T.0.0 9.8e-11 9.8e-11 {1.01e-10 9.8e-11 1.07e-10}}
-
 # Statistics of sample results
 
 test montecarlo-statistics-1 {a failed sample fails its point with the count, and the point gets no moments} -body {

@@ -386,7 +386,7 @@ proc ::epcorner::corners::linear {slopes} {
 # stage. Returns {slopes key -> "I,J" -> transistor -> entry, noise, sigmas transistor -> mV}.
 proc ::epcorner::corners::cell_slopes {build scope cell rows criteria} {
     set noise [::epcorner::read_variable [file join $build reports $scope $cell.noise.tcl] noise]
-    lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
+    set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
     set cell_rows {}
     set sigmas {}
     foreach row $rows {
@@ -459,7 +459,7 @@ proc ::epcorner::corners::implied {nominal value n linear side share floor_ps} {
 # Write the vector files of every corner of a scope from its sensitivity table
 # rows are the sensitivity rows at every point. Each table point also gets a variant
 # file for bin/epcorner deck, and each table one at its reference point. Returns
-# corner -> cell -> arc -> "I,J" -> transistor -> V.
+# {vectors corner -> cell -> arc -> "I,J" -> transistor -> V, slopes cell -> cell_slopes}.
 proc ::epcorner::corners::write_all {build scope names rows criteria} {
     set result {}
     set computed {}
@@ -479,7 +479,7 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
 
         # Write each table point as a variant file for bin/epcorner deck
         dict for {cell arcs} $read {
-            lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
+            set plan [::epcorner::read_variable [file join $build plan $scope $cell.tcl] plan]
             dict for {arc points} $arcs {
                 set reference [string map {. ,} [::epcorner::slopes::reference_point [dict get $plan tables $arc]]]
                 dict for {point vector} $points {
@@ -491,7 +491,7 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
         dict set result $corner $read
         ::epcorner::say "corners: wrote $path ([llength $selected] rows)"
     }
-    return $result
+    return [dict create vectors $result slopes $computed]
 }
 
 # Plan both corner sessions of one cell from its sensitivity rows
@@ -499,9 +499,10 @@ proc ::epcorner::corners::write_all {build scope names rows criteria} {
 # shifts read back from them. keys and points, when given, keep only those tables and
 # "i,j" points. Returns {plans corner -> plan, sessions LIST}.
 proc ::epcorner::corners::prepare {build scope cell rows criteria {keys {}} {points {}}} {
-    set vectors [write_all $build $scope [list $cell] $rows $criteria]
+    set written [write_all $build $scope [list $cell] $rows $criteria]
+    set vectors [dict get $written vectors]
     lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
-    set sums [linear [dict get [cell_slopes $build $scope $cell $rows $criteria] slopes]]
+    set sums [linear [dict get $written slopes $cell slopes]]
     if {![llength $keys]} {set keys [dict keys $sums]}
     set plans {}
     set sessions {}
@@ -550,7 +551,7 @@ proc ::epcorner::corners::stage {build scope names cells criteria workers {keys 
 # plans is cell -> corner -> plan and parsed is session name -> parsed log. The vector
 # file is written again with every cell of the scope.
 proc ::epcorner::corners::collect {build scope names cells criteria rows plans parsed {keys {}} {points {}}} {
-    write_all $build $scope $names $rows $criteria
+    set computed [dict get [write_all $build $scope $names $rows $criteria] slopes]
 
     # Keep each session's plan and results for a later write
     set tables {}
@@ -572,16 +573,17 @@ proc ::epcorner::corners::collect {build scope names cells criteria rows plans p
     }
 
     # Check the corners against nominal and the linear prediction
-    set checks [check $tables [Sums $build $scope $names $rows $criteria] $criteria]
+    set checks [check $tables [Sums $computed] $criteria]
     if {[llength $keys] || [llength $points]} {return [dict create libraries {} left_out {} checks $checks]}
     set written [write $build $scope $names $cells $criteria [dict get $checks misses]]
     return [dict merge $written [dict create checks $checks]]
 }
 
 # Return the linear sums of the cells: cell -> key -> "I,J" -> ns
-proc ::epcorner::corners::Sums {build scope names rows criteria} {
+# computed is cell -> cell_slopes of that cell.
+proc ::epcorner::corners::Sums {computed} {
     set sums {}
-    foreach cell $names {dict set sums $cell [linear [dict get [cell_slopes $build $scope $cell $rows $criteria] slopes]]}
+    dict for {cell items} $computed {dict set sums $cell [linear [dict get $items slopes]]}
     return $sums
 }
 
@@ -599,7 +601,9 @@ proc ::epcorner::corners::rewrite {build scope names cells criteria} {
         }
         dict set tables $cell tt [Assemble $plan $results $criteria $keep {}]
     }
-    set checks [check $tables [Sums $build $scope $names $rows $criteria] $criteria]
+    set computed {}
+    foreach cell $names {dict set computed $cell [cell_slopes $build $scope $cell $rows $criteria]}
+    set checks [check $tables [Sums $computed] $criteria]
     set written [write $build $scope $names $cells $criteria [dict get $checks misses]]
     return [dict merge $written [dict create checks $checks]]
 }

@@ -268,14 +268,11 @@ proc ::epcorner::montecarlo::Off {spec criteria grids tables key info x y} {
 }
 
 # Build the measurements of one sample from its cell's sample plan
-# A search at a point with slopes of its own (the slope grid) starts from the nominal
-# answer moved by the sample's linear prediction there, and then by what the points of
-# the same table already found with slopes of their own departed from their predictions,
-# carried on as below. Any other point of the sigma grid starts from the nominal answer
-# moved by the reference point's prediction, or by the deviation carried from the points
-# already found in the deck, which follows the faster than linear growth of a constraint
-# between slope-grid points. moves is key -> "I.J" -> ns and must hold each table's
-# reference point. Returns the measurement list.
+# A search starts at the table's reference point from the nominal answer moved by the
+# sample's linear prediction there, and at every later point from the nominal answer moved
+# by the deviation carried from the points of the same table already found in the deck.
+# moves is key -> "I.J" -> ns and must hold each table's reference point. Returns the
+# measurement list.
 proc ::epcorner::montecarlo::session {plan results criteria moves} {
     set floor [dict get $criteria margin_sample]
     set share [dict get $criteria margin_sample_share]
@@ -298,16 +295,10 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
                     if {[dict get $measurement kind] eq "search"} {
                         dict set names $id mc[dict size $names]
                         set move $reference_move
-                        set residual 0
                         if {$role eq "off"} {
                             set base [dict get $plan sigma $key base]
                             set candidates [off_predictors $i $j $index1 $index2 \
                                 [dict get $plan sigma $key grid1] [dict get $plan sigma $key grid2]]
-                        } elseif {[dict exists $moves $key $i.$j]} {
-                            set base [lindex [dict get $results $id values value] 0]
-                            set move [expr {[dict get $moves $key $i.$j] * 1e-9}]
-                            set candidates [predictors $i $j $done $index1 $index2 $reference]
-                            set residual 1
                         } else {
                             set base [lindex [dict get $results $id values value] 0]
                             set candidates [predictors $i $j $done $index1 $index2 $reference]
@@ -321,20 +312,12 @@ proc ::epcorner::montecarlo::session {plan results criteria moves} {
                                 lassign $term ti tj coefficient
                                 set other [lindex [dict get $plan entries $key $ti,$tj] [expr {2 * $state}]]
                                 if {![dict exists $names $other]} {set predictor {}; break}
-                                set expected [lindex [dict get $results $other values value] 0]
-
-                                # Carry what a point departed from its own prediction
-                                # Carry what a point with slopes of its own departed from its prediction
-                                if {$residual} {
-                                    if {![dict exists $moves $key $ti.$tj]} {set predictor {}; break}
-                                    set expected [expr {$expected + [dict get $moves $key $ti.$tj] * 1e-9}]
-                                }
-                                lappend predictor [list [dict get $names $other] $expected $coefficient]
+                                lappend predictor [list [dict get $names $other] \
+                                    [lindex [dict get $results $other values value] 0] $coefficient]
                             }
                             if {[llength $predictor]} {lappend carried $predictor}
                         }
-                        set carry_base [expr {$residual ? $base + $move : $base}]
-                        dict set measurement carry [dict create name [dict get $names $id] base $carry_base \
+                        dict set measurement carry [dict create name [dict get $names $id] base $base \
                             floor $floor share $share predictors $carried]
                     }
                     dict set measurements $id $measurement
@@ -471,9 +454,9 @@ proc ::epcorner::montecarlo::Planned {build scope cell cells criteria {keys {}}}
 proc ::epcorner::montecarlo::sessions {build scope cell cells criteria rows {count {}}} {
     lassign [Planned $build $scope $cell $cells $criteria] sample_plan results
 
-    # Start every search from the reference point's prediction and the carried deviations
-    # Starts from the slopes at each slope-grid point cost more transients a search in the
-    # ci build (6.16 to 6.56 in four trials against 5.86), so they are not taken yet
+    # Predict from the slopes at the reference points
+    # Starts from the slopes at each slope-grid point cost more transients a search in four
+    # trials on the ci build (6.16 to 6.56 against 5.86), so they are not taken
     # (signoff/pending, figure:montecarlo-search-cost).
     set reference_rows [lmap row $rows {expr {[dict exists $row role] && [dict get $row role] ne "reference" ? [continue] : $row}}]
     ::epcorner::spit [file join $build plan $scope $cell.montecarlo.tcl] \
@@ -654,11 +637,10 @@ proc ::epcorner::montecarlo::Follow {build scope cells criteria names cell rows}
 # count, when given, runs only the first samples. Returns the stage's result.
 proc ::epcorner::montecarlo::stage {build scope names cells criteria workers {count {}}} {
     variable followed {}
-    lassign [::epcorner::slopes::load_grid $build $scope $cells] grid_rows
-    set rows [::epcorner::sensitivity::reference_rows $grid_rows]
+    lassign [::epcorner::slopes::load $build $scope $cells] rows
     set sessions {}
     foreach cell $names {
-        set prepared [sessions $build $scope $cell $cells $criteria $grid_rows $count]
+        set prepared [sessions $build $scope $cell $cells $criteria $rows $count]
         dict set followed $cell $prepared
         lappend sessions {*}[dict get $prepared sessions]
     }

@@ -406,7 +406,7 @@ proc ::epcorner::slopes::at_points {rows info noise factor} {
             lassign [Bracket $index2 $j] j0 j1 v
             set corners [list [list $i0 $j0 [expr {(1 - $u) * (1 - $v)}]] [list $i1 $j0 [expr {$u * (1 - $v)}]] \
                 [list $i0 $j1 [expr {(1 - $u) * $v}]] [list $i1 $j1 [expr {$u * $v}]]]
-            set corners [lsearch -all -inline -not -regexp $corners {^\S+ \S+ 0(\.0*)?$}]
+            set corners [lmap corner $corners {expr {[lindex $corner 2] == 0 ? [continue] : $corner}}]
             set on_grid [expr {[llength $corners] == 1}]
             set floors {}
             foreach corner $corners {

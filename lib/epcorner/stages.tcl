@@ -359,6 +359,35 @@ proc ::epcorner::stages::Followers {cell} {
     return $jobs
 }
 
+# Return the measurements of one table point for a variant, each search started from
+# the nominal answer there with the variant margin
+proc ::epcorner::stages::Started {cell key point pairs plan results criteria} {
+    set measurements {}
+    foreach {id field} $pairs {
+        set measurement [dict get $plan measurements $id]
+        if {[dict get $measurement kind] eq "search"} {
+            if {![dict exists $results $id] || [dict get $results $id status] ne "ok"} {
+                ::epcorner::fail "$cell $key has no nominal answer at ($point) to start a variant's search from"
+            }
+            dict set measurement prediction [lindex [dict get $results $id values value] 0]
+            dict set measurement margin [dict get $criteria margin_variant]
+        }
+        dict set measurements $id $measurement
+    }
+    return $measurements
+}
+
+# Return one variant session: a transistor alone shifted by shift sigmas of its own
+# sigma, in mV. settings, when given, replace criteria of the session's deck.
+proc ::epcorner::stages::VariantSession {build scope cell subckt transistor sigma shift name measurements {settings {}}} {
+    set vector [::epcorner::variant::zero $subckt]
+    dict set vector $transistor [expr {$shift * $sigma / 1000.0}]
+    set session [list $name [file join $build runs $scope sensitivities $name] $cell $measurements \
+        [::epcorner::variant::netlist $cell $vector]]
+    if {[dict size $settings]} {lappend session $settings}
+    return $session
+}
+
 # Plan the sessions that measure slopes between slope-grid points
 # rows are the cell's rows on the slope grid. A transistor whose slope changes sign inside
 # an interval, or falls inside the noise floor between neighbours outside theirs
@@ -380,29 +409,16 @@ proc ::epcorner::stages::Between {build scope cell variants rows criteria} {
         lassign $item key point transistor
         set pairs [dict get $plan entries $key $point]
         dict set arcs $transistor $key [string map {, .} $point] $pairs
-        foreach {id field} $pairs {
-            set measurement [dict get $plan measurements $id]
-            if {[dict get $measurement kind] eq "search"} {
-                if {![dict exists $results $id] || [dict get $results $id status] ne "ok"} {
-                    ::epcorner::fail "$cell $key has no nominal answer at ($point) to start a variant's search from"
-                }
-                dict set measurement prediction [lindex [dict get $results $id values value] 0]
-                dict set measurement margin [dict get $criteria margin_variant]
-            }
-            dict set measurements $transistor $id $measurement
-        }
+        set before [expr {[dict exists $measurements $transistor] ? [dict get $measurements $transistor] : {}}]
+        dict set measurements $transistor [dict merge $before [Started $cell $key $point $pairs $plan $results $criteria]]
     }
     set subckt [::epcorner::kit::subckt $cell]
     set step [dict get $variants step]
     set sessions {}
     dict for {transistor by_key} $arcs {
-        set sigma [dict get $variants sigmas $transistor]
         foreach {sign factor} {minus -1 plus 1} {
-            set vector [::epcorner::variant::zero $subckt]
-            dict set vector $transistor [expr {$factor * $step * $sigma / 1000.0}]
-            set name $cell.$transistor.between.$sign
-            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
-                [dict values [dict get $measurements $transistor]] [::epcorner::variant::netlist $cell $vector]]
+            lappend sessions [VariantSession $build $scope $cell $subckt $transistor [dict get $variants sigmas $transistor] \
+                [expr {$factor * $step}] $cell.$transistor.between.$sign [dict values [dict get $measurements $transistor]]]
         }
     }
     if {[llength $items]} {
@@ -415,20 +431,8 @@ proc ::epcorner::stages::Between {build scope cell variants rows criteria} {
 # Returns {rows stage}; a failed measurement stops the stage.
 proc ::epcorner::stages::BetweenRows {cell between status criteria} {
     set plan [dict get $between plan]
-    set parsed {}
-    set failures {}
-    foreach session [dict get $between sessions] {
-        set name [lindex $session 0]
-        dict set parsed $name [Parse $session [dict get $status $name]]
-        dict for {id record} [dict get $parsed $name results] {
-            if {[dict get $record status] ne "ok"} {lappend failures "$name $id: [dict get $record reason]"}
-        }
-    }
-    set stage [Summary "sensitivities between $cell" [dict get $between sessions] $parsed]
-    if {[llength $failures]} {
-        foreach failure $failures {::epcorner::say "  failed: $failure"}
-        ::epcorner::fail "$cell: [llength $failures] sensitivity measurements between slope-grid points failed; no slope is written for them"
-    }
+    lassign [Finished [dict get $between sessions] $status "sensitivities between $cell" \
+        "$cell: %d sensitivity measurements between slope-grid points failed; no slope is written for them"] parsed stage
     set rows {}
     dict for {transistor by_key} [dict get $between arcs] {
         dict for {key points} $by_key {
@@ -484,17 +488,7 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
             lassign [split $point .] i j
             set pairs [dict get $plan entries $key $i,$j]
             dict set arcs $key $point $pairs
-            foreach {id field} $pairs {
-                set measurement [dict get $plan measurements $id]
-                if {[dict get $measurement kind] eq "search"} {
-                    if {![dict exists $results $id] || [dict get $results $id status] ne "ok"} {
-                        ::epcorner::fail "$cell $key has no nominal answer at ($i, $j) to start a variant's search from"
-                    }
-                    dict set measurement prediction [lindex [dict get $results $id values value] 0]
-                    dict set measurement margin [dict get $criteria margin_variant]
-                }
-                dict set measurements $id $measurement
-            }
+            set measurements [dict merge $measurements [Started $cell $key $i,$j $pairs $plan $results $criteria]]
         }
     }
 
@@ -511,11 +505,8 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
     set sessions {}
     dict for {transistor sigma} $sigmas {
         foreach {sign factor} {minus -1 plus 1} {
-            set vector [::epcorner::variant::zero $subckt]
-            dict set vector $transistor [expr {$factor * $step * $sigma / 1000.0}]
-            set name $cell.$transistor.$sign$suffix
-            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
-                [dict values $measurements] [::epcorner::variant::netlist $cell $vector]]
+            lappend sessions [VariantSession $build $scope $cell $subckt $transistor $sigma [expr {$factor * $step}] \
+                $cell.$transistor.$sign$suffix [dict values $measurements]]
         }
     }
 
@@ -526,34 +517,40 @@ proc ::epcorner::stages::Variants {build scope cell plan results criteria {keys 
         if {![dict exists $sigmas $transistor]} continue
         lappend noisy $transistor
         foreach {sign factor} {minus -1 plus 1} {
-            set vector [::epcorner::variant::zero $subckt]
-            dict set vector $transistor [expr {$factor * $step * [dict get $sigmas $transistor] / 1000.0}]
-            set name $cell.$transistor.$sign$suffix.fine
-            lappend sessions [list $name [file join $build runs $scope sensitivities $name] $cell \
-                [dict values $measurements] [::epcorner::variant::netlist $cell $vector] $fine]
+            lappend sessions [VariantSession $build $scope $cell $subckt $transistor [dict get $sigmas $transistor] \
+                [expr {$factor * $step}] $cell.$transistor.$sign$suffix.fine [dict values $measurements] $fine]
         }
     }
     return [dict create arcs $arcs nominal $nominal sigmas $sigmas step $step suffix $suffix sessions $sessions plan $plan noise $noisy]
 }
 
-# Turn a cell's finished sensitivity sessions into table rows
-# A failed measurement has no value, so the stage stops instead of writing a slope.
-proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
-    set plan [dict get $variants plan]
+# Parse a stage's finished sessions and stop on a failed measurement
+# what is the failure message, with %d for the count of failed measurements. Returns
+# {parsed name -> log, stage summary}.
+proc ::epcorner::stages::Finished {sessions status label what} {
     set parsed {}
     set failures {}
-    foreach session [dict get $variants sessions] {
+    foreach session $sessions {
         set name [lindex $session 0]
         dict set parsed $name [Parse $session [dict get $status $name]]
         dict for {id record} [dict get $parsed $name results] {
             if {[dict get $record status] ne "ok"} {lappend failures "$name $id: [dict get $record reason]"}
         }
     }
-    set stage [Summary "sensitivities $cell" [dict get $variants sessions] $parsed]
+    set stage [Summary $label $sessions $parsed]
     if {[llength $failures]} {
         foreach failure $failures {::epcorner::say "  failed: $failure"}
-        ::epcorner::fail "$cell: [llength $failures] sensitivity measurements failed; no slope is written for them"
+        ::epcorner::fail [format $what [llength $failures]]
     }
+    return [list $parsed $stage]
+}
+
+# Turn a cell's finished sensitivity sessions into table rows
+# A failed measurement has no value, so the stage stops instead of writing a slope.
+proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
+    set plan [dict get $variants plan]
+    lassign [Finished [dict get $variants sessions] $status "sensitivities $cell" \
+        "$cell: %d sensitivity measurements failed; no slope is written for them"] parsed stage
     set rows {}
     set fine {}
     dict for {key points} [dict get $variants arcs] {
@@ -575,7 +572,7 @@ proc ::epcorner::stages::Slopes {build scope cell variants status criteria} {
         "# Nominal value of every arc of $cell at its reference point, in ns, written by epcorner\n[list set nominal [dict get $variants nominal]]\n"
 
     # Keep the noise of the slopes, for this stage and the ones after it
-    set coarse [lsearch -all -inline -regexp $rows "transistor ([join [dict get $variants noise] |]) "]
+    set coarse [lmap row $rows {expr {[dict get $row transistor] in [dict get $variants noise] ? $row : [continue]}}]
     set noise [::epcorner::slopes::noise $coarse $fine $plan]
     ::epcorner::spit [file join $build reports $scope $cell.noise.tcl] \
         "# Noise of the slopes of $cell by class and slope-grid position, in ns, written by epcorner\n[list set noise $noise]\n"
