@@ -595,7 +595,7 @@ proc ::epcorner::plan::delay_at {spec criteria grids arc table state slew load p
 # needs its widest pulse for one captured value at the fastest slew and for the other
 # everywhere else), so no single state chosen at the middle point is safe.
 proc ::epcorner::plan::every_point {info} {
-    return [expr {[llength [dict get $info states]] > 1 && ![is_delay [dict get $info arc type]]}]
+    return [expr {[llength [dict get $info states]] > 1}]
 }
 
 # Return the middle index of an axis, the reference point of a table
