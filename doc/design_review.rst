@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One vector cannot worsen a delay and its transition together.
      - medium
      - An arc is one Liberty table with its own signs and vectors.
-     - Not covered yet: built with the statistical corners. The nominal side-state choice already works per table (``tests/tables.test``).
+     - ``tests/corners.test`` (partners-1), and every table keeps its own greatest side state at each point (``tests/tables.test``, assemble-1).
    * - C1
      - A GATE edge slightly too early lets the clock gate cut GCLK while CLK is high, and rule S still passes because GCLK ends low.
      - high
@@ -292,3 +292,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Each table point runs with the vector of its own slopes.
      - ``reports/corners.md`` of the clean-clone CI run at 4883319 (ordering margin of the rising transition at or above zero).
+   * - D1
+     - Delay tables took the state slowest at their middle point, but on sg13g2_dfrbp_2 CLK high is slower at large RESET_B slews, and its preset table fell 121 ps short.
+     - high
+     - Every state at every point, keeping the greatest.
+     - ``bin/epcorner side-check``, ``tests/sidecheck.test``.

@@ -8,14 +8,9 @@ set vdd [dict get $criteria vdd]
 set scan [dict get $cells cells sg13g2_sdfrbpq_1]
 set both [dict get $cells cells sg13g2_sdfbbp_1]
 
-# Plan a cell at the first legal state of every table, as a stand-in for the selection run
-proc first_plan {cell} {
-    set spec [dict get $::cells cells $cell]
-    set chosen {}
-    dict for {key info} [::epcorner::plan::tables $spec $::grids] {
-        dict set chosen $key [lindex [dict get $info states] 0]
-    }
-    return [::epcorner::plan::build $cell $spec $::criteria $::grids $chosen]
+# Plan a cell
+proc plan_of {cell} {
+    return [::epcorner::plan::build $cell [dict get $::cells cells $cell] $::criteria $::grids]
 }
 
 # Find one arc of a cell by pin, related pin and type
@@ -56,7 +51,7 @@ proc levels {values} {
 }
 
 puts "flop: planning both scan flops"
-set plans [dict create sg13g2_sdfrbpq_1 [first_plan sg13g2_sdfrbpq_1] sg13g2_sdfbbp_1 [first_plan sg13g2_sdfbbp_1]]
+set plans [dict create sg13g2_sdfrbpq_1 [plan_of sg13g2_sdfrbpq_1] sg13g2_sdfbbp_1 [plan_of sg13g2_sdfbbp_1]]
 
 test drive-1 {every measurement drives exactly the kit's input pins} -body {
     set result {}
@@ -68,7 +63,6 @@ test drive-1 {every measurement drives exactly the kit's input pins} -body {
             set pin
         }]]
         set measurements [dict values [dict get $plan measurements]]
-        lappend measurements {*}[dict values [dict get [::epcorner::plan::selection $spec $criteria $grids] measurements]]
         set both_asserted [::epcorner::plan::both_asserted $spec $criteria $grids]
         if {[llength $both_asserted]} {lappend measurements $both_asserted}
         set wrong 0
@@ -85,8 +79,9 @@ test drive-2 {the both-asserted run exists only for a flop with clear and preset
         [dict get [::epcorner::plan::both_asserted $both $criteria $grids] probes]
 } -match glob -result {{} {{Q *} {Q_N *} {Q *} {Q_N *}}}
 
-# Constraint tables with more than one state are searched in each at every point: the
-# SCE tables twice, the CLK pulses twice and the RESET_B and SET_B pulses four times.
+# Tables with more than one state are built in each at every point: the clock arcs and the
+# SCE tables twice, the CLK pulses twice, and the clear, preset and pulse tables of
+# RESET_B and SET_B four times.
 test count-1 {measurement counts of both scan flops} -body {
     set result {}
     dict for {cell plan} $plans {
@@ -95,7 +90,7 @@ test count-1 {measurement counts of both scan flops} -body {
         lappend result [lsort -stride 2 $kinds]
     }
     set result
-} -result {{capacitance 224 delay 126 search 961} {capacitance 252 delay 378 search 1121}}
+} -result {{capacitance 224 delay 378 search 961} {capacitance 252 delay 1260 search 1121}}
 
 test states-1 {side states of the scan flop with clear} -body {
     lmap arc [dict get $scan arcs] {::epcorner::plan::states $scan $arc}

@@ -9,13 +9,8 @@ set grids [::epcorner::plan::grids $criteria]
 set build [file join [::tcltest::temporaryDirectory] gate]
 set vdd [dict get $criteria vdd]
 
-# Choose the first legal state of every table, as a stand-in for the selection run
-set chosen {}
-dict for {key info} [::epcorner::plan::tables $spec $grids] {
-    dict set chosen $key [lindex [dict get $info states] 0]
-}
 puts "gate: planning $cell"
-set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
+set plan [::epcorner::plan::build $cell $spec $criteria $grids]
 
 # Find one arc of the cell by pin and type
 proc arc {pin type} {
@@ -47,11 +42,11 @@ test gate-sources-1 {every measurement drives each input port of the kit netlist
     list [lsort $inputs] [lsort [::epcorner::plan::InputPins $spec]] [llength $wrong]
 } -result {{CLK GATE SCE} {CLK GATE SCE} 0}
 
-test gate-plan-1 {measurement counts with one state a table} -body {
+test gate-plan-1 {measurement counts: the clock arc in each of its three states, the constraints in one} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
-    lsort -stride 2 $kinds
-} -result {capacitance 84 delay 63 search 408}
+    list [lsort -stride 2 $kinds] [dict get $plan entries GCLK|CLK|combinational|cell_rise 3,4]
+} -result {{capacitance 84 delay 189 search 408} {delay.GCLK.clock.e1t0.3.4 e1.delay delay.GCLK.clock.e0t1.3.4 e1.delay delay.GCLK.clock.e1t1.3.4 e1.delay}}
 
 test gate-plan-2 {waveforms move forward in time over each search's range} -body {
     set bad {}
@@ -214,7 +209,7 @@ SCE:
 
 test gate-statetable-1 {a row with too few input codes fails before any simulation} -body {
     set garbled [::epcorner::spec::cells [file join $cases gate cells_statetable.tcl]]
-    message {::epcorner::plan::selection [dict get $garbled cells sg13g2_slgcp_1] $criteria $grids}
+    message {::epcorner::plan::build sg13g2_slgcp_1 [dict get $garbled cells sg13g2_slgcp_1] $criteria $grids}
 } -result {epcorner: statetable row 3 of int_GATE has 2 input codes for 3 inputs: L H : - : H}
 
 test gate-statetable-2 {a row without its state column fails} -body {

@@ -8,15 +8,9 @@ set grids [::epcorner::plan::grids $criteria]
 set vdd [dict get $criteria vdd]
 set band [expr {[dict get $criteria keep_band] * $vdd}]
 
-# Choose the first legal state of every table, as a stand-in for the selection run
-set chosen {}
-dict for {key info} [::epcorner::plan::tables $spec $grids] {
-    dict set chosen $key [lindex [dict get $info states] 0]
-}
 puts "latch: planning sg13g2_dllrq_1"
-set plan [::epcorner::plan::build sg13g2_dllrq_1 $spec $criteria $grids $chosen]
-set selection [::epcorner::plan::selection $spec $criteria $grids]
-set everything [concat [dict values [dict get $plan measurements]] [dict values [dict get $selection measurements]]]
+set plan [::epcorner::plan::build sg13g2_dllrq_1 $spec $criteria $grids]
+set everything [dict values [dict get $plan measurements]]
 
 # Return the PWL times of one branch at separation sv
 proc times {points sv} {
@@ -57,11 +51,11 @@ proc altered {key value} {
     return [message {::epcorner::plan::tables $copy $::grids}]
 }
 
-test latch-plan-1 {measurement counts of the latch} -body {
+test latch-plan-1 {measurement counts of the latch, the clear arc in each of its three states} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
-    list [lsort -stride 2 $kinds] [dict size [dict get $selection measurements]]
-} -result {{capacitance 91 delay 252 search 326} 3}
+    list [lsort -stride 2 $kinds] [dict get $plan entries Q|RESET_B|clear|cell_fall 0,0]
+} -result {{capacitance 91 delay 378 search 326} {delay.Q.RESET_B.g0d1.0.0 e1.delay delay.Q.RESET_B.g1d0.0.0 e1.delay delay.Q.RESET_B.g1d1.0.0 e1.delay}}
 
 test latch-sources-1 {every measurement drives each input port and only the inputs} -body {
     set bad {}
@@ -73,7 +67,7 @@ test latch-sources-1 {every measurement drives each input port and only the inpu
         }
     }
     list [llength $everything] [lrange $bad 0 4]
-} -result {672 {}}
+} -result {795 {}}
 
 test latch-plan-2 {waveforms move forward in time over each search's range} -body {
     set bad {}
@@ -143,12 +137,12 @@ RESET_B|GATE_N|recovery_rising|rise_constraint 0 1
 RESET_B|GATE_N|removal_rising|rise_constraint 0 1
 GATE_N|GATE_N|min_pulse_width|fall_constraint 0 1}
 
-test latch-delay-1 {rise and fall tables of one arc share a transient; the clear has one event} -body {
+test latch-delay-1 {rise and fall tables of one arc share a transient; the clear has one event in each state} -body {
     lmap key {Q|D|combinational|cell_rise Q|D|combinational|fall_transition
         Q|GATE_N|falling_edge|rise_transition Q|GATE_N|falling_edge|cell_fall Q|RESET_B|clear|cell_fall} {
         dict get $plan entries $key 2,5
     }
-} -result {{delay.Q.D.-.2.5 e1.delay} {delay.Q.D.-.2.5 e2.slew} {delay.Q.GATE_N.-.2.5 e1.slew} {delay.Q.GATE_N.-.2.5 e2.delay} {delay.Q.RESET_B.g0d1.2.5 e1.delay}}
+} -result {{delay.Q.D.-.2.5 e1.delay} {delay.Q.D.-.2.5 e2.slew} {delay.Q.GATE_N.-.2.5 e1.slew} {delay.Q.GATE_N.-.2.5 e2.delay} {delay.Q.RESET_B.g0d1.2.5 e1.delay delay.Q.RESET_B.g1d0.2.5 e1.delay delay.Q.RESET_B.g1d1.2.5 e1.delay}}
 
 test latch-delay-2 {the gate arc opens twice, with the data already moved each time} -body {
     set measurement [dict get $plan measurements delay.Q.GATE_N.-.2.5]

@@ -5,11 +5,7 @@ source [file join [file dirname [info script]] setup.tcl]
 lassign [load_spec] criteria cells
 set spec [dict get $cells cells sg13g2_dfrbp_1]
 set grids [::epcorner::plan::grids $criteria]
-set chosen {}
-dict for {key info} [::epcorner::plan::tables $spec $grids] {
-    dict set chosen $key [lindex [dict get $info states] 0]
-}
-set plan [::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids $chosen]
+set plan [::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids]
 
 # Give every table its own values: key number, row and column in the digits
 set tables {}

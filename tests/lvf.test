@@ -105,10 +105,8 @@ test lvf-template-2 {axes that only lack points of the default cannot be named} 
 
 # A written library and its Monte Carlo files
 
-# Plan the cell at its first legal states and give every table its own values
-set chosen {}
-dict for {key info} [::epcorner::plan::tables $spec $grids] {dict set chosen $key [lindex [dict get $info states] 0]}
-set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
+# Plan the cell and give every table its own values
+set plan [::epcorner::plan::build $cell $spec $criteria $grids]
 set tables {}
 dict for {key info} [dict get $plan tables] {
     set rows {}

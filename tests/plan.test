@@ -6,12 +6,8 @@ lassign [load_spec] criteria cells
 set spec [dict get $cells cells sg13g2_dfrbp_1]
 set grids [::epcorner::plan::grids $criteria]
 
-# Choose the first legal state of every table, as a stand-in for the selection run
-set chosen {}
-dict for {key info} [::epcorner::plan::tables $spec $grids] {
-    dict set chosen $key [lindex [dict get $info states] 0]
-}
-set plan [::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids $chosen]
+puts "plan: planning sg13g2_dfrbp_1"
+set plan [::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids]
 
 # Return the PWL times of one branch at separation sv
 proc times {points sv} {
@@ -45,12 +41,13 @@ test grids-2 {the load axis is the kit's with the spec's added point} -body {
     dict get $grids loads
 } -result {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
-# The rising hold of D has 8 by 8 points (1.8852 ns added), the other constraint tables 7 by 7
+# The rising hold of D has 8 by 8 points (1.8852 ns added), the other constraint tables 7 by 7.
+# The clear and preset arcs are simulated in their four states at all 63 delay points.
 test plan-1 {measurement counts of one flop} -body {
     set kinds {}
     dict for {id measurement} [dict get $plan measurements] {dict incr kinds [dict get $measurement kind]}
     lsort -stride 2 $kinds
-} -result {capacitance 84 delay 252 search 373}
+} -result {capacitance 84 delay 630 search 373}
 
 test plan-1b {a multi-state constraint table is searched in every state at every point} -body {
     set clock [dict get $plan entries CLK|CLK|min_pulse_width|rise_constraint 3,0]
@@ -128,15 +125,28 @@ test states-1 {legal side states of each arc} -body {
     lmap arc [dict get $spec arcs] {::epcorner::plan::states $spec $arc}
 } -result {- - {c0d0 c0d1 c1d0 c1d1} {c0d0 c0d1 c1d0 c1d1} - - - - {x1 x0} {c0d0 c0d1 c1d0 c1d1}}
 
-test selection-1 {the selection measures every state of a multi-state delay table at its middle, and no constraint} -body {
-    set selection [::epcorner::plan::selection $spec $criteria $grids]
-    list [dict size [dict get $selection measurements]] [lsort [dict keys [dict get $selection choices]]] \
-        [lindex [dict get $selection choices Q|RESET_B|clear|cell_fall] 1]
-} -result {8 {Q_N|RESET_B|preset|cell_rise Q_N|RESET_B|preset|rise_transition Q|RESET_B|clear|cell_fall Q|RESET_B|clear|fall_transition} {c0d1 delay.Q.clear.c0d1.3.4 e1.delay}}
+test build-1 {a multi-state delay table holds one pair a legal state at every point, in state order} -body {
+    set key Q|RESET_B|clear|cell_fall
+    set wrong 0
+    dict for {point pairs} [dict get $plan entries $key] {
+        set expected {}
+        foreach state {c0d0 c0d1 c1d0 c1d1} {lappend expected delay.Q.clear.$state.[string map {, .} $point] e1.delay}
+        if {$pairs ne $expected} {incr wrong}
+    }
+    list [dict size [dict get $plan entries $key]] $wrong [dict get $plan entries $key 3,4] [dict get $plan tables $key state]
+} -result {63 0 {delay.Q.clear.c0d0.3.4 e1.delay delay.Q.clear.c0d1.3.4 e1.delay delay.Q.clear.c1d0.3.4 e1.delay delay.Q.clear.c1d1.3.4 e1.delay} {c0d0 c0d1 c1d0 c1d1}}
 
-test build-1 {a multi-state table without a choice stops the plan} -body {
-    message {::epcorner::plan::build sg13g2_dfrbp_1 $spec $criteria $grids {}}
-} -match glob -result {*no side state chosen*}
+test build-2 {a single-state table holds one pair at every point} -body {
+    set key Q|CLK|rising_edge|cell_fall
+    set sizes [lsort -unique [lmap {point pairs} [dict get $plan entries $key] {llength $pairs}]]
+    list [dict size [dict get $plan entries $key]] $sizes [dict get $plan entries $key 6,8] [dict get $plan tables $key state]
+} -result {63 2 {delay.Q.clock.-.6.8 e2.delay} -}
+
+test build-3 {the preset arc of a flop with clear and preset is built in its four preset states} -body {
+    set both [dict get $cells cells sg13g2_sdfbbp_1]
+    set built [::epcorner::plan::build sg13g2_sdfbbp_1 $both $criteria $grids]
+    list [dict get $built tables Q|SET_B|preset|cell_rise state] [dict get $built entries Q|SET_B|preset|cell_rise 0,0]
+} -result {{preset.c0d0 preset.c0d1 preset.c1d0 preset.c1d1} {delay.Q.preset.c0d0.0.0 e1.delay delay.Q.preset.c0d1.0.0 e1.delay delay.Q.preset.c1d0.0.0 e1.delay delay.Q.preset.c1d1.0.0 e1.delay}}
 
 test settle-1 {settling grows with ramp and load} -body {
     set small [::epcorner::plan::settle $criteria 0 0.001]

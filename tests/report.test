@@ -76,24 +76,93 @@ test read-4 {a file that sets another variable fails} -body {
     message {::epcorner::read_variable [makeFile {set study {a 1}} other.tcl] cost}
 } -match glob -result {epcorner: *other.tcl sets no cost}
 
-test side-states-1 {the side-state report lists each choice in ps and each table built in every state} -body {
-    set build [file join [::tcltest::temporaryDirectory] sides]
-    set plan [dict create choices [dict create \
-        Q|RESET_B|clear|cell_fall [dict create state c1d0 values {{c0d0 1.0e-10} {c1d0 1.25e-10}} reason {}] \
-        Q|RESET_B|clear|fall_transition [dict create state {} values {} reason {side state c0d0: output did not settle}]] \
-        tables [dict create \
-        CLK|CLK|min_pulse_width|rise_constraint [dict create state {x1 x0}] \
-        D|CLK|setup_rising|rise_constraint [dict create state -]]]
+# Write a plan and nominal results of cellA for the side-state report
+# The clear table lists its states as {c0d0 c1d0} and the preset table, on the same values,
+# as {c1d0 c0d0}. The pulse table ties at its first point and fails in x1 at its second, and
+# the setup table has one state. Values are in ps: {c0d0 c1d0} a point, {x1 x0} for the pulse.
+proc side_build {name} {
+    lassign [load_spec] criteria
+    set build [file join [::tcltest::temporaryDirectory] $name]
+    file delete -force $build
+    set measurements {}
+    set results {}
+    set entries {}
+    foreach point {0,0 0,1 1,0} pair {{100 125} {140 130} {90 150}} {
+        foreach state {c0d0 c1d0} value $pair {
+            set id delay.$state.$point
+            dict set measurements $id [dict create events [list [dict create name e1 direction fall]]]
+            dict set results $id [dict create status ok reason {} values [list e1 [list [expr {$value * 1e-12}] 2e-11 0.0]] transients 1]
+        }
+        dict set entries Q|RESET_B|clear|cell_fall $point [list delay.c0d0.$point e1.delay delay.c1d0.$point e1.delay]
+        dict set entries Q_N|RESET_B|preset|cell_rise $point [list delay.c1d0.$point e1.delay delay.c0d0.$point e1.delay]
+    }
+    foreach point {0,0 1,0 2,0} pair {{50 50} {fail 60} {30 45}} {
+        foreach state {x1 x0} value $pair {
+            set id search.$state.$point
+            if {$value eq "fail"} {
+                dict set results $id [dict create status fail reason {search could not bracket the answer} values {} transients 9]
+            } else {
+                dict set results $id [dict create status ok reason {} values [list value [list [expr {$value * 1e-12}] 5e-9]] transients 6]
+            }
+        }
+        dict set entries CLK|CLK|min_pulse_width|rise_constraint $point [list search.x1.$point value search.x0.$point value]
+    }
+    dict set results search.0,0 [dict create status ok reason {} values {value {1e-11 5e-9}} transients 6]
+    dict set entries D|CLK|setup_rising|rise_constraint 0,0 {search.0,0 value}
+    set plan [dict create measurements $measurements entries $entries tables [dict create \
+        Q|RESET_B|clear|cell_fall {state {c0d0 c1d0}} \
+        Q_N|RESET_B|preset|cell_rise {state {c1d0 c0d0}} \
+        CLK|CLK|min_pulse_width|rise_constraint {state {x1 x0}} \
+        D|CLK|setup_rising|rise_constraint {state -}]]
     ::epcorner::spit [file join $build plan ci cellA.tcl] "[list set plan $plan]\n"
-    set text [::epcorner::report::side_states $build ci {cellA} {Made by `test` at commit none.}]
-    list [regexp {\| cellA \| Q\\\|RESET_B\\\|clear\\\|cell_fall \| c0d0 100.00, c1d0 125.00 \| c1d0 \|} $text] \
-        [regexp {none: side state c0d0: output did not settle} $text] \
-        [regexp {the greatest of x1, x0 at each point} $text] [regexp {setup_rising} $text] [regexp {3 tables had a choice} $text]
-} -result {1 1 1 0 1}
+    ::epcorner::spit [file join $build results ci cellA.[dict get $criteria corner].tcl] "[list set results $results]\n"
+    return [list $build $criteria $plan]
+}
+
+test side-states-1 {each table counts the points where each state is the greatest, in either order, and its widest spread} -body {
+    lassign [side_build sides] build criteria
+    set text [::epcorner::report::side_states $build ci {cellA} $criteria {Made by `test` at commit none.}]
+    list {*}[lsearch -all -inline [split $text \n] "| cellA *"] [lindex [split [string trim $text] \n] end] \
+        [file exists [file join $build reports ci side_states.md]]
+} -result [list \
+    {| cellA | Q\|RESET_B\|clear\|cell_fall | c0d0 1, c1d0 2 | 60.00 | (1, 0) |} \
+    {| cellA | Q_N\|RESET_B\|preset\|cell_rise | c1d0 2, c0d0 1 | 60.00 | (1, 0) |} \
+    {| cellA | CLK\|CLK\|min_pulse_width\|rise_constraint | x1 1, x0 1, 1 point failed | 15.00 | (2, 0) |} \
+    {3 tables have more than one legal state.} 1] -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] sides]
+}
 
 test side-states-2 {a missing plan fails} -body {
-    message {::epcorner::report::side_states [file join [::tcltest::temporaryDirectory] none] ci {cellA} {Made by `test`.}}
+    lassign [load_spec] criteria
+    message {::epcorner::report::side_states [file join [::tcltest::temporaryDirectory] none] ci {cellA} $criteria {Made by `test`.}}
 } -match glob -result {*no plan for cellA*}
+
+test side-states-3 {missing nominal results fail} -body {
+    lassign [side_build sides_unrun] build criteria
+    file delete [file join $build results ci cellA.[dict get $criteria corner].tcl]
+    message {::epcorner::report::side_states $build ci {cellA} $criteria {Made by `test`.}}
+} -match glob -result {epcorner: cannot read *cellA.*.tcl*} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] sides_unrun]
+}
+
+test side-states-4 {an entry whose pairs do not match the table's states fails} -body {
+    lassign [side_build sides_garbled] build criteria plan
+    dict set plan entries Q|RESET_B|clear|cell_fall 0,1 {delay.c0d0.0,1 e1.delay}
+    ::epcorner::spit [file join $build plan ci cellA.tcl] "[list set plan $plan]\n"
+    message {::epcorner::report::side_states $build ci {cellA} $criteria {Made by `test`.}}
+} -result {epcorner: cellA Q|RESET_B|clear|cell_fall at point 0,1: garbled entry for 2 states: delay.c0d0.0,1 e1.delay} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] sides_garbled]
+}
+
+test side-states-5 {a table whose every point failed shows no spread} -body {
+    lassign [side_build sides_failed] build criteria plan
+    dict set plan entries CLK|CLK|min_pulse_width|rise_constraint [dict create 1,0 {search.x1.1,0 value search.x0.1,0 value}]
+    ::epcorner::spit [file join $build plan ci cellA.tcl] "[list set plan $plan]\n"
+    set text [::epcorner::report::side_states $build ci {cellA} $criteria {Made by `test`.}]
+    lsearch -inline [split $text \n] "| cellA | CLK*"
+} -result {| cellA | CLK\|CLK\|min_pulse_width\|rise_constraint | x1 0, x0 0, 1 point failed | - | - |} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] sides_failed]
+}
 
 test search-cost-1 {each constraint table gets its searches' mean transients, closing steps and doublings} -body {
     set folder [file join [::tcltest::temporaryDirectory] search-cost]

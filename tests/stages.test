@@ -52,9 +52,19 @@ test write-4 {a missing results file fails} -body {
 
 test cost-1 {a cell's cost keeps its own session time, not the stage's} -body {
     set results {search.1 {status ok transients 7} delay.1 {status ok transients 1}}
-    set counts [::epcorner::stages::Cost {selection_transients 3} $results {seconds 900 memory {}} 412.5]
-    list [dict get $counts seconds] [dict get $counts search] [dict get $counts delay] [dict get $counts selection]
+    set counts [::epcorner::stages::Cost {asserted_transients 3} $results {seconds 900 memory {}} 412.5]
+    list [dict get $counts seconds] [dict get $counts search] [dict get $counts delay] [dict get $counts asserted]
 } -result {412.5 7 1 3}
+
+test plan-1 {a flop without preset runs no session and plans every clear state} -body {
+    set folder [file join [::tcltest::temporaryDirectory] stages-plan]
+    set plans [::epcorner::stages::plan $folder {sg13g2_dfrbp_1} $cells $criteria 1 ci]
+    set written [::epcorner::read_variable [file join $folder plan ci sg13g2_dfrbp_1.tcl] plan]
+    set ran [file exists [file join $folder runs]]
+    file delete -force $folder
+    list [dict get $written asserted_transients] [dict exists $written clear_preset] $ran \
+        [dict get $written tables Q|RESET_B|clear|cell_fall state] [expr {$written eq [dict get $plans sg13g2_dfrbp_1]}]
+} -result {0 0 0 {c0d0 c0d1 c1d0 c1d1} 1}
 
 test summary-1 {a stage line averages the transients of its searches alone} -body {
     set ::epcorner::pool::stamps {a {1000 4000} b {2000 9000}}

@@ -83,23 +83,38 @@ test entry-4 {a garbled entry fails} -body {
     entry 1e-10 1e-10 {s1 value s2}
 } -match glob -result {*garbled table entry*}
 
-test choose-1 {the slower state is chosen whichever comes first} -body {
-    set results [dict create \
-        a [dict create status ok values {value {2.0e-10 1e-10}} transients 9] \
-        b [dict create status ok values {value {2.5e-10 1e-10}} transients 9]]
-    set forward [::epcorner::tables::choose {k {{x1 a value} {x0 b value}}} $results {} $criteria]
-    set backward [::epcorner::tables::choose {k {{x0 b value} {x1 a value}}} $results {} $criteria]
-    list [dict get $forward k state] [dict get $backward k state]
-} -result {x0 x0}
+# A 1 by 2 delay table built in two clear states, each entry listing them in the given order
+# Values in ps are {c0d0 c1d0} at point 0,0 and at point 0,1; a value "fail" fails its transient.
+proc assembled {order values} {
+    set measurements {}
+    set results {}
+    set entries {}
+    foreach point {0,0 0,1} pair $values {
+        foreach state {c0d0 c1d0} value $pair {
+            set id delay.$state.$point
+            dict set measurements $id [dict create events [list [dict create name e1 direction fall]]]
+            if {$value eq "fail"} {
+                dict set results $id [dict create status fail reason {output did not settle} values {} transients 1]
+            } else {
+                dict set results $id [dict create status ok reason {} values [list e1 [list [expr {$value * 1e-12}] 2e-11 0.0]] transients 1]
+            }
+        }
+        dict set entries T $point [concat {*}[lmap state $order {list delay.$state.$point e1.delay}]]
+    }
+    set plan [dict create measurements $measurements entries $entries \
+        tables [dict create T [dict create index1 {0.1} index2 {0.001 0.01} state $order]]]
+    set table [dict get [::epcorner::tables::assemble $plan $results $::criteria] T]
+    if {[dict get $table status] ne "ok"} {return [dict get $table reason]}
+    return [lmap row [dict get $table rows] {lmap value $row {format %.1f [expr {$value * 1e3}]}}]
+}
 
-test choose-2 {a failed state leaves the table without a choice} -body {
-    set results [dict create \
-        a [dict create status ok values {value {2.0e-10 1e-10}} transients 9] \
-        b [dict create status fail reason {search could not bracket the answer} values {} transients 9]]
-    set chosen [::epcorner::tables::choose {k {{x1 a value} {x0 b value}}} $results {} $criteria]
-    list [dict get $chosen k state] [dict get $chosen k reason]
-} -match glob -result {{} {side state x0:*could not bracket*}}
+test assemble-1 {each point keeps its own greatest state, listed first or second} -body {
+    list [assembled {c0d0 c1d0} {{100 125} {140 130}}] [assembled {c1d0 c0d0} {{100 125} {140 130}}]
+} -result {{{125.0 140.0}} {{125.0 140.0}}}
 
+test assemble-2 {a state that failed at one point fails the table, naming the point} -body {
+    assembled {c0d0 c1d0} {{100 125} {140 fail}}
+} -match glob -result {point (0, 1): *delay.c1d0.0,1: output did not settle}
 
 # Build a capacitance plan and its results from {id state slew_index rise_charge fall_charge}
 proc capacitances {rows} {

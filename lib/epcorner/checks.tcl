@@ -361,6 +361,7 @@ proc ::epcorner::checks::pending_command {arguments} {
 
 # Simulate the centre of every interval of every delay and slew table and compare it
 # with bilinear interpolation of the written table; this is how the index points are chosen
+# A table with more than one side state is simulated in each, and the greatest compared.
 proc ::epcorner::checks::grid_study {build scope workers} {
     # Name the run before it starts
     set made [::epcorner::report::heading "bin/epcorner grid-study --scope $scope"]
@@ -385,11 +386,16 @@ proc ::epcorner::checks::grid_study {build scope workers} {
                 for {set j 0} {$j < [llength $index2] - 1} {incr j} {
                     set slew [expr {([lindex $index1 $i] + [lindex $index1 $i+1]) / 2}]
                     set load [expr {([lindex $index2 $j] + [lindex $index2 $j+1]) / 2}]
-                    lassign [::epcorner::plan::delay_at $spec $criteria $grids $arc [dict get $info table] \
-                        [dict get $info state] $slew $load centre.$i.$j] measurement field
-                    set event [lindex [split $field .] 0]
-                    lappend measurements $measurement
-                    lappend points [list $cell $key $i $j $slew $load [dict get $measurement id] $event \
+
+                    # Simulate the centre in every state the table was built in
+                    set events {}
+                    foreach state [dict get $info state] {
+                        lassign [::epcorner::plan::delay_at $spec $criteria $grids $arc [dict get $info table] \
+                            $state $slew $load centre.$i.$j] measurement field
+                        lappend measurements $measurement
+                        lappend events [dict get $measurement id] [lindex [split $field .] 0]
+                    }
+                    lappend points [list $cell $key $i $j $slew $load $events \
                         [expr {[string match cell_* [dict get $info table]] ? 0 : 1}]]
                 }
             }
@@ -405,10 +411,16 @@ proc ::epcorner::checks::grid_study {build scope workers} {
     set rows {}
     set failures 0
     foreach point $points {
-        lassign $point cell key i j slew load id event column
-        set record [dict get $parsed $cell.centres results $id]
-        if {[dict get $record status] ne "ok"} {::epcorner::fail "grid study: $id: [dict get $record reason]"}
-        set direct [expr {[lindex [dict get $record values $event] $column] * 1e9}]
+        lassign $point cell key i j slew load events column
+
+        # Take the greatest state; a failed state stops the study
+        set values {}
+        foreach {id event} $events {
+            set record [dict get $parsed $cell.centres results $id]
+            if {[dict get $record status] ne "ok"} {::epcorner::fail "grid study: $id: [dict get $record reason]"}
+            lappend values [list $id [lindex [dict get $record values $event] $column]]
+        }
+        set direct [expr {[lindex [::epcorner::tables::pick_worst $values] 1] * 1e9}]
         set table [dict get $library $cell $key]
         set value [::epcorner::interp::bilinear [dict get $table index1] [dict get $table index2] [dict get $table rows] $slew $load]
         lassign [judge $value $direct 5.0 2.0] pass error_ps bound_ps

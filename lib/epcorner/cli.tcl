@@ -7,6 +7,8 @@ namespace eval ::epcorner::cli {
        epcorner device-check [--build DIR] [--spec DIR]
        epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
+       epcorner side-check [--scope ci] [--library FILE] [--workers N] [--build DIR] [--spec DIR]
+       epcorner assemble [--scope full] [--committed DIR] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
        epcorner sensitivities [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner corners [--scope ci] [--workers N] [--arcs LIST] [--points LIST] [--from simulate|write] [--build DIR] [--spec DIR]
@@ -103,7 +105,7 @@ proc ::epcorner::cli::run {arguments} {
         set result [::epcorner::stages::write $build $scope $names $cells $criteria {} $sigma]
     }
     ::epcorner::say "epcorner run: wrote [dict get $result library]"
-    ::epcorner::report::side_states $build $scope $names $made
+    ::epcorner::report::side_states $build $scope $names $criteria $made
     if {$from eq "simulate" && [llength [::epcorner::spec::sample $cells $scope sensitivities]]} {
         ::epcorner::slopes::report $build $scope $made
     }
@@ -169,23 +171,33 @@ proc ::epcorner::cli::Statistical {build scope cells criteria workers corner_cel
 }
 
 # Check the full library before anything is published
-# Every constraint table is searched again at unseen slews; a table that misses is left
-# out of the library and must stand on signoff/pending. Then the capacitance check runs
-# and the scan register is timed behind its clock gate, and a miss in either stops the
-# main job, so no library and no report is committed as a pass. The capacitance rows of
-# signoff/pending stand in only after both have passed.
+# Every constraint table is searched again at unseen slews, and every delay and slew
+# table with more than one legal side state is run again in each state at large slews; a
+# table that misses is left out of the library and must stand on signoff/pending. Then
+# the capacitance check runs and the scan register is timed behind its clock gate, and a
+# miss in either stops the main job, so no library and no report is committed as a pass.
+# The capacitance rows of signoff/pending stand in only after both have passed.
 proc ::epcorner::cli::Checks {build workers names cells criteria} {
     set check [::epcorner::checks::constraints $build full $workers]
     set misses [::epcorner::checks::misses [dict get $check rows]]
+
+    # Run every side state of the delay and slew tables again at large slews
+    set library [file join $build liberty full [dict get $criteria corner].lib]
+    set sides [::epcorner::sidecheck::check $build full $workers $library \
+        [::epcorner::report::heading "bin/epcorner side-check --scope full"]]
+    lappend misses {*}[dict get $sides misses]
     set left_out {}
     set sample_cells [::epcorner::spec::sample $cells full montecarlo]
     set sigma [expr {[llength $sample_cells] ? [::epcorner::lvf::load $build full] : {}}]
     if {[llength $misses]} {
-        ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews"
+        ::epcorner::say "epcorner run: leaving out [llength $misses] tables that miss at unseen slews or in a side state"
         set written [::epcorner::stages::write $build full $names $cells $criteria $misses $sigma]
         set left_out [lmap item [dict get $written left_out] {lrange $item 0 1}]
-        set path [file join $build reports full constraints.md]
-        ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe [llength $misses] tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
+        foreach name {constraints.md side_check.md} count [list [expr {[llength $misses] - [llength [dict get $sides misses]]}] [llength [dict get $sides misses]]] {
+            if {!$count} continue
+            set path [file join $build reports full $name]
+            ::epcorner::spit $path "[string trimright [::epcorner::slurp $path]]\n\nThe $count tables that miss are left out of the written library and stand on \`signoff/pending\`.\n"
+        }
     }
     ::epcorner::say "epcorner run: checking the clock pin capacitance"
     ::epcorner::capcheck::command [list --build $build --workers $workers]
@@ -239,7 +251,7 @@ proc ::epcorner::cli::Checks {build workers names cells criteria} {
 proc ::epcorner::cli::FullReports {build} {
     set top $::epcorner::top
     file mkdir [file join $top reports full]
-    foreach name {constraints.md side_states.md} {
+    foreach name {constraints.md side_states.md side_check.md} {
         file copy -force [file join $build reports full $name] [file join $top reports full $name]
     }
     file copy -force [file join $build reports full paths.scan.tt.md] [file join $top reports paths.scan.tt.md]
@@ -337,6 +349,8 @@ proc ::epcorner::cli::main {arguments} {
         run {run $arguments}
         deck {deck $arguments}
         check-constraints {::epcorner::checks::constraints_command $arguments}
+        side-check {::epcorner::sidecheck::command $arguments}
+        assemble {::epcorner::assemble::command $arguments}
         step-study {::epcorner::checks::step_study_command $arguments}
         sensitivities {
             # Run the sensitivity stage again from the files of an earlier nominal stage

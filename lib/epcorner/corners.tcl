@@ -793,8 +793,11 @@ proc ::epcorner::corners::Enabled {spec tables} {
 }
 
 # Write the corner libraries of a scope from their plan and result files
-# misses lists {cell key corner reason} of tables that a check found wrong.
-proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
+# misses lists {cell key corner reason} of tables that a check found wrong. carried, when
+# given, holds corner -> cell -> key -> {rows} of committed tables for every table
+# outside the statistical set; such a table is written from it, or left out where the
+# committed library left it out.
+proc ::epcorner::corners::write {build scope names cells criteria {misses {}} {carried {}}} {
     set libraries {}
     set left_out {}
     foreach corner [dict keys [sides]] {
@@ -822,6 +825,14 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
             set nominal_tables [::epcorner::tables::assemble $nominal_plan $nominal_results $criteria]
             dict for {key info} [dict get $nominal_plan tables] {
                 if {[dict exists $tables $key]} continue
+                if {[dict exists $carried $corner]} {
+                    if {[dict exists $carried $corner $cell $key]} {
+                        dict set tables $key [dict create status ok rows [dict get $carried $corner $cell $key rows]]
+                    } else {
+                        dict set tables $key [dict create status fail reason "left out of the committed library, whose corner tables this build keeps"]
+                    }
+                    continue
+                }
                 if {[dict get $nominal_tables $key status] eq "ok"} {
                     set reason "not in the statistical set of the $scope scope, so no corner run; the main job builds it"
                 } else {
@@ -841,6 +852,11 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}}} {
                     lappend left_out [list $cell "$pin|capacitance" $corner [dict get $cap reason]]
                     lappend lines "$cell $pin|capacitance [dict get $cap reason]"
                 }
+            }
+
+            # Write carried tables in the nominal plan's order
+            if {[dict exists $carried $corner]} {
+                dict set plan tables [dict merge [dict get $nominal_plan tables] [dict get $plan tables]]
             }
 
             # Leave out a latch whose enable arc lost every table, which OpenSTA cannot read

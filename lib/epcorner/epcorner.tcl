@@ -8,7 +8,7 @@ namespace eval ::epcorner {
 }
 
 # Load the stage files in data-flow order
-foreach part {util libparse kit spec random variant plan gate latch deck results pool interp tables liberty report reference pincaps checks layercheck paths pathdeck pathreport capcheck sensitivity slopes stages corners cornercheck montecarlo lvf cli} {
+foreach part {util libparse kit spec random variant plan gate latch deck results pool interp tables liberty report reference pincaps checks sidecheck layercheck paths pathdeck pathreport capcheck sensitivity slopes stages corners cornercheck montecarlo lvf assemble cli} {
     set path [file join $::epcorner::libdir $part.tcl]
     if {[file exists $path]} {source $path}
 }

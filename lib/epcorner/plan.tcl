@@ -590,14 +590,6 @@ proc ::epcorner::plan::delay_at {spec criteria grids arc table state slew load p
     return [list [DelayClearAt $spec $criteria $grids $output $state $slew $load $point] e1.$field]
 }
 
-# Test that a table is built in every legal state at every point, keeping the greatest
-# Side states of a constraint can cross over the table (the GATE_N pulse of the latch
-# needs its widest pulse for one captured value at the fastest slew and for the other
-# everywhere else), so no single state chosen at the middle point is safe.
-proc ::epcorner::plan::every_point {info} {
-    return [expr {[llength [dict get $info states]] > 1}]
-}
-
 # Return the middle index of an axis, the reference point of a table
 proc ::epcorner::plan::middle {axis} {
     return [expr {[llength $axis] / 2}]
@@ -660,43 +652,23 @@ proc ::epcorner::plan::Entry {spec criteria grids info state i j} {
     }
 }
 
-# Build the side-state selection jobs: every legal state of a table at its middle point
-proc ::epcorner::plan::selection {spec criteria grids} {
-    set measurements {}
-    set choices {}
-    dict for {key info} [tables $spec $grids] {
-        set states [dict get $info states]
-        if {[llength $states] < 2 || [every_point $info]} continue
-        set i [middle [dict get $info index1]]
-        set j [expr {[llength [dict get $info index2]] ? [middle [dict get $info index2]] : 0}]
-        foreach state $states {
-            lassign [Entry $spec $criteria $grids $info $state $i $j] measurement field
-            dict set measurements [dict get $measurement id] $measurement
-            dict lappend choices $key [list $state [dict get $measurement id] $field]
-        }
-    }
-    return [dict create measurements $measurements choices $choices]
-}
-
-# Build the nominal plan of a cell with the chosen side states
-proc ::epcorner::plan::build {cell spec criteria grids chosen} {
+# Build the nominal plan of a cell
+# A table with more than one legal side state is built in every state at every point,
+# and each entry keeps the greatest, because the slowest state can change across the
+# table. The GATE_N pulse of the latch needs its widest pulse for one captured value at
+# the fastest slew and for the other everywhere else, and the clear arcs of
+# sg13g2_dfrbp_2 are slower with CLK high from about 0.5 ns of RESET_B slew upward.
+proc ::epcorner::plan::build {cell spec criteria grids} {
     set measurements {}
     set entries {}
     set table_info [tables $spec $grids]
     dict for {key info} $table_info {
         set states [dict get $info states]
-        set used [lrange $states 0 0]
-        if {[every_point $info]} {
-            set used $states
-        } elseif {[llength $states] > 1} {
-            if {![dict exists $chosen $key]} {::epcorner::fail "$cell: no side state chosen for $key"}
-            set used [list [dict get $chosen $key]]
-        }
-        dict set table_info $key state $used
+        dict set table_info $key state $states
 
-        # Each entry lists one {id field} pair a state; the table keeps the greatest
+        # List one {id field} pair a state in each entry
         set size2 [expr {max(1, [llength [dict get $info index2]])}]
-        foreach state $used {
+        foreach state $states {
             for {set i 0} {$i < [llength [dict get $info index1]]} {incr i} {
                 for {set j 0} {$j < $size2} {incr j} {
                     lassign [Entry $spec $criteria $grids $info $state $i $j] measurement field

@@ -109,7 +109,7 @@ proc ::epcorner::report::cost {build scope minutes cores {full_build {}} {estima
             set searches [dict get $counts search_count]
             lappend summary [list $cell $name [dict get $counts search_count] \
                 [format %.1f [expr {double([dict get $counts search]) / $searches}]] \
-                [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts selection]}] \
+                [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts asserted]}] \
                 [format %.0f $seconds]]
         }
     }
@@ -268,10 +268,10 @@ proc ::epcorner::report::CellCost {build scope cell counts seconds} {
     set searches [dict get $counts search_count]
     set search_transients [dict get $counts search]
     set delays [dict get $counts delay]
-    set total [expr {$delays + $search_transients + [dict get $counts cap] + [dict get $counts selection]}]
+    set total [expr {$delays + $search_transients + [dict get $counts cap] + [dict get $counts asserted]}]
     set out {}
     lappend out "## Nominal stage of $cell" "" "From the $scope build." "" "| stage | measurements | transients |" "|---|---|---|"
-    lappend out "| side-state selection at the middle points | | [dict get $counts selection] |"
+    lappend out "| clear and preset asserted together | | [dict get $counts asserted] |"
     lappend out "| delay and slew tables | [dict get $counts delay_count] | $delays |"
     lappend out [format "| constraint and pulse-width searches | %d | %d (%.1f a search) |" $searches $search_transients [expr {double($search_transients) / $searches}]]
     lappend out "| capacitance | [dict get $counts cap_count] | [dict get $counts cap] |"
@@ -338,6 +338,7 @@ proc ::epcorner::report::publish {build scope} {
         [file join $build reports $scope corner_check.md] "bin/epcorner corner-check --scope $scope" corner_check.md \
         [file join $build reports $scope corner_hand.md] "bin/epcorner corner-hand --scope $scope" corner_hand.md \
         [file join $build reports $scope side_states.md] "bin/epcorner run --scope $scope" side_states.md \
+        [file join $build reports $scope side_check.md] "bin/epcorner side-check --scope $scope" side_check.md \
         [file join $build reports $scope sensitivities.$sample.md] "bin/epcorner run --scope $scope" sensitivities.md \
         [file join $build reports $scope slope_check.md] "bin/epcorner slope-check --scope $scope" slope_check.md \
         [file join $build reports $scope search_check.md] "bin/epcorner search-check --scope $scope" search_check.md \
@@ -386,7 +387,7 @@ proc ::epcorner::report::Before {path stages counts} {
             lappend out [row [list $label earlier $transients [format %.2f $per_search] [format %.0f $seconds] $source]]
         }
     }
-    set transients [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts selection]}]
+    set transients [expr {[dict get $counts delay] + [dict get $counts search] + [dict get $counts cap] + [dict get $counts asserted]}]
     lappend out [row [list "nominal session of sg13g2_dfrbp_1" new $transients \
         [format %.2f [expr {double([dict get $counts search]) / [dict get $counts search_count]}]] \
         [format %.0f [dict get $counts seconds]] "the ci build above"]]
@@ -461,35 +462,71 @@ proc ::epcorner::report::variation {build path coefficients totals cells} {
     return $report
 }
 
-# Write the side state each table was built in, from the plan files of a scope
-# Only tables with more than one legal state are listed; the others have no choice to report.
-proc ::epcorner::report::side_states {build scope cells made} {
+# Write how often each side state gives a table's greatest value
+# Only tables with more than one legal state are listed; the values come from the plan
+# and nominal results of each cell.
+proc ::epcorner::report::side_states {build scope cells criteria made} {
     set out [list "# Side states" "" \
-        "A delay or slew table with more than one legal side state was simulated in every state at its middle point, and the state with the greatest value, the slowest, was kept. A constraint or pulse-width table with more than one legal state was searched in every state at every point, and each entry keeps the greatest. Values are in ps." "" \
-        "| cell | table | values at the middle point | kept |" "|---|---|---|---|"]
+        "Every delay, slew, constraint and pulse-width table with more than one legal side state is simulated or searched in every state at every point of its grid, and each entry keeps the greatest value. The table gives how often each state is the greatest, ties going to the first state listed, and how far apart the states lie, as the largest spread between the greatest and the least state at one point. A point where any state failed is counted apart." "" \
+        "| cell | table | points where each state is the greatest | largest spread between states (ps) | at point |" "|---|---|---|---|---|"]
     set count 0
     foreach cell $cells {
         set path [file join $build plan $scope $cell.tcl]
         if {![file exists $path]} {::epcorner::fail "no plan for $cell: $path"}
-        set plan [::epcorner::read_variable $path plan]
-        dict for {key record} [dict get $plan choices] {
-            set values [lmap pair [dict get $record values] {
-                lassign $pair state value
-                format "%s %.2f" $state [expr {$value * 1e12}]
-            }]
-            set kept [dict get $record state]
-            if {$kept eq ""} {set kept "none: [dict get $record reason]"}
-            lappend out [row [list $cell $key [join $values {, }] $kept]]
-            incr count
-        }
+        lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan results
         dict for {key info} [dict get $plan tables] {
-            if {[llength [dict get $info state]] < 2} continue
-            lappend out [row [list $cell $key "searched in every state at every point" "the greatest of [join [dict get $info state] {, }] at each point"]]
+            set states [dict get $info state]
+            if {[llength $states] < 2} continue
+            lappend out [row [list $cell $key {*}[StateRow $cell $key $states [dict get $plan entries $key] \
+                $results [dict get $plan measurements] $criteria]]]
             incr count
         }
     }
-    lappend out "" "$count tables had a choice."
+    lappend out "" "$count tables have more than one legal state."
     set text [headed [join $out \n] $made]
     ::epcorner::spit [file join $build reports $scope side_states.md] "$text\n"
     return $text
+}
+
+# Return the counts, the largest spread and its point for one table of the side-state report
+# Each entry holds one {id field} pair a state, in the order of states. A point where a
+# state failed has no greatest, so it is counted apart.
+proc ::epcorner::report::StateRow {cell key states entries results measurements criteria} {
+    set wins {}
+    foreach state $states {dict set wins $state 0}
+    set failed 0
+    set spread {}
+    set at {}
+    dict for {point pairs} $entries {
+        if {[llength $pairs] != 2 * [llength $states]} {
+            ::epcorner::fail "$cell $key at point $point: garbled entry for [llength $states] states: $pairs"
+        }
+
+        # Take each state's value
+        set values {}
+        foreach state $states {id field} $pairs {
+            if {[catch {::epcorner::tables::Field $results $measurements $id $field $criteria} value]} {
+                set values {}
+                break
+            }
+            lappend values [list $state $value]
+        }
+        if {![llength $values]} {
+            incr failed
+            continue
+        }
+
+        # Count the greatest and keep the widest spread
+        dict incr wins [lindex [::epcorner::tables::pick_worst $values] 0]
+        set numbers [lmap pair $values {lindex $pair 1}]
+        set width [expr {[tcl::mathfunc::max {*}$numbers] - [tcl::mathfunc::min {*}$numbers]}]
+        if {$spread eq "" || $width > $spread} {
+            set spread $width
+            set at "([join [split $point ,] {, }])"
+        }
+    }
+    set counts [join [lmap {state number} $wins {format "%s %d" $state $number}] {, }]
+    if {$failed} {append counts ", $failed [expr {$failed == 1 ? "point" : "points"}] failed"}
+    if {$spread eq ""} {return [list $counts - -]}
+    return [list $counts [format %.2f [expr {$spread * 1e12}]] $at]
 }

@@ -120,71 +120,40 @@ proc ::epcorner::stages::Summary {label sessions parsed} {
         searched $searched seconds $seconds estimate $estimate times [lmap name $names time $times {list $name $time}]]
 }
 
-# Plan the cells of a scope: choose side states by simulation and build each measurement list
-# The selection sessions of all cells run together in one pool.
+# Plan the cells of a scope and write each cell's measurement list
+# A flop with clear and preset first runs both asserted together, once in each order,
+# for its clear_preset_var1 and var2; these sessions of all cells share one pool.
 proc ::epcorner::stages::plan {build names cells criteria workers scope} {
     set grids [::epcorner::plan::grids $criteria]
     set sessions {}
-    set selections {}
     set levels {}
     foreach cell $names {
         set spec [dict get $cells cells $cell]
-        set selection [::epcorner::plan::selection $spec $criteria $grids]
-        dict set selections $cell $selection
-        set measurements [dict values [dict get $selection measurements]]
-        if {[llength $measurements]} {
-            ::epcorner::say "plan $cell: [llength $measurements] side-state measurements at the middle points"
-        }
-
-        # A flop with clear and preset also runs both asserted in its selection session
         set both [::epcorner::plan::both_asserted $spec $criteria $grids]
-        if {[llength $both]} {
-            ::epcorner::say "plan $cell: clear and preset both asserted, once in each order"
-            lappend measurements $both
-            dict set levels $cell $both
-        }
-        if {![llength $measurements]} continue
-        lappend sessions [list $cell.select [file join $build runs $scope $cell.select] $cell $measurements]
+        if {![llength $both]} continue
+        ::epcorner::say "plan $cell: clear and preset both asserted, once in each order"
+        dict set levels $cell $both
+        lappend sessions [list $cell.asserted [file join $build runs $scope $cell.asserted] $cell [list $both]]
     }
     set parsed [expr {[llength $sessions] ? [Sessions $sessions $criteria $workers] : {}}]
 
     set plans {}
     foreach cell $names {
         set spec [dict get $cells cells $cell]
-        set selection [dict get $selections $cell]
-        set chosen {}
-        set choice_records {}
-        set selection_transients 0
-        if {[dict exists $parsed $cell.select]} {
-            set results [dict get $parsed $cell.select results]
-            set selection_transients [::epcorner::tables::transients $results]
-            set choice_records [::epcorner::tables::choose [dict get $selection choices] $results \
-                [dict get $selection measurements] $criteria]
-        }
+        set plan [::epcorner::plan::build $cell $spec $criteria $grids]
 
-        # A table whose selection failed is planned at its first state and marked failed
-        set failed {}
-        dict for {key record} $choice_records {
-            if {[dict get $record state] ne ""} {
-                dict set chosen $key [dict get $record state]
-            } else {
-                set arc [dict get [::epcorner::plan::tables $spec $grids] $key arc]
-                dict set chosen $key [lindex [::epcorner::plan::states $spec $arc] 0]
-                dict set failed $key [dict get $record reason]
-            }
-        }
-        set plan [::epcorner::plan::build $cell $spec $criteria $grids $chosen]
-        dict for {key reason} $failed {dict set plan tables $key failed $reason}
+        # Map the both-asserted levels
+        set asserted_transients 0
         if {[dict exists $levels $cell]} {
-            if {[catch {::epcorner::plan::clear_preset $spec $criteria [dict get $levels $cell] \
-                    [dict get $parsed $cell.select results]} clear_preset]} {
+            set results [dict get $parsed $cell.asserted results]
+            set asserted_transients [::epcorner::tables::transients $results]
+            if {[catch {::epcorner::plan::clear_preset $spec $criteria [dict get $levels $cell] $results} clear_preset]} {
                 ::epcorner::fail "$cell: both asserted: [string map {{epcorner: } {}} $clear_preset]"
             }
             dict set plan clear_preset $clear_preset
             ::epcorner::say "plan $cell: clear_preset_var1 [dict get $clear_preset var1], clear_preset_var2 [dict get $clear_preset var2]"
         }
-        dict set plan choices $choice_records
-        dict set plan selection_transients $selection_transients
+        dict set plan asserted_transients $asserted_transients
         set path [file join $build plan $scope $cell.tcl]
         ::epcorner::spit $path "# Plan of $cell, written by epcorner\n[list set plan $plan]\n"
         dict set plans $cell $plan
@@ -699,7 +668,7 @@ proc ::epcorner::stages::Cost {plan results log seconds} {
         dict incr counts $kind [dict get $record transients]
         dict incr counts ${kind}_count
     }
-    dict set counts selection [dict get $plan selection_transients]
+    dict set counts asserted [dict get $plan asserted_transients]
     dict set counts seconds $seconds
     dict set counts memory [dict get $log memory]
     return $counts

@@ -51,40 +51,12 @@ proc ::epcorner::tables::Entry {results measurements pairs criteria} {
     return [lindex [pick_worst $values] 1]
 }
 
-# Choose each table's side state from the selection results
-# Returns key -> {state S values {{state value} ...}} or {state {} reason R}.
-proc ::epcorner::tables::choose {choices results measurements criteria} {
-    set chosen {}
-    dict for {key options} $choices {
-        set pairs {}
-        set reason {}
-        foreach option $options {
-            lassign $option state id field
-            if {[catch {Field $results $measurements $id $field $criteria} value]} {
-                set reason "side state $state: $value"
-                break
-            }
-            lappend pairs [list $state $value]
-        }
-        if {$reason ne ""} {
-            dict set chosen $key [dict create state {} values $pairs reason $reason]
-        } else {
-            dict set chosen $key [dict create state [lindex [pick_worst $pairs] 0] values $pairs reason {}]
-        }
-    }
-    return $chosen
-}
-
 # Assemble every table of a plan; times in ns
 # Returns key -> {status ok rows {...}} or {status fail reason R}.
 proc ::epcorner::tables::assemble {plan results criteria} {
     set measurements [dict get $plan measurements]
     set tables {}
     dict for {key info} [dict get $plan tables] {
-        if {[dict exists $info failed]} {
-            dict set tables $key [dict create status fail reason [dict get $info failed]]
-            continue
-        }
         set size1 [llength [dict get $info index1]]
         set size2 [expr {max(1, [llength [dict get $info index2]])}]
         set rows {}

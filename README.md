@@ -53,6 +53,8 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner slope-check --scope ci` | reruns CLK to Q cell_rise of sg13g2_dfrbp_1 with its largest transistor at half a sigma against the slope's prediction |
 | `bin/epcorner search-check --scope ci` | searches one setup and one hold point of sg13g2_dfrbp_1 from the nominal answer and from a coarse scan |
 | `bin/epcorner check-constraints --scope ci` | re-simulates every constraint table at unseen slews against the written library |
+| `bin/epcorner side-check --scope ci [--library FILE]` | runs every delay and slew table with more than one legal side state again in each state at the large slews and compares the greatest with the library |
+| `bin/epcorner assemble --scope full` | writes the full libraries again from a build whose statistical stages ran on part of the tables, keeping the committed sigma and corner tables of the others |
 | `bin/epcorner paths --scope ci [--design shift\|gated\|scan] [--corner tt\|stat3_slow\|stat3_fast]` | maps, times and simulates one register design in `sta/` on one corner's library |
 | `bin/epcorner gate-holds` | runs both holds of the clock gate's enable at the written value, 1 ps short and 30 % short |
 | `bin/epcorner cap-check` | measures the CLK capacitance of sg13g2_dfrbp_1 at the slew that the clock gate gives four flip-flops, against the load that gives the gate the same delay |
