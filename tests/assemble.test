@@ -93,4 +93,23 @@ test run-2 {a missing committed library stops the assembly} -body {
     message {::epcorner::assemble::run [file join [::tcltest::temporaryDirectory] none] full [file join [::tcltest::temporaryDirectory] nothing] {Made by `test`.}}
 } -match glob -result {*no committed library*tt.lib*}
 
+test readback-1 {tables outside the set must read back as committed; the set and its sigma may differ} -body {
+    set committed [dict create cellA [dict create \
+        Q|CLK|rising_edge|cell_rise [read_table {{1 2} {3 4}}] \
+        Q|R|clear|cell_fall [read_table {{1 1} {1 1}}] \
+        Q|R|clear|ocv_sigma_cell_fall [read_table {{0.1 0.1} {0.1 0.1}} early_and_late] \
+        Q|CLK|rising_edge|ocv_sigma_cell_rise [read_table {{0.1 0.2} {0.3 0.4}} early_and_late]]]
+    set assembled [dict create cellA [dict create \
+        Q|CLK|rising_edge|cell_rise [read_table {{1 2} {3 4.00001}}] \
+        Q|R|clear|cell_fall [read_table {{2 2} {2 2}}] \
+        Q|R|clear|ocv_sigma_cell_fall [read_table {{0.2 0.2} {0.2 0.2}} early_and_late] \
+        Q|CLK|rising_edge|rise_transition [read_table {{1 2} {3 4}}]]]
+    ::epcorner::assemble::readback $assembled $committed [dict create cellA {Q|R|clear|cell_fall}]
+} -result {{cellA Q|CLK|rising_edge|cell_rise reads back otherwise than the committed table} {cellA Q|CLK|rising_edge|ocv_sigma_cell_rise is in the committed library but not in the assembled one} {cellA Q|CLK|rising_edge|rise_transition is in the assembled library but not in the committed one}}
+
+test readback-2 {equal libraries and a cell missing from both give no problem} -body {
+    set library [dict create cellA [dict create Q|CLK|rising_edge|cell_rise [read_table {{1 2} {3 4}}]]]
+    ::epcorner::assemble::readback $library $library [dict create cellA {} cellB {}]
+} -result {}
+
 cleanupTests

@@ -101,6 +101,36 @@ proc ::epcorner::assemble::corner_tables {committed tables set} {
     return $result
 }
 
+# Hold the tables of an assembled library outside the statistical set to the committed ones
+# assembled and committed are liberty::read results; sets is cell -> keys of the set. A
+# sigma table belongs to the set of its nominal table. Returns a list of problems: a
+# table outside the set that is present in one library only, or prints otherwise.
+proc ::epcorner::assemble::readback {assembled committed sets} {
+    set problems {}
+    dict for {cell set} $sets {
+        set groups {}
+        foreach key $set {
+            lassign [split $key |] pin related type table
+            lappend groups $key "$pin|$related|$type|[::epcorner::liberty::sigma_group $table]"
+        }
+        set mine [expr {[dict exists $assembled $cell] ? [dict get $assembled $cell] : {}}]
+        set theirs [expr {[dict exists $committed $cell] ? [dict get $committed $cell] : {}}]
+        foreach key [lsort -unique [concat [dict keys $mine] [dict keys $theirs]]] {
+            if {$key in $groups} continue
+            if {![dict exists $mine $key]} {
+                lappend problems "$cell $key is in the committed library but not in the assembled one"
+            } elseif {![dict exists $theirs $key]} {
+                lappend problems "$cell $key is in the assembled library but not in the committed one"
+            } elseif {[Printed [dict get $mine $key rows]] ne [Printed [dict get $theirs $key rows]] \
+                    || [dict get $mine $key index1] ne [dict get $theirs $key index1] \
+                    || [dict get $mine $key index2] ne [dict get $theirs $key index2]} {
+                lappend problems "$cell $key reads back otherwise than the committed table"
+            }
+        }
+    }
+    return $problems
+}
+
 # Write a scope's libraries again: the build's statistical set with the committed tables
 # of every other table
 # The build must hold the nominal stage of every cell of the scope, and its statistical
@@ -189,6 +219,21 @@ proc ::epcorner::assemble::run {build scope committed_folder made} {
     }
     set corners [::epcorner::corners::write $build $scope $names $cells $criteria $corner_misses $carried]
 
+    # Read every library back against the committed one outside the set
+    set problems {}
+    foreach library [dict keys $committed] {
+        set path [file join $build liberty $scope $library.lib]
+        foreach problem [readback [::epcorner::liberty::read $path] [dict get $committed $library] $sets] {
+            lappend problems "$library: $problem"
+        }
+    }
+
+    # Time the registers of the LVF check on the assembled nominal library in both modes
+    set timed [::epcorner::lvf::timing [dict get $written library] [file join $build runs $scope assemble] \
+        [dict get $::epcorner::lvf::designs $scope]]
+    lappend problems {*}[dict get $timed problems]
+    set arcs [llength [dict get $timed rows normal]]
+
     # Report what came from where
     set lines [list "# Assembled libraries" "" \
         "The libraries were written again from this build and the committed libraries in `$committed_folder`. The tables of each cell's statistical set come from this build, with their sigma and corner tables. Every other nominal table of the build prints exactly as the committed one, and its sigma and corner tables are the committed ones, from the run that built them. A table that the committed library leaves out stays out." "" \
@@ -197,10 +242,19 @@ proc ::epcorner::assemble::run {build scope committed_folder made} {
     foreach row $rows {lappend lines [::epcorner::report::row $row]}
     lappend lines "" "Statistical set of each cell:" ""
     dict for {cell set} $sets {lappend lines "- $cell: [join $set {, }]"}
+    lappend lines "" "Every table of the three written libraries outside the set was read back and compared with the committed table, printed, and OpenSTA timed [join [dict get $::epcorner::lvf::designs $scope] { and }] on the assembled nominal library in its scalar and normal modes, where each of its $arcs clock to Q arcs must equal the nominal table, and the nominal table plus $::epcorner::lvf::quantile times the sigma table." ""
+    if {[llength $problems]} {
+        lappend lines "Problems:" ""
+        foreach problem $problems {lappend lines "- $problem"}
+    } else {
+        lappend lines "Both held: no problem."
+    }
     lappend lines ""
     set path [file join $build reports $scope assembly.md]
     ::epcorner::spit $path [::epcorner::report::headed [join $lines \n] $made]
     ::epcorner::say "assemble: wrote $path"
+    foreach problem $problems {::epcorner::say "  $problem"}
+    if {[llength $problems]} {::epcorner::fail "assemble: [llength $problems] problems; see $path"}
     return [dict create library [dict get $written library] corners [dict get $corners libraries] left_out [dict get $written left_out] rows $rows]
 }
 
