@@ -433,11 +433,14 @@ proc ::epcorner::cli::main {arguments} {
             ::epcorner::report::cost_study [dict get $options build]
         }
         report {
-            lassign [Options $arguments {scope ci build build minutes {} estimate {} cores 0 full-build {} ci-commit {} before {} sample-build {} sample-commit {}}] options
+            lassign [Options $arguments {scope ci build build cost 1 minutes {} estimate {} cores 0 full-build {} ci-commit {} before {} sample-build {} sample-commit {}}] options
             dict with options {}
             if {$cores < 1} {set cores [::epcorner::pool::cores]}
-            ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate \
-                [dict get $options ci-commit] $before [dict get $options sample-build] [dict get $options sample-commit]
+            # Copy the short reports alone with --cost 0, keeping the cost report as it is
+            if {$cost} {
+                ::epcorner::report::cost $build $scope $minutes $cores [dict get $options full-build] $estimate \
+                    [dict get $options ci-commit] $before [dict get $options sample-build] [dict get $options sample-commit]
+            }
             ::epcorner::report::publish $build $scope
         }
         default {

@@ -325,26 +325,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.22760, 0.24386, 0.25728, 0.28263, 0.31720, 0.37403, 0.46889, 0.62659, 0.88881", \
-            "0.26129, 0.27754, 0.29097, 0.31633, 0.35087, 0.40770, 0.50256, 0.66039, 0.92269", \
-            "0.29488, 0.31114, 0.32456, 0.34992, 0.38449, 0.44128, 0.53612, 0.69397, 0.95639", \
-            "0.35566, 0.37193, 0.38536, 0.41070, 0.44528, 0.50207, 0.59696, 0.75476, 1.01748", \
+            "0.23626, 0.25351, 0.26723, 0.29278, 0.32742, 0.38419, 0.47899, 0.63659, 0.89875", \
+            "0.26944, 0.28671, 0.30041, 0.32596, 0.36062, 0.41744, 0.51216, 0.66989, 0.93211", \
+            "0.29810, 0.31536, 0.32906, 0.35463, 0.38930, 0.44606, 0.54085, 0.69857, 0.96087", \
+            "0.35566, 0.37193, 0.38536, 0.41070, 0.44528, 0.50207, 0.59696, 0.75476, 1.01749", \
             "0.44695, 0.46324, 0.47664, 0.50202, 0.53658, 0.59345, 0.68833, 0.84628, 1.10913", \
-            "0.57243, 0.58875, 0.60218, 0.62757, 0.66210, 0.71899, 0.81387, 0.97178, 1.23494", \
-            "0.73962, 0.75599, 0.76943, 0.79485, 0.82947, 0.88627, 0.98127, 1.13921, 1.40224" \
+            "0.57243, 0.58875, 0.60218, 0.62757, 0.66212, 0.71899, 0.81387, 0.97189, 1.23494", \
+            "0.73964, 0.75599, 0.76943, 0.79485, 0.82947, 0.88627, 0.98127, 1.13921, 1.40224" \
           );
         }
         fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01803, 0.03207, 0.04717, 0.07898, 0.12443, 0.20056, 0.32848, 0.54220, 0.89825", \
-            "0.01803, 0.03207, 0.04715, 0.07898, 0.12443, 0.20050, 0.32852, 0.54231, 0.89854", \
-            "0.01805, 0.03207, 0.04716, 0.07896, 0.12447, 0.20054, 0.32853, 0.54212, 0.89819", \
-            "0.01808, 0.03208, 0.04717, 0.07894, 0.12447, 0.20054, 0.32854, 0.54231, 0.89844", \
-            "0.01803, 0.03209, 0.04718, 0.07899, 0.12447, 0.20055, 0.32848, 0.54227, 0.89853", \
-            "0.01814, 0.03213, 0.04720, 0.07901, 0.12447, 0.20054, 0.32853, 0.54204, 0.89843", \
-            "0.01825, 0.03219, 0.04724, 0.07903, 0.12448, 0.20053, 0.32852, 0.54223, 0.89823" \
+            "0.01805, 0.03207, 0.04717, 0.07898, 0.12445, 0.20056, 0.32854, 0.54226, 0.89842", \
+            "0.01807, 0.03207, 0.04716, 0.07898, 0.12447, 0.20053, 0.32852, 0.54231, 0.89854", \
+            "0.01805, 0.03207, 0.04717, 0.07896, 0.12448, 0.20055, 0.32853, 0.54231, 0.89848", \
+            "0.01808, 0.03208, 0.04717, 0.07899, 0.12447, 0.20056, 0.32854, 0.54231, 0.89844", \
+            "0.01805, 0.03209, 0.04719, 0.07899, 0.12447, 0.20056, 0.32848, 0.54230, 0.89853", \
+            "0.01814, 0.03213, 0.04720, 0.07901, 0.12449, 0.20055, 0.32853, 0.54214, 0.89857", \
+            "0.01825, 0.03219, 0.04724, 0.07903, 0.12450, 0.20053, 0.32857, 0.54226, 0.89845" \
           );
         }
       }
@@ -421,26 +421,26 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.19189, 0.21778, 0.23741, 0.27167, 0.31594, 0.38760, 0.50689, 0.70537, 1.03574", \
-            "0.22558, 0.25145, 0.27109, 0.30533, 0.34956, 0.42126, 0.54062, 0.73906, 1.06939", \
-            "0.25914, 0.28504, 0.30467, 0.33891, 0.38313, 0.45483, 0.57421, 0.77262, 1.10295", \
-            "0.31987, 0.34579, 0.36540, 0.39962, 0.44387, 0.51557, 0.63479, 0.83343, 1.16372", \
-            "0.41089, 0.43699, 0.45662, 0.49086, 0.53504, 0.60681, 0.72611, 0.92476, 1.25512", \
-            "0.53587, 0.56238, 0.58212, 0.61640, 0.66065, 0.73230, 0.85187, 1.05017, 1.38090", \
-            "0.70219, 0.72948, 0.74942, 0.78379, 0.82803, 0.89971, 1.01925, 1.21774, 1.54832" \
+            "0.19189, 0.22588, 0.24968, 0.28820, 0.33455, 0.40711, 0.52672, 0.72524, 1.05562", \
+            "0.22558, 0.25905, 0.28287, 0.32139, 0.36773, 0.44027, 0.55995, 0.75840, 1.08874", \
+            "0.25915, 0.28772, 0.31152, 0.35003, 0.39640, 0.46896, 0.58852, 0.78711, 1.11746", \
+            "0.31989, 0.34580, 0.36541, 0.39963, 0.44387, 0.51557, 0.63493, 0.83343, 1.16372", \
+            "0.41093, 0.43700, 0.45667, 0.49088, 0.53508, 0.60683, 0.72619, 0.92481, 1.25514", \
+            "0.53589, 0.56239, 0.58216, 0.61643, 0.66068, 0.73240, 0.85191, 1.05022, 1.38090", \
+            "0.70221, 0.72950, 0.74944, 0.78380, 0.82803, 0.89971, 1.01927, 1.21774, 1.54837" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03572, 0.06127, 0.08180, 0.12050, 0.17676, 0.27546, 0.44579, 0.73225, 1.21121", \
-            "0.03586, 0.06129, 0.08178, 0.12051, 0.17675, 0.27541, 0.44544, 0.73197, 1.21128", \
-            "0.03590, 0.06128, 0.08180, 0.12047, 0.17713, 0.27521, 0.44569, 0.73225, 1.21109", \
-            "0.03568, 0.06132, 0.08183, 0.12052, 0.17679, 0.27545, 0.44586, 0.73235, 1.21142", \
-            "0.03579, 0.06143, 0.08189, 0.12055, 0.17700, 0.27526, 0.44543, 0.73214, 1.21126", \
-            "0.03631, 0.06172, 0.08214, 0.12068, 0.17715, 0.27532, 0.44565, 0.73221, 1.21132", \
-            "0.03747, 0.06240, 0.08259, 0.12099, 0.17734, 0.27532, 0.44567, 0.73225, 1.21096" \
+            "0.03572, 0.06128, 0.08180, 0.12050, 0.17711, 0.27546, 0.44579, 0.73225, 1.21121", \
+            "0.03589, 0.06129, 0.08181, 0.12051, 0.17686, 0.27546, 0.44585, 0.73220, 1.21137", \
+            "0.03590, 0.06129, 0.08182, 0.12049, 0.17713, 0.27540, 0.44577, 0.73225, 1.21109", \
+            "0.03576, 0.06134, 0.08183, 0.12052, 0.17679, 0.27545, 0.44586, 0.73235, 1.21142", \
+            "0.03620, 0.06148, 0.08192, 0.12057, 0.17700, 0.27526, 0.44564, 0.73218, 1.21142", \
+            "0.03649, 0.06181, 0.08219, 0.12071, 0.17725, 0.27532, 0.44570, 0.73221, 1.21132", \
+            "0.03751, 0.06243, 0.08268, 0.12099, 0.17736, 0.27532, 0.44567, 0.73225, 1.21096" \
           );
         }
       }
@@ -661,52 +661,52 @@ library (epcorner_sg13g2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.07192, 0.09213, 0.10898, 0.14077, 0.18418, 0.25550, 0.37458, 0.57280, 0.90294", \
-            "0.09929, 0.11937, 0.13617, 0.16801, 0.21144, 0.28284, 0.40196, 0.60005, 0.93044", \
-            "0.12190, 0.14290, 0.15993, 0.19178, 0.23527, 0.30654, 0.42584, 0.62410, 0.95437", \
-            "0.15528, 0.17841, 0.19609, 0.22842, 0.27212, 0.34351, 0.46271, 0.66095, 0.99124", \
-            "0.20002, 0.22763, 0.24690, 0.28006, 0.32379, 0.39532, 0.51485, 0.71302, 1.04312", \
+            "0.07194, 0.09215, 0.10900, 0.14078, 0.18419, 0.25552, 0.37458, 0.57280, 0.90298", \
+            "0.09929, 0.11937, 0.13617, 0.16801, 0.21144, 0.28284, 0.40205, 0.60006, 0.93044", \
+            "0.12191, 0.14290, 0.15993, 0.19178, 0.23527, 0.30654, 0.42584, 0.62411, 0.95437", \
+            "0.15528, 0.17841, 0.19609, 0.22842, 0.27212, 0.34355, 0.46274, 0.66095, 0.99125", \
+            "0.20002, 0.22763, 0.24690, 0.28006, 0.32379, 0.39532, 0.51485, 0.71302, 1.04313", \
             "0.25883, 0.29361, 0.31661, 0.35267, 0.39720, 0.46868, 0.58788, 0.78628, 1.11663", \
-            "0.33858, 0.38231, 0.41163, 0.45487, 0.50319, 0.57635, 0.69651, 0.89532, 1.22557" \
+            "0.33858, 0.38231, 0.41163, 0.45487, 0.50319, 0.57635, 0.69658, 0.89533, 1.22558" \
           );
         }
         rise_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01871, 0.03938, 0.06061, 0.10444, 0.16662, 0.26964, 0.44241, 0.73009, 1.20926", \
-            "0.01896, 0.03953, 0.06079, 0.10456, 0.16634, 0.26972, 0.44262, 0.72993, 1.20928", \
-            "0.02127, 0.04102, 0.06174, 0.10474, 0.16670, 0.26958, 0.44279, 0.72956, 1.20904", \
-            "0.02589, 0.04486, 0.06469, 0.10680, 0.16756, 0.27017, 0.44294, 0.73008, 1.20929", \
-            "0.03465, 0.05314, 0.07107, 0.11066, 0.16974, 0.27126, 0.44390, 0.73037, 1.20918", \
-            "0.04821, 0.06861, 0.08531, 0.12059, 0.17600, 0.27414, 0.44547, 0.73188, 1.21046", \
-            "0.06745, 0.09260, 0.11063, 0.14292, 0.19265, 0.28543, 0.45209, 0.73558, 1.21273" \
+            "0.01875, 0.03943, 0.06074, 0.10444, 0.16662, 0.26970, 0.44241, 0.73009, 1.20926", \
+            "0.01896, 0.03953, 0.06080, 0.10460, 0.16662, 0.26972, 0.44262, 0.72995, 1.20929", \
+            "0.02127, 0.04102, 0.06174, 0.10477, 0.16670, 0.26958, 0.44279, 0.72965, 1.20911", \
+            "0.02593, 0.04486, 0.06469, 0.10680, 0.16756, 0.27017, 0.44294, 0.73010, 1.20929", \
+            "0.03466, 0.05314, 0.07107, 0.11067, 0.16974, 0.27126, 0.44390, 0.73041, 1.20918", \
+            "0.04821, 0.06861, 0.08532, 0.12059, 0.17600, 0.27416, 0.44548, 0.73188, 1.21046", \
+            "0.06745, 0.09260, 0.11063, 0.14292, 0.19265, 0.28543, 0.45209, 0.73567, 1.21273" \
           );
         }
         cell_fall (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.06004, 0.07705, 0.09079, 0.11637, 0.15109, 0.20791, 0.30268, 0.45991, 0.72128", \
-            "0.09278, 0.10967, 0.12345, 0.14914, 0.18393, 0.24090, 0.33582, 0.49325, 0.75492", \
-            "0.11918, 0.13715, 0.15128, 0.17711, 0.21193, 0.26893, 0.36379, 0.52157, 0.78349", \
-            "0.15600, 0.17623, 0.19104, 0.21741, 0.25254, 0.30967, 0.40463, 0.56251, 0.82482", \
-            "0.20416, 0.22841, 0.24474, 0.27208, 0.30730, 0.36447, 0.45968, 0.61774, 0.88043", \
-            "0.26460, 0.29473, 0.31405, 0.34394, 0.38007, 0.43724, 0.53230, 0.69034, 0.95355", \
-            "0.33839, 0.37620, 0.40044, 0.43592, 0.47525, 0.53388, 0.62945, 0.78796, 1.05109" \
+            "0.06004, 0.07705, 0.09079, 0.11637, 0.15109, 0.20795, 0.30268, 0.45991, 0.72128", \
+            "0.09279, 0.10967, 0.12345, 0.14915, 0.18393, 0.24091, 0.33584, 0.49331, 0.75493", \
+            "0.11919, 0.13715, 0.15128, 0.17711, 0.21194, 0.26894, 0.36387, 0.52158, 0.78351", \
+            "0.15600, 0.17623, 0.19104, 0.21742, 0.25254, 0.30967, 0.40463, 0.56251, 0.82482", \
+            "0.20417, 0.22841, 0.24474, 0.27208, 0.30730, 0.36447, 0.45968, 0.61781, 0.88043", \
+            "0.26460, 0.29473, 0.31405, 0.34395, 0.38009, 0.43725, 0.53231, 0.69034, 0.95355", \
+            "0.33841, 0.37620, 0.40044, 0.43592, 0.47526, 0.53390, 0.62950, 0.78796, 1.05110" \
           );
         }
         fall_transition (TIMING_DELAY_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.01523, 0.03096, 0.04680, 0.07915, 0.12500, 0.20138, 0.32957, 0.54329, 0.89958", \
-            "0.01563, 0.03122, 0.04692, 0.07921, 0.12498, 0.20138, 0.32961, 0.54316, 0.89958", \
-            "0.01874, 0.03333, 0.04832, 0.07990, 0.12528, 0.20148, 0.32956, 0.54344, 0.89964", \
-            "0.02443, 0.03792, 0.05203, 0.08249, 0.12706, 0.20250, 0.33011, 0.54352, 0.89973", \
-            "0.03352, 0.04654, 0.05916, 0.08721, 0.13008, 0.20465, 0.33174, 0.54461, 0.90020", \
-            "0.04665, 0.06071, 0.07238, 0.09724, 0.13685, 0.20853, 0.33417, 0.54686, 0.90172", \
-            "0.06552, 0.08302, 0.09502, 0.11753, 0.15260, 0.21939, 0.34116, 0.55149, 0.90554" \
+            "0.01528, 0.03096, 0.04680, 0.07916, 0.12500, 0.20138, 0.32959, 0.54342, 0.89966", \
+            "0.01568, 0.03122, 0.04695, 0.07922, 0.12502, 0.20138, 0.32961, 0.54319, 0.89958", \
+            "0.01884, 0.03333, 0.04833, 0.07990, 0.12529, 0.20148, 0.32956, 0.54344, 0.89964", \
+            "0.02443, 0.03794, 0.05203, 0.08252, 0.12706, 0.20250, 0.33011, 0.54352, 0.89973", \
+            "0.03352, 0.04654, 0.05916, 0.08721, 0.13008, 0.20465, 0.33185, 0.54480, 0.90032", \
+            "0.04667, 0.06078, 0.07238, 0.09724, 0.13688, 0.20853, 0.33419, 0.54700, 0.90200", \
+            "0.06552, 0.08302, 0.09502, 0.11753, 0.15260, 0.21939, 0.34116, 0.55151, 0.90554" \
           );
         }
       }

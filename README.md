@@ -64,7 +64,7 @@ Both need `PDK_ROOT` to point at a folder holding `ihp-sg13g2`. Every ngspice ru
 | `bin/epcorner grid-study --scope ci` | simulates the centre of every delay and slew table interval |
 | `bin/epcorner pending --scope ci` | prints `signoff/pending` and holds it to its rules |
 | `bin/epcorner cost-study` | times sessions of repeated transients for the cost report |
-| `bin/epcorner report --scope ci --minutes M` | writes `reports/cost.md` and copies the short reports of a run into `reports/` |
+| `bin/epcorner report --scope ci --minutes M [--cost 0]` | writes `reports/cost.md` and copies the short reports of a run into `reports/`; with `--cost 0` it copies the short reports alone |
 
 All of them take `--build DIR` (default `build`) and most take `--workers N` (default one a core).
 

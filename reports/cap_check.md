@@ -1,6 +1,6 @@
 # Clock pin capacitance against a delay-matched load
 
-Made by `bin/epcorner cap-check` at commit 4883319.
+Made by `bin/epcorner cap-check` at commit 4955748.
 
 This check tells you whether the CLK capacitance that the library states for sg13g2_dfrbp_1 is the load that a clock driver's 50 % delay sees. You run it with `bin/epcorner cap-check`, and CI runs it on every commit. It fails if either edge misses by more than 3.0 %.
 

@@ -1,6 +1,6 @@
 # Constraints at unseen slews
 
-Made by `bin/epcorner check-constraints --scope ci` at commit 4883319.
+Made by `bin/epcorner check-constraints --scope ci` at commit 4955748.
 
 Each library value is interpolated from the written table and compared with a direct search at the same slews. The bound is 5.0 % or 3.0 ps, whichever is larger.
 

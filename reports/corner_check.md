@@ -1,6 +1,6 @@
 # Statistical corners against a second simulation
 
-Made by `bin/epcorner corner-check --scope ci` at commit 4883319.
+Made by `bin/epcorner corner-check --scope ci` at commit 4955748.
 
 Every table of both corner libraries is simulated again, in a session apart from the one that wrote it, at its last grid point (grid) and at a point off the grid on both axes (between), in the last interval of the first axis and in the interval above the reference point of the second. Each point runs with the vector of the table point nearest to it, because the points of a corner table have their own vectors. The library value is interpolated as in the nominal checks. Delays and slews must agree within 5 % or 2 ps, constraints within 5 % or 3 ps, whichever is larger.
 

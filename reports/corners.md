@@ -1,6 +1,6 @@
 # Statistical corners
 
-Made by `bin/epcorner run --scope ci` at commit 4883319.
+Made by `bin/epcorner run --scope ci` at commit 4955748.
 
 Each point of each table of the slow corner has every transistor's threshold shifted by 3 of its own sigma in the direction that makes the arc larger at that point, and the fast corner the other way. The directions come from the slopes at the point: its own on the slope grid (both ends and the middle of each axis), interpolated between them elsewhere. A slope within the noise floor takes the positive direction and counts as zero in the linear prediction, the sum over transistors of the absolute slope times sigma. The implied sigma is the corner's distance from nominal over 3. At every point of the slope grid it must lie within 30 % of that point's prediction or within 0.2 ps, whichever is larger; the columns show the reference point, the middle of the table, and the count of slope-grid points that pass. The ordering margin is the least distance of either corner from nominal over every point of the table, as the library prints it, and must not fall below zero.
 

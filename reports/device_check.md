@@ -1,6 +1,6 @@
 # Shift layer on single devices
 
-Made by `bin/epcorner device-check` at commit 4883319.
+Made by `bin/epcorner device-check` at commit 4955748.
 
 One device of each class of sg13g2_dfrbp_1 is swept in gate voltage, once as the kit line and once through the shift layer at each shift. The measured shift is the move along the gate axis, in the weakening direction, of the gate voltage at which the drain current equals the kit device's current at half the supply. It must equal the applied shift within 1.0 % of it.
 

@@ -1,6 +1,6 @@
 # LVF sigma tables
 
-Made by `bin/epcorner lvf-check --scope ci` at commit 4883319.
+Made by `bin/epcorner lvf-check --scope ci` at commit 4955748.
 
 The nominal library build/liberty/ci/tt.lib carries an LVF table with `sigma_type : early_and_late` beside every table whose Monte Carlo samples passed their checks, in the same timing group: `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` beside the delays, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside the transitions, and `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` beside the constraints. Each value is the standard deviation, with N - 1, of the samples at that point of the table's sigma grid, in ns.
 

@@ -1,6 +1,6 @@
 # Monte Carlo samples
 
-Made by `bin/epcorner run --scope ci` at commit 4883319.
+Made by `bin/epcorner run --scope ci` at commit 4955748.
 
 ## sg13g2_dfrbp_1
 

@@ -1,6 +1,6 @@
 # Noise of a slope
 
-Made by `bin/epcorner noise-study --scope ci` at commit 4883319.
+Made by `bin/epcorner noise-study --scope ci` at commit 4955748.
 
 The sensitivity stage shifts each transistor by minus and plus 2 of its sigma and runs the noise transistors of each cell (spec/cells.tcl) at the maximum step of every variant, 50 ps, and again at 10 ps. A slope is the central difference of two runs, and each run places its own time steps, so a slope moves with the step. The noise of a table word (`cell_rise`, `rise_transition` and so on) at a position of the slope grid (0, 1 and 2 for the first point, the middle and the last of each axis) is the root mean square of the difference of slope times sigma between the two maximum steps, over the noise transistors and the tables of that word. A slope within 3 times that noise is taken for noise. The spec's limit is 0.1 ps, a twentieth of the 2 ps that the request allows a sigma table at unseen points.
 

@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope ci --design gated` at commit 4883319.
+Made by `bin/epcorner paths --scope ci --design gated` at commit 4955748.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 22a19ac45f2b...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/ci/tt.lib ("epcorner ci scope at tt; every value from the project's own ngspice runs", sha256 05391edaf547...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -25,12 +25,12 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D rise | 318.6 | 329.8 | -3.38 | pass |
-| setup _4_/CLK->_5_/D fall | 298.5 | 308.7 | -3.31 | pass |
-| setup _5_/CLK->_6_/D rise | 318.6 | 329.8 | -3.38 | pass |
-| setup _5_/CLK->_6_/D fall | 298.5 | 308.5 | -3.24 | pass |
-| setup _6_/CLK->_7_/D rise | 318.6 | 329.8 | -3.39 | pass |
-| setup _6_/CLK->_7_/D fall | 298.5 | 308.5 | -3.24 | pass |
+| setup _4_/CLK->_5_/D rise | 318.7 | 329.8 | -3.35 | pass |
+| setup _4_/CLK->_5_/D fall | 298.6 | 308.7 | -3.28 | pass |
+| setup _5_/CLK->_6_/D rise | 318.7 | 329.8 | -3.35 | pass |
+| setup _5_/CLK->_6_/D fall | 298.6 | 308.5 | -3.21 | pass |
+| setup _6_/CLK->_7_/D rise | 318.7 | 329.8 | -3.36 | pass |
+| setup _6_/CLK->_7_/D fall | 298.6 | 308.5 | -3.20 | pass |
 | setup _7_/CLK->dout rise | 345.7 | 357.5 | -3.29 | pass |
 | setup _7_/CLK->dout fall | 321.9 | 332.4 | -3.17 | pass |
 | hold _4_/CLK->_5_/D rise | 308.9 | 329.8 | -6.33 | pass |

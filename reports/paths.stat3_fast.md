@@ -1,6 +1,6 @@
 # Timed paths of the shift register
 
-Made by `bin/epcorner paths --scope ci --corner stat3_fast` at commit 4883319.
+Made by `bin/epcorner paths --scope ci --corner stat3_fast` at commit 4955748.
 
 Library build/liberty/ci/stat3_fast.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each cell carries the shift vector of the arc it contributes, as listed under Shift vectors. Each clock-to-capture delay must agree within 10.0 %.
 

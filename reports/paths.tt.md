@@ -1,6 +1,6 @@
 # Timed paths of the shift register
 
-Made by `bin/epcorner paths --scope ci` at commit 4883319.
+Made by `bin/epcorner paths --scope ci` at commit 4955748.
 
 Library build/liberty/ci/tt.lib, mapped by Yosys, timed by OpenSTA and simulated at transistor level in ngspice. Each clock-to-capture delay must agree within 10.0 %.
 

@@ -1,6 +1,6 @@
 # Searches from the nominal answer
 
-Made by `bin/epcorner search-check --scope ci` at commit 4883319.
+Made by `bin/epcorner search-check --scope ci` at commit 4955748.
 
 Each point is searched twice at zero shift in one session: from a coarse scan that starts at the plan's guess, and from the nominal answer with the variant margin. They must agree within the search resolution, 0.1 ps.
 

@@ -1,6 +1,6 @@
 # Slope against a second simulation
 
-Made by `bin/epcorner slope-check --scope ci` at commit 4883319.
+Made by `bin/epcorner slope-check --scope ci` at commit 4955748.
 
 The arc's measurement at its reference point is run again with its largest transistor alone shifted by 0.5 sigma, and the change from the nominal value is compared with 0.5 sigma times the slope. The bound is a share of the predicted change, from `spec/criteria.tcl`.
 

@@ -1,6 +1,6 @@
 # Step study
 
-Made by `bin/epcorner step-study` at commit 4883319.
+Made by `bin/epcorner step-study` at commit 4955748.
 
 Delays and slews at a maximum step of 50.0 ps, reltol 1e-5 and trtol 1, against the same settings at a tenth of the step. A delay may move by at most 0.5 ps.
 

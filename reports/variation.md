@@ -1,6 +1,6 @@
 # Threshold mismatch of every transistor
 
-Made by `bin/epcorner variation` at commit 4883319.
+Made by `bin/epcorner variation` at commit 4955748.
 
 Each transistor's sigma is the root-sum-square of its class's three components divided by the square root of W times L in um squared. The components come from `spec/variation.tcl`, and the kit's totals from its mismatch model.
 

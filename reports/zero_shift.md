@@ -1,6 +1,6 @@
 # Shift layer at zero against the kit netlist
 
-Made by `bin/epcorner zero-check` at commit 4883319.
+Made by `bin/epcorner zero-check` at commit 4955748.
 
 The same measurements of sg13g2_dfrbp_1 are run on the kit's subcircuit and on the shift layer with every source at zero. Each value may differ by at most 0.1 ps.
 
