@@ -112,4 +112,8 @@ test readback-2 {equal libraries and a cell missing from both give no problem} -
     ::epcorner::assemble::readback $library $library [dict create cellA {} cellB {}]
 } -result {}
 
+test command-1 {publishing from a build folder that signoff does not read fails before any work} -body {
+    message {::epcorner::assemble::command [list --publish 1 --build [file join [::tcltest::temporaryDirectory] elsewhere]]}
+} -match glob -result {*signs off build/ of the checkout*}
+
 cleanupTests

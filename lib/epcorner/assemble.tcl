@@ -149,10 +149,10 @@ proc ::epcorner::assemble::run {build scope committed_folder made} {
         }
     }
 
-    # Read the committed libraries
+    # Read the committed libraries, a relative folder from the top of the checkout
     set committed {}
     foreach library [concat $corner [dict keys [::epcorner::corners::sides]]] {
-        set path [file join $committed_folder $library.lib]
+        set path [file join $::epcorner::top $committed_folder $library.lib]
         if {![file exists $path]} {::epcorner::fail "assemble: no committed library $path"}
         dict set committed $library [::epcorner::liberty::read $path]
     }
@@ -259,11 +259,20 @@ proc ::epcorner::assemble::run {build scope committed_folder made} {
 }
 
 # Command line: assemble a scope's libraries from a partial statistical build
+# With --publish 1 the libraries are copied into liberty/SCOPE and signed off there, as
+# the main job publishes its own.
 proc ::epcorner::assemble::command {arguments} {
-    lassign [::epcorner::cli::Options $arguments {scope full build build spec spec committed {}}] options
+    lassign [::epcorner::cli::Options $arguments {scope full build build spec spec committed {} publish 0}] options
     dict with options {}
+    if {$publish && [file normalize $build] ne [file normalize [file join $::epcorner::top build]]} {
+        ::epcorner::fail "--publish 1 signs off build/ of the checkout, which signoff reads, not $build"
+    }
     ::epcorner::cli::SpecFolder $spec
-    if {$committed eq ""} {set committed [file join $::epcorner::top liberty $scope]}
+    if {$committed eq ""} {set committed [file join liberty $scope]}
     set made [::epcorner::report::heading "bin/epcorner assemble --scope $scope"]
     run $build $scope $committed $made
+    if {$publish} {
+        lassign [::epcorner::cli::Load] criteria
+        ::epcorner::cli::Publish $build $scope $criteria $made
+    }
 }

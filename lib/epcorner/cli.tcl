@@ -8,7 +8,7 @@ namespace eval ::epcorner::cli {
        epcorner zero-check [--workers N] [--build DIR] [--spec DIR]
        epcorner check-constraints [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner side-check [--scope ci] [--library FILE] [--workers N] [--build DIR] [--spec DIR]
-       epcorner assemble [--scope full] [--committed DIR] [--build DIR] [--spec DIR]
+       epcorner assemble [--scope full] [--committed DIR] [--publish 0|1] [--build DIR] [--spec DIR]
        epcorner step-study [--workers N] [--build DIR] [--spec DIR]
        epcorner sensitivities [--scope ci] [--workers N] [--build DIR] [--spec DIR]
        epcorner corners [--scope ci] [--workers N] [--arcs LIST] [--points LIST] [--from simulate|write] [--build DIR] [--spec DIR]

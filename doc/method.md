@@ -45,7 +45,7 @@ Delays and slews use the kit's 7 input slews by its 7 loads plus the loads in `a
 
 ## Side states
 
-A table is characterised in the side state that gives it the greatest value at each of its points. Every table with more than one legal side state is simulated (delays and slews) or searched (constraints and pulse widths) in each of its states at every point of its grid, and each entry keeps the greatest, with ties going to the first state listed. The slowest state can change across a table, so no state chosen at one point is safe. On sg13g2_dfrbp_2 the clear of Q is slower with CLK low at the middle point and with CLK high from about 0.5 ns of RESET_B slew upward, by 120 ps at the last grid point (the side check of `liberty/full/tt.lib` as committed at f210a41). The latch's GATE_N pulse width needs the wider pulse for a captured 1 at the first slew and for a captured 0 at the others. The sensitivity, corner and Monte Carlo stages run every state at each point in the same way, so a corner or sample value is the greatest over the states with the same shifts. `build/reports/SCOPE/side_states.md` gives, for each table, how many of its points each state is the greatest at and how far apart the states lie.
+A table is characterised in the side state that gives it the greatest value at each of its points. Every table with more than one legal side state is simulated (delays and slews) or searched (constraints and pulse widths) in each of its states at every point of its grid, and each entry keeps the greatest, with ties going to the first state listed. The slowest state can change across a table, so no state chosen at one point is safe. On sg13g2_dfrbp_2 the clear of Q is up to 28 ps slower with CLK low at RESET_B slews up to 0.33 ns, and up to 121 ps slower with CLK high from 0.64 ns upward (the nominal stage of the full scope at e8d4a25). The latch's GATE_N pulse width needs the wider pulse for a captured 1 at the first slew and for a captured 0 at the others. The sensitivity, corner and Monte Carlo stages run every state at each point in the same way, so a corner or sample value is the greatest over the states with the same shifts. `build/reports/SCOPE/side_states.md` gives, for each table, how many of its points each state is the greatest at and how far apart the states lie.
 
 `bin/epcorner side-check` holds every delay and slew table with more than one legal state to direct runs in each state. It runs the centre of the last slew interval at the centres of the first, a middle and the last load interval, and the last grid point, and compares the greatest state with the library within 5 % or 2 ps. CI runs it on the ci library, and the main job leaves out a table that misses and lists it. Its report is `build/reports/SCOPE/side_check.md`.
 
