@@ -378,4 +378,14 @@ test corners-check-missing-1 {a corner library without a table the corner did no
     message {::epcorner::cornercheck::session $::flop {} $plan $::criteria {} {} {} {}}
 } -result {epcorner: sg13g2_dfrbp_1: the corner library has no table D|CLK|setup_rising|rise_constraint, and the corner did not leave it out}
 
+test unrun-1 {a nominal table without a corner run is named, or takes the committed table when carrying} -body {
+    set tables [dict create a [dict create status ok rows {{1 2}}]]
+    set nominal [dict create a [dict create status ok rows {{9 9}}] b [dict create status ok rows {{3 4}}] \
+        c [dict create status fail reason {no result}] d [dict create status ok rows {{5 6}}]]
+    set plain [::epcorner::corners::Unrun $tables $nominal full 0 {}]
+    set kept [::epcorner::corners::Unrun $tables $nominal full 1 [dict create b {rows {{7 8}}} c {rows {{0 0}}}]]
+    list [dict get $plain a] [dict get $plain b reason] [dict get $plain c reason] \
+        [dict get $kept a] [dict get $kept b] [dict get $kept c] [dict get $kept d reason]
+} -result {{status ok rows {{1 2}}} {not in the statistical set of the full scope, so no corner run; the main job builds it} {no nominal table} {status ok rows {{1 2}}} {status ok rows {{7 8}}} {status ok rows {{0 0}}} {left out of the committed library, whose corner tables this build keeps}}
+
 cleanupTests

@@ -792,6 +792,26 @@ proc ::epcorner::corners::Enabled {spec tables} {
     return "every table of the enable arc is left out ([join $enable {, }]), and OpenSTA finds no latch enable for D to Q without it"
 }
 
+# Fill in every nominal table that has no corner run
+# Without carrying, such a table is left out and named. With it, the table takes its
+# committed corner table (committed is key -> {rows}), or stays out where the committed
+# library left it out. Returns the tables.
+proc ::epcorner::corners::Unrun {tables nominal_tables scope carrying committed} {
+    dict for {key nominal} $nominal_tables {
+        if {[dict exists $tables $key]} continue
+        if {$carrying && [dict exists $committed $key]} {
+            dict set tables $key [dict create status ok rows [dict get $committed $key rows]]
+        } elseif {$carrying} {
+            dict set tables $key [dict create status fail reason "left out of the committed library, whose corner tables this build keeps"]
+        } elseif {[dict get $nominal status] eq "ok"} {
+            dict set tables $key [dict create status fail reason "not in the statistical set of the $scope scope, so no corner run; the main job builds it"]
+        } else {
+            dict set tables $key [dict create status fail reason "no nominal table"]
+        }
+    }
+    return $tables
+}
+
 # Write the corner libraries of a scope from their plan and result files
 # misses lists {cell key corner reason} of tables that a check found wrong. carried, when
 # given, holds corner -> cell -> key -> {rows} of committed tables for every table
@@ -820,26 +840,12 @@ proc ::epcorner::corners::write {build scope names cells criteria {misses {}} {c
                 if {[dict get $tables $key status] eq "ok"} {dict set tables $key [dict create status fail reason $reason]}
             }
             set tables [Partners $tables]
-            # Name why a table of the nominal plan has no corner run
+
+            # Name why a table of the nominal plan has no corner run, or take the committed one
             lassign [::epcorner::stages::Files $build $scope $cell $criteria] nominal_plan nominal_results
             set nominal_tables [::epcorner::tables::assemble $nominal_plan $nominal_results $criteria]
-            dict for {key info} [dict get $nominal_plan tables] {
-                if {[dict exists $tables $key]} continue
-                if {[dict exists $carried $corner]} {
-                    if {[dict exists $carried $corner $cell $key]} {
-                        dict set tables $key [dict create status ok rows [dict get $carried $corner $cell $key rows]]
-                    } else {
-                        dict set tables $key [dict create status fail reason "left out of the committed library, whose corner tables this build keeps"]
-                    }
-                    continue
-                }
-                if {[dict get $nominal_tables $key status] eq "ok"} {
-                    set reason "not in the statistical set of the $scope scope, so no corner run; the main job builds it"
-                } else {
-                    set reason "no nominal table"
-                }
-                dict set tables $key [dict create status fail reason $reason]
-            }
+            set committed [expr {[dict exists $carried $corner $cell] ? [dict get $carried $corner $cell] : {}}]
+            set tables [Unrun $tables $nominal_tables $scope [dict exists $carried $corner] $committed]
             dict for {key table} $tables {
                 if {[dict get $table status] ne "ok"} {
                     lappend left_out [list $cell $key $corner [dict get $table reason]]
