@@ -59,8 +59,14 @@ foreach port [all_outputs] {
 
 # Collect capture and reset pins
 # all_registers leaves out a clock gate, so the capture pins come from the timing endpoints, outputs of cells left aside.
+# A clear pin whose clear arc the library left out is not asynchronous to OpenSTA, so the caller names every clear pin.
 set resets {}
 foreach pin [all_registers -async_pins] {lappend resets [get_full_name $pin]}
+if {[info exists ::env(EPCORNER_RESETS)]} {
+    foreach name $::env(EPCORNER_RESETS) {
+        if {$name ni $resets} {lappend resets $name}
+    }
+}
 set captures {}
 foreach pin [sta::endpoints] {
     set name [get_full_name $pin]

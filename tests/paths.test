@@ -786,4 +786,10 @@ Result: pass.
 }
 
 file delete -force $scratch
+test resets-1 {every register clear pin is named to OpenSTA, the clock gate has none, a tied one has no check} -body {
+    set tied $scan
+    dict set tied instances scan_1 pins RESET_B 1'b1
+    list [::epcorner::paths::resets $scan $roles] [::epcorner::paths::resets $tied $roles]
+} -result {{_1_/RESET_B scan_0/RESET_B scan_1/RESET_B} {_1_/RESET_B scan_0/RESET_B}}
+
 cleanupTests

@@ -141,7 +141,7 @@ proc ::epcorner::paths::check {liberty workdir {name shift} {corner {}}} {
 
     # Time the mapped netlist
     ::epcorner::say "paths: timing $netlist with OpenSTA"
-    set text [Time $liberty $netlist $top $sdc $workdir]
+    set text [Time $liberty $netlist $top $sdc $workdir [resets $design $roles]]
     set report [parse_report $text]
     set constraints [dict get $report constraints]
     set tables [::epcorner::liberty::read $liberty]
@@ -438,11 +438,28 @@ proc ::epcorner::paths::Map {liberty verilog top workdir} {
     return $netlist
 }
 
+# List the clear pins of a design's registers, as instance/pin; a tied pin has no check
+proc ::epcorner::paths::resets {design roles} {
+    set pins {}
+    dict for {name instance} [dict get $design instances] {
+        set role [dict get $roles [dict get $instance cell]]
+        if {![dict exists $role clear]} continue
+        set clear [dict get $role clear]
+        if {[dict get $instance pins $clear] in {1'b0 1'b1}} continue
+        lappend pins $name/$clear
+    }
+    return [lsort $pins]
+}
+
 # Time with OpenSTA
-proc ::epcorner::paths::Time {liberty netlist top sdc workdir} {
+# OpenSTA takes a register pin as asynchronous only while the library holds its clear
+# arc, so the clear pins are named to the script, which reports their recovery and
+# removal checks even where a corner left that arc out.
+proc ::epcorner::paths::Time {liberty netlist top sdc workdir {resets {}}} {
     set folder [file join $workdir sta]
     set log [file join $folder sta.log]
-    set environment [list EPCORNER_LIBERTY=$liberty EPCORNER_NETLIST=$netlist EPCORNER_TOP=$top EPCORNER_SDC=$sdc]
+    set environment [list EPCORNER_LIBERTY=$liberty EPCORNER_NETLIST=$netlist EPCORNER_TOP=$top EPCORNER_SDC=$sdc \
+        EPCORNER_RESETS=[join $resets { }]]
     set script [file join $::epcorner::top sta report.tcl]
     set text [Run $folder $log $environment [list [tool sta] -no_init -no_splash -exit $script]]
     clean $text sta $log

@@ -284,6 +284,7 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | check | bound | command |
 |---|---|---|
 | every constraint table at unseen slews against a direct search | 5 % or 3 ps | `bin/epcorner check-constraints` |
+| every delay and slew table with more than one legal side state, in each state at the last slew interval and the last grid point, the greatest against the library | 5 % or 2 ps | `bin/epcorner side-check` |
 | clock-to-capture paths of the shift register, OpenSTA against a transistor-level run | 10 % | `bin/epcorner paths` |
 | the same for the register behind the clock gate (CI, ci library) and the scan register behind it (main job, full library), with the clock latency through the gate | 10 % | `bin/epcorner paths --design gated`, `--design scan` |
 | the CLK capacitance of sg13g2_dfrbp_1 at the slew that sg13g2_slgcp_1 gives four flip-flops, against the linear load that gives the gate the same 50 % delay | 3 % | `bin/epcorner cap-check` |
@@ -299,7 +300,9 @@ The sign-off command `signoff` judges the written libraries. The project's own c
 | the sensitivity stage with one and with two workers | byte for byte | `tests/sensitivity_stage.test` |
 | the pending list holds no accuracy check, and lists every table left out; a `tool:` row of signoff's capacitance item counts only when the capacitance check and the gated register passed in the same run (`--capacitance 1`), and a statistical corner's row only when the build ran the corner check and the register passed at both corners (`--corners 1`); every table a corner left out stands as `arc:CELL/KEY@CORNER` | none may be missing | `bin/epcorner pending` |
 
-Before the main job publishes anything, it runs the constraint check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate, OpenSTA's latency at GCLK against the simulated CLK to GCLK delay, is held to the same 10 % as the paths in the same report.
+Before the main job publishes anything, it runs the constraint check and the side check on every cell of the full scope. A table that misses is left out of the library, which is written again from the plan and result files, and it must stand on `signoff/pending` by name with its error, or the job stops. The job then times the scan register (`bin/epcorner paths --design scan`), and a miss there also stops it, so the committed library and reports stay as they were. Only then is the library published and signed off, and `reports/full/constraints.md`, `reports/full/side_states.md`, `reports/paths.scan.tt.md` and `reports/reference.md` with its histograms are written. `bin/epcorner run --from write` repeats these steps from the files of an earlier run without simulating again. The clock latency through the gate, OpenSTA's latency at GCLK against the simulated CLK to GCLK delay, is held to the same 10 % as the paths in the same report.
+
+A build whose statistical stages ran on part of the tables (a statistical set named in a copy of the spec) is turned into full libraries by `bin/epcorner assemble --scope full`. It needs the nominal stage of every cell in the same build. Every nominal table outside the set must print exactly as in the committed `liberty/full/tt.lib`, or the command stops, because only then do the committed sigma and corner tables still belong to it. The libraries are then written with the build's tables of the set and the committed sigma and corner tables of every other table, and a table that the committed library left out stays out. Every table outside the set is read back against the committed one, OpenSTA times the LVF registers on the assembled nominal library in both modes, and `build/reports/full/assembly.md` lists what came from where. With `--publish 1` the libraries are published and signed off as the main job does.
 
 The zero check measured differences of 0.001 ps on the delays and slews and 0.006 ps on the setup (`reports/zero_shift.md` names its run). Its bound is the search resolution, because two searches may close their brackets at different steps.
 
