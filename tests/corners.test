@@ -378,6 +378,13 @@ test corners-check-missing-1 {a corner library without a table the corner did no
     message {::epcorner::cornercheck::session $::flop {} $plan $::criteria {} {} {} {}}
 } -result {epcorner: sg13g2_dfrbp_1: the corner library has no table D|CLK|setup_rising|rise_constraint, and the corner did not leave it out}
 
+test corners-check-missing-2 {a cell whose every table the corner left out gives no point to check} -body {
+    lassign [made_up_plan] plan results
+    set left_out [dict map {key info} [dict get $plan tables] {string cat "ordering"}]
+    set built [::epcorner::cornercheck::session $::flop {} $plan $::criteria {} {} {} $left_out]
+    list [llength [dict get $built points]] [llength [dict get $built measurements]]
+} -result {0 0}
+
 test unrun-1 {a nominal table without a corner run is named, or takes the committed table when carrying} -body {
     set tables [dict create a [dict create status ok rows {{1 2}}]]
     set nominal [dict create a [dict create status ok rows {{9 9}}] b [dict create status ok rows {{3 4}}] \

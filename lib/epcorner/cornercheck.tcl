@@ -141,11 +141,18 @@ proc ::epcorner::cornercheck::run {build scope workers} {
             lassign [::epcorner::stages::Files $build $scope $cell $criteria] plan
             set built [session $cell [dict get $cells cells $cell] $plan $criteria [dict get $libraries $corner $cell] \
                 [dict get $nominal $cell] [dict get $vectors $cell] [dict get $left_out $cell]]
+
+            # Pass over a cell whose every table this corner left out and listed
+            if {![llength [dict get $built points]]} {
+                ::epcorner::say "corner check: $cell holds no table at $corner, every one left out"
+                continue
+            }
             dict set plans $cell.$corner $built
             lappend sessions [list $cell.$corner.check [file join $build runs $scope $corner $cell.check] $cell \
                 [dict get $built measurements]]
         }
     }
+    if {![llength $sessions]} {::epcorner::fail "corner check: no corner library of scope $scope holds a table"}
     ::epcorner::say "corner check: [llength $sessions] sessions"
     set parsed [::epcorner::stages::Sessions $sessions $criteria $workers "corner check $scope"]
 
