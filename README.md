@@ -79,18 +79,19 @@ The sessions of a stage run side by side, one worker a core, in CI too, so the t
 
 ## Results
 
-The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full libraries come from the main job's build at 0fc68a6: its nominal, sensitivity and corner stages ran in one `bin/epcorner run --scope full --publish 0` (nominal 6,309 s, corners 11,057 s, about six hours on 8 cores in all, with other runs sharing the machine), its Monte Carlo samples ran in three parts beside it and after it (below), and `bin/epcorner run --scope full --from write` checked, timed, published and signed them off at b0ae1d6. Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
+The committed libraries come from `bin/epcorner run --scope ci --publish 1` and from the main job; `liberty/README.md` names the commits they ran at. The full libraries come from the main job's build at 0fc68a6: its nominal, sensitivity and corner stages ran in one `bin/epcorner run --scope full --publish 0` (nominal 6,309 s, corners 11,057 s, about six hours on 8 cores in all, with other runs sharing the machine), its Monte Carlo samples ran in three parts beside it and after it (below), and `bin/epcorner run --scope full --from write` checked, timed, published and signed them off at b0ae1d6. The tables whose greatest side state changed when every side state came to be run at every point were rebuilt through every stage and assembled into them at 81da2f8 (below). Their sign-off reports sit beside them (`signoff.txt`, `report.json`). Both end SIGNOFF OPEN, so neither is signed off. The open items are the two statistical corners, which signoff cannot judge because every arc has its own vector, and the capacitance of seven input pins (one in the ci library), which signoff holds to its own charge over the whole swing. Each stands on `signoff/pending` with a reason that starts with `tool:`, and the project's own check stands in for it in the same run.
 
 | figure | ci | full | from |
 |---|---|---|---|
-| median error of delays and slews against the kit's typical tables | 1.89 % | 2.35 % | `report.json`, `kit_median_error_tt_plain_pct` |
+| median error of delays and slews against the kit's typical tables | 1.73 % | 2.27 % | `report.json`, `kit_median_error_tt_plain_pct` |
 | median error of constraints against the kit's (not judged by signoff) | 12.61 % | 8.52 % | `report.json`, `kit_median_error_tt_constraints_pct` |
 | items of signoff's arcs check passed (delays, slews, constraints, capacitance) | 55 of 56 | 211 of 218 | `signoff.txt`, the rest on `signoff/pending` |
 | constraint points at unseen slews within 5 % or 3 ps | 67 of 67 | 262 of 263 | `reports/constraints.md`, `reports/full/constraints.md` |
-| clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.74 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
+| clock latency through sg13g2_slgcp_1, OpenSTA against ngspice (early, late) | -0.14 %, +4.74 % | -0.23 %, +4.83 % | `reports/paths.gated.tt.md`, `reports/paths.scan.tt.md` |
 | CLK capacitance of sg13g2_dfrbp_1 against the delay-matched load (rise, fall) | +0.58 %, -0.01 % | | `reports/cap_check.md` |
-| sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 126 of 134 | `reports/lvf.md`, `reports/full/lvf.md` |
-| OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/lvf.md` |
+| sigma tables in `tt.lib`, of its tables that the samples measured; the rest miss and stand on `signoff/pending` | 6 of 6 | 127 of 134 | `reports/lvf.md`, `reports/full/lvf.md`, `reports/full/rebuilt/lvf.md` |
+| OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/rebuilt/assembly.md` |
+| delay and slew points of tables with more than one side state, every state run again at the large slews, within 5 % or 2 ps | 32 of 32 | 144 of 144 | `reports/side_check.md`, `reports/full/side_check.md` |
 
 In the clean-clone CI run at 4883319 the nominal stage took 6470 transients in 607 s (7.34 a search), the sensitivity stage of the ci set 7647 transients in 262 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2217 transients in 257 s and the Monte Carlo samples 10,465 transients in 373 s, 30,363 transients in all stages, and the whole of `tests/run` took 23 minutes on 8 cores and printed about 59 minutes estimated on 2 cores; the clean-clone run at a6d941c, with the same stages and transient counts, took 25 minutes and printed 64. Earlier clean-clone runs printed 57 to 64 minutes, against the 60 minutes that CI must end in, so the 2-core figure is not reliably met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
@@ -106,7 +107,9 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI, and the clock gate is not in the ci corner sample; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
 
-The main job's build at 0fc68a6 built both corners of all six cells with the earlier method, one vector a table from the slopes at its reference point (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others).
+The main job's build at 0fc68a6 built both corners of all six cells with the earlier method, one vector a table from the slopes at its reference point (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others, run again at 81da2f8 on the assembled libraries below).
+
+The 36 tables whose greatest side state changed (the clear and preset arcs of every cell, CLK to Q of both scan flip-flops and CLK to GCLK) and the four CLK to Q tables of Q of sg13g2_dfrbp_1, whose vectors the timed registers at the corners need, 40 tables in all, went through every statistical stage again with the method of the ci scope: slopes on the slope grid (47,220 transients at 049fdee), both corners with a vector for each point (16,506 transients) and 50 Monte Carlo samples (24,500 transients), after a nominal stage of all six cells at e8d4a25 (28,058 transients). `bin/epcorner assemble` then wrote the full libraries at 81da2f8 from these tables and the committed sigma and corner tables of the 94 others, whose nominal tables print exactly as before (`reports/full/rebuilt/assembly.md`). So the corners of those 40 tables have a vector for each point, and every other table keeps one vector a table from its reference point. 34 of the 40 tables hold at both corners, among them CLK to Q of sg13g2_dfrbp_1 and of sg13g2_sdfbbp_1 and the clear of the latch, which the earlier method left out; every table holds its second simulation (116 points, `reports/full/rebuilt/corner_check.md`). Six miss their implied sigma and go out with their partners, 8 tables of `stat3_slow.lib` and 10 of `stat3_fast.lib`: the clear and preset of sg13g2_dfrbp_2 at the fast corner, where the other clock level becomes the greatest state under the fast vector, and the falling transition of the clear of sg13g2_sdfrbpq_1 and three transitions of sg13g2_sdfbbp_1 at the largest slews or the least load, where the states lie within a few ps and trade places or respond far from additively. Each stands on `signoff/pending` with the run that shows its cause. `stat3_slow.lib` now leaves out 27 tables and `stat3_fast.lib` 52, among them the whole of sg13g2_dllrq_1 as before.
 
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 
@@ -118,7 +121,7 @@ Each Monte Carlo sample draws every transistor's threshold shift from its own ge
 
 In the clean-clone CI run at 4883319 the 50 samples of the ci set (CLK to Q of Q and the rising and falling setup of D on sg13g2_dfrbp_1) took 10,465 transients (209 a sample, 5.86 a search) in 373 s on the cores that its two corner sessions left free. At every reference point the standard deviation lies within three standard errors of the root-sum-square of slope times sigma, now from slopes at two sigmas: 6.74 ps against 6.21 ps on CLK to Q `cell_rise`, 1.61 against 1.80 ps on its `rise_transition`, and 8.69 against 9.43 ps on the rising setup of D. The stage misses its target of 5 transients a search, which stands on `signoff/pending` as `figure:montecarlo-search-cost`.
 
-The main job ran 50 samples of every arc of the six cells, 135 tables, in three parts on the files of its nominal, sensitivity and corner stages at 0fc68a6: the two flip-flops with clear, the latch and the clock gate at cd16355 (200 sessions, 201,194 transients, 6.93 a search, 15,148 s), sg13g2_sdfrbpq_1 at 4c404bb (50 sessions, 108,014 transients, 6.13 a search, 14,970 s) and sg13g2_sdfbbp_1 at 4c404bb (50 sessions, 135,006 transients, 6.48 a search, 11,518 s), on this 8-core machine while other runs shared it. `bin/epcorner montecarlo --scope full --from statistics` then took the statistics of all six from those sample results at 50ddec6. The sensitivities file of the full scope that it reads was put together from the six cells' own files of the same build. At 134 of the 135 reference points the deviation lies within three standard errors of the root-sum-square; the falling pulse width of CLK on sg13g2_sdfrbpq_1 does not (4.15 ps against 5.58 ps) and stands on `signoff/pending` as `arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo` (`reports/full/montecarlo.md`).
+The main job ran 50 samples of every arc of the six cells, 135 tables, in three parts on the files of its nominal, sensitivity and corner stages at 0fc68a6: the two flip-flops with clear, the latch and the clock gate at cd16355 (200 sessions, 201,194 transients, 6.93 a search, 15,148 s), sg13g2_sdfrbpq_1 at 4c404bb (50 sessions, 108,014 transients, 6.13 a search, 14,970 s) and sg13g2_sdfbbp_1 at 4c404bb (50 sessions, 135,006 transients, 6.48 a search, 11,518 s), on this 8-core machine while other runs shared it. `bin/epcorner montecarlo --scope full --from statistics` then took the statistics of all six from those sample results at 50ddec6. The sensitivities file of the full scope that it reads was put together from the six cells' own files of the same build. At 134 of the 135 reference points the deviation lies within three standard errors of the root-sum-square; the falling pulse width of CLK on sg13g2_sdfrbpq_1 does not (4.15 ps against 5.58 ps) and stands on `signoff/pending` as `arc:sg13g2_sdfrbpq_1/CLK|CLK|min_pulse_width|fall_constraint@montecarlo` (`reports/full/montecarlo.md`). The rebuild of the 40 tables above drew the same 50 samples again for those tables at 049fdee (300 sessions, 24,500 transients). At 39 of their 40 reference points the deviation lies within three standard errors of the root-sum-square; the falling clear of Q on sg13g2_dfrbp_1 does not (4.375 ps against 5.744 ps) and has no sigma table (`reports/full/rebuilt/montecarlo.md`).
 
 ## LVF sigma tables
 
@@ -126,7 +129,7 @@ The nominal library carries the Monte Carlo sigma of every table whose samples p
 
 `bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v`, and in the main job also `sta/lvf_registers.v` with one register of each flip-flop and of the latch, with an ideal clock in scalar mode, where each clock to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (the method's LVF section, finding R13 of the design review). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
 
-In the main job, sigma tables written at 50ddec6 from the samples above and checked at b0ae1d6, 127 of the 135 tables that the samples measured pass, and `liberty/full/tt.lib` carries 126 sigma tables, since the recovery of SET_B on sg13g2_sdfbbp_1 stays out of it with its nominal table. The passing delay and slew tables come within 2.00 ps of their samples off the grid and the passing constraint and pulse-width tables within 1.09 ps. Six delay tables miss by +2.08 to +3.15 ps at 1.4184 ns and 0.1695 pF, five of them the falling clear of an output, all of them above the samples there, and the recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns. The falling pulse width of CLK on sg13g2_sdfrbpq_1 missed its sample check and has no sigma table. Each stands on `signoff/pending` with its error, and finding V4 of the design review gives the grid points they need. OpenSTA's 18 clock to Q arcs of the four flip-flops and the latch agree with the tables within 2e-6 ns in both modes (`reports/full/lvf.md`). OpenSTA finds no path through the clock gate's CLK to GCLK arc with an ideal clock, so that arc is not timed in either mode; it stands on `signoff/pending` as `case:lvf-sta-clock-gate`.
+In the main job the sigma tables of 94 tables come from the samples run at cd16355 and 4c404bb, written at 50ddec6 and checked at b0ae1d6 (`reports/full/lvf.md`), and those of the 40 rebuilt tables from their samples at 049fdee, checked by `bin/epcorner lvf-check` at 4d42009 on the build before the assembly (`reports/full/rebuilt/lvf.md`). `liberty/full/tt.lib` carries 127 sigma tables of its 134 tables; the recovery of SET_B on sg13g2_sdfbbp_1 stays out of it with its nominal table. The passing delay and slew tables come within 2.00 ps of their samples off the grid and the passing constraint and pulse-width tables within 1.09 ps. Four delay tables miss by +2.08 to +2.53 ps at 1.4184 ns and 0.1695 pF, all of them above the samples there: the falling clear of Q on sg13g2_sdfbbp_1 and on the latch, Q_N by SET_B on sg13g2_sdfbbp_1, and GATE_N to Q rising on the latch. The recovery of RESET_B on sg13g2_sdfrbpq_1 misses by +7.36 ps at 1.8852 ns. The falling pulse width of CLK on sg13g2_sdfrbpq_1 and the falling clear of Q on sg13g2_dfrbp_1 missed their sample check and have no sigma table. Each stands on `signoff/pending` with its error, and finding V4 of the design review gives the grid points that the delay tables need. OpenSTA's 18 clock to Q arcs of the four flip-flops and the latch agree with the assembled library in both modes, within the rounding of OpenSTA's report (`reports/full/rebuilt/assembly.md`). OpenSTA finds no path through the clock gate's CLK to GCLK arc with an ideal clock, so that arc is not timed in either mode; it stands on `signoff/pending` as `case:lvf-sta-clock-gate`.
 
 ## Where to read on
 

@@ -1,8 +1,8 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan` at commit b0ae1d6.
+Made by `bin/epcorner paths --scope full --design scan` at commit 81da2f8.
 
-The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 54a43da6d022...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/tt.lib ("epcorner full scope at tt; every value from the project's own ngspice runs", sha256 6a529214df9f...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer at zero. Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -19,35 +19,35 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
 | early clock clk->clock_gate/GCLK rise | 114.5 | 114.8 | -0.23 | yes |
-| late clock clk->clock_gate/GCLK rise | 120.2 | 114.8 | +4.74 | yes |
+| late clock clk->clock_gate/GCLK rise | 120.3 | 114.8 | +4.83 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup scan_2/CLK->_1_/D rise | 301.8 | 309.9 | -2.61 | pass |
+| setup scan_2/CLK->_1_/D rise | 301.9 | 309.9 | -2.58 | pass |
 | setup scan_2/CLK->_1_/D fall | 308.0 | 316.2 | -2.59 | pass |
-| setup _1_/CLK->dout rise | 345.7 | 357.5 | -3.31 | pass |
+| setup _1_/CLK->dout rise | 345.8 | 357.5 | -3.28 | pass |
 | setup _1_/CLK->dout fall | 322.0 | 332.4 | -3.14 | pass |
-| setup scan_0/CLK->scan_1/D rise | 320.7 | 323.9 | -0.99 | pass |
+| setup scan_0/CLK->scan_1/D rise | 320.8 | 323.9 | -0.96 | pass |
 | setup scan_0/CLK->scan_1/D fall | 323.9 | 329.0 | -1.55 | pass |
-| setup scan_0/CLK->scan_1/SCD rise | 320.7 | 323.9 | -0.99 | pass |
+| setup scan_0/CLK->scan_1/SCD rise | 320.8 | 323.9 | -0.96 | pass |
 | setup scan_0/CLK->scan_1/SCD fall | 323.9 | 329.0 | -1.55 | pass |
-| setup scan_1/CLK->scan_2/D rise | 320.7 | 323.9 | -1.00 | pass |
+| setup scan_1/CLK->scan_2/D rise | 320.8 | 323.9 | -0.97 | pass |
 | setup scan_1/CLK->scan_2/D fall | 323.9 | 329.0 | -1.55 | pass |
-| setup scan_1/CLK->scan_2/SCD rise | 320.7 | 323.9 | -1.00 | pass |
+| setup scan_1/CLK->scan_2/SCD rise | 320.8 | 323.9 | -0.97 | pass |
 | setup scan_1/CLK->scan_2/SCD fall | 323.9 | 329.0 | -1.55 | pass |
-| hold scan_2/CLK->_1_/D rise | 291.7 | 309.9 | -5.87 | pass |
+| hold scan_2/CLK->_1_/D rise | 291.8 | 309.9 | -5.84 | pass |
 | hold scan_2/CLK->_1_/D fall | 298.2 | 316.2 | -5.69 | pass |
 | hold _1_/CLK->dout rise | 337.0 | 357.5 | -5.74 | pass |
 | hold _1_/CLK->dout fall | 313.2 | 332.4 | -5.79 | pass |
-| hold scan_0/CLK->scan_1/D rise | 304.4 | 323.9 | -6.02 | pass |
+| hold scan_0/CLK->scan_1/D rise | 304.5 | 323.9 | -5.99 | pass |
 | hold scan_0/CLK->scan_1/D fall | 307.3 | 329.0 | -6.60 | pass |
-| hold scan_0/CLK->scan_1/SCD rise | 304.4 | 323.9 | -6.02 | pass |
+| hold scan_0/CLK->scan_1/SCD rise | 304.5 | 323.9 | -5.99 | pass |
 | hold scan_0/CLK->scan_1/SCD fall | 307.3 | 329.0 | -6.60 | pass |
-| hold scan_1/CLK->scan_2/D rise | 304.4 | 323.9 | -6.03 | pass |
+| hold scan_1/CLK->scan_2/D rise | 304.5 | 323.9 | -6.00 | pass |
 | hold scan_1/CLK->scan_2/D fall | 307.3 | 329.0 | -6.59 | pass |
-| hold scan_1/CLK->scan_2/SCD rise | 304.4 | 323.9 | -6.03 | pass |
+| hold scan_1/CLK->scan_2/SCD rise | 304.5 | 323.9 | -6.00 | pass |
 | hold scan_1/CLK->scan_2/SCD fall | 307.3 | 329.0 | -6.59 | pass |
 
 ## Clock-gate checks

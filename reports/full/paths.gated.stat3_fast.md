@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope full --design gated --corner stat3_fast` at commit b0ae1d6.
+Made by `bin/epcorner paths --scope full --design gated --corner stat3_fast` at commit 81da2f8.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_fast.lib ("epcorner full scope at stat3_fast: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 8b841be46d9d...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_fast.lib ("epcorner full scope at stat3_fast: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 87a643a7e744...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -25,14 +25,22 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D fall | 275.2 | 284.2 | -3.18 | pass |
-| setup _5_/CLK->_6_/D fall | 275.2 | 284.3 | -3.19 | pass |
-| setup _6_/CLK->_7_/D fall | 275.2 | 284.3 | -3.19 | pass |
-| setup _7_/CLK->dout fall | 297.0 | 306.8 | -3.18 | pass |
-| hold _4_/CLK->_5_/D fall | 266.3 | 284.2 | -6.31 | pass |
-| hold _5_/CLK->_6_/D fall | 266.3 | 284.3 | -6.33 | pass |
-| hold _6_/CLK->_7_/D fall | 266.3 | 284.3 | -6.32 | pass |
-| hold _7_/CLK->dout fall | 288.8 | 306.8 | -5.85 | pass |
+| setup _4_/CLK->_5_/D rise | 290.3 | 301.4 | -3.68 | pass |
+| setup _4_/CLK->_5_/D fall | 275.2 | 284.5 | -3.28 | pass |
+| setup _5_/CLK->_6_/D rise | 290.3 | 301.4 | -3.68 | pass |
+| setup _5_/CLK->_6_/D fall | 275.2 | 284.5 | -3.26 | pass |
+| setup _6_/CLK->_7_/D rise | 290.3 | 301.4 | -3.68 | pass |
+| setup _6_/CLK->_7_/D fall | 275.2 | 284.5 | -3.26 | pass |
+| setup _7_/CLK->dout rise | 317.1 | 328.4 | -3.45 | pass |
+| setup _7_/CLK->dout fall | 297.0 | 306.8 | -3.20 | pass |
+| hold _4_/CLK->_5_/D rise | 281.1 | 301.4 | -6.73 | pass |
+| hold _4_/CLK->_5_/D fall | 266.3 | 284.5 | -6.41 | pass |
+| hold _5_/CLK->_6_/D rise | 281.1 | 301.4 | -6.74 | pass |
+| hold _5_/CLK->_6_/D fall | 266.3 | 284.5 | -6.39 | pass |
+| hold _6_/CLK->_7_/D rise | 281.1 | 301.4 | -6.74 | pass |
+| hold _6_/CLK->_7_/D fall | 266.3 | 284.5 | -6.39 | pass |
+| hold _7_/CLK->dout rise | 309.0 | 328.4 | -5.91 | pass |
+| hold _7_/CLK->dout fall | 288.9 | 306.8 | -5.84 | pass |
 
 ## Clock-gate checks
 
@@ -49,10 +57,6 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- paths launched on the rise of net stage[0] by _4_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net stage[1] by _5_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net stage[2] by _6_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net dout by _7_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
 - setup din->_4_/D rise: input delay only, no cell to simulate
 - setup din->_4_/D fall: input delay only, no cell to simulate
 - setup en->clock_gate/GATE rise: input delay only, no cell to simulate

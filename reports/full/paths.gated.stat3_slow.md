@@ -1,8 +1,8 @@
 # Timed paths of the gated shift register
 
-Made by `bin/epcorner paths --scope full --design gated --corner stat3_slow` at commit b0ae1d6.
+Made by `bin/epcorner paths --scope full --design gated --corner stat3_slow` at commit 81da2f8.
 
-The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_slow.lib ("epcorner full scope at stat3_slow: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 0440bd4d0374...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/gated_shift.v, constrained by sta/gated_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_slow.lib ("epcorner full scope at stat3_slow: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 e91c3800fd4e...), which gives 1 sg13g2_slgcp_1 and 4 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -18,21 +18,26 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
-| early clock clk->clock_gate/GCLK rise | 123.4 | 123.1 | +0.23 | yes |
-| late clock clk->clock_gate/GCLK rise | 129.3 | 123.1 | +5.02 | yes |
+| early clock clk->clock_gate/GCLK rise | 123.4 | 123.0 | +0.29 | yes |
+| late clock clk->clock_gate/GCLK rise | 129.3 | 123.0 | +5.08 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup _4_/CLK->_5_/D fall | 325.0 | 336.5 | -3.41 | pass |
-| setup _5_/CLK->_6_/D fall | 325.0 | 335.9 | -3.24 | pass |
-| setup _6_/CLK->_7_/D fall | 325.0 | 335.9 | -3.24 | pass |
-| setup _7_/CLK->dout fall | 350.1 | 361.6 | -3.17 | pass |
-| hold _4_/CLK->_5_/D fall | 314.9 | 336.5 | -6.42 | pass |
-| hold _5_/CLK->_6_/D fall | 314.9 | 335.9 | -6.25 | pass |
-| hold _6_/CLK->_7_/D fall | 314.9 | 335.9 | -6.25 | pass |
-| hold _7_/CLK->dout fall | 340.9 | 361.6 | -5.71 | pass |
+| setup _4_/CLK->_5_/D rise | 349.8 | 360.2 | -2.89 | pass |
+| setup _4_/CLK->_5_/D fall | 325.0 | 336.1 | -3.30 | pass |
+| setup _5_/CLK->_6_/D rise | 349.8 | 360.1 | -2.87 | pass |
+| setup _5_/CLK->_6_/D fall | 325.0 | 335.7 | -3.18 | pass |
+| setup _6_/CLK->_7_/D rise | 349.8 | 360.2 | -2.87 | pass |
+| setup _6_/CLK->_7_/D fall | 325.0 | 335.7 | -3.18 | pass |
+| setup _7_/CLK->dout rise | 376.8 | 388.8 | -3.08 | pass |
+| setup _7_/CLK->dout fall | 350.1 | 361.5 | -3.16 | pass |
+| hold _4_/CLK->_5_/D fall | 314.9 | 336.1 | -6.31 | pass |
+| hold _5_/CLK->_6_/D fall | 314.9 | 335.7 | -6.19 | pass |
+| hold _6_/CLK->_7_/D fall | 314.9 | 335.7 | -6.19 | pass |
+| hold _7_/CLK->dout rise | 367.6 | 388.8 | -5.45 | pass |
+| hold _7_/CLK->dout fall | 340.8 | 361.5 | -5.73 | pass |
 
 ## Clock-gate checks
 
@@ -49,11 +54,10 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- paths launched on the rise of net stage[0] by _4_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net stage[1] by _5_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net stage[2] by _6_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
-- paths launched on the rise of net dout by _7_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
 - hold _4_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending
+- hold _5_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending
+- hold _6_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending
+- hold _7_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending
 - setup din->_4_/D rise: input delay only, no cell to simulate
 - setup din->_4_/D fall: input delay only, no cell to simulate
 - setup en->clock_gate/GATE rise: input delay only, no cell to simulate

@@ -1,8 +1,8 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan --corner stat3_fast` at commit b0ae1d6.
+Made by `bin/epcorner paths --scope full --design scan --corner stat3_fast` at commit 81da2f8.
 
-The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_fast.lib ("epcorner full scope at stat3_fast: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 8b841be46d9d...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_fast.lib ("epcorner full scope at stat3_fast: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 87a643a7e744...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -18,35 +18,37 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
-| early clock clk->clock_gate/GCLK rise | 106.6 | 107.3 | -0.67 | yes |
-| late clock clk->clock_gate/GCLK rise | 112.1 | 107.3 | +4.45 | yes |
+| early clock clk->clock_gate/GCLK rise | 106.6 | 107.4 | -0.70 | yes |
+| late clock clk->clock_gate/GCLK rise | 112.1 | 107.4 | +4.42 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup scan_2/CLK->_1_/D rise | 276.8 | 284.1 | -2.57 | pass |
-| setup scan_2/CLK->_1_/D fall | 283.6 | 290.9 | -2.51 | pass |
-| setup _1_/CLK->dout fall | 297.1 | 306.8 | -3.16 | pass |
-| setup scan_0/CLK->scan_1/D rise | 294.8 | 297.2 | -0.80 | pass |
-| setup scan_0/CLK->scan_1/D fall | 298.8 | 303.2 | -1.46 | pass |
-| setup scan_0/CLK->scan_1/SCD rise | 294.8 | 297.2 | -0.80 | pass |
-| setup scan_0/CLK->scan_1/SCD fall | 298.8 | 303.2 | -1.46 | pass |
-| setup scan_1/CLK->scan_2/D rise | 294.8 | 297.2 | -0.81 | pass |
-| setup scan_1/CLK->scan_2/D fall | 298.8 | 303.2 | -1.46 | pass |
-| setup scan_1/CLK->scan_2/SCD rise | 294.8 | 297.2 | -0.81 | pass |
-| setup scan_1/CLK->scan_2/SCD fall | 298.8 | 303.2 | -1.46 | pass |
-| hold scan_2/CLK->_1_/D rise | 267.3 | 284.1 | -5.92 | pass |
-| hold scan_2/CLK->_1_/D fall | 274.4 | 290.9 | -5.68 | pass |
-| hold _1_/CLK->dout fall | 288.8 | 306.8 | -5.86 | pass |
-| hold scan_0/CLK->scan_1/D rise | 279.4 | 297.2 | -5.98 | pass |
-| hold scan_0/CLK->scan_1/D fall | 283.1 | 303.2 | -6.64 | pass |
-| hold scan_0/CLK->scan_1/SCD rise | 279.4 | 297.2 | -5.98 | pass |
-| hold scan_0/CLK->scan_1/SCD fall | 283.1 | 303.2 | -6.64 | pass |
-| hold scan_1/CLK->scan_2/D rise | 279.4 | 297.2 | -5.99 | pass |
-| hold scan_1/CLK->scan_2/D fall | 283.1 | 303.2 | -6.64 | pass |
-| hold scan_1/CLK->scan_2/SCD rise | 279.4 | 297.2 | -5.99 | pass |
-| hold scan_1/CLK->scan_2/SCD fall | 283.1 | 303.2 | -6.64 | pass |
+| setup scan_2/CLK->_1_/D rise | 276.6 | 284.2 | -2.68 | pass |
+| setup scan_2/CLK->_1_/D fall | 283.6 | 291.2 | -2.60 | pass |
+| setup _1_/CLK->dout rise | 317.2 | 328.5 | -3.45 | pass |
+| setup _1_/CLK->dout fall | 297.1 | 306.9 | -3.18 | pass |
+| setup scan_0/CLK->scan_1/D rise | 294.7 | 297.5 | -0.96 | pass |
+| setup scan_0/CLK->scan_1/D fall | 298.8 | 303.5 | -1.54 | pass |
+| setup scan_0/CLK->scan_1/SCD rise | 294.7 | 297.5 | -0.96 | pass |
+| setup scan_0/CLK->scan_1/SCD fall | 298.8 | 303.5 | -1.54 | pass |
+| setup scan_1/CLK->scan_2/D rise | 294.7 | 297.6 | -0.97 | pass |
+| setup scan_1/CLK->scan_2/D fall | 298.8 | 303.4 | -1.53 | pass |
+| setup scan_1/CLK->scan_2/SCD rise | 294.7 | 297.6 | -0.97 | pass |
+| setup scan_1/CLK->scan_2/SCD fall | 298.8 | 303.4 | -1.53 | pass |
+| hold scan_2/CLK->_1_/D rise | 267.1 | 284.2 | -6.03 | pass |
+| hold scan_2/CLK->_1_/D fall | 274.3 | 291.2 | -5.79 | pass |
+| hold _1_/CLK->dout rise | 308.9 | 328.5 | -5.98 | pass |
+| hold _1_/CLK->dout fall | 288.8 | 306.9 | -5.89 | pass |
+| hold scan_0/CLK->scan_1/D rise | 279.3 | 297.5 | -6.13 | pass |
+| hold scan_0/CLK->scan_1/D fall | 283.0 | 303.5 | -6.74 | pass |
+| hold scan_0/CLK->scan_1/SCD rise | 279.3 | 297.5 | -6.13 | pass |
+| hold scan_0/CLK->scan_1/SCD fall | 283.0 | 303.5 | -6.74 | pass |
+| hold scan_1/CLK->scan_2/D rise | 279.3 | 297.6 | -6.14 | pass |
+| hold scan_1/CLK->scan_2/D fall | 283.0 | 303.4 | -6.74 | pass |
+| hold scan_1/CLK->scan_2/SCD rise | 279.3 | 297.6 | -6.14 | pass |
+| hold scan_1/CLK->scan_2/SCD fall | 283.0 | 303.4 | -6.74 | pass |
 
 ## Clock-gate checks
 
@@ -67,7 +69,6 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- paths launched on the rise of net last by _1_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
 - hold scan_0/SCE fall: the library holds no table for this check, which was left out and stands on signoff/pending
 - hold scan_0/SCE rise: the library holds no table for this check, which was left out and stands on signoff/pending
 - hold scan_1/SCE fall: the library holds no table for this check, which was left out and stands on signoff/pending

@@ -1,8 +1,8 @@
 # Timed paths of the scan shift register
 
-Made by `bin/epcorner paths --scope full --design scan --corner stat3_slow` at commit b0ae1d6.
+Made by `bin/epcorner paths --scope full --design scan --corner stat3_slow` at commit 81da2f8.
 
-The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_slow.lib ("epcorner full scope at stat3_slow: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 0440bd4d0374...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
+The design is sta/scan_shift.v, constrained by sta/scan_shift.sdc. Yosys mapped it onto the library build/liberty/full/stat3_slow.lib ("epcorner full scope at stat3_slow: every arc with each transistor shifted by 3 sigma in its own direction at mos_tt; pin capacitance at zero shift", sha256 e91c3800fd4e...), which gives 1 sg13g2_slgcp_1 and 3 sg13g2_sdfrbpq_1 and 1 sg13g2_dfrbp_1. OpenSTA timed the mapped netlist, and ngspice simulated the same netlist with the kit's cell netlists through the threshold-shift layer, each cell at the shift vector of the arc it contributes (see Shift vectors). Each clock-to-capture delay and the clock latency through the gate must agree within 10.0 %.
 
 Result: pass.
 
@@ -18,34 +18,36 @@ These rows are gated like the paths. The latency depends on the CLK pin capacita
 
 | clock | OpenSTA (ps) | ngspice (ps) | error (%) | within 10.0 % |
 |---|---|---|---|---|
-| early clock clk->clock_gate/GCLK rise | 123.4 | 123.1 | +0.22 | yes |
-| late clock clk->clock_gate/GCLK rise | 129.3 | 123.1 | +5.01 | yes |
+| early clock clk->clock_gate/GCLK rise | 123.4 | 123.1 | +0.28 | yes |
+| late clock clk->clock_gate/GCLK rise | 129.4 | 123.1 | +5.15 | yes |
 
 ## Paths
 
 | path | OpenSTA (ps) | ngspice (ps) | error (%) | result |
 |---|---|---|---|---|
-| setup scan_2/CLK->_1_/D rise | 330.9 | 340.0 | -2.66 | pass |
-| setup scan_2/CLK->_1_/D fall | 335.2 | 344.5 | -2.69 | pass |
-| setup _1_/CLK->dout fall | 350.2 | 361.6 | -3.14 | pass |
-| setup scan_0/CLK->scan_1/D rise | 350.7 | 355.0 | -1.21 | pass |
-| setup scan_0/CLK->scan_1/D fall | 352.0 | 357.8 | -1.63 | pass |
-| setup scan_0/CLK->scan_1/SCD rise | 350.7 | 355.0 | -1.21 | pass |
-| setup scan_0/CLK->scan_1/SCD fall | 352.0 | 357.8 | -1.63 | pass |
-| setup scan_1/CLK->scan_2/D rise | 350.7 | 355.0 | -1.22 | pass |
-| setup scan_1/CLK->scan_2/D fall | 352.0 | 357.9 | -1.64 | pass |
-| setup scan_1/CLK->scan_2/SCD rise | 350.7 | 355.0 | -1.22 | pass |
-| setup scan_1/CLK->scan_2/SCD fall | 352.0 | 357.9 | -1.64 | pass |
-| hold scan_2/CLK->_1_/D fall | 324.7 | 344.5 | -5.74 | pass |
-| hold _1_/CLK->dout fall | 340.8 | 361.6 | -5.74 | pass |
-| hold scan_0/CLK->scan_1/D rise | 333.5 | 355.0 | -6.06 | pass |
-| hold scan_0/CLK->scan_1/D fall | 334.3 | 357.8 | -6.57 | pass |
-| hold scan_0/CLK->scan_1/SCD rise | 333.5 | 355.0 | -6.06 | pass |
-| hold scan_0/CLK->scan_1/SCD fall | 334.3 | 357.8 | -6.57 | pass |
-| hold scan_1/CLK->scan_2/D rise | 333.5 | 355.0 | -6.06 | pass |
-| hold scan_1/CLK->scan_2/D fall | 334.3 | 357.9 | -6.59 | pass |
-| hold scan_1/CLK->scan_2/SCD rise | 333.5 | 355.0 | -6.06 | pass |
-| hold scan_1/CLK->scan_2/SCD fall | 334.3 | 357.9 | -6.59 | pass |
+| setup scan_2/CLK->_1_/D rise | 331.2 | 339.8 | -2.53 | pass |
+| setup scan_2/CLK->_1_/D fall | 335.3 | 344.2 | -2.59 | pass |
+| setup _1_/CLK->dout rise | 376.9 | 388.8 | -3.05 | pass |
+| setup _1_/CLK->dout fall | 350.1 | 361.5 | -3.15 | pass |
+| setup scan_0/CLK->scan_1/D rise | 350.8 | 354.5 | -1.06 | pass |
+| setup scan_0/CLK->scan_1/D fall | 352.0 | 357.6 | -1.57 | pass |
+| setup scan_0/CLK->scan_1/SCD rise | 350.8 | 354.5 | -1.06 | pass |
+| setup scan_0/CLK->scan_1/SCD fall | 352.0 | 357.6 | -1.57 | pass |
+| setup scan_1/CLK->scan_2/D rise | 350.8 | 354.6 | -1.06 | pass |
+| setup scan_1/CLK->scan_2/D fall | 352.0 | 357.6 | -1.57 | pass |
+| setup scan_1/CLK->scan_2/SCD rise | 350.8 | 354.6 | -1.06 | pass |
+| setup scan_1/CLK->scan_2/SCD fall | 352.0 | 357.6 | -1.57 | pass |
+| hold scan_2/CLK->_1_/D fall | 324.9 | 344.2 | -5.61 | pass |
+| hold _1_/CLK->dout rise | 367.5 | 388.8 | -5.47 | pass |
+| hold _1_/CLK->dout fall | 340.8 | 361.5 | -5.73 | pass |
+| hold scan_0/CLK->scan_1/D rise | 333.7 | 354.5 | -5.88 | pass |
+| hold scan_0/CLK->scan_1/D fall | 334.4 | 357.6 | -6.49 | pass |
+| hold scan_0/CLK->scan_1/SCD rise | 333.7 | 354.5 | -5.88 | pass |
+| hold scan_0/CLK->scan_1/SCD fall | 334.4 | 357.6 | -6.49 | pass |
+| hold scan_1/CLK->scan_2/D rise | 333.7 | 354.6 | -5.89 | pass |
+| hold scan_1/CLK->scan_2/D fall | 334.4 | 357.6 | -6.49 | pass |
+| hold scan_1/CLK->scan_2/SCD rise | 333.7 | 354.6 | -5.89 | pass |
+| hold scan_1/CLK->scan_2/SCD fall | 334.4 | 357.6 | -6.49 | pass |
 
 ## Clock-gate checks
 
@@ -66,7 +68,6 @@ OpenSTA times the gate's enable pins with the library's setup_rising and hold_ri
 
 Paths from an input port have the input delay as their arrival and no cell to simulate. Their slacks are still checked.
 
-- paths launched on the rise of net last by _1_: the library left out Q|CLK|rising_edge|cell_rise, which stands on signoff/pending, so they are not timed
 - hold _1_/D rise: the library holds no table for this check, which was left out and stands on signoff/pending
 - hold scan_0/SCE rise: the library holds no table for this check, which was left out and stands on signoff/pending
 - hold scan_1/SCE rise: the library holds no table for this check, which was left out and stands on signoff/pending
