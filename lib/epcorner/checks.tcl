@@ -36,6 +36,13 @@ proc ::epcorner::checks::unseen_points {axis {added {}}} {
     return $points
 }
 
+# Read the plan file of one cell of a scope, which an own check plans its runs from
+proc ::epcorner::checks::plan_file {build scope cell} {
+    set path [file join $build plan $scope $cell.tcl]
+    if {![file exists $path]} {::epcorner::fail "no plan for $cell: $path"}
+    return [::epcorner::read_variable $path plan]
+}
+
 # Judge one library value against its direct run, both in ns
 # Returns {pass error_ps bound_ps}.
 proc ::epcorner::checks::judge {library direct {pct {}} {floor_ps {}}} {
@@ -66,9 +73,7 @@ proc ::epcorner::checks::constraints {build scope workers} {
     set sessions {}
     set points {}
     foreach cell [dict get $cells scopes $scope] {
-        set plan_path [file join $build plan $scope $cell.tcl]
-        if {![file exists $plan_path]} {::epcorner::fail "no plan for $cell: $plan_path"}
-        set plan [::epcorner::read_variable $plan_path plan]
+        set plan [plan_file $build $scope $cell]
         set spec [dict get $cells cells $cell]
         set measurements {}
         dict for {key info} [dict get $plan tables] {

@@ -34,9 +34,7 @@ proc ::epcorner::sidecheck::plan {build scope cells criteria} {
     set sessions {}
     set points {}
     foreach cell [dict get $cells scopes $scope] {
-        set plan_path [file join $build plan $scope $cell.tcl]
-        if {![file exists $plan_path]} {::epcorner::fail "no plan for $cell: $plan_path"}
-        set plan [::epcorner::read_variable $plan_path plan]
+        set plan [::epcorner::checks::plan_file $build $scope $cell]
         set spec [dict get $cells cells $cell]
         set measurements {}
         dict for {key info} [dict get $plan tables] {
