@@ -183,6 +183,8 @@ Each cell and corner is one ngspice session. Every point is measured with its ow
 
 Every corner table is checked against nominal before it is written. The order fast, nominal, slow must hold at every point of every table, compared as the library prints the values. At every point of the slope grid the implied sigma of each side, its distance from nominal over n, must lie within `implied_share` of that point's linear prediction or within `implied_floor_ps`, whichever is larger. The stage then runs the corner check below on the written libraries. A table that misses any of these checks, or whose corner run failed, is left out of that corner's library, which is written again, and must stand on `signoff/pending` as `arc:CELL/KEY@CORNER` with its measured error. A delay table goes with its transition table and the other way round, because OpenSTA warns on a timing group that holds one without the other. The timed-path check then names the paths that such an edge would launch instead of timing them.
 
+A table with more than one side state takes its slopes, and so its vector and its linear prediction, from its greatest value at each point, and the corner run takes the greatest state under that vector. Where the states lie within a few sigma of each other, another state can become the greatest under the vector, or the states trade places, and the corner then moves less than the prediction. In the full scope's rebuild at 049fdee this left out the clear and preset of sg13g2_dfrbp_2 at the fast corner, where CLK high overtakes CLK low near 0.33 ns of RESET_B slew, and four transition tables of the scan flip-flops at their largest slews or least load, where the states trade places or the greatest state responds far from additively to the shifts, each listed on `signoff/pending` with the corner run that shows it.
+
 Signoff cannot judge these corners, because it simulates one netlist for each cell and corner, while every arc here has its own vector. The sign-off configurations therefore give them no `lib`, and their `present` rows stand on `signoff/pending` with a reason that starts with `tool:`. Three checks of the project stand in for them, and `bin/epcorner pending --corners 1` accepts those rows only when the build ran the corner check and the timed paths at both corners passed in the same run.
 
 | check | bound | command |
