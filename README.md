@@ -97,7 +97,7 @@ In the clean-clone CI run at a231806 the nominal stage took 6,722 transients in 
 
 Every delay and slew table with more than one legal side state (the clear and preset arcs, CLK to Q of the scan flip-flops and CLK to GCLK) keeps its greatest state at every point, as the constraint tables do, because the slowest state can change across a table. On sg13g2_dfrbp_1 the clear of Q is greatest with CLK low at 27 of its 63 points and with CLK high at the other 36, and the states lie up to 137.58 ps apart at the largest RESET_B slew (`reports/side_states.md`, the clean-clone CI run at 4955748). `bin/epcorner side-check` runs every legal state of those tables again at the centre of the last slew interval and at the last grid point, and holds the greatest to the library within 5 % or 2 ps. All 32 points of the ci library pass (`reports/side_check.md`). The library committed before this rule held the clear and preset tables of sg13g2_dfrbp_2 in the state chosen at their middle point, and its side check misses at 8 of 144 points of the full scope, by up to 121.30 ps against 32.07 ps at 1.8852 ns and 3.8 fF, on those two tables alone (`reports/full/side_check.f210a41.md`, the side check at 83723b5 of `liberty/full/tt.lib` as committed at f210a41).
 
-In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients.
+In the main job's build at 0fc68a6 a nominal search took 6.67 transients over the six cells (26,798 transients) and a search of the sensitivity stage 5.29 to 6.06, over 400 sensitivity sessions and 45,752 transients. The nominal stage run again at e8d4a25, with every side state at every point, took 28,058 transients (6.67 a search) in 4,939 s, its six sessions side by side.
 
 Three constraint tables of the scan flip-flops bend inside the last slew interval and carry 1.8852 ns on both axes: the recovery of RESET_B on sg13g2_sdfrbpq_1, and the recovery of SET_B and the falling setup of SCE on sg13g2_sdfbbp_1. All three now pass at the middles of the two new intervals, and the first and the last are back in `liberty/full/tt.lib`. The recovery of SET_B misses at 0.88968 ns, the middle of 0.51636 to 1.263 ns, which the 8-point axis makes its middle interval (16.68 ps against 3.08 ps). The unseen-point check had never tested that interval on the 7-point axis. The table stays out of the library, and it and the untested interval stand on `signoff/pending`.
 
