@@ -93,7 +93,7 @@ The committed libraries come from `bin/epcorner run --scope ci --publish 1` and 
 | OpenSTA clock to Q arcs equal to the nominal table (scalar mode) and to it plus 3 sigma (normal mode) | 8 of 8 | 18 of 18 | `reports/lvf.md`, `reports/full/rebuilt/assembly.md` |
 | delay and slew points of tables with more than one side state, every state run again at the large slews, within 5 % or 2 ps | 32 of 32 | 144 of 144 | `reports/side_check.md`, `reports/full/side_check.md` |
 
-In the clean-clone CI run at a231806 the nominal stage took 6,722 transients in 915 s (7.34 a search), 252 more than at 4883319 now that the clear, preset and clock gate tables run every side state at every point, the sensitivity stage of the ci set 7,647 transients in 363 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2,217 transients in 370 s and the Monte Carlo samples 10,465 transients in 517 s, 30,642 transients in all stages with the side check's 44, and the whole of `tests/run` took 34 minutes on 8 cores and printed about 83 minutes estimated on 2 cores. The stages whose work did not change ran about 35 % longer than in the run at 4883319 (sensitivities 1,275 against 959 s estimated on 2 cores, Monte Carlo 1,582 against 1,139 s), so the machine's speed moved the estimate more than the added transients did. Clean-clone runs before this change printed 57 to 64 minutes, and a clean clone pinned to two cores took 53.6 minutes at f210a41, against the 50 minutes that CI must end in on 2 cores, so the 2-core figure is not met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
+In the clean-clone CI run at a231806 the nominal stage took 6,722 transients in 915 s (7.34 a search), 252 more than at 4883319 now that the clear, preset and clock gate tables run every side state at every point, the sensitivity stage of the ci set 7,647 transients in 363 s on 8 cores (5.24 a search, with the noise transistors at the finer step) and 664 more between slope-grid points, the corners 2,217 transients in 370 s and the Monte Carlo samples 10,465 transients in 517 s, 30,642 transients in all stages with the side check's 44, and the whole of `tests/run` took 34 minutes on 8 cores and printed about 83 minutes estimated on 2 cores. The stages whose work did not change ran about 35 % longer than in the run at 4883319 (sensitivities 1,275 against 959 s estimated on 2 cores, Monte Carlo 1,582 against 1,139 s), so the machine's speed moved the estimate more than the added transients did. A clean clone pinned to two cores took 79 minutes at 502240f (53.6 minutes at f210a41), against the 50 minutes that CI must end in on 2 cores, so the 2-core figure is not met and stands on `signoff/pending` as `figure:ci-two-core-estimate`. The rule-S tables over two slews reach about 6 transients a search, while the removal (rule K) and the pulse widths stay near 9, because their failing side has no measure and closes by bisection. `reports/cost.md` gives every figure with the command that made it.
 
 Every delay and slew table with more than one legal side state (the clear and preset arcs, CLK to Q of the scan flip-flops and CLK to GCLK) keeps its greatest state at every point, as the constraint tables do, because the slowest state can change across a table. On sg13g2_dfrbp_1 the clear of Q is greatest with CLK low at 27 of its 63 points and with CLK high at the other 36, and the states lie up to 137.58 ps apart at the largest RESET_B slew (`reports/side_states.md`, the clean-clone CI run at 4955748). `bin/epcorner side-check` runs every legal state of those tables again at the centre of the last slew interval and at the last grid point, and holds the greatest to the library within 5 % or 2 ps. All 32 points of the ci library pass (`reports/side_check.md`). The library committed before this rule held the clear and preset tables of sg13g2_dfrbp_2 in the state chosen at their middle point, and its side check misses at 8 of 144 points of the full scope, by up to 121.30 ps against 32.07 ps at 1.8852 ns and 3.8 fF, on those two tables alone (`reports/full/side_check.f210a41.md`, the side check at 83723b5 of `liberty/full/tt.lib` as committed at f210a41).
 
