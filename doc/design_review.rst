@@ -297,3 +297,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - Every state at every point, keeping the greatest.
      - ``bin/epcorner side-check``, ``tests/sidecheck.test``.
+   * - D2
+     - SCE setup and hold assume SCE at its pre-edge level at the prior capture; right after a capture through the other data input, its rising hold exceeded the table.
+     - medium
+     - Stated as outside the tables.
+     - The method guide, Waveforms.

@@ -1,4 +1,4 @@
-# Monte Carlo samples of local mismatch and the moments of every arc
+# Monte Carlo samples of local threshold mismatch and the moments of every arc
 
 namespace eval ::epcorner::montecarlo {
     variable value_header {key i j role sample value_ns}

@@ -2,7 +2,7 @@
 
 epcorner rebuilds the timing of IHP SG13G2 sequential cells from its own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 program that drives ngspice 45 in batch mode on the kit's transistor netlists at the mos_tt process section, 1.2 V and 25 C. Every value in a written library comes from a simulation that the run itself made. No table is copied from the kit's Liberty, which is read only for its header: units, thresholds, slew derate, templates and index grids.
 
-The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller, Monte Carlo samples of local mismatch with fixed seeds, with the mean, standard deviation, skewness and excess kurtosis of every arc they measure, and the LVF sigma tables that those samples give, written into the nominal library beside every table whose samples passed their checks. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
+The request covers six cells, nominal NLDM tables, a per-transistor threshold-shift layer, n = 3 statistical corners, Monte Carlo LVF sigma tables and sensitivity-propagated sigma. This release builds the nominal tables of all six cells (two flip-flops, two scan flip-flops, the latch and the clock gate), the threshold-shift layer with its variation spec, the sensitivity of every arc to every transistor's threshold shift, the n = 3 statistical corners `stat3_slow` and `stat3_fast`, in which every arc has every transistor shifted by three of its own sigma in the direction that makes that arc larger or smaller, Monte Carlo samples of local threshold mismatch with fixed seeds, with the mean, standard deviation, skewness and excess kurtosis of every arc they measure, and the LVF sigma tables that those samples give, written into the nominal library beside every table whose samples passed their checks. Every deck runs the cell through the layer, with every shift at zero for the nominal tables. Everything else is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Set-up
 
@@ -103,7 +103,7 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 ## Statistical corners
 
-`liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
+`liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. In `liberty/ci/`, and in the 40 rebuilt tables of `liberty/full/` (below), every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner. In the full corner libraries only those rebuilt tables have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point, and away from that point they can understate the n-sigma shift. The fast corner of the RESET_B pulse width of sg13g2_dfrbp_1 at 0.0186 ns, for one, lies 0.44 ps below nominal in `liberty/full/stat3_fast.lib` (main job at 0fc68a6), while three times its sigma in `tt.lib` there is 5.70 ps. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
 
 In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI, and the clock gate is not in the ci corner sample; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
 
@@ -125,7 +125,7 @@ The main job ran 50 samples of every arc of the six cells, 135 tables, in three 
 
 ## LVF sigma tables
 
-The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` groups with `sigma_type : early_and_late`, each in the timing group of its nominal table and on its own template (`SIGMA_DELAY_3x3`, `SIGMA_CONSTRAINT_4x4`). OpenSTA applies the cell and transition groups when you set `sta::set_pocv_mode normal` before the first timing command, at the quantile of `sta::set_pocv_quantile` (3 unless you set it). OpenSTA 3.1 reads the constraint groups but does not apply them, so a setup or hold time in its reports is the nominal one in either mode.
+The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` groups with `sigma_type : early_and_late`, each in the timing group of its nominal table and on its own template (`SIGMA_DELAY_3x3`, `SIGMA_CONSTRAINT_4x4`). OpenSTA applies the cell and transition groups when you set `sta::set_pocv_mode normal` before the first timing command, at the quantile of `sta::set_pocv_quantile` (3 unless you set it). OpenSTA 3.1 reads the constraint groups but does not apply them, so a setup or hold time in its reports is the nominal one in either mode. The sigma tables hold the spread from threshold mismatch alone: each sample shifts only the threshold of each transistor, and leaves out the kit's other mismatch parameters (its ngspice mismatch model of the low-voltage MOS also varies each transistor's mobility factor, width and length), so the tables understate the cells' whole local variation.
 
 `bin/epcorner lvf-check` holds every sigma table three ways, in CI on the ci library and in the main job on the full one. Every table is held at the centre of its sigma grid's upper interval, which the same samples measured, within 5 % or 2 ps. Every written value is read back and compared with the deviation recomputed from the samples' values file, to the printed precision. OpenSTA times `sta/shift.v`, and in the main job also `sta/lvf_registers.v` with one register of each flip-flop and of the latch, with an ideal clock in scalar mode, where each clock to Q delay must equal the nominal table, and in normal mode at quantile 3, where it must equal the nominal table plus 3 times the sigma table. In the clean-clone CI run at 580e925 the CLK to Q tables come within 1.39 ps of their samples at 1.4184 ns and 0.1695 pF, the rising and falling setup of D within 0.92 and 0.72 ps at 1.8852 ns on both axes, every value reads back within half a printed unit, and OpenSTA's eight CLK to Q arcs agree with the tables within 2e-6 ns in both modes (`reports/lvf.md`). On the 3 by 3 grid of the first Monte Carlo release the constraint tables overstated their samples at 1.263 ns by 2.50 to 3.40 ps, which is why that point joined their grid (the method's LVF section, finding R13 of the design review). A table that misses off its grid is left out of the library and stands on `signoff/pending` as `arc:CELL/KEY@lvf`.
 

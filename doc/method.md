@@ -29,7 +29,7 @@ Each measurement prints tagged lines that begin with `@EPC`. The parser reads on
 
 Every input edge is a straight ramp whose 20 % to 80 % time is the table's slew, so the full swing takes the slew divided by 0.6. Delays are measured between 50 % points and slews between the 20 % and 80 % points, as the kit header's thresholds state.
 
-Each transient starts from a known state. A flip-flop starts with its clear asserted, the latch starts open with its data at the value it must hold, and the clock gate starts with CLK low so that its latch follows the enable. A short preparation with edges at the first grid slew then stores the value that the measurement needs and moves the other inputs to their side state. The stored value is given time to settle at the measured load before the test edges start. Every input of the cell is driven in every transient, so a pin that an arc does not move is held at its inactive level (SCE low, SCD, SET_B high).
+Each transient starts from a known state. A flip-flop starts with its clear asserted, the latch starts open with its data at the value it must hold, and the clock gate starts with CLK low so that its latch follows the enable. A short preparation with edges at the first grid slew then stores the value that the measurement needs and moves the other inputs to their side state. The stored value is given time to settle at the measured load before the test edges start. On a scan flip-flop SCE stays through the whole preparation at its level before the test edge, so the stored value is captured through the data input that SCE selects there, while the other data input holds its side level. The setup and hold tables of SCE are therefore characterised with SCE already at that level at the capture before the test edge. They do not cover a capture made right after one through the other data input with SCE at its other level, as in the first capture after a scan shift: a probe of that case, outside the project's checks, found the rising hold of SCE on sg13g2_sdfbbp_1 larger than its table. Every input of the cell is driven in every transient, so a pin that an arc does not move is held at its inactive level (SCE low, SCD, SET_B high).
 
 ## Delay tables
 
@@ -167,7 +167,7 @@ Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cel
 
 ## Statistical corners
 
-The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19). On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners: every other table of sg13g2_dfrbp_1 is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`, and sg13g2_slgcp_1 is not in the ci corner sample, so the ci corner libraries hold no clock gate. The main job builds them all.
+The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19) in the ci scope and in the 40 tables of the full scope rebuilt at 049fdee. In the full corner libraries only those rebuilt tables have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point (main job at 0fc68a6), and away from that point they can understate the n-sigma shift. On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners: every other table of sg13g2_dfrbp_1 is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`, and sg13g2_slgcp_1 is not in the ci corner sample, so the ci corner libraries hold no clock gate. The main job builds them all.
 
 | file | holds |
 |---|---|
@@ -197,7 +197,7 @@ Signoff cannot judge these corners, because it simulates one netlist for each ce
 
 ## Monte Carlo
 
-The Monte Carlo stage draws local mismatch at random and measures what it does to every arc. A sample gives every transistor of a cell, in netlist order, three independent standard normal draws, one for each component of `spec/variation.tcl` in the order `rdd`, `ler`, `otv`. Each draw is multiplied by that component's sigma at the transistor's W and L (its coefficient over the square root of W times L in um squared), and the three are summed into the transistor's shift. The sum of independent normals is normal with the root-sum-square sigma, so a shift over its transistor's sigma is a standard normal draw.
+The Monte Carlo stage draws local threshold mismatch at random and measures what it does to every arc. A sample gives every transistor of a cell, in netlist order, three independent standard normal draws, one for each component of `spec/variation.tcl` in the order `rdd`, `ler`, `otv`. Each draw is multiplied by that component's sigma at the transistor's W and L (its coefficient over the square root of W times L in um squared), and the three are summed into the transistor's shift. The sum of independent normals is normal with the root-sum-square sigma, so a shift over its transistor's sigma is a standard normal draw.
 
 The draws come from a generator defined in `lib/epcorner/random.tcl`, not from Tcl's `rand()`, which is one stream for the whole interpreter. It is PCG32, the XSH RR output function on a 64-bit linear congruential state, from M. E. O'Neill, PCG: A Family of Simple Fast Space-Efficient Statistically Good Algorithms for Random Number Generation (2014), seeded as the reference code's `pcg32_srandom_r`. Its state is seeded with the 64-bit FNV-1a hash (Fowler, Noll and Vo) of the text `CELL:INDEX`, and its sequence is the base seed, so a sample depends only on the base seed, the cell name and the sample index: it is the same on every machine, with any worker count and in any order. A uniform draw is (k + 0.5) / 2^32 for an output k, and the normal draws come from the basic Box-Muller transform, G. E. P. Box and M. E. Muller, A Note on the Generation of Random Normal Deviates (Annals of Mathematical Statistics 29, 1958): two uniforms u1 and u2 give sqrt(-2 ln u1) cos(2 pi u2) and then sqrt(-2 ln u1) sin(2 pi u2). A transistor takes three draws from two uniform pairs, so the sine of its second pair is dropped and the next transistor starts on a new pair.
 
@@ -237,7 +237,7 @@ The last check catches a factor of 2 in the sampler or a sigma in the wrong unit
 
 ## LVF sigma tables
 
-The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as Liberty's LVF groups with `sigma_type : early_and_late`: `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` beside the delays, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside the transitions, and `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` beside the constraints and pulse widths, each in the timing group of its nominal table. A sigma table holds the standard deviation, with N - 1, of the samples at every point of the table's sigma grid, in ns, on its own `lu_table_template`: `SIGMA_DELAY_3x3` (input transition and output load), `SIGMA_CONSTRAINT_4x4` (constrained and related pin transition) and `SIGMA_MPW_4`. A table whose sigma grid differs from the shared one, such as a constraint table with 1.8852 ns added to its nominal axis, gets a template whose name adds the values that the shared grid lacks.
+The nominal library carries the Monte Carlo sigma of every table whose samples passed their checks, as Liberty's LVF groups with `sigma_type : early_and_late`: `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` beside the delays, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside the transitions, and `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` beside the constraints and pulse widths, each in the timing group of its nominal table. A sigma table holds the standard deviation, with N - 1, of the samples at every point of the table's sigma grid, in ns, on its own `lu_table_template`: `SIGMA_DELAY_3x3` (input transition and output load), `SIGMA_CONSTRAINT_4x4` (constrained and related pin transition) and `SIGMA_MPW_4`. A table whose sigma grid differs from the shared one, such as a constraint table with 1.8852 ns added to its nominal axis, gets a template whose name adds the values that the shared grid lacks. The sigma tables hold the spread from threshold mismatch alone: a sample shifts only each transistor's threshold, and leaves out the kit's other mismatch parameters (its ngspice mismatch model of the low-voltage MOS also varies each transistor's mobility factor, width and length).
 
 The sigma grid of the constraint tables gains 1.263 ns on both axes (`sigma_constraint_slews`). On the 3 by 3 grid of the ci build at 0fc68a6, the interpolated sigma of the four constraint tables of D overstated the samples at 1.263 ns on both axes by 2.50 to 3.40 ps (9 to 12 %), against 5 % or 2 ps, because the sigma grows faster than linearly across 0.3294 to 2.5074 ns, while the four CLK to Q tables came within 1.5 ps of theirs (finding R13). The delay tables keep their 3 by 3 grid.
 

@@ -5,7 +5,7 @@ Each folder holds one scope's libraries with the sign-off of the run that made t
 | folder | made by | at commit | sign-off |
 |---|---|---|---|
 | `ci/` | `bin/epcorner run --scope ci` of `tests/run` in a clean-clone CI run at 4955748 (nominal tables; the sensitivities, both corners and 50 Monte Carlo samples of the ci set, with its sigma tables), published by `bin/epcorner run --scope ci --publish 1 --from write` from the same plan, result and sample files | 4955748 | `signoff run signoff/epcorner.toml`, SIGNOFF OPEN |
-| `full/` | the libraries of b0ae1d6 below, with the 40 tables of the rebuild: `bin/epcorner run --scope full --publish 0` at e8d4a25 (every nominal table, run with a copy of the spec whose statistical samples were empty), `bin/epcorner sensitivities --scope full` and `bin/epcorner run --scope full --from corners --publish 0` at 049fdee, `bin/epcorner corners --scope full --from write` at 81da2f8 for the corner check, each with a copy of the spec whose statistical set of the full scope holds the 40 tables, and `bin/epcorner assemble --scope full --publish 1` at 81da2f8 | 81da2f8 | `signoff run signoff/epcorner_full.toml`, SIGNOFF OPEN |
+| `full/` | the libraries of b0ae1d6 below, with the 40 tables of the rebuild: `bin/epcorner run --scope full --publish 0` at e8d4a25 (every nominal table, run with a copy of the spec whose statistical samples were empty), `bin/epcorner sensitivities --scope full` and `bin/epcorner run --scope full --from corners --publish 0` at 049fdee, `bin/epcorner corners --scope full --from write` at 81da2f8 for the corner check, each with a copy of the spec whose statistical set of the full scope holds the 40 tables, and `bin/epcorner assemble --scope full --publish 1` at 81da2f8. In `stat3_slow.lib` and `stat3_fast.lib` only the 40 rebuilt tables have a vector for each point; the other 94 take one vector a table from the slopes at its reference point (main job at 0fc68a6), and away from that point they can understate the n-sigma shift | 81da2f8 | `signoff run signoff/epcorner_full.toml`, SIGNOFF OPEN |
 
 The first line of `signoff.txt` names the command and commit itself. The main job at 8c36017 simulated every cell, measured the sensitivities of every arc of every cell, and found one constraint table that misses at unseen slews (the recovery of SET_B on sg13g2_sdfbbp_1). It wrote the library again from the same plan and result files with that table left out, checked the clock pin capacitance, timed the scan register and signed the library off. Its sign-off ended SIGNOFF FAIL on seven pin capacitances, because `signoff/pending` did not list them yet. With their `tool:` rows added, `signoff run signoff/epcorner_full.toml` was run again on the same library, and `full/signoff.txt` and `full/report.json` hold that run, which ends SIGNOFF OPEN. The ci library was written again from the plan and result files of a `tests/run` build at 8c36017 and signed off at 7e69086. Both libraries were built through the threshold-shift layer with every shift at zero, with the capacitance taken as the charge to the 50 % crossing in every side state. CI rebuilds the ci library and signoff's `[[rebuilt]]` item compares it with `ci/tt.lib`.
 
