@@ -103,13 +103,13 @@ Three constraint tables of the scan flip-flops bend inside the last slew interva
 
 ## Statistical corners
 
-`liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. In `liberty/ci/`, and in the 40 rebuilt tables of `liberty/full/` (below), every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner. In the full corner libraries only those rebuilt tables have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point, and away from that point they can understate the n-sigma shift. The fast corner of the RESET_B pulse width of sg13g2_dfrbp_1 at 0.0186 ns, for one, lies 0.44 ps below nominal in `liberty/full/stat3_fast.lib` (main job at 0fc68a6), while three times its sigma in `tt.lib` there is 5.70 ps. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
+`liberty/ci/` and `liberty/full/` hold `stat3_slow.lib` and `stat3_fast.lib` beside `tt.lib`. Every point of every table of the statistical set is simulated with each transistor shifted by three of its own sigma in its direction at that point, one ngspice session for each cell and corner, but in the full corner libraries only the 40 rebuilt tables (below) have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point, and away from that point they can understate the n-sigma shift. The fast corner of the RESET_B pulse width of sg13g2_dfrbp_1 at 0.0186 ns, for one, lies 0.44 ps below nominal in `liberty/full/stat3_fast.lib` (main job at 0fc68a6), while three times its sigma in `tt.lib` there is 5.70 ps. The directions come from slopes taken at each table's 3 by 3 slope grid (both ends and the middle of each axis), interpolated between them, and measured between them where a sign is in doubt; a slope within the measured noise floor takes the positive direction and counts as zero in the linear prediction. Before a corner table is written it must order fast, nominal and slow at every point, its implied sigma at every slope-grid point must lie within 30 % of that point's linear prediction (or 0.2 ps), and a second simulation must agree with it at its last grid point and off the grid. `reports/corners.md` gives every table of the ci set at its reference point, `reports/corner_check.md` the second simulation, and `reports/noise_study.md` the noise of the slopes.
 
 In CI the statistical set is CLK to Q of Q (both edges, delay and transition) and the rising and falling setup of D on sg13g2_dfrbp_1, which keeps CI within 60 minutes on 2 cores. In the clean-clone CI run at 4883319 both corner libraries hold all six tables: every one passes the ordering check, its implied sigma at all nine slope-grid points and its second simulation (24 points), and the register at each corner is timed on its rising and falling paths (`reports/paths.stat3_slow.md`, `reports/paths.stat3_fast.md`). The other 15 tables of sg13g2_dfrbp_1 are left out of the ci corner libraries and stand on `signoff/pending` as not built in CI, and the clock gate is not in the ci corner sample; the main job builds them. The hand-written deck of CLK to Q `cell_rise` agrees with the slow corner's run within 0.1 ps (`reports/corner_hand.md`).
 
 The main job's build at 0fc68a6 built both corners of all six cells with the earlier method, one vector a table from the slopes at its reference point (12 sessions, 65,426 transients, 7.86 a search, 11,057 s on 8 cores while its first Monte Carlo parts shared the machine), with the same misses as the earlier build at 8cd6c5a. Over its 135 tables the ordering and implied-sigma checks record 59 misses of one corner or the other: 33 on transitions, most of them rising, 8 on pulse widths and 18 on other constraints and delays, and 2 tables miss their second simulation between grid points, the rising hold of D on both flip-flops with clear (7.98 and 7.80 ps against 3 ps on the slow corner), although their related-slew axis now carries 1.8852 ns as in the ci scope. `stat3_slow.lib` leaves out 31 tables and `stat3_fast.lib` 42 and the whole of sg13g2_dllrq_1, whose enable arc lost every table (`reports/full/corners.md`, `reports/full/corner_check.md`). The register behind the clock gate and the scan register, timed at each corner on their falling paths and their clock latency, agree with ngspice within 6.7 % (`reports/full/paths.gated.stat3_slow.md` and the three others, run again at 81da2f8 on the assembled libraries below).
 
-The 36 tables whose greatest side state changed (the clear and preset arcs of every cell, CLK to Q of both scan flip-flops and CLK to GCLK) and the four CLK to Q tables of Q of sg13g2_dfrbp_1, whose vectors the timed registers at the corners need, 40 tables in all, went through every statistical stage again with the method of the ci scope: slopes on the slope grid (47,220 transients at 049fdee), both corners with a vector for each point (16,506 transients) and 50 Monte Carlo samples (24,500 transients), after a nominal stage of all six cells at e8d4a25 (28,058 transients). `bin/epcorner assemble` then wrote the full libraries at 81da2f8 from these tables and the committed sigma and corner tables of the 94 others, whose nominal tables print exactly as before (`reports/full/rebuilt/assembly.md`). So the corners of those 40 tables have a vector for each point, and every other table keeps one vector a table from its reference point. 34 of the 40 tables hold at both corners, among them CLK to Q of sg13g2_dfrbp_1 and of sg13g2_sdfbbp_1 and the clear of the latch, which the earlier method left out; every table holds its second simulation (116 points, `reports/full/rebuilt/corner_check.md`). Six miss their implied sigma and go out with their partners, 8 tables of `stat3_slow.lib` and 10 of `stat3_fast.lib`: the clear and preset of sg13g2_dfrbp_2 at the fast corner, where the other clock level becomes the greatest state under the fast vector, and the falling transition of the clear of sg13g2_sdfrbpq_1 and three transitions of sg13g2_sdfbbp_1 at the largest slews or the least load, where the states lie within a few ps and trade places or respond far from additively. Each stands on `signoff/pending` with the run that shows its cause. `stat3_slow.lib` now leaves out 27 tables and `stat3_fast.lib` 52, among them the whole of sg13g2_dllrq_1 as before.
+The 36 tables whose greatest side state changed (the clear and preset arcs of every cell, CLK to Q of both scan flip-flops and CLK to GCLK) and the four CLK to Q tables of Q of sg13g2_dfrbp_1, whose vectors the timed registers at the corners need, 40 tables in all, went through every statistical stage again with the method of the ci scope: slopes on the slope grid (47,220 transients at 049fdee), both corners with a vector for each point (16,506 transients) and 50 Monte Carlo samples (24,500 transients), after a nominal stage of all six cells at e8d4a25 (28,058 transients). `bin/epcorner assemble` then wrote the full libraries at 81da2f8 from these tables and the committed sigma and corner tables of the 94 others, whose nominal tables print exactly as before (`reports/full/rebuilt/assembly.md`). 34 of the 40 tables hold at both corners, among them CLK to Q of sg13g2_dfrbp_1 and of sg13g2_sdfbbp_1 and the clear of the latch, which the earlier method left out; every table holds its second simulation (116 points, `reports/full/rebuilt/corner_check.md`). Six miss their implied sigma and go out with their partners, 8 tables of `stat3_slow.lib` and 10 of `stat3_fast.lib`: the clear and preset of sg13g2_dfrbp_2 at the fast corner, where the other clock level becomes the greatest state under the fast vector, and the falling transition of the clear of sg13g2_sdfrbpq_1 and three transitions of sg13g2_sdfbbp_1 at the largest slews or the least load, where the states lie within a few ps and trade places or respond far from additively. Each stands on `signoff/pending` with the run that shows its cause. `stat3_slow.lib` now leaves out 27 tables and `stat3_fast.lib` 52, among them the whole of sg13g2_dllrq_1 as before.
 
 Input capacitance is the charge that a pin draws from the start of an edge to its 50 % crossing, which is the load that a driver's 50 % delay sees (`doc/method.md`). `reports/pin_caps.md` sets every input pin of the full library beside the kit's values. It is reported, not gated, and the project's values lie between 0.68 and 1.28 of the kit's.
 

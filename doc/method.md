@@ -167,7 +167,7 @@ Two checks stand beside the stage. `bin/epcorner slope-check` runs CLK to Q `cel
 
 ## Statistical corners
 
-The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19) in the ci scope and in the 40 tables of the full scope rebuilt at 049fdee. In the full corner libraries only those rebuilt tables have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point (main job at 0fc68a6), and away from that point they can understate the n-sigma shift. On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners: every other table of sg13g2_dfrbp_1 is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`, and sg13g2_slgcp_1 is not in the ci corner sample, so the ci corner libraries hold no clock gate. The main job builds them all.
+The two statistical corners, `stat3_slow` and `stat3_fast`, are the worst-case recipe of section 7.9.3.1 of Technology Computer Aided Design: Simulation for VLSI MOSFET (equation 7.169), with n = 3 (`corner_n` in `spec/criteria.tcl`) around mos_tt. Every point of every table gets its own pair of vectors (finding R19), but in the full corner libraries only the 40 tables rebuilt at 049fdee have a vector for each point: the other 94 take one vector a table, from the slopes at its reference point (main job at 0fc68a6), and away from that point they can understate the n-sigma shift. On the slow corner every transistor is shifted by n times its own sigma in its direction for that table at that point, the sign of its slope there, so that the value grows. The fast corner shifts every transistor the other way. A slope within the noise floor, and one marked `+=`, takes the positive direction. A point of the slope grid takes its own slopes, any other point the slopes interpolated between the slope-grid points around it or those measured there (see Sensitivities). A delay and its transition are separate arcs, because one vector cannot worsen both. In CI only the ci set goes through the corners: every other table of sg13g2_dfrbp_1 is left out of the ci corner libraries with the reason that it is not in the statistical set, and stands on `signoff/pending`, and sg13g2_slgcp_1 is not in the ci corner sample, so the ci corner libraries hold no clock gate. The main job builds them all.
 
 | file | holds |
 |---|---|
